@@ -5,3 +5,5 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod ngspice;
+pub mod characterise;
+pub mod benchmark;

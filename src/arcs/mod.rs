@@ -1,1 +1,191 @@
+pub mod refine;
+pub mod stimulus;
 
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(rename_all = "snake_case")]
+pub enum Kind {
+    Combinational,
+    FlipFlop,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PinDescription {
+    pub name: String,
+    pub direction: String,
+    pub function: Option<String>,
+    #[serde(default)]
+    pub clock: bool,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ArcDescription {
+    pub from: String,
+    pub to: String,
+    pub sense: String,
+    /// Levels of the other inputs while the arc switches.
+    #[serde(default)]
+    pub side: BTreeMap<String, bool>,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct FfDescription {
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    /// Pins that drive the stimulus: clock, data, active-low clear and the output.
+    pub clock_pin: String,
+    pub data_pin: String,
+    pub clear_pin: Option<String>,
+    pub output_pin: String,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CapacitanceDescription {
+    pub pin: String,
+    /// Levels of the other inputs while the pin is toggled.
+    #[serde(default)]
+    pub state: BTreeMap<String, bool>,
+}
+
+/// A cell as we describe it: pins, function, arcs and how long its output takes to settle.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Description {
+    pub name: String,
+    pub kind: Kind,
+    /// The output is within 2 percent of its rail `settle_ns + settle_ns_per_pf * load`
+    /// after the end of the input ramp; a measurement checks it.
+    pub settle_ns: f64,
+    pub settle_ns_per_pf: f64,
+    pub capacitance_slew_ns: f64,
+    #[serde(rename = "pin")]
+    pub pins: Vec<PinDescription>,
+    #[serde(default, rename = "arc")]
+    pub arcs: Vec<ArcDescription>,
+    pub ff: Option<FfDescription>,
+    #[serde(rename = "capacitance")]
+    pub capacitances: Vec<CapacitanceDescription>,
+    /// Groups of the cell that are not characterised yet, written as comments.
+    #[serde(default)]
+    pub absent: Vec<String>,
+}
+
+impl Description {
+    /// The description of a cell from the first folder that has one.
+    pub fn find(dirs: &[std::path::PathBuf], name: &str) -> Result<Description> {
+        for dir in dirs {
+            if dir.join(format!("{name}.toml")).is_file() {
+                return Description::read(dir, name);
+            }
+        }
+        bail!("unknown cell {name}: no description {name}.toml in {dirs:?}")
+    }
+
+    pub fn read(dir: &Path, name: &str) -> Result<Description> {
+        let path = dir.join(format!("{name}.toml"));
+        if !path.is_file() {
+            bail!("unknown cell {name}: no description {}", path.display());
+        }
+        let text = std::fs::read_to_string(&path)?;
+        let description: Description =
+            toml::from_str(&text).with_context(|| format!("cannot read {}", path.display()))?;
+        if description.name != name {
+            bail!("{} describes {}, not {name}", path.display(), description.name);
+        }
+        description.check().with_context(|| format!("in {}", path.display()))?;
+        Ok(description)
+    }
+
+    pub fn pin(&self, name: &str) -> Result<&PinDescription> {
+        self.pins.iter().find(|p| p.name == name).with_context(|| format!("no pin {name}"))
+    }
+
+    pub fn inputs(&self) -> impl Iterator<Item = &PinDescription> {
+        self.pins.iter().filter(|p| p.direction == "input")
+    }
+
+    fn check(&self) -> Result<()> {
+        for pin in &self.pins {
+            if pin.direction != "input" && pin.direction != "output" {
+                bail!("pin {} has direction {}", pin.name, pin.direction);
+            }
+        }
+        for arc in &self.arcs {
+            self.pin(&arc.from)?;
+            self.pin(&arc.to)?;
+            for side in arc.side.keys() {
+                self.pin(side)?;
+            }
+            if arc.sense != "positive_unate" && arc.sense != "negative_unate" {
+                bail!("arc {} to {} has sense {}", arc.from, arc.to, arc.sense);
+            }
+        }
+        match (&self.kind, &self.ff) {
+            (Kind::FlipFlop, Some(ff)) => {
+                for pin in [&ff.clock_pin, &ff.data_pin, &ff.output_pin].into_iter().chain(&ff.clear_pin) {
+                    self.pin(pin)?;
+                }
+            }
+            (Kind::FlipFlop, None) => bail!("a flip_flop needs an [ff] table"),
+            (Kind::Combinational, Some(_)) => bail!("a combinational cell has no [ff] table"),
+            (Kind::Combinational, None) if self.arcs.is_empty() => bail!("a combinational cell needs an [[arc]]"),
+            _ => {}
+        }
+        for capacitance in &self.capacitances {
+            self.pin(&capacitance.pin)?;
+            for other in capacitance.state.keys() {
+                self.pin(other)?;
+            }
+        }
+        if !(self.settle_ns > 0.0 && self.settle_ns_per_pf >= 0.0 && self.capacitance_slew_ns > 0.0) {
+            bail!("settle and capacitance figures must be positive");
+        }
+        Ok(())
+    }
+}
+
+/// The list of cells of one run, with its corner and transient budget.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellList {
+    pub library: String,
+    /// Output folder below the project's root, for example build/sample.
+    pub out: String,
+    pub corner: String,
+    /// Section of the combined model library.
+    pub models: String,
+    /// Most transients the run may simulate, refinement included.
+    pub budget: usize,
+    /// Rounds of grid refinement at most.
+    pub refine_rounds: usize,
+    /// Folders of cell descriptions, relative to the cell list's folder.
+    #[serde(default = "default_descriptions")]
+    pub descriptions: Vec<String>,
+    pub cells: Vec<String>,
+}
+
+fn default_descriptions() -> Vec<String> {
+    vec![".".to_string()]
+}
+
+impl CellList {
+    pub fn read(path: &Path) -> Result<CellList> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read cell list {}", path.display()))?;
+        let list: CellList = toml::from_str(&text).with_context(|| format!("cannot read cell list {}", path.display()))?;
+        if list.cells.is_empty() {
+            bail!("{} names no cell", path.display());
+        }
+        Ok(list)
+    }
+}

@@ -1,1 +1,92 @@
+pub mod cache;
+pub mod pool;
+pub mod worker;
 
+use serde::{Deserialize, Serialize};
+
+use crate::measure::{Edge, Thresholds};
+
+/// Bumped whenever measurement code or the meaning of a result changes.
+pub const SCHEMA: u32 = 1;
+
+/// One deck and the points it is driven over.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Job {
+    pub id: String,
+    pub deck: String,
+    /// Seed set before the deck is parsed; None for nominal decks.
+    pub seed: Option<u64>,
+    pub points: Vec<Point>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Tran {
+    pub step: f64,
+    pub stop: f64,
+    pub max_step: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Point {
+    /// ngspice commands run before the transient, `alter` on the load and the sources.
+    pub commands: Vec<String>,
+    pub tran: Tran,
+    pub vdd: f64,
+    pub measures: Vec<Measure>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "kind", rename_all = "snake_case")]
+pub enum Measure {
+    /// Delay and transition of the output edge caused by the input edge that starts at `after`.
+    Edge {
+        input: String,
+        input_edge: Edge,
+        output: String,
+        output_edge: Edge,
+        after: f64,
+        settle_by: f64,
+        thresholds: Thresholds,
+    },
+    /// Charge through a voltage source's current vector over a window.
+    Charge { current: String, from: f64, to: f64 },
+}
+
+impl Measure {
+    pub fn vectors(&self) -> Vec<&str> {
+        match self {
+            Measure::Edge { input, output, .. } => vec![input, output],
+            Measure::Charge { current, .. } => vec![current],
+        }
+    }
+
+    /// Number of values the measure returns.
+    pub fn width(&self) -> usize {
+        match self {
+            Measure::Edge { .. } => 2,
+            Measure::Charge { .. } => 1,
+        }
+    }
+}
+
+/// Values of every measure of every point, in job order.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct JobResult {
+    pub points: Vec<Vec<Vec<f64>>>,
+    /// ngspice's own analysis time for the job, in seconds.
+    pub analysis_seconds: f64,
+}
+
+impl JobResult {
+    /// A result fits its job when every point and measure has the right number of finite values.
+    pub fn fits(&self, job: &Job) -> bool {
+        self.points.len() == job.points.len()
+            && self.points.iter().zip(&job.points).all(|(values, point)| {
+                values.len() == point.measures.len()
+                    && values
+                        .iter()
+                        .zip(&point.measures)
+                        .all(|(v, m)| v.len() == m.width() && v.iter().all(|x| x.is_finite()))
+            })
+    }
+}

@@ -1,2 +1,4 @@
 pub mod header;
 pub mod liberty;
+pub mod models;
+pub mod netlist;

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The findings of the design review of the architecture and of the second review of the plan, with
+the fix that the design carries and the test or run that covers each. A row whose part is not built
+yet says so, and its part stands on ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A doubled sigma cannot fail the sigma check, because the fault sat in the estimator that the
+       check shared.
+     - serious
+     - The factor is planted after estimation, and the check has its own plain estimator and an F
+       bound at the largest-sigma corner.
+     - Not built yet (``invarro:sigma-check``, ``invarro:fault:sigma-times-two``).
+   * - 2
+     - An early and late swap is smaller than any Monte Carlo bound at affordable sample counts.
+     - serious
+     - Early and late are recomputed from the cached samples and compared to the written
+       precision, and OpenSTA must use early on a min path and late on a max path.
+     - Not built yet (``invarro:early-late-check``, ``invarro:fault:swap-early-late``).
+   * - 3
+     - CI exceeds 60 minutes on two cores.
+     - serious
+     - The CI library holds inv_1 and dfrtp_4. The planner counts transients, refinement
+       included, and stops before it simulates past the budget of the cell list. The model
+       section is loaded from its own files, which parses in 0.4 s instead of 6.4 s.
+     - ``tests/characterise.rs`` (``budget_and_leaving_out``: a list exactly at its budget runs,
+       one transient short stops and writes nothing); the two-core CI run in ``doc/budget.md``.
+   * - 4
+     - The kit's ``mc`` section loads no sequential cell, because special_nfet_01v8 is defined only
+       through ``corners/tt.spice``.
+     - serious
+     - The kit report states it, and a global deck of a sequential cell adds those files after
+       ``mc``.
+     - Not built yet (``invarro:kit-variation-report``).
+   * - 5
+     - The ring bench calls pure mismatch correlated, because an unweighted fit turns noise in the
+       intercept into a finite ``k``.
+     - serious
+     - Weighted residuals and a null bootstrap at ``n s0^2``.
+     - Not built yet (``invarro:ring-bench``, ``invarro:zero-interval``).
+   * - 6
+     - One pass rule for every constraint fails on latches and removal.
+     - serious
+     - A pass rule for each check type.
+     - Not built yet (``invarro:setup-hold``, ``invarro:recovery-removal``).
+   * - 7
+     - A cell left out after a miss either breaks the lock or escapes judgement.
+     - serious
+     - The signoff cell list is fixed and no run edits it. A cell whose figure misses is left out
+       of the written library, named in its header comments and the run report, and the run
+       exits 3.
+     - ``tests/characterise.rs`` (``budget_and_leaving_out``: a garbled transition in one cached
+       result leaves inv_2 out, keeps inv_1, exits 3, and leaves ``signoff/sample.toml`` as it
+       was).
+   * - 8
+     - The noise-floor gate measures physics rather than the solver.
+     - serious
+     - The floor is taken from a change with no physical effect.
+     - Not built yet (``invarro:monte-carlo``).
+   * - 9
+     - Path sigma is held to a bound far wider than 10 percent.
+     - serious
+     - 10 percent, or a derived bound of at most 20 percent printed as the reason.
+     - Not built yet (``invarro:path-sigma``).
+   * - 10
+     - Worker memory grows with every sample.
+     - serious
+     - Decks save only measured nodes, plots are destroyed after each point and the circuit is
+       removed after each job.
+     - ``tests/ngspice_memory.rs``: 200 loads of the inv_1 deck in one session.

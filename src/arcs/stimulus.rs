@@ -1,0 +1,336 @@
+use std::collections::BTreeMap;
+
+use anyhow::{Result, bail};
+
+use super::{CapacitanceDescription, Description, Kind};
+use crate::jobs::{Measure, Point, Tran};
+use crate::liberty::model::TableKind;
+use crate::measure::{Edge, Thresholds};
+
+const NS: f64 = 1e-9;
+const PF: f64 = 1e-12;
+
+/// Slew of the edges that set up a state and are not measured, in ns.
+pub const FAST_SLEW_NS: f64 = 0.01;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ramp {
+    pub start: f64,
+    pub time: f64,
+    pub level: bool,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Source {
+    pub initial: bool,
+    pub ramps: Vec<Ramp>,
+}
+
+impl Source {
+    fn at(initial: bool) -> Source {
+        Source { initial, ramps: Vec::new() }
+    }
+
+    fn ramp(&mut self, start: f64, time: f64, level: bool) {
+        self.ramps.push(Ramp { start, time, level });
+    }
+
+    /// PWL pairs in volts; ramps must not overlap.
+    pub fn pwl(&self, vdd: f64) -> Result<Vec<(f64, f64)>> {
+        let volts = |level: bool| if level { vdd } else { 0.0 };
+        let mut pairs = vec![(0.0, volts(self.initial))];
+        let mut level = self.initial;
+        for ramp in &self.ramps {
+            let last = pairs.last().expect("pairs start with t = 0").0;
+            if ramp.start <= last || ramp.time <= 0.0 {
+                bail!("ramps overlap or have no length at {:e} s", ramp.start);
+            }
+            pairs.push((ramp.start, volts(level)));
+            pairs.push((ramp.start + ramp.time, volts(ramp.level)));
+            level = ramp.level;
+        }
+        Ok(pairs)
+    }
+}
+
+/// What a measure of a timing deck fills.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Target {
+    Timing { timing: usize, delay: TableKind, transition: TableKind },
+    Capacitance { edge: Edge },
+}
+
+/// One transient: the input waveforms, its length and what it measures.
+#[derive(Debug, Clone)]
+pub struct Stimulus {
+    pub sources: BTreeMap<String, Source>,
+    pub stop: f64,
+    pub measures: Vec<(Measure, Target)>,
+}
+
+/// A timing group as Liberty will hold it, with the kit table whose grid it takes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingSpec {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: Option<String>,
+    pub timing_sense: String,
+    pub kinds: Vec<TableKind>,
+}
+
+impl TimingSpec {
+    /// The kit's name for the timing type, combinational when none is written.
+    pub fn kit_type(&self) -> &str {
+        self.timing_type.as_deref().unwrap_or("combinational")
+    }
+}
+
+pub fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+pub fn source_name(pin: &str) -> String {
+    format!("v_{}", pin.to_ascii_lowercase())
+}
+
+pub fn load_name(pin: &str) -> String {
+    format!("c_{}", pin.to_ascii_lowercase())
+}
+
+fn output_edge(input: Edge, sense: &str) -> Edge {
+    if sense == "negative_unate" { input.opposite() } else { input }
+}
+
+fn kinds_for(edge: Edge) -> (TableKind, TableKind) {
+    match edge {
+        Edge::Rise => (TableKind::CellRise, TableKind::RiseTransition),
+        Edge::Fall => (TableKind::CellFall, TableKind::FallTransition),
+    }
+}
+
+pub fn timings(description: &Description) -> Vec<TimingSpec> {
+    match description.kind {
+        Kind::Combinational => description
+            .arcs
+            .iter()
+            .map(|arc| TimingSpec {
+                pin: arc.to.clone(),
+                related_pin: arc.from.clone(),
+                timing_type: Some("combinational".into()),
+                timing_sense: arc.sense.clone(),
+                kinds: vec![TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition],
+            })
+            .collect(),
+        Kind::FlipFlop => {
+            let ff = description.ff.as_ref().expect("checked when read");
+            let mut specs = vec![TimingSpec {
+                pin: ff.output_pin.clone(),
+                related_pin: ff.clock_pin.clone(),
+                timing_type: Some("rising_edge".into()),
+                timing_sense: "non_unate".into(),
+                kinds: vec![TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition],
+            }];
+            if let Some(clear) = &ff.clear_pin {
+                specs.push(TimingSpec {
+                    pin: ff.output_pin.clone(),
+                    related_pin: clear.clone(),
+                    timing_type: Some("clear".into()),
+                    timing_sense: "positive_unate".into(),
+                    kinds: vec![TableKind::CellFall, TableKind::FallTransition],
+                });
+            }
+            specs
+        }
+    }
+}
+
+struct Timeline<'a> {
+    thresholds: &'a Thresholds,
+    settle: f64,
+    stimulus: Stimulus,
+}
+
+impl<'a> Timeline<'a> {
+    fn new(description: &'a Description, thresholds: &'a Thresholds, load_pf: f64) -> Timeline<'a> {
+        let sources = description.inputs().map(|p| (p.name.clone(), Source::at(false))).collect();
+        Timeline {
+            thresholds,
+            settle: (description.settle_ns + description.settle_ns_per_pf * load_pf) * NS,
+            stimulus: Stimulus { sources, stop: 0.0, measures: Vec::new() },
+        }
+    }
+
+    fn ramp_time(&self, slew_ns: f64, edge: Edge) -> f64 {
+        self.thresholds.ramp_time(slew_ns * NS, edge)
+    }
+
+    fn set_initial(&mut self, pin: &str, level: bool) {
+        self.stimulus.sources.get_mut(pin).expect("input pin").initial = level;
+    }
+
+    /// A fast edge that sets up a state; returns its end.
+    fn set(&mut self, pin: &str, start: f64, level: bool) -> f64 {
+        let edge = if level { Edge::Rise } else { Edge::Fall };
+        let time = self.ramp_time(FAST_SLEW_NS, edge);
+        self.stimulus.sources.get_mut(pin).expect("input pin").ramp(start, time, level);
+        start + time
+    }
+
+    /// A measured edge on `pin` that moves `output`; returns the time by which it has settled.
+    fn switch(&mut self, pin: &str, start: f64, slew_ns: f64, level: bool, output: &str, out_edge: Edge, target: Target) -> f64 {
+        let edge = if level { Edge::Rise } else { Edge::Fall };
+        let time = self.ramp_time(slew_ns, edge);
+        self.stimulus.sources.get_mut(pin).expect("input pin").ramp(start, time, level);
+        let settle_by = start + time + self.settle;
+        let measure = Measure::Edge {
+            input: node(pin),
+            input_edge: edge,
+            output: node(output),
+            output_edge: out_edge,
+            after: start,
+            settle_by,
+            thresholds: *self.thresholds,
+        };
+        self.stimulus.measures.push((measure, target));
+        settle_by
+    }
+
+    fn finish(mut self, stop: f64) -> Stimulus {
+        self.stimulus.stop = stop;
+        self.stimulus
+    }
+}
+
+/// The timing transient of a cell at one input slew and output load.
+pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_ns: f64, load_pf: f64) -> Stimulus {
+    let specs = timings(description);
+    let mut line = Timeline::new(description, thresholds, load_pf);
+    match description.kind {
+        Kind::Combinational => {
+            let mut t = 0.2 * NS;
+            for (index, arc) in description.arcs.iter().enumerate() {
+                for (pin, level) in &arc.side {
+                    t = line.set(pin, t, *level) + 0.1 * NS;
+                }
+                for input in [Edge::Rise, Edge::Fall] {
+                    let out = output_edge(input, &arc.sense);
+                    let (delay, transition) = kinds_for(out);
+                    let target = Target::Timing { timing: index, delay, transition };
+                    t = line.switch(&arc.from, t, slew_ns, input == Edge::Rise, &arc.to, out, target);
+                }
+            }
+            line.finish(t)
+        }
+        Kind::FlipFlop => {
+            let ff = description.ff.as_ref().expect("checked when read");
+            let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), ff.output_pin.as_str());
+            line.set_initial(data, true);
+
+            // clear first, so the flop starts from a known state
+            let mut t = 0.1 * NS;
+            if let Some(clear) = &ff.clear_pin {
+                t = line.set(clear, t, true);
+            }
+            t += 1.0 * NS;
+
+            // Q rises, then falls, on rising clock edges
+            let (rise, fall) = (kinds_for(Edge::Rise), kinds_for(Edge::Fall));
+            t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, Target::Timing { timing: 0, delay: rise.0, transition: rise.1 });
+            t = line.set(clock, t, false);
+            line.set(data, t + 0.05 * NS, false);
+            t += 1.0 * NS;
+            t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, Target::Timing { timing: 0, delay: fall.0, transition: fall.1 });
+
+            // Q high again, then cleared
+            if let Some(clear) = &ff.clear_pin {
+                let index = specs.iter().position(|s| s.timing_type.as_deref() == Some("clear")).expect("clear spec");
+                t = line.set(clock, t, false);
+                line.set(data, t + 0.05 * NS, true);
+                t += 1.0 * NS;
+                t = line.set(clock, t, true) + line.settle;
+                t = line.switch(clear, t, slew_ns, false, output, Edge::Fall, Target::Timing { timing: index, delay: fall.0, transition: fall.1 });
+            }
+            line.finish(t)
+        }
+    }
+}
+
+/// Toggles one input up and down, for its capacitance from the charge that its source delivers.
+pub fn capacitance_stimulus(description: &Description, thresholds: &Thresholds, pin: &CapacitanceDescription, load_pf: f64) -> Stimulus {
+    let mut line = Timeline::new(description, thresholds, load_pf);
+    let mut t = 0.1 * NS;
+
+    // an active-low clear starts asserted, so the state is known
+    let clear = description.ff.as_ref().and_then(|ff| ff.clear_pin.clone());
+    for (other, level) in &pin.state {
+        if Some(other) == clear.as_ref() && *level {
+            line.set_initial(other, false);
+            t = t.max(line.set(other, 0.1 * NS, true));
+        } else {
+            line.set_initial(other, *level);
+        }
+    }
+    t += 0.4 * NS;
+
+    let current = format!("{}#branch", source_name(&pin.pin));
+    for level in [true, false] {
+        let edge = if level { Edge::Rise } else { Edge::Fall };
+        let time = line.ramp_time(description.capacitance_slew_ns, edge);
+        line.stimulus.sources.get_mut(&pin.pin).expect("input pin").ramp(t, time, level);
+        let end = t + time + line.settle;
+        line.stimulus.measures.push((
+            Measure::Charge { current: current.clone(), from: t, to: end },
+            Target::Capacitance { edge },
+        ));
+        t = end;
+    }
+    line.finish(t)
+}
+
+fn format_pwl(pairs: &[(f64, f64)]) -> String {
+    pairs.iter().map(|(t, v)| format!("{t:.6e} {v}")).collect::<Vec<_>>().join(" ")
+}
+
+/// Source lines for the deck, as the stimulus starts.
+pub fn source_lines(stimulus: &Stimulus, vdd: f64) -> Result<String> {
+    let mut lines = String::new();
+    for (pin, source) in &stimulus.sources {
+        lines.push_str(&format!("{} {} 0 pwl({})\n", source_name(pin), node(pin), format_pwl(&source.pwl(vdd)?)));
+    }
+    Ok(lines)
+}
+
+/// The point that drives a loaded deck to this stimulus and load.
+pub fn point(stimulus: &Stimulus, outputs: &[String], load_pf: f64, vdd: f64, max_step: f64) -> Result<Point> {
+    let mut commands = Vec::new();
+    for (pin, source) in &stimulus.sources {
+        commands.push(format!("alter @{}[pwl] = [ {} ]", source_name(pin), format_pwl(&source.pwl(vdd)?)));
+    }
+    for output in outputs {
+        commands.push(format!("alter {} = {:e}", load_name(output), load_pf * PF));
+    }
+    Ok(Point {
+        commands,
+        tran: Tran { step: max_step, stop: stimulus.stop, max_step },
+        vdd,
+        measures: stimulus.measures.iter().map(|(m, _)| m.clone()).collect(),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pwl_of_a_source() {
+        let mut source = Source::at(false);
+        source.ramp(1e-9, 0.5e-9, true);
+        source.ramp(3e-9, 1e-9, false);
+        assert_eq!(
+            source.pwl(1.8).unwrap(),
+            vec![(0.0, 0.0), (1e-9, 0.0), (1.5e-9, 1.8), (3e-9, 1.8), (4e-9, 0.0)]
+        );
+        source.ramp(3.5e-9, 1e-9, true);
+        assert!(source.pwl(1.8).is_err());
+    }
+}

@@ -1,0 +1,615 @@
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::io::IsTerminal;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+
+use crate::arcs::refine::{Grid, Interval, misses, slowest};
+use crate::arcs::stimulus::{self, Stimulus, Target, TimingSpec};
+use crate::arcs::{CellList, Description};
+use crate::deck::Template;
+use crate::jobs::cache::{Cache, KeyContext, key};
+use crate::jobs::pool::{Outcome, Pool};
+use crate::jobs::{Job, JobResult};
+use crate::kit::header::{Header, KitCell, read_kit_liberty};
+use crate::kit::models::{ModelSection, contents_digest, loaded_files};
+use crate::kit::netlist::{Subckt, subckt};
+use crate::liberty::model::{Cell, Direction, Ff, Library, PgPin, Pin, Table, TableKind, Timing};
+use crate::measure::{Edge, Thresholds};
+
+/// Points of one deck sent to a worker at once.
+const POINTS_PER_JOB: usize = 12;
+
+/// Largest step of every transient, tied to the smallest slew of the kit's grids (10 ps).
+const MAX_STEP: f64 = 10e-12;
+
+pub struct Options {
+    pub cell_list: PathBuf,
+    pub root: PathBuf,
+    pub pdk_root: PathBuf,
+    pub exe: PathBuf,
+    pub jobs: usize,
+    pub cache: PathBuf,
+}
+
+#[derive(Debug)]
+pub struct Outcome {
+    pub library: PathBuf,
+    pub report: PathBuf,
+    pub left_out: Vec<(String, String)>,
+    pub transients: usize,
+    pub simulated_jobs: usize,
+    pub cached_jobs: usize,
+}
+
+pub struct KitPaths {
+    pub liberty: PathBuf,
+    pub netlist: PathBuf,
+    pub lef: PathBuf,
+    pub models: PathBuf,
+}
+
+impl KitPaths {
+    pub fn new(pdk_root: &Path, corner: &str) -> KitPaths {
+        let library = pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd");
+        KitPaths {
+            liberty: library.join(format!("lib/sky130_fd_sc_hd__{corner}.lib")),
+            netlist: library.join("spice/sky130_fd_sc_hd.spice"),
+            lef: library.join("lef/sky130_fd_sc_hd.lef"),
+            models: pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        }
+    }
+}
+
+fn bits(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+struct CellRun {
+    description: Description,
+    subckt: Subckt,
+    area: f64,
+    timings: Vec<TimingSpec>,
+    outputs: Vec<String>,
+    grid: Grid,
+    timing_deck: String,
+    capacitance_decks: Vec<(String, String, Stimulus)>,
+    capacitance_load: f64,
+    values: HashMap<(u64, u64), Vec<Vec<f64>>>,
+    checked: BTreeSet<(u64, u64, u64, u64)>,
+    capacitance: BTreeMap<String, [f64; 2]>,
+    misses_left: Vec<String>,
+    rounds: usize,
+    transients: usize,
+    failure: Option<String>,
+    done: bool,
+}
+
+struct Context<'a> {
+    header: &'a Header,
+    thresholds: Thresholds,
+    vdd: f64,
+}
+
+impl Context<'_> {
+    fn stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
+        stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load)
+    }
+}
+
+fn port_nodes(subckt: &Subckt, description: &Description) -> Result<String> {
+    let mut nodes = Vec::new();
+    for port in &subckt.ports {
+        let node = match port.as_str() {
+            "VPWR" | "VPB" => "vpwr".to_string(),
+            "VGND" | "VNB" => "vgnd".to_string(),
+            pin => {
+                description.pin(pin).with_context(|| format!("port {pin} of {}", subckt.name))?;
+                stimulus::node(pin)
+            }
+        };
+        nodes.push(node);
+    }
+    for pin in &description.pins {
+        if !subckt.ports.contains(&pin.name) {
+            bail!("pin {} of the description is no port of {}", pin.name, subckt.name);
+        }
+    }
+    Ok(nodes.join(" "))
+}
+
+fn render_deck(
+    template: &Template,
+    purpose: &str,
+    models: &ModelSection,
+    cell: &Description,
+    subckt: &Subckt,
+    header: &Header,
+    stimulus: &Stimulus,
+    outputs: &[String],
+    saves: &[String],
+) -> Result<String> {
+    let vdd = header.operating_conditions.voltage;
+    let loads: Vec<String> = outputs.iter().map(|o| format!("{} {} 0 1e-15", stimulus::load_name(o), stimulus::node(o))).collect();
+    template.render(&[
+        ("cell", cell.name.clone()),
+        ("purpose", purpose.to_string()),
+        ("models", models.text()),
+        ("subckt", subckt.text.clone()),
+        ("temp", format!("{}", header.operating_conditions.temperature)),
+        ("vdd", format!("{vdd}")),
+        ("sources", stimulus::source_lines(stimulus, vdd)?),
+        ("ports", port_nodes(subckt, cell)?),
+        ("loads", loads.join("\n")),
+        ("saves", saves.join(" ")),
+    ])
+}
+
+fn kit_grid(kit: &KitCell, spec: &TimingSpec) -> Result<Grid> {
+    let table = kit
+        .find(&spec.pin, &spec.related_pin, spec.kit_type(), spec.kinds[0].liberty_name())
+        .with_context(|| {
+            format!("the kit has no {} table for {} to {} ({})", spec.kinds[0].liberty_name(), spec.related_pin, spec.pin, spec.kit_type())
+        })?;
+    Ok(Grid { slews: table.index_1.clone(), loads: table.index_2.clone() })
+}
+
+fn progress(done: usize, planned: usize, terminal: bool, last_tenth: &mut usize) {
+    if terminal {
+        eprint!("\rtransients {done}/{planned}");
+        if done == planned {
+            eprintln!();
+        }
+    } else {
+        let tenth = if planned == 0 { 10 } else { done * 10 / planned };
+        if tenth > *last_tenth || done == planned {
+            *last_tenth = tenth;
+            eprintln!("transients {done}/{planned}");
+        }
+    }
+}
+
+pub fn run(options: &Options) -> Result<Outcome> {
+    let list = CellList::read(&options.cell_list)?;
+    let list_dir = options.cell_list.parent().unwrap_or(Path::new("."));
+    let paths = KitPaths::new(&options.pdk_root, &list.corner);
+    let names: Vec<&str> = list.cells.iter().map(String::as_str).collect();
+    let description_dirs: Vec<PathBuf> = list.descriptions.iter().map(|d| list_dir.join(d)).collect();
+
+    // kit files and descriptions
+    let (header, kit_cells) = read_kit_liberty(&paths.liberty, &names)?;
+    if header.time_unit != "1ns" || header.capacitive_load_unit != (1.0, "pf".to_string()) {
+        bail!("{} uses {} and {:?}; only 1ns and 1 pf are handled", paths.liberty.display(), header.time_unit, header.capacitive_load_unit);
+    }
+    let netlist_text = std::fs::read_to_string(&paths.netlist).with_context(|| format!("cannot read {}", paths.netlist.display()))?;
+    let lef_text = std::fs::read_to_string(&paths.lef).with_context(|| format!("cannot read {}", paths.lef.display()))?;
+    let models = ModelSection::read(&paths.models, &list.models)?;
+    let template = Template::read(&options.root.join("decks"), "cell.sp")?;
+    let context = Context { header: &header, thresholds: Thresholds::from_header(&header), vdd: header.operating_conditions.voltage };
+
+    let mut cells = Vec::new();
+    for (name, kit) in names.iter().zip(&kit_cells) {
+        let description = Description::find(&description_dirs, name)?;
+        let subckt = subckt(&netlist_text, &paths.netlist.display().to_string(), name)?;
+        let (width, height) = crate::kit::lef::cell_size(&lef_text, name)?;
+        let timings = stimulus::timings(&description);
+        let grid = kit_grid(kit, &timings[0])?;
+        for spec in &timings[1..] {
+            if kit_grid(kit, spec)? != grid {
+                bail!("{name}: the kit's grids of {} and {} differ, and one transient measures both", timings[0].related_pin, spec.related_pin);
+            }
+        }
+        let outputs: Vec<String> = description.pins.iter().filter(|p| p.direction == "output").map(|p| p.name.clone()).collect();
+        let inputs: Vec<String> = description.inputs().map(|p| stimulus::node(&p.name)).collect();
+        let mut saves = inputs.clone();
+        saves.extend(outputs.iter().map(|o| stimulus::node(o)));
+
+        let mut cell = CellRun {
+            description,
+            subckt,
+            area: width * height,
+            timings,
+            outputs,
+            grid,
+            timing_deck: String::new(),
+            capacitance_decks: Vec::new(),
+            capacitance_load: 0.0,
+            values: HashMap::new(),
+            checked: BTreeSet::new(),
+            capacitance: BTreeMap::new(),
+            misses_left: Vec::new(),
+            rounds: 0,
+            transients: 0,
+            failure: None,
+            done: false,
+        };
+        let first = context.stimulus(&cell, cell.grid.slews[0], cell.grid.loads[0]);
+        cell.timing_deck = render_deck(&template, "timing", &models, &cell.description, &cell.subckt, &header, &first, &cell.outputs, &saves)?;
+        cell.capacitance_load = cell.grid.loads[0];
+        for pin in cell.description.capacitances.clone() {
+            let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, &pin, cell.capacitance_load);
+            let mut pin_saves = saves.clone();
+            pin_saves.push(format!("{}#branch", stimulus::source_name(&pin.pin)));
+            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models, &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, &pin_saves)?;
+            cell.capacitance_decks.push((pin.pin.clone(), deck, stimulus));
+        }
+        cells.push(cell);
+    }
+
+    // simulator and cache
+    let files = loaded_files(&cells[0].timing_deck, &options.root)?;
+    let pool = Pool { exe: options.exe.clone(), run_dir: options.root.join("build/run"), workers: options.jobs.max(1) };
+    let key_context = KeyContext { ngspice_version: pool.ngspice_version()?, files_digest: contents_digest(&files)? };
+    let cache = Cache::new(&options.cache)?;
+
+    let mut planned = 0usize;
+    let mut simulated_jobs = 0usize;
+    let mut cached_jobs = 0usize;
+    let mut crashes = Vec::new();
+    let terminal = std::io::stderr().is_terminal();
+    let mut round = 0usize;
+    loop {
+        // jobs of this round
+        let mut jobs: Vec<(usize, Job, Vec<(f64, f64)>)> = Vec::new();
+        for (index, cell) in cells.iter_mut().enumerate() {
+            if cell.done || cell.failure.is_some() {
+                continue;
+            }
+            let mut wanted: Vec<(f64, f64)> = cell.grid.points();
+            for interval in cell.grid.intervals() {
+                let (s0, s1, l0, l1) = cell.grid.corners(interval);
+                if !cell.checked.contains(&(s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits())) {
+                    wanted.push(cell.grid.center(interval));
+                }
+            }
+            let mut seen = BTreeSet::new();
+            wanted.retain(|&(s, l)| !cell.values.contains_key(&bits(s, l)) && seen.insert(bits(s, l)));
+            cell.transients += wanted.len();
+            for (chunk_index, chunk) in wanted.chunks(POINTS_PER_JOB).enumerate() {
+                let points = chunk
+                    .iter()
+                    .map(|&(slew, load)| {
+                        let stimulus = context.stimulus(cell, slew, load);
+                        stimulus::point(&stimulus, &cell.outputs, load, context.vdd, MAX_STEP)
+                    })
+                    .collect::<Result<Vec<_>>>()?;
+                let id = format!("{}/timing/round{round}/{chunk_index}", cell.description.name);
+                jobs.push((index, Job { id, deck: cell.timing_deck.clone(), seed: None, points }, chunk.to_vec()));
+            }
+            if round == 0 {
+                for (pin, deck, stimulus) in &cell.capacitance_decks {
+                    let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, context.vdd, MAX_STEP)?;
+                    let id = format!("{}/capacitance/{pin}", cell.description.name);
+                    jobs.push((index, Job { id, deck: deck.clone(), seed: None, points: vec![point] }, Vec::new()));
+                    cell.transients += 1;
+                }
+            }
+        }
+        if jobs.is_empty() {
+            break;
+        }
+        let count: usize = jobs.iter().map(|(_, job, _)| job.points.len()).sum();
+        if planned + count > list.budget {
+            bail!(
+                "round {round} needs {count} transients after {planned} planned, past the budget of {} in {}; nothing more was simulated and no library is written",
+                list.budget,
+                options.cell_list.display()
+            );
+        }
+        planned += count;
+
+        // cache first, then the workers
+        let keys: Vec<String> = jobs.iter().map(|(_, job, _)| key(job, &key_context)).collect();
+        let mut outcomes: Vec<Option<Outcome>> = jobs.iter().zip(&keys).map(|((_, job, _), k)| cache.get(k, job).map(Ok)).collect();
+        let missing: Vec<usize> = (0..jobs.len()).filter(|&i| outcomes[i].is_none()).collect();
+        cached_jobs += jobs.len() - missing.len();
+        simulated_jobs += missing.len();
+        let missing_points: usize = missing.iter().map(|&i| jobs[i].1.points.len()).sum();
+        let mut done = planned - missing_points;
+        let mut last_tenth = 0;
+        progress(done, planned, terminal, &mut last_tenth);
+        let fresh = pool.run(missing.iter().map(|&i| jobs[i].1.clone()).collect(), &mut |points| {
+            done += points;
+            progress(done, planned, terminal, &mut last_tenth);
+        });
+        for (&i, outcome) in missing.iter().zip(fresh) {
+            if let Ok(result) = &outcome {
+                cache.put(&keys[i], &jobs[i].1, result)?;
+            }
+            outcomes[i] = Some(outcome);
+        }
+
+        // results back to their cells
+        for ((index, job, points), outcome) in jobs.iter().zip(outcomes) {
+            let cell = &mut cells[*index];
+            match outcome.expect("every job has an outcome") {
+                Err(failure) if failure.crashed => crashes.push(format!("{}: {}", job.id, failure.message)),
+                Err(failure) => {
+                    cell.failure.get_or_insert(format!("{}: {}", job.id, failure.message));
+                }
+                Ok(result) if points.is_empty() => {
+                    if let Err(error) = store_capacitance(cell, job, &result, context.vdd) {
+                        cell.failure.get_or_insert(format!("{}: {error:#}", job.id));
+                    }
+                }
+                Ok(result) => {
+                    for (&(slew, load), values) in points.iter().zip(result.points) {
+                        cell.values.insert(bits(slew, load), values);
+                    }
+                }
+            }
+        }
+
+        // midpoint checks and refinement
+        for cell in cells.iter_mut() {
+            if cell.done || cell.failure.is_some() {
+                continue;
+            }
+            cell.rounds = round + 1;
+            match check_intervals(cell, &context) {
+                Err(error) => {
+                    cell.failure = Some(format!("{error:#}"));
+                }
+                Ok(marks) if marks.is_empty() => cell.done = true,
+                Ok(marks) if round >= list.refine_rounds => {
+                    cell.misses_left = marks.iter().map(|m| describe_interval(&cell.grid, m)).collect();
+                    cell.done = true;
+                }
+                Ok(marks) => {
+                    let intervals: Vec<Interval> = marks.iter().map(|m| m.0).collect();
+                    cell.grid = cell.grid.split(&intervals);
+                }
+            }
+        }
+        round += 1;
+    }
+    if !crashes.is_empty() {
+        bail!("{} job(s) crashed their worker, so no library is written:\n{}", crashes.len(), crashes.join("\n"));
+    }
+
+    // tables and library
+    let mut written = Vec::new();
+    let mut left_out = Vec::new();
+    for cell in &cells {
+        let built = match &cell.failure {
+            Some(reason) => Err(anyhow::anyhow!("{reason}")),
+            None => build_cell(cell, &context),
+        };
+        match built {
+            Ok(liberty_cell) => written.push(liberty_cell),
+            Err(error) => left_out.push((cell.description.name.clone(), format!("{error:#}"))),
+        }
+    }
+    let mut comments = vec![
+        format!("Generated by invarro characterise {} from ngspice runs on the kit's netlists.", options.cell_list.display()),
+        format!("Corner {} with the {} section of the combined models.", list.corner, list.models),
+    ];
+    for (name, reason) in &left_out {
+        comments.push(format!("Left out: {name}: {}", reason.lines().next().unwrap_or("")));
+    }
+    let library = Library { name: list.library.clone(), header: header.clone(), cells: written, comments };
+    let out_dir = options.root.join(&list.out);
+    std::fs::create_dir_all(&out_dir)?;
+    let library_path = out_dir.join(format!("{}.lib", list.library));
+    let report_path = out_dir.join(format!("{}.report.txt", list.library));
+    std::fs::write(&library_path, crate::liberty::writer::write(&library))?;
+    std::fs::write(&report_path, report(&cells, &left_out, planned, simulated_jobs, cached_jobs))?;
+    Ok(Outcome { library: library_path, report: report_path, left_out, transients: planned, simulated_jobs, cached_jobs })
+}
+
+type Mark = (Interval, String);
+
+fn describe_interval(grid: &Grid, mark: &Mark) -> String {
+    let (s0, s1, l0, l1) = grid.corners(mark.0);
+    format!("slew {s0}..{s1} ns, load {l0}..{l1} pF: {}", mark.1)
+}
+
+/// Intervals whose centre misses interpolation on any table of the cell.
+fn check_intervals(cell: &mut CellRun, context: &Context) -> Result<Vec<Mark>> {
+    let mut marks = Vec::new();
+    'interval: for interval in cell.grid.intervals() {
+        let (s0, s1, l0, l1) = cell.grid.corners(interval);
+        let id = (s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits());
+        if !cell.checked.insert(id) {
+            continue;
+        }
+        let (sc, lc) = cell.grid.center(interval);
+        let stimulus = context.stimulus(cell, sc, lc);
+        for (position, (_, target)) in stimulus.measures.iter().enumerate() {
+            let Target::Timing { timing, delay, transition } = *target else { continue };
+            for (slot, kind) in [(0, delay), (1, transition)] {
+                let value = |s: f64, l: f64| -> Result<f64> {
+                    let values = cell.values.get(&bits(s, l)).context("a grid point was not simulated")?;
+                    Ok(values[position][slot] * 1e9)
+                };
+                let corners = [value(s0, l0)?, value(s0, l1)?, value(s1, l0)?, value(s1, l1)?];
+                let center = value(sc, lc)?;
+                if misses(corners, center) {
+                    let spec = &cell.timings[timing];
+                    let mean = corners.iter().sum::<f64>() / 4.0;
+                    let what = format!("{} to {} {}: {mean:.5} ns interpolated, {center:.5} ns simulated", spec.related_pin, spec.pin, kind.liberty_name());
+                    marks.push((interval, what));
+                    continue 'interval;
+                }
+            }
+        }
+    }
+    Ok(marks)
+}
+
+fn store_capacitance(cell: &mut CellRun, job: &Job, result: &JobResult, vdd: f64) -> Result<()> {
+    let pin = job.id.rsplit('/').next().unwrap_or_default().to_string();
+    let (_, _, stimulus) = cell.capacitance_decks.iter().find(|(p, _, _)| *p == pin).context("capacitance deck")?;
+    let mut pair = [0.0; 2];
+    for ((_, target), values) in stimulus.measures.iter().zip(&result.points[0]) {
+        let Target::Capacitance { edge } = target else { continue };
+
+        // the source sinks current while it charges the pin, so a rising edge draws negative charge
+        let (slot, charge) = match edge {
+            Edge::Rise => (0, -values[0]),
+            Edge::Fall => (1, values[0]),
+        };
+        let farads = charge / vdd;
+        if !(farads > 0.0) {
+            bail!("pin {pin}: charge over swing gives {farads:e} F");
+        }
+        pair[slot] = farads * 1e12;
+    }
+    cell.capacitance.insert(pin, pair);
+    Ok(())
+}
+
+fn build_cell(cell: &CellRun, context: &Context) -> Result<Cell> {
+    let description = &cell.description;
+    let grid = &cell.grid;
+
+    // every table of every timing, the slowest side state at each point
+    let mut tables: Vec<BTreeMap<TableKind, Table>> = vec![BTreeMap::new(); cell.timings.len()];
+    let mut candidates: BTreeMap<(usize, TableKind), Vec<Vec<Vec<(String, f64)>>>> = BTreeMap::new();
+    for (i, &slew) in grid.slews.iter().enumerate() {
+        for (j, &load) in grid.loads.iter().enumerate() {
+            let values = cell.values.get(&bits(slew, load)).context("a grid point has no result")?;
+            let stimulus = context.stimulus(cell, slew, load);
+            for (position, (measure, target)) in stimulus.measures.iter().enumerate() {
+                let Target::Timing { timing, delay, transition } = *target else { continue };
+                let state = match measure {
+                    crate::jobs::Measure::Edge { after, .. } => format!("edge at {after:e} s"),
+                    crate::jobs::Measure::Charge { .. } => continue,
+                };
+                for (slot, kind) in [(0, delay), (1, transition)] {
+                    let entry = candidates
+                        .entry((timing, kind))
+                        .or_insert_with(|| vec![vec![Vec::new(); grid.loads.len()]; grid.slews.len()]);
+                    entry[i][j].push((state.clone(), values[position][slot] * 1e9));
+                }
+            }
+        }
+    }
+    for ((timing, kind), points) in candidates {
+        let values = points
+            .iter()
+            .map(|row| row.iter().map(|states| slowest(states).map(|s| s.1)).collect::<Result<Vec<_>>>())
+            .collect::<Result<Vec<_>>>()?;
+        let table = Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values };
+        table.check_shape()?;
+        if matches!(kind, TableKind::RiseTransition | TableKind::FallTransition) && table.values.iter().flatten().any(|&v| !(v > 0.0)) {
+            bail!("{}: a {} entry is not positive", description.name, kind.liberty_name());
+        }
+        tables[timing].insert(kind, table);
+    }
+
+    // pins
+    let mut pins = Vec::new();
+    for pin in &description.pins {
+        let direction = if pin.direction == "input" { Direction::Input } else { Direction::Output };
+        let (capacitance, rise, fall) = match (direction, cell.capacitance.get(&pin.name)) {
+            (Direction::Input, Some([rise, fall])) => (Some(0.5 * (rise + fall)), Some(*rise), Some(*fall)),
+            (Direction::Input, None) => bail!("{}: input {} has no capacitance", description.name, pin.name),
+            _ => (None, None, None),
+        };
+        let mut timing = Vec::new();
+        for (spec, kinds) in cell.timings.iter().zip(&tables) {
+            if spec.pin != pin.name {
+                continue;
+            }
+            let mut written = Vec::new();
+            for kind in &spec.kinds {
+                let table = kinds.get(kind).with_context(|| format!("{}: no {} table", description.name, kind.liberty_name()))?;
+                written.push((*kind, table.clone()));
+            }
+            timing.push(Timing {
+                related_pin: spec.related_pin.clone(),
+                timing_type: spec.timing_type.clone(),
+                timing_sense: spec.timing_sense.clone(),
+                when: None,
+                sdf_cond: None,
+                tables: written,
+            });
+        }
+        let largest_transition = timing
+            .iter()
+            .flat_map(|t| t.tables.iter())
+            .filter(|(k, _)| matches!(k, TableKind::RiseTransition | TableKind::FallTransition))
+            .flat_map(|(_, t)| t.values.iter().flatten().copied())
+            .fold(0.0f64, f64::max);
+        pins.push(Pin {
+            name: pin.name.clone(),
+            direction,
+            function: pin.function.clone(),
+            clock: pin.clock,
+            capacitance,
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+            max_transition: Some(if direction == Direction::Input { context.header.default_max_transition } else { largest_transition }),
+            max_capacitance: (direction == Direction::Output).then(|| *grid.loads.last().expect("grid has loads")),
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            timing,
+        });
+    }
+
+    let ff = description.ff.as_ref().map(|ff| Ff {
+        state: "IQ".into(),
+        state_inverted: "IQ_N".into(),
+        clocked_on: ff.clocked_on.clone(),
+        next_state: ff.next_state.clone(),
+        clear: ff.clear.clone(),
+        preset: ff.preset.clone(),
+    });
+    Ok(Cell {
+        name: description.name.clone(),
+        area: cell.area,
+        pg_pins: pg_pins(&cell.subckt),
+        ff,
+        pins,
+        comments: description.absent.iter().map(|a| format!("Not characterised yet: {a}")).collect(),
+    })
+}
+
+fn pg_pins(subckt: &Subckt) -> Vec<PgPin> {
+    let mut pins = Vec::new();
+    for port in &subckt.ports {
+        let (pg_type, related, physical) = match port.as_str() {
+            "VGND" => ("primary_ground", Some("VNB"), None),
+            "VNB" => ("pwell", None, Some("device_layer")),
+            "VPB" => ("nwell", None, Some("device_layer")),
+            "VPWR" => ("primary_power", Some("VPB"), None),
+            _ => continue,
+        };
+        pins.push(PgPin {
+            name: port.clone(),
+            pg_type: pg_type.into(),
+            voltage_name: port.clone(),
+            related_bias_pin: related.map(str::to_string),
+            physical_connection: physical.map(str::to_string),
+        });
+    }
+    pins.sort_by(|a, b| a.name.cmp(&b.name));
+    pins
+}
+
+fn report(cells: &[CellRun], left_out: &[(String, String)], transients: usize, simulated: usize, cached: usize) -> String {
+    let mut text = format!("transients planned {transients}, jobs simulated {simulated}, jobs from the cache {cached}\n\n");
+    text.push_str("cell | grid | rounds | transients | interpolation misses left\n");
+    for cell in cells {
+        text.push_str(&format!(
+            "{} | {} x {} | {} | {} | {}\n",
+            cell.description.name,
+            cell.grid.slews.len(),
+            cell.grid.loads.len(),
+            cell.rounds,
+            cell.transients,
+            cell.misses_left.len()
+        ));
+        for miss in &cell.misses_left {
+            text.push_str(&format!("  {miss}\n"));
+        }
+    }
+    if !left_out.is_empty() {
+        text.push_str("\nleft out of the library\n");
+        for (name, reason) in left_out {
+            text.push_str(&format!("{name}: {reason}\n"));
+        }
+    }
+    text
+}

@@ -1,0 +1,183 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result};
+use sha2::{Digest, Sha256};
+
+use super::{Job, JobResult, SCHEMA};
+use crate::kit::models::hex;
+
+/// Results stored under the SHA-256 of everything that decides them.
+pub struct Cache {
+    dir: PathBuf,
+}
+
+/// A stored result with the id of the job that made it, for reading by eye.
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct Entry {
+    pub id: String,
+    pub result: JobResult,
+}
+
+/// What a key is made of, besides the job itself.
+#[derive(Debug, Clone)]
+pub struct KeyContext {
+    pub ngspice_version: String,
+    /// Digest of the contents of every file that the deck loads.
+    pub files_digest: String,
+}
+
+pub fn key(job: &Job, context: &KeyContext) -> String {
+    key_under_schema(job, context, SCHEMA)
+}
+
+fn key_under_schema(job: &Job, context: &KeyContext, schema: u32) -> String {
+    let mut hasher = Sha256::new();
+    let mut field = |name: &str, bytes: &[u8]| {
+        hasher.update(name.as_bytes());
+        hasher.update((bytes.len() as u64).to_le_bytes());
+        hasher.update(bytes);
+    };
+    field("schema", &schema.to_le_bytes());
+    field("ngspice", context.ngspice_version.as_bytes());
+    field("files", context.files_digest.as_bytes());
+    field("deck", job.deck.as_bytes());
+    field("seed", format!("{:?}", job.seed).as_bytes());
+    // points carry the measurement definitions, thresholds included
+    field("points", serde_json::to_string(&job.points).unwrap_or_default().as_bytes());
+    hex(&hasher.finalize())
+}
+
+impl Cache {
+    pub fn new(dir: &Path) -> Result<Cache> {
+        std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
+        Ok(Cache { dir: dir.to_path_buf() })
+    }
+
+    fn path(&self, key: &str) -> PathBuf {
+        self.dir.join(&key[..2]).join(format!("{key}.json"))
+    }
+
+    /// A stored result, used only when it parses completely and fits the job.
+    pub fn get(&self, key: &str, job: &Job) -> Option<JobResult> {
+        let text = std::fs::read_to_string(self.path(key)).ok()?;
+        let entry: Entry = serde_json::from_str(&text).ok()?;
+        entry.result.fits(job).then_some(entry.result)
+    }
+
+    pub fn put(&self, key: &str, job: &Job, result: &JobResult) -> Result<()> {
+        let path = self.path(key);
+        let dir = path.parent().expect("cache entries sit in a folder");
+        std::fs::create_dir_all(dir)?;
+
+        // write and rename, so an interrupted run leaves no partial entry
+        let partial = dir.join(format!(".{key}.{}", std::process::id()));
+        let entry = Entry { id: job.id.clone(), result: result.clone() };
+        std::fs::write(&partial, serde_json::to_string(&entry)?)?;
+        std::fs::rename(&partial, &path)?;
+        Ok(())
+    }
+
+    pub fn entry_path(&self, key: &str) -> PathBuf {
+        self.path(key)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::jobs::{Measure, Point, Tran};
+    use crate::measure::{Edge, Thresholds};
+
+    fn thresholds() -> Thresholds {
+        Thresholds {
+            input_rise: 50.0,
+            input_fall: 50.0,
+            output_rise: 50.0,
+            output_fall: 50.0,
+            slew_lower_rise: 20.0,
+            slew_lower_fall: 20.0,
+            slew_upper_rise: 80.0,
+            slew_upper_fall: 80.0,
+            slew_derate: 1.0,
+        }
+    }
+
+    fn job() -> Job {
+        Job {
+            id: "inv".into(),
+            deck: "* deck\n.end\n".into(),
+            seed: None,
+            points: vec![Point {
+                commands: vec!["alter cload 1e-15".into()],
+                tran: Tran { step: 1e-12, stop: 1e-9, max_step: 1e-11 },
+                vdd: 1.8,
+                measures: vec![Measure::Edge {
+                    input: "v(a)".into(),
+                    input_edge: Edge::Rise,
+                    output: "v(y)".into(),
+                    output_edge: Edge::Fall,
+                    after: 0.0,
+                    settle_by: 1e-9,
+                    thresholds: thresholds(),
+                }],
+            }],
+        }
+    }
+
+    fn context() -> KeyContext {
+        KeyContext { ngspice_version: "ngspice-45".into(), files_digest: "abc".into() }
+    }
+
+    #[test]
+    fn key_follows_every_input() {
+        let base = key(&job(), &context());
+        assert_eq!(base, key(&job(), &context()));
+
+        let mut seeded = job();
+        seeded.seed = Some(7);
+        assert_ne!(base, key(&seeded, &context()));
+
+        let mut moved = job();
+        moved.points[0].commands[0] = "alter cload 2e-15".into();
+        assert_ne!(base, key(&moved, &context()));
+
+        let mut threshold = job();
+        if let Measure::Edge { thresholds, .. } = &mut threshold.points[0].measures[0] {
+            thresholds.output_fall = 40.0;
+        }
+        assert_ne!(base, key(&threshold, &context()));
+
+        let mut files = context();
+        files.files_digest = "abd".into();
+        assert_ne!(base, key(&job(), &files));
+
+        let mut version = context();
+        version.ngspice_version = "ngspice-44".into();
+        assert_ne!(base, key(&job(), &version));
+    }
+
+    #[test]
+    fn schema_is_in_the_key() {
+        assert_ne!(key_under_schema(&job(), &context(), SCHEMA + 1), key(&job(), &context()));
+    }
+
+    #[test]
+    fn truncated_or_unfit_entry_is_not_used() {
+        let dir = std::env::temp_dir().join(format!("invarro-cache-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        let cache = Cache::new(&dir).unwrap();
+        let job = job();
+        let key = key(&job, &context());
+        let result = JobResult { points: vec![vec![vec![1e-11, 2e-11]]], analysis_seconds: 0.1 };
+        cache.put(&key, &job, &result).unwrap();
+        assert_eq!(cache.get(&key, &job), Some(result.clone()));
+
+        let text = std::fs::read_to_string(cache.entry_path(&key)).unwrap();
+        std::fs::write(cache.entry_path(&key), &text[..text.len() / 2]).unwrap();
+        assert_eq!(cache.get(&key, &job), None);
+
+        let short = JobResult { points: vec![vec![vec![1e-11]]], analysis_seconds: 0.1 };
+        cache.put(&key, &job, &short).unwrap();
+        assert_eq!(cache.get(&key, &job), None);
+    }
+}

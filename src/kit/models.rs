@@ -1,0 +1,192 @@
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+use sha2::{Digest, Sha256};
+
+/// The lines of one section of the combined model library, with every include made absolute.
+///
+/// A deck could name the section with `.lib FILE tt`, but ngspice then reads the files of every
+/// section of the library (6.4 s a parse here, against 0.4 s for the section's own files), and a
+/// Monte Carlo sample is one parse. The section's lines in their order load the same models.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ModelSection {
+    pub library: PathBuf,
+    pub section: String,
+    pub lines: Vec<String>,
+}
+
+fn directive(line: &str) -> Option<(String, Vec<&str>)> {
+    let trimmed = line.trim();
+    if !trimmed.starts_with('.') {
+        return None;
+    }
+    let mut words = trimmed.split_whitespace();
+    let head = words.next()?.to_ascii_lowercase();
+    Some((head, words.collect()))
+}
+
+fn unquote(word: &str) -> &str {
+    word.trim_matches(|c| c == '"' || c == '\'')
+}
+
+impl ModelSection {
+    pub fn read(library: &Path, section: &str) -> Result<ModelSection> {
+        let text = std::fs::read_to_string(library)
+            .with_context(|| format!("cannot read the model library {}", library.display()))?;
+        let base = library.parent().unwrap_or(Path::new("."));
+        let mut lines = Vec::new();
+        let mut inside = false;
+        let mut closed = false;
+        for (number, line) in text.lines().enumerate() {
+            let Some((head, words)) = directive(line) else {
+                if inside && !line.trim().is_empty() && !line.trim_start().starts_with('*') {
+                    bail!("{}:{}: unexpected line in section {section}: {line}", library.display(), number + 1);
+                }
+                continue;
+            };
+            match head.as_str() {
+                ".lib" if words.len() == 1 && words[0].eq_ignore_ascii_case(section) => inside = true,
+                ".endl" if inside => {
+                    inside = false;
+                    closed = true;
+                }
+                ".include" | ".inc" if inside => {
+                    let [file] = words.as_slice() else {
+                        bail!("{}:{}: cannot read {line}", library.display(), number + 1);
+                    };
+                    let path = base.join(unquote(file));
+                    if !path.is_file() {
+                        bail!("{}:{}: included file {} is missing", library.display(), number + 1, path.display());
+                    }
+                    lines.push(format!(".include {}", path.display()));
+                }
+                ".param" if inside => lines.push(line.trim().to_string()),
+                _ if inside => bail!("{}:{}: unexpected line in section {section}: {line}", library.display(), number + 1),
+                _ => {}
+            }
+        }
+        if !closed || lines.is_empty() {
+            bail!("{} has no section {section}", library.display());
+        }
+        Ok(ModelSection { library: library.to_path_buf(), section: section.to_string(), lines })
+    }
+
+    pub fn text(&self) -> String {
+        let mut text = format!("* section {} of {}\n", self.section, self.library.display());
+        for line in &self.lines {
+            text.push_str(line);
+            text.push('\n');
+        }
+        text
+    }
+}
+
+/// Every file that a deck loads, nested includes and libraries followed, in a stable order.
+pub fn loaded_files(deck: &str, base: &Path) -> Result<Vec<PathBuf>> {
+    let mut found = BTreeSet::new();
+    let mut pending: Vec<(PathBuf, String)> = Vec::new();
+    collect(deck, base, "deck", &mut found, &mut pending)?;
+    while let Some((path, _)) = pending.pop() {
+        let text = std::fs::read_to_string(&path)
+            .with_context(|| format!("cannot read {}", path.display()))?;
+        let dir = path.parent().unwrap_or(Path::new(".")).to_path_buf();
+        collect(&text, &dir, &path.display().to_string(), &mut found, &mut pending)?;
+    }
+    Ok(found.into_iter().collect())
+}
+
+fn collect(
+    text: &str,
+    base: &Path,
+    source: &str,
+    found: &mut BTreeSet<PathBuf>,
+    pending: &mut Vec<(PathBuf, String)>,
+) -> Result<()> {
+    for (number, line) in text.lines().enumerate() {
+        let Some((head, words)) = directive(line) else { continue };
+        let file = match head.as_str() {
+            ".include" | ".inc" | ".lib" if !words.is_empty() => {
+                // a .lib line with one word opens a section; with two it loads one
+                if head == ".lib" && words.len() == 1 {
+                    continue;
+                }
+                unquote(words[0])
+            }
+            _ => continue,
+        };
+        let path = base.join(file);
+        if !path.is_file() {
+            bail!("{source}:{}: loaded file {} is missing", number + 1, path.display());
+        }
+        if found.insert(path.clone()) {
+            pending.push((path, source.to_string()));
+        }
+    }
+    Ok(())
+}
+
+/// SHA-256 over the names and contents of the files, so an edit of a model file in place
+/// changes every cache key of the decks that load it.
+pub fn contents_digest(files: &[PathBuf]) -> Result<String> {
+    let mut hasher = Sha256::new();
+    for path in files {
+        let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
+        hasher.update(path.display().to_string().as_bytes());
+        hasher.update([0]);
+        hasher.update((bytes.len() as u64).to_le_bytes());
+        hasher.update(&bytes);
+    }
+    Ok(hex(&hasher.finalize()))
+}
+
+pub fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{b:02x}")).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("invarro-models-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(dir.join("sub")).unwrap();
+        dir
+    }
+
+    #[test]
+    fn section_lines_and_nested_files() {
+        let dir = scratch("section");
+        std::fs::write(dir.join("sub/a.spice"), ".include b.spice\n.param x=1\n").unwrap();
+        std::fs::write(dir.join("sub/b.spice"), ".model m nmos\n").unwrap();
+        std::fs::write(dir.join("c.spice"), "* c\n").unwrap();
+        std::fs::write(
+            dir.join("lib.spice"),
+            "* library\n.lib tt\n.param s=0\n.include sub/a.spice\n.endl tt\n.lib ss\n.include c.spice\n.endl ss\n",
+        )
+        .unwrap();
+        let section = ModelSection::read(&dir.join("lib.spice"), "tt").unwrap();
+        assert_eq!(section.lines.len(), 2);
+        assert_eq!(section.lines[0], ".param s=0");
+
+        let files = loaded_files(&section.text(), &dir).unwrap();
+        assert_eq!(files, vec![dir.join("sub/a.spice"), dir.join("sub/b.spice")]);
+
+        // one changed model value changes the digest
+        let before = contents_digest(&files).unwrap();
+        std::fs::write(dir.join("sub/b.spice"), ".model m nmos vth0=0.5\n").unwrap();
+        assert_ne!(before, contents_digest(&files).unwrap());
+    }
+
+    #[test]
+    fn missing_section_and_files_fail() {
+        let dir = scratch("missing");
+        std::fs::write(dir.join("lib.spice"), ".lib tt\n.include gone.spice\n.endl tt\n").unwrap();
+        let error = ModelSection::read(&dir.join("lib.spice"), "tt").unwrap_err();
+        assert!(error.to_string().contains("gone.spice"), "{error}");
+        assert!(ModelSection::read(&dir.join("lib.spice"), "nokit").is_err());
+        assert!(ModelSection::read(&dir.join("nokit.spice"), "tt").is_err());
+        assert!(loaded_files(".include nokit.spice\n", &dir).is_err());
+    }
+}

@@ -1,0 +1,9 @@
+# Two inverters, for the budget, leave-out and error tests of characterise.
+library = "invarro_test_two_inverters"
+out = "build/test/two_inverters"
+corner = "tt_025C_1v80"
+models = "tt"
+budget = 1000
+refine_rounds = 2
+descriptions = ["../../cells", "cells"]
+cells = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]

@@ -1,0 +1,138 @@
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+use invarro::characterise::{Options, run};
+use invarro::jobs::cache::Entry;
+
+// runs share the cores and one cache folder, so they go one at a time
+static SERIAL: Mutex<()> = Mutex::new(());
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = root().join("build/test").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn options(cell_list: &Path, cache: &Path) -> Options {
+    Options {
+        cell_list: cell_list.to_path_buf(),
+        root: root(),
+        pdk_root: std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into()),
+        exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
+        jobs: 2,
+        cache: cache.to_path_buf(),
+    }
+}
+
+/// The two-inverter list with some keys replaced, written beside the others.
+fn variant(dir: &Path, name: &str, replace: &[(&str, &str)]) -> PathBuf {
+    let mut text = std::fs::read_to_string(root().join("tests/cases/two_inverters.toml")).unwrap();
+    let cases = root().join("tests/cases");
+    text = text.replace("\"../../cells\", \"cells\"", &format!("\"{}\", \"{}\"", root().join("cells").display(), cases.join("cells").display()));
+    text = text.replace("build/test/two_inverters", &dir.join("out").display().to_string());
+    for (from, to) in replace {
+        assert!(text.contains(from), "{from}");
+        text = text.replace(from, to);
+    }
+    let path = dir.join(name);
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+fn sha(path: &Path) -> Vec<u8> {
+    std::fs::read(path).unwrap()
+}
+
+#[test]
+fn bad_inputs_fail_by_name_and_write_nothing() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("bad_inputs");
+    let cache = dir.join("cache");
+    let out = dir.join("out");
+
+    let unknown = variant(&dir, "unknown.toml", &[("sky130_fd_sc_hd__inv_2\"", "sky130_fd_sc_hd__nokit_1\"")]);
+    let error = format!("{:#}", run(&options(&unknown, &cache)).unwrap_err());
+    assert!(error.contains("sky130_fd_sc_hd__nokit_1"), "{error}");
+
+    let garbled = variant(&dir, "garbled.toml", &[("budget = 1000", "budget = = 1000")]);
+    let error = format!("{:#}", run(&options(&garbled, &cache)).unwrap_err());
+    assert!(error.contains("line 6"), "{error}");
+
+    let mut missing_kit = options(&variant(&dir, "kit.toml", &[]), &cache);
+    missing_kit.pdk_root = PathBuf::from("/nonexistent/nokit");
+    let error = format!("{:#}", run(&missing_kit).unwrap_err());
+    assert!(error.contains("/nonexistent/nokit"), "{error}");
+
+    let missing_list = dir.join("nokit.toml");
+    let error = format!("{:#}", run(&options(&missing_list, &cache)).unwrap_err());
+    assert!(error.contains("nokit.toml"), "{error}");
+
+    assert!(!out.exists(), "a failed run wrote {}", out.display());
+}
+
+#[test]
+fn budget_and_leaving_out() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("budget");
+    let cache = dir.join("cache");
+    let signoff_list = root().join("signoff/sample.toml");
+    let signoff_before = sha(&signoff_list);
+
+    // a full run, to learn its transient count
+    let full = run(&options(&variant(&dir, "full.toml", &[]), &cache)).unwrap();
+    assert!(full.left_out.is_empty(), "{:?}", full.left_out);
+    let count = full.transients;
+    let text = std::fs::read_to_string(&full.library).unwrap();
+    assert!(text.contains("cell (\"sky130_fd_sc_hd__inv_2\")"));
+
+    // exactly at the budget it runs; one short, it stops and writes nothing
+    let exact = variant(&dir, "exact.toml", &[("budget = 1000", &format!("budget = {count}"))]);
+    std::fs::remove_dir_all(dir.join("out")).unwrap();
+    assert_eq!(run(&options(&exact, &cache)).unwrap().transients, count);
+    std::fs::remove_dir_all(dir.join("out")).unwrap();
+    let short = variant(&dir, "short.toml", &[("budget = 1000", &format!("budget = {}", count - 1))]);
+    let error = format!("{:#}", run(&options(&short, &cache)).unwrap_err());
+    assert!(error.contains("budget"), "{error}");
+    assert!(!dir.join("out").exists());
+
+    // a garbled transition in one cached result leaves that cell out, and only that cell
+    let mut garbled = 0;
+    for shard in std::fs::read_dir(&cache).unwrap() {
+        for file in std::fs::read_dir(shard.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            let mut entry: Entry = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+            if entry.id.starts_with("sky130_fd_sc_hd__inv_2/timing/round0/0") {
+                entry.result.points[0][0][1] = -1e-12;
+                std::fs::write(&path, serde_json::to_string(&entry).unwrap()).unwrap();
+                garbled += 1;
+            }
+        }
+    }
+    assert_eq!(garbled, 1);
+    let outcome = run(&options(&variant(&dir, "full.toml", &[]), &cache)).unwrap();
+    assert_eq!(outcome.left_out.len(), 1);
+    assert_eq!(outcome.left_out[0].0, "sky130_fd_sc_hd__inv_2");
+    assert!(outcome.left_out[0].1.contains("not positive"), "{}", outcome.left_out[0].1);
+    let text = std::fs::read_to_string(&outcome.library).unwrap();
+    assert!(text.contains("cell (\"sky130_fd_sc_hd__inv_1\")"));
+    assert!(!text.contains("cell (\"sky130_fd_sc_hd__inv_2\")"));
+    assert!(text.contains("Left out: sky130_fd_sc_hd__inv_2"));
+    let report = std::fs::read_to_string(&outcome.report).unwrap();
+    assert!(report.contains("sky130_fd_sc_hd__inv_2: "));
+
+    // the run exits 3 from the command line, and the signoff cell list is untouched
+    let status = std::process::Command::new(env!("CARGO_BIN_EXE_invarro"))
+        .current_dir(root())
+        .args(["characterise", "--jobs", "2", "--cache"])
+        .arg(&cache)
+        .arg(dir.join("full.toml"))
+        .status()
+        .unwrap();
+    assert_eq!(status.code(), Some(3));
+    assert_eq!(sha(&signoff_list), signoff_before);
+}

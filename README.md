@@ -1,0 +1,42 @@
+# Invarro
+
+Invarro characterises sky130_fd_sc_hd cells at the transistor level with ngspice and writes a Liberty
+file. Its NLDM tables come from our own ngspice runs on the kit's netlists, on the kit's index grids
+refined where interpolation between points would miss. LVF sigma tables for within-die mismatch are
+the next step (see `signoff/pending` for what is not built yet). The design is described in
+`doc/`.
+
+## Commands
+
+Both commands do all set-up on a fresh machine of the project's kind (Debian with the chip tools,
+the sky130A kit in `$PDK_ROOT` and libngspice in `/usr/local/lib`).
+
+Characterise the default cell list (`cells/sample.toml`) into `build/sample/tt/`:
+
+    cargo run --release -- characterise cells/sample.toml
+
+Run the tests:
+
+    cargo test --release --locked
+
+`.ci/run` runs the tests, characterises the sample and signs it off.
+
+## Tools it needs
+
+| tool | used for |
+|---|---|
+| libngspice 45 (`/usr/local/lib`) | every simulation, through a hand-written FFI |
+| `sta` (OpenSTA) | reading the written library back in tests |
+| `yosys` | reading the written library back in tests |
+| `signoff` | the project's sign-off: `signoff run signoff/sample.toml` |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`, which lists the parts not built yet.
+
+## Exit status of characterise
+
+| status | meaning |
+|---|---|
+| 0 | every cell of the list is in the library |
+| 3 | the library is written, and the cells that missed a figure are left out and named |
+| 1 | no library is written (a bad cell list or kit file, a budget overrun, a crashed worker) |
