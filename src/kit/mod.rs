@@ -1,2 +1,4 @@
+pub mod grids;
 pub mod header;
+pub mod lef;
 pub mod liberty;
