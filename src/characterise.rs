@@ -9,9 +9,10 @@ use crate::arcs::stimulus::{self, Stimulus, Target, TimingSpec};
 use crate::arcs::{CellList, Description};
 use crate::deck::Template;
 use crate::jobs::cache::{Cache, KeyContext, key};
-use crate::jobs::pool::{Outcome, Pool};
+use crate::jobs::pool::{self, Pool};
 use crate::jobs::{Job, JobResult};
-use crate::kit::header::{Header, KitCell, read_kit_liberty};
+use crate::kit::grids::KitCell;
+use crate::kit::header::{Header, read_kit_liberty};
 use crate::kit::models::{ModelSection, contents_digest, loaded_files};
 use crate::kit::netlist::{Subckt, subckt};
 use crate::liberty::model::{Cell, Direction, Ff, Library, PgPin, Pin, Table, TableKind, Timing};
@@ -85,13 +86,13 @@ struct CellRun {
     done: bool,
 }
 
-struct Context<'a> {
+struct Setting<'a> {
     header: &'a Header,
     thresholds: Thresholds,
     vdd: f64,
 }
 
-impl Context<'_> {
+impl Setting<'_> {
     fn stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
         stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load)
     }
@@ -185,7 +186,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let lef_text = std::fs::read_to_string(&paths.lef).with_context(|| format!("cannot read {}", paths.lef.display()))?;
     let models = ModelSection::read(&paths.models, &list.models)?;
     let template = Template::read(&options.root.join("decks"), "cell.sp")?;
-    let context = Context { header: &header, thresholds: Thresholds::from_header(&header), vdd: header.operating_conditions.voltage };
+    let context = Setting { header: &header, thresholds: Thresholds::from_header(&header), vdd: header.operating_conditions.voltage };
 
     let mut cells = Vec::new();
     for (name, kit) in names.iter().zip(&kit_cells) {
@@ -300,7 +301,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
 
         // cache first, then the workers
         let keys: Vec<String> = jobs.iter().map(|(_, job, _)| key(job, &key_context)).collect();
-        let mut outcomes: Vec<Option<Outcome>> = jobs.iter().zip(&keys).map(|((_, job, _), k)| cache.get(k, job).map(Ok)).collect();
+        let mut outcomes: Vec<Option<pool::Outcome>> = jobs.iter().zip(&keys).map(|((_, job, _), k)| cache.get(k, job).map(Ok)).collect();
         let missing: Vec<usize> = (0..jobs.len()).filter(|&i| outcomes[i].is_none()).collect();
         cached_jobs += jobs.len() - missing.len();
         simulated_jobs += missing.len();
@@ -405,7 +406,7 @@ fn describe_interval(grid: &Grid, mark: &Mark) -> String {
 }
 
 /// Intervals whose centre misses interpolation on any table of the cell.
-fn check_intervals(cell: &mut CellRun, context: &Context) -> Result<Vec<Mark>> {
+fn check_intervals(cell: &mut CellRun, context: &Setting) -> Result<Vec<Mark>> {
     let mut marks = Vec::new();
     'interval: for interval in cell.grid.intervals() {
         let (s0, s1, l0, l1) = cell.grid.corners(interval);
@@ -459,7 +460,7 @@ fn store_capacitance(cell: &mut CellRun, job: &Job, result: &JobResult, vdd: f64
     Ok(())
 }
 
-fn build_cell(cell: &CellRun, context: &Context) -> Result<Cell> {
+fn build_cell(cell: &CellRun, context: &Setting) -> Result<Cell> {
     let description = &cell.description;
     let grid = &cell.grid;
 

@@ -136,3 +136,45 @@ fn budget_and_leaving_out() {
     assert_eq!(status.code(), Some(3));
     assert_eq!(sha(&signoff_list), signoff_before);
 }
+
+/// A kit whose combined models are a copy we may edit, everything else linked to the real one.
+fn editable_kit(dir: &Path) -> PathBuf {
+    let real = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+    let kit = dir.join("pdk");
+    std::fs::create_dir_all(kit.join("sky130A/libs.tech")).unwrap();
+    std::os::unix::fs::symlink(real.join("sky130A/libs.ref"), kit.join("sky130A/libs.ref")).unwrap();
+    let status = std::process::Command::new("cp")
+        .arg("-r")
+        .arg(real.join("sky130A/libs.tech/combined"))
+        .arg(kit.join("sky130A/libs.tech/combined"))
+        .status()
+        .unwrap();
+    assert!(status.success());
+    kit
+}
+
+#[test]
+fn edited_model_file_simulates_again() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("edited_model");
+    let cache = dir.join("cache");
+    let list = root().join("tests/cases/inv_1.toml");
+    let mut options = options(&list, &cache);
+    options.pdk_root = editable_kit(&dir);
+
+    let first = run(&options).unwrap();
+    assert!(first.simulated_jobs > 0);
+    let first_text = std::fs::read_to_string(&first.library).unwrap();
+    let again = run(&options).unwrap();
+    assert_eq!(again.simulated_jobs, 0);
+
+    // the same path and deck text, one threshold parameter of nfet_01v8 moved by 10 mV
+    let parameters = options.pdk_root.join("sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice");
+    let text = std::fs::read_to_string(&parameters).unwrap();
+    let line = ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+corner_factor*0.0}";
+    assert!(text.contains(line));
+    std::fs::write(&parameters, text.replace(line, ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.01+corner_factor*0.0}")).unwrap();
+    let edited = run(&options).unwrap();
+    assert_eq!(edited.cached_jobs, 0, "{edited:?}");
+    assert_ne!(std::fs::read_to_string(&edited.library).unwrap(), first_text);
+}

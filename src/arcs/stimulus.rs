@@ -196,7 +196,7 @@ impl<'a> Timeline<'a> {
     }
 
     fn finish(mut self, stop: f64) -> Stimulus {
-        self.stimulus.stop = stop;
+        self.stimulus.stop = stop + 0.1 * NS;
         self.stimulus
     }
 }
@@ -324,13 +324,10 @@ mod tests {
     #[test]
     fn pwl_of_a_source() {
         let mut source = Source::at(false);
-        source.ramp(1e-9, 0.5e-9, true);
-        source.ramp(3e-9, 1e-9, false);
-        assert_eq!(
-            source.pwl(1.8).unwrap(),
-            vec![(0.0, 0.0), (1e-9, 0.0), (1.5e-9, 1.8), (3e-9, 1.8), (4e-9, 0.0)]
-        );
-        source.ramp(3.5e-9, 1e-9, true);
+        source.ramp(1.0, 0.5, true);
+        source.ramp(3.0, 1.0, false);
+        assert_eq!(source.pwl(1.8).unwrap(), vec![(0.0, 0.0), (1.0, 0.0), (1.5, 1.8), (3.0, 1.8), (4.0, 0.0)]);
+        source.ramp(3.5, 1.0, true);
         assert!(source.pwl(1.8).is_err());
     }
 }

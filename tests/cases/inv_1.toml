@@ -1,0 +1,9 @@
+# inv_1 alone, for the cache test of characterise.
+library = "invarro_test_inv_1"
+out = "build/test/inv_1"
+corner = "tt_025C_1v80"
+models = "tt"
+budget = 1000
+refine_rounds = 2
+descriptions = ["../../cells"]
+cells = ["sky130_fd_sc_hd__inv_1"]
