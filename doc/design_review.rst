@@ -81,3 +81,56 @@ Findings of the design review
      - Decks save only measured nodes, plots are destroyed after each point and the circuit is
        removed after each job.
      - ``tests/ngspice_memory.rs``: 200 loads of the inv_1 deck in one session.
+
+Cases of the second review of the plan
+--------------------------------------
+
+The second review read the plan and found five cases. Each was checked by the shortest run that
+would show it, or by calculation where its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - An edited model file at the same path leaves every cache key as it was, so old results
+       come back.
+     - serious
+     - The key holds a digest of the contents of every file that the deck loads, nested
+       includes followed, and the deck holds the cell's subcircuit text.
+     - ``tests/characterise.rs`` (``edited_model_file_simulates_again``: a 10 mV change of
+       ``sw_vth0`` of nfet_01v8 in a copy of the kit simulates every job again);
+       ``kit::models`` unit test of the digest.
+   * - 2
+     - No setup or hold rule fits a trial whose correct output is quiet (clock gates,
+       edfxtp_1 with DE low).
+     - serious
+     - A quiet-output rule over the whole active phase, and a full pulse for an enabled gate
+       (``doc/checks_to_build.md``).
+     - Not built yet; ``invarro:miss:review2-quiet-output`` on ``signoff/pending``.
+   * - 3
+     - The sigma bound follows the largest sigma of a class, so small entries can be wrong by
+       any factor.
+     - serious
+     - Each point is also judged as a ratio against its own fresh sigma
+       (``doc/checks_to_build.md``).
+     - Not built yet; ``invarro:miss:review2-sigma-ratio``.
+   * - 4
+     - Logic mapping cancels the inverter stages that the path check relies on.
+     - serious
+     - Stages instantiated as cells with ``keep``, and a count check of the mapped netlist.
+     - Not built yet; ``invarro:miss:review2-path-stages``.
+   * - 5
+     - The ring fit cannot separate stage variance from correlation at these lengths and
+       sample counts.
+     - serious
+     - ``s^2`` from the fit with ``k`` at infinity, and shorter rings and more samples until
+       the null's spread is small enough, else undecided.
+     - ``doc/probes/ring_null.py`` (intercept standard deviation 3.59 stages, 33 percent of null
+       sets at or below -1 stage); the bench is not built yet,
+       ``invarro:miss:review2-ring-separation``.

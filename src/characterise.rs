@@ -76,6 +76,7 @@ struct CellRun {
     timing_deck: String,
     capacitance_decks: Vec<(String, String, Stimulus)>,
     capacitance_load: f64,
+    saves: Vec<String>,
     values: HashMap<(u64, u64), Vec<Vec<f64>>>,
     checked: BTreeSet<(u64, u64, u64, u64)>,
     capacitance: BTreeMap<String, [f64; 2]>,
@@ -86,13 +87,13 @@ struct CellRun {
     done: bool,
 }
 
-struct Setting<'a> {
-    header: &'a Header,
+struct Setting {
+    header: Header,
     thresholds: Thresholds,
     vdd: f64,
 }
 
-impl Setting<'_> {
+impl Setting {
     fn stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
         stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load)
     }
@@ -128,10 +129,11 @@ fn render_deck(
     header: &Header,
     stimulus: &Stimulus,
     outputs: &[String],
+    load_pf: f64,
     saves: &[String],
 ) -> Result<String> {
     let vdd = header.operating_conditions.voltage;
-    let loads: Vec<String> = outputs.iter().map(|o| format!("{} {} 0 1e-15", stimulus::load_name(o), stimulus::node(o))).collect();
+    let loads: Vec<String> = outputs.iter().map(|o| format!("{} {} 0 {:e}", stimulus::load_name(o), stimulus::node(o), load_pf * 1e-12)).collect();
     template.render(&[
         ("cell", cell.name.clone()),
         ("purpose", purpose.to_string()),
@@ -170,7 +172,15 @@ fn progress(done: usize, planned: usize, terminal: bool, last_tenth: &mut usize)
     }
 }
 
-pub fn run(options: &Options) -> Result<Outcome> {
+struct Prepared {
+    list: CellList,
+    setting: Setting,
+    cells: Vec<CellRun>,
+    template: Template,
+    models: ModelSection,
+}
+
+fn prepare(options: &Options) -> Result<Prepared> {
     let list = CellList::read(&options.cell_list)?;
     let list_dir = options.cell_list.parent().unwrap_or(Path::new("."));
     let paths = KitPaths::new(&options.pdk_root, &list.corner);
@@ -186,7 +196,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let lef_text = std::fs::read_to_string(&paths.lef).with_context(|| format!("cannot read {}", paths.lef.display()))?;
     let models = ModelSection::read(&paths.models, &list.models)?;
     let template = Template::read(&options.root.join("decks"), "cell.sp")?;
-    let context = Setting { header: &header, thresholds: Thresholds::from_header(&header), vdd: header.operating_conditions.voltage };
+    let context = Setting { header: header.clone(), thresholds: Thresholds::from_header(&header), vdd: header.operating_conditions.voltage };
 
     let mut cells = Vec::new();
     for (name, kit) in names.iter().zip(&kit_cells) {
@@ -215,6 +225,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
             timing_deck: String::new(),
             capacitance_decks: Vec::new(),
             capacitance_load: 0.0,
+            saves: Vec::new(),
             values: HashMap::new(),
             checked: BTreeSet::new(),
             capacitance: BTreeMap::new(),
@@ -225,20 +236,33 @@ pub fn run(options: &Options) -> Result<Outcome> {
             done: false,
         };
         let first = context.stimulus(&cell, cell.grid.slews[0], cell.grid.loads[0]);
-        cell.timing_deck = render_deck(&template, "timing", &models, &cell.description, &cell.subckt, &header, &first, &cell.outputs, &saves)?;
         cell.capacitance_load = cell.grid.loads[0];
+        cell.timing_deck = render_deck(&template, "timing", &models, &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &saves)?;
+        cell.saves = saves.clone();
         for pin in cell.description.capacitances.clone() {
             let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, &pin, cell.capacitance_load);
             let mut pin_saves = saves.clone();
             pin_saves.push(format!("{}#branch", stimulus::source_name(&pin.pin)));
-            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models, &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, &pin_saves)?;
+            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models, &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, cell.capacitance_load, &pin_saves)?;
             cell.capacitance_decks.push((pin.pin.clone(), deck, stimulus));
         }
         cells.push(cell);
     }
+    Ok(Prepared { list, setting: context, cells, template, models })
+}
+
+pub fn run(options: &Options) -> Result<Outcome> {
+    let Prepared { list, setting: context, mut cells, .. } = prepare(options)?;
+    let header = context.header.clone();
 
     // simulator and cache
-    let files = loaded_files(&cells[0].timing_deck, &options.root)?;
+    let mut files = BTreeSet::new();
+    for cell in &cells {
+        for deck in std::iter::once(&cell.timing_deck).chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck)) {
+            files.extend(loaded_files(deck, &options.root)?);
+        }
+    }
+    let files: Vec<PathBuf> = files.into_iter().collect();
     let pool = Pool { exe: options.exe.clone(), run_dir: options.root.join("build/run"), workers: options.jobs.max(1) };
     let key_context = KeyContext { ngspice_version: pool.ngspice_version()?, files_digest: contents_digest(&files)? };
     let cache = Cache::new(&options.cache)?;
@@ -613,4 +637,29 @@ fn report(cells: &[CellRun], left_out: &[(String, String)], transients: usize, s
         }
     }
     text
+}
+
+/// The jobs of one cell's timing transients on the kit's own grid, as characterise sends them,
+/// and the same points as standalone decks for `ngspice -b`.
+pub fn kit_grid_runs(options: &Options, name: &str) -> Result<(Vec<Job>, Vec<String>)> {
+    let prepared = prepare(options)?;
+    let setting = &prepared.setting;
+    let cell = prepared.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))?;
+    let points = cell.grid.points();
+    let mut jobs = Vec::new();
+    for (index, chunk) in points.chunks(POINTS_PER_JOB).enumerate() {
+        let points = chunk
+            .iter()
+            .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, MAX_STEP))
+            .collect::<Result<Vec<_>>>()?;
+        jobs.push(Job { id: format!("{name}/benchmark/{index}"), deck: cell.timing_deck.clone(), seed: None, points });
+    }
+    let mut decks = Vec::new();
+    for &(slew, load) in &points {
+        let stimulus = setting.stimulus(cell, slew, load);
+        let deck = render_deck(&prepared.template, "benchmark", &prepared.models, &cell.description, &cell.subckt, &setting.header, &stimulus, &cell.outputs, load, &cell.saves)?;
+        let body = deck.trim_end().strip_suffix(".end").context("deck does not end with .end")?;
+        decks.push(format!("{body}.control\ntran {MAX_STEP:e} {:e} 0 {MAX_STEP:e}\nquit\n.endc\n.end\n", stimulus.stop));
+    }
+    Ok((jobs, decks))
 }

@@ -168,6 +168,15 @@ fn edited_model_file_simulates_again() {
     let again = run(&options).unwrap();
     assert_eq!(again.simulated_jobs, 0);
 
+    // the written capacitance of A against the input current of a slow ramp
+    let library = invarro::kit::liberty::parse(&first_text, "first").unwrap();
+    let cell = library.subgroup("cell", "sky130_fd_sc_hd__inv_1").unwrap();
+    let written = cell.subgroup("pin", "A").unwrap().number("capacitance").unwrap();
+    let by_current = capacitance_by_current(&options.pdk_root);
+    let ratio = written / by_current;
+    println!("inv_1 A: {written:.6} pF written, {by_current:.6} pF from i / (dV/dt)");
+    assert!((0.8..1.25).contains(&ratio), "ratio {ratio}");
+
     // the same path and deck text, one threshold parameter of nfet_01v8 moved by 10 mV
     let parameters = options.pdk_root.join("sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice");
     let text = std::fs::read_to_string(&parameters).unwrap();
@@ -177,4 +186,32 @@ fn edited_model_file_simulates_again() {
     let edited = run(&options).unwrap();
     assert_eq!(edited.cached_jobs, 0, "{edited:?}");
     assert_ne!(std::fs::read_to_string(&edited.library).unwrap(), first_text);
+}
+
+/// inv_1's input capacitance from the current of a slow ramp into A, `i / (dV/dt)` averaged over
+/// the middle of the ramp, as a second computation beside the library's charge over swing.
+fn capacitance_by_current(pdk_root: &Path) -> f64 {
+    use invarro::kit::models::ModelSection;
+    use invarro::kit::netlist::subckt;
+    use invarro::ngspice::session::Session;
+
+    let models = ModelSection::read(&pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"), "tt").unwrap();
+    let netlist = std::fs::read_to_string(pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")).unwrap();
+    let inverter = subckt(&netlist, "kit", "sky130_fd_sc_hd__inv_1").unwrap();
+    let deck = format!(
+        "* inv_1 input current\n{}{}v_vpwr vpwr 0 1.8\nv_a a 0 pwl(0 0 0.2n 0 2.2n 1.8)\nxdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1\nv_vgnd vgnd 0 0\nc_y y 0 0.5f\n.save a v_a#branch\n.end\n",
+        models.text(),
+        inverter.text
+    );
+    let mut session = Session::new().unwrap();
+    session.load(&deck).unwrap();
+    session.command("tran 1p 2.4n 0 5p").unwrap();
+    let time = session.vector("time").unwrap();
+    let current = session.vector("v_a#branch").unwrap();
+    let slope = 1.8 / 2e-9;
+
+    // rising ramp from 0.2 to 2.2 ns; its middle 0.6 to 1.8 ns, where the gate sees 20 to 80 percent
+    let window: Vec<f64> = time.iter().zip(&current).filter(|(t, _)| **t > 0.6e-9 && **t < 1.8e-9).map(|(_, i)| -i / slope).collect();
+    assert!(window.len() > 20);
+    window.iter().sum::<f64>() / window.len() as f64 * 1e12
 }

@@ -1,0 +1,85 @@
+# Nominal characterisation
+
+`invarro characterise LIST` reads a cell list (`cells/sample.toml`), the kit's tt Liberty for the
+header and the index grids, the kit's netlist for each cell's subcircuit and the kit's LEF for its
+area. It then simulates every cell on its grid with libngspice and writes one Liberty file and a
+short report into the list's `out` folder.
+
+## Decks
+
+Each cell has one timing deck and one capacitance deck for each input, rendered from
+`decks/cell.sp`. A deck holds the models, the cell's subcircuit copied from the kit's netlist, a
+PWL source for every input, a capacitor on every output and `.save` lines for the measured nodes
+only. A worker loads the deck once and drives it over its points with `alter` on the PWL sources
+and on the load capacitors. Every transient runs with `reltol=1e-4`, `trtol=1` and a largest step
+of 10 ps, the smallest slew of the kit's grids. The solver floor against sigma is measured in the
+Monte Carlo work, which sets these tolerances from that measurement.
+
+The models are loaded from the section of `libs.tech/combined/sky130.lib.spice` that the cell
+list names (`tt`). We read the section's own `.param` and `.include` lines and write them into the
+deck with absolute paths, rather than a `.lib` line. With a `.lib` line ngspice reads the files of
+every section of the library. `doc/probes/lib_section_parse.sh` times both on an inverter deck, and
+`tests/ngspice_models.rs` checks that both give the same inverter delay.
+
+## Stimulus
+
+Inputs are straight ramps. The full ramp of a table slew `s` takes
+`s * slew_derate_from_library * 100 / (slew_upper - slew_lower)`, which is 1.67 `s` for the kit's
+20 and 80 percent thresholds, and matches the kit's `normalized_driver_waveform`
+(`tests/measure_header.rs`). Edges that only set up a state use a 10 ps slew.
+
+| cell kind | one transient measures |
+|---|---|
+| combinational (inv_1) | for each arc, the input rising and then falling with the side inputs at their levels |
+| flip-flop with clear (dfrtp_4) | CLK rising with D high (Q rises), CLK rising with D low (Q falls), then Q set high again and RESET_B falling (clear) |
+
+Each measured edge is given a window of `settle_ns + settle_ns_per_pf * load` after its input
+ramp (from the cell's description). The output must sit within 2 percent of its rail at the end of
+the window, so a window too short for the load is an error and not a short transition. Delay runs
+from the input's `input_threshold_pct_*` crossing to the output's `output_threshold_pct_*`
+crossing, and transition is the time between the slew thresholds divided by the derate. Both are
+measured in Rust from the saved vectors.
+
+Pin capacitance is charge over swing. The input under test rises and falls with a 50 ps slew while
+the other inputs hold the levels that the description gives (a flip-flop's clear starts asserted,
+so the state is known), and the charge through its source over each edge and its window, divided
+by the supply, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is their mean.
+
+## Grid refinement
+
+The grid of a cell starts as the kit's `index_1` (input transition) and `index_2` (load). Each
+round simulates the grid points not yet simulated and the centre of every interval not yet
+checked, and compares the centre with the bilinear interpolation of its four corners on every
+table of the transient. Where one misses by more than 0.8 of the signoff bound (5 percent or 2 ps,
+whichever is larger), both axes gain the interval's midpoint. The refined grid is the grid of
+every table of that transient. After `refine_rounds` rounds the remaining misses are listed in the
+report. Before each round the planner adds up the transients it would run and stops with an error,
+writing no library, when the run's total would pass the cell list's `budget`.
+
+## Results and failures
+
+Jobs are cached in `build/cache/` under the SHA-256 of the schema number, the ngspice version, a
+digest of every file that the deck loads (nested includes followed), the deck text and the points
+with their measurement definitions. An entry is used only when it parses and has a finite value
+for every measure of every point.
+
+A job that fails (an ngspice error line, a missing crossing, an unsettled output) fails its cell.
+So does a table that is not usable (a transition that is not positive, a value that is not
+finite). Such a cell is left out of the library, named in its header comments and the report, and
+the run exits with status 3. A worker that dies fails only its job, but the run then writes no
+library and exits 1.
+
+## Writing the library
+
+The header repeats the shipped tt Liberty's units, thresholds, derate, operating conditions,
+voltage maps and driver waveform. Each table carries its own `index_1` and `index_2`, because
+refined grids differ from cell to cell, and each shape has a template named after it
+(`del_1_13_13`). The writer emits the Liberty text itself. liberty-db 0.17.5 starts its output
+with a `**` comment line, which OpenSTA rejects, and the crate is not used. `tests/liberty_writer.rs`
+reads a written library back with OpenSTA (every table value through `report_dcalc`) and Yosys.
+
+Input pins carry `capacitance`, `rise_capacitance` and `fall_capacitance` and the header's
+`default_max_transition`. Output pins carry the largest load of their grid as `max_capacitance`
+and the largest transition of their tables as `max_transition`. Groups of a cell that are not
+characterised yet (dfrtp_4's constraints, power and leakage) are named in a comment inside the
+cell and are not written.
