@@ -395,13 +395,19 @@ pub fn run(options: &Options) -> Result<Outcome> {
     // tables and library
     let mut written = Vec::new();
     let mut left_out = Vec::new();
+    let mut states = Vec::new();
     for cell in &cells {
         let built = match &cell.failure {
             Some(reason) => Err(anyhow::anyhow!("{reason}")),
             None => build_cell(cell, &context),
         };
         match built {
-            Ok(liberty_cell) => written.push(liberty_cell),
+            Ok((liberty_cell, winners)) => {
+                for ((table, state), count) in winners {
+                    states.push(format!("{} {table}: {state} slowest at {count} points", liberty_cell.name));
+                }
+                written.push(liberty_cell);
+            }
             Err(error) => left_out.push((cell.description.name.clone(), format!("{error:#}"))),
         }
     }
@@ -417,8 +423,9 @@ pub fn run(options: &Options) -> Result<Outcome> {
     std::fs::create_dir_all(&out_dir)?;
     let library_path = out_dir.join(format!("{}.lib", list.library));
     let report_path = out_dir.join(format!("{}.report.txt", list.library));
+    crate::liberty::writer::check(&library)?;
     std::fs::write(&library_path, crate::liberty::writer::write(&library))?;
-    std::fs::write(&report_path, report(&cells, &left_out, planned, simulated_jobs, cached_jobs))?;
+    std::fs::write(&report_path, report(&cells, &left_out, &states, planned, simulated_jobs, cached_jobs))?;
     Ok(Outcome { library: library_path, report: report_path, left_out, transients: planned, simulated_jobs, cached_jobs })
 }
 
@@ -441,8 +448,8 @@ fn check_intervals(cell: &mut CellRun, context: &Setting) -> Result<Vec<Mark>> {
         let (sc, lc) = cell.grid.center(interval);
         let stimulus = context.stimulus(cell, sc, lc);
         for (position, (_, target)) in stimulus.measures.iter().enumerate() {
-            let Target::Timing { timing, delay, transition } = *target else { continue };
-            for (slot, kind) in [(0, delay), (1, transition)] {
+            let Target::Timing { timing, delay, transition, .. } = target else { continue };
+            for (slot, kind) in [(0, *delay), (1, *transition)] {
                 let value = |s: f64, l: f64| -> Result<f64> {
                     let values = cell.values.get(&bits(s, l)).context("a grid point was not simulated")?;
                     Ok(values[position][slot] * 1e9)
@@ -450,7 +457,7 @@ fn check_intervals(cell: &mut CellRun, context: &Setting) -> Result<Vec<Mark>> {
                 let corners = [value(s0, l0)?, value(s0, l1)?, value(s1, l0)?, value(s1, l1)?];
                 let center = value(sc, lc)?;
                 if misses(corners, center) {
-                    let spec = &cell.timings[timing];
+                    let spec = &cell.timings[*timing];
                     let mean = corners.iter().sum::<f64>() / 4.0;
                     let what = format!("{} to {} {}: {mean:.5} ns interpolated, {center:.5} ns simulated", spec.related_pin, spec.pin, kind.liberty_name());
                     marks.push((interval, what));
@@ -467,7 +474,7 @@ fn store_capacitance(cell: &mut CellRun, job: &Job, result: &JobResult, vdd: f64
     let (_, _, stimulus) = cell.capacitance_decks.iter().find(|(p, _, _)| *p == pin).context("capacitance deck")?;
     let mut pair = [0.0; 2];
     for ((_, target), values) in stimulus.measures.iter().zip(&result.points[0]) {
-        let Target::Capacitance { edge } = target else { continue };
+        let Target::Capacitance { edge } = *target else { continue };
 
         // the source sinks current while it charges the pin, so a rising edge draws negative charge
         let (slot, charge) = match edge {
@@ -484,7 +491,9 @@ fn store_capacitance(cell: &mut CellRun, job: &Job, result: &JobResult, vdd: f64
     Ok(())
 }
 
-fn build_cell(cell: &CellRun, context: &Setting) -> Result<Cell> {
+/// The cell as Liberty holds it, and for each table built from several side states the number of
+/// points that each state won.
+fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(String, String), usize>)> {
     let description = &cell.description;
     let grid = &cell.grid;
 
@@ -495,26 +504,31 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<Cell> {
         for (j, &load) in grid.loads.iter().enumerate() {
             let values = cell.values.get(&bits(slew, load)).context("a grid point has no result")?;
             let stimulus = context.stimulus(cell, slew, load);
-            for (position, (measure, target)) in stimulus.measures.iter().enumerate() {
-                let Target::Timing { timing, delay, transition } = *target else { continue };
-                let state = match measure {
-                    crate::jobs::Measure::Edge { after, .. } => format!("edge at {after:e} s"),
-                    crate::jobs::Measure::Charge { .. } => continue,
-                };
-                for (slot, kind) in [(0, delay), (1, transition)] {
+            for (position, (_, target)) in stimulus.measures.iter().enumerate() {
+                let Target::Timing { timing, delay, transition, state } = target else { continue };
+                for (slot, kind) in [(0, *delay), (1, *transition)] {
                     let entry = candidates
-                        .entry((timing, kind))
+                        .entry((*timing, kind))
                         .or_insert_with(|| vec![vec![Vec::new(); grid.loads.len()]; grid.slews.len()]);
                     entry[i][j].push((state.clone(), values[position][slot] * 1e9));
                 }
             }
         }
     }
+    let mut winners = BTreeMap::new();
     for ((timing, kind), points) in candidates {
-        let values = points
-            .iter()
-            .map(|row| row.iter().map(|states| slowest(states).map(|s| s.1)).collect::<Result<Vec<_>>>())
-            .collect::<Result<Vec<_>>>()?;
+        let mut values = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
+        for (i, row) in points.iter().enumerate() {
+            for (j, states) in row.iter().enumerate() {
+                let (state, value) = slowest(states)?;
+                values[i][j] = *value;
+                if states.len() > 1 {
+                    let spec = &cell.timings[timing];
+                    let name = format!("{} to {} {}", spec.related_pin, spec.pin, kind.liberty_name());
+                    *winners.entry((name, state.clone())).or_insert(0usize) += 1;
+                }
+            }
+        }
         let table = Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values };
         table.check_shape()?;
         if matches!(kind, TableKind::RiseTransition | TableKind::FallTransition) && table.values.iter().flatten().any(|&v| !(v > 0.0)) {
@@ -581,14 +595,15 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<Cell> {
         clear: ff.clear.clone(),
         preset: ff.preset.clone(),
     });
-    Ok(Cell {
+    let cell = Cell {
         name: description.name.clone(),
         area: cell.area,
         pg_pins: pg_pins(&cell.subckt),
         ff,
         pins,
         comments: description.absent.iter().map(|a| format!("Not characterised yet: {a}")).collect(),
-    })
+    };
+    Ok((cell, winners))
 }
 
 fn pg_pins(subckt: &Subckt) -> Vec<PgPin> {
@@ -613,7 +628,7 @@ fn pg_pins(subckt: &Subckt) -> Vec<PgPin> {
     pins
 }
 
-fn report(cells: &[CellRun], left_out: &[(String, String)], transients: usize, simulated: usize, cached: usize) -> String {
+fn report(cells: &[CellRun], left_out: &[(String, String)], states: &[String], transients: usize, simulated: usize, cached: usize) -> String {
     let mut text = format!("transients planned {transients}, jobs simulated {simulated}, jobs from the cache {cached}\n\n");
     text.push_str("cell | grid | rounds | transients | interpolation misses left\n");
     for cell in cells {
@@ -628,6 +643,12 @@ fn report(cells: &[CellRun], left_out: &[(String, String)], transients: usize, s
         ));
         for miss in &cell.misses_left {
             text.push_str(&format!("  {miss}\n"));
+        }
+    }
+    if !states.is_empty() {
+        text.push_str("\nside states\n");
+        for line in states {
+            text.push_str(&format!("{line}\n"));
         }
     }
     if !left_out.is_empty() {

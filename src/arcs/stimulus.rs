@@ -53,10 +53,10 @@ impl Source {
     }
 }
 
-/// What a measure of a timing deck fills.
-#[derive(Debug, Clone, Copy, PartialEq)]
+/// What a measure of a timing deck fills, and in which side state it was taken.
+#[derive(Debug, Clone, PartialEq)]
 pub enum Target {
-    Timing { timing: usize, delay: TableKind, transition: TableKind },
+    Timing { timing: usize, delay: TableKind, transition: TableKind, state: String },
     Capacitance { edge: Edge },
 }
 
@@ -212,10 +212,11 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
                 for (pin, level) in &arc.side {
                     t = line.set(pin, t, *level) + 0.1 * NS;
                 }
+                let state: Vec<String> = arc.side.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
                 for input in [Edge::Rise, Edge::Fall] {
                     let out = output_edge(input, &arc.sense);
                     let (delay, transition) = kinds_for(out);
-                    let target = Target::Timing { timing: index, delay, transition };
+                    let target = Target::Timing { timing: index, delay, transition, state: state.join(" ") };
                     t = line.switch(&arc.from, t, slew_ns, input == Edge::Rise, &arc.to, out, target);
                 }
             }
@@ -235,20 +236,30 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
 
             // Q rises, then falls, on rising clock edges
             let (rise, fall) = (kinds_for(Edge::Rise), kinds_for(Edge::Fall));
-            t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, Target::Timing { timing: 0, delay: rise.0, transition: rise.1 });
+            let state = ff.clear_pin.as_ref().map(|pin| format!("{pin}=1")).unwrap_or_default();
+            t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, Target::Timing { timing: 0, delay: rise.0, transition: rise.1, state: state.clone() });
             t = line.set(clock, t, false);
             line.set(data, t + 0.05 * NS, false);
             t += 1.0 * NS;
-            t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, Target::Timing { timing: 0, delay: fall.0, transition: fall.1 });
+            t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, Target::Timing { timing: 0, delay: fall.0, transition: fall.1, state });
 
-            // Q high again, then cleared
+            // clear with the clock high and with it low, each from Q high
             if let Some(clear) = &ff.clear_pin {
                 let index = specs.iter().position(|s| s.timing_type.as_deref() == Some("clear")).expect("clear spec");
                 t = line.set(clock, t, false);
                 line.set(data, t + 0.05 * NS, true);
                 t += 1.0 * NS;
                 t = line.set(clock, t, true) + line.settle;
-                t = line.switch(clear, t, slew_ns, false, output, Edge::Fall, Target::Timing { timing: index, delay: fall.0, transition: fall.1 });
+                let target = Target::Timing { timing: index, delay: fall.0, transition: fall.1, state: format!("{clock}=1") };
+                t = line.switch(clear, t, slew_ns, false, output, Edge::Fall, target);
+
+                t = line.set(clear, t, true);
+                t = line.set(clock, t + 0.5 * NS, false);
+                t += 1.0 * NS;
+                t = line.set(clock, t, true) + line.settle;
+                t = line.set(clock, t, false) + 0.5 * NS;
+                let target = Target::Timing { timing: index, delay: fall.0, transition: fall.1, state: format!("{clock}=0") };
+                t = line.switch(clear, t, slew_ns, false, output, Edge::Fall, target);
             }
             line.finish(t)
         }

@@ -31,7 +31,11 @@ Inputs are straight ramps. The full ramp of a table slew `s` takes
 | cell kind | one transient measures |
 |---|---|
 | combinational (inv_1) | for each arc, the input rising and then falling with the side inputs at their levels |
-| flip-flop with clear (dfrtp_4) | CLK rising with D high (Q rises), CLK rising with D low (Q falls), then Q set high again and RESET_B falling (clear) |
+| flip-flop with clear (dfrtp_4) | CLK rising with D high (Q rises), CLK rising with D low (Q falls), then from Q high RESET_B falling with CLK high, and again with CLK low (clear) |
+
+A table measured in more than one side state takes the slowest value at each point, and the
+report counts the points that each state won. In the sample run the clear of dfrtp_4 was slowest
+with CLK low at 68 of 99 points of cell_fall and 87 of 99 of fall_transition.
 
 Each measured edge is given a window of `settle_ns + settle_ns_per_pf * load` after its input
 ramp (from the cell's description). The output must sit within 2 percent of its rail at the end of
