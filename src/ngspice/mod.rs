@@ -1,1 +1,4 @@
+pub mod ffi;
+pub mod session;
 
+pub use session::{Session, resident_bytes};
