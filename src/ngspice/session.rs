@@ -375,7 +375,7 @@ impl Session {
         lock(&SHARED.journal).lines.clear();
     }
 
-    /// Last status text from the SendStat callback, such as `tran: 42.0%`.
+    /// Last status text from the SendStat callback, such as `--ready--`.
     pub fn status(&self) -> String {
         lock(&SHARED.status).clone()
     }
