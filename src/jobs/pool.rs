@@ -32,10 +32,12 @@ fn log_tail(path: &Path, lines: usize) -> String {
 }
 
 impl Worker {
-    fn start(exe: &Path, dir: &Path) -> Result<Worker> {
+    /// Starts a worker in `dir`; the first worker of a run empties the folder's log,
+    /// and a replacement appends to it.
+    fn start(exe: &Path, dir: &Path, first: bool) -> Result<Worker> {
         std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
         let log = dir.join("worker.log");
-        let stderr = std::fs::OpenOptions::new().create(true).append(true).open(&log)?;
+        let stderr = std::fs::OpenOptions::new().create(true).append(!first).write(true).truncate(first).open(&log)?;
         let mut child = Command::new(exe)
             .arg("worker")
             .arg("--dir")
@@ -95,7 +97,7 @@ pub type Outcome = std::result::Result<JobResult, Failure>;
 impl Pool {
     /// The version string of the simulator that the workers link.
     pub fn ngspice_version(&self) -> Result<String> {
-        let worker = Worker::start(&self.exe, &self.run_dir.join("worker-0"))?;
+        let worker = Worker::start(&self.exe, &self.run_dir.join("worker-0"), true)?;
         Ok(worker.version.clone())
     }
 
@@ -113,11 +115,14 @@ impl Pool {
             let dir = self.run_dir.join(format!("worker-{slot}"));
             threads.push(std::thread::spawn(move || {
                 let mut worker: Option<Worker> = None;
+                let mut first = true;
                 loop {
                     let Some((index, job)) = queue.lock().expect("queue lock").pop_front() else { break };
                     let points = job.points.len();
                     if worker.is_none() {
-                        match Worker::start(&exe, &dir) {
+                        let started = Worker::start(&exe, &dir, first);
+                        first = false;
+                        match started {
                             Ok(started) => worker = Some(started),
                             Err(error) => {
                                 let failure = Failure { crashed: true, message: format!("{error:#}") };

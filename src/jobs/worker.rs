@@ -21,6 +21,7 @@ pub fn serve(dir: &std::path::Path) -> Result<()> {
     std::fs::create_dir_all(dir)?;
     std::env::set_current_dir(dir).with_context(|| format!("cannot enter {}", dir.display()))?;
     let mut session = Session::new()?;
+    session.echo_to_stderr(true);
     let stdout = std::io::stdout();
     let mut out = stdout.lock();
     let hello = Reply::Hello { ngspice_version: session.version()? };

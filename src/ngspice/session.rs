@@ -44,6 +44,7 @@ static SHARED: Shared = Shared {
     exit_on_quit: AtomicBool::new(false),
     data_points: AtomicU64::new(0),
     background: AtomicBool::new(false),
+    echo: AtomicBool::new(false),
 };
 
 struct Shared {
@@ -54,6 +55,7 @@ struct Shared {
     exit_on_quit: AtomicBool,
     data_points: AtomicU64,
     background: AtomicBool,
+    echo: AtomicBool,
 }
 
 struct Journal {
@@ -135,6 +137,11 @@ unsafe fn text(raw: *const c_char) -> String {
 // Callbacks
 unsafe extern "C" fn send_char(raw: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
     let line = unsafe { text(raw) };
+
+    // a worker keeps the simulator's output in its log file, which outlives a crash
+    if SHARED.echo.load(Ordering::Relaxed) {
+        eprintln!("{line}");
+    }
     lock(&SHARED.journal).push(line);
     0
 }
@@ -365,6 +372,11 @@ impl Session {
     pub fn analysis_seconds(&mut self) -> Result<f64> {
         let current = self.circuit_analysis_seconds()?.unwrap_or(0.0);
         Ok(self.removed_analysis_seconds + current)
+    }
+
+    /// Copies every line that ngspice prints to stderr as well.
+    pub fn echo_to_stderr(&mut self, on: bool) {
+        SHARED.echo.store(on, Ordering::Relaxed);
     }
 
     pub fn log_tail(&self, lines: usize) -> String {
