@@ -199,4 +199,4 @@ pub fn charge(current: &Wave, from: f64, to: f64) -> Result<f64> {
 }
 
 #[cfg(test)]
-mod tests;
+pub(crate) mod tests;

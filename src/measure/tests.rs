@@ -1,6 +1,7 @@
 use super::*;
 
-fn thresholds(derate: f64) -> Thresholds {
+/// The kit's 50, 20 and 80 percent thresholds with a chosen derate.
+pub(crate) fn thresholds(derate: f64) -> Thresholds {
     Thresholds {
         input_rise: 50.0,
         input_fall: 50.0,
