@@ -79,8 +79,13 @@ Findings of the design review
      - Worker memory grows with every sample.
      - serious
      - Decks save only measured nodes, plots are destroyed after each point and the circuit is
-       removed after each job.
-     - ``tests/ngspice_memory.rs``: 200 loads of the inv_1 deck in one session.
+       removed after each job. ngspice 45 also adds the folder of every included file to
+       ``sourcepath`` on each load and keeps it after ``remcirc``, so loads grow slower and the
+       session larger. ``doc/probes/repeated_loads.sh`` on the command-line simulator took 4.8 s
+       for 10 loads, 21.1 s for 30 and 72.4 s for 60 (run of 2026-12-19). The session therefore
+       writes included files into the deck text itself before it hands the deck to ngspice.
+     - ``tests/ngspice_memory.rs``: 200 loads of the inv_1 deck in one session keep the resident
+       size within 10 percent of that after the tenth, and print the time per load.
 
 Cases of the second review of the plan
 --------------------------------------
