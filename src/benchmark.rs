@@ -25,7 +25,7 @@ pub fn run(workers: &str, pdk_root: &Path) -> Result<()> {
     let (jobs, decks) = kit_grid_runs(&options, CELL)?;
     let points: usize = jobs.iter().map(|j| j.points.len()).sum();
     println!("{CELL}: {points} points of the kit grid in {} jobs, no cache", jobs.len());
-    println!("workers | wall s | ngspice analysis s (sum) | points/s");
+    println!("workers | wall s | ngspice analysis s (sum) | analysis / (wall * workers) | points/s");
 
     for &count in &counts {
         let pool = Pool { exe: options.exe.clone(), run_dir: root.join("build/benchmark/run"), workers: count };
@@ -39,7 +39,7 @@ pub fn run(workers: &str, pdk_root: &Path) -> Result<()> {
                 Err(failure) => bail!("a benchmark job failed: {}", failure.message),
             }
         }
-        println!("{count} | {wall:.1} | {analysis:.1} | {:.2}", points as f64 / wall);
+        println!("{count} | {wall:.1} | {analysis:.1} | {:.2} | {:.2}", analysis / (wall * count as f64), points as f64 / wall);
     }
 
     // one ngspice process a point, one at a time
@@ -55,6 +55,6 @@ pub fn run(workers: &str, pdk_root: &Path) -> Result<()> {
         }
     }
     let wall = start.elapsed().as_secs_f64();
-    println!("ngspice -b, one process a point | {wall:.1} | - | {:.2}", points as f64 / wall);
+    println!("ngspice -b, one process a point | {wall:.1} | | | {:.2}", points as f64 / wall);
     Ok(())
 }

@@ -51,6 +51,7 @@ pub fn serve(dir: &std::path::Path) -> Result<()> {
 }
 
 pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
+    let start = session.analysis_seconds()?;
     if let Some(seed) = job.seed {
         session.command(&format!("setseed {seed}"))?;
     }
@@ -62,10 +63,8 @@ pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
         points.push(values);
         session.destroy_plots()?;
     }
-
-    // ngspice counts analysis time for each circuit
-    let analysis_seconds = session.analysis_seconds()?;
     session.remove_circuit()?;
+    let analysis_seconds = session.analysis_seconds()? - start;
     Ok(JobResult { points, analysis_seconds })
 }
 

@@ -3,20 +3,21 @@
 `invarro benchmark` runs the timing transients of sky130_fd_sc_hd__dfrtp_4 on the kit's 7 by 7
 grid (49 points, the kit's grid without refinement, no cache) through the worker pool with 1, 2
 and 4 workers, and then as one `ngspice -b` process a point, one after another. Each point is one
-transient that clocks Q up and down and then clears it. The pool sends 12 points a job, so the 49
-points make 5 jobs, each of which parses its deck once.
+transient that clocks Q up and down and then clears it twice, with CLK high and with CLK low. The
+pool sends 12 points a job, so the 49 points make 5 jobs, each of which parses its deck once.
 
-Run of 2026-12-19 on the 8-core development machine, `target/release/invarro benchmark`, with other
-builds running beside it:
+Run of 2026-12-19 on the 8-core development machine with nothing else running,
+`target/release/invarro benchmark`:
 
-| workers | wall s | ngspice analysis s (sum over jobs) | points/s |
-|---|---|---|---|
-| 1 | 26.5 | 24.4 | 1.85 |
-| 2 | 14.8 | 26.4 | 3.30 |
-| 4 | 7.0 | 22.5 | 7.03 |
-| `ngspice -b`, one process a point | 46.2 | | 1.06 |
+| workers | wall s | ngspice analysis s (sum over jobs) | analysis / (wall × workers) | points/s |
+|---|---|---|---|---|
+| 1 | 42.4 | 40.5 | 0.95 | 1.15 |
+| 2 | 26.1 | 49.7 | 0.95 | 1.88 |
+| 4 | 13.1 | 48.5 | 0.92 | 3.73 |
+| `ngspice -b`, one process a point | 62.7 | | | 0.78 |
 
-With one worker, 92 percent of the wall time is ngspice's own analysis time. The rest is the five
-parses of the deck (about 0.4 s each) and the measurement. One process a point spends a parse on
-every point, so it is 1.7 times slower than one worker. With 4 workers the five jobs do not divide
-evenly, so one worker runs two of them.
+With one worker, 95 percent of the wall time is ngspice's own analysis time. The rest is the five
+parses of the deck and the measurement in Rust. One process a point spends a parse on every point,
+so it is 1.5 times slower than one worker. Five jobs do not divide evenly over 2 or 4 workers, so
+the speed-up is 1.6 with 2 workers and 3.2 with 4. The characterise runs split their points into
+more jobs than there are workers, which spreads them better.
