@@ -34,8 +34,9 @@ Inputs are straight ramps. The full ramp of a table slew `s` takes
 | flip-flop with clear (dfrtp_4) | CLK rising with D high (Q rises), CLK rising with D low (Q falls), then from Q high RESET_B falling with CLK high, and again with CLK low (clear) |
 
 A table measured in more than one side state takes the slowest value at each point, and the
-report counts the points that each state won. In the sample run the clear of dfrtp_4 was slowest
-with CLK low at 68 of 99 points of cell_fall and 87 of 99 of fall_transition.
+report counts the points that each state won. In the CI run recorded in `doc/budget.md` the clear
+of dfrtp_4 was slowest with CLK low at 68 of 99 points of cell_fall and 87 of 99 of
+fall_transition.
 
 Each measured edge is given a window of `settle_ns + settle_ns_per_pf * load` after its input
 ramp (from the cell's description). The output must sit within 2 percent of its rail at the end of
@@ -87,3 +88,26 @@ Input pins carry `capacitance`, `rise_capacitance` and `fall_capacitance` and th
 and the largest transition of their tables as `max_transition`. Groups of a cell that are not
 characterised yet (dfrtp_4's constraints, power and leakage) are named in a comment inside the
 cell and are not written.
+
+## Against the kit
+
+The kit's tables come from extracted layouts and our netlists are the plain ones, so our delays
+are shorter, most of all on dfrtp_4's internal nodes. Signoff's reference check took the median
+over 1270 entries at 16.9 percent (bar 25 percent) in the CI run recorded in `doc/budget.md`.
+`doc/probes/kit_medians.py` splits signoff's `models/reference.tt.csv` of that run by table:
+
+| cell | arc | table | entries | median error % |
+|---|---|---|---|---|
+| dfrtp_4 | CLK to Q | cell_fall | 99 | 31.0 |
+| dfrtp_4 | CLK to Q | cell_rise | 99 | 34.3 |
+| dfrtp_4 | CLK to Q | fall_transition | 99 | 16.4 |
+| dfrtp_4 | CLK to Q | rise_transition | 99 | 17.5 |
+| dfrtp_4 | RESET_B to Q | cell_fall | 99 | 14.2 |
+| dfrtp_4 | RESET_B to Q | fall_transition | 99 | 19.9 |
+| inv_1 | A to Y | cell_fall | 169 | 14.3 |
+| inv_1 | A to Y | cell_rise | 169 | 20.7 |
+| inv_1 | A to Y | fall_transition | 169 | 6.1 |
+| inv_1 | A to Y | rise_transition | 169 | 8.3 |
+
+Signoff's median runs over our refined grids, so a cell whose grid gains many points (inv_1, 13 by
+13) weighs more in it than one that keeps the kit's 7 by 7.
