@@ -270,12 +270,11 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let mut planned = 0usize;
     let mut simulated_jobs = 0usize;
     let mut cached_jobs = 0usize;
-    let mut crashes = Vec::new();
     let terminal = std::io::stderr().is_terminal();
     let mut round = 0usize;
     loop {
         // jobs of this round
-        let mut jobs: Vec<(usize, Job, Vec<(f64, f64)>)> = Vec::new();
+        let mut jobs: Vec<(usize, Job, Purpose)> = Vec::new();
         for (index, cell) in cells.iter_mut().enumerate() {
             if cell.done || cell.failure.is_some() {
                 continue;
@@ -299,13 +298,13 @@ pub fn run(options: &Options) -> Result<Outcome> {
                     })
                     .collect::<Result<Vec<_>>>()?;
                 let id = format!("{}/timing/round{round}/{chunk_index}", cell.description.name);
-                jobs.push((index, Job { id, deck: cell.timing_deck.clone(), seed: None, points }, chunk.to_vec()));
+                jobs.push((index, Job { id, deck: cell.timing_deck.clone(), seed: None, points }, Purpose::Timing(chunk.to_vec())));
             }
             if round == 0 {
                 for (pin, deck, stimulus) in &cell.capacitance_decks {
                     let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, context.vdd, MAX_STEP)?;
                     let id = format!("{}/capacitance/{pin}", cell.description.name);
-                    jobs.push((index, Job { id, deck: deck.clone(), seed: None, points: vec![point] }, Vec::new()));
+                    jobs.push((index, Job { id, deck: deck.clone(), seed: None, points: vec![point] }, Purpose::Capacitance(pin.clone())));
                     cell.transients += 1;
                 }
             }
@@ -345,24 +344,29 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
 
         // results back to their cells
-        for ((index, job, points), outcome) in jobs.iter().zip(outcomes) {
+        let mut crashes = Vec::new();
+        for ((index, job, purpose), outcome) in jobs.iter().zip(outcomes) {
             let cell = &mut cells[*index];
-            match outcome.expect("every job has an outcome") {
-                Err(failure) if failure.crashed => crashes.push(format!("{}: {}", job.id, failure.message)),
-                Err(failure) => {
+            match (outcome.expect("every job has an outcome"), purpose) {
+                (Err(failure), _) if failure.crashed => crashes.push(format!("{}: {}", job.id, failure.message)),
+                (Err(failure), _) => {
                     cell.failure.get_or_insert(format!("{}: {}", job.id, failure.message));
                 }
-                Ok(result) if points.is_empty() => {
-                    if let Err(error) = store_capacitance(cell, job, &result, context.vdd) {
+                (Ok(result), Purpose::Capacitance(pin)) => {
+                    if let Err(error) = store_capacitance(cell, pin, &result, context.vdd) {
                         cell.failure.get_or_insert(format!("{}: {error:#}", job.id));
                     }
                 }
-                Ok(result) => {
+                (Ok(result), Purpose::Timing(points)) => {
                     for (&(slew, load), values) in points.iter().zip(result.points) {
                         cell.values.insert(bits(slew, load), values);
                     }
                 }
             }
+        }
+
+        if !crashes.is_empty() {
+            bail!("{} job(s) crashed their worker, so no library is written:\n{}", crashes.len(), crashes.join("\n"));
         }
 
         // midpoint checks and refinement
@@ -388,10 +392,6 @@ pub fn run(options: &Options) -> Result<Outcome> {
         }
         round += 1;
     }
-    if !crashes.is_empty() {
-        bail!("{} job(s) crashed their worker, so no library is written:\n{}", crashes.len(), crashes.join("\n"));
-    }
-
     // tables and library
     let mut written = Vec::new();
     let mut left_out = Vec::new();
@@ -427,6 +427,12 @@ pub fn run(options: &Options) -> Result<Outcome> {
     std::fs::write(&library_path, crate::liberty::writer::write(&library))?;
     std::fs::write(&report_path, report(&cells, &left_out, &states, planned, simulated_jobs, cached_jobs))?;
     Ok(Outcome { library: library_path, report: report_path, left_out, transients: planned, simulated_jobs, cached_jobs })
+}
+
+/// What a job's results are for: timing points of the cell's grid, or one pin's capacitance.
+enum Purpose {
+    Timing(Vec<(f64, f64)>),
+    Capacitance(String),
 }
 
 type Mark = (Interval, String);
@@ -469,14 +475,13 @@ fn check_intervals(cell: &mut CellRun, context: &Setting) -> Result<Vec<Mark>> {
     Ok(marks)
 }
 
-fn store_capacitance(cell: &mut CellRun, job: &Job, result: &JobResult, vdd: f64) -> Result<()> {
-    let pin = job.id.rsplit('/').next().unwrap_or_default().to_string();
-    let (_, _, stimulus) = cell.capacitance_decks.iter().find(|(p, _, _)| *p == pin).context("capacitance deck")?;
+fn store_capacitance(cell: &mut CellRun, pin: &str, result: &JobResult, vdd: f64) -> Result<()> {
+    let (_, _, stimulus) = cell.capacitance_decks.iter().find(|(p, _, _)| p == pin).context("capacitance deck")?;
     let mut pair = [0.0; 2];
     for ((_, target), values) in stimulus.measures.iter().zip(&result.points[0]) {
         let Target::Capacitance { edge } = *target else { continue };
 
-        // the source sinks current while it charges the pin, so a rising edge draws negative charge
+        // ngspice counts a source's current positive into its + terminal, so charging the pin reads negative
         let (slot, charge) = match edge {
             Edge::Rise => (0, -values[0]),
             Edge::Fall => (1, values[0]),
@@ -487,7 +492,7 @@ fn store_capacitance(cell: &mut CellRun, job: &Job, result: &JobResult, vdd: f64
         }
         pair[slot] = farads * 1e12;
     }
-    cell.capacitance.insert(pin, pair);
+    cell.capacitance.insert(pin.to_string(), pair);
     Ok(())
 }
 
