@@ -259,7 +259,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
     let mut files = BTreeSet::new();
     for cell in &cells {
         for deck in std::iter::once(&cell.timing_deck).chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck)) {
-            files.extend(loaded_files(deck, &options.root)?);
+            files.extend(loaded_files(deck)?);
         }
     }
     let files: Vec<PathBuf> = files.into_iter().collect();

@@ -33,9 +33,45 @@ impl Template {
     }
 }
 
+/// The file that an `.include` or `.inc` line names, quotes removed.
+pub fn include_target(line: &str) -> Option<String> {
+    let text = line.trim_start();
+    let keyword = text.split_whitespace().next()?;
+    if !keyword.eq_ignore_ascii_case(".include") && !keyword.eq_ignore_ascii_case(".inc") {
+        return None;
+    }
+
+    let rest = text[text.find(char::is_whitespace)?..].trim_start();
+    let target = match rest.chars().next()? {
+        quote @ ('"' | '\'') => rest[1..].split(quote).next()?,
+        _ => rest.split_whitespace().next()?,
+    };
+    (!target.is_empty()).then(|| target.to_string())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn include_targets() {
+        assert_eq!(
+            include_target(".include \"/a b/c.spice\"").as_deref(),
+            Some("/a b/c.spice")
+        );
+        assert_eq!(
+            include_target("  .INC '/x.spice' extra").as_deref(),
+            Some("/x.spice")
+        );
+        assert_eq!(
+            include_target(".include models/y.spice").as_deref(),
+            Some("models/y.spice")
+        );
+        assert_eq!(include_target(".includes"), None);
+        assert_eq!(include_target(".includes x.spice"), None);
+        assert_eq!(include_target(".lib /x.spice tt"), None);
+        assert_eq!(include_target("r1 a b 1k"), None);
+    }
 
     #[test]
     fn fields_filled_and_checked() {

@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use sha2::{Digest, Sha256};
 
+use crate::deck::include_target;
+
 /// The lines of one section of the combined model library, with every include made absolute.
 ///
 /// A deck could name the section with `.lib FILE tt`, but ngspice then reads the files of every
@@ -39,9 +41,18 @@ impl ModelSection {
         let mut inside = false;
         let mut closed = false;
         for (number, line) in text.lines().enumerate() {
+            let place = format!("{}:{}", library.display(), number + 1);
+            if inside && let Some(file) = include_target(line) {
+                let path = base.join(file);
+                if !path.is_file() {
+                    bail!("{place}: included file {} is missing", path.display());
+                }
+                lines.push(format!(".include {}", path.display()));
+                continue;
+            }
             let Some((head, words)) = directive(line) else {
                 if inside && !line.trim().is_empty() && !line.trim_start().starts_with('*') {
-                    bail!("{}:{}: unexpected line in section {section}: {line}", library.display(), number + 1);
+                    bail!("{place}: unexpected line in section {section}: {line}");
                 }
                 continue;
             };
@@ -51,18 +62,8 @@ impl ModelSection {
                     inside = false;
                     closed = true;
                 }
-                ".include" | ".inc" if inside => {
-                    let [file] = words.as_slice() else {
-                        bail!("{}:{}: cannot read {line}", library.display(), number + 1);
-                    };
-                    let path = base.join(unquote(file));
-                    if !path.is_file() {
-                        bail!("{}:{}: included file {} is missing", library.display(), number + 1, path.display());
-                    }
-                    lines.push(format!(".include {}", path.display()));
-                }
                 ".param" if inside => lines.push(line.trim().to_string()),
-                _ if inside => bail!("{}:{}: unexpected line in section {section}: {line}", library.display(), number + 1),
+                _ if inside => bail!("{place}: unexpected line in section {section}: {line}"),
                 _ => {}
             }
         }
@@ -83,44 +84,46 @@ impl ModelSection {
 }
 
 /// Every file that a deck loads, nested includes and libraries followed, in a stable order.
-pub fn loaded_files(deck: &str, base: &Path) -> Result<Vec<PathBuf>> {
+/// The deck itself must name its files by absolute path, because a worker resolves a relative
+/// one against its own run folder.
+pub fn loaded_files(deck: &str) -> Result<Vec<PathBuf>> {
     let mut found = BTreeSet::new();
-    let mut pending: Vec<(PathBuf, String)> = Vec::new();
-    collect(deck, base, "deck", &mut found, &mut pending)?;
-    while let Some((path, _)) = pending.pop() {
+    let mut pending: Vec<PathBuf> = Vec::new();
+    collect(deck, None, "deck", &mut found, &mut pending)?;
+    while let Some(path) = pending.pop() {
         let text = std::fs::read_to_string(&path)
             .with_context(|| format!("cannot read {}", path.display()))?;
         let dir = path.parent().unwrap_or(Path::new(".")).to_path_buf();
-        collect(&text, &dir, &path.display().to_string(), &mut found, &mut pending)?;
+        collect(&text, Some(&dir), &path.display().to_string(), &mut found, &mut pending)?;
     }
     Ok(found.into_iter().collect())
 }
 
 fn collect(
     text: &str,
-    base: &Path,
+    base: Option<&Path>,
     source: &str,
     found: &mut BTreeSet<PathBuf>,
-    pending: &mut Vec<(PathBuf, String)>,
+    pending: &mut Vec<PathBuf>,
 ) -> Result<()> {
     for (number, line) in text.lines().enumerate() {
-        let Some((head, words)) = directive(line) else { continue };
-        let file = match head.as_str() {
-            ".include" | ".inc" | ".lib" if !words.is_empty() => {
-                // a .lib line with one word opens a section; with two it loads one
-                if head == ".lib" && words.len() == 1 {
-                    continue;
-                }
-                unquote(words[0])
-            }
+        let file = match (include_target(line), directive(line)) {
+            (Some(file), _) => file,
+
+            // a .lib line with one word opens a section; with two it loads one
+            (None, Some((head, words))) if head == ".lib" && words.len() == 2 => unquote(words[0]).to_string(),
             _ => continue,
         };
-        let path = base.join(file);
+        let path = match base {
+            Some(base) => base.join(&file),
+            None if Path::new(&file).is_absolute() => PathBuf::from(&file),
+            None => bail!("{source}:{}: {file} is not an absolute path", number + 1),
+        };
         if !path.is_file() {
             bail!("{source}:{}: loaded file {} is missing", number + 1, path.display());
         }
         if found.insert(path.clone()) {
-            pending.push((path, source.to_string()));
+            pending.push(path);
         }
     }
     Ok(())
@@ -170,7 +173,7 @@ mod tests {
         assert_eq!(section.lines.len(), 2);
         assert_eq!(section.lines[0], ".param s=0");
 
-        let files = loaded_files(&section.text(), &dir).unwrap();
+        let files = loaded_files(&section.text()).unwrap();
         assert_eq!(files, vec![dir.join("sub/a.spice"), dir.join("sub/b.spice")]);
 
         // one changed model value changes the digest
@@ -187,6 +190,12 @@ mod tests {
         assert!(error.to_string().contains("gone.spice"), "{error}");
         assert!(ModelSection::read(&dir.join("lib.spice"), "nokit").is_err());
         assert!(ModelSection::read(&dir.join("nokit.spice"), "tt").is_err());
-        assert!(loaded_files(".include nokit.spice\n", &dir).is_err());
+        assert!(loaded_files(".include nokit.spice\n").is_err());
+        assert!(loaded_files(&format!(".include {}\n", dir.join("nokit.spice").display())).is_err());
+
+        // a relative path would resolve against each worker's own folder
+        std::fs::write(dir.join("here.spice"), "* here\n").unwrap();
+        let relative = loaded_files(".include here.spice\n").unwrap_err();
+        assert!(relative.to_string().contains("not an absolute path"), "{relative}");
     }
 }

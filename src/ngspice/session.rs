@@ -13,6 +13,7 @@ use std::sync::{Mutex, MutexGuard};
 use anyhow::{Context, Result, anyhow, bail};
 
 use super::ffi;
+use crate::deck::include_target;
 
 const TAIL_LINES: usize = 20;
 const LOG_CAPACITY: usize = 20_000;
@@ -555,23 +556,6 @@ fn first_word_is(text: &str, word: &str) -> bool {
         .is_some_and(|first| first.eq_ignore_ascii_case(word))
 }
 
-fn include_target(line: &str) -> Option<String> {
-    let text = line.trim_start();
-    if !text
-        .get(..4)
-        .is_some_and(|keyword| keyword.eq_ignore_ascii_case(".inc"))
-    {
-        return None;
-    }
-
-    let rest = text[text.find(char::is_whitespace)?..].trim_start();
-    let target = match rest.chars().next()? {
-        quote @ ('"' | '\'') => rest[1..].split(quote).next()?,
-        _ => rest.split_whitespace().next()?,
-    };
-    (!target.is_empty()).then(|| target.to_string())
-}
-
 // Same order as ngspice: the working directory, then the including file's folder
 fn resolve_include(target: &str, folder: Option<&Path>) -> Option<PathBuf> {
     if target.starts_with(['$', '~']) {
@@ -661,25 +645,6 @@ mod tests {
         let _ = fs::remove_dir_all(&folder);
         fs::create_dir_all(folder.join("models")).unwrap();
         folder
-    }
-
-    #[test]
-    fn include_targets() {
-        assert_eq!(
-            include_target(".include \"/a b/c.spice\"").as_deref(),
-            Some("/a b/c.spice")
-        );
-        assert_eq!(
-            include_target("  .INC '/x.spice' extra").as_deref(),
-            Some("/x.spice")
-        );
-        assert_eq!(
-            include_target(".include models/y.spice").as_deref(),
-            Some("models/y.spice")
-        );
-        assert_eq!(include_target(".includes"), None);
-        assert_eq!(include_target(".lib /x.spice tt"), None);
-        assert_eq!(include_target("r1 a b 1k"), None);
     }
 
     #[test]
