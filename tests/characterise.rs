@@ -31,10 +31,18 @@ fn options(cell_list: &Path, cache: &Path) -> Options {
 
 /// The two-inverter list with some keys replaced, written beside the others.
 fn variant(dir: &Path, name: &str, replace: &[(&str, &str)]) -> PathBuf {
-    let mut text = std::fs::read_to_string(root().join("tests/cases/two_inverters.toml")).unwrap();
+    variant_of("two_inverters.toml", dir, name, replace)
+}
+
+/// A cell list of tests/cases with its folders made absolute, its output moved into `dir/out`
+/// and some keys replaced.
+fn variant_of(base: &str, dir: &Path, name: &str, replace: &[(&str, &str)]) -> PathBuf {
+    let mut text = std::fs::read_to_string(root().join("tests/cases").join(base)).unwrap();
     let cases = root().join("tests/cases");
     text = text.replace("\"../../cells\", \"cells\"", &format!("\"{}\", \"{}\"", root().join("cells").display(), cases.join("cells").display()));
-    text = text.replace("build/test/two_inverters", &dir.join("out").display().to_string());
+    text = text.replace("\"../../cells\"", &format!("\"{}\"", root().join("cells").display()));
+    let out = text.lines().find_map(|l| l.strip_prefix("out = ")).unwrap().to_string();
+    text = text.replace(&out, &format!("\"{}\"", dir.join("out").display()));
     for (from, to) in replace {
         assert!(text.contains(from), "{from}");
         text = text.replace(from, to);
@@ -61,7 +69,7 @@ fn bad_inputs_fail_by_name_and_write_nothing() {
 
     let garbled = variant(&dir, "garbled.toml", &[("budget = 1000", "budget = = 1000")]);
     let error = format!("{:#}", run(&options(&garbled, &cache)).unwrap_err());
-    assert!(error.contains("line 6"), "{error}");
+    assert!(error.contains("line 8"), "{error}");
 
     let mut missing_kit = options(&variant(&dir, "kit.toml", &[]), &cache);
     missing_kit.pdk_root = PathBuf::from("/nonexistent/nokit");
@@ -98,7 +106,8 @@ fn budget_and_leaving_out() {
     let short = variant(&dir, "short.toml", &[("budget = 1000", &format!("budget = {}", count - 1))]);
     let error = format!("{:#}", run(&options(&short, &cache)).unwrap_err());
     assert!(error.contains("budget"), "{error}");
-    assert!(!dir.join("out").exists());
+    assert!(!dir.join("out/invarro_test_two_inverters.lib").exists());
+    assert!(!dir.join("out/invarro_test_two_inverters.report.txt").exists());
 
     // a garbled transition in one cached result leaves that cell out, and only that cell
     let mut garbled = 0;
@@ -142,7 +151,20 @@ fn editable_kit(dir: &Path) -> PathBuf {
     let real = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
     let kit = dir.join("pdk");
     std::fs::create_dir_all(kit.join("sky130A/libs.tech")).unwrap();
-    std::os::unix::fs::symlink(real.join("sky130A/libs.ref"), kit.join("sky130A/libs.ref")).unwrap();
+
+    // signoff extract reads the layouts, Magic's technology and other kits through the same root
+    let link_all_but = |from: &Path, to: &Path, kept: &str| {
+        for entry in std::fs::read_dir(from).unwrap() {
+            let entry = entry.unwrap().path();
+            let name = entry.file_name().unwrap();
+            if name != kept {
+                std::os::unix::fs::symlink(&entry, to.join(name)).unwrap();
+            }
+        }
+    };
+    link_all_but(&real, &kit, "sky130A");
+    link_all_but(&real.join("sky130A"), &kit.join("sky130A"), "libs.tech");
+    link_all_but(&real.join("sky130A/libs.tech"), &kit.join("sky130A/libs.tech"), "combined");
     let status = std::process::Command::new("cp")
         .arg("-r")
         .arg(real.join("sky130A/libs.tech/combined"))
@@ -186,6 +208,100 @@ fn edited_model_file_simulates_again() {
     let edited = run(&options).unwrap();
     assert_eq!(edited.cached_jobs, 0, "{edited:?}");
     assert_ne!(std::fs::read_to_string(&edited.library).unwrap(), first_text);
+}
+
+#[test]
+fn signoff_missing_from_the_path_writes_nothing() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("no_signoff");
+    let list = variant_of("inv_1.toml", &dir, "inv_1.toml", &[]);
+    let empty = dir.join("empty");
+    std::fs::create_dir_all(&empty).unwrap();
+
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_invarro"))
+        .current_dir(root())
+        .env("PATH", &empty)
+        .args(["characterise", "--jobs", "1", "--cache"])
+        .arg(dir.join("cache"))
+        .arg(&list)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("signoff is not on the path"), "{stderr}");
+    assert!(!dir.join("out/invarro_test_inv_1.lib").exists());
+    assert!(!dir.join("cache").exists() || std::fs::read_dir(dir.join("cache")).unwrap().next().is_none());
+}
+
+#[test]
+fn changed_capacitor_simulates_again() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("changed_capacitor");
+    let cache = dir.join("cache");
+
+    // extracted by signoff within the run
+    let extracted = run(&options(&variant_of("inv_1.toml", &dir, "extracted.toml", &[]), &cache)).unwrap();
+    assert!(extracted.simulated_jobs > 0);
+    let extracted_text = std::fs::read_to_string(&extracted.library).unwrap();
+    assert!(extracted_text.contains("netlists extracted from the kit's layouts"));
+
+    // the same netlist copied to a folder of our own comes from the cache, whatever its path
+    let own = dir.join("own");
+    std::fs::create_dir_all(&own).unwrap();
+    let netlist = own.join("sky130_fd_sc_hd__inv_1.spice");
+    std::fs::copy(dir.join("out/extracted/sky130_fd_sc_hd__inv_1.spice"), &netlist).unwrap();
+    let pattern = format!("{}/{{cell}}.spice", own.display());
+    let config = dir.join("signoff.toml");
+    std::fs::write(&config, format!("include = \"signoff/sample.limits.toml\"\n[library]\ncells = [\"sky130_fd_sc_hd__inv_1\"]\nnetlist = \"{pattern}\"\n")).unwrap();
+    let list = variant_of(
+        "inv_1.toml",
+        &dir,
+        "own.toml",
+        &[("netlist = \"extracted\"", &format!("netlist = \"{pattern}\"")), ("signoff/sample.toml", &config.display().to_string())],
+    );
+    let copied = run(&options(&list, &cache)).unwrap();
+    assert_eq!(copied.simulated_jobs, 0, "{copied:?}");
+
+    // one wiring capacitor doubled
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let line = text.lines().find(|l| l.starts_with("Cw") && l.split_whitespace().nth(1) == Some("A") && l.split_whitespace().nth(2) == Some("Y")).unwrap();
+    let farads: f64 = line.split_whitespace().nth(3).unwrap().parse().unwrap();
+    let doubled = format!("{} A Y {:e}", line.split_whitespace().next().unwrap(), 2.0 * farads);
+    std::fs::write(&netlist, text.replace(line, &doubled)).unwrap();
+    let changed = run(&options(&list, &cache)).unwrap();
+    assert_eq!(changed.cached_jobs, 0, "{changed:?}");
+    assert!(changed.simulated_jobs > 0);
+}
+
+#[test]
+fn plain_list_pairs_with_a_plain_configuration() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("plain");
+    let cache = dir.join("cache");
+
+    // the plain list and its configuration, which names no parasitics
+    let config = root().join("tests/cases/signoff/sample_plain.toml");
+    assert!(!std::fs::read_to_string(&config).unwrap().contains("parasitics"));
+    let plain = run(&options(&variant_of("inv_1_plain.toml", &dir, "plain.toml", &[]), &cache)).unwrap();
+    assert!(plain.left_out.is_empty(), "{:?}", plain.left_out);
+    let report = std::fs::read_to_string(&plain.report).unwrap();
+    assert!(report.starts_with("netlist: the kit's plain netlists, judged by tests/cases/signoff/sample_plain.toml against reference_plain_pct"), "{report}");
+    assert!(std::fs::read_to_string(&plain.library).unwrap().contains("ngspice runs on the kit's plain netlists"));
+    assert!(!dir.join("out/extracted").exists());
+
+    // a configuration that simulates the other netlist is refused before anything runs
+    std::fs::remove_dir_all(dir.join("out")).unwrap();
+    let crossed = variant_of("inv_1_plain.toml", &dir, "crossed.toml", &[("tests/cases/signoff/sample_plain.toml", "signoff/sample.toml")]);
+    let error = format!("{:#}", run(&options(&crossed, &cache)).unwrap_err());
+    assert!(error.contains("the kit's plain netlists but signoff/sample.toml simulates netlists extracted"), "{error}");
+    let crossed = variant_of("inv_1.toml", &dir, "crossed.toml", &[("signoff/sample.toml", "tests/cases/signoff/sample_plain.toml")]);
+    let error = format!("{:#}", run(&options(&crossed, &cache)).unwrap_err());
+    assert!(error.contains("simulates the kit's plain netlists for sky130_fd_sc_hd__inv_1"), "{error}");
+    assert!(!dir.join("out").exists());
+
+    // signoff accepts the configuration as written
+    let status = std::process::Command::new("signoff").current_dir(root()).arg("validate").arg(&config).status().unwrap();
+    assert!(status.success());
 }
 
 /// inv_1's input capacitance from the current of a slow ramp into A, `i / (dV/dt)` averaged over

@@ -7,6 +7,8 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+use crate::kit::netlist::NetlistChoice;
+
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(rename_all = "snake_case")]
 pub enum Kind {
@@ -165,6 +167,12 @@ pub struct CellList {
     pub corner: String,
     /// Section of the combined model library.
     pub models: String,
+    /// Netlist of each cell: "extracted" (the default), "plain" or a path holding {cell}.
+    #[serde(default)]
+    pub netlist: NetlistChoice,
+    /// Signoff configuration that judges the library, relative to the project's root. It must
+    /// simulate the netlist that the run characterises, and it serves `signoff extract`.
+    pub signoff: String,
     /// Most transients the run may simulate, refinement included.
     pub budget: usize,
     /// Rounds of grid refinement at most.

@@ -1,3 +1,4 @@
+pub mod extract;
 pub mod grids;
 pub mod header;
 pub mod lef;

@@ -1,8 +1,9 @@
 # Invarro
 
 Invarro characterises sky130_fd_sc_hd cells at the transistor level with ngspice and writes a Liberty
-file. Its NLDM tables come from our own ngspice runs on the kit's netlists, on the kit's index grids
-refined where interpolation between points would miss. LVF sigma tables for within-die mismatch are
+file. Its NLDM tables come from our own ngspice runs on the netlists that `signoff extract` writes
+from the kit's layouts (the kit's plain netlists are an option of the cell list), on the kit's index
+grids refined where interpolation between points would miss. LVF sigma tables for within-die mismatch are
 the next step (see `signoff/pending` for what is not built yet). The design is described in
 `doc/`.
 
@@ -28,7 +29,7 @@ Run the tests:
 | libngspice 45 (`/usr/local/lib`) | every simulation, through a hand-written FFI |
 | `sta` (OpenSTA) | reading the written library back in tests |
 | `yosys` | reading the written library back in tests |
-| `signoff` | the project's sign-off: `signoff run signoff/sample.toml` |
+| `signoff` | the project's sign-off (`signoff run signoff/sample.toml`), and `signoff extract`, which writes the netlists that we characterise |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands on `signoff/pending`, which lists the parts not built yet.
@@ -39,4 +40,4 @@ everything that failed stands on `signoff/pending`, which lists the parts not bu
 |---|---|
 | 0 | every cell of the list is in the library |
 | 3 | the library is written, and the cells that missed a figure are left out and named |
-| 1 | no library is written (a bad cell list or kit file, a budget overrun, a crashed worker) |
+| 1 | no library is written (a bad cell list, kit file or netlist, a failed extraction, a budget overrun, a crashed worker) |
