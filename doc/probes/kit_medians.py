@@ -9,13 +9,16 @@ groups = collections.defaultdict(list)
 every = []
 with open(path) as handle:
     for row in csv.DictReader(handle):
-        error = abs(float(row["own_ps"]) - float(row["kit_ps"])) / abs(float(row["kit_ps"])) * 100
+        error = (float(row["own_ps"]) - float(row["kit_ps"])) / abs(float(row["kit_ps"])) * 100
         groups[(row["cell"], row["arc"], row["table"])].append(error)
         every.append(error)
 if not every:
     sys.exit(f"{path} holds no entries")
-print("| cell | arc | table | entries | median error % |")
-print("|---|---|---|---|---|")
+
+# signoff's figure is the median of the magnitudes; the signed median says which side of the kit we sit
+print("| cell | arc | table | entries | median error % | median signed error % |")
+print("|---|---|---|---|---|---|")
 for (cell, arc, table), errors in sorted(groups.items()):
-    print(f"| {cell} | {arc} | {table} | {len(errors)} | {statistics.median(errors):.1f} |")
-print(f"| all | | | {len(every)} | {statistics.median(every):.2f} |")
+    magnitude = statistics.median(abs(e) for e in errors)
+    print(f"| {cell} | {arc} | {table} | {len(errors)} | {magnitude:.1f} | {statistics.median(errors):+.1f} |")
+print(f"| all | | | {len(every)} | {statistics.median(abs(e) for e in every):.2f} | {statistics.median(every):+.2f} |")

@@ -1,16 +1,47 @@
 # Nominal characterisation
 
 `invarro characterise LIST` reads a cell list (`cells/sample.toml`), the kit's tt Liberty for the
-header and the index grids, the kit's netlist for each cell's subcircuit and the kit's LEF for its
-area. It then simulates every cell on its grid with libngspice and writes one Liberty file and a
-short report into the list's `out` folder.
+header and the index grids, each cell's netlist and the kit's LEF for its area. It then simulates
+every cell on its grid with libngspice and writes one Liberty file and a short report into the
+list's `out` folder.
+
+## Netlists
+
+The kit's tables were characterised on extracted layouts, while the kit's SPICE netlists carry
+neither wiring capacitance nor the junction areas of the transistors (`ad`, `as`, `pd`, `ps`). On
+the plain netlists our dfrtp_4 clock-to-Q delays sit 31 to 34 percent below the kit's. A cell list
+therefore names the netlist that it characterises, and by default that is the extracted one.
+
+| `netlist` | what the decks simulate | signoff's bar for the kit median |
+|---|---|---|
+| `"extracted"` (default) | `CELL.spice` written by `signoff extract` from the kit's layout (Magic, capacitance only) | `reference_extracted_pct` |
+| `"plain"` | the cell's subcircuit in the kit's `sky130_fd_sc_hd.spice` | `reference_plain_pct` |
+| a path holding `{cell}` | a netlist file of our own for each cell | as signoff decides for its `netlist` key |
+
+The list also names the signoff configuration that judges the library (`signoff =
+"signoff/sample.toml"`). Signoff's arcs check compares our tables with its own ngspice runs, so it
+must simulate the same netlist. Before anything is simulated, the run reads from that configuration
+(includes followed, a cell's `[[cell]]` entry before `[library]`) which netlist signoff simulates
+for each cell, and stops when it is not the list's. `signoff/sample.toml` sets `parasitics = "c"`
+for that reason. A configuration that simulates a schematic or an RC extraction is refused, since
+we characterise neither.
+
+For `"extracted"`, the run empties `OUT/extracted`, runs `signoff extract CONFIG CELLS --to
+OUT/extracted --out OUT/extract` with `PDK_ROOT` set to the run's kit, and reads
+`OUT/extracted/CELL.spice`. Extraction takes a few seconds, so every run extracts afresh and no
+netlist is committed. A netlist must hold the cell's subcircuit with the kit's port order and, for an
+extraction, at least one capacitor. A missing `signoff`, a failed extraction, a missing netlist, a
+port list that differs from the kit's or an extraction without capacitors stops the run with the
+cell named, and no library is written. Magic renames the nets inside a cell (`x1/n` becomes
+`x1_n`), so the decks probe ports only and never an internal node.
 
 ## Decks
 
 Each cell has one timing deck and one capacitance deck for each input, rendered from
 `decks/cell.sp`. A deck holds the models, the cell's subcircuit copied from the kit's netlist, a
 PWL source for every input, a capacitor on every output and `.save` lines for the measured nodes
-only. A worker loads the deck once and drives it over its points with `alter` on the PWL sources
+only. The subcircuit is copied into the deck from the cell's netlist, so the cache key of every
+job changes with any element of that netlist. A worker loads the deck once and drives it over its points with `alter` on the PWL sources
 and on the load capacitors. Every transient runs with `reltol=1e-4`, `trtol=1` and a largest step
 of 10 ps, the smallest slew of the kit's grids. The solver floor against sigma is measured in the
 Monte Carlo work, which sets these tolerances from that measurement.
@@ -91,23 +122,42 @@ cell and are not written.
 
 ## Against the kit
 
-The kit's tables come from extracted layouts and our netlists are the plain ones, so our delays
-are shorter, most of all on dfrtp_4's internal nodes. Signoff's reference check took the median
-over 1270 entries at 16.9 percent (bar 25 percent) in the CI run recorded in `doc/budget.md`.
-`doc/probes/kit_medians.py` splits signoff's `models/reference.tt.csv` of that run by table:
+`doc/probes/netlist_medians.sh` characterises the sample on both netlists, runs signoff on each
+and splits signoff's `models/reference.tt.csv` by table with `doc/probes/kit_medians.py`. Its run
+on 2026-12-20 with the code of commit 5f96878, on the 8-core development machine, gave the figures
+below. The
+error is ours against the kit's, and a positive sign means that our value is the larger.
 
-| cell | arc | table | entries | median error % |
-|---|---|---|---|---|
-| dfrtp_4 | CLK to Q | cell_fall | 99 | 31.0 |
-| dfrtp_4 | CLK to Q | cell_rise | 99 | 34.3 |
-| dfrtp_4 | CLK to Q | fall_transition | 99 | 16.4 |
-| dfrtp_4 | CLK to Q | rise_transition | 99 | 17.5 |
-| dfrtp_4 | RESET_B to Q | cell_fall | 99 | 14.2 |
-| dfrtp_4 | RESET_B to Q | fall_transition | 99 | 19.9 |
-| inv_1 | A to Y | cell_fall | 169 | 14.3 |
-| inv_1 | A to Y | cell_rise | 169 | 20.7 |
-| inv_1 | A to Y | fall_transition | 169 | 6.1 |
-| inv_1 | A to Y | rise_transition | 169 | 8.3 |
+| | plain | extracted |
+|---|---|---|
+| signoff configuration | `tests/cases/signoff/sample_plain.toml` | `signoff/sample.toml` (`parasitics = "c"`) |
+| grid of inv_1 (refinement rounds) | 13 by 13 (3) | 10 by 12 (2) |
+| grid of dfrtp_4 (refinement rounds) | 9 by 11 (2) | 8 by 11 (2) |
+| transients | 558 | 421 |
+| signoff reference, median of all entries | 16.91 percent of 1270 (bar 25) | 4.62 percent of 1008 (bar 10) |
+| signoff arcs | 24 of 24 pass | 24 of 24 pass |
+| signoff verdict | SIGNOFF PASS | SIGNOFF PASS |
 
-Signoff's median runs over our refined grids, so a cell whose grid gains many points (inv_1, 13 by
-13) weighs more in it than one that keeps the kit's 7 by 7.
+| cell | arc | table | plain median % | plain signed % | extracted median % | extracted signed % |
+|---|---|---|---|---|---|---|
+| dfrtp_4 | CLK to Q | cell_fall | 31.0 | -31.0 | 5.5 | +5.5 |
+| dfrtp_4 | CLK to Q | cell_rise | 34.3 | -34.3 | 2.2 | +1.2 |
+| dfrtp_4 | CLK to Q | fall_transition | 16.4 | -16.4 | 8.5 | +7.3 |
+| dfrtp_4 | CLK to Q | rise_transition | 17.5 | -17.5 | 2.2 | +1.3 |
+| dfrtp_4 | RESET_B to Q | cell_fall | 14.2 | -14.2 | 0.9 | +0.7 |
+| dfrtp_4 | RESET_B to Q | fall_transition | 19.9 | -19.9 | 4.9 | +2.8 |
+| inv_1 | A to Y | cell_fall | 14.3 | -14.3 | 4.0 | -4.0 |
+| inv_1 | A to Y | cell_rise | 20.7 | +20.7 | 26.3 | +26.3 |
+| inv_1 | A to Y | fall_transition | 6.1 | -6.1 | 3.9 | +0.9 |
+| inv_1 | A to Y | rise_transition | 8.3 | +4.2 | 17.1 | +17.1 |
+
+Extraction brings every dfrtp_4 table and the inv_1 fall tables within 9 percent of the kit. The
+rise of inv_1 goes the other way. It is already slower than the kit's on the plain netlist, and the
+wiring capacitance makes it slower still (+26.3 percent for cell_rise, +17.1 percent for
+rise_transition). We have not found the cause, and nothing run so far separates the pull-up's
+device model from the layout. The signoff bar is the median over every entry, which these two
+tables do not move past 10 percent, and no bar applies to a single table.
+
+Refinement needed fewer points on the extracted netlist (421 transients against 558), and the
+plain inv_1 needed a third round. Signoff's median runs over our refined grids, so a cell whose grid gains many points weighs more in
+it than one that keeps the kit's 7 by 7.
