@@ -87,6 +87,34 @@ Findings of the design review
      - ``tests/ngspice_memory.rs``: 200 loads of the inv_1 deck in one session keep the resident
        size within 10 percent of that after the tenth, and print the time per load.
 
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The hand calculation of the threshold spread, ``sw_mm_vth0 / sqrt(W L)``, leaves out the
+       geometry factor by which nfet_01v8 multiplies its whole ``swx_vth``, mismatch draw
+       included. The factor is 3.0 at inv_1's nfet (W 0.65, L 0.15), so a correct kit would fail
+       the check and a sensitivity sigma built on it would come out near a third of the table.
+       pfet_01v8_hvt adds its draw outside its factor.
+     - serious
+     - The second computation evaluates each device's own ``delvto`` expression, with the
+       ``.param`` lines of its subcircuit, at draws of plus and minus one at its W and L
+       (``kit::variation``).
+     - ``kit::variation`` unit tests on the kit's ``tt_mm`` section: nfet_01v8 at W 0.65, L 0.15
+       gives 32.19 mV per unit draw, 2.9953 times ``sw_mm_vth0 / sqrt(W L)`` (10.75 mV);
+       pfet_01v8_hvt at W 1, L 0.15 gives 14.20 mV, equal to ``sw_mm_vth0 / sqrt(W L)``. The
+       Monte Carlo spread that it is compared with is not built yet
+       (``invarro:kit-variation-report``).
+
 Cases of the second review of the plan
 --------------------------------------
 

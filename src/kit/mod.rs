@@ -5,3 +5,4 @@ pub mod lef;
 pub mod liberty;
 pub mod models;
 pub mod netlist;
+pub mod variation;

@@ -16,7 +16,7 @@ therefore names the netlist that it characterises, and by default that is the ex
 |---|---|---|
 | `"extracted"` (default) | `CELL.spice` written by `signoff extract` from the kit's layout (Magic, capacitance only) | `reference_extracted_pct` |
 | `"plain"` | the cell's subcircuit in the kit's `sky130_fd_sc_hd.spice` | `reference_plain_pct` |
-| a path holding `{cell}` | a netlist file of our own for each cell | as signoff decides for its `netlist` key |
+| a path holding `{cell}` | a netlist file of our own for each cell | `reference_extracted_pct` (see below) |
 
 The list also names the signoff configuration that judges the library (`signoff =
 "signoff/sample.toml"`). Signoff's arcs check compares our tables with its own ngspice runs, so it
@@ -24,7 +24,10 @@ must simulate the same netlist. Before anything is simulated, the run reads from
 (includes followed, a cell's `[[cell]]` entry before `[library]`) which netlist signoff simulates
 for each cell, and stops when it is not the list's. `signoff/sample.toml` sets `parasitics = "c"`
 for that reason. A configuration that simulates a schematic or an RC extraction is refused, since
-we characterise neither.
+we characterise neither. For a path of our own the configuration sets the same path as `netlist`.
+Signoff's help does not say which bar that key gets. In the one run made with it
+(`signoff run --only reference` on 2026-12-20, with `netlist` naming the extracted files of the
+sample) signoff applied `reference_extracted_pct`, and the run report names that limit.
 
 For `"extracted"`, the run empties `OUT/extracted`, runs `signoff extract CONFIG CELLS --to
 OUT/extracted --out OUT/extract` with `PDK_ROOT` set to the run's kit, and reads
