@@ -477,6 +477,10 @@ impl Parameters {
 
     /// The threshold shift of one device per unit mismatch draw, in volts, at W and L in um
     /// and mult 1: half the difference of its delvto at draws +1 and -1.
+    ///
+    /// Every AGAUSS of the device takes the same draw. That fits nfet_01v8 and pfet_01v8_hvt,
+    /// which draw once each, but a device with two independent draws would need their root sum
+    /// of squares instead.
     pub fn threshold_shift_per_draw(&self, device: &str, width: f64, length: f64) -> Result<f64> {
         for (label, size) in [("width", width), ("length", length)] {
             if !(size.is_finite() && size > 0.0) {
