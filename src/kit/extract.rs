@@ -48,6 +48,7 @@ pub fn signoff_netlist(config: &Path, root: &Path, cell: &str) -> Result<Netlist
     let place = config.display();
     match settings {
         Settings { schematic: Some(schematic), .. } => bail!("{place} simulates the schematic {schematic} of {cell}"),
+        Settings { extracted: Some(extracted), .. } => bail!("{place} simulates its own extraction {extracted} of {cell}"),
         Settings { netlist: Some(netlist), .. } => Ok(NetlistChoice::Path(netlist)),
         Settings { parasitics: Some(parasitics), .. } if parasitics == "c" => Ok(NetlistChoice::Extracted),
         Settings { parasitics: Some(parasitics), .. } => bail!("{place} extracts {cell} with parasitics = \"{parasitics}\", and only \"c\" is characterised"),
@@ -60,12 +61,19 @@ struct Settings {
     parasitics: Option<String>,
     netlist: Option<String>,
     schematic: Option<String>,
+    extracted: Option<String>,
 }
 
 impl Settings {
     /// Takes the keys of one table; an empty string takes a setting away.
     fn take(&mut self, table: &toml::Table, place: &str) -> Result<()> {
-        for (key, slot) in [("parasitics", &mut self.parasitics), ("netlist", &mut self.netlist), ("schematic", &mut self.schematic)] {
+        let slots = [
+            ("parasitics", &mut self.parasitics),
+            ("netlist", &mut self.netlist),
+            ("schematic", &mut self.schematic),
+            ("extracted", &mut self.extracted),
+        ];
+        for (key, slot) in slots {
             match table.get(key) {
                 None => {}
                 Some(Value::String(text)) if text.is_empty() => *slot = None,
@@ -148,7 +156,9 @@ mod tests {
         let rc = write("rc.toml", "[library]\nparasitics = \"rc\"\n");
         assert!(format!("{:#}", signoff_netlist(&rc, &root, "a").unwrap_err()).contains("\"rc\""));
         let schematic = write("schematic.toml", "[library]\nschematic = \"cells/{cell}.spice\"\n");
-        assert!(signoff_netlist(&schematic, &root, "a").is_err());
+        assert!(format!("{:#}", signoff_netlist(&schematic, &root, "a").unwrap_err()).contains("schematic"));
+        let own = write("own.toml", "[library]\nparasitics = \"c\"\nextracted = \"own/{cell}.spice\"\n");
+        assert!(format!("{:#}", signoff_netlist(&own, &root, "a").unwrap_err()).contains("own extraction"));
 
         // garbled, missing and looping files fail
         let garbled = write("garbled.toml", "[library]\nparasitics = = \"c\"\n");
