@@ -157,9 +157,17 @@ error is ours against the kit's, and a positive sign means that our value is the
 Extraction brings every dfrtp_4 table and the inv_1 fall tables within 9 percent of the kit. The
 rise of inv_1 goes the other way. It is already slower than the kit's on the plain netlist, and the
 wiring capacitance makes it slower still (+26.3 percent for cell_rise, +17.1 percent for
-rise_transition). We have not found the cause, and nothing run so far separates the pull-up's
-device model from the layout. The signoff bar is the median over every entry, which these two
-tables do not move past 10 percent, and no bar applies to a single table.
+rise_transition). Over the grid the two delay tables of inv_1 move apart as the input slew grows.
+At the largest slew (1.5 ns) and the smallest load our rise delay is 110 ps above the kit's and our
+fall delay 54 ps below it, where it turns negative. That is what an inverter with a lower switching
+point gives, because a slow input ramp reaches a lower threshold later on a falling input and
+earlier on a rising one. `doc/probes/inv_switching_point.sh` (2026-12-20, extracted netlist, tt)
+puts inv_1's DC switching point at 0.798 V. The ramp of a 1.5 ns slew moves 0.72 V per ns, so the
+shift at that corner would follow from a kit switching point some 60 mV higher, for example a
+stronger pull-up in the models that the kit's tables were made with. That last step is an
+inference from our tables, and we have not simulated the kit's older models. The signoff bar is
+the median over every entry, which these two tables do not move past 10 percent, and no bar
+applies to a single table.
 
 Refinement needed fewer points on the extracted netlist (421 transients against 558), and the
 plain inv_1 needed a third round. Signoff's median runs over our refined grids, so a cell whose grid gains many points weighs more in
