@@ -167,7 +167,8 @@ pub struct CellList {
     pub corner: String,
     /// Section of the combined model library.
     pub models: String,
-    /// Netlist of each cell: "extracted" (the default), "plain" or a path holding {cell}.
+    /// Netlist of each cell: "extracted" (the default), "plain" or a path holding {cell},
+    /// relative to the project's root.
     #[serde(default)]
     pub netlist: NetlistChoice,
     /// Signoff configuration that judges the library, relative to the project's root. It must

@@ -16,7 +16,7 @@ therefore names the netlist that it characterises, and by default that is the ex
 |---|---|---|
 | `"extracted"` (default) | `CELL.spice` written by `signoff extract` from the kit's layout (Magic, capacitance only) | `reference_extracted_pct` |
 | `"plain"` | the cell's subcircuit in the kit's `sky130_fd_sc_hd.spice` | `reference_plain_pct` |
-| a path holding `{cell}` | a netlist file of our own for each cell | `reference_extracted_pct` (see below) |
+| a path holding `{cell}`, relative to the project's root | a netlist file of our own for each cell | `reference_extracted_pct` (see below) |
 
 The list also names the signoff configuration that judges the library (`signoff =
 "signoff/sample.toml"`). Signoff's arcs check compares our tables with its own ngspice runs, so it
