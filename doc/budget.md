@@ -36,4 +36,6 @@ from a run of commit 41d4733 with 3 workers on the 8-core machine (2026-12-20).
 
 dfrtp_4 costs about 50 inv_1 transients a point, and with two workers its 180 points take some 85 s
 of the 105 s that characterise needs. The grids differ between the two netlists, so the per-point
-figures mix different slews and loads, and the two runs shared their cores differently.
+figures mix different slews and loads, and the two runs shared their cores differently. On the same
+49 points of the kit's grid, `invarro benchmark` measured 1.04 s a point extracted against 0.83 s
+plain (`doc/performance.md`).
