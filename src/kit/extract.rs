@@ -43,8 +43,14 @@ pub fn extract(config: &Path, cells: &[&str], to: &Path, logs: &Path, root: &Pat
 /// sets one, else `[library]`, with every included file read. A setting that we do not
 /// characterise (a schematic, an RC extraction) is an error.
 pub fn signoff_netlist(config: &Path, root: &Path, cell: &str) -> Result<NetlistChoice> {
+    let mut tables = Tables::default();
+    read_tables(&root.join(config), root, cell, &mut tables, 0)?;
+
+    // a [[cell]] entry wins over [library], in whichever file each stands
     let mut settings = Settings::default();
-    read_settings(&root.join(config), root, cell, &mut settings, 0)?;
+    for (table, place) in tables.library.iter().chain(&tables.cell) {
+        settings.take(table, place)?;
+    }
     let place = config.display();
     match settings {
         Settings { schematic: Some(schematic), .. } => bail!("{place} simulates the schematic {schematic} of {cell}"),
@@ -85,7 +91,15 @@ impl Settings {
     }
 }
 
-fn read_settings(path: &Path, root: &Path, cell: &str, settings: &mut Settings, depth: usize) -> Result<()> {
+/// The `[library]` tables and the cell's `[[cell]]` entries of a configuration and its includes,
+/// each with the file it came from.
+#[derive(Default)]
+struct Tables {
+    library: Vec<(toml::Table, String)>,
+    cell: Vec<(toml::Table, String)>,
+}
+
+fn read_tables(path: &Path, root: &Path, cell: &str, tables: &mut Tables, depth: usize) -> Result<()> {
     if depth > 8 {
         bail!("{}: includes nest deeper than 8 files", path.display());
     }
@@ -103,19 +117,19 @@ fn read_settings(path: &Path, root: &Path, cell: &str, settings: &mut Settings, 
         Some(other) => bail!("{place}: include is {other}"),
     };
     for include in includes {
-        read_settings(&include, root, cell, settings, depth + 1)?;
+        read_tables(&include, root, cell, tables, depth + 1)?;
     }
 
     if let Some(library) = table.get("library") {
         let library = library.as_table().with_context(|| format!("{place}: [library] is no table"))?;
-        settings.take(library, &place)?;
+        tables.library.push((library.clone(), place.clone()));
     }
     if let Some(cells) = table.get("cell") {
         let cells = cells.as_array().with_context(|| format!("{place}: cell is no array of tables"))?;
         for entry in cells {
             let entry = entry.as_table().with_context(|| format!("{place}: a [[cell]] is no table"))?;
             if entry.get("name").and_then(Value::as_str) == Some(cell) {
-                settings.take(entry, &place)?;
+                tables.cell.push((entry.clone(), place.clone()));
             }
         }
     }
@@ -152,6 +166,12 @@ mod tests {
         assert_eq!(signoff_netlist(&mixed, &root, "a").unwrap(), NetlistChoice::Extracted);
         assert_eq!(signoff_netlist(&mixed, &root, "b").unwrap(), NetlistChoice::Plain);
         assert_eq!(signoff_netlist(&mixed, &root, "d").unwrap(), NetlistChoice::Path("own/{cell}.sp".into()));
+
+        // also when the [[cell]] entry stands in an included file and [library] in the top one
+        std::fs::write(root.join("cells.toml"), "[[cell]]\nname = \"b\"\nparasitics = \"\"\n").unwrap();
+        std::fs::write(root.join("top.toml"), "include = [\"limits.toml\", \"cells.toml\"]\n[library]\nparasitics = \"c\"\n").unwrap();
+        assert_eq!(signoff_netlist(Path::new("top.toml"), &root, "b").unwrap(), NetlistChoice::Plain);
+        assert_eq!(signoff_netlist(Path::new("top.toml"), &root, "a").unwrap(), NetlistChoice::Extracted);
 
         let rc = write("rc.toml", "[library]\nparasitics = \"rc\"\n");
         assert!(format!("{:#}", signoff_netlist(&rc, &root, "a").unwrap_err()).contains("\"rc\""));
