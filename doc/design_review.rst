@@ -37,7 +37,7 @@ Findings of the design review
        included, and stops before it simulates past the budget of the cell list. The model
        section is loaded from its own files, which parses in 0.4 s instead of 6.4 s.
      - ``tests/characterise.rs`` (``budget_and_leaving_out``: a list exactly at its budget runs,
-       one transient short stops and writes nothing); the two-core CI run in ``doc/budget.md``.
+       one transient short stops and writes no library or report); the two-core CI run in ``doc/budget.md``.
    * - 4
      - The kit's ``mc`` section loads no sequential cell, because special_nfet_01v8 is defined only
        through ``corners/tt.spice``.

@@ -98,7 +98,7 @@ fn budget_and_leaving_out() {
     let text = std::fs::read_to_string(&full.library).unwrap();
     assert!(text.contains("cell (\"sky130_fd_sc_hd__inv_2\")"));
 
-    // exactly at the budget it runs; one short, it stops and writes nothing
+    // exactly at the budget it runs; one short, it stops and writes no library
     let exact = variant(&dir, "exact.toml", &[("budget = 1000", &format!("budget = {count}"))]);
     std::fs::remove_dir_all(dir.join("out")).unwrap();
     assert_eq!(run(&options(&exact, &cache)).unwrap().transients, count);
