@@ -405,7 +405,8 @@ fn parameter_assignments(statement: &Statement, source: &str) -> Result<Vec<(Str
 pub struct Parameters {
     pub library: PathBuf,
     pub section: String,
-    pub files: Vec<PathBuf>,
+    /// The statements of each included file, kept for the device subcircuits.
+    files: Vec<(String, Vec<Statement>)>,
     assignments: BTreeMap<String, Assignment>,
 }
 
@@ -425,23 +426,25 @@ impl Parameters {
                     let path = PathBuf::from(file);
                     let text = std::fs::read_to_string(&path)
                         .with_context(|| format!("cannot read the model file {}", path.display()))?;
-                    parameters.collect(&text, &path.display().to_string())?;
-                    parameters.files.push(path);
+                    let source = path.display().to_string();
+                    let statements = statements(&text);
+                    parameters.collect(&statements, &source)?;
+                    parameters.files.push((source, statements));
                 }
-                None => parameters.collect(line, &own)?,
+                None => parameters.collect(&statements(line), &own)?,
             }
         }
         Ok(parameters)
     }
 
-    fn collect(&mut self, text: &str, source: &str) -> Result<()> {
+    fn collect(&mut self, statements: &[Statement], source: &str) -> Result<()> {
         let mut depth = 0usize;
-        for statement in statements(text) {
+        for statement in statements {
             match keyword(&statement.text).0.as_str() {
                 ".subckt" => depth += 1,
                 ".ends" => depth = depth.saturating_sub(1),
                 ".param" if depth == 0 => {
-                    for (name, assignment) in parameter_assignments(&statement, source)? {
+                    for (name, assignment) in parameter_assignments(statement, source)? {
                         self.assignments.insert(name, assignment);
                     }
                 }
@@ -496,11 +499,8 @@ impl Parameters {
 
     fn subcircuit(&self, device: &str) -> Result<Subcircuit> {
         let mut found: Vec<Subcircuit> = Vec::new();
-        for path in &self.files {
-            let text = std::fs::read_to_string(path)
-                .with_context(|| format!("cannot read the model file {}", path.display()))?;
-            let source = path.display().to_string();
-            found.extend(Subcircuit::find(&statements(&text), device, &source)?);
+        for (source, statements) in &self.files {
+            found.extend(Subcircuit::find(statements, device, source)?);
         }
 
         match found.len() {
@@ -597,29 +597,24 @@ impl Subcircuit {
 
         // The instance's l, w and mult stand in for the body's `.param l = 1 w = 1` defaults,
         // so those lines are passed over rather than evaluated.
+        let local_or_global = |locals: &BTreeMap<String, f64>, expression: &str| {
+            evaluate(expression, draw, &mut |other| match locals.get(other) {
+                Some(value) => Ok(Some(*value)),
+                None => globals.resolve(other, &mut Vec::new()),
+            })
+        };
         for (name, assignment) in &self.parameters {
             if given.iter().any(|(set, _)| set == name) {
                 continue;
             }
-            let value = evaluate(&assignment.expression, draw, &mut |other| match locals.get(other) {
-                Some(value) => Ok(Some(*value)),
-                None => globals.resolve(other, &mut Vec::new()),
-            })
-            .with_context(|| format!("parameter {name} of {} at {}", self.name, assignment.place))?;
+            let value = local_or_global(&locals, &assignment.expression)
+                .with_context(|| format!("parameter {name} of {} at {}", self.name, assignment.place))?;
             locals.insert(name.clone(), value);
         }
 
-        evaluate(&self.delvto.expression, draw, &mut |other| match locals.get(other) {
-            Some(value) => Ok(Some(*value)),
-            None => globals.resolve(other, &mut Vec::new()),
-        })
-        .with_context(|| format!("delvto of {} at {}", self.name, self.delvto.place))
+        local_or_global(&locals, &self.delvto.expression)
+            .with_context(|| format!("delvto of {} at {}", self.name, self.delvto.place))
     }
-}
-
-/// [`Parameters::threshold_shift_per_draw`] for a section read from the library.
-pub fn threshold_shift_per_draw(library: &Path, section: &str, device: &str, width: f64, length: f64) -> Result<f64> {
-    Parameters::read(library, section)?.threshold_shift_per_draw(device, width, length)
 }
 
 #[cfg(test)]
@@ -800,6 +795,5 @@ mod tests {
         assert!(format!("{device:#}").contains("no subcircuit sky130_fd_pr__nokit_01v8"), "{device:#}");
 
         assert!(Parameters::read(&library(), "nokit").is_err());
-        assert!(threshold_shift_per_draw(&library(), "nokit", "sky130_fd_pr__nfet_01v8", 0.65, 0.15).is_err());
     }
 }
