@@ -8,7 +8,8 @@ use crate::kit::models::ModelSection;
 
 /// Evaluates one parameter expression of the kit. `lookup` gives the value of a name, already
 /// lowercased, or `None` when the name is unknown. Every `agauss(mean, sigma, n)` in the
-/// expression returns `mean + draw * sigma / n`.
+/// expression returns `mean + draw * sigma / n`, and every `gauss(mean, relative, n)` returns
+/// `mean + draw * mean * relative / n`, as ngspice reads them.
 pub fn evaluate(expression: &str, draw: f64, lookup: &mut dyn FnMut(&str) -> Result<Option<f64>>) -> Result<f64> {
     let tokens = tokens(expression)?;
     let mut parser = Parser { expression, tokens, position: 0, draw, lookup };
@@ -187,8 +188,8 @@ impl Parser<'_> {
     fn call(&mut self, name: &str) -> Result<f64> {
         let expression = self.expression;
         let arity = match name {
-            "sqrt" => 1,
-            "agauss" => 3,
+            "sqrt" | "exp" => 1,
+            "agauss" | "gauss" => 3,
             _ => bail!("unknown function {name} in {expression}"),
         };
 
@@ -214,20 +215,24 @@ impl Parser<'_> {
         match name {
             "sqrt" if arguments[0] < 0.0 => bail!("square root of {} in {expression}", arguments[0]),
             "sqrt" => Ok(arguments[0].sqrt()),
-            _ if arguments[2] == 0.0 => bail!("agauss with n = 0 in {expression}"),
-            _ => Ok(arguments[0] + self.draw * arguments[1] / arguments[2]),
+            "exp" => Ok(arguments[0].exp()),
+            _ if arguments[2] == 0.0 => bail!("{name} with n = 0 in {expression}"),
+            "agauss" => Ok(arguments[0] + self.draw * arguments[1] / arguments[2]),
+
+            // ngspice reads gauss's second argument relative to its first, so gauss(0, r, n) is 0
+            _ => Ok(arguments[0] + self.draw * arguments[0] * arguments[1] / arguments[2]),
         }
     }
 }
 
 /// One line of a model file with its `+` continuations joined, comments removed.
 #[derive(Debug, Clone)]
-struct Statement {
-    line: usize,
-    text: String,
+pub(crate) struct Statement {
+    pub(crate) line: usize,
+    pub(crate) text: String,
 }
 
-fn statements(text: &str) -> Vec<Statement> {
+pub(crate) fn statements(text: &str) -> Vec<Statement> {
     let mut statements: Vec<Statement> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = raw.split(';').next().unwrap_or_default().trim();
@@ -245,7 +250,7 @@ fn statements(text: &str) -> Vec<Statement> {
     statements
 }
 
-fn keyword(text: &str) -> (String, &str) {
+pub(crate) fn keyword(text: &str) -> (String, &str) {
     let text = text.trim_start();
     let end = text.find(|c: char| c.is_ascii_whitespace()).unwrap_or(text.len());
     (text[..end].to_ascii_lowercase(), &text[end..])
@@ -254,20 +259,20 @@ fn keyword(text: &str) -> (String, &str) {
 /// `name = value` pairs, several to a line, and the words between them such as the nodes of an
 /// instance. Each word is kept with the number of pairs before it.
 #[derive(Debug, Default)]
-struct Items {
-    pairs: Vec<Pair>,
-    words: Vec<(usize, String)>,
+pub(crate) struct Items {
+    pub(crate) pairs: Vec<Pair>,
+    pub(crate) words: Vec<(usize, String)>,
 }
 
 /// `start` is where the value begins in the text, its brace or quote included.
 #[derive(Debug)]
-struct Pair {
-    name: String,
-    value: String,
-    start: usize,
+pub(crate) struct Pair {
+    pub(crate) name: String,
+    pub(crate) value: String,
+    pub(crate) start: usize,
 }
 
-fn items(text: &str) -> Result<Items> {
+pub(crate) fn items(text: &str) -> Result<Items> {
     let bytes = text.as_bytes();
     let is_name = |b: u8| b.is_ascii_alphanumeric() || b == b'_';
     let skip_space = |mut k: usize| {
@@ -367,12 +372,12 @@ fn word_end(text: &str, start: usize) -> Result<usize> {
 }
 
 #[derive(Debug, Clone)]
-struct Assignment {
-    expression: String,
-    place: String,
+pub(crate) struct Assignment {
+    pub(crate) expression: String,
+    pub(crate) place: String,
 }
 
-fn parameter_assignments(statement: &Statement, source: &str) -> Result<Vec<(String, Assignment)>> {
+pub(crate) fn parameter_assignments(statement: &Statement, source: &str) -> Result<Vec<(String, Assignment)>> {
     let place = format!("{source}:{}", statement.line);
     let (_, rest) = keyword(&statement.text);
     let items = items(rest).with_context(|| format!("{place}: cannot read {}", statement.text))?;
@@ -406,8 +411,8 @@ pub struct Parameters {
     pub library: PathBuf,
     pub section: String,
     /// The statements of each included file, kept for the device subcircuits.
-    files: Vec<(String, Vec<Statement>)>,
-    assignments: BTreeMap<String, Assignment>,
+    pub(crate) files: Vec<(String, Vec<Statement>)>,
+    pub(crate) assignments: BTreeMap<String, Assignment>,
 }
 
 impl Parameters {
@@ -669,11 +674,23 @@ mod tests {
     }
 
     #[test]
+    fn gauss_is_relative_and_exp_wraps_a_draw() {
+        // 2 + 1 * 2 * 0.05 / 1, and a mean of zero never moves
+        assert!(close(plain("gauss(a, 0.05, 1)", 1.0).unwrap(), 2.1));
+        assert!(close(plain("{0.00135} + 1*1*GAUSS(0,0.025,1)", 3.0).unwrap(), 0.00135));
+
+        // the kit's sw_nw_rs_mult: 1 + exp(draw * 0.12)
+        assert!(close(plain("{1.0} + 1*1*EXP(AGAUSS(0,0.12,1))", -1.0).unwrap(), 1.0 + (-0.12f64).exp()));
+        assert!(plain("exp(1, 2)", 0.0).is_err());
+        assert!(plain("gauss(1, 0.1, 0)", 0.0).is_err());
+    }
+
+    #[test]
     fn garbled_expressions_fail() {
         let unknown = plain("a + nokit_vth", 0.0).unwrap_err();
         assert!(unknown.to_string().contains("unknown parameter nokit_vth"), "{unknown}");
-        let function = plain("gauss(0, 1, 1)", 0.0).unwrap_err();
-        assert!(function.to_string().contains("unknown function gauss"), "{function}");
+        let function = plain("unif(0, 1)", 0.0).unwrap_err();
+        assert!(function.to_string().contains("unknown function unif"), "{function}");
         for text in ["(1 + 2", "1 + 2)", "sqrt(a", "{1 + 2)"] {
             let error = plain(text, 0.0).unwrap_err();
             assert!(error.to_string().contains("unbalanced parenthesis"), "{text}: {error}");
