@@ -10,7 +10,7 @@ use crate::arcs::{CellList, Description};
 use crate::deck::Template;
 use crate::jobs::cache::{Cache, KeyContext, key};
 use crate::jobs::pool::{self, Pool};
-use crate::jobs::{Job, JobResult};
+use crate::jobs::{Job, JobResult, Point};
 use crate::kit::grids::KitCell;
 use crate::kit::header::{Header, read_kit_liberty};
 use crate::kit::models::{ModelSection, contents_digest, loaded_files};
@@ -124,7 +124,7 @@ fn port_nodes(subckt: &Subckt, description: &Description) -> Result<String> {
 fn render_deck(
     template: &Template,
     purpose: &str,
-    models: &ModelSection,
+    models: &str,
     cell: &Description,
     subckt: &Subckt,
     header: &Header,
@@ -138,7 +138,7 @@ fn render_deck(
     template.render(&[
         ("cell", cell.name.clone()),
         ("purpose", purpose.to_string()),
-        ("models", models.text()),
+        ("models", models.to_string()),
         ("subckt", subckt.text.clone()),
         ("temp", format!("{}", header.operating_conditions.temperature)),
         ("vdd", format!("{vdd}")),
@@ -262,13 +262,13 @@ fn prepare(options: &Options) -> Result<Prepared> {
         };
         let first = context.stimulus(&cell, cell.grid.slews[0], cell.grid.loads[0]);
         cell.capacitance_load = cell.grid.loads[0];
-        cell.timing_deck = render_deck(&template, "timing", &models, &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &saves)?;
+        cell.timing_deck = render_deck(&template, "timing", &models.text(), &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &saves)?;
         cell.saves = saves.clone();
         for pin in cell.description.capacitances.clone() {
             let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, &pin, cell.capacitance_load);
             let mut pin_saves = saves.clone();
             pin_saves.push(format!("{}#branch", stimulus::source_name(&pin.pin)));
-            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models, &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, cell.capacitance_load, &pin_saves)?;
+            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models.text(), &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, cell.capacitance_load, &pin_saves)?;
             cell.capacitance_decks.push((pin.pin.clone(), deck, stimulus));
         }
         cells.push(cell);
@@ -714,9 +714,25 @@ pub fn kit_grid_runs(options: &Options, name: &str) -> Result<(Vec<Job>, Vec<Str
     let mut decks = Vec::new();
     for &(slew, load) in &points {
         let stimulus = setting.stimulus(cell, slew, load);
-        let deck = render_deck(&prepared.template, "benchmark", &prepared.models, &cell.description, &cell.subckt, &setting.header, &stimulus, &cell.outputs, load, &cell.saves)?;
+        let deck = render_deck(&prepared.template, "benchmark", &prepared.models.text(), &cell.description, &cell.subckt, &setting.header, &stimulus, &cell.outputs, load, &cell.saves)?;
         let body = deck.trim_end().strip_suffix(".end").context("deck does not end with .end")?;
         decks.push(format!("{body}.control\ntran {MAX_STEP:e} {:e} 0 {MAX_STEP:e}\nquit\n.endc\n.end\n", stimulus.stop));
     }
     Ok((jobs, decks))
+}
+
+/// One cell's timing deck with other model lines in place of the list's section, and the points
+/// that drive it at the given slews (ns) and loads (pF). The first point sets the deck's sources.
+pub fn timing_deck(options: &Options, name: &str, purpose: &str, models: &str, points: &[(f64, f64)], max_step: f64) -> Result<(String, Vec<Point>)> {
+    let prepared = prepare(options)?;
+    let setting = &prepared.setting;
+    let cell = prepared.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))?;
+    let &(slew, load) = points.first().context("no points asked for")?;
+    let first = setting.stimulus(cell, slew, load);
+    let deck = render_deck(&prepared.template, purpose, models, &cell.description, &cell.subckt, &setting.header, &first, &cell.outputs, load, &cell.saves)?;
+    let points = points
+        .iter()
+        .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, max_step))
+        .collect::<Result<Vec<_>>>()?;
+    Ok((deck, points))
 }

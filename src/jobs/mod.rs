@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod pool;
+pub mod seeds;
 pub mod worker;
 
 use serde::{Deserialize, Serialize};
