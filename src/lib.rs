@@ -5,5 +5,6 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod ngspice;
+pub mod stats;
 pub mod characterise;
 pub mod benchmark;

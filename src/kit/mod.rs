@@ -1,4 +1,5 @@
 pub mod extract;
+pub mod global;
 pub mod grids;
 pub mod header;
 pub mod lef;

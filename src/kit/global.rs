@@ -1,0 +1,881 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use crate::deck::include_target;
+use crate::kit::models::ModelSection;
+use crate::kit::variation::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, statements};
+use crate::stats::random::Random;
+
+const SECTION: &str = "mc";
+const SPECIAL_NFET_SECTION: &str = "tt";
+const SPECIAL_NFET_PREFIX: &str = "sky130_fd_pr__special_nfet_01v8__";
+const CHECKED_DEVICES: [&str; 2] = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"];
+const RANDOM_FUNCTIONS: [&str; 5] = ["agauss", "gauss", "aunif", "unif", "limit"];
+const PROCESS_SWITCH: &str = "mc_pr_switch";
+const MISMATCH_SWITCH: &str = "mc_mm_switch";
+const INCLUDE_DEPTH: usize = 16;
+
+/// The process parameters of section mc of the combined model library, read once so that
+/// each sample draws every parameter once for the whole die.
+#[derive(Debug, Clone)]
+pub struct DieDraw {
+    library: PathBuf,
+    lines: Vec<SectionLine>,
+    files: Vec<ModelFile>,
+    parameters: Vec<ProcessParameter>,
+    assignments: BTreeMap<String, Assignment>,
+    special_nfet: std::result::Result<Vec<PathBuf>, String>,
+}
+
+/// One top-level `.param` line of the section that draws a value.
+#[derive(Debug, Clone)]
+pub struct ProcessParameter {
+    pub name: String,
+    pub place: String,
+    pub expression: String,
+    sigma: f64,
+    file: usize,
+    line: usize,
+    span: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DieSample {
+    pub seed: u64,
+    pub values: Vec<(String, f64)>,
+    pub models: String,
+}
+
+#[derive(Debug, Clone)]
+enum SectionLine {
+    Param { names: Vec<String>, text: String },
+    Include(usize),
+}
+
+/// An included file of the section. The text of a file with process draws is kept with its
+/// relative includes made absolute, ready to be copied.
+#[derive(Debug, Clone)]
+struct ModelFile {
+    path: PathBuf,
+    text: Option<String>,
+}
+
+/// What reading the section gathers before the checks.
+#[derive(Default)]
+struct Reading {
+    assignments: BTreeMap<String, Assignment>,
+    statements: Vec<(String, Vec<Statement>)>,
+    parameters: Vec<ProcessParameter>,
+}
+
+impl DieDraw {
+    /// Reads section mc of the combined library (sky130.lib.spice).
+    pub fn read(library: &Path) -> Result<DieDraw> {
+        DieDraw::read_section(library, SECTION)
+    }
+
+    fn read_section(library: &Path, section: &str) -> Result<DieDraw> {
+        let models = ModelSection::read(library, section)?;
+        let own = format!("{} section {section}", library.display());
+        let mut reading = Reading::default();
+        let mut lines = Vec::new();
+        let mut files = Vec::new();
+
+        // section lines and the files they include
+        for line in &models.lines {
+            if let Some(target) = include_target(line) {
+                let path = PathBuf::from(target);
+                let index = files.len();
+                let draws = reading.file(&path, Some(index), 0)?;
+                let text = if draws { Some(copy_template(&path)?) } else { None };
+                files.push(ModelFile { path, text });
+                lines.push(SectionLine::Include(index));
+                continue;
+            }
+            let statement = Statement { line: 0, text: line.clone() };
+            let assignments = parameter_assignments(&statement, &own)?;
+            for (name, assignment) in &assignments {
+                if draw_count(&assignment.expression) > 0 {
+                    bail!("{own}: {name} draws in the section's own lines, which are not copied: {line}");
+                }
+                reading.assignments.insert(name.clone(), assignment.clone());
+            }
+            let names: Vec<String> = assignments.into_iter().map(|(name, _)| name).collect();
+            if names.len() > 1 && names.iter().any(|name| name == PROCESS_SWITCH || name == MISMATCH_SWITCH) {
+                bail!("{own}: a switch shares its line with other parameters: {line}");
+            }
+            lines.push(SectionLine::Param { names, text: line.clone() });
+        }
+        for switch in [PROCESS_SWITCH, MISMATCH_SWITCH] {
+            let count = lines
+                .iter()
+                .filter(|line| matches!(line, SectionLine::Param { names, .. } if names[0] == switch))
+                .count();
+            if count != 1 {
+                bail!("{own} sets {switch} {count} times, not once");
+            }
+        }
+
+        check_fet_parameters(&reading, &own)?;
+        let Reading { assignments, parameters, .. } = reading;
+        let mut draw = DieDraw {
+            library: library.to_path_buf(),
+            lines,
+            files,
+            parameters,
+            assignments,
+            special_nfet: special_nfet_files(library).map_err(|error| format!("{error:#}")),
+        };
+
+        // sigma of every draw as ngspice reads its line
+        for index in 0..draw.parameters.len() {
+            let parameter = &draw.parameters[index];
+            let sigma = draw
+                .spread(&parameter.expression)
+                .with_context(|| format!("{}: process parameter {}", parameter.place, parameter.name))?;
+            draw.parameters[index].sigma = sigma;
+        }
+        Ok(draw)
+    }
+
+    pub fn parameters(&self) -> &[ProcessParameter] {
+        &self.parameters
+    }
+
+    /// The standard deviation of the value that ngspice's reading of the kit's line gives, with
+    /// MC_PR_SWITCH at 1 and the section's factors. For `agauss(m, s, n)` that is s/n times the
+    /// factors, and for `gauss(m, r, n)` it is m r/n times the factors, so zero for a mean of
+    /// zero. A draw inside `exp` makes the value c exp(s z) plus a constant, whose standard
+    /// deviation |c| exp(s^2/2) sqrt(exp(s^2) - 1) is given.
+    pub fn sigma(&self, name: &str) -> Result<f64> {
+        let name = name.to_lowercase();
+        self.parameters
+            .iter()
+            .find(|parameter| parameter.name == name)
+            .map(|parameter| parameter.sigma)
+            .ok_or_else(|| anyhow!("section {SECTION} of {} draws no process parameter {name}", self.library.display()))
+    }
+
+    /// Writes the copies into `folder` and returns the model text that a deck inlines: the
+    /// section's own .param lines with MC_PR_SWITCH at 0 (the draws are literal values now) and
+    /// MC_MM_SWITCH at 1 when `mismatch`, else 0, then the section's includes in their order,
+    /// each file with process draws replaced by its copy. With `special_nfet`, the
+    /// special_nfet_01v8 model and mismatch files that section tt includes follow.
+    pub fn sample(&self, seed: u64, folder: &Path, mismatch: bool, special_nfet: bool) -> Result<DieSample> {
+        let values = self.values(seed)?;
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let folder = folder.canonicalize().with_context(|| format!("cannot resolve {}", folder.display()))?;
+
+        // copies
+        let mut copies = BTreeMap::new();
+        for (index, file) in self.files.iter().enumerate() {
+            let Some(text) = &file.text else { continue };
+            let mut lines: Vec<String> = text.split('\n').map(str::to_string).collect();
+            for (parameter, (_, value)) in self.parameters.iter().zip(&values) {
+                if parameter.file != index {
+                    continue;
+                }
+                lines[parameter.line - 1] = format!(".param {} = {value:e}", parameter.name);
+                for extra in &mut lines[parameter.line..parameter.line - 1 + parameter.span] {
+                    if extra.trim_start().starts_with('+') {
+                        *extra = "*".to_string();
+                    }
+                }
+            }
+            let stem = file.path.file_stem().and_then(|stem| stem.to_str()).unwrap_or("models");
+            let copy = folder.join(format!("{stem}.seed{seed}.spice"));
+            if copies.values().any(|earlier| earlier == &copy) {
+                bail!("two files of section {SECTION} with process draws are named {stem}, and their copies would collide");
+            }
+
+            // a worker that loads the same seed's copy never reads a half-written file
+            let partial = folder.join(format!("{stem}.seed{seed}.spice.{}", std::process::id()));
+            std::fs::write(&partial, lines.join("\n")).with_context(|| format!("cannot write {}", partial.display()))?;
+            std::fs::rename(&partial, &copy).with_context(|| format!("cannot write {}", copy.display()))?;
+            copies.insert(index, copy);
+        }
+
+        // model text
+        let mut models = format!(
+            "* section {SECTION} of {}, process parameters drawn once with seed {seed}\n",
+            self.library.display()
+        );
+        for line in &self.lines {
+            let text = match line {
+                SectionLine::Param { names, .. } if names[0] == PROCESS_SWITCH => ".param MC_PR_SWITCH=0".to_string(),
+                SectionLine::Param { names, .. } if names[0] == MISMATCH_SWITCH => {
+                    format!(".param MC_MM_SWITCH={}", u8::from(mismatch))
+                }
+                SectionLine::Param { text, .. } => text.clone(),
+                SectionLine::Include(index) => match copies.get(index) {
+                    Some(copy) => format!(".include \"{}\"", copy.display()),
+                    None => format!(".include \"{}\"", self.files[*index].path.display()),
+                },
+            };
+            models.push_str(&text);
+            models.push('\n');
+        }
+        if special_nfet {
+            let files = self.special_nfet.as_ref().map_err(|reason| anyhow!("{reason}"))?;
+            for path in files {
+                models.push_str(&format!(".include \"{}\"\n", path.display()));
+            }
+        }
+        Ok(DieSample { seed, values, models })
+    }
+
+    fn values(&self, seed: u64) -> Result<Vec<(String, f64)>> {
+        let mut random = Random::new(seed);
+        self.parameters
+            .iter()
+            .map(|parameter| {
+                let z = random.normal();
+                let value = self
+                    .evaluate(&parameter.expression, z)
+                    .with_context(|| format!("{}: process parameter {}", parameter.place, parameter.name))?;
+                if !value.is_finite() {
+                    bail!("{}: process parameter {} is {value} at draw {z}", parameter.place, parameter.name);
+                }
+                Ok((parameter.name.clone(), value))
+            })
+            .collect()
+    }
+
+    fn evaluate(&self, expression: &str, draw: f64) -> Result<f64> {
+        evaluate(expression, draw, &mut |name| self.resolve(name, &mut Vec::new()))
+    }
+
+    /// A name that a process line uses, with MC_PR_SWITCH at 1 and every other parameter at
+    /// the section's value.
+    fn resolve(&self, name: &str, trail: &mut Vec<String>) -> Result<Option<f64>> {
+        if name == PROCESS_SWITCH {
+            return Ok(Some(1.0));
+        }
+        if let Some(parameter) = self.parameters.iter().find(|parameter| parameter.name == name) {
+            bail!("{name} takes its own draw at {}, so a line that uses it cannot be drawn once", parameter.place);
+        }
+        let Some(assignment) = self.assignments.get(name) else {
+            return Ok(None);
+        };
+        if trail.iter().any(|earlier| earlier == name) {
+            bail!("parameter {name} depends on itself through {}", trail.join(", "));
+        }
+        trail.push(name.to_string());
+        let value = evaluate(&assignment.expression, 0.0, &mut |other| self.resolve(other, trail))
+            .with_context(|| format!("parameter {name} at {}", assignment.place));
+        trail.pop();
+        value.map(Some)
+    }
+
+    /// Standard deviation over the draw of a line whose value is linear in it, or a constant
+    /// plus c exp(s z). Any other shape is refused.
+    fn spread(&self, expression: &str) -> Result<f64> {
+        let mut values = [0.0; 5];
+        for (value, z) in values.iter_mut().zip([-2.0, -1.0, 0.0, 1.0, 2.0]) {
+            *value = self.evaluate(expression, z)?;
+        }
+        let steps: Vec<f64> = values.windows(2).map(|pair| pair[1] - pair[0]).collect();
+        let size = values.iter().fold(0.0f64, |largest, value| largest.max(value.abs()));
+
+        // rounding of the evaluation, far below any kit sigma
+        let rounding = 1e-12 * size;
+        if steps.iter().all(|step| (step - steps[0]).abs() <= rounding) {
+            return Ok((values[3] - values[1]).abs() / 2.0);
+        }
+
+        let ratios: Vec<f64> = steps.windows(2).map(|pair| pair[1] / pair[0]).collect();
+        let ratio = ratios[0];
+        if ratio > 0.0 && ratios.iter().all(|other| ((other - ratio) / ratio).abs() <= 1e-9) {
+            let rate = ratio.ln();
+            let scale = steps[2] / (ratio - 1.0);
+            let variance = rate * rate;
+            return Ok(scale.abs() * (variance / 2.0).exp() * variance.exp_m1().sqrt());
+        }
+        bail!("the draw enters {expression} neither linearly nor through one exp, so its sigma is not read")
+    }
+}
+
+impl Reading {
+    /// Reads one file of the section and the files it includes, and reports whether the file
+    /// itself holds process draws. Only a file that the section includes directly (`index`)
+    /// may hold them, since only those are copied. The .param lines of a file included through
+    /// another are only searched for draws, because parameters/invariant.spice, which
+    /// parameters/montecarlo.spice includes, holds a line that does not parse; a name set only
+    /// there counts as unset, which can fail the fet check but never pass it.
+    fn file(&mut self, path: &Path, index: Option<usize>, depth: usize) -> Result<bool> {
+        if depth > INCLUDE_DEPTH {
+            bail!("{} is included more than {INCLUDE_DEPTH} deep", path.display());
+        }
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the model file {}", path.display()))?;
+        let source = path.display().to_string();
+        let folder = path.parent().unwrap_or(Path::new("."));
+        let statements = statements(&text);
+        let spans = spans(&text, &statements);
+        let mut draws = false;
+        let mut subcircuits = 0usize;
+
+        for (statement, span) in statements.iter().zip(&spans) {
+            let place = format!("{source}:{}", statement.line);
+            let (head, _) = keyword(&statement.text);
+            match head.as_str() {
+                ".subckt" => subcircuits += 1,
+                ".ends" => subcircuits = subcircuits.saturating_sub(1),
+                _ if subcircuits > 0 => {}
+                ".include" | ".inc" => {
+                    let target = include_target(&statement.text).with_context(|| format!("{place}: no file in {}", statement.text))?;
+                    self.file(&folder.join(target), None, depth + 1)?;
+                }
+                ".param" if index.is_none() && draw_count(&statement.text) > 0 => {
+                    bail!("{place}: a process draw in a file that the section includes only through another: {}", statement.text);
+                }
+                ".param" if index.is_none() => {}
+                ".param" => {
+                    let assignments = parameter_assignments(statement, &source)?;
+                    let drawn = assignments.iter().any(|(_, assignment)| draw_count(&assignment.expression) > 0);
+                    if let Some(index) = index.filter(|_| drawn) {
+                        let [(name, assignment)] = assignments.as_slice() else {
+                            bail!("{place}: a process draw shares its .param line with other parameters: {}", statement.text);
+                        };
+                        let count = draw_count(&assignment.expression);
+                        if count > 1 {
+                            bail!("{place}: {name} holds {count} draws, and a line with more than one draw is not read: {}", statement.text);
+                        }
+                        self.parameters.push(ProcessParameter {
+                            name: name.clone(),
+                            place: place.clone(),
+                            expression: assignment.expression.clone(),
+                            sigma: f64::NAN,
+                            file: index,
+                            line: statement.line,
+                            span: *span,
+                        });
+                        draws = true;
+                    }
+                    for (name, assignment) in assignments {
+                        self.assignments.insert(name, assignment);
+                    }
+                }
+                _ if draw_count(&statement.text) > 0 => {
+                    bail!("{place}: a draw at the top level outside a .param line is not read: {}", statement.text);
+                }
+                _ => {}
+            }
+        }
+        self.statements.push((source, statements));
+        Ok(draws)
+    }
+}
+
+/// The number of physical lines of each statement: its first line and its `+` continuations,
+/// with any comment lines between them.
+fn spans(text: &str, statements: &[Statement]) -> Vec<usize> {
+    let raw: Vec<&str> = text.lines().collect();
+    statements
+        .iter()
+        .map(|statement| {
+            let mut last = statement.line;
+            for (offset, line) in raw[statement.line..].iter().enumerate() {
+                let line = line.split(';').next().unwrap_or_default().trim();
+                if line.starts_with('+') {
+                    last = statement.line + offset + 1;
+                } else if !(line.is_empty() || line.starts_with('*')) {
+                    break;
+                }
+            }
+            last - statement.line + 1
+        })
+        .collect()
+}
+
+/// The file's text with every relative include made absolute, so that its copy elsewhere
+/// loads the same files. The line count stays.
+fn copy_template(path: &Path) -> Result<String> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the model file {}", path.display()))?;
+    let folder = path.parent().unwrap_or(Path::new("."));
+    let mut lines = Vec::new();
+    for (number, line) in text.split('\n').enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let head = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
+        let target = match head.as_str() {
+            ".include" | ".inc" => include_target(line),
+            ".lib" if words.len() == 3 => Some(words[1].trim_matches(|c| c == '"' || c == '\'').to_string()),
+            _ => None,
+        };
+        match target {
+            Some(target) if !Path::new(&target).is_absolute() => {
+                let absolute = folder.join(&target);
+                if !absolute.is_file() {
+                    bail!("{}:{}: included file {} is missing", path.display(), number + 1, absolute.display());
+                }
+                let rest = if head == ".lib" { format!(" {}", words[2]) } else { String::new() };
+                lines.push(format!("{} \"{}\"{rest}", words[0], absolute.display()));
+            }
+            _ => lines.push(line.to_string()),
+        }
+    }
+    Ok(lines.join("\n"))
+}
+
+/// Names in an expression, lowercased, each with whether a call's `(` follows it.
+fn names(text: &str) -> Vec<(String, bool)> {
+    let chars: Vec<char> = text.chars().collect();
+    let part = |c: char| c.is_alphanumeric() || c == '_' || c == '.';
+    let mut found = Vec::new();
+    let mut i = 0;
+    while i < chars.len() {
+        if !part(chars[i]) {
+            i += 1;
+            continue;
+        }
+        let start = i;
+        while i < chars.len() && part(chars[i]) {
+            i += 1;
+        }
+        if chars[start].is_alphabetic() || chars[start] == '_' {
+            let name: String = chars[start..i].iter().collect::<String>().to_lowercase();
+            let call = chars[i..].iter().find(|c| !c.is_whitespace()) == Some(&'(');
+            found.push((name, call));
+        }
+    }
+    found
+}
+
+fn draw_count(text: &str) -> usize {
+    names(text)
+        .iter()
+        .filter(|(name, call)| *call && RANDOM_FUNCTIONS.contains(&name.as_str()))
+        .count()
+}
+
+/// Every name that the checked fet subcircuits use must be one of their own or set at the top
+/// level of a file of the section. ngspice would stop on a missing one only when a deck places
+/// the device, which a sample deck of another cell may never do.
+fn check_fet_parameters(reading: &Reading, own: &str) -> Result<()> {
+    let set: BTreeSet<&str> = reading.assignments.keys().map(String::as_str).collect();
+    let mut missing: Vec<String> = Vec::new();
+    let mut reported = BTreeSet::new();
+
+    for device in CHECKED_DEVICES {
+        let mut found = Vec::new();
+        for (source, statements) in &reading.statements {
+            found.extend(subcircuit(statements, device).map(|(header, body)| (source, header, body)));
+        }
+        let (source, header, body) = match found.len() {
+            1 => found.remove(0),
+            count => bail!("{own} defines subcircuit {device} {count} times, not once"),
+        };
+
+        // defaults on the .subckt line and the body's .param lines
+        let mut locals: BTreeSet<String> = items(keyword(&header.text).1)
+            .with_context(|| format!("{source}:{}: cannot read {}", header.line, header.text))?
+            .pairs
+            .into_iter()
+            .map(|pair| pair.name)
+            .collect();
+        let mut uses: Vec<(usize, String)> = Vec::new();
+        for statement in body {
+            let place = format!("{source}:{}", statement.line);
+            if keyword(&statement.text).0 == ".param" {
+                for (name, assignment) in parameter_assignments(statement, source)? {
+                    locals.insert(name);
+                    uses.push((statement.line, assignment.expression));
+                }
+            } else {
+                let items = items(&statement.text).with_context(|| format!("{place}: cannot read {}", statement.text))?;
+                uses.extend(items.pairs.into_iter().map(|pair| (statement.line, pair.value)));
+            }
+        }
+
+        for (line, expression) in uses {
+            for (name, call) in names(&expression) {
+                if call || locals.contains(&name) || set.contains(name.as_str()) || !reported.insert(name.clone()) {
+                    continue;
+                }
+                missing.push(format!("{name} (first used by {device} at {source}:{line})"));
+            }
+        }
+    }
+    if !missing.is_empty() {
+        bail!("{own} sets no parameter {}", missing.join(", "));
+    }
+    Ok(())
+}
+
+/// The header and body of a top-level subcircuit, if the statements define it.
+fn subcircuit<'a>(statements: &'a [Statement], device: &str) -> Option<(&'a Statement, &'a [Statement])> {
+    let mut depth = 0usize;
+    for (index, statement) in statements.iter().enumerate() {
+        let (head, rest) = keyword(&statement.text);
+        match head.as_str() {
+            ".subckt" if depth == 0 && keyword(rest).0 == device => {
+                let body = &statements[index + 1..];
+                let end = body.iter().position(|later| keyword(&later.text).0 == ".ends").unwrap_or(body.len());
+                return Some((statement, &body[..end]));
+            }
+            ".subckt" => depth += 1,
+            ".ends" => depth = depth.saturating_sub(1),
+            _ => {}
+        }
+    }
+    None
+}
+
+/// The special_nfet_01v8 model and mismatch files, from the include lines of the files of
+/// section tt, made absolute.
+fn special_nfet_files(library: &Path) -> Result<Vec<PathBuf>> {
+    let section = ModelSection::read(library, SPECIAL_NFET_SECTION)?;
+    let mut found = Vec::new();
+    for line in &section.lines {
+        let Some(target) = include_target(line) else { continue };
+        let path = PathBuf::from(target);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        let folder = path.parent().unwrap_or(Path::new("."));
+        for (number, inner) in text.lines().enumerate() {
+            let Some(inner_target) = include_target(inner) else { continue };
+            let named = Path::new(&inner_target)
+                .file_name()
+                .and_then(|name| name.to_str())
+                .is_some_and(|name| name.starts_with(SPECIAL_NFET_PREFIX));
+            if named {
+                let file = folder.join(&inner_target);
+                let absolute = file
+                    .canonicalize()
+                    .with_context(|| format!("{}:{}: cannot find {}", path.display(), number + 1, file.display()))?;
+                found.push(absolute);
+            }
+        }
+    }
+    if found.len() != 2 {
+        bail!(
+            "section {SPECIAL_NFET_SECTION} of {} includes {} files named {SPECIAL_NFET_PREFIX}*, not the model and the mismatch file",
+            library.display(),
+            found.len()
+        );
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit() -> PathBuf {
+        let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        root.join("sky130A/libs.tech/combined")
+    }
+
+    fn library() -> PathBuf {
+        kit().join("sky130.lib.spice")
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("invarro-global-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        dir
+    }
+
+    fn close(value: f64, expected: f64) -> bool {
+        (value - expected).abs() <= 1e-12 * expected.abs().max(1e-300)
+    }
+
+    fn kit_parameters() -> String {
+        std::fs::read_to_string(kit().join("continuous/parameters_fet_tt.spice")).unwrap()
+    }
+
+    /// A library whose sections mc and tt load the kit's own files, except that mc loads
+    /// `parameters` in place of the kit's fet parameters.
+    fn scratch_library(dir: &Path, parameters: &str, with_tt: bool) -> PathBuf {
+        std::fs::write(dir.join("parameters_fet_tt.spice"), parameters).unwrap();
+        let mut text = String::from("* scratch library\n.lib mc\n");
+        for line in ModelSection::read(&library(), "mc").unwrap().lines {
+            if line.ends_with("continuous/parameters_fet_tt.spice") {
+                text.push_str(&format!(".include {}\n", dir.join("parameters_fet_tt.spice").display()));
+            } else {
+                text.push_str(&line);
+                text.push('\n');
+            }
+        }
+        text.push_str(".endl mc\n");
+        if with_tt {
+            text.push_str(".lib tt\n");
+            for line in ModelSection::read(&library(), "tt").unwrap().lines {
+                text.push_str(&line);
+                text.push('\n');
+            }
+            text.push_str(".endl tt\n");
+        }
+        let path = dir.join("sky130.lib.spice");
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    fn replaced(text: &str, name: &str, line: &str) -> String {
+        let prefix = format!(".param {name} =");
+        let mut found = 0;
+        let lines: Vec<&str> = text
+            .lines()
+            .map(|original| if original.starts_with(&prefix) { found += 1; line } else { original })
+            .collect();
+        assert_eq!(found, 1, "{name}");
+        lines.join("\n") + "\n"
+    }
+
+    fn included(models: &str) -> Vec<PathBuf> {
+        models.lines().filter_map(include_target).map(PathBuf::from).collect()
+    }
+
+    /// The value that a copy writes for `name`.
+    fn written(copy: &Path, name: &str) -> f64 {
+        let text = std::fs::read_to_string(copy).unwrap();
+        let prefix = format!(".param {name} = ");
+        let values: Vec<f64> = text.lines().filter_map(|line| line.strip_prefix(&prefix)).map(|value| value.parse().unwrap()).collect();
+        assert_eq!(values.len(), 1, "{name} in {}", copy.display());
+        values[0]
+    }
+
+    #[test]
+    fn kit_parameters_and_their_sigmas() {
+        let draw = DieDraw::read(&library()).unwrap();
+        for parameter in draw.parameters() {
+            println!("{:<38} sigma {:<12.6e} {}", parameter.name, parameter.sigma, parameter.place);
+        }
+        let per_file = |file: &str| draw.parameters().iter().filter(|parameter| parameter.place.contains(file)).count();
+        println!(
+            "{} process parameters: {} fet, {} resistor, {} capacitor, {} critical",
+            draw.parameters().len(),
+            per_file("parameters_fet_tt.spice:"),
+            per_file("parameters_res_nom.spice:"),
+            per_file("parameters_cap_nom.spice:"),
+            per_file("critical.spice:")
+        );
+
+        // agauss(0, 1.5e-9, 1) and agauss(0, 0.8, 1), times process_mc_factor = 1
+        assert!(close(draw.sigma("sw_polycd").unwrap(), 1.5e-9));
+        assert!(close(draw.sigma("LVN_THRESHOLD").unwrap(), 0.8));
+
+        // gauss(0, 0.025, 1) is relative to its mean of zero
+        assert_eq!(draw.sigma("sw_nsd_pw_cj").unwrap(), 0.0);
+
+        // 1 + exp(0.12 z): exp(0.12^2 / 2) sqrt(exp(0.12^2) - 1)
+        let lognormal = (0.0144f64 / 2.0).exp() * (0.0144f64.exp() - 1.0).sqrt();
+        let exponential = draw.sigma("sw_nw_rs_mult").unwrap();
+        assert!((exponential - lognormal).abs() < 1e-9 * lognormal, "{exponential} against {lognormal}");
+
+        let unknown = draw.sigma("nokit_polycd").unwrap_err();
+        assert!(unknown.to_string().contains("no process parameter nokit_polycd"), "{unknown}");
+    }
+
+    #[test]
+    fn copies_keep_every_other_line() {
+        let draw = DieDraw::read(&library()).unwrap();
+        let dir = scratch("copies");
+        let sample = draw.sample(11, &dir, false, false).unwrap();
+        let folder = dir.canonicalize().unwrap();
+
+        // switches, then the section's includes with the copies in place
+        let lines: Vec<&str> = sample.models.lines().collect();
+        assert!(lines.contains(&".param MC_PR_SWITCH=0"), "{}", sample.models);
+        assert!(lines.contains(&".param MC_MM_SWITCH=0"), "{}", sample.models);
+        let section = ModelSection::read(&library(), SECTION).unwrap();
+        let originals: Vec<PathBuf> = section.lines.iter().filter_map(|line| include_target(line)).map(PathBuf::from).collect();
+        let files = included(&sample.models);
+        assert_eq!(files.len(), originals.len());
+
+        let mut copied = 0;
+        for (file, original) in files.iter().zip(&originals) {
+            assert!(file.is_absolute() && file.is_file(), "{}", file.display());
+            if file == original {
+                continue;
+            }
+            copied += 1;
+            assert!(file.starts_with(&folder), "{}", file.display());
+            let copy = std::fs::read_to_string(file).unwrap();
+            let kit = std::fs::read_to_string(original).unwrap();
+            assert_eq!(copy.lines().count(), kit.lines().count(), "{}", file.display());
+
+            for (number, (new, old)) in copy.lines().zip(kit.lines()).enumerate() {
+                let place = format!("{}:{}", original.display(), number + 1);
+                match draw.parameters().iter().position(|parameter| parameter.place == place) {
+                    Some(index) => {
+                        let (name, value) = &sample.values[index];
+                        assert_eq!(new, format!(".param {name} = {value:e}"));
+                        assert_eq!(written(file, name), *value);
+                    }
+                    None => assert_eq!(new, old, "{place}"),
+                }
+            }
+        }
+        assert_eq!(copied, 4);
+
+        // with mismatch and the special nfet files that corners/tt.spice names
+        let sample = draw.sample(11, &dir, true, true).unwrap();
+        assert!(sample.models.lines().any(|line| line == ".param MC_MM_SWITCH=1"), "{}", sample.models);
+        let corners = kit().join("corners/tt.spice");
+        let expected: Vec<PathBuf> = std::fs::read_to_string(&corners)
+            .unwrap()
+            .lines()
+            .filter_map(include_target)
+            .filter(|target| target.contains("special_nfet_01v8__"))
+            .map(|target| kit().join("corners").join(target).canonicalize().unwrap())
+            .collect();
+        let files = included(&sample.models);
+        assert_eq!(expected.len(), 2);
+        assert_eq!(files[files.len() - 2..], expected[..]);
+    }
+
+    #[test]
+    fn same_seed_same_copies_and_two_seeds_differ() {
+        let draw = DieDraw::read(&library()).unwrap();
+        let (first, second) = (scratch("same-a"), scratch("same-b"));
+        let contents = |models: &str| -> Vec<String> {
+            included(models).iter().map(|file| std::fs::read_to_string(file).unwrap()).collect()
+        };
+
+        let one = draw.sample(7, &first, false, false).unwrap();
+        let again = draw.sample(7, &first, false, false).unwrap();
+        assert_eq!(one, again);
+        let elsewhere = draw.sample(7, &second, false, false).unwrap();
+        assert_eq!(one.values, elsewhere.values);
+        assert_eq!(contents(&one.models), contents(&elsewhere.models));
+
+        let other = draw.sample(8, &first, false, false).unwrap();
+        assert_ne!(one.models, other.models);
+        let differing = one.values.iter().zip(&other.values).filter(|(a, b)| a.1 != b.1).count();
+        let drawn = draw.parameters().iter().filter(|parameter| parameter.sigma > 0.0).count();
+        assert_eq!(differing, drawn);
+        assert_ne!(contents(&one.models), contents(&other.models));
+    }
+
+    #[test]
+    fn written_values_have_the_kit_sigma() {
+        let draw = DieDraw::read(&library()).unwrap();
+        let dir = scratch("values");
+        let count = 2000;
+        let mut polycd = Vec::new();
+        let mut threshold = Vec::new();
+        for seed in 0..count {
+            let sample = draw.sample(seed, &dir, false, false).unwrap();
+            let files = included(&sample.models);
+            let copy = |name: &str| files.iter().find(|file| file.to_string_lossy().contains(name)).unwrap().clone();
+            polycd.push(written(&copy("parameters_fet_tt.seed"), "sw_polycd"));
+            threshold.push(written(&copy("critical.seed"), "lvn_threshold"));
+        }
+
+        let n = count as f64;
+        let mean = |x: &[f64]| x.iter().sum::<f64>() / n;
+        let deviation = |x: &[f64]| {
+            let m = mean(x);
+            (x.iter().map(|v| (v - m).powi(2)).sum::<f64>() / (n - 1.0)).sqrt()
+        };
+
+        // The kit's lines give sw_polycd = 0 + 1 * 1 * agauss(0, 1.5e-9, 1), so mean 0 and sigma
+        // 1.5e-9, and lvn_threshold = 0 + 1 * agauss(0, 0.8, 1), so mean 0 and sigma 0.8. Over 2000
+        // samples the 99.9 percent two-sided intervals (z = 3.2905) are a mean within
+        // z sigma / sqrt(2000) = 0.07358 sigma of 0 and a deviation within
+        // z sigma / sqrt(2 * 1999) = 0.05204 sigma of sigma.
+        let z = 3.2905;
+        for (name, values, sigma) in [("sw_polycd", &polycd, 1.5e-9), ("lvn_threshold", &threshold, 0.8)] {
+            let (m, s) = (mean(values), deviation(values));
+            let mean_half_width = z * sigma / n.sqrt();
+            let deviation_half_width = z * sigma / (2.0 * (n - 1.0)).sqrt();
+            println!("{name}: mean {m:.4e} (0 +- {mean_half_width:.4e}), deviation {s:.4e} ({sigma:e} +- {deviation_half_width:.4e})");
+            assert!(m.abs() < mean_half_width, "{name} mean {m}");
+            assert!((s - sigma).abs() < deviation_half_width, "{name} deviation {s}");
+        }
+
+        // two parameters take independent draws: correlation within z / sqrt(2000) = 0.07358 of 0
+        let (mp, mt) = (mean(&polycd), mean(&threshold));
+        let covariance = polycd.iter().zip(&threshold).map(|(p, t)| (p - mp) * (t - mt)).sum::<f64>() / (n - 1.0);
+        let correlation = covariance / (deviation(&polycd) * deviation(&threshold));
+        println!("correlation of sw_polycd and lvn_threshold {correlation:.4}");
+        assert!(correlation.abs() < z / n.sqrt(), "{correlation}");
+    }
+
+    #[test]
+    fn a_fet_parameter_missing_from_the_section_fails() {
+        let dir = scratch("missing");
+        let parameters: String = kit_parameters().lines().filter(|line| !line.starts_with(".param sw_polycd ")).map(|line| format!("{line}\n")).collect();
+        let error = DieDraw::read(&scratch_library(&dir, &parameters, true)).unwrap_err();
+        let message = format!("{error:#}");
+        println!("{message}");
+        assert!(message.contains("sets no parameter sw_polycd (first used by sky130_fd_pr__nfet_01v8 at "), "{message}");
+        assert!(message.contains("models_fet.spice:"), "{message}");
+
+        // a name that only pfet_01v8_hvt uses
+        let name = "sw_vth0_sky130_fd_pr__pfet_01v8_hvt";
+        let parameters: String = kit_parameters().lines().filter(|line| !line.starts_with(&format!(".param {name} "))).map(|line| format!("{line}\n")).collect();
+        let error = DieDraw::read(&scratch_library(&dir, &parameters, true)).unwrap_err();
+        let message = format!("{error:#}");
+        assert!(message.contains(&format!("sets no parameter {name} (first used by sky130_fd_pr__pfet_01v8_hvt at ")), "{message}");
+
+        // the unchanged parameters read
+        assert!(DieDraw::read(&scratch_library(&dir, &kit_parameters(), true)).is_ok());
+    }
+
+    #[test]
+    fn missing_kit_and_garbled_lines_fail() {
+        let section = DieDraw::read_section(&library(), "nokit").unwrap_err();
+        assert!(section.to_string().contains("has no section nokit"), "{section}");
+        let path = DieDraw::read(&kit().join("nokit.lib.spice")).unwrap_err();
+        assert!(path.to_string().contains("cannot read the model library"), "{path}");
+
+        let dir = scratch("garbled");
+        let read = |name: &str, line: &str| {
+            let text = replaced(&kit_parameters(), name, line);
+            DieDraw::read(&scratch_library(&dir, &text, true)).map_err(|error| format!("{error:#}"))
+        };
+
+        let unbalanced = read("sw_polycd", ".param sw_polycd = {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1").unwrap_err();
+        assert!(unbalanced.contains("parameters_fet_tt.spice:19: process parameter sw_polycd"), "{unbalanced}");
+        assert!(unbalanced.contains("unbalanced parenthesis"), "{unbalanced}");
+
+        // one draw reads, two do not
+        let one = read("sw_polycd", ".param sw_polycd = {0.0} + MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)").unwrap();
+        assert!(close(one.sigma("sw_polycd").unwrap(), 1.5e-9));
+        let two = read("sw_polycd", ".param sw_polycd = {0.0} + MC_PR_SWITCH*AGAUSS(0,1.5e-09,1) + MC_PR_SWITCH*AGAUSS(0,1e-09,1)").unwrap_err();
+        assert!(two.contains("sw_polycd holds 2 draws"), "{two}");
+
+        let unknown = read("sw_polycd", ".param sw_polycd = {0.0} + MC_PR_SWITCH*UNIF(0,1.5e-09)").unwrap_err();
+        assert!(unknown.contains("unknown function unif"), "{unknown}");
+        let curved = read("sw_polycd", ".param sw_polycd = {0.0} + MC_PR_SWITCH*sqrt(AGAUSS(1,0.1,1))").unwrap_err();
+        assert!(curved.contains("neither linearly nor through one exp"), "{curved}");
+        let chained = read("sw_activecd", ".param sw_activecd = {sw_polycd*2} + MC_PR_SWITCH*AGAUSS(0,5e-09,1)").unwrap_err();
+        assert!(chained.contains("sw_polycd takes its own draw"), "{chained}");
+        let shared = read("sw_polycd", ".param sw_polycd = {0.0} + MC_PR_SWITCH*AGAUSS(0,1.5e-09,1) sw_extra = 1").unwrap_err();
+        assert!(shared.contains("sw_polycd"), "{shared}");
+    }
+
+    #[test]
+    fn continued_lines_and_relative_includes_keep_their_places() {
+        let dir = scratch("continued");
+        std::fs::write(dir.join("extra.spice"), ".param sw_extra = 1\n").unwrap();
+        let text = replaced(
+            &kit_parameters(),
+            "sw_polycd",
+            ".param sw_polycd =\n* between\n+ {0.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)\n.include \"extra.spice\"",
+        );
+        let draw = DieDraw::read(&scratch_library(&dir, &text, false)).unwrap();
+        assert!(close(draw.sigma("sw_polycd").unwrap(), 1.5e-9));
+
+        let sample = draw.sample(5, &dir.join("out"), false, false).unwrap();
+        let copy = included(&sample.models).into_iter().find(|file| file.to_string_lossy().contains("parameters_fet_tt.seed5")).unwrap();
+        let copied = std::fs::read_to_string(&copy).unwrap();
+        assert_eq!(copied.lines().count(), text.lines().count());
+        let lines: Vec<&str> = copied.lines().collect();
+        let value = sample.values.iter().find(|(name, _)| name == "sw_polycd").unwrap().1;
+        assert_eq!(lines[18], format!(".param sw_polycd = {value:e}"));
+        assert_eq!(lines[19..22], ["* between", "*", &format!(".include \"{}\"", dir.join("extra.spice").display())]);
+
+        // special_nfet needs section tt, which this library lacks
+        let error = draw.sample(5, &dir.join("out"), false, true).unwrap_err();
+        assert!(error.to_string().contains("has no section tt"), "{error}");
+
+        // a relative include that leads nowhere
+        let text = replaced(&kit_parameters(), "sw_nldd", ".include nokit.spice");
+        let error = DieDraw::read(&scratch_library(&dir, &text, false)).unwrap_err();
+        assert!(format!("{error:#}").contains("nokit.spice"), "{error:#}");
+    }
+}
