@@ -5,4 +5,5 @@ pub mod lef;
 pub mod liberty;
 pub mod models;
 pub mod netlist;
+pub mod report;
 pub mod variation;
