@@ -1,7 +1,7 @@
 * invarro {{cell}} {{purpose}}
 {{models}}
 {{subckt}}
-.options reltol=1e-4 trtol=1
+.options reltol={{reltol}} trtol={{trtol}}
 .temp {{temp}}
 v_vpwr vpwr 0 {{vdd}}
 v_vgnd vgnd 0 0

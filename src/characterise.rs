@@ -25,6 +25,20 @@ const POINTS_PER_JOB: usize = 12;
 /// Largest step of every transient, tied to the smallest slew of the kit's grids (10 ps).
 const MAX_STEP: f64 = 10e-12;
 
+/// Solver settings of one deck: `reltol` and `trtol` go into its `.options` line, and the largest
+/// step into the `tran` of each point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Tolerances {
+    pub reltol: f64,
+    pub trtol: f64,
+    pub max_step: f64,
+}
+
+impl Tolerances {
+    /// The settings of the nominal decks.
+    pub const NOMINAL: Tolerances = Tolerances { reltol: 1e-4, trtol: 1.0, max_step: MAX_STEP };
+}
+
 pub struct Options {
     pub cell_list: PathBuf,
     pub root: PathBuf,
@@ -132,6 +146,7 @@ fn render_deck(
     outputs: &[String],
     load_pf: f64,
     saves: &[String],
+    tolerances: &Tolerances,
 ) -> Result<String> {
     let vdd = header.operating_conditions.voltage;
     let loads: Vec<String> = outputs.iter().map(|o| format!("{} {} 0 {:e}", stimulus::load_name(o), stimulus::node(o), load_pf * 1e-12)).collect();
@@ -146,6 +161,8 @@ fn render_deck(
         ("ports", port_nodes(subckt, cell)?),
         ("loads", loads.join("\n")),
         ("saves", saves.join(" ")),
+        ("reltol", format!("{:e}", tolerances.reltol)),
+        ("trtol", format!("{}", tolerances.trtol)),
     ])
 }
 
@@ -262,13 +279,13 @@ fn prepare(options: &Options) -> Result<Prepared> {
         };
         let first = context.stimulus(&cell, cell.grid.slews[0], cell.grid.loads[0]);
         cell.capacitance_load = cell.grid.loads[0];
-        cell.timing_deck = render_deck(&template, "timing", &models.text(), &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &saves)?;
+        cell.timing_deck = render_deck(&template, "timing", &models.text(), &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &saves, &Tolerances::NOMINAL)?;
         cell.saves = saves.clone();
         for pin in cell.description.capacitances.clone() {
             let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, &pin, cell.capacitance_load);
             let mut pin_saves = saves.clone();
             pin_saves.push(format!("{}#branch", stimulus::source_name(&pin.pin)));
-            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models.text(), &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, cell.capacitance_load, &pin_saves)?;
+            let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models.text(), &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, cell.capacitance_load, &pin_saves, &Tolerances::NOMINAL)?;
             cell.capacitance_decks.push((pin.pin.clone(), deck, stimulus));
         }
         cells.push(cell);
@@ -714,7 +731,7 @@ pub fn kit_grid_runs(options: &Options, name: &str) -> Result<(Vec<Job>, Vec<Str
     let mut decks = Vec::new();
     for &(slew, load) in &points {
         let stimulus = setting.stimulus(cell, slew, load);
-        let deck = render_deck(&prepared.template, "benchmark", &prepared.models.text(), &cell.description, &cell.subckt, &setting.header, &stimulus, &cell.outputs, load, &cell.saves)?;
+        let deck = render_deck(&prepared.template, "benchmark", &prepared.models.text(), &cell.description, &cell.subckt, &setting.header, &stimulus, &cell.outputs, load, &cell.saves, &Tolerances::NOMINAL)?;
         let body = deck.trim_end().strip_suffix(".end").context("deck does not end with .end")?;
         decks.push(format!("{body}.control\ntran {MAX_STEP:e} {:e} 0 {MAX_STEP:e}\nquit\n.endc\n.end\n", stimulus.stop));
     }
@@ -724,15 +741,22 @@ pub fn kit_grid_runs(options: &Options, name: &str) -> Result<(Vec<Job>, Vec<Str
 /// One cell's timing deck with other model lines in place of the list's section, and the points
 /// that drive it at the given slews (ns) and loads (pF). The first point sets the deck's sources.
 pub fn timing_deck(options: &Options, name: &str, purpose: &str, models: &str, points: &[(f64, f64)], max_step: f64) -> Result<(String, Vec<Point>)> {
+    let tolerances = Tolerances { max_step, ..Tolerances::NOMINAL };
+    timing_deck_with(options, name, purpose, models, points, &tolerances)
+}
+
+/// The same deck with its own solver settings, for sample decks whose settings differ from the
+/// nominal deck's.
+pub fn timing_deck_with(options: &Options, name: &str, purpose: &str, models: &str, points: &[(f64, f64)], tolerances: &Tolerances) -> Result<(String, Vec<Point>)> {
     let prepared = prepare(options)?;
     let setting = &prepared.setting;
     let cell = prepared.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))?;
     let &(slew, load) = points.first().context("no points asked for")?;
     let first = setting.stimulus(cell, slew, load);
-    let deck = render_deck(&prepared.template, purpose, models, &cell.description, &cell.subckt, &setting.header, &first, &cell.outputs, load, &cell.saves)?;
+    let deck = render_deck(&prepared.template, purpose, models, &cell.description, &cell.subckt, &setting.header, &first, &cell.outputs, load, &cell.saves, tolerances)?;
     let points = points
         .iter()
-        .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, max_step))
+        .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step))
         .collect::<Result<Vec<_>>>()?;
     Ok((deck, points))
 }
