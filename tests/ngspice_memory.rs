@@ -1,57 +1,86 @@
-use std::env;
-use std::fs;
-use std::path::Path;
+use std::path::PathBuf;
 use std::time::Instant;
 
+use invarro::characterise::{Options, timing_deck};
+use invarro::jobs::seeds::Purpose;
+use invarro::jobs::{Job, Measure, Point, worker};
+use invarro::kit::header::read_kit_liberty;
+use invarro::kit::models::ModelSection;
 use invarro::ngspice::{Session, resident_bytes};
 
-const LOADS: usize = 200;
-const REFERENCE_LOAD: usize = 10;
+const CELL: &str = "sky130_fd_sc_hd__dfrtp_4";
+const SAMPLES: usize = 200;
+const REFERENCE_SAMPLE: usize = 10;
 
-fn inverter_deck() -> String {
-    let pdk_root = env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let models =
-        Path::new(&pdk_root).join("sky130A/libs.tech/combined/continuous/models_fet.spice");
-    assert!(
-        models.exists(),
-        "{} is missing; set PDK_ROOT",
-        models.display()
-    );
+// This test watches memory, not accuracy, so its transient takes a step ten times the
+// characterisation's and stops once the first CLK to Q edge has settled, to keep the run short.
+const MAX_STEP: f64 = 100e-12;
 
-    let template = fs::read_to_string(concat!(
-        env!("CARGO_MANIFEST_DIR"),
-        "/tests/cases/ngspice/inv_1_tt.sp"
-    ))
-    .expect("inverter deck");
-    assert!(template.contains("@PDK_ROOT@"));
-    template.replace("@PDK_ROOT@", &pdk_root)
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// The sample's cell list with its output moved under build/test, so that the extraction of a
+/// test leaves the sample's own run folder alone.
+fn cell_list() -> PathBuf {
+    let text = std::fs::read_to_string(root().join("cells/sample.toml")).expect("cells/sample.toml");
+    let cells = format!("descriptions = [\"{}\"]", root().join("cells").display());
+    let moved = text.replacen("out = \"build/sample/tt\"", "out = \"build/test/ngspice_memory\"", 1).replacen("descriptions = [\".\"]", &cells, 1);
+    assert!(moved.contains("build/test/ngspice_memory") && moved.contains(&cells), "cells/sample.toml has no out or descriptions to move");
+    let dir = root().join("build/test/ngspice_memory");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join("sample.toml");
+    std::fs::write(&path, moved).unwrap();
+    path
+}
+
+fn pdk_root() -> PathBuf {
+    std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into())
+}
+
+fn sample_deck() -> (String, Vec<Point>) {
+    let pdk_root = pdk_root();
+    let liberty = pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    let (_, kit) = read_kit_liberty(&liberty, &[CELL]).expect("kit Liberty");
+    let table = kit[0].table("Q", "CLK", "rising_edge", "cell_rise").expect("CLK to Q table");
+    let first = (table.index_1[0], table.index_2[0]);
+
+    let models = ModelSection::read(&pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"), "tt_mm").expect("section tt_mm");
+    let options = Options {
+        cell_list: cell_list(),
+        root: root(),
+        pdk_root,
+        exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
+        jobs: 1,
+        cache: root().join("build/test/ngspice_memory/cache"),
+    };
+    let (deck, mut points) = timing_deck(&options, CELL, "memory", &models.text(), &[first], MAX_STEP).expect("dfrtp_4 deck");
+    let point = &mut points[0];
+    point.measures.truncate(1);
+    let Measure::Edge { settle_by, .. } = point.measures[0] else { panic!("the first measure is not an edge") };
+    point.tran.stop = settle_by;
+    (deck, points)
 }
 
 #[test]
-fn repeated_loads_do_not_grow_resident_memory() {
-    let deck = inverter_deck();
+fn samples_do_not_grow_resident_memory() {
+    let (deck, points) = sample_deck();
     let mut session = Session::new().expect("ngspice starts");
 
     let start = Instant::now();
-    let mut loading = 0.0;
     let mut reference = 0;
-    for load in 1..=LOADS {
-        let before = Instant::now();
-        session
-            .load(&deck)
-            .unwrap_or_else(|error| panic!("load {load}: {error:#}"));
-        loading += before.elapsed().as_secs_f64();
+    let mut delays = Vec::new();
+    for index in 0..SAMPLES {
+        let job = Job {
+            id: format!("memory/{index}"),
+            deck: deck.clone(),
+            seed: Some(Purpose::Characterisation.seed(index).unwrap()),
+            points: points.clone(),
+        };
+        let result = worker::run(&mut session, &job).unwrap_or_else(|error| panic!("sample {index}: {error:#}"));
+        delays.push(result.points[0][0][0]);
 
-        session
-            .command("tran 1p 200p 0 1p")
-            .unwrap_or_else(|error| panic!("tran {load}: {error:#}"));
-        let output = session.vector("y").expect("v(y)");
-        let last = *output.last().expect("v(y) has points");
-        assert!(last < 0.1, "load {load}: inverter output ends at {last} V");
-        session.destroy_plots().unwrap();
-        session.remove_circuit().unwrap();
-
-        if load == REFERENCE_LOAD {
+        if index + 1 == REFERENCE_SAMPLE {
             reference = resident_bytes().unwrap();
         }
     }
@@ -61,24 +90,17 @@ fn repeated_loads_do_not_grow_resident_memory() {
     // Report
     let mib = |bytes: u64| bytes as f64 / (1024.0 * 1024.0);
     let growth = last as f64 / reference as f64 - 1.0;
+    println!("resident after sample {REFERENCE_SAMPLE}: {:.1} MiB ({reference} bytes)", mib(reference));
+    println!("resident after sample {SAMPLES}: {:.1} MiB ({last} bytes), growth {:+.2}%", mib(last), growth * 100.0);
     println!(
-        "resident after load {REFERENCE_LOAD}: {:.1} MiB ({reference} bytes)",
-        mib(reference)
-    );
-    println!(
-        "resident after load {LOADS}: {:.1} MiB ({last} bytes), growth {:+.2}%",
-        mib(last),
-        growth * 100.0
-    );
-    println!(
-        "{:.3} s per iteration, {:.3} s of it loading; ngspice analysis time {:.3} s in all",
-        elapsed / LOADS as f64,
-        loading / LOADS as f64,
+        "{:.3} s per sample; ngspice analysis time {:.3} s in all",
+        elapsed / SAMPLES as f64,
         session.analysis_seconds().unwrap()
     );
-    assert!(
-        growth.abs() <= 0.10,
-        "resident size moved by {:.1}%",
-        growth * 100.0
-    );
+
+    // every sample drew its own mismatch
+    delays.sort_by(f64::total_cmp);
+    delays.dedup();
+    assert_eq!(delays.len(), SAMPLES, "two samples gave the same CLK to Q delay");
+    assert!(growth.abs() <= 0.10, "resident size moved by {:.1}%", growth * 100.0);
 }

@@ -7,6 +7,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
+use crate::jobs::seeds::Purpose;
 use crate::kit::netlist::NetlistChoice;
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -182,6 +183,37 @@ pub struct CellList {
     #[serde(default = "default_descriptions")]
     pub descriptions: Vec<String>,
     pub cells: Vec<String>,
+    /// Largest Monte Carlo sample count of each purpose.
+    #[serde(default)]
+    pub samples: Option<Samples>,
+}
+
+/// Sample counts of a cell list, one a purpose, each drawn from the purpose's own seed range.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Samples {
+    pub characterisation: usize,
+    pub fresh_check: usize,
+    pub ring: usize,
+    pub path: usize,
+}
+
+impl Samples {
+    pub fn count(&self, purpose: Purpose) -> usize {
+        match purpose {
+            Purpose::Characterisation => self.characterisation,
+            Purpose::FreshCheck => self.fresh_check,
+            Purpose::Ring => self.ring,
+            Purpose::Path => self.path,
+        }
+    }
+
+    pub fn check(&self) -> Result<()> {
+        for purpose in Purpose::ALL {
+            purpose.check_count(self.count(purpose))?;
+        }
+        Ok(())
+    }
 }
 
 fn default_descriptions() -> Vec<String> {
@@ -195,6 +227,75 @@ impl CellList {
         if list.cells.is_empty() {
             bail!("{} names no cell", path.display());
         }
+        if let Some(samples) = &list.samples {
+            samples.check().with_context(|| format!("in {}", path.display()))?;
+        }
         Ok(list)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::sync::atomic::{AtomicUsize, Ordering};
+
+    use super::*;
+
+    const LIST: &str = r#"
+library = "invarro_test"
+out = "build/test/samples"
+corner = "tt_025C_1v80"
+models = "tt"
+signoff = "signoff/sample.toml"
+budget = 10
+refine_rounds = 0
+cells = ["sky130_fd_sc_hd__inv_1"]
+"#;
+
+    static NEXT: AtomicUsize = AtomicUsize::new(0);
+
+    fn read(samples: &str) -> Result<CellList> {
+        let dir = std::env::temp_dir().join(format!("invarro-cell-list-{}", std::process::id()));
+        std::fs::create_dir_all(&dir)?;
+        let path = dir.join(format!("{}.toml", NEXT.fetch_add(1, Ordering::Relaxed)));
+        std::fs::write(&path, format!("{LIST}{samples}"))?;
+        let list = CellList::read(&path);
+        std::fs::remove_file(&path)?;
+        list
+    }
+
+    #[test]
+    fn samples_are_optional() {
+        assert_eq!(read("").unwrap().samples, None);
+    }
+
+    #[test]
+    fn sample_counts_are_read() {
+        let list = read("[samples]\ncharacterisation = 200\nfresh_check = 150\nring = 300\npath = 0\n").unwrap();
+        let samples = list.samples.unwrap();
+        let counts: Vec<usize> = Purpose::ALL.iter().map(|&p| samples.count(p)).collect();
+        assert_eq!(counts, [200, 150, 300, 0]);
+    }
+
+    #[test]
+    fn sample_counts_stop_at_the_seed_range() {
+        let at_range = "[samples]\ncharacterisation = 1000000\nfresh_check = 1000000\nring = 1000000\npath = 1000000\n";
+        read(at_range).unwrap();
+        for purpose in Purpose::ALL {
+            let past = at_range.replace(&format!("{} = 1000000", purpose.name()), &format!("{} = 1000001", purpose.name()));
+            let error = read(&past).unwrap_err();
+            assert!(format!("{error:#}").contains(purpose.name()), "{error:#}");
+        }
+    }
+
+    #[test]
+    fn garbled_sample_counts_fail() {
+        for samples in [
+            "[samples]\ncharacterisation = 200\nfresh_check = 200\nring = 300\n",
+            "[samples]\ncharacterisation = 200\nfresh_check = 200\nring = 300\npath = 200\nrings = 300\n",
+            "[samples]\ncharacterisation = \"200\"\nfresh_check = 200\nring = 300\npath = 200\n",
+            "[samples]\ncharacterisation = -1\nfresh_check = 200\nring = 300\npath = 200\n",
+        ] {
+            assert!(read(samples).is_err(), "{samples}");
+        }
     }
 }

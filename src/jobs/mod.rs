@@ -15,7 +15,8 @@ pub const SCHEMA: u32 = 1;
 pub struct Job {
     pub id: String,
     pub deck: String,
-    /// Seed set before the deck is parsed; None for nominal decks.
+    /// Seed of the mismatch draws; None for nominal decks. A worker keeps the last sample deck
+    /// it parsed and draws the next sample of the same deck text from it.
     pub seed: Option<u64>,
     pub points: Vec<Point>,
 }

@@ -52,10 +52,11 @@ pub fn serve(dir: &std::path::Path) -> Result<()> {
 
 pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
     let start = session.analysis_seconds()?;
-    if let Some(seed) = job.seed {
-        session.command(&format!("setseed {seed}"))?;
+    match job.seed {
+        Some(seed) => session.load_sample(&job.deck, seed),
+        None => session.load(&job.deck),
     }
-    session.load(&job.deck).with_context(|| format!("job {}: deck did not load", job.id))?;
+    .with_context(|| format!("job {}: deck did not load", job.id))?;
 
     let mut points = Vec::with_capacity(job.points.len());
     for (index, point) in job.points.iter().enumerate() {
@@ -68,7 +69,8 @@ pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
     Ok(JobResult { points, analysis_seconds })
 }
 
-fn run_point(session: &mut Session, point: &super::Point) -> Result<Vec<Vec<f64>>> {
+/// Drives the loaded circuit to one point and measures it.
+pub fn run_point(session: &mut Session, point: &super::Point) -> Result<Vec<Vec<f64>>> {
     for command in &point.commands {
         session.command(command)?;
     }

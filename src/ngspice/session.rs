@@ -193,6 +193,8 @@ pub struct Session {
     dead: bool,
     removed_analysis_seconds: f64,
     sourcepath: String,
+    // deck text of the circuit that `mc_source` copies for every sample
+    template: Option<String>,
     // ngGet_Vec_Info answers through one static struct, so a session must not be shared
     // between threads
     _not_sync: PhantomData<Cell<()>>,
@@ -210,6 +212,7 @@ impl Session {
             dead: false,
             removed_analysis_seconds: 0.0,
             sourcepath: String::new(),
+            template: None,
             _not_sync: PhantomData,
         };
 
@@ -346,11 +349,56 @@ impl Session {
         self.command("destroy all")
     }
 
+    /// Removes the current circuit. Once only the template of the samples is left, that is
+    /// the one removed.
     pub fn remove_circuit(&mut self) -> Result<()> {
         if let Some(seconds) = self.circuit_analysis_seconds()? {
             self.removed_analysis_seconds += seconds;
         }
+        if self.template.is_some() && self.circuit_count()? <= 1 {
+            self.template = None;
+        }
         self.command("remcirc")
+    }
+
+    /// Parses the deck afresh with the mismatch draws of `seed`, as a new current circuit that
+    /// `remove_circuit` drops after the sample.
+    ///
+    /// The first sample of a deck loads it once as a template, and every sample is then
+    /// `setseed` and `mc_source`, which parses the template's stored deck again without reading
+    /// a file. It draws what `setseed` and a fresh load of the deck draw. `mc_source` copies
+    /// whatever circuit is current and says nothing when there is none, so the circuits are
+    /// counted before and after it.
+    pub fn load_sample(&mut self, deck: &str, seed: u64) -> Result<()> {
+        self.check_alive()?;
+        if seed > i32::MAX as u64 {
+            bail!("seed {seed} is past what setseed reads (a C int)");
+        }
+
+        // template
+        let circuits = self.circuit_count()?;
+        let current = self.template.as_deref() == Some(deck) && circuits == 1;
+        if !current {
+            match (&self.template, circuits) {
+                (_, 0) => {}
+                (Some(_), 1) => self.remove_circuit()?,
+                _ => bail!(
+                    "ngspice holds {circuits} circuits where a sample expects at most its template; the previous circuit must be removed first"
+                ),
+            }
+            self.template = None;
+            self.load(deck).context("loading the template of the samples")?;
+            self.template = Some(deck.to_string());
+        }
+
+        // sample
+        self.command(&format!("setseed {seed}"))?;
+        self.command("mc_source")?;
+        let after = self.circuit_count()?;
+        if after != 2 {
+            bail!("mc_source left {after} circuits loaded instead of the template and the sample of seed {seed}");
+        }
+        Ok(())
     }
 
     pub fn version(&mut self) -> Result<String> {
@@ -422,6 +470,29 @@ impl Session {
             .parse::<f64>()
             .with_context(|| format!("cannot read the analysis time in `{line}`"))?;
         Ok(Some(seconds))
+    }
+
+    /// Circuits that ngspice holds, from the list that `setcirc` prints.
+    pub fn circuit_count(&mut self) -> Result<usize> {
+        let output = match self.output_of("setcirc") {
+            Ok(output) => output,
+            Err(error) if self.is_usable() && format!("{error}").contains("there aren't any circuits loaded") => return Ok(0),
+            Err(error) => return Err(error),
+        };
+        let mut lines = output.iter().map(|line| body(line).trim()).filter(|line| !line.is_empty());
+        if lines.next() != Some("List of circuits loaded:") {
+            bail!("unexpected answer to setcirc:\n{}", output.join("\n"));
+        }
+
+        let mut count = 0;
+        for line in lines {
+            let number = line.strip_prefix("Current").unwrap_or(line).split_whitespace().next();
+            if number.and_then(|n| n.parse::<usize>().ok()) != Some(count + 1) {
+                bail!("cannot read `{line}` in the answer to setcirc");
+            }
+            count += 1;
+        }
+        Ok(count)
     }
 
     fn output_of(&mut self, command: &str) -> Result<Vec<String>> {
