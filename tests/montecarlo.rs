@@ -90,8 +90,7 @@ fn inverter_samples() {
     let session = guard.as_mut().unwrap();
     let (slews, loads) = kit_grid(INVERTER);
     let grid = [(slews[0], loads[0]), (slews[3], loads[3])];
-    let mismatch = tt_mm();
-    let (deck, points) = timing_deck(&options(), INVERTER, "sample", &mismatch, &grid, MAX_STEP).expect("inv_1 deck");
+    let (deck, points) = timing_deck(&options(), INVERTER, "sample", &tt_mm(), &grid, MAX_STEP).expect("inv_1 deck");
     let first = Purpose::Characterisation.seed(0).unwrap();
     let second = Purpose::Characterisation.seed(1).unwrap();
 
@@ -119,12 +118,11 @@ fn inverter_samples() {
 
     // zero mismatch gives one value for every seed
     let switch = ".param MC_MM_SWITCH=1\n";
-    assert_eq!(mismatch.matches(switch).count(), 1, "tt_mm sets no mismatch switch:\n{mismatch}");
-    let nominal = mismatch.replace(switch, ".param MC_MM_SWITCH=0\n");
-    let (zero_deck, zero_points) = timing_deck(&options(), INVERTER, "sample", &nominal, &grid, MAX_STEP).expect("zero mismatch deck");
-    let zero = values(session, &zero_deck, first, &zero_points);
+    assert_eq!(deck.matches(switch).count(), 1, "the deck sets no mismatch switch:\n{deck}");
+    let zero_deck = deck.replace(switch, ".param MC_MM_SWITCH=0\n");
+    let zero = values(session, &zero_deck, first, &points);
     for seed in [second, Purpose::Characterisation.seed(2).unwrap()] {
-        assert_eq!(values(session, &zero_deck, seed, &zero_points), zero, "seed {seed} under MC_MM_SWITCH=0");
+        assert_eq!(values(session, &zero_deck, seed, &points), zero, "seed {seed} under MC_MM_SWITCH=0");
     }
     assert_ne!(zero, sampled);
     assert_ne!(zero, other);
