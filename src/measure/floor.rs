@@ -39,6 +39,8 @@ pub struct Observation {
     pub quantity: TableKind,
     pub at_step: f64,
     pub at_half_step: f64,
+    /// The nominal deck's value at its own settings.
+    pub nominal: f64,
     pub samples: Vec<f64>,
 }
 
@@ -49,6 +51,8 @@ pub struct Entry {
     pub quantity: TableKind,
     pub at_step: f64,
     pub change: f64,
+    /// Distance of the zero-mismatch value from the nominal deck's.
+    pub offset: f64,
     pub sigma: f64,
     pub samples: usize,
     pub ratio: f64,
@@ -70,23 +74,24 @@ impl Floor {
         self.entries.iter().all(|entry| entry.pass)
     }
 
-    /// The entry with the greatest change over sigma.
+    /// The entry with the greatest ratio.
     pub fn worst(&self) -> &Entry {
         self.entries.iter().max_by(|a, b| a.ratio.total_cmp(&b.ratio)).expect("a floor holds at least one entry")
     }
 
     pub fn markdown(&self) -> String {
-        let mut text = String::from("| slew (ns) | load (pF) | quantity | at step (ps) | change (ps) | sigma (ps) | samples | change / sigma | result |\n");
-        text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+        let mut text = String::from("| slew (ns) | load (pF) | quantity | at step (ps) | change (ps) | offset (ps) | sigma (ps) | samples | ratio | result |\n");
+        text.push_str("|---|---|---|---|---|---|---|---|---|---|\n");
         for entry in &self.entries {
             let _ = writeln!(
                 text,
-                "| {} | {} | {} | {:.3} | {:.5} | {:.4} | {} | {:.4} | {} |",
+                "| {} | {} | {} | {:.3} | {:.5} | {:.5} | {:.4} | {} | {:.4} | {} |",
                 entry.point.slew,
                 entry.point.load,
                 entry.quantity.liberty_name(),
                 entry.at_step * 1e12,
                 entry.change * 1e12,
+                entry.offset * 1e12,
                 entry.sigma * 1e12,
                 entry.samples,
                 entry.ratio,
@@ -118,7 +123,8 @@ fn describe(point: FloorPoint) -> String {
     format!("{} ns, {} pF", point.slew, point.load)
 }
 
-/// Judges every quantity at every point. A missing, repeated or unexpected observation, a value
+/// Judges every quantity at every point by the larger of its change at half the step and its offset
+/// from the nominal deck, over sigma. A missing, repeated or unexpected observation, a value
 /// that is not finite, fewer than two samples or a sigma of zero is an error.
 pub fn judge(points: &[FloorPoint], observations: &[Observation]) -> Result<Floor> {
     if points.is_empty() {
@@ -145,7 +151,7 @@ pub fn judge(points: &[FloorPoint], observations: &[Observation]) -> Result<Floo
             if found.next().is_some() {
                 bail!("{place} is given twice");
             }
-            if !observation.at_step.is_finite() || !observation.at_half_step.is_finite() {
+            if !observation.at_step.is_finite() || !observation.at_half_step.is_finite() || !observation.nominal.is_finite() {
                 bail!("{place}: a rerun value is not finite");
             }
             let sigma = sigma(&observation.samples).with_context(|| place.clone())?;
@@ -153,12 +159,14 @@ pub fn judge(points: &[FloorPoint], observations: &[Observation]) -> Result<Floo
                 bail!("{place}: every sample is equal, so sigma is zero");
             }
             let change = (observation.at_half_step - observation.at_step).abs();
-            let ratio = change / sigma;
+            let offset = (observation.at_step - observation.nominal).abs();
+            let ratio = change.max(offset) / sigma;
             entries.push(Entry {
                 point,
                 quantity,
                 at_step: observation.at_step,
                 change,
+                offset,
                 sigma,
                 samples: observation.samples.len(),
                 ratio,
@@ -309,16 +317,17 @@ pub struct FloorReport {
 }
 
 impl FloorReport {
-    pub fn new(samples: &Samples, reruns: &Reruns) -> Result<FloorReport> {
+    /// `nominal` holds the reruns of the nominal deck at its own settings.
+    pub fn new(samples: &Samples, reruns: &Reruns, nominal: &Reruns) -> Result<FloorReport> {
         let mut observations = Vec::new();
         for (index, &point) in POINTS.iter().enumerate() {
             for quantity in QUANTITIES {
                 let key = (index, quantity);
-                let (Some(&at_step), Some(&at_half_step)) = (reruns.at_step.get(&key), reruns.at_half_step.get(&key)) else {
+                let (Some(&at_step), Some(&at_half_step), Some(&nominal)) = (reruns.at_step.get(&key), reruns.at_half_step.get(&key), nominal.at_step.get(&key)) else {
                     continue;
                 };
                 let samples = samples.values.get(&key).cloned().unwrap_or_default();
-                observations.push(Observation { point, quantity, at_step, at_half_step, samples });
+                observations.push(Observation { point, quantity, at_step, at_half_step, nominal, samples });
             }
         }
         let floor = judge(&POINTS, &observations)?;
@@ -330,7 +339,8 @@ impl FloorReport {
         let worst = self.floor.worst();
         let mut text = format!(
             "The solver floor of {CELL} is the change of each value when the zero-mismatch deck (section {SECTION} with MC_MM_SWITCH=0) is rerun at half its largest step, \
-             against the sigma of {} mismatch samples (seeds {} to {}). Every change must stay below {LIMIT} of sigma.\n\n",
+             and the offset of that deck from the nominal deck at the nominal settings, against the sigma of {} mismatch samples (seeds {} to {}). \
+             The larger of the two must stay below {LIMIT} of sigma at every point.\n\n",
             worst.samples, self.seeds.0, self.seeds.1
         );
         if self.samples == self.reruns {
@@ -355,7 +365,8 @@ impl FloorReport {
 pub fn measure(session: &mut Session, options: &Options, tolerances: &Tolerances, count: usize) -> Result<FloorReport> {
     let samples = run_samples(session, options, tolerances, count)?;
     let reruns = rerun(session, options, tolerances)?;
-    FloorReport::new(&samples, &reruns)
+    let nominal = if *tolerances == Tolerances::NOMINAL { None } else { Some(rerun(session, options, &Tolerances::NOMINAL)?) };
+    FloorReport::new(&samples, &reruns, nominal.as_ref().unwrap_or(&reruns))
 }
 
 #[cfg(test)]
@@ -373,7 +384,7 @@ mod tests {
     fn observations(point: FloorPoint, change: f64) -> Vec<Observation> {
         QUANTITIES
             .iter()
-            .map(|&quantity| Observation { point, quantity, at_step: 50e-12, at_half_step: 50e-12 + change, samples: unit_samples() })
+            .map(|&quantity| Observation { point, quantity, at_step: 50e-12, at_half_step: 50e-12 + change, nominal: 50e-12, samples: unit_samples() })
             .collect()
     }
 
@@ -395,6 +406,21 @@ mod tests {
 
         // a negative change counts by its size
         assert!(!judge(&[FAST], &observations(FAST, -0.1001e-12)).unwrap().pass());
+    }
+
+    #[test]
+    fn offset_from_the_nominal_deck_counts_like_a_change() {
+        let mut given = observations(FAST, 0.01e-12);
+        given[1].nominal = given[1].at_step - 0.1001e-12;
+        let floor = judge(&[FAST], &given).unwrap();
+        assert!(!floor.pass());
+        assert_eq!(floor.worst().quantity, QUANTITIES[1]);
+        assert!((floor.worst().offset - 0.1001e-12).abs() < 1e-20);
+
+        given[1].nominal = given[1].at_step + 0.0999e-12;
+        assert!(judge(&[FAST], &given).unwrap().pass());
+        given[1].nominal = f64::NAN;
+        assert!(judge(&[FAST], &given).is_err());
     }
 
     #[test]
@@ -506,7 +532,7 @@ mod tests {
         given.extend(observations(SLOW, 0.2e-12));
         let table = judge(&[FAST, SLOW], &given).unwrap().markdown();
         assert_eq!(table.lines().count(), 2 + 8);
-        assert!(table.contains("| 0.01 | 0.18 | cell_rise | 50.000 | 0.01000 | 1.0000 | 3 | 0.0100 | pass |"));
-        assert!(table.contains("| 1.5 | 0.0005 | fall_transition | 50.000 | 0.20000 | 1.0000 | 3 | 0.2000 | fail |"));
+        assert!(table.contains("| 0.01 | 0.18 | cell_rise | 50.000 | 0.01000 | 0.00000 | 1.0000 | 3 | 0.0100 | pass |"));
+        assert!(table.contains("| 1.5 | 0.0005 | fall_transition | 50.000 | 0.20000 | 0.00000 | 1.0000 | 3 | 0.2000 | fail |"));
     }
 }
