@@ -1,0 +1,104 @@
+# Monte Carlo sampling
+
+Mismatch in the kit is drawn by `AGAUSS` calls inside each device subcircuit, and ngspice evaluates
+them when it parses the netlist, once for every instance. A Monte Carlo sample is therefore one
+parse of the deck with one seed, and every point of that sample runs in the same parse with
+`alter` on the sources and loads. The sample decks load section `tt_mm` of the combined model
+library, which differs from `tt` only in `MC_MM_SWITCH=1` (`doc/kit_variation.md`).
+
+## One sample
+
+A worker runs a job with a seed through `Session::load_sample`. The first time it meets a deck it
+parses it once with `ngSpice_Circ` and keeps that circuit as a template, which is never simulated.
+Each sample is then `setseed N` followed by `mc_source`, which parses the template's stored deck
+again without reading a file and makes the new circuit current. The points run, each plot is
+destroyed after its vectors are read, and the sample circuit is removed with `remcirc`, which makes
+the template current again. A deck that differs from the template replaces it.
+
+`mc_source` copies whatever circuit is current and says nothing when there is none, so the session
+counts the circuits before and after each sample and stops the job when it does not find exactly
+the template and then the template plus the new sample.
+
+`tests/montecarlo.rs` runs inv_1 under `tt_mm` at two points and holds the following:
+
+| case | result |
+|---|---|
+| a sample from the template against a fresh parse after `setseed` of the same seed | bit for bit equal |
+| the same seed twice, another seed between | bit for bit equal |
+| two seeds | every delay and transition differs |
+| point 1, point 2, then point 1 again in one parse | point 1 bit for bit equal, so `alter` keeps the draws |
+| `MC_MM_SWITCH=0`, three seeds | equal to each other, and different from both mismatch samples |
+| a sample circuit left loaded, a seed of 2^31, a deck without `.end`, a missing include | the job fails |
+
+The cost of a sample, from 20 samples of each deck under `tt_mm`
+(`cargo test --release --test montecarlo -- --ignored --nocapture sample_cost` at commit 3cc42bf,
+2026-12-20, on the 8-core machine with a load average near 9):
+
+| cell | largest step | fresh parse, mean | `mc_source`, mean | analysis a point (first, middle, last grid point) |
+|---|---|---|---|---|
+| inv_1 | 10 ps | 0.387 s | 0.023 s | 8.5 ms, 10.4 ms, 64.9 ms |
+| dfrtp_4 | 10 ps | 0.501 s | 0.082 s | 0.70 s, 0.85 s, 2.62 s |
+
+The template costs one fresh parse for each worker and deck, so the planner should keep the samples
+of one deck on one worker. An inv_1 sample is then dominated by its points and a dfrtp_4 sample
+entirely so.
+
+## Seeds
+
+The seed of sample `i` is `base + i`. Each purpose has its own range of 1 000 000 seeds, kept in
+`src/jobs/seeds.rs`, so no two purposes ever share a sample, and every seed stays below 2^31
+because `setseed` reads a C int.
+
+| purpose | seeds |
+|---|---|
+| characterisation | 1 000 000 to 1 999 999 |
+| fresh check | 2 000 000 to 2 999 999 |
+| ring | 3 000 000 to 3 999 999 |
+| path | 4 000 000 to 4 999 999 |
+
+A cell list states the largest sample count of each purpose in a `[samples]` table, and reading the
+list fails when a count would run past its range. `cells/sample.toml` holds the counts of the plan
+for CI (characterisation 200, fresh check 200, ring 300, path 200), and a test reads every cell list
+under `cells/` and `tests/cases/` and checks each against the ranges. The counts are not used by a
+run yet. The sigma tables will read them.
+
+## Solver settings of the sample deck
+
+The sample deck runs with the nominal deck's settings, `reltol=1e-4`, `trtol=1` and a largest step
+of 10 ps. The solver floor at inv_1 (`src/measure/floor.rs`) takes the larger of two changes with no
+physical effect, a rerun of the zero-mismatch deck at half the step and that deck's offset from the
+nominal deck, and holds it below a tenth of the sigma of 200 samples at the same point. At these
+settings the largest ratio is 0.069, at the fall transition of the slow point (1.5 ns, 0.0005 pF),
+where sigma is only 1.9 ps. A 20 ps step fails (0.155), and so does every reltol at 20 ps. A looser
+reltol buys no time here: an inv_1 sample is bound by its parse and points, and one dfrtp_4 point
+took 1.16 s of analysis at `reltol=1e-2` against 0.51 to 0.75 s at `1e-4` (command-line ngspice on
+the benchmark deck of point 24, 2026-12-20). With equal settings, the zero-mismatch centre of a
+sample deck falls exactly on the nominal value.
+
+The floor does not fail when reltol is loosened a hundredfold to `1e-2` (largest ratio 0.091). A
+rerun at half the step at the same reltol barely moves with reltol, and at `1e-2` the offset from
+the nominal deck is still below a tenth of sigma. That case stays in `tests/solver_floor.rs` and on
+`signoff/pending` as `invarro:miss:floor-reltol-hundredfold`. The same test holds that a reltol of 1
+fails (0.68). The full table of the floor is in `doc/kit_variation.md`.
+
+## Die-level global draw
+
+The kit's `mc` section draws its process parameters per instance under ngspice, so it gives no
+die-to-die variation (`doc/kit_variation.md`). `kit::global::DieDraw` reads the section, finds every
+top-level `.param` whose value carries an `MC_PR_SWITCH` draw (103 of them, in
+`parameters_fet_tt.spice`, `parameters_res_nom.spice`, `parameters_cap_nom.spice` and
+`parameters/critical.spice`), and for each sample writes copies of those files in which each such
+line is replaced by `.param NAME = VALUE`. The value is the kit's own expression evaluated at one
+standard normal draw for that parameter, from our own generator (`stats::random`, splitmix64 and the
+polar method) seeded by the sample's seed, so it does not depend on ngspice's generator. The copies
+keep every other line and the line count. The model text loads the section's files in their order
+with the copies in place, sets `MC_PR_SWITCH=0` so that no per-instance draw is left, and sets
+`MC_MM_SWITCH` to 1 when mismatch is drawn as well. For a sequential cell the special_nfet_01v8
+model and mismatch files, taken from the kit's `corners/tt.spice`, are added after them. Those
+transistors then carry mismatch but no global draw.
+
+The draw follows ngspice's reading of each line. `GAUSS(0, r, 1)` is relative to its mean of zero,
+so the junction capacitance terms of the fets do not vary, and `{1.0} + ...*EXP(AGAUSS(...))` centres
+near 2. Neither is read by nfet_01v8 or pfet_01v8_hvt. Because each sample's model text differs,
+every die-level sample is a fresh parse. The draw serves the global-variation study and the third
+planted fault, never the sigma tables.
