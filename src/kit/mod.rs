@@ -1,4 +1,5 @@
 pub mod extract;
+pub mod facts;
 pub mod grids;
 pub mod header;
 pub mod lef;

@@ -1,0 +1,1237 @@
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, anyhow, bail};
+
+use crate::arcs::stimulus::{self, Target};
+use crate::arcs::{CellList, Description};
+use crate::characterise::{self, KitPaths};
+use crate::deck::{Template, include_target};
+use crate::jobs::seeds::Purpose;
+use crate::jobs::{Job, Measure, worker};
+use crate::kit::header::read_kit_liberty;
+use crate::kit::models::ModelSection;
+use crate::kit::variation::Parameters;
+use crate::measure::{Edge, Thresholds};
+use crate::ngspice::Session;
+
+const TEMPERATURE: f64 = 25.0;
+const CONFIDENCE: f64 = 0.95;
+
+// Threshold spread
+const MISMATCH_SECTION: &str = "tt_mm";
+const NOMINAL_SECTION: &str = "tt";
+const DRAIN_VOLTS: f64 = 0.05;
+const CURRENT_PER_SQUARE: f64 = 100e-9;
+const GATE_START: f64 = 0.2;
+const GATE_STOP: f64 = 1.4;
+const GATE_STEP: f64 = 5e-3;
+
+// Device pair
+const PAIR_DEVICE: &str = "sky130_fd_pr__nfet_01v8";
+const PAIR_WIDTH: f64 = 1.0;
+const PAIR_LENGTH: f64 = 0.15;
+const PAIR_VOLTS: f64 = 0.9;
+const POLYCD_PROBE: &str = "3e-9";
+
+// A current that changes by less than this fraction has not moved; the probes compare decks
+// that differ in one line, which ngspice solves to the same bits when the line has no effect
+const UNMOVED: f64 = 1e-6;
+
+// Cell points
+const INV_POINT: (f64, f64) = (0.1, 0.005);
+const CELL_MAX_STEP: f64 = 10e-12;
+
+const HALVINGS: usize = 200;
+const DOUBLINGS: usize = 64;
+const SERIES_TERMS: usize = 1000;
+
+pub struct FactsOptions {
+    pub pdk_root: PathBuf,
+    /// The project's root, which holds cells/ and decks/.
+    pub root: PathBuf,
+    pub samples: usize,
+    /// Scratch folder under build/.
+    pub work: PathBuf,
+}
+
+impl FactsOptions {
+    fn library(&self) -> PathBuf {
+        self.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice")
+    }
+
+    fn template(&self, name: &str) -> Result<Template> {
+        Template::read(&self.root.join("decks"), name)
+    }
+}
+
+/// Every measured fact of the kit variation report, in order, as markdown. Each fact that failed
+/// says so with ngspice's message. The text is also written to `kit_facts.md` in the scratch
+/// folder, and any failed run or disagreeing spread then ends in an error that names it.
+pub fn measure_all(session: &mut Session, options: &FactsOptions) -> Result<String> {
+    std::fs::create_dir_all(&options.work).with_context(|| format!("cannot create {}", options.work.display()))?;
+    let answer = session.version()?;
+    let version = answer.split(" :").next().unwrap_or(&answer).trim();
+    let mut text = format!("All figures below come from {version} through libngspice, one thread a run.\n\n");
+    let mut failures = Vec::new();
+
+    text.push_str("## Threshold spread of one device\n\n");
+    match threshold_spread(session, options) {
+        Ok(spread) => {
+            text.push_str(&spread.markdown());
+            for device in spread.devices.iter().filter(|device| !device.agrees()) {
+                failures.push(format!("the threshold spread of {} lies outside its interval", device.device));
+            }
+        }
+        Err(error) => {
+            text.push_str(&format!("The run failed: {}\n", message(&error)));
+            failures.push(format!("threshold spread: {error:#}"));
+        }
+    }
+
+    text.push_str("\n## Two identical devices\n\n");
+    match pair_correlation(session, options) {
+        Ok(pair) => {
+            text.push_str(&pair.markdown());
+            failures.extend(pair.failures());
+        }
+        Err(error) => {
+            text.push_str(&format!("The run failed: {}\n", message(&error)));
+            failures.push(format!("device pair: {error:#}"));
+        }
+    }
+
+    text.push_str("\n## One point of a cell under each section\n\n");
+    match cell_points(session, options) {
+        Ok(points) => text.push_str(&points.markdown()),
+        Err(error) => {
+            text.push_str(&format!("The runs failed: {}\n", message(&error)));
+            failures.push(format!("cell points: {error:#}"));
+        }
+    }
+
+    let written = options.work.join("kit_facts.md");
+    std::fs::write(&written, &text).with_context(|| format!("cannot write {}", written.display()))?;
+    if !failures.is_empty() {
+        bail!("{} (the facts as measured are in {})", failures.join("\n"), written.display());
+    }
+    Ok(text)
+}
+
+// Threshold spread
+
+#[derive(Debug, Clone, Copy)]
+struct Device {
+    name: &'static str,
+    width: f64,
+    length: f64,
+    drain: f64,
+    gate: &'static str,
+    tag: &'static str,
+    /// Sign that turns a change of delvto into a change of the threshold's magnitude.
+    polarity: f64,
+}
+
+// inv_1's transistors; the pfet's gate node is driven at minus the sweep
+const DEVICES: [Device; 2] = [
+    Device { name: "sky130_fd_pr__nfet_01v8", width: 0.65, length: 0.15, drain: DRAIN_VOLTS, gate: "gate", tag: "n", polarity: 1.0 },
+    Device { name: "sky130_fd_pr__pfet_01v8_hvt", width: 1.0, length: 0.15, drain: -DRAIN_VOLTS, gate: "gate_p", tag: "p", polarity: -1.0 },
+];
+
+impl Device {
+    fn current(&self) -> f64 {
+        CURRENT_PER_SQUARE * self.width / self.length
+    }
+
+    fn source(&self, index: usize) -> String {
+        format!("v_d{}{index}", self.tag)
+    }
+
+    // the kit's subcircuit holds one transistor named M and the device's name
+    fn delvto(&self, index: usize) -> String {
+        format!("@m.x_{}{index}.m{}[delvto]", self.tag, self.name)
+    }
+
+    fn lines(&self, count: usize) -> String {
+        let mut lines = String::new();
+        for index in 0..count {
+            let drain = format!("d{}{index}", self.tag);
+            lines.push_str(&format!("{} {drain} 0 {}\n", self.source(index), self.drain));
+            lines.push_str(&format!("x_{}{index} {drain} {} 0 0 {} w={} l={}\n", self.tag, self.gate, self.name, self.width, self.length));
+            lines.push_str(&format!(".save {}#branch\n", self.source(index)));
+        }
+        lines
+    }
+}
+
+/// Mean, standard deviation and the 95 percent interval of the standard deviation.
+#[derive(Debug, Clone, Copy)]
+pub struct Spread {
+    pub mean: f64,
+    pub deviation: f64,
+    pub interval: (f64, f64),
+}
+
+impl Spread {
+    pub fn of(values: &[f64]) -> Result<Spread> {
+        let deviation = standard_deviation(values)?;
+        Ok(Spread { mean: mean(values)?, deviation, interval: deviation_interval(deviation, values.len())? })
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct ThresholdSpread {
+    pub seed: u64,
+    pub samples: usize,
+    pub devices: Vec<DeviceSpread>,
+}
+
+/// One device's spread, all voltages in V.
+#[derive(Debug, Clone)]
+pub struct DeviceSpread {
+    pub device: String,
+    /// Width and length in um.
+    pub width: f64,
+    pub length: f64,
+    /// The device's own delvto expression at draws of plus and minus one.
+    pub hand: f64,
+    /// sw_mm_vth0 over the root of W L, without any geometry factor.
+    pub plain: f64,
+    /// Change of the threshold's magnitude, each instance's delvto against the device's under tt.
+    pub threshold: Spread,
+    /// Drain current at which the gate voltage is read, in A.
+    pub current: f64,
+    /// Gate-source voltage magnitude of the device under tt.
+    pub reference: f64,
+    /// Change of the gate voltage magnitude at that current.
+    pub gate: Spread,
+    /// Least-squares slope of the gate voltage change on the threshold change.
+    pub transfer: f64,
+}
+
+impl DeviceSpread {
+    pub fn agrees(&self) -> bool {
+        within(self.hand, self.threshold.interval)
+    }
+
+    pub fn gate_agrees(&self) -> bool {
+        within(self.hand, self.gate.interval)
+    }
+}
+
+impl ThresholdSpread {
+    pub fn markdown(&self) -> String {
+        let yes = |agrees: bool| if agrees { "yes" } else { "no" };
+        let mut text = format!(
+            "One deck under {MISMATCH_SECTION} holds {samples} instances of each device, every instance with its own drain source at {drain} mV \
+             and the gates in common, and is parsed once after `setseed {seed}`. The threshold shift of an instance is the `delvto` that ngspice \
+             gave it, read back from the device, less the `delvto` of the same device under {NOMINAL_SECTION}, which draws no mismatch. \
+             The hand value is the device's own `delvto` expression from the kit, evaluated at draws of plus and minus one at its W and L. \
+             Each interval is the two-sided 95 percent chi-square interval of a standard deviation at {samples} samples.\n\n",
+            samples = self.samples,
+            drain = DRAIN_VOLTS * 1e3,
+            seed = self.seed,
+        );
+        text.push_str("| device | W (um) | L (um) | mean shift (mV) | standard deviation (mV) | 95 % interval (mV) | hand value (mV) | sw_mm_vth0 / sqrt(W L) (mV) | hand value in interval |\n");
+        text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+        for device in &self.devices {
+            text.push_str(&format!(
+                "| {} | {} | {} | {:.2} | {:.2} | {:.2} to {:.2} | {:.2} | {:.2} | {} |\n",
+                device.device,
+                device.width,
+                device.length,
+                device.threshold.mean * 1e3,
+                device.threshold.deviation * 1e3,
+                device.threshold.interval.0 * 1e3,
+                device.threshold.interval.1 * 1e3,
+                device.hand * 1e3,
+                device.plain * 1e3,
+                yes(device.agrees()),
+            ));
+        }
+
+        text.push_str(&format!(
+            "\nThe same deck was swept once in DC, the gate voltage magnitude from {GATE_START} to {GATE_STOP} V in steps of {step} mV. \
+             Each instance's gate voltage at a drain current of {per_square} nA times W/L is interpolated in the logarithm of the current, \
+             and its shift is taken against the same device under {NOMINAL_SECTION}. The transfer is the least-squares slope of that gate \
+             voltage shift on the threshold shift above, so a gate voltage spread at a transfer below one sits below the hand value.\n\n",
+            step = GATE_STEP * 1e3,
+            per_square = CURRENT_PER_SQUARE * 1e9,
+        ));
+        text.push_str("| device | current (nA) | gate voltage under tt (mV) | mean shift (mV) | standard deviation (mV) | 95 % interval (mV) | transfer | hand value in interval |\n");
+        text.push_str("|---|---|---|---|---|---|---|---|\n");
+        for device in &self.devices {
+            text.push_str(&format!(
+                "| {} | {:.1} | {:.2} | {:.2} | {:.2} | {:.2} to {:.2} | {:.3} | {} |\n",
+                device.device,
+                device.current * 1e9,
+                device.reference * 1e3,
+                device.gate.mean * 1e3,
+                device.gate.deviation * 1e3,
+                device.gate.interval.0 * 1e3,
+                device.gate.interval.1 * 1e3,
+                device.transfer,
+                yes(device.gate_agrees()),
+            ));
+        }
+        text
+    }
+}
+
+/// Threshold spread of inv_1's nfet_01v8 and pfet_01v8_hvt under tt_mm against the kit's own
+/// delvto expressions, over `options.samples` instances of each.
+pub fn threshold_spread(session: &mut Session, options: &FactsOptions) -> Result<ThresholdSpread> {
+    let samples = options.samples;
+    if samples < 2 {
+        bail!("a standard deviation needs at least 2 samples, not {samples}");
+    }
+    let library = options.library();
+    let template = options.template("threshold.sp")?;
+    let parameters = Parameters::read(&library, MISMATCH_SECTION)?;
+    let seed = Purpose::Characterisation.seed(0)?;
+
+    let render = |section: &str, count: usize| -> Result<String> {
+        let models = ModelSection::read(&library, section)?;
+        let devices: String = DEVICES.iter().map(|device| device.lines(count)).collect();
+        template.render(&[
+            ("purpose", format!("{section}, {count} of each device")),
+            ("models", models.text()),
+            ("temp", format!("{TEMPERATURE}")),
+            ("devices", devices),
+        ])
+    };
+    let reference = instances(session, &render(NOMINAL_SECTION, 1)?, None, 1).context("reference devices under tt")?;
+    let drawn = instances(session, &render(MISMATCH_SECTION, samples)?, Some(seed), samples).context("devices under tt_mm")?;
+
+    let mut devices = Vec::new();
+    for ((device, nominal), each) in DEVICES.iter().zip(&reference).zip(&drawn) {
+        let (threshold, gate): (Vec<f64>, Vec<f64>) = each
+            .iter()
+            .map(|instance| (device.polarity * (instance.delvto - nominal[0].delvto), instance.gate - nominal[0].gate))
+            .unzip();
+        let mismatch = parameters.value(&format!("sw_mm_vth0_{}", device.name))?;
+        devices.push(DeviceSpread {
+            device: device.name.to_string(),
+            width: device.width,
+            length: device.length,
+            hand: parameters.threshold_shift_per_draw(device.name, device.width, device.length)?,
+            plain: mismatch / (device.width * device.length).sqrt(),
+            threshold: Spread::of(&threshold)?,
+            current: device.current(),
+            reference: nominal[0].gate,
+            gate: Spread::of(&gate)?,
+            transfer: slope(&threshold, &gate)?,
+        });
+    }
+    Ok(ThresholdSpread { seed, samples, devices })
+}
+
+struct Instance {
+    delvto: f64,
+    gate: f64,
+}
+
+/// The delvto of every instance of every device, and its gate voltage magnitude at the
+/// device's criterion current.
+fn instances(session: &mut Session, deck: &str, seed: Option<u64>, count: usize) -> Result<Vec<Vec<Instance>>> {
+    if let Some(seed) = seed {
+        session.command(&format!("setseed {seed}"))?;
+    }
+    let loaded = session.load(deck);
+    let result = loaded.and_then(|_| {
+        session.command(&format!("dc v_gate {GATE_START} {GATE_STOP} {GATE_STEP}"))?;
+        let sweep = session.vector("v-sweep")?;
+        let mut devices = Vec::new();
+        for device in &DEVICES {
+            let mut each = Vec::with_capacity(count);
+            for index in 0..count {
+                let name = format!("{}#branch", device.source(index));
+                let current = session.vector(&name)?;
+                let gate = gate_at_current(&sweep, &current, device.current()).with_context(|| name.clone())?;
+                let delvto = *session.vector(&device.delvto(index))?.first().with_context(|| format!("{} is empty", device.delvto(index)))?;
+                each.push(Instance { delvto, gate });
+            }
+            devices.push(each);
+        }
+        Ok(devices)
+    });
+    session.destroy_plots()?;
+    session.remove_circuit()?;
+    result
+}
+
+/// The sweep value at which the current's magnitude first reaches `level`, interpolated in its
+/// logarithm between the two sweep points around it.
+pub fn gate_at_current(gate: &[f64], current: &[f64], level: f64) -> Result<f64> {
+    if gate.len() != current.len() {
+        bail!("{} sweep points against {} currents", gate.len(), current.len());
+    }
+    if !(level.is_finite() && level > 0.0) {
+        bail!("criterion current {level} A is not a positive value");
+    }
+    if let Some(bad) = gate.iter().chain(current).find(|value| !value.is_finite()) {
+        bail!("the sweep holds {bad}");
+    }
+    let magnitude: Vec<f64> = current.iter().map(|value| value.abs()).collect();
+    let Some(above) = magnitude.iter().position(|&value| value >= level) else {
+        bail!("the current never reaches {level:e} A over the sweep");
+    };
+    if above == 0 {
+        bail!("the current is already {:e} A at the start of the sweep, above {level:e} A", magnitude[0]);
+    }
+    let (low, high) = (magnitude[above - 1], magnitude[above]);
+    if low <= 0.0 {
+        bail!("the current is zero just below {level:e} A, so it has no logarithm");
+    }
+    let fraction = (level.ln() - low.ln()) / (high.ln() - low.ln());
+    Ok(gate[above - 1] + fraction * (gate[above] - gate[above - 1]))
+}
+
+// Device pair
+
+#[derive(Debug, Clone)]
+pub struct PairCorrelation {
+    pub samples: usize,
+    pub seeds: (u64, u64),
+    pub draws: Vec<PairDraw>,
+    pub probes: Vec<Probe>,
+}
+
+#[derive(Debug, Clone)]
+pub struct PairDraw {
+    pub name: String,
+    /// Drain currents of the two devices, in A, one pair a sample, or the failure.
+    pub outcome: std::result::Result<Vec<(f64, f64)>, String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct PairSummary {
+    pub means: (f64, f64),
+    pub spreads: (f64, f64),
+    pub correlation: f64,
+    pub interval: (f64, f64),
+}
+
+impl PairDraw {
+    pub fn summary(&self) -> Result<PairSummary> {
+        let currents = self.outcome.as_ref().map_err(|error| anyhow!("{error}"))?;
+        let first: Vec<f64> = currents.iter().map(|pair| pair.0).collect();
+        let second: Vec<f64> = currents.iter().map(|pair| pair.1).collect();
+        let means = (mean(&first)?, mean(&second)?);
+        let correlation = pearson(&first, &second)?;
+        Ok(PairSummary {
+            means,
+            spreads: (standard_deviation(&first)? / means.0, standard_deviation(&second)? / means.1),
+            correlation,
+            interval: correlation_interval(correlation, currents.len())?,
+        })
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Probe {
+    pub name: String,
+    /// Drain currents in A, or the failure.
+    pub outcome: std::result::Result<(f64, f64), String>,
+    /// The lines that ngspice wrote to stderr during the probe.
+    pub messages: Vec<String>,
+    /// Index of the probe it is compared with.
+    pub against: Option<usize>,
+}
+
+impl Probe {
+    /// Relative change of the first device's current against another probe.
+    pub fn change(&self, base: &Probe) -> Result<f64> {
+        let own = self.outcome.as_ref().map_err(|error| anyhow!("{error}"))?;
+        let other = base.outcome.as_ref().map_err(|error| anyhow!("{error}"))?;
+        Ok(own.0 / other.0 - 1.0)
+    }
+}
+
+impl PairCorrelation {
+    fn failures(&self) -> Vec<String> {
+        let mut failures = Vec::new();
+        for draw in &self.draws {
+            if let Err(error) = draw.summary() {
+                failures.push(format!("device pair under {}: {error:#}", draw.name));
+            }
+        }
+        for probe in &self.probes {
+            if let (Some(against), Ok(_)) = (probe.against, &probe.outcome)
+                && let Err(error) = probe.change(&self.probes[against])
+            {
+                failures.push(format!("probe {}: {error:#}", probe.name));
+            }
+        }
+        failures
+    }
+
+    pub fn markdown(&self) -> String {
+        let mut text = format!(
+            "Two {PAIR_DEVICE} at W {PAIR_WIDTH} um and L {PAIR_LENGTH} um share the gate, and each has its own drain source, at a gate-source and \
+             drain-source voltage of {PAIR_VOLTS} V. A sample is one parse of the deck after `setseed` and one operating point, and the circuit is \
+             removed before the next sample. Each draw takes {samples} samples with the seeds {first} to {last} of the characterisation range. \
+             The spread is the standard deviation of a device's current over its mean, and the interval of the correlation is Fisher's at 95 percent.\n\n",
+            samples = self.samples,
+            first = self.seeds.0,
+            last = self.seeds.1,
+        );
+        text.push_str("| draw | mean current 1 (µA) | mean current 2 (µA) | spread 1 (%) | spread 2 (%) | correlation | 95 % interval |\n");
+        text.push_str("|---|---|---|---|---|---|---|\n");
+        for draw in &self.draws {
+            match draw.summary() {
+                Ok(summary) => text.push_str(&format!(
+                    "| {} | {:.3} | {:.3} | {:.2} | {:.2} | {:.3} | {:.3} to {:.3} |\n",
+                    draw.name,
+                    summary.means.0 * 1e6,
+                    summary.means.1 * 1e6,
+                    summary.spreads.0 * 100.0,
+                    summary.spreads.1 * 100.0,
+                    summary.correlation,
+                    summary.interval.0,
+                    summary.interval.1,
+                )),
+                Err(error) => text.push_str(&format!("| {} | failed: {} | | | | | |\n", draw.name, cell_text(&format!("{error:#}")))),
+            }
+        }
+
+        text.push_str(&format!(
+            "\nThe probes of the process parameter `sw_polycd` run the same deck under mc after `setseed {}`. \
+             A current counts as moved when it changes by more than {} ppm.\n\n",
+            self.seeds.0,
+            UNMOVED * 1e6
+        ));
+        text.push_str("| deck | current 1 (µA) | current 2 (µA) | compared with | change of current 1 (%) | moves | ngspice's message |\n");
+        text.push_str("|---|---|---|---|---|---|---|\n");
+        for probe in &self.probes {
+            let messages = if probe.messages.is_empty() {
+                "none".to_string()
+            } else {
+                probe.messages.iter().map(|line| format!("`{}`", cell_text(line))).collect::<Vec<_>>().join(" ")
+            };
+            let (first, second) = match &probe.outcome {
+                Ok((first, second)) => (format!("{:.3}", first * 1e6), format!("{:.3}", second * 1e6)),
+                Err(error) => (format!("failed: {}", cell_text(error)), String::new()),
+            };
+            let (against, change, moves) = match probe.against {
+                None => (String::new(), String::new(), String::new()),
+                Some(index) => match probe.change(&self.probes[index]) {
+                    Ok(change) => (
+                        self.probes[index].name.clone(),
+                        format!("{:+.3}", change * 100.0),
+                        (if change.abs() > UNMOVED { "yes" } else { "no" }).to_string(),
+                    ),
+                    Err(_) => (self.probes[index].name.clone(), String::new(), String::new()),
+                },
+            };
+            text.push_str(&format!("| {} | {first} | {second} | {against} | {change} | {moves} | {messages} |\n", probe.name));
+        }
+        text
+    }
+}
+
+/// Correlation of two identical devices under tt_mm and mc, and the probes of finding 11.
+pub fn pair_correlation(session: &mut Session, options: &FactsOptions) -> Result<PairCorrelation> {
+    let samples = options.samples / 3;
+    if samples < 4 {
+        bail!("a correlation interval needs at least 4 samples, and {} samples give {samples}", options.samples);
+    }
+    let library = options.library();
+    let template = options.template("pair.sp")?;
+    let render = |purpose: &str, models: &str| -> Result<String> {
+        template.render(&[
+            ("purpose", purpose.to_string()),
+            ("models", models.to_string()),
+            ("temp", format!("{TEMPERATURE}")),
+            ("volts", format!("{PAIR_VOLTS}")),
+            ("device", PAIR_DEVICE.to_string()),
+            ("width", format!("{PAIR_WIDTH}")),
+            ("length", format!("{PAIR_LENGTH}")),
+        ])
+    };
+    let seeds = (0..samples).map(|index| Purpose::Characterisation.seed(index)).collect::<Result<Vec<_>>>()?;
+
+    let mut draws = Vec::new();
+    for section in ["tt_mm", "mc"] {
+        let deck = render(section, &ModelSection::read(&library, section)?.text())?;
+        draws.push(PairDraw { name: section.to_string(), outcome: pair_samples(session, &deck, &seeds) });
+    }
+
+    // finding 11's probes
+    let mc = ModelSection::read(&library, "mc")?;
+    let seed = seeds[0];
+    let plain = render("mc", &mc.text())?;
+    let after = render("mc with sw_polycd after", &format!("{}.param sw_polycd = {POLYCD_PROBE}\n", mc.text()))?;
+    let mut probes = vec![
+        probe(session, "mc", &plain, seed, &[], None),
+        probe(session, &format!("mc, then `.param sw_polycd = {POLYCD_PROBE}`"), &after, seed, &[], Some(0)),
+        probe(
+            session,
+            &format!("mc, then `alterparam sw_polycd = {POLYCD_PROBE}` and `reset`"),
+            &plain,
+            seed,
+            &[format!("alterparam sw_polycd = {POLYCD_PROBE}"), "reset".to_string()],
+            Some(0),
+        ),
+    ];
+    let mut literal = |value: &str, against: Option<usize>| -> Result<Probe> {
+        let models = literal_polycd(&mc, value, &options.work)?;
+        let deck = render(&format!("mc with sw_polycd = {value}"), &models)?;
+        Ok(probe(session, &format!("mc files with `sw_polycd = {value}` written in"), &deck, seed, &[], against))
+    };
+    let zero = literal("0", None)?;
+    probes.push(zero);
+    let written = literal(POLYCD_PROBE, Some(3))?;
+    probes.push(written);
+
+    Ok(PairCorrelation { samples, seeds: (seeds[0], seeds[samples - 1]), draws, probes })
+}
+
+/// The mc section's lines with its FET parameter file replaced by a copy in `work` that sets
+/// sw_polycd to a plain value.
+fn literal_polycd(section: &ModelSection, value: &str, work: &Path) -> Result<String> {
+    let mut text = format!("* section {} of {} with sw_polycd = {value}\n", section.section, section.library.display());
+    let mut replaced = 0;
+    for line in &section.lines {
+        match include_target(line) {
+            Some(file) if file.ends_with("parameters_fet_tt.spice") => {
+                let original = std::fs::read_to_string(&file).with_context(|| format!("cannot read {file}"))?;
+                let mut found = 0;
+                let lines: Vec<String> = original
+                    .lines()
+                    .map(|line| {
+                        let words: Vec<&str> = line.split_whitespace().collect();
+                        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".param") && words[1].eq_ignore_ascii_case("sw_polycd") {
+                            found += 1;
+                            format!(".param sw_polycd = {value}")
+                        } else {
+                            line.to_string()
+                        }
+                    })
+                    .collect();
+                if found != 1 {
+                    bail!("{file} sets sw_polycd {found} times, not once");
+                }
+                let copy = work.join(format!("parameters_fet_tt_polycd_{value}.spice"));
+                std::fs::write(&copy, lines.join("\n") + "\n").with_context(|| format!("cannot write {}", copy.display()))?;
+                text.push_str(&format!(".include {}\n", copy.display()));
+                replaced += 1;
+            }
+            _ => {
+                text.push_str(line);
+                text.push('\n');
+            }
+        }
+    }
+    if replaced != 1 {
+        bail!("section {} includes parameters_fet_tt.spice {replaced} times, not once", section.section);
+    }
+    Ok(text)
+}
+
+fn pair_samples(session: &mut Session, deck: &str, seeds: &[u64]) -> std::result::Result<Vec<(f64, f64)>, String> {
+    seeds
+        .iter()
+        .map(|&seed| pair_currents(session, deck, seed, &[]).map_err(|error| format!("seed {seed}: {}", message(&error))))
+        .collect()
+}
+
+fn probe(session: &mut Session, name: &str, deck: &str, seed: u64, commands: &[String], against: Option<usize>) -> Probe {
+    session.clear_log();
+    let outcome = pair_currents(session, deck, seed, commands).map_err(|error| message(&error));
+    let messages = session
+        .log_tail(usize::MAX)
+        .lines()
+        .filter_map(|line| line.strip_prefix("stderr "))
+        .map(|line| line.trim().to_string())
+        .filter(|line| !line.is_empty())
+        .collect();
+    Probe { name: name.to_string(), outcome, messages, against }
+}
+
+/// Drain currents of the pair in one parse at one seed, after the given commands.
+fn pair_currents(session: &mut Session, deck: &str, seed: u64, commands: &[String]) -> Result<(f64, f64)> {
+    session.command(&format!("setseed {seed}"))?;
+    let result = session.load(deck).and_then(|_| {
+        // A probe's command may be refused, and the operating point still runs, because the
+        // refusal is what the probe records. ngspice's message stays in the log.
+        for command in commands {
+            let _ = session.command(command);
+        }
+        session.command("op")?;
+        let mut currents = [0.0; 2];
+        for (index, current) in currents.iter_mut().enumerate() {
+            let name = format!("v_drain_{}#branch", index + 1);
+            let value = *session.vector(&name)?.first().with_context(|| format!("{name} is empty"))?;
+
+            // a source's branch current flows into its positive node, against the drain current
+            *current = -value;
+            if !(current.is_finite() && *current > 0.0) {
+                bail!("{name} is {value} A, so no drain current flows");
+            }
+        }
+        Ok((currents[0], currents[1]))
+    });
+    session.destroy_plots()?;
+    session.remove_circuit()?;
+    result
+}
+
+// Cell points
+
+#[derive(Debug, Clone)]
+pub struct CellPoints {
+    pub cells: Vec<CellRuns>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellRuns {
+    pub cell: String,
+    /// Input slew in ns and output load in pF.
+    pub slew: f64,
+    pub load: f64,
+    pub point: String,
+    pub runs: Vec<ModelRun>,
+}
+
+#[derive(Debug, Clone)]
+pub struct ModelRun {
+    pub models: String,
+    pub seed: Option<u64>,
+    pub outcome: std::result::Result<Vec<EdgeValue>, String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct EdgeValue {
+    pub edge: String,
+    /// Delay and output transition in s.
+    pub delay: f64,
+    pub transition: f64,
+}
+
+impl CellPoints {
+    pub fn markdown(&self) -> String {
+        let mut text = String::from(
+            "Each cell's timing deck is rendered as the characterisation renders it, from the extracted netlist, with other model lines, \
+             and run at one point with a largest step of 10 ps. The special_nfet_01v8 files are the two that the kit's corners/tt.spice includes \
+             for that device, added after the lines of mc.\n",
+        );
+        for cell in &self.cells {
+            text.push_str(&format!("\n{} at a slew of {} ns and a load of {} pF ({}).\n\n", cell.cell, cell.slew, cell.load, cell.point));
+            text.push_str("| models | seed | loads | edge | delay (ps) | transition (ps) |\n");
+            text.push_str("|---|---|---|---|---|---|\n");
+            for run in &cell.runs {
+                let seed = run.seed.map(|seed| seed.to_string()).unwrap_or_else(|| "none".to_string());
+                match &run.outcome {
+                    Ok(edges) => {
+                        for (index, edge) in edges.iter().enumerate() {
+                            let (models, seed, loads) = if index == 0 { (run.models.as_str(), seed.as_str(), "yes") } else { ("", "", "") };
+                            text.push_str(&format!(
+                                "| {models} | {seed} | {loads} | {} | {:.2} | {:.2} |\n",
+                                edge.edge,
+                                edge.delay * 1e12,
+                                edge.transition * 1e12
+                            ));
+                        }
+                    }
+                    Err(error) => text.push_str(&format!("| {} | {seed} | no, `{}` | | | |\n", run.models, cell_text(error))),
+                }
+            }
+        }
+        text
+    }
+}
+
+/// One point of inv_1 and of dfrtp_4 under tt, tt_mm, mc and mc with the special_nfet_01v8
+/// files, each a job of the characterisation's own worker.
+pub fn cell_points(session: &mut Session, options: &FactsOptions) -> Result<CellPoints> {
+    let cell_list = options.root.join("cells/sample.toml");
+    let list = CellList::read(&cell_list)?;
+    let paths = KitPaths::new(&options.pdk_root, &list.corner);
+    let seed = Purpose::Characterisation.seed(0)?;
+    let models = model_variants(&paths.models)?;
+    let settings = characterise::Options {
+        cell_list: cell_list.clone(),
+        root: options.root.clone(),
+        pdk_root: options.pdk_root.clone(),
+        exe: std::env::current_exe().context("cannot find the running program")?,
+        jobs: 1,
+        cache: options.work.join("cache"),
+    };
+    let list_dir = cell_list.parent().unwrap_or(Path::new("."));
+    let description_dirs: Vec<PathBuf> = list.descriptions.iter().map(|folder| list_dir.join(folder)).collect();
+
+    let mut cells = Vec::new();
+    for name in ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_4"] {
+        let (header, kit) = read_kit_liberty(&paths.liberty, &[name])?;
+        let description = Description::find(&description_dirs, name)?;
+        let specs = stimulus::timings(&description);
+        let spec = &specs[0];
+        let table = kit[0].table(&spec.pin, &spec.related_pin, spec.kit_type(), "cell_rise")?;
+        let grid = format!("the kit's {} to {} cell_rise grid", spec.related_pin, spec.pin);
+        let (&first_slew, &first_load) = table.index_1.first().zip(table.index_2.first()).with_context(|| format!("{grid} is empty"))?;
+
+        // inv_1 at a point inside its grid, dfrtp_4 at the grid's first point
+        let (slew, load) = if name.ends_with("inv_1") { INV_POINT } else { (first_slew, first_load) };
+        let inside = |index: &[f64], value: f64| index.first().is_some_and(|&low| value >= low) && index.last().is_some_and(|&high| value <= high);
+        let point = if (slew, load) == (first_slew, first_load) {
+            format!("the first point of {grid}")
+        } else if inside(&table.index_1, slew) && inside(&table.index_2, load) {
+            format!("inside {grid}")
+        } else {
+            format!("outside {grid}")
+        };
+        let targets: Vec<Target> = stimulus::timing_stimulus(&description, &Thresholds::from_header(&header), slew, load)
+            .measures
+            .into_iter()
+            .map(|(_, target)| target)
+            .collect();
+
+        let mut runs = Vec::new();
+        for (label, text, seeded) in &models {
+            let seed = seeded.then_some(seed);
+            let (deck, points) = characterise::timing_deck(&settings, name, &format!("kit report {label}"), text, &[(slew, load)], CELL_MAX_STEP)?;
+            if points[0].measures.len() != targets.len() {
+                bail!("{name}: the deck measures {} edges, the stimulus names {}", points[0].measures.len(), targets.len());
+            }
+            let job = Job { id: format!("{name}/kit report/{label}"), deck, seed, points };
+            let outcome = match worker::run(session, &job) {
+                Ok(result) => job.points[0]
+                    .measures
+                    .iter()
+                    .zip(&targets)
+                    .zip(&result.points[0])
+                    .map(|((measure, target), values)| {
+                        Ok(EdgeValue { edge: edge_label(measure, target)?, delay: values[0], transition: values[1] })
+                    })
+                    .collect::<Result<Vec<_>>>()
+                    .map_err(|error| format!("{error:#}")),
+                Err(error) => {
+                    // a deck that did not load may leave a half-built circuit behind
+                    session.remove_circuit()?;
+                    Err(message(&error))
+                }
+            };
+            runs.push(ModelRun { models: label.clone(), seed, outcome });
+        }
+        cells.push(CellRuns { cell: name.to_string(), slew, load, point, runs });
+    }
+    Ok(CellPoints { cells })
+}
+
+/// The model lines of the four runs, with whether each draws from a seed.
+fn model_variants(library: &Path) -> Result<Vec<(String, String, bool)>> {
+    let mut variants = Vec::new();
+    for (section, seeded) in [("tt", false), ("tt_mm", true), ("mc", true)] {
+        variants.push((section.to_string(), ModelSection::read(library, section)?.text(), seeded));
+    }
+    let mut special = ModelSection::read(library, "mc")?.text();
+    for file in special_nfet_files(library)? {
+        special.push_str(&format!(".include {}\n", file.display()));
+    }
+    variants.push(("mc with special_nfet_01v8 files".to_string(), special, true));
+    Ok(variants)
+}
+
+/// The special_nfet_01v8 model and mismatch files that the kit's corners/tt.spice includes.
+pub fn special_nfet_files(library: &Path) -> Result<Vec<PathBuf>> {
+    let corner = library.parent().unwrap_or(Path::new(".")).join("corners/tt.spice");
+    let text = std::fs::read_to_string(&corner).with_context(|| format!("cannot read {}", corner.display()))?;
+    let folder = corner.parent().unwrap_or(Path::new("."));
+    let mut files = Vec::new();
+    for target in text.lines().filter_map(include_target).filter(|target| target.contains("special_nfet_01v8")) {
+        let path = folder.join(&target);
+        files.push(path.canonicalize().with_context(|| format!("{} includes {target}, which is missing", corner.display()))?);
+    }
+    let names: Vec<String> = files.iter().map(|file| file.display().to_string()).collect();
+    let model = names.iter().filter(|name| name.ends_with("__tt.pm3.spice")).count();
+    let mismatch = names.iter().filter(|name| name.ends_with("__mismatch.corner.spice")).count();
+    if files.len() != 2 || model != 1 || mismatch != 1 {
+        bail!("{} should include one special_nfet_01v8 model file and one mismatch file, and includes {names:?}", corner.display());
+    }
+    Ok(files)
+}
+
+fn edge_label(measure: &Measure, target: &Target) -> Result<String> {
+    let Measure::Edge { input, input_edge, output, output_edge, .. } = measure else {
+        bail!("a timing deck measures a charge");
+    };
+    let word = |edge: &Edge| match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    };
+    let mut label = format!("{} {} to {} {}", input.to_ascii_uppercase(), word(input_edge), output.to_ascii_uppercase(), word(output_edge));
+    if let Target::Timing { state, .. } = target
+        && !state.is_empty()
+    {
+        label.push_str(&format!(" ({state})"));
+    }
+    Ok(label)
+}
+
+// Statistics
+
+pub fn mean(values: &[f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("no values to average");
+    }
+    if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
+        bail!("the values hold {bad}");
+    }
+    Ok(values.iter().sum::<f64>() / values.len() as f64)
+}
+
+/// Sample standard deviation, with n - 1 in the denominator.
+pub fn standard_deviation(values: &[f64]) -> Result<f64> {
+    if values.len() < 2 {
+        bail!("a standard deviation needs at least 2 values, not {}", values.len());
+    }
+    let centre = mean(values)?;
+    let sum: f64 = values.iter().map(|value| (value - centre).powi(2)).sum();
+    Ok((sum / (values.len() - 1) as f64).sqrt())
+}
+
+pub fn pearson(first: &[f64], second: &[f64]) -> Result<f64> {
+    if first.len() != second.len() {
+        bail!("{} values against {}", first.len(), second.len());
+    }
+    let (first_mean, second_mean) = (mean(first)?, mean(second)?);
+    let mut products = 0.0;
+    let mut first_squares = 0.0;
+    let mut second_squares = 0.0;
+    for (a, b) in first.iter().zip(second) {
+        products += (a - first_mean) * (b - second_mean);
+        first_squares += (a - first_mean).powi(2);
+        second_squares += (b - second_mean).powi(2);
+    }
+    if first_squares == 0.0 || second_squares == 0.0 {
+        bail!("a constant series has no correlation");
+    }
+    Ok(products / (first_squares * second_squares).sqrt())
+}
+
+/// Least-squares slope of `second` on `first`.
+pub fn slope(first: &[f64], second: &[f64]) -> Result<f64> {
+    if first.len() != second.len() {
+        bail!("{} values against {}", first.len(), second.len());
+    }
+    let (first_mean, second_mean) = (mean(first)?, mean(second)?);
+    let mut products = 0.0;
+    let mut squares = 0.0;
+    for (a, b) in first.iter().zip(second) {
+        products += (a - first_mean) * (b - second_mean);
+        squares += (a - first_mean).powi(2);
+    }
+    if squares == 0.0 {
+        bail!("a constant series has no slope");
+    }
+    Ok(products / squares)
+}
+
+/// Two-sided 95 percent interval of a standard deviation measured over `samples` normal values.
+pub fn deviation_interval(deviation: f64, samples: usize) -> Result<(f64, f64)> {
+    if !(deviation.is_finite() && deviation >= 0.0) {
+        bail!("standard deviation {deviation} is not a finite, non-negative value");
+    }
+    if samples < 2 {
+        bail!("a standard deviation needs at least 2 samples, not {samples}");
+    }
+    let freedom = (samples - 1) as f64;
+    let tail = (1.0 - CONFIDENCE) / 2.0;
+    let upper = chi_square_quantile(1.0 - tail, freedom)?;
+    let lower = chi_square_quantile(tail, freedom)?;
+    Ok((deviation * (freedom / upper).sqrt(), deviation * (freedom / lower).sqrt()))
+}
+
+/// Fisher's 95 percent interval of a correlation coefficient over `samples` pairs.
+pub fn correlation_interval(correlation: f64, samples: usize) -> Result<(f64, f64)> {
+    if !(correlation.is_finite() && correlation.abs() < 1.0) {
+        bail!("correlation {correlation} lies outside -1 to 1");
+    }
+    if samples < 4 {
+        bail!("Fisher's interval needs at least 4 samples, not {samples}");
+    }
+    let centre = correlation.atanh();
+    let half = normal_quantile(1.0 - (1.0 - CONFIDENCE) / 2.0)? / ((samples - 3) as f64).sqrt();
+    Ok(((centre - half).tanh(), (centre + half).tanh()))
+}
+
+pub fn within(value: f64, interval: (f64, f64)) -> bool {
+    value >= interval.0 && value <= interval.1
+}
+
+pub fn chi_square_quantile(probability: f64, freedom: f64) -> Result<f64> {
+    if !(probability > 0.0 && probability < 1.0) {
+        bail!("probability {probability} lies outside 0 to 1");
+    }
+    if !(freedom.is_finite() && freedom > 0.0) {
+        bail!("{freedom} degrees of freedom");
+    }
+    let cumulative = |x: f64| lower_gamma(freedom / 2.0, x / 2.0);
+    let mut high = freedom.max(1.0);
+    let mut doublings = 0;
+    while cumulative(high)? < probability {
+        doublings += 1;
+        if doublings > DOUBLINGS {
+            bail!("no chi-square quantile {probability} at {freedom} degrees of freedom");
+        }
+        high *= 2.0;
+    }
+    bisect(0.0, high, probability, cumulative)
+}
+
+pub fn normal_quantile(probability: f64) -> Result<f64> {
+    if !(probability > 0.0 && probability < 1.0) {
+        bail!("probability {probability} lies outside 0 to 1");
+    }
+    let cumulative = |x: f64| -> Result<f64> {
+        let half = lower_gamma(0.5, x * x / 2.0)? / 2.0;
+        Ok(if x < 0.0 { 0.5 - half } else { 0.5 + half })
+    };
+    bisect(-40.0, 40.0, probability, cumulative)
+}
+
+fn bisect(mut low: f64, mut high: f64, target: f64, function: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+    for _ in 0..HALVINGS {
+        let middle = (low + high) / 2.0;
+        if middle == low || middle == high {
+            break;
+        }
+        if function(middle)? < target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low + high) / 2.0)
+}
+
+/// Regularised lower incomplete gamma function P(a, x).
+fn lower_gamma(a: f64, x: f64) -> Result<f64> {
+    if !(a > 0.0 && x >= 0.0) {
+        bail!("no incomplete gamma function at a = {a}, x = {x}");
+    }
+    if x == 0.0 {
+        return Ok(0.0);
+    }
+    let scale = (-x + a * x.ln() - ln_gamma(a)).exp();
+
+    // the series converges fast below a + 1, the continued fraction above it
+    if x < a + 1.0 {
+        let mut term = 1.0 / a;
+        let mut sum = term;
+        for n in 1..SERIES_TERMS {
+            term *= x / (a + n as f64);
+            sum += term;
+            if term.abs() < sum.abs() * f64::EPSILON {
+                return Ok(sum * scale);
+            }
+        }
+    } else {
+        let tiny = f64::MIN_POSITIVE / f64::EPSILON;
+        let mut b = x + 1.0 - a;
+        let mut c = 1.0 / tiny;
+        let mut d = 1.0 / b;
+        let mut fraction = d;
+        for i in 1..SERIES_TERMS {
+            let an = -(i as f64) * (i as f64 - a);
+            b += 2.0;
+            d = an * d + b;
+            if d.abs() < tiny {
+                d = tiny;
+            }
+            c = b + an / c;
+            if c.abs() < tiny {
+                c = tiny;
+            }
+            d = 1.0 / d;
+            let step = d * c;
+            fraction *= step;
+            if (step - 1.0).abs() < f64::EPSILON {
+                return Ok(1.0 - scale * fraction);
+            }
+        }
+    }
+    bail!("the incomplete gamma function did not converge at a = {a}, x = {x}")
+}
+
+// Lanczos approximation, g = 7, for arguments of one half and above
+fn ln_gamma(x: f64) -> f64 {
+    const COEFFICIENTS: [f64; 9] = [
+        0.999_999_999_999_809_9,
+        676.520_368_121_885_1,
+        -1_259.139_216_722_402_8,
+        771.323_428_777_653_1,
+        -176.615_029_162_140_6,
+        12.507_343_278_686_905,
+        -0.138_571_095_265_720_12,
+        9.984_369_578_019_572e-6,
+        1.505_632_735_149_311_6e-7,
+    ];
+    let x = x - 1.0;
+    let mut sum = COEFFICIENTS[0];
+    for (i, coefficient) in COEFFICIENTS.iter().enumerate().skip(1) {
+        sum += coefficient / (x + i as f64);
+    }
+    let t = x + 7.5;
+    0.5 * (2.0 * std::f64::consts::PI).ln() + (x + 0.5) * t.ln() - t + sum.ln()
+}
+
+// Markdown
+
+/// The lines of ngspice's message in an error, without the log tail that the session adds.
+fn message(error: &anyhow::Error) -> String {
+    let text = format!("{error:#}");
+    let head = text.split("\n--- last").next().unwrap_or(&text);
+    let lines: Vec<&str> = head.lines().map(str::trim).filter(|line| !line.is_empty()).collect();
+    match lines.as_slice() {
+        [] => text,
+        [only] => only.to_string(),
+        [_, rest @ ..] => rest.join(" "),
+    }
+}
+
+fn cell_text(text: &str) -> String {
+    text.replace('|', "\\|").replace('`', "'").replace('\n', " ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(value: f64, expected: f64, tolerance: f64) -> bool {
+        (value - expected).abs() <= tolerance * expected.abs()
+    }
+
+    #[test]
+    fn chi_square_quantiles_match_the_tables() {
+        for (probability, freedom, expected) in [
+            (0.025, 1.0, 0.000_982_069),
+            (0.975, 1.0, 5.023_886),
+            (0.025, 10.0, 3.246_973),
+            (0.975, 10.0, 20.483_18),
+            (0.025, 199.0, 161.826_1),
+            (0.975, 199.0, 239.960_0),
+        ] {
+            let quantile = chi_square_quantile(probability, freedom).unwrap();
+            assert!(close(quantile, expected, 1e-5), "{probability} at {freedom}: {quantile} against {expected}");
+        }
+        assert!(close(normal_quantile(0.975).unwrap(), 1.959_964, 1e-6));
+        assert!(close(normal_quantile(0.025).unwrap(), -1.959_964, 1e-6));
+    }
+
+    #[test]
+    fn quantiles_refuse_bad_input() {
+        for probability in [0.0, 1.0, -0.1, f64::NAN] {
+            assert!(chi_square_quantile(probability, 10.0).is_err(), "{probability}");
+            assert!(normal_quantile(probability).is_err(), "{probability}");
+        }
+        assert!(chi_square_quantile(0.5, 0.0).is_err());
+        assert!(chi_square_quantile(0.5, f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn deviation_interval_limits() {
+        // 200 samples: 0.9117 to 1.1089 of the measured value
+        let interval = deviation_interval(1.0, 200).unwrap();
+        assert!(close(interval.0, (199.0f64 / 239.960_0).sqrt(), 1e-5), "{interval:?}");
+        assert!(close(interval.1, (199.0f64 / 161.826_1).sqrt(), 1e-5), "{interval:?}");
+
+        // just inside and just past each end, and a factor of two either way
+        assert!(within(interval.0 * 1.000_01, interval));
+        assert!(!within(interval.0 * 0.999_99, interval));
+        assert!(within(interval.1 * 0.999_99, interval));
+        assert!(!within(interval.1 * 1.000_01, interval));
+        assert!(!within(2.0, interval));
+        assert!(!within(0.5, interval));
+
+        assert!(deviation_interval(1.0, 1).is_err());
+        assert!(deviation_interval(-1.0, 10).is_err());
+        assert!(deviation_interval(f64::NAN, 10).is_err());
+    }
+
+    #[test]
+    fn correlation_interval_limits() {
+        // z = atanh(0.5) = 0.549306, half width 1.959964 / 10
+        let (low, high) = correlation_interval(0.5, 103).unwrap();
+        assert!(close(low, (0.549_306f64 - 0.195_996).tanh(), 1e-5), "{low}");
+        assert!(close(high, (0.549_306f64 + 0.195_996).tanh(), 1e-5), "{high}");
+        let (low, high) = correlation_interval(-0.5, 103).unwrap();
+        assert!(close(high, -(0.549_306f64 - 0.195_996).tanh(), 1e-5), "{high}");
+        assert!(low < high);
+
+        assert!(correlation_interval(0.5, 4).is_ok());
+        assert!(correlation_interval(0.5, 3).is_err());
+        for correlation in [1.0, -1.0, 1.000_1, f64::NAN] {
+            assert!(correlation_interval(correlation, 100).is_err(), "{correlation}");
+        }
+    }
+
+    #[test]
+    fn sample_statistics() {
+        assert!(close(mean(&[1.0, 2.0, 6.0]).unwrap(), 3.0, 1e-12));
+        assert!(close(standard_deviation(&[1.0, 2.0, 6.0]).unwrap(), 7.0f64.sqrt(), 1e-12));
+        assert!(standard_deviation(&[1.0]).is_err());
+        assert!(mean(&[]).is_err());
+        assert!(mean(&[1.0, f64::NAN]).is_err());
+
+        // unequal series in both orders give one value
+        let first = [1.0, 2.0, 3.0, 5.0];
+        let second = [2.0, 1.0, 4.0, 4.5];
+        let forward = pearson(&first, &second).unwrap();
+        assert!(close(forward, pearson(&second, &first).unwrap(), 1e-12));
+        assert!(close(pearson(&first, &first).unwrap(), 1.0, 1e-12));
+        let negated: Vec<f64> = first.iter().map(|value| -value).collect();
+        assert!(close(pearson(&first, &negated).unwrap(), -1.0, 1e-12));
+
+        // y = 1 + 2 x, and x on y gives one half
+        let line: Vec<f64> = first.iter().map(|value| 1.0 + 2.0 * value).collect();
+        assert!(close(slope(&first, &line).unwrap(), 2.0, 1e-12));
+        assert!(close(slope(&line, &first).unwrap(), 0.5, 1e-12));
+        assert!(slope(&[1.0; 4], &first).is_err());
+        assert!(slope(&first, &line[..3]).is_err());
+
+        assert!(pearson(&first, &second[..3]).is_err());
+        assert!(pearson(&first, &[1.0; 4]).is_err());
+        assert!(pearson(&first, &[1.0, 2.0, f64::INFINITY, 3.0]).is_err());
+    }
+
+    #[test]
+    fn gate_voltage_at_a_current() {
+        let gate = [0.0, 0.1, 0.2, 0.3];
+
+        // 1e-7 A sits halfway between 0.1 and 0.2 V in the logarithm, and the sign is dropped
+        let current = [1e-9, -1e-8, -1e-6, -1e-5];
+        let at = gate_at_current(&gate, &current, 1e-7).unwrap();
+        assert!(close(at, 0.15, 1e-9), "{at}");
+
+        // just past the first and the last sweep point
+        assert!(gate_at_current(&gate, &current, 1e-9 * 0.999).is_err());
+        assert!(gate_at_current(&gate, &current, 1e-9 * 1.001).unwrap() < 1e-3);
+        assert!(close(gate_at_current(&gate, &current, 1e-5).unwrap(), 0.3, 1e-9));
+        assert!(gate_at_current(&gate, &current, 1e-5 * 1.001).is_err());
+
+        assert!(gate_at_current(&gate, &current[..3], 1e-7).is_err());
+        assert!(gate_at_current(&gate, &[1e-9, f64::NAN, 1e-7, 1e-6], 1e-7).is_err());
+        assert!(gate_at_current(&gate, &[0.0, 0.0, 1e-7, 1e-6], 1e-7).is_err());
+        assert!(gate_at_current(&gate, &current, 0.0).is_err());
+    }
+
+    #[test]
+    fn special_nfet_files_come_from_the_corner_file() {
+        let pdk = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        let files = special_nfet_files(&pdk.join("sky130A/libs.tech/combined/sky130.lib.spice")).unwrap();
+        assert!(files[0].display().to_string().ends_with("sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"), "{files:?}");
+        assert!(files[1].display().to_string().ends_with("sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice"), "{files:?}");
+
+        let error = special_nfet_files(&pdk.join("nokit/libs.tech/combined/sky130.lib.spice")).unwrap_err();
+        assert!(format!("{error:#}").contains("corners/tt.spice"), "{error:#}");
+    }
+
+    #[test]
+    fn message_drops_the_log_tail() {
+        let error = anyhow!("ngspice reported an error during loading the deck\nError: unknown subckt: x1 a b nokit\n--- last 20 lines from ngspice ---\nstdout noise")
+            .context("job x: deck did not load");
+        assert_eq!(message(&error), "Error: unknown subckt: x1 a b nokit");
+        assert_eq!(message(&anyhow!("plain failure")), "plain failure");
+    }
+}

@@ -1,0 +1,68 @@
+use std::path::PathBuf;
+use std::sync::{Mutex, MutexGuard, OnceLock};
+use std::time::Instant;
+
+use invarro::kit::facts::{FactsOptions, measure_all, threshold_spread, within};
+use invarro::ngspice::Session;
+
+// libngspice holds one simulator per process, so the tests of this file take turns on one session
+fn session() -> MutexGuard<'static, Session> {
+    static SESSION: OnceLock<Mutex<Session>> = OnceLock::new();
+    SESSION
+        .get_or_init(|| Mutex::new(Session::new().expect("ngspice starts")))
+        .lock()
+        .unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+fn options(samples: usize, name: &str) -> FactsOptions {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    FactsOptions {
+        pdk_root: std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into()),
+        work: root.join("build/test/kit_facts").join(name),
+        root,
+        samples,
+    }
+}
+
+#[test]
+fn threshold_spread_agrees_with_the_kit_at_200_samples() {
+    let mut session = session();
+    let start = Instant::now();
+    let spread = threshold_spread(&mut session, &options(200, "threshold")).unwrap();
+    println!("{}", spread.markdown());
+    println!("threshold spread at 200 samples: {:.1} s", start.elapsed().as_secs_f64());
+
+    assert_eq!(spread.devices.len(), 2);
+    for device in &spread.devices {
+        assert!(device.agrees(), "{}: {:e} V outside {:?}", device.device, device.hand, device.threshold.interval);
+
+        // a hand value off by a factor of two lies far outside
+        assert!(!within(2.0 * device.hand, device.threshold.interval), "{}", device.device);
+        assert!(!within(0.5 * device.hand, device.threshold.interval), "{}", device.device);
+    }
+
+    // finding 15: the nfet's plain hand calculation misses by its geometry factor
+    let nfet = &spread.devices[0];
+    assert!(!within(nfet.plain, nfet.threshold.interval), "{:e} V", nfet.plain);
+}
+
+#[test]
+fn threshold_spread_refuses_a_missing_kit() {
+    let mut session = session();
+    let mut options = options(200, "nokit");
+    options.pdk_root = options.pdk_root.join("nokit");
+    let error = threshold_spread(&mut session, &options).unwrap_err();
+    assert!(format!("{error:#}").contains("nokit"), "{error:#}");
+    assert!(threshold_spread(&mut session, &self::options(1, "one")).is_err());
+}
+
+/// The report's figures at 300 samples; run with `--ignored` on its own.
+#[test]
+#[ignore]
+fn report_at_300_samples() {
+    let mut session = session();
+    let start = Instant::now();
+    let result = measure_all(&mut session, &options(300, "report"));
+    println!("measure_all at 300 samples: {:.1} s", start.elapsed().as_secs_f64());
+    println!("{}", result.unwrap());
+}
