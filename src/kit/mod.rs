@@ -1,5 +1,6 @@
 pub mod extract;
 pub mod facts;
+pub mod global;
 pub mod grids;
 pub mod header;
 pub mod lef;
