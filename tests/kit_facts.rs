@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
-use invarro::kit::facts::{FactsOptions, measure_all, threshold_spread, within};
+use invarro::kit::facts::{FactsOptions, PairModels, measure_all, pair_draw, threshold_spread, within};
 use invarro::ngspice::Session;
 
 // libngspice holds one simulator per process, so the tests of this file take turns on one session
@@ -47,6 +47,38 @@ fn threshold_spread_agrees_with_the_kit_at_200_samples() {
 }
 
 #[test]
+fn die_level_draw_correlates_two_devices_and_mc_does_not() {
+    const SAMPLES: usize = 12;
+    let mut session = session();
+    let options = options(0, "pair");
+    let start = Instant::now();
+    let mut summaries = Vec::new();
+    for models in [PairModels::Section("mc"), PairModels::Die { mismatch: false }] {
+        let draw = pair_draw(&mut session, &options, models, SAMPLES).unwrap();
+        let summary = draw.summary().unwrap();
+        println!(
+            "{}: correlation {:.3} ({:.3} to {:.3}), spread {:.2} and {:.2} %",
+            draw.name,
+            summary.correlation,
+            summary.interval.0,
+            summary.interval.1,
+            summary.spreads.0 * 100.0,
+            summary.spreads.1 * 100.0
+        );
+        summaries.push(summary);
+    }
+    println!("mc and die-level pairs at {SAMPLES} samples: {:.1} s", start.elapsed().as_secs_f64());
+
+    // finding 11: mc draws each instance apart, the die-level draw moves both together
+    let (mc, die) = (&summaries[0], &summaries[1]);
+    assert!(die.interval.0 > 0.9, "{die:?}");
+    assert!(mc.interval.1 < die.interval.0, "{mc:?} against {die:?}");
+    for summary in [mc, die] {
+        assert!(summary.spreads.0 > 0.0 && summary.spreads.1 > 0.0, "{summary:?}");
+    }
+}
+
+#[test]
 fn threshold_spread_refuses_a_missing_kit() {
     let mut session = session();
     let mut options = options(200, "nokit");
@@ -54,9 +86,11 @@ fn threshold_spread_refuses_a_missing_kit() {
     let error = threshold_spread(&mut session, &options).unwrap_err();
     assert!(format!("{error:#}").contains("nokit"), "{error:#}");
     assert!(threshold_spread(&mut session, &self::options(1, "one")).is_err());
+    assert!(pair_draw(&mut session, &options, PairModels::Die { mismatch: false }, 4).unwrap().summary().is_err());
+    assert!(pair_draw(&mut session, &self::options(0, "nokit"), PairModels::Section("nokit"), 4).is_err());
 }
 
-/// The report's figures at 300 samples; run with `--ignored` on its own.
+/// The report's figures at 300 samples, run with `--ignored`.
 #[test]
 #[ignore]
 fn report_at_300_samples() {

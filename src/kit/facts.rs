@@ -8,6 +8,7 @@ use crate::characterise::{self, KitPaths};
 use crate::deck::{Template, include_target};
 use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, Measure, worker};
+use crate::kit::global::DieDraw;
 use crate::kit::header::read_kit_liberty;
 use crate::kit::models::ModelSection;
 use crate::kit::variation::Parameters;
@@ -33,8 +34,7 @@ const PAIR_LENGTH: f64 = 0.15;
 const PAIR_VOLTS: f64 = 0.9;
 const POLYCD_PROBE: &str = "3e-9";
 
-// A current that changes by less than this fraction has not moved; the probes compare decks
-// that differ in one line, which ngspice solves to the same bits when the line has no effect
+// Least relative change of a probe's current that counts as a move
 const UNMOVED: f64 = 1e-6;
 
 // Cell points
@@ -131,7 +131,7 @@ struct Device {
     polarity: f64,
 }
 
-// inv_1's transistors; the pfet's gate node is driven at minus the sweep
+// inv_1's transistors. The pfet's gate node is driven at minus the swept voltage.
 const DEVICES: [Device; 2] = [
     Device { name: "sky130_fd_pr__nfet_01v8", width: 0.65, length: 0.15, drain: DRAIN_VOLTS, gate: "gate", tag: "n", polarity: 1.0 },
     Device { name: "sky130_fd_pr__pfet_01v8_hvt", width: 1.0, length: 0.15, drain: -DRAIN_VOLTS, gate: "gate_p", tag: "p", polarity: -1.0 },
@@ -456,10 +456,8 @@ impl PairCorrelation {
             }
         }
         for probe in &self.probes {
-            if let (Some(against), Ok(_)) = (probe.against, &probe.outcome)
-                && let Err(error) = probe.change(&self.probes[against])
-            {
-                failures.push(format!("probe {}: {error:#}", probe.name));
+            if let Err(error) = &probe.outcome {
+                failures.push(format!("probe {}: {error}", probe.name));
             }
         }
         failures
@@ -470,6 +468,8 @@ impl PairCorrelation {
             "Two {PAIR_DEVICE} at W {PAIR_WIDTH} um and L {PAIR_LENGTH} um share the gate, and each has its own drain source, at a gate-source and \
              drain-source voltage of {PAIR_VOLTS} V. A sample is one parse of the deck after `setseed` and one operating point, and the circuit is \
              removed before the next sample. Each draw takes {samples} samples with the seeds {first} to {last} of the characterisation range. \
+             The die-level draw loads the files of mc in their order, with every process parameter written as one value drawn for the sample \
+             (from the sample's seed and the sigma on the kit's own line) and MC_PR_SWITCH at 0. With mismatch, MC_MM_SWITCH is 1 as well. \
              The spread is the standard deviation of a device's current over its mean, and the interval of the correlation is Fisher's at 95 percent.\n\n",
             samples = self.samples,
             first = self.seeds.0,
@@ -496,6 +496,7 @@ impl PairCorrelation {
 
         text.push_str(&format!(
             "\nThe probes of the process parameter `sw_polycd` run the same deck under mc after `setseed {}`. \
+             Because `reset` evaluates every draw afresh, `alterparam` followed by `reset` is compared with `reset` alone. \
              A current counts as moved when it changes by more than {} ppm.\n\n",
             self.seeds.0,
             UNMOVED * 1e6
@@ -529,31 +530,81 @@ impl PairCorrelation {
     }
 }
 
-/// Correlation of two identical devices under tt_mm and mc, and the probes of finding 11.
+/// The model lines of a device pair's samples.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum PairModels {
+    /// A section of the combined library as shipped.
+    Section(&'static str),
+    /// The files of mc with every process parameter drawn once a sample, with or without mismatch.
+    Die { mismatch: bool },
+}
+
+impl PairModels {
+    pub fn name(&self) -> String {
+        match self {
+            PairModels::Section(section) => section.to_string(),
+            PairModels::Die { mismatch: false } => "die-level draw".to_string(),
+            PairModels::Die { mismatch: true } => "die-level draw with mismatch".to_string(),
+        }
+    }
+}
+
+fn pair_deck(options: &FactsOptions, purpose: &str, models: &str) -> Result<String> {
+    options.template("pair.sp")?.render(&[
+        ("purpose", purpose.to_string()),
+        ("models", models.to_string()),
+        ("temp", format!("{TEMPERATURE}")),
+        ("volts", format!("{PAIR_VOLTS}")),
+        ("device", PAIR_DEVICE.to_string()),
+        ("width", format!("{PAIR_WIDTH}")),
+        ("length", format!("{PAIR_LENGTH}")),
+    ])
+}
+
+/// Drain currents of the pair over the first `samples` seeds of the characterisation range,
+/// one parse a sample. A failed sample fails the draw, with ngspice's message.
+pub fn pair_draw(session: &mut Session, options: &FactsOptions, models: PairModels, samples: usize) -> Result<PairDraw> {
+    let library = options.library();
+    let name = models.name();
+    let seeds = (0..samples).map(|index| Purpose::Characterisation.seed(index)).collect::<Result<Vec<_>>>()?;
+    let outcome = match models {
+        PairModels::Section(section) => {
+            let deck = pair_deck(options, section, &ModelSection::read(&library, section)?.text())?;
+            pair_samples(session, &seeds, |_| Ok(deck.clone()))
+        }
+        PairModels::Die { mismatch } => match DieDraw::read(&library) {
+            Ok(die) => {
+                let folder = options.work.join("die");
+                pair_samples(session, &seeds, |seed| {
+                    let sample = die.sample(seed, &folder, mismatch, false)?;
+                    pair_deck(options, &name, &sample.models)
+                })
+            }
+            Err(error) => Err(format!("the die-level draw cannot read the kit: {error:#}")),
+        },
+    };
+    Ok(PairDraw { name, outcome })
+}
+
+/// Correlation of two identical devices under tt_mm, mc and the die-level draw, and the probes
+/// of finding 11.
 pub fn pair_correlation(session: &mut Session, options: &FactsOptions) -> Result<PairCorrelation> {
     let samples = options.samples / 3;
     if samples < 4 {
         bail!("a correlation interval needs at least 4 samples, and {} samples give {samples}", options.samples);
     }
     let library = options.library();
-    let template = options.template("pair.sp")?;
-    let render = |purpose: &str, models: &str| -> Result<String> {
-        template.render(&[
-            ("purpose", purpose.to_string()),
-            ("models", models.to_string()),
-            ("temp", format!("{TEMPERATURE}")),
-            ("volts", format!("{PAIR_VOLTS}")),
-            ("device", PAIR_DEVICE.to_string()),
-            ("width", format!("{PAIR_WIDTH}")),
-            ("length", format!("{PAIR_LENGTH}")),
-        ])
-    };
+    let render = |purpose: &str, models: &str| pair_deck(options, purpose, models);
     let seeds = (0..samples).map(|index| Purpose::Characterisation.seed(index)).collect::<Result<Vec<_>>>()?;
 
     let mut draws = Vec::new();
-    for section in ["tt_mm", "mc"] {
-        let deck = render(section, &ModelSection::read(&library, section)?.text())?;
-        draws.push(PairDraw { name: section.to_string(), outcome: pair_samples(session, &deck, &seeds) });
+    for models in [
+        PairModels::Section("tt_mm"),
+        PairModels::Section("mc"),
+        PairModels::Die { mismatch: false },
+        PairModels::Die { mismatch: true },
+    ] {
+        draws.push(pair_draw(session, options, models, samples)?);
     }
 
     // finding 11's probes
@@ -564,13 +615,14 @@ pub fn pair_correlation(session: &mut Session, options: &FactsOptions) -> Result
     let mut probes = vec![
         probe(session, "mc", &plain, seed, &[], None),
         probe(session, &format!("mc, then `.param sw_polycd = {POLYCD_PROBE}`"), &after, seed, &[], Some(0)),
+        probe(session, "mc, then `reset`", &plain, seed, &["reset".to_string()], Some(0)),
         probe(
             session,
             &format!("mc, then `alterparam sw_polycd = {POLYCD_PROBE}` and `reset`"),
             &plain,
             seed,
             &[format!("alterparam sw_polycd = {POLYCD_PROBE}"), "reset".to_string()],
-            Some(0),
+            Some(2),
         ),
     ];
     let mut literal = |value: &str, against: Option<usize>| -> Result<Probe> {
@@ -580,7 +632,7 @@ pub fn pair_correlation(session: &mut Session, options: &FactsOptions) -> Result
     };
     let zero = literal("0", None)?;
     probes.push(zero);
-    let written = literal(POLYCD_PROBE, Some(3))?;
+    let written = literal(POLYCD_PROBE, Some(4))?;
     probes.push(written);
 
     Ok(PairCorrelation { samples, seeds: (seeds[0], seeds[samples - 1]), draws, probes })
@@ -628,10 +680,14 @@ fn literal_polycd(section: &ModelSection, value: &str, work: &Path) -> Result<St
     Ok(text)
 }
 
-fn pair_samples(session: &mut Session, deck: &str, seeds: &[u64]) -> std::result::Result<Vec<(f64, f64)>, String> {
+fn pair_samples(session: &mut Session, seeds: &[u64], mut deck: impl FnMut(u64) -> Result<String>) -> std::result::Result<Vec<(f64, f64)>, String> {
     seeds
         .iter()
-        .map(|&seed| pair_currents(session, deck, seed, &[]).map_err(|error| format!("seed {seed}: {}", message(&error))))
+        .map(|&seed| {
+            deck(seed)
+                .and_then(|deck| pair_currents(session, &deck, seed, &[]))
+                .map_err(|error| format!("seed {seed}: {}", message(&error)))
+        })
         .collect()
 }
 
@@ -906,7 +962,8 @@ pub fn pearson(first: &[f64], second: &[f64]) -> Result<f64> {
     if first_squares == 0.0 || second_squares == 0.0 {
         bail!("a constant series has no correlation");
     }
-    Ok(products / (first_squares * second_squares).sqrt())
+    // rounding can carry two identical series a hair past one
+    Ok((products / (first_squares * second_squares).sqrt()).clamp(-1.0, 1.0))
 }
 
 /// Least-squares slope of `second` on `first`.
@@ -944,7 +1001,7 @@ pub fn deviation_interval(deviation: f64, samples: usize) -> Result<(f64, f64)> 
 
 /// Fisher's 95 percent interval of a correlation coefficient over `samples` pairs.
 pub fn correlation_interval(correlation: f64, samples: usize) -> Result<(f64, f64)> {
-    if !(correlation.is_finite() && correlation.abs() < 1.0) {
+    if !(correlation.is_finite() && correlation.abs() <= 1.0) {
         bail!("correlation {correlation} lies outside -1 to 1");
     }
     if samples < 4 {
@@ -1161,7 +1218,11 @@ mod tests {
 
         assert!(correlation_interval(0.5, 4).is_ok());
         assert!(correlation_interval(0.5, 3).is_err());
-        for correlation in [1.0, -1.0, 1.000_1, f64::NAN] {
+
+        // identical series sit at one, with no width left
+        assert_eq!(correlation_interval(1.0, 10).unwrap(), (1.0, 1.0));
+        assert_eq!(correlation_interval(-1.0, 10).unwrap(), (-1.0, -1.0));
+        for correlation in [1.000_1, -1.000_1, f64::NAN] {
             assert!(correlation_interval(correlation, 100).is_err(), "{correlation}");
         }
     }
