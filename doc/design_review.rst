@@ -44,7 +44,10 @@ Findings of the design review
      - serious
      - The kit report states it, and a global deck of a sequential cell adds those files after
        ``mc``.
-     - Not built yet (``invarro:kit-variation-report``).
+     - ``doc/kit_variation.md`` (``invarro kit-report``): under ``mc`` the dfrtp_4 deck stops at
+       parse on the unknown subcircuit special_nfet_01v8, and loads with the two special_nfet_01v8
+       files of ``corners/tt.spice`` added after ``mc``; inv_1 loads under every section.
+       ``kit::report`` unit test ``special_nfet_01v8_only_through_corners``.
    * - 5
      - The ring bench calls pure mismatch correlated, because an unweighted fit turns noise in the
        intercept into a finite ``k``.
@@ -68,8 +71,14 @@ Findings of the design review
    * - 8
      - The noise-floor gate measures physics rather than the solver.
      - serious
-     - The floor is taken from a change with no physical effect.
-     - Not built yet (``invarro:monte-carlo``).
+     - The floor is taken from a change with no physical effect, a rerun of the zero-mismatch
+       sample deck at half its largest step, together with that deck's offset from the nominal
+       deck (``measure::floor``).
+     - ``tests/solver_floor.rs``: at inv_1 (0.01 ns, 0.18 pF) and (1.5 ns, 0.0005 pF) the floor
+       passes at the sample deck's settings (largest ratio 0.069 against 200 samples) and fails
+       at reltol 1 (0.68). It does not fail with reltol loosened a hundredfold to 1e-2 (0.091),
+       which stands as ``invarro:miss:floor-reltol-hundredfold``. Unit tests in
+       ``measure::floor`` for the limit, the worst entry and garbled input.
    * - 9
      - Path sigma is held to a bound far wider than 10 percent.
      - serious
@@ -84,8 +93,27 @@ Findings of the design review
        session larger. ``doc/probes/repeated_loads.sh`` on the command-line simulator took 4.8 s
        for 10 loads, 21.1 s for 30 and 72.4 s for 60 (run of 2026-12-19). The session therefore
        writes included files into the deck text itself before it hands the deck to ngspice.
-     - ``tests/ngspice_memory.rs``: 200 loads of the inv_1 deck in one session keep the resident
-       size within 10 percent of that after the tenth, and print the time per load.
+     - ``tests/ngspice_memory.rs``: 200 dfrtp_4 samples under ``tt_mm`` in one session, each
+       through ``setseed`` and ``mc_source`` and removed after its point, keep the resident size
+       within 10 percent of that after the tenth (58.8 MB after both, in the run that landed the
+       test). A worker now keeps one template circuit for each deck and parses every sample
+       from it with ``mc_source`` (``doc/monte_carlo.md``).
+   * - 11
+     - The kit's ``mc`` section draws its process parameters afresh for every instance, so
+       global variation with mismatch shows no ``n^2`` term in the ring and the third planted
+       fault would pass.
+     - serious
+     - Our sampler draws each process parameter once a sample from the sigma on the kit's own
+       line and writes it into copies of the section's files (``kit::global``), and the kit
+       report states what ``mc`` does under ngspice.
+     - ``doc/kit_variation.md``: two identical nfet_01v8 over 100 samples correlate at 0.128
+       under ``mc``, 0.124 under ``tt_mm``, 1.000 under the die-level draw and 0.003 with
+       mismatch added to it; a ``.param sw_polycd`` after the section changes nothing and
+       ``alterparam`` reports the parameter as not found. ``tests/die_draw.rs`` (correlation
+       1.000 over 20 samples), ``tests/kit_facts.rs`` (``mc`` against the die-level draw at 12
+       samples), ``kit::global`` unit tests (written values carry the kit's sigma over 2000
+       seeds, a parameter missing from the section fails). The ring run under the fault is not
+       built yet (``invarro:ring-bench``, ``invarro:fault:global-with-mismatch``).
 
 Findings of the review of the revised plan
 ------------------------------------------
@@ -99,6 +127,16 @@ Findings of the review of the revised plan
      - severity
      - fix
      - covered by
+   * - 14
+     - Early and late were centred on the nominal deck's value, whose solver settings differ
+       from the sample deck's, so the written skew would mostly be solver offset.
+     - serious
+     - Each sample deck is centred on its own zero-mismatch parse, and the offset of that centre
+       from the nominal deck counts in the solver floor.
+     - ``tests/montecarlo.rs`` (the zero-mismatch deck gives one value for every seed);
+       ``tests/solver_floor.rs`` (a sample deck at twice the nominal step moves its centre and
+       fails the floor at 0.155 of sigma; at equal settings the offset is zero). Early and late
+       are not built yet (``invarro:lvf``).
    * - 15
      - The hand calculation of the threshold spread, ``sw_mm_vth0 / sqrt(W L)``, leaves out the
        geometry factor by which nfet_01v8 multiplies its whole ``swx_vth``, mismatch draw
@@ -111,9 +149,12 @@ Findings of the review of the revised plan
        (``kit::variation``).
      - ``kit::variation`` unit tests on the kit's ``tt_mm`` section: nfet_01v8 at W 0.65, L 0.15
        gives 32.19 mV per unit draw, 2.9953 times ``sw_mm_vth0 / sqrt(W L)`` (10.75 mV);
-       pfet_01v8_hvt at W 1, L 0.15 gives 14.20 mV, equal to ``sw_mm_vth0 / sqrt(W L)``. The
-       Monte Carlo spread that it is compared with is not built yet
-       (``invarro:kit-variation-report``).
+       pfet_01v8_hvt at W 1, L 0.15 gives 14.20 mV, equal to ``sw_mm_vth0 / sqrt(W L)``.
+       ``tests/kit_facts.rs`` and ``doc/kit_variation.md``: the ``delvto`` spread of 300 instances
+       under ``tt_mm`` is 32.80 mV (95 percent 30.37 to 35.66) for the nfet and 13.46 mV (12.46
+       to 14.63) for the pfet, and the test at 200 instances fails for twice or half the hand
+       value and for the plain 10.75 mV. The gate voltage at a fixed current moves 0.913 V per
+       volt of ``delvto`` in the pfet, so its spread misses (``invarro:miss:pfet-gate-voltage-spread``).
 
 Cases of the second review of the plan
 --------------------------------------

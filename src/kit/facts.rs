@@ -37,6 +37,9 @@ const POLYCD_PROBE: &str = "3e-9";
 // Least relative change of a probe's current that counts as a move
 const UNMOVED: f64 = 1e-6;
 
+// Lower end of a correlation interval that counts as die-level
+const DIE_LEVEL: f64 = 0.9;
+
 // Cell points
 const INV_POINT: (f64, f64) = (0.1, 0.005);
 const CELL_MAX_STEP: f64 = 10e-12;
@@ -526,7 +529,59 @@ impl PairCorrelation {
             };
             text.push_str(&format!("| {} | {first} | {second} | {against} | {change} | {moves} | {messages} |\n", probe.name));
         }
+        text.push_str(&self.reading());
         text
+    }
+
+    /// What the tables say about per-instance draws, setting mc's parameters and combining draws,
+    /// each sentence only where the figures bear it out.
+    fn reading(&self) -> String {
+        let summary = |name: &str| self.draws.iter().find(|draw| draw.name == name).and_then(|draw| draw.summary().ok());
+        let moved = |index: usize| {
+            let probe = self.probes.get(index)?;
+            let base = self.probes.get(probe.against?)?;
+            probe.change(base).ok().map(|change| change.abs() > UNMOVED)
+        };
+        let mut sentences = Vec::new();
+
+        if let (Some(mc), Some(die)) = (summary("mc"), summary("die-level draw")) {
+            if mc.interval.0 <= 0.0 && mc.interval.1 < DIE_LEVEL {
+                sentences.push(format!(
+                    "Under mc the two devices correlate at {:.3}, an interval that holds zero, while their currents spread by {:.1} percent, so ngspice draws mc's \
+                     process parameters afresh for every instance and mc gives no die-level variation.",
+                    mc.correlation,
+                    100.0 * mc.spreads.0
+                ));
+            }
+            if die.interval.0 > DIE_LEVEL {
+                sentences.push(format!(
+                    "Under the die-level draw they correlate at {:.3} with a like spread ({:.1} percent), which is die-to-die variation.",
+                    die.correlation,
+                    100.0 * die.spreads.0
+                ));
+            }
+        }
+        if let (Some(false), Some(false), Some(true)) = (moved(1), moved(3), moved(5)) {
+            sentences.push(
+                "Neither a `.param` after the section's lines nor `alterparam` sets a process parameter of mc, while the same value written into a copy of its file \
+                 moves the current."
+                    .to_string(),
+            );
+        }
+        if let (Some(die), Some(both)) = (summary("die-level draw"), summary("die-level draw with mismatch")) {
+            sentences.push(format!(
+                "Global and mismatch draws combine in one deck when the die-level copies are loaded with MC_MM_SWITCH at 1. The spread of a current then grows from {:.1} \
+                 to {:.1} percent and the correlation of the two devices falls to {:.3}.",
+                100.0 * die.spreads.0,
+                100.0 * both.spreads.0,
+                both.correlation
+            ));
+        }
+
+        if sentences.is_empty() {
+            return String::new();
+        }
+        format!("\n{}\n", sentences.join(" "))
     }
 }
 
@@ -1157,6 +1212,45 @@ mod tests {
 
     fn close(value: f64, expected: f64, tolerance: f64) -> bool {
         (value - expected).abs() <= tolerance * expected.abs()
+    }
+
+    fn pairs(name: &str, tied: bool) -> PairDraw {
+        let currents = (0..40)
+            .map(|i| {
+                let first = 30e-6 + 1e-6 * ((i * 7 % 13) as f64);
+                let second = if tied { first } else { 30e-6 + 1e-6 * ((i * 5 % 11) as f64) };
+                (first, second)
+            })
+            .collect();
+        PairDraw { name: name.to_string(), outcome: Ok(currents) }
+    }
+
+    fn pair_result(mc_tied: bool, die_tied: bool) -> PairCorrelation {
+        PairCorrelation {
+            samples: 40,
+            seeds: (1, 40),
+            draws: vec![pairs("mc", mc_tied), pairs("die-level draw", die_tied), pairs("die-level draw with mismatch", false)],
+            probes: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn reading_follows_the_figures() {
+        let expected = pair_result(false, true).reading();
+        assert!(expected.contains("afresh for every instance"), "{expected}");
+        assert!(expected.contains("which is die-to-die variation"), "{expected}");
+        assert!(expected.contains("combine in one deck"), "{expected}");
+        assert!(!expected.contains("Neither a `.param`"), "{expected}");
+
+        // the other way round, neither claim stands
+        let swapped = pair_result(true, false).reading();
+        assert!(!swapped.contains("afresh for every instance"), "{swapped}");
+        assert!(!swapped.contains("die-to-die"), "{swapped}");
+
+        // a failed draw says nothing
+        let mut failed = pair_result(false, true);
+        failed.draws[0].outcome = Err("nokit".to_string());
+        assert!(!failed.reading().contains("afresh"));
     }
 
     #[test]

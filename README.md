@@ -3,8 +3,9 @@
 Invarro characterises sky130_fd_sc_hd cells at the transistor level with ngspice and writes a Liberty
 file. Its NLDM tables come from our own ngspice runs on the netlists that `signoff extract` writes
 from the kit's layouts (the kit's plain netlists are an option of the cell list), on the kit's index
-grids refined where interpolation between points would miss. LVF sigma tables for within-die mismatch are
-the next step (see `signoff/pending` for what is not built yet). The design is described in
+grids refined where interpolation between points would miss. Seeded mismatch sampling
+(`doc/monte_carlo.md`) is built, and the LVF sigma tables that use it are the next step (see
+`signoff/pending` for what is not built yet). The design is described in
 `doc/`.
 
 ## Commands
@@ -21,6 +22,11 @@ Run the tests:
     cargo test --release --locked
 
 `.ci/run` runs the tests, characterises the sample and signs it off.
+
+The report of how the kit switches mismatch and process variation, `doc/kit_variation.md`, is
+generated with its measurements (about 4 minutes on one core, so CI runs only its tests):
+
+    cargo run --release -- kit-report
 
 ## Tools it needs
 

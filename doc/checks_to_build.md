@@ -47,12 +47,3 @@ percent of the sets, and the 5th percentile sits at -4.0 stages (`r` near 0.78).
 The stage variance is therefore taken from the fit with `k` at infinity. The bench adds shorter
 rings and samples until the null's 95th percentile of `C(55)` is below a stated share of the
 variance, and fails as undecided while it is not.
-
-## Threshold spread against the kit's own expression
-
-The kit report compares the threshold spread of one nfet_01v8 and one pfet_01v8_hvt under `tt_mm`
-with a second computation. That computation is `kit::variation::threshold_shift_per_draw`, which
-evaluates the device's own `delvto` at draws of plus and minus one at its W and L, and not
-`sw_mm_vth0 / sqrt(W L)`. nfet_01v8 multiplies its whole `swx_vth`, draw included, by a geometry
-factor that is 2.995 at inv_1's W 0.65 and L 0.15, so the plain formula would fail a correct kit.
-The Monte Carlo side is not built yet (`invarro:kit-variation-report`).
