@@ -39,3 +39,40 @@ of the 105 s that characterise needs. The grids differ between the two netlists,
 figures mix different slews and loads, and the two runs shared their cores differently. On the same
 49 points of the kit's grid, `invarro benchmark` measured 1.04 s a point extracted against 0.83 s
 plain (`doc/performance.md`).
+
+## Monte Carlo cost
+
+A sample is one `setseed` and `mc_source` of a template parse, and then its points
+(`doc/monte_carlo.md`). From 20 samples of each deck under `tt_mm` with a largest step of 10 ps
+(`cargo test --release --test montecarlo -- --ignored --nocapture sample_cost` at commit 3cc42bf,
+2026-12-20, 8-core machine under load):
+
+| cell | parse a sample | analysis a point (first, middle, last grid point) |
+|---|---|---|
+| inv_1 | 0.023 s | 8.5 ms, 10.4 ms, 64.9 ms |
+| dfrtp_4 | 0.082 s | 0.70 s, 0.85 s, 2.62 s |
+
+The template parse costs 0.4 to 0.6 s once for each worker and deck. The solver floor does not allow
+a larger step than the nominal deck's 10 ps (`doc/kit_variation.md`), so the per-point figures of
+the nominal decks above hold for the sample decks.
+
+At the counts of the plan, with the extracted grids of the sample (inv_1 10 by 12, dfrtp_4 8 by
+11) and the mean analysis time of the nominal run (18 ms and 0.95 s a point), the sigma tables
+would cost about:
+
+| work | samples | points | one core | two cores |
+|---|---|---|---|---|
+| inv_1 sigma | 200 | 120 | 200 x (0.023 + 120 x 0.018) s = 437 s | 219 s |
+| dfrtp_4 sigma | 50 | 88 | 50 x (0.082 + 88 x 0.95) s = 4184 s | 2092 s |
+| fresh check, dfrtp_4, three points | 200 | 3 | 200 x (0.082 + 3 x 0.95) s = 586 s | 293 s |
+
+This is arithmetic on the measured figures, not a run. The dfrtp_4 sigma tables alone would take
+35 minutes of the 60 on two cores, beside the 6.5 minutes that CI takes today, and the ring and path
+benches are not measured yet. The sample counts of `cells/sample.toml` are therefore the plan's and
+are not yet confirmed for CI. They will be fixed with the sigma tables, and a sample that does not
+fit is cut by cells, not by points or samples.
+
+The Monte Carlo tests added with the sample engine took, in one run of `cargo test --release` on
+the 8-core machine: `tests/ngspice_memory.rs` (200 dfrtp_4 samples at a 100 ps step) 28 s,
+`tests/solver_floor.rs` 41 s, `tests/kit_facts.rs` 16.5 s, `tests/montecarlo.rs` 5.4 s and
+`tests/die_draw.rs` 7.5 s. The whole of `cargo test` took 238 s there.
