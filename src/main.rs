@@ -121,6 +121,15 @@ fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_s
     let pdk_root = pdk_root();
     let started = std::time::Instant::now();
 
+    // the tree as the run starts
+    let commit = std::process::Command::new("git")
+        .args(["describe", "--always", "--dirty", "--abbrev=7"])
+        .output()
+        .ok()
+        .filter(|output| output.status.success())
+        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+        .unwrap_or_else(|| "outside a git checkout".to_string());
+
     // what the kit's files say
     let report = invarro::kit::report::KitReport::read(&pdk_root, &["tt", "tt_mm", "mc"], &RELEASE_CELLS)?;
 
@@ -131,13 +140,6 @@ fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_s
     let options = Options { cell_list: cell_list.clone(), root: root.clone(), pdk_root: pdk_root.clone(), exe: std::env::current_exe()?, jobs: 1, cache: root.join("build/cache") };
     let floor = invarro::measure::floor::measure(&mut session, &options, &Tolerances::NOMINAL, floor_samples)?;
 
-    let commit = std::process::Command::new("git")
-        .args(["describe", "--always", "--dirty", "--abbrev=7"])
-        .output()
-        .ok()
-        .filter(|output| output.status.success())
-        .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
-        .unwrap_or_else(|| "outside a git checkout".to_string());
     let date = std::process::Command::new("date").args(["-u", "+%Y-%m-%d"]).output().context("running date")?;
     let command = format!(
         "invarro kit-report --out {} --cell-list {} --samples {samples} --floor-samples {floor_samples}",

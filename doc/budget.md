@@ -56,9 +56,9 @@ The template parse costs 0.4 to 0.6 s once for each worker and deck. The solver 
 a larger step than the nominal deck's 10 ps (`doc/kit_variation.md`), so the per-point figures of
 the nominal decks above hold for the sample decks.
 
-At the counts of the plan, with the extracted grids of the sample (inv_1 10 by 12, dfrtp_4 8 by
-11) and the mean analysis time of the nominal run (18 ms and 0.95 s a point), the sigma tables
-would cost about:
+At the CI counts of the architecture (200 samples for inv_1 sigma, 50 for dfrtp_4, 200 for the
+fresh check), with the extracted grids of the sample (inv_1 10 by 12, dfrtp_4 8 by 11) and the mean
+analysis time of the nominal run (18 ms and 0.95 s a point), the sigma tables would cost about:
 
 | work | samples | points | one core | two cores |
 |---|---|---|---|---|
@@ -68,9 +68,10 @@ would cost about:
 
 This is arithmetic on the measured figures, not a run. The dfrtp_4 sigma tables alone would take
 35 minutes of the 60 on two cores, beside the 6.5 minutes that CI takes today, and the ring and path
-benches are not measured yet. The sample counts of `cells/sample.toml` are therefore the plan's and
-are not yet confirmed for CI. They will be fixed with the sigma tables, and a sample that does not
-fit is cut by cells, not by points or samples.
+benches are not measured yet. The counts are therefore not yet confirmed for CI, and
+`cells/sample.toml` states only the largest count of each purpose so that the seed ranges can be
+checked. The counts will be fixed with the sigma tables, and a sample that does not fit is cut by
+cells, not by points or samples.
 
 The Monte Carlo tests added with the sample engine took, in one run of `cargo test --release` on
 the 8-core machine: `tests/ngspice_memory.rs` (200 dfrtp_4 samples at a 100 ps step) 28 s,

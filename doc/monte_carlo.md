@@ -57,8 +57,8 @@ because `setseed` reads a C int.
 | path | 4 000 000 to 4 999 999 |
 
 A cell list states the largest sample count of each purpose in a `[samples]` table, and reading the
-list fails when a count would run past its range. `cells/sample.toml` holds the counts of the plan
-for CI (characterisation 200, fresh check 200, ring 300, path 200), and a test reads every cell list
+list fails when a count would run past its range. `cells/sample.toml` holds the CI counts of the
+architecture (characterisation 200, fresh check 200, ring 300, path 200), and a test reads every cell list
 under `cells/` and `tests/cases/` and checks each against the ranges. The counts are not used by a
 run yet. The sigma tables will read them.
 
