@@ -101,18 +101,6 @@ fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Resu
     Ok(ExitCode::from(3))
 }
 
-/// The eight cells of the first release, whose devices the report covers.
-const RELEASE_CELLS: [&str; 8] = [
-    "sky130_fd_sc_hd__dfrtp_4",
-    "sky130_fd_sc_hd__sdfxtp_1",
-    "sky130_fd_sc_hd__edfxtp_1",
-    "sky130_fd_sc_hd__dlxtn_2",
-    "sky130_fd_sc_hd__dlclkp_4",
-    "sky130_fd_sc_hd__sdlclkp_2",
-    "sky130_fd_sc_hd__inv_1",
-    "sky130_fd_sc_hd__nand2_1",
-];
-
 fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_samples: usize) -> anyhow::Result<()> {
     use anyhow::Context;
     use invarro::characterise::{Options, Tolerances};
@@ -131,7 +119,7 @@ fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_s
         .unwrap_or_else(|| "outside a git checkout".to_string());
 
     // what the kit's files say
-    let report = invarro::kit::report::KitReport::read(&pdk_root, &["tt", "tt_mm", "mc"], &RELEASE_CELLS)?;
+    let report = invarro::kit::report::KitReport::read(&pdk_root, &["tt", "tt_mm", "mc"], &invarro::kit::report::RELEASE_CELLS)?;
 
     // what ngspice does with them
     let mut session = invarro::ngspice::Session::new()?;

@@ -90,7 +90,8 @@ fn threshold_spread_refuses_a_missing_kit() {
     assert!(pair_draw(&mut session, &self::options(0, "nokit"), PairModels::Section("nokit"), 4).is_err());
 }
 
-/// The report's figures at 300 samples, run with `--ignored`.
+/// The report's figures at 300 samples, run with `--ignored`. Left out of CI because it takes
+/// over three minutes on one core; `invarro kit-report` runs the same measurements.
 #[test]
 #[ignore]
 fn report_at_300_samples() {

@@ -1,3 +1,7 @@
+mod common;
+
+use common::{pdk_root, root};
+
 use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard};
 use std::time::Instant;
@@ -25,37 +29,8 @@ fn session() -> MutexGuard<'static, Option<Session>> {
     guard
 }
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// The sample's cell list with its output moved under build/test, so that the extraction of a
-/// test leaves the sample's own run folder alone.
-fn cell_list() -> PathBuf {
-    let text = std::fs::read_to_string(root().join("cells/sample.toml")).expect("cells/sample.toml");
-    let cells = format!("descriptions = [\"{}\"]", root().join("cells").display());
-    let moved = text.replacen("out = \"build/sample/tt\"", "out = \"build/test/montecarlo\"", 1).replacen("descriptions = [\".\"]", &cells, 1);
-    assert!(moved.contains("build/test/montecarlo") && moved.contains(&cells), "cells/sample.toml has no out or descriptions to move");
-    let dir = root().join("build/test/montecarlo");
-    std::fs::create_dir_all(&dir).unwrap();
-    let path = dir.join("sample.toml");
-    std::fs::write(&path, moved).unwrap();
-    path
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into())
-}
-
 fn options() -> Options {
-    Options {
-        cell_list: cell_list(),
-        root: root(),
-        pdk_root: pdk_root(),
-        exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
-        jobs: 1,
-        cache: root().join("build/test/montecarlo/cache"),
-    }
+    common::options("montecarlo")
 }
 
 fn tt_mm() -> String {
@@ -192,7 +167,8 @@ fn every_cell_list_keeps_its_samples_inside_their_seed_ranges() {
 }
 
 /// Parse and analysis time of a sample, both ways of starting one. Run with
-/// `cargo test --release --test montecarlo -- --ignored --nocapture`.
+/// `cargo test --release --test montecarlo -- --ignored --nocapture`. Left out of CI because it
+/// measures time and judges nothing; its figures are in doc/budget.md.
 #[test]
 #[ignore]
 fn sample_cost() {

@@ -1,7 +1,10 @@
-use std::path::PathBuf;
+mod common;
+
+use common::pdk_root;
+
 use std::time::Instant;
 
-use invarro::characterise::{Options, timing_deck};
+use invarro::characterise::timing_deck;
 use invarro::jobs::seeds::Purpose;
 use invarro::jobs::{Job, Measure, Point, worker};
 use invarro::kit::header::read_kit_liberty;
@@ -16,28 +19,6 @@ const REFERENCE_SAMPLE: usize = 10;
 // characterisation's and stops once the first CLK to Q edge has settled, to keep the run short.
 const MAX_STEP: f64 = 100e-12;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// The sample's cell list with its output moved under build/test, so that the extraction of a
-/// test leaves the sample's own run folder alone.
-fn cell_list() -> PathBuf {
-    let text = std::fs::read_to_string(root().join("cells/sample.toml")).expect("cells/sample.toml");
-    let cells = format!("descriptions = [\"{}\"]", root().join("cells").display());
-    let moved = text.replacen("out = \"build/sample/tt\"", "out = \"build/test/ngspice_memory\"", 1).replacen("descriptions = [\".\"]", &cells, 1);
-    assert!(moved.contains("build/test/ngspice_memory") && moved.contains(&cells), "cells/sample.toml has no out or descriptions to move");
-    let dir = root().join("build/test/ngspice_memory");
-    std::fs::create_dir_all(&dir).unwrap();
-    let path = dir.join("sample.toml");
-    std::fs::write(&path, moved).unwrap();
-    path
-}
-
-fn pdk_root() -> PathBuf {
-    std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into())
-}
-
 fn sample_deck() -> (String, Vec<Point>) {
     let pdk_root = pdk_root();
     let liberty = pdk_root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
@@ -46,14 +27,7 @@ fn sample_deck() -> (String, Vec<Point>) {
     let first = (table.index_1[0], table.index_2[0]);
 
     let models = ModelSection::read(&pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"), "tt_mm").expect("section tt_mm");
-    let options = Options {
-        cell_list: cell_list(),
-        root: root(),
-        pdk_root,
-        exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
-        jobs: 1,
-        cache: root().join("build/test/ngspice_memory/cache"),
-    };
+    let options = common::options("ngspice_memory");
     let (deck, mut points) = timing_deck(&options, CELL, "memory", &models.text(), &[first], MAX_STEP).expect("dfrtp_4 deck");
     let point = &mut points[0];
     point.measures.truncate(1);

@@ -1,4 +1,5 @@
-use std::path::PathBuf;
+mod common;
+
 
 use invarro::characterise::{Options, Tolerances, timing_deck};
 use invarro::measure::floor::{CELL, FloorReport, rerun, run_samples};
@@ -8,15 +9,7 @@ const SAMPLES: usize = 200;
 const RELTOL_MISS: &str = "invarro:miss:floor-reltol-hundredfold";
 
 fn options() -> Options {
-    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    Options {
-        cell_list: root.join("cells/sample.toml"),
-        pdk_root: std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into()),
-        exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
-        jobs: 1,
-        cache: root.join("build/test/solver_floor/cache"),
-        root,
-    }
+    common::options("solver_floor")
 }
 
 fn listed(row: &str) -> bool {
@@ -63,7 +56,9 @@ fn floor_at_the_sample_settings_and_under_looser_solvers() {
 }
 
 /// Every setting of the search against one set of samples at the nominal settings. Run with
-/// `cargo test --release --test solver_floor -- --ignored --nocapture settings`.
+/// `cargo test --release --test solver_floor -- --ignored --nocapture settings`. Left out of CI
+/// because it takes four minutes and judges nothing; it is the study behind the sample deck's
+/// settings in doc/monte_carlo.md.
 #[test]
 #[ignore]
 fn settings_search() {

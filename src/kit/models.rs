@@ -16,6 +16,10 @@ pub struct ModelSection {
     pub library: PathBuf,
     pub section: String,
     pub lines: Vec<String>,
+    /// Line numbers in the library of the section's `.lib` and `.endl`, and of each kept line.
+    pub opens: usize,
+    pub closes: usize,
+    pub numbers: Vec<usize>,
 }
 
 fn directive(line: &str) -> Option<(String, Vec<&str>)> {
@@ -38,8 +42,10 @@ impl ModelSection {
             .with_context(|| format!("cannot read the model library {}", library.display()))?;
         let base = library.parent().unwrap_or(Path::new("."));
         let mut lines = Vec::new();
+        let mut numbers = Vec::new();
+        let mut opens = 0;
+        let mut closes = 0;
         let mut inside = false;
-        let mut closed = false;
         for (number, line) in text.lines().enumerate() {
             let place = format!("{}:{}", library.display(), number + 1);
             if inside && let Some(file) = include_target(line) {
@@ -48,6 +54,7 @@ impl ModelSection {
                     bail!("{place}: included file {} is missing", path.display());
                 }
                 lines.push(format!(".include {}", path.display()));
+                numbers.push(number + 1);
                 continue;
             }
             let Some((head, words)) = directive(line) else {
@@ -57,20 +64,26 @@ impl ModelSection {
                 continue;
             };
             match head.as_str() {
-                ".lib" if words.len() == 1 && words[0].eq_ignore_ascii_case(section) => inside = true,
+                ".lib" if closes == 0 && words.len() == 1 && words[0].eq_ignore_ascii_case(section) => {
+                    inside = true;
+                    opens = number + 1;
+                }
                 ".endl" if inside => {
                     inside = false;
-                    closed = true;
+                    closes = number + 1;
                 }
-                ".param" if inside => lines.push(line.trim().to_string()),
+                ".param" if inside => {
+                    lines.push(line.trim().to_string());
+                    numbers.push(number + 1);
+                }
                 _ if inside => bail!("{place}: unexpected line in section {section}: {line}"),
                 _ => {}
             }
         }
-        if !closed || lines.is_empty() {
+        if closes == 0 || lines.is_empty() {
             bail!("{} has no section {section}", library.display());
         }
-        Ok(ModelSection { library: library.to_path_buf(), section: section.to_string(), lines })
+        Ok(ModelSection { library: library.to_path_buf(), section: section.to_string(), lines, opens, closes, numbers })
     }
 
     pub fn text(&self) -> String {
@@ -172,6 +185,7 @@ mod tests {
         let section = ModelSection::read(&dir.join("lib.spice"), "tt").unwrap();
         assert_eq!(section.lines.len(), 2);
         assert_eq!(section.lines[0], ".param s=0");
+        assert_eq!((section.opens, section.closes, section.numbers.clone()), (2, 5, vec![3, 4]));
 
         let files = loaded_files(&section.text()).unwrap();
         assert_eq!(files, vec![dir.join("sub/a.spice"), dir.join("sub/b.spice")]);

@@ -6,6 +6,7 @@ use std::rc::Rc;
 use anyhow::{Context, Result, anyhow, bail};
 
 use crate::deck::include_target;
+use crate::kit::models::ModelSection;
 use crate::kit::variation::{Parameters, Statement, evaluate, items, keyword, parameter_assignments};
 
 const LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
@@ -21,6 +22,18 @@ pub struct KitReport {
     cells: Vec<Cell>,
     devices: Vec<DeviceReport>,
 }
+
+/// The eight cells of the first release, whose devices the report covers.
+pub const RELEASE_CELLS: [&str; 8] = [
+    "sky130_fd_sc_hd__dfrtp_4",
+    "sky130_fd_sc_hd__sdfxtp_1",
+    "sky130_fd_sc_hd__edfxtp_1",
+    "sky130_fd_sc_hd__dlxtn_2",
+    "sky130_fd_sc_hd__dlclkp_4",
+    "sky130_fd_sc_hd__sdlclkp_2",
+    "sky130_fd_sc_hd__inv_1",
+    "sky130_fd_sc_hd__nand2_1",
+];
 
 #[derive(Debug)]
 struct SectionReport {
@@ -561,54 +574,19 @@ struct Section {
     top: Vec<(String, Placed, String)>,
 }
 
-fn directive(line: &str) -> Option<(String, Vec<&str>)> {
-    let trimmed = line.trim();
-    if !trimmed.starts_with('.') {
-        return None;
-    }
-    let mut words = trimmed.split_whitespace();
-    let head = words.next()?.to_ascii_lowercase();
-    Some((head, words.collect()))
-}
-
-fn read_section(kit: &mut Kit, library: &Path, text: &str, name: &str) -> Result<Section> {
-    let mut opens = None;
-    let mut closes = None;
-    let mut entries = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        let place = format!("{LIBRARY}:{}", index + 1);
-        let inside = opens.is_some() && closes.is_none();
-        if inside && let Some(target) = include_target(line) {
-            entries.push((index + 1, Some(target), line.trim().to_string()));
-            continue;
-        }
-        let Some((head, words)) = directive(line) else {
-            if inside && !line.trim().is_empty() && !line.trim_start().starts_with('*') {
-                bail!("{place}: unexpected line in section {name}: {line}");
-            }
-            continue;
-        };
-        match head.as_str() {
-            ".lib" if opens.is_none() && words.len() == 1 && words[0].eq_ignore_ascii_case(name) => opens = Some(place),
-            ".endl" if inside => closes = Some(place),
-            ".param" if inside => entries.push((index + 1, None, line.trim().to_string())),
-            _ if inside => bail!("{place}: unexpected line in section {name}: {line}"),
-            _ => {}
-        }
-    }
-    let (Some(opens), Some(closes)) = (opens, closes) else {
-        bail!("{LIBRARY} has no section {name}");
-    };
+fn read_section(kit: &mut Kit, library: &Path, name: &str) -> Result<Section> {
+    let section = ModelSection::read(library, name)?;
+    let opens = format!("{LIBRARY}:{}", section.opens);
+    let closes = format!("{LIBRARY}:{}", section.closes);
 
     let mut walk = Walk { kit, files: Vec::new(), top: Vec::new(), unread: Vec::new(), stack: Vec::new() };
     let mut includes = Vec::new();
-    let base = library.parent().unwrap_or(Path::new("."));
-    for (number, target, line) in entries {
+    for (&number, line) in section.numbers.iter().zip(section.lines) {
         let place = format!("{LIBRARY}:{number}");
-        match target {
+        match include_target(&line) {
             Some(target) => {
                 let before = walk.files.len();
-                let path = normal(&base.join(&target));
+                let path = normal(Path::new(&target));
                 walk.walk(&path, vec![place.clone()])?;
                 includes.push(Include { place, path: walk.kit.relative(&path), nested: walk.files.len() - before - 1 });
             }
@@ -1221,11 +1199,9 @@ impl KitReport {
             bail!("the kit report needs at least one section and one cell");
         }
         let library = root.join(LIBRARY);
-        let text = std::fs::read_to_string(&library)
-            .with_context(|| format!("cannot read the model library {}", library.display()))?;
         let mut kit = Kit { root: root.clone(), cache: BTreeMap::new() };
         let read: Vec<Section> =
-            sections.iter().map(|name| read_section(&mut kit, &library, &text, name)).collect::<Result<_>>()?;
+            sections.iter().map(|name| read_section(&mut kit, &library, name)).collect::<Result<_>>()?;
 
         let cells = read_cells(&root, cells)?;
         let mut device_names: Vec<String> = Vec::new();
@@ -2094,16 +2070,7 @@ mod tests {
     use super::*;
     use crate::kit::variation::statements;
 
-    const RELEASE: [&str; 8] = [
-        "sky130_fd_sc_hd__dfrtp_4",
-        "sky130_fd_sc_hd__sdfxtp_1",
-        "sky130_fd_sc_hd__edfxtp_1",
-        "sky130_fd_sc_hd__dlxtn_2",
-        "sky130_fd_sc_hd__dlclkp_4",
-        "sky130_fd_sc_hd__sdlclkp_2",
-        "sky130_fd_sc_hd__inv_1",
-        "sky130_fd_sc_hd__nand2_1",
-    ];
+    const RELEASE: [&str; 8] = RELEASE_CELLS;
     const NFET: &str = "sky130_fd_pr__nfet_01v8";
     const PFET: &str = "sky130_fd_pr__pfet_01v8_hvt";
     const SPECIAL: &str = "sky130_fd_pr__special_nfet_01v8";
