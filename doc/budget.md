@@ -1,29 +1,34 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-cc0b44e with a copy of `shared/` beside it, started as
+42f88b5 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on 2026-12-20 on the 8-core development machine with nothing else running. Cargo fetched every
-crate into the empty HOME.
+crate into the empty HOME, so the first phase holds the build as well as the tests.
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built (release) | 100 s | 100 s |
-| `cargo test --release --locked` (71 tests) | 274 s | 174 s |
-| `invarro characterise cells/sample.toml` (extraction, 421 transients, no cache) | 379 s | 105 s |
-| `signoff run signoff/sample.toml` | 390 s | 11 s |
+| crates fetched and built, `cargo test --release --locked` (137 tests, 3 ignored) | 234 s | 234 s |
+| `invarro characterise cells/sample.toml` (extraction, 421 transients, no cache) | 296 s | 62 s |
+| `signoff run signoff/sample.toml` | 305 s | 9 s |
 
-The whole run took 390 s, so 53.5 of the 60 minutes are left (a margin of 89 percent). Of the
-tests, the 200 loads of `tests/ngspice_memory.rs` took 80 s and the six characterise runs of
-`tests/characterise.rs` 77 s. The sample holds inv_1 and dfrtp_4 with nominal tables only, on the
-netlists that `signoff extract` writes. The transient budget in `cells/sample.toml` is 1500,
-against the 421 that the run planned.
+The whole run took 305 s, so 54.9 of the 60 minutes are left (a margin of 92 percent). The test
+binaries that take longest are `tests/characterise.rs` (six characterise runs, 58 s),
+`tests/solver_floor.rs` (200 inv_1 samples and four reruns, 28 s), `tests/ngspice_memory.rs` (200
+dfrtp_4 samples, 18 s), `tests/kit_facts.rs` (9 s) and `tests/ngspice_models.rs` (8 s). The sample
+holds inv_1 and dfrtp_4 with nominal tables only, on the netlists that `signoff extract` writes.
+The transient budget in `cells/sample.toml` is 1500, against the 421 that the run planned.
+
+An earlier 2-core run of cc0b44e took 390 s (100 s build, 174 s tests, 105 s characterise). The
+same work took less time here although tests were added, and the two runs differ mostly in
+characterise (62 s against 105 s for the same 421 transients), so runs on this machine vary by
+tens of percent.
 
 ## Analysis time per point
 
 Each cached job records ngspice's own analysis time. Summed over the jobs of each cell and divided
 by the points, they give the cost of one transient of each nominal deck (largest step 10 ps,
-`reltol=1e-4`). The extracted figures come from the cache of the two-core run above, the plain ones
+`reltol=1e-4`). The extracted figures come from the cache of the two-core run of cc0b44e, the plain ones
 from a run of commit 41d4733 with 3 workers on the 8-core machine (2026-12-20).
 
 | cell | deck | netlist | points | analysis s | per point |
@@ -67,13 +72,8 @@ analysis time of the nominal run (18 ms and 0.95 s a point), the sigma tables wo
 | fresh check, dfrtp_4, three points | 200 | 3 | 200 x (0.082 + 3 x 0.95) s = 586 s | 293 s |
 
 This is arithmetic on the measured figures, not a run. The dfrtp_4 sigma tables alone would take
-35 minutes of the 60 on two cores, beside the 6.5 minutes that CI takes today, and the ring and path
+35 minutes of the 60 on two cores, beside the 5 minutes that CI takes today, and the ring and path
 benches are not measured yet. The counts are therefore not yet confirmed for CI, and
 `cells/sample.toml` states only the largest count of each purpose so that the seed ranges can be
 checked. The counts will be fixed with the sigma tables, and a sample that does not fit is cut by
 cells, not by points or samples.
-
-The Monte Carlo tests added with the sample engine took, in one run of `cargo test --release` on
-the 8-core machine: `tests/ngspice_memory.rs` (200 dfrtp_4 samples at a 100 ps step) 28 s,
-`tests/solver_floor.rs` 41 s, `tests/kit_facts.rs` 16.5 s, `tests/montecarlo.rs` 5.4 s and
-`tests/die_draw.rs` 7.5 s. The whole of `cargo test` took 238 s there.
