@@ -2,7 +2,8 @@ use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
-use invarro::kit::facts::{FactsOptions, PairModels, measure_all, pair_draw, threshold_spread, within};
+use invarro::kit::facts::{FactsOptions, PairModels, measure_all, pair_draw, threshold_spread};
+use invarro::stats::sample::within;
 use invarro::ngspice::Session;
 
 // libngspice holds one simulator per process, so the tests of this file take turns on one session

@@ -5,7 +5,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::deck::include_target;
 use crate::kit::models::ModelSection;
-use crate::kit::variation::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, statements};
+use crate::kit::variation::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, resolve, statements};
 use crate::stats::random::Random;
 
 const SECTION: &str = "mc";
@@ -250,23 +250,16 @@ impl DieDraw {
     /// A name that a process line uses, with MC_PR_SWITCH at 1 and every other parameter at
     /// the section's value.
     fn resolve(&self, name: &str, trail: &mut Vec<String>) -> Result<Option<f64>> {
-        if name == PROCESS_SWITCH {
-            return Ok(Some(1.0));
-        }
-        if let Some(parameter) = self.parameters.iter().find(|parameter| parameter.name == name) {
-            bail!("{name} takes its own draw at {}, so a line that uses it cannot be drawn once", parameter.place);
-        }
-        let Some(assignment) = self.assignments.get(name) else {
-            return Ok(None);
+        let fixed = |name: &str| {
+            if name == PROCESS_SWITCH {
+                return Ok(Some(1.0));
+            }
+            if let Some(parameter) = self.parameters.iter().find(|parameter| parameter.name == name) {
+                bail!("{name} takes its own draw at {}, so a line that uses it cannot be drawn once", parameter.place);
+            }
+            Ok(None)
         };
-        if trail.iter().any(|earlier| earlier == name) {
-            bail!("parameter {name} depends on itself through {}", trail.join(", "));
-        }
-        trail.push(name.to_string());
-        let value = evaluate(&assignment.expression, 0.0, &mut |other| self.resolve(other, trail))
-            .with_context(|| format!("parameter {name} at {}", assignment.place));
-        trail.pop();
-        value.map(Some)
+        resolve(&self.assignments, name, &fixed, trail)
     }
 
     /// Standard deviation over the draw of a line whose value is linear in it, or a constant
@@ -522,9 +515,9 @@ fn subcircuit<'a>(statements: &'a [Statement], device: &str) -> Option<(&'a Stat
     None
 }
 
-/// The special_nfet_01v8 model and mismatch files, from the include lines of the files of
-/// section tt, made absolute.
-fn special_nfet_files(library: &Path) -> Result<Vec<PathBuf>> {
+/// The special_nfet_01v8 model and mismatch files, in that order, from the include lines of the
+/// files of section tt, made absolute.
+pub fn special_nfet_files(library: &Path) -> Result<Vec<PathBuf>> {
     let section = ModelSection::read(library, SPECIAL_NFET_SECTION)?;
     let mut found = Vec::new();
     for line in &section.lines {
@@ -547,13 +540,14 @@ fn special_nfet_files(library: &Path) -> Result<Vec<PathBuf>> {
             }
         }
     }
-    if found.len() != 2 {
+    let ends = |suffix: &str| found.iter().filter(|file| file.display().to_string().ends_with(suffix)).count();
+    if found.len() != 2 || ends("__tt.pm3.spice") != 1 || ends("__mismatch.corner.spice") != 1 {
         bail!(
-            "section {SPECIAL_NFET_SECTION} of {} includes {} files named {SPECIAL_NFET_PREFIX}*, not the model and the mismatch file",
-            library.display(),
-            found.len()
+            "section {SPECIAL_NFET_SECTION} of {} includes {found:?} named {SPECIAL_NFET_PREFIX}*, not one model file and one mismatch file",
+            library.display()
         );
     }
+    found.sort_by_key(|file| file.display().to_string().ends_with("__mismatch.corner.spice"));
     Ok(found)
 }
 
@@ -634,6 +628,17 @@ mod tests {
         let values: Vec<f64> = text.lines().filter_map(|line| line.strip_prefix(&prefix)).map(|value| value.parse().unwrap()).collect();
         assert_eq!(values.len(), 1, "{name} in {}", copy.display());
         values[0]
+    }
+
+    #[test]
+    fn special_nfet_files_come_from_section_tt() {
+        let pdk = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        let files = special_nfet_files(&pdk.join("sky130A/libs.tech/combined/sky130.lib.spice")).unwrap();
+        assert!(files[0].display().to_string().ends_with("sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"), "{files:?}");
+        assert!(files[1].display().to_string().ends_with("sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice"), "{files:?}");
+
+        let error = special_nfet_files(&pdk.join("nokit/libs.tech/combined/sky130.lib.spice")).unwrap_err();
+        assert!(format!("{error:#}").contains("nokit"), "{error:#}");
     }
 
     #[test]

@@ -466,22 +466,12 @@ impl Parameters {
         })
     }
 
+    // Global draws are held at their mean. An AGAUSS at the top level is one process draw for
+    // the whole run, not the device's mismatch draw that the shift is taken against.
     fn resolve(&self, name: &str, trail: &mut Vec<String>) -> Result<Option<f64>> {
-        let Some(assignment) = self.assignments.get(name) else {
-            return Ok(None);
-        };
-        if trail.iter().any(|earlier| earlier == name) {
-            bail!("parameter {name} depends on itself through {}", trail.join(", "));
-        }
-
-        // Hold global draws at their mean. An AGAUSS at the top level is one process draw for the
-        // whole run, not the device's mismatch draw that the shift is taken against.
-        trail.push(name.to_string());
-        let value = evaluate(&assignment.expression, 0.0, &mut |other| self.resolve(other, trail))
-            .with_context(|| format!("parameter {name} at {}", assignment.place));
-        trail.pop();
-        value.map(Some)
+        resolve(&self.assignments, name, &|_| Ok(None), trail)
     }
+
 
     /// The threshold shift of one device per unit mismatch draw, in volts, at W and L in um
     /// and mult 1: half the difference of its delvto at draws +1 and -1.
@@ -521,6 +511,30 @@ impl Parameters {
             }
         }
     }
+}
+
+/// The value of `name` among `assignments`, each draw at its mean. `fixed` answers a name first,
+/// for a switch held at a value or a name that must not be read.
+pub(crate) fn resolve(
+    assignments: &BTreeMap<String, Assignment>,
+    name: &str,
+    fixed: &dyn Fn(&str) -> Result<Option<f64>>,
+    trail: &mut Vec<String>,
+) -> Result<Option<f64>> {
+    if let Some(value) = fixed(name)? {
+        return Ok(Some(value));
+    }
+    let Some(assignment) = assignments.get(name) else {
+        return Ok(None);
+    };
+    if trail.iter().any(|earlier| earlier == name) {
+        bail!("parameter {name} depends on itself through {}", trail.join(", "));
+    }
+    trail.push(name.to_string());
+    let value = evaluate(&assignment.expression, 0.0, &mut |other| resolve(assignments, other, fixed, trail))
+        .with_context(|| format!("parameter {name} at {}", assignment.place));
+    trail.pop();
+    value.map(Some)
 }
 
 /// The default parameters, `.param` lines and delvto of one device subcircuit.

@@ -12,6 +12,7 @@ use crate::kit::models::ModelSection;
 use crate::liberty::model::TableKind;
 use crate::measure::Edge;
 use crate::ngspice::session::Session;
+use crate::stats::sample::standard_deviation;
 
 /// Largest change over sigma that passes.
 pub const LIMIT: f64 = 0.1;
@@ -102,23 +103,6 @@ impl Floor {
     }
 }
 
-/// Sample standard deviation with N - 1.
-pub fn sigma(samples: &[f64]) -> Result<f64> {
-    if samples.len() < 2 {
-        bail!("{} sample(s) give no standard deviation", samples.len());
-    }
-    if samples.iter().any(|x| !x.is_finite()) {
-        bail!("a sample is not finite");
-    }
-
-    // Deviations are taken from the first sample, so that equal samples give exactly zero.
-    let count = samples.len() as f64;
-    let deviations: Vec<f64> = samples.iter().map(|x| x - samples[0]).collect();
-    let mean = deviations.iter().sum::<f64>() / count;
-    let squares: f64 = deviations.iter().map(|d| (d - mean) * (d - mean)).sum();
-    Ok((squares / (count - 1.0)).sqrt())
-}
-
 fn describe(point: FloorPoint) -> String {
     format!("{} ns, {} pF", point.slew, point.load)
 }
@@ -154,7 +138,7 @@ pub fn judge(points: &[FloorPoint], observations: &[Observation]) -> Result<Floo
             if !observation.at_step.is_finite() || !observation.at_half_step.is_finite() || !observation.nominal.is_finite() {
                 bail!("{place}: a rerun value is not finite");
             }
-            let sigma = sigma(&observation.samples).with_context(|| place.clone())?;
+            let sigma = standard_deviation(&observation.samples).with_context(|| place.clone())?;
             if sigma == 0.0 {
                 bail!("{place}: every sample is equal, so sigma is zero");
             }
@@ -386,12 +370,6 @@ mod tests {
             .iter()
             .map(|&quantity| Observation { point, quantity, at_step: 50e-12, at_half_step: 50e-12 + change, nominal: 50e-12, samples: unit_samples() })
             .collect()
-    }
-
-    #[test]
-    fn sigma_uses_n_minus_one() {
-        assert!((sigma(&unit_samples()).unwrap() - 1e-12).abs() < 1e-24);
-        assert!((sigma(&[1.0, 2.0, 3.0, 4.0]).unwrap() - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
     }
 
     #[test]
