@@ -612,10 +612,12 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
             timing.push(Timing {
                 related_pin: spec.related_pin.clone(),
                 timing_type: spec.timing_type.clone(),
-                timing_sense: spec.timing_sense.clone(),
+                timing_sense: Some(spec.timing_sense.clone()),
+                related_output_pin: None,
                 when: None,
                 sdf_cond: None,
                 tables: written,
+                constraints: Vec::new(),
             });
         }
         let largest_transition = timing
@@ -637,6 +639,7 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
             related_power_pin: "VPWR".into(),
             related_ground_pin: "VGND".into(),
             timing,
+            internal_power: Vec::new(),
         });
     }
 
@@ -654,6 +657,8 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
         pg_pins: pg_pins(&cell.subckt),
         ff,
         pins,
+        leakage: Vec::new(),
+        cell_leakage_power: None,
         comments: description.absent.iter().map(|a| format!("Not characterised yet: {a}")).collect(),
     };
     Ok((cell, winners))

@@ -74,6 +74,7 @@ fn input(name: &str, capacitance: f64, clock: bool) -> Pin {
         related_power_pin: "VPWR".to_string(),
         related_ground_pin: "VGND".to_string(),
         timing: Vec::new(),
+        internal_power: Vec::new(),
     }
 }
 
@@ -91,6 +92,7 @@ fn output(name: &str, function: &str, timing: Vec<Timing>) -> Pin {
         related_power_pin: "VPWR".to_string(),
         related_ground_pin: "VGND".to_string(),
         timing,
+        internal_power: Vec::new(),
     }
 }
 
@@ -103,10 +105,12 @@ fn timing(
     Timing {
         related_pin: related_pin.to_string(),
         timing_type: timing_type.map(str::to_string),
-        timing_sense: timing_sense.to_string(),
+        timing_sense: Some(timing_sense.to_string()),
+        related_output_pin: None,
         when: None,
         sdf_cond: None,
         tables,
+        constraints: Vec::new(),
     }
 }
 
@@ -131,6 +135,8 @@ fn test_library() -> Library {
                 vec![timing("A", None, "negative_unate", inverter_tables)],
             ),
         ],
+        leakage: Vec::new(),
+        cell_leakage_power: None,
         comments: vec!["leakage and internal power are not characterised".to_string()],
     };
 
@@ -178,6 +184,8 @@ fn test_library() -> Library {
             ),
             input("RESET_B", 0.003561, false),
         ],
+        leakage: Vec::new(),
+        cell_leakage_power: None,
         comments: Vec::new(),
     };
 

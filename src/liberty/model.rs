@@ -16,8 +16,18 @@ pub struct Cell {
     pub pg_pins: Vec<PgPin>,
     pub ff: Option<Ff>,
     pub pins: Vec<Pin>,
+    /// One leakage_power group a state, in the header's leakage_power_unit.
+    pub leakage: Vec<Leakage>,
+    /// cell_leakage_power: the mean of the states, or None when no state is measured.
+    pub cell_leakage_power: Option<f64>,
     /// Comment lines written inside the cell group (for example groups not characterised yet).
     pub comments: Vec<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    pub value: f64,
 }
 
 #[derive(Debug, Clone)]
@@ -59,6 +69,17 @@ pub struct Pin {
     pub related_power_pin: String,
     pub related_ground_pin: String,
     pub timing: Vec<Timing>,
+    pub internal_power: Vec<InternalPower>,
+}
+
+/// An internal_power group: energy per transition in the header's voltage unit times its
+/// capacitive load unit (pJ for V and pF). An input pin's group has no related_pin.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InternalPower {
+    pub related_pin: Option<String>,
+    pub when: Option<String>,
+    pub rise_power: Option<TemplateTable>,
+    pub fall_power: Option<TemplateTable>,
 }
 
 #[derive(Debug, Clone)]
@@ -66,10 +87,42 @@ pub struct Timing {
     pub related_pin: String,
     /// None writes no timing_type, which Liberty reads as combinational.
     pub timing_type: Option<String>,
-    pub timing_sense: String,
+    /// None for constraint and pulse-width groups, which carry no sense.
+    pub timing_sense: Option<String>,
+    /// related_output_pin of a min_pulse_width group.
+    pub related_output_pin: Option<String>,
     pub when: Option<String>,
     pub sdf_cond: Option<String>,
+    /// Delay and transition tables on their own index, written on a del_1_R_C template.
     pub tables: Vec<(TableKind, Table)>,
+    /// rise_constraint and fall_constraint tables on a template of the kit's header.
+    pub constraints: Vec<(ConstraintKind, TemplateTable)>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum ConstraintKind {
+    Rise,
+    Fall,
+}
+
+impl ConstraintKind {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            ConstraintKind::Rise => "rise_constraint",
+            ConstraintKind::Fall => "fall_constraint",
+        }
+    }
+}
+
+/// A table on a named template of the kit's header, of one dimension (index_2 empty) or two.
+/// values is row-major with index_1 outer: values[i * index_2.len() + j] belongs to index_1[i]
+/// and index_2[j], and a one-dimensional table holds one value for each index_1 point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TemplateTable {
+    pub template: String,
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, serde::Serialize, serde::Deserialize)]

@@ -144,8 +144,7 @@ fn check_cell(cell: &Cell) -> Result<()> {
         finite(&format!("pin {}", pin.name), numbers.iter().flatten())?;
         for timing in &pin.timing {
             plain(&timing.related_pin)?;
-            plain(&timing.timing_sense)?;
-            for text in [&timing.timing_type, &timing.when, &timing.sdf_cond]
+            for text in [&timing.timing_sense, &timing.related_output_pin, &timing.timing_type, &timing.when, &timing.sdf_cond]
                 .into_iter()
                 .flatten()
             {
@@ -493,7 +492,9 @@ fn write_timing(out: &mut Output, timing: &Timing) {
     if let Some(timing_type) = &timing.timing_type {
         out.text("timing_type", timing_type);
     }
-    out.text("timing_sense", &timing.timing_sense);
+    if let Some(sense) = &timing.timing_sense {
+        out.text("timing_sense", sense);
+    }
     if let Some(when) = &timing.when {
         out.text("when", when);
     }
