@@ -1,4 +1,6 @@
-use anyhow::{Result, bail};
+use anyhow::{Context, Result};
+
+use crate::measure::constraint::largest;
 
 /// Signoff's bound on a delay or slew between grid points: 5 percent or 2 ps, whichever is larger.
 pub fn arc_bound_ns(value_ns: f64) -> f64 {
@@ -80,20 +82,8 @@ pub fn misses(corners: [f64; 4], center: f64) -> bool {
 }
 
 /// The slowest of the side states at one point, with its name.
-pub fn slowest<'a>(candidates: &'a [(String, f64)]) -> Result<&'a (String, f64)> {
-    let Some(mut worst) = candidates.first() else { bail!("no side state was measured") };
-    for candidate in &candidates[1..] {
-        if !candidate.1.is_finite() {
-            bail!("side state {} has no finite value", candidate.0);
-        }
-        if candidate.1 > worst.1 {
-            worst = candidate;
-        }
-    }
-    if !worst.1.is_finite() {
-        bail!("side state {} has no finite value", worst.0);
-    }
-    Ok(worst)
+pub fn slowest(candidates: &[(String, f64)]) -> Result<&(String, f64)> {
+    largest(candidates).context("slowest side state")
 }
 
 #[cfg(test)]
