@@ -340,13 +340,13 @@ pub fn run(options: &Options) -> Result<Outcome> {
                     })
                     .collect::<Result<Vec<_>>>()?;
                 let id = format!("{}/timing/round{round}/{chunk_index}", cell.description.name);
-                jobs.push((index, Job { id, deck: cell.timing_deck.clone(), seed: None, points }, Purpose::Timing(chunk.to_vec())));
+                jobs.push((index, Job { id, deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() }, Purpose::Timing(chunk.to_vec())));
             }
             if round == 0 {
                 for (pin, deck, stimulus) in &cell.capacitance_decks {
                     let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, context.vdd, MAX_STEP)?;
                     let id = format!("{}/capacitance/{pin}", cell.description.name);
-                    jobs.push((index, Job { id, deck: deck.clone(), seed: None, points: vec![point] }, Purpose::Capacitance(pin.clone())));
+                    jobs.push((index, Job { id, deck: deck.clone(), seed: None, points: vec![point], searches: Vec::new() }, Purpose::Capacitance(pin.clone())));
                     cell.transients += 1;
                 }
             }
@@ -731,7 +731,7 @@ pub fn kit_grid_runs(options: &Options, name: &str) -> Result<(Vec<Job>, Vec<Str
             .iter()
             .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, MAX_STEP))
             .collect::<Result<Vec<_>>>()?;
-        jobs.push(Job { id: format!("{name}/benchmark/{index}"), deck: cell.timing_deck.clone(), seed: None, points });
+        jobs.push(Job { id: format!("{name}/benchmark/{index}"), deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() });
     }
     let mut decks = Vec::new();
     for &(slew, load) in &points {

@@ -51,7 +51,7 @@ fn kit_grid(cell: &str) -> (Vec<f64>, Vec<f64>) {
 }
 
 fn job(id: &str, deck: &str, seed: Option<u64>, points: &[Point]) -> Job {
-    Job { id: id.to_string(), deck: deck.to_string(), seed, points: points.to_vec() }
+    Job { id: id.to_string(), deck: deck.to_string(), seed, points: points.to_vec(), searches: Vec::new() }
 }
 
 fn values(session: &mut Session, deck: &str, seed: u64, points: &[Point]) -> Vec<Vec<Vec<f64>>> {

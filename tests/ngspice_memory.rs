@@ -50,6 +50,7 @@ fn samples_do_not_grow_resident_memory() {
             deck: deck.clone(),
             seed: Some(Purpose::Characterisation.seed(index).unwrap()),
             points: points.clone(),
+            searches: Vec::new(),
         };
         let result = worker::run(&mut session, &job).unwrap_or_else(|error| panic!("sample {index}: {error:#}"));
         delays.push(result.points[0][0][0]);

@@ -9,6 +9,7 @@ fn job(id: &str) -> Job {
         deck: "* fake\n.end\n".into(),
         seed: None,
         points: vec![Point { commands: Vec::new(), tran: Tran { step: 1e-12, stop: 1e-9, max_step: 1e-12 }, vdd: 1.8, measures: Vec::new() }],
+        searches: Vec::new(),
     }
 }
 

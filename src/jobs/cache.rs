@@ -44,6 +44,7 @@ fn key_under_schema(job: &Job, context: &KeyContext, schema: u32) -> String {
     field("seed", format!("{:?}", job.seed).as_bytes());
     // points carry the measurement definitions, thresholds included
     field("points", serde_json::to_string(&job.points).unwrap_or_default().as_bytes());
+    field("searches", serde_json::to_string(&job.searches).unwrap_or_default().as_bytes());
     hex(&hasher.finalize())
 }
 
@@ -111,6 +112,7 @@ mod tests {
                     thresholds: thresholds(),
                 }],
             }],
+            searches: Vec::new(),
         }
     }
 
@@ -158,7 +160,7 @@ mod tests {
         let cache = Cache::new(&dir).unwrap();
         let job = job();
         let key = key(&job, &context());
-        let result = JobResult { points: vec![vec![vec![1e-11, 2e-11]]], analysis_seconds: 0.1 };
+        let result = JobResult { points: vec![vec![vec![1e-11, 2e-11]]], searches: Vec::new(), analysis_seconds: 0.1 };
         cache.put(&key, &job, &result).unwrap();
         assert_eq!(cache.get(&key, &job), Some(result.clone()));
 
@@ -166,7 +168,7 @@ mod tests {
         std::fs::write(cache.entry_path(&key), &text[..text.len() / 2]).unwrap();
         assert_eq!(cache.get(&key, &job), None);
 
-        let short = JobResult { points: vec![vec![vec![1e-11]]], analysis_seconds: 0.1 };
+        let short = JobResult { points: vec![vec![vec![1e-11]]], searches: Vec::new(), analysis_seconds: 0.1 };
         cache.put(&key, &job, &short).unwrap();
         assert_eq!(cache.get(&key, &job), None);
     }

@@ -1,5 +1,6 @@
 pub mod cache;
 pub mod pool;
+pub mod search;
 pub mod seeds;
 pub mod worker;
 
@@ -8,7 +9,7 @@ use serde::{Deserialize, Serialize};
 use crate::measure::{Edge, Thresholds};
 
 /// Bumped whenever measurement code or the meaning of a result changes.
-pub const SCHEMA: u32 = 1;
+pub const SCHEMA: u32 = 2;
 
 /// One deck and the points it is driven over.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -19,6 +20,9 @@ pub struct Job {
     /// it parsed and draws the next sample of the same deck text from it.
     pub seed: Option<u64>,
     pub points: Vec<Point>,
+    /// Bisections run on the same deck after the points.
+    #[serde(default)]
+    pub searches: Vec<search::Search>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -52,21 +56,27 @@ pub enum Measure {
     },
     /// Charge through a voltage source's current vector over a window.
     Charge { current: String, from: f64, to: f64 },
+    /// A supply's charge over a window and its current at both ends, for energy less leakage.
+    Supply { current: String, from: f64, to: f64 },
+    /// Lowest and highest value of a node over a window.
+    Span { node: String, from: f64, to: f64 },
 }
 
 impl Measure {
     pub fn vectors(&self) -> Vec<&str> {
         match self {
             Measure::Edge { input, output, .. } => vec![input, output],
-            Measure::Charge { current, .. } => vec![current],
+            Measure::Charge { current, .. } | Measure::Supply { current, .. } => vec![current],
+            Measure::Span { node, .. } => vec![node],
         }
     }
 
     /// Number of values the measure returns.
     pub fn width(&self) -> usize {
         match self {
-            Measure::Edge { .. } => 2,
+            Measure::Edge { .. } | Measure::Span { .. } => 2,
             Measure::Charge { .. } => 1,
+            Measure::Supply { .. } => 3,
         }
     }
 }
@@ -75,6 +85,8 @@ impl Measure {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct JobResult {
     pub points: Vec<Vec<Vec<f64>>>,
+    #[serde(default)]
+    pub searches: Vec<search::SearchResult>,
     /// ngspice's own analysis time for the job, in seconds.
     pub analysis_seconds: f64,
 }
@@ -90,5 +102,7 @@ impl JobResult {
                         .zip(&point.measures)
                         .all(|(v, m)| v.len() == m.width() && v.iter().all(|x| x.is_finite()))
             })
+            && self.searches.len() == job.searches.len()
+            && self.searches.iter().all(search::SearchResult::fits)
     }
 }

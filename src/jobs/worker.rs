@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
 use super::{Job, JobResult, Measure};
-use crate::measure::{Wave, charge, delay_and_transition};
+use crate::measure::{Wave, charge, delay_and_transition, span};
 use crate::ngspice::session::Session;
 
 #[derive(Debug, Serialize, Deserialize)]
@@ -64,9 +64,13 @@ pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
         points.push(values);
         session.destroy_plots()?;
     }
+    let mut searches = Vec::with_capacity(job.searches.len());
+    for search in &job.searches {
+        searches.push(super::search::run(session, search).with_context(|| format!("job {} search {}", job.id, search.name))?);
+    }
     session.remove_circuit()?;
     let analysis_seconds = session.analysis_seconds()? - start;
-    Ok(JobResult { points, analysis_seconds })
+    Ok(JobResult { points, searches, analysis_seconds })
 }
 
 /// Drives the loaded circuit to one point and measures it.
@@ -112,6 +116,15 @@ pub fn run_point(session: &mut Session, point: &super::Point) -> Result<Vec<Vec<
             Measure::Charge { current, from, to } => {
                 let wave = Wave::new(&time, &vectors[current.as_str()])?;
                 vec![charge(&wave, *from, *to)?]
+            }
+            Measure::Supply { current, from, to } => {
+                let wave = Wave::new(&time, &vectors[current.as_str()])?;
+                vec![charge(&wave, *from, *to)?, wave.at(*from)?, wave.at(*to)?]
+            }
+            Measure::Span { node, from, to } => {
+                let wave = Wave::new(&time, &vectors[node.as_str()])?;
+                let (low, high) = span(&wave, *from, *to)?;
+                vec![low, high]
             }
         });
     }

@@ -902,7 +902,7 @@ pub fn cell_points(session: &mut Session, options: &FactsOptions) -> Result<Cell
             if points[0].measures.len() != targets.len() {
                 bail!("{name}: the deck measures {} edges, the stimulus names {}", points[0].measures.len(), targets.len());
             }
-            let job = Job { id: format!("{name}/kit report/{label}"), deck, seed, points };
+            let job = Job { id: format!("{name}/kit report/{label}"), deck, seed, points, searches: Vec::new() };
             let outcome = match worker::run(session, &job) {
                 Ok(result) => job.points[0]
                     .measures

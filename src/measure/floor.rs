@@ -261,7 +261,7 @@ pub fn run_samples(session: &mut Session, options: &Options, tolerances: &Tolera
     let start = Instant::now();
     for i in 0..count {
         let seed = Purpose::Characterisation.seed(i)?;
-        let job = Job { id: format!("floor/sample{i}"), deck: deck.clone(), seed: Some(seed), points: points.clone() };
+        let job = Job { id: format!("floor/sample{i}"), deck: deck.clone(), seed: Some(seed), points: points.clone(), searches: Vec::new() };
         let result = worker::run(session, &job)?;
         for (key, value) in self::values(&job, &result)? {
             values.entry(key).or_default().push(value);
@@ -285,8 +285,8 @@ pub fn rerun(session: &mut Session, options: &Options, tolerances: &Tolerances) 
             point
         })
         .collect();
-    let at_step = Job { id: "floor/step".into(), deck: deck.clone(), seed: None, points };
-    let at_half_step = Job { id: "floor/half_step".into(), deck, seed: None, points: halved };
+    let at_step = Job { id: "floor/step".into(), deck: deck.clone(), seed: None, points, searches: Vec::new() };
+    let at_half_step = Job { id: "floor/half_step".into(), deck, seed: None, points: halved, searches: Vec::new() };
     let step_result = worker::run(session, &at_step)?;
     let half_result = worker::run(session, &at_half_step)?;
     Ok(Reruns { tolerances: *tolerances, at_step: values(&at_step, &step_result)?, at_half_step: values(&at_half_step, &half_result)? })

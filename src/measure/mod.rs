@@ -202,5 +202,15 @@ pub fn charge(current: &Wave, from: f64, to: f64) -> Result<f64> {
     Ok(total)
 }
 
+/// Lowest and highest value over [from, to], the interpolated ends included.
+pub fn span(wave: &Wave, from: f64, to: f64) -> Result<(f64, f64)> {
+    if !(to > from) {
+        bail!("window {from:.4e} to {to:.4e} s is empty");
+    }
+    let (first, last) = (wave.at(from)?, wave.at(to)?);
+    let inside = wave.time.iter().zip(wave.value).filter(|&(&t, _)| t > from && t < to).map(|(_, &v)| v);
+    Ok(inside.chain([first, last]).fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), v| (low.min(v), high.max(v))))
+}
+
 #[cfg(test)]
 pub(crate) mod tests;

@@ -105,3 +105,15 @@ fn charge_of_constant_and_ramp_current() {
     assert!((charge(&wave, 0.5e-9, 1.5e-9).unwrap() - (0.375e-12 + 0.5e-12)).abs() < 1e-20);
     assert!(charge(&wave, 0.0, 4e-9).is_err());
 }
+
+#[test]
+fn span_takes_the_samples_and_both_ends() {
+    let time = vec![0.0, 1.0, 2.0, 3.0];
+    let value = vec![0.0, 1.0, -0.5, 0.0];
+    let wave = Wave::new(&time, &value).unwrap();
+    assert_eq!(super::span(&wave, 0.5, 2.5).unwrap(), (-0.5, 1.0));
+    // no sample inside: the interpolated ends only
+    assert_eq!(super::span(&wave, 1.25, 1.75).unwrap(), (-0.125, 0.625));
+    assert!(super::span(&wave, 2.0, 2.0).is_err());
+    assert!(super::span(&wave, 2.0, 4.0).is_err());
+}
