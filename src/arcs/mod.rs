@@ -1,3 +1,4 @@
+pub mod constraint;
 pub mod refine;
 pub mod stimulus;
 
