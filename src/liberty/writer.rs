@@ -3,19 +3,43 @@ use std::collections::BTreeSet;
 use anyhow::{Result, anyhow, bail};
 
 use crate::kit::header::Header;
-use crate::liberty::model::{Cell, Direction, Ff, Library, PgPin, Pin, Table, Timing};
+use crate::liberty::model::{
+    Cell, Direction, Ff, InternalPower, Library, PgPin, Pin, Table, TemplateTable, Timing,
+};
 
 const INDENT: &str = "    ";
+const DELAY_VARIABLES: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
+const LOOKUP: &str = "lu_table_template";
+const POWER: &str = "power_lut_template";
 
-/// Checks what `write` relies on: rectangular tables with finite numbers, and strings
-/// without a double quote, which Liberty cannot escape.
+/// A template group of the written header. The second size is zero for one dimension.
+#[derive(Debug, Clone, PartialEq)]
+struct Shape {
+    group: String,
+    name: String,
+    variables: Vec<String>,
+    size: (usize, usize),
+}
+
+/// Checks what `write` relies on: rectangular tables with finite numbers on increasing
+/// indexes, templates that the header defines, and strings without a double quote, which
+/// Liberty cannot escape.
 pub fn check(lib: &Library) -> Result<()> {
+    prepare(lib).map(|_| ())
+}
+
+/// Runs every check and returns the templates that the header must define, in writing order.
+fn prepare(lib: &Library) -> Result<Vec<Shape>> {
     plain(&lib.name)?;
     check_header(&lib.header)?;
     for cell in &lib.cells {
         check_cell(cell).map_err(|error| anyhow!("cell {}: {error:#}", cell.name))?;
     }
-    Ok(())
+    for (place, group, table) in template_tables(lib) {
+        check_template_table(&lib.header, group, table)
+            .map_err(|error| anyhow!("{place}: {error:#}"))?;
+    }
+    templates(lib)
 }
 
 fn plain(text: &str) -> Result<()> {
@@ -103,6 +127,17 @@ fn check_header(header: &Header) -> Result<()> {
 fn check_cell(cell: &Cell) -> Result<()> {
     plain(&cell.name)?;
     finite("the area", [&cell.area])?;
+    finite("cell_leakage_power", &cell.cell_leakage_power)?;
+    for leakage in &cell.leakage {
+        if leakage.when.is_empty() {
+            bail!("a leakage_power state has no when");
+        }
+        plain(&leakage.when)?;
+        finite(
+            &format!("leakage_power when {}", leakage.when),
+            [&leakage.value],
+        )?;
+    }
     for pg_pin in &cell.pg_pins {
         for text in [&pg_pin.name, &pg_pin.pg_type, &pg_pin.voltage_name] {
             plain(text)?;
@@ -142,13 +177,35 @@ fn check_cell(cell: &Cell) -> Result<()> {
             pin.max_capacitance,
         ];
         finite(&format!("pin {}", pin.name), numbers.iter().flatten())?;
+        for power in &pin.internal_power {
+            for text in [&power.related_pin, &power.when].into_iter().flatten() {
+                plain(text)?;
+            }
+            if power.rise_power.is_none() && power.fall_power.is_none() {
+                bail!("pin {}: an internal_power group has no table", pin.name);
+            }
+        }
         for timing in &pin.timing {
             plain(&timing.related_pin)?;
-            for text in [&timing.timing_sense, &timing.related_output_pin, &timing.timing_type, &timing.when, &timing.sdf_cond]
-                .into_iter()
-                .flatten()
+            for text in [
+                &timing.timing_sense,
+                &timing.related_output_pin,
+                &timing.timing_type,
+                &timing.when,
+                &timing.sdf_cond,
+            ]
+            .into_iter()
+            .flatten()
             {
                 plain(text)?;
+            }
+            let kinds: BTreeSet<_> = timing.constraints.iter().map(|(kind, _)| kind).collect();
+            if kinds.len() != timing.constraints.len() {
+                bail!(
+                    "pin {} related to {} has two tables of one constraint kind",
+                    pin.name,
+                    timing.related_pin
+                );
             }
             for (kind, table) in &timing.tables {
                 rectangular(&table.values, &table.index_1, &table.index_2).map_err(|error| {
@@ -165,12 +222,204 @@ fn check_cell(cell: &Cell) -> Result<()> {
     Ok(())
 }
 
+/// Every table on a kit template, with where it stands and the template group it needs.
+fn template_tables(lib: &Library) -> Vec<(String, &'static str, &TemplateTable)> {
+    let mut found = Vec::new();
+    for cell in &lib.cells {
+        for pin in &cell.pins {
+            for timing in &pin.timing {
+                for (kind, table) in &timing.constraints {
+                    let place = format!(
+                        "cell {}, pin {} related to {}, {}",
+                        cell.name,
+                        pin.name,
+                        timing.related_pin,
+                        kind.liberty_name()
+                    );
+                    found.push((place, LOOKUP, table));
+                }
+            }
+            for power in &pin.internal_power {
+                let related = match &power.related_pin {
+                    Some(related) => format!(" related to {related}"),
+                    None => String::new(),
+                };
+                for (name, table) in power_tables(power) {
+                    let place = format!("cell {}, pin {}{related}, {name}", cell.name, pin.name);
+                    found.push((place, POWER, table));
+                }
+            }
+        }
+    }
+    found
+}
+
+fn power_tables(power: &InternalPower) -> impl Iterator<Item = (&'static str, &TemplateTable)> {
+    [
+        ("rise_power", &power.rise_power),
+        ("fall_power", &power.fall_power),
+    ]
+    .into_iter()
+    .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
+}
+
+fn check_template_table(header: &Header, group: &str, table: &TemplateTable) -> Result<()> {
+    let template = header
+        .templates
+        .iter()
+        .find(|template| template.name == table.template)
+        .ok_or_else(|| anyhow!("template `{}` is not in the header", table.template))?;
+    if template.group != group {
+        bail!(
+            "template `{}` is a {}, and this table needs a {group}",
+            template.name,
+            template.group
+        );
+    }
+
+    let dimensions = if table.index_2.is_empty() { 1 } else { 2 };
+    if template.variables.len() != dimensions {
+        bail!(
+            "a table of {dimensions} dimension(s) on template `{}`, which has {} variable(s)",
+            template.name,
+            template.variables.len()
+        );
+    }
+    if table.index_1.is_empty() {
+        bail!("index_1 is empty");
+    }
+    let count = table.index_1.len() * table.index_2.len().max(1);
+    if table.values.len() != count {
+        bail!(
+            "{} values where the index holds {count} points",
+            table.values.len()
+        );
+    }
+
+    finite(
+        "the table",
+        table
+            .index_1
+            .iter()
+            .chain(&table.index_2)
+            .chain(&table.values),
+    )?;
+    for (name, axis) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
+        if axis.windows(2).any(|pair| !(pair[1] > pair[0])) {
+            bail!("{name} does not increase: {axis:?}");
+        }
+    }
+    Ok(())
+}
+
+/// The template groups of the header: the driver waveform's, one del_1 template for each
+/// delay table shape, then the kit templates that tables use, in the kit's order. A name
+/// may stand for one shape only, because the header defines it once.
+fn templates(lib: &Library) -> Result<Vec<Shape>> {
+    let header = &lib.header;
+    let waveform = &header.driver_waveform;
+    let variables = header
+        .templates
+        .iter()
+        .find(|template| template.name == waveform.template)
+        .map(|template| template.variables.clone())
+        .unwrap_or_else(|| {
+            vec![
+                "input_net_transition".to_string(),
+                "normalized_voltage".to_string(),
+            ]
+        });
+    let columns = if variables.len() > 1 {
+        waveform.index_2.len()
+    } else {
+        0
+    };
+    let mut shapes = vec![(
+        "the normalized_driver_waveform".to_string(),
+        Shape {
+            group: LOOKUP.to_string(),
+            name: waveform.template.clone(),
+            variables,
+            size: (waveform.index_1.len(), columns),
+        },
+    )];
+
+    let delay_shapes: BTreeSet<(usize, usize)> = lib
+        .cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timing)
+        .flat_map(|timing| &timing.tables)
+        .map(|(_, table)| (table.index_1.len(), table.index_2.len()))
+        .collect();
+    for (rows, columns) in delay_shapes {
+        let shape = Shape {
+            group: LOOKUP.to_string(),
+            name: format!("del_1_{rows}_{columns}"),
+            variables: DELAY_VARIABLES.map(str::to_string).to_vec(),
+            size: (rows, columns),
+        };
+        shapes.push((format!("a {rows} by {columns} delay table"), shape));
+    }
+
+    let used = template_tables(lib);
+    for template in &header.templates {
+        for (place, _, table) in used
+            .iter()
+            .filter(|(_, _, table)| table.template == template.name)
+        {
+            let shape = Shape {
+                group: template.group.clone(),
+                name: template.name.clone(),
+                variables: template.variables.clone(),
+                size: (table.index_1.len(), table.index_2.len()),
+            };
+            shapes.push((place.clone(), shape));
+        }
+    }
+
+    let mut unique: Vec<(String, Shape)> = Vec::new();
+    for (place, shape) in shapes {
+        match unique.iter().find(|(_, known)| known.name == shape.name) {
+            Some((_, known)) if *known == shape => {}
+            Some((first, known)) if known.size != shape.size => bail!(
+                "template `{}` is {} for {first} and {} for {place}, and the header can define \
+                 it only once",
+                shape.name,
+                size_text(known.size),
+                size_text(shape.size)
+            ),
+            Some((first, _)) => bail!(
+                "template `{}` has other variables for {first} than for {place}",
+                shape.name
+            ),
+            None => unique.push((place, shape)),
+        }
+    }
+    for (_, shape) in &unique {
+        plain(&shape.name)?;
+        for variable in &shape.variables {
+            plain(variable)?;
+        }
+    }
+    Ok(unique.into_iter().map(|(_, shape)| shape).collect())
+}
+
+fn size_text((rows, columns): (usize, usize)) -> String {
+    if columns == 0 {
+        format!("{rows} points")
+    } else {
+        format!("{rows} by {columns}")
+    }
+}
+
 /// Writes the library as Liberty text. Panics with the message of `check` on a library that
 /// fails it.
 pub fn write(lib: &Library) -> String {
-    if let Err(error) = check(lib) {
-        panic!("library {} cannot be written: {error:#}", lib.name);
-    }
+    let templates = match prepare(lib) {
+        Ok(templates) => templates,
+        Err(error) => panic!("library {} cannot be written: {error:#}", lib.name),
+    };
 
     let mut out = Output {
         text: String::new(),
@@ -180,7 +429,7 @@ pub fn write(lib: &Library) -> String {
     for comment in &lib.comments {
         out.comment(comment);
     }
-    write_header(&mut out, &lib.header, &shapes(lib));
+    write_header(&mut out, &lib.header, &templates);
     for cell in &lib.cells {
         out.blank();
         write_cell(&mut out, cell);
@@ -275,17 +524,7 @@ fn template_name(table: &Table) -> String {
     format!("del_1_{}_{}", table.index_1.len(), table.index_2.len())
 }
 
-fn shapes(lib: &Library) -> BTreeSet<(usize, usize)> {
-    lib.cells
-        .iter()
-        .flat_map(|cell| &cell.pins)
-        .flat_map(|pin| &pin.timing)
-        .flat_map(|timing| &timing.tables)
-        .map(|(_, table)| (table.index_1.len(), table.index_2.len()))
-        .collect()
-}
-
-fn write_header(out: &mut Output, header: &Header, shapes: &BTreeSet<(usize, usize)>) {
+fn write_header(out: &mut Output, header: &Header, templates: &[Shape]) {
     // Header has no technology field, and every sky130 library is cmos
     out.line("technology (\"cmos\");");
     out.text("delay_model", &header.delay_model);
@@ -358,38 +597,19 @@ fn write_header(out: &mut Output, header: &Header, shapes: &BTreeSet<(usize, usi
     }
 
     // Template indexes are placeholders as in the kit, because every table carries its own
-    let waveform = &header.driver_waveform;
-    let variables = header
-        .templates
-        .iter()
-        .find(|template| template.name == waveform.template)
-        .map(|template| template.variables.clone())
-        .unwrap_or_else(|| {
-            vec![
-                "input_net_transition".to_string(),
-                "normalized_voltage".to_string(),
-            ]
-        });
-    out.open(&format!("lu_table_template (\"{}\")", waveform.template));
-    for (number, variable) in variables.iter().enumerate() {
-        out.line(&format!("variable_{} : \"{variable}\";", number + 1));
-    }
-    out.index("index_1", &placeholder(waveform.index_1.len()));
-    if variables.len() > 1 {
-        out.index("index_2", &placeholder(waveform.index_2.len()));
-    }
-    out.close();
-
-    // One template for each table shape
-    for &(rows, columns) in shapes {
-        out.open(&format!("lu_table_template (\"del_1_{rows}_{columns}\")"));
-        out.text("variable_1", "input_net_transition");
-        out.text("variable_2", "total_output_net_capacitance");
-        out.index("index_1", &placeholder(rows));
-        out.index("index_2", &placeholder(columns));
+    for template in templates {
+        out.open(&format!("{} (\"{}\")", template.group, template.name));
+        for (number, variable) in template.variables.iter().enumerate() {
+            out.text(&format!("variable_{}", number + 1), variable);
+        }
+        out.index("index_1", &placeholder(template.size.0));
+        if template.size.1 > 0 {
+            out.index("index_2", &placeholder(template.size.1));
+        }
         out.close();
     }
 
+    let waveform = &header.driver_waveform;
     out.open(&format!(
         "normalized_driver_waveform (\"{}\")",
         waveform.template
@@ -401,12 +621,12 @@ fn write_header(out: &mut Output, header: &Header, shapes: &BTreeSet<(usize, usi
     out.close();
 }
 
-fn values(out: &mut Output, rows: &[Vec<f64>]) {
+fn values<Row: AsRef<[f64]>>(out: &mut Output, rows: &[Row]) {
     let last = rows.len().saturating_sub(1);
     for (number, row) in rows.iter().enumerate() {
         let head = if number == 0 { "values (" } else { INDENT };
         let tail = if number == last { ");" } else { ", \\" };
-        out.line(&format!("{head}\"{}\"{tail}", joined(row)));
+        out.line(&format!("{head}\"{}\"{tail}", joined(row.as_ref())));
     }
 }
 
@@ -416,6 +636,15 @@ fn write_cell(out: &mut Output, cell: &Cell) {
         out.comment(comment);
     }
     out.number("area", cell.area);
+    if let Some(power) = cell.cell_leakage_power {
+        out.number("cell_leakage_power", power);
+    }
+    for leakage in &cell.leakage {
+        out.open("leakage_power ()");
+        out.number("value", leakage.value);
+        out.text("when", &leakage.when);
+        out.close();
+    }
     for pg_pin in &cell.pg_pins {
         write_pg_pin(out, pg_pin);
     }
@@ -480,6 +709,19 @@ fn write_pin(out: &mut Output, pin: &Pin) {
     }
     out.text("related_power_pin", &pin.related_power_pin);
     out.text("related_ground_pin", &pin.related_ground_pin);
+    for power in &pin.internal_power {
+        out.open("internal_power ()");
+        if let Some(related_pin) = &power.related_pin {
+            out.text("related_pin", related_pin);
+        }
+        if let Some(when) = &power.when {
+            out.text("when", when);
+        }
+        for (name, table) in power_tables(power) {
+            write_template_table(out, name, table);
+        }
+        out.close();
+    }
     for timing in &pin.timing {
         write_timing(out, timing);
     }
@@ -489,6 +731,9 @@ fn write_pin(out: &mut Output, pin: &Pin) {
 fn write_timing(out: &mut Output, timing: &Timing) {
     out.open("timing ()");
     out.text("related_pin", &timing.related_pin);
+    if let Some(output) = &timing.related_output_pin {
+        out.text("related_output_pin", output);
+    }
     if let Some(timing_type) = &timing.timing_type {
         out.text("timing_type", timing_type);
     }
@@ -511,6 +756,22 @@ fn write_timing(out: &mut Output, timing: &Timing) {
         out.index("index_2", &table.index_2);
         values(out, &table.values);
         out.close();
+    }
+    for (kind, table) in &timing.constraints {
+        write_template_table(out, kind.liberty_name(), table);
+    }
+    out.close();
+}
+
+fn write_template_table(out: &mut Output, name: &str, table: &TemplateTable) {
+    out.open(&format!("{name} (\"{}\")", table.template));
+    out.index("index_1", &table.index_1);
+    if table.index_2.is_empty() {
+        values(out, &[&table.values]);
+    } else {
+        out.index("index_2", &table.index_2);
+        let rows: Vec<&[f64]> = table.values.chunks(table.index_2.len()).collect();
+        values(out, &rows);
     }
     out.close();
 }
