@@ -4,8 +4,11 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
+use crate::arcs::constraint::{self as constraints, ConstraintSpec, SearchSetting};
 use crate::arcs::refine::{Grid, Interval, misses, slowest};
-use crate::arcs::stimulus::{self, Stimulus, Target, TimingSpec};
+use crate::arcs::stimulus::{self, LeakageState, Stimulus, Target, TimingSpec};
+use crate::jobs::search::SearchResult;
+use crate::measure::constraint::{BAND, largest};
 use crate::arcs::{CellList, Description};
 use crate::deck::Template;
 use crate::jobs::cache::{Cache, KeyContext, key};
@@ -16,7 +19,9 @@ use crate::kit::header::{Header, read_kit_liberty};
 use crate::kit::models::{ModelSection, contents_digest, loaded_files};
 use crate::kit::extract::{extract, signoff_netlist};
 use crate::kit::netlist::{NetlistChoice, Subckt, own_subckt, subckt};
-use crate::liberty::model::{Cell, Direction, Ff, Library, PgPin, Pin, Table, TableKind, Timing};
+use crate::liberty::model::{
+    Cell, Direction, Ff, InternalPower, Leakage, Library, PgPin, Pin, Table, TableKind, TemplateTable, Timing,
+};
 use crate::measure::{Edge, Thresholds};
 
 /// Points of one deck sent to a worker at once.
@@ -32,11 +37,31 @@ pub struct Tolerances {
     pub reltol: f64,
     pub trtol: f64,
     pub max_step: f64,
+    /// gmin in siemens, when not ngspice's default.
+    pub gmin: Option<f64>,
+    /// Gear integration in place of the trapezoidal rule.
+    pub gear: bool,
 }
 
 impl Tolerances {
     /// The settings of the nominal decks.
-    pub const NOMINAL: Tolerances = Tolerances { reltol: 1e-4, trtol: 1.0, max_step: MAX_STEP };
+    pub const NOMINAL: Tolerances = Tolerances { reltol: 1e-4, trtol: 1.0, max_step: MAX_STEP, gmin: None, gear: false };
+
+    /// Leakage decks. The default gmin of 1e-12 S puts 1.8 pA across every junction, more than
+    /// inv_1 leaks in either state, and the trapezoidal rule rings the supply current by about
+    /// 0.1 uA long after the last edge, so these decks take gmin 1e-15 S and Gear integration.
+    pub const LEAKAGE: Tolerances = Tolerances { gmin: Some(1e-15), gear: true, ..Tolerances::NOMINAL };
+
+    fn options(&self) -> String {
+        let mut text = String::new();
+        if let Some(gmin) = self.gmin {
+            text.push_str(&format!(" gmin={gmin:e}"));
+        }
+        if self.gear {
+            text.push_str(" method=gear");
+        }
+        text
+    }
 }
 
 pub struct Options {
@@ -91,6 +116,18 @@ struct CellRun {
     timing_deck: String,
     capacitance_decks: Vec<(String, String, Stimulus)>,
     capacitance_load: f64,
+    /// Constraint tables with the kit's template and grid, their searches and results.
+    constraints: Vec<(ConstraintSpec, KitGrid)>,
+    constraint_deck: String,
+    found: BTreeMap<(usize, usize, usize), SearchResult>,
+    /// Output power tables: timing index, output edge and the kit's grid.
+    output_power: Vec<(usize, Edge, KitGrid)>,
+    /// Input power: pin, its kit grids for rise and fall, and the energies found at each slew.
+    input_power: Vec<(String, KitGrid, KitGrid)>,
+    input_energy: BTreeMap<String, JobResult>,
+    leakage_states: Vec<LeakageState>,
+    leakage_deck: String,
+    leakage: Vec<f64>,
     saves: Vec<String>,
     values: HashMap<(u64, u64), Vec<Vec<f64>>>,
     checked: BTreeSet<(u64, u64, u64, u64)>,
@@ -163,7 +200,32 @@ fn render_deck(
         ("saves", saves.join(" ")),
         ("reltol", format!("{:e}", tolerances.reltol)),
         ("trtol", format!("{}", tolerances.trtol)),
+        ("options", tolerances.options()),
     ])
+}
+
+/// Template and index of a kit table that we fill with our own values.
+#[derive(Debug, Clone, PartialEq)]
+struct KitGrid {
+    template: String,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+}
+
+fn kit_table(kit: &KitCell, pin: &str, related_pin: &str, timing_type: &str, kind: &str) -> Result<KitGrid> {
+    let table = kit
+        .find(pin, related_pin, timing_type, kind)
+        .with_context(|| format!("the kit has no {kind} table of {pin} related to `{related_pin}` ({timing_type}) in {}", kit.name))?;
+    Ok(KitGrid { template: table.template.clone(), index_1: table.index_1.clone(), index_2: table.index_2.clone() })
+}
+
+/// The grid value that a kit index value names: the kit writes the same slews and loads with
+/// other roundings in its power tables (0.0230505800 and 0.0230506000).
+fn on_grid(axis: &[f64], value: f64) -> Result<f64> {
+    axis.iter()
+        .copied()
+        .find(|&x| (x - value).abs() <= 1e-4 * value.abs().max(1e-9))
+        .with_context(|| format!("{value} is not a point of the grid {axis:?}"))
 }
 
 fn kit_grid(kit: &KitCell, spec: &TimingSpec) -> Result<Grid> {
@@ -256,6 +318,8 @@ fn prepare(options: &Options) -> Result<Prepared> {
         let inputs: Vec<String> = description.inputs().map(|p| stimulus::node(&p.name)).collect();
         let mut saves = inputs.clone();
         saves.extend(outputs.iter().map(|o| stimulus::node(o)));
+        let mut supply_saves = saves.clone();
+        supply_saves.push(stimulus::SUPPLY_CURRENT.to_string());
 
         let mut cell = CellRun {
             description,
@@ -267,6 +331,15 @@ fn prepare(options: &Options) -> Result<Prepared> {
             timing_deck: String::new(),
             capacitance_decks: Vec::new(),
             capacitance_load: 0.0,
+            constraints: Vec::new(),
+            constraint_deck: String::new(),
+            found: BTreeMap::new(),
+            output_power: Vec::new(),
+            input_power: Vec::new(),
+            input_energy: BTreeMap::new(),
+            leakage_states: Vec::new(),
+            leakage_deck: String::new(),
+            leakage: Vec::new(),
             saves: Vec::new(),
             values: HashMap::new(),
             checked: BTreeSet::new(),
@@ -279,15 +352,61 @@ fn prepare(options: &Options) -> Result<Prepared> {
         };
         let first = context.stimulus(&cell, cell.grid.slews[0], cell.grid.loads[0]);
         cell.capacitance_load = cell.grid.loads[0];
-        cell.timing_deck = render_deck(&template, "timing", &models.text(), &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &saves, &Tolerances::NOMINAL)?;
-        cell.saves = saves.clone();
+        cell.timing_deck = render_deck(&template, "timing", &models.text(), &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &supply_saves, &Tolerances::NOMINAL)?;
+        cell.saves = supply_saves.clone();
         for pin in cell.description.capacitances.clone() {
-            let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, &pin, cell.capacitance_load);
-            let mut pin_saves = saves.clone();
+            let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, &pin, cell.description.capacitance_slew_ns, cell.capacitance_load);
+            let mut pin_saves = supply_saves.clone();
             pin_saves.push(format!("{}#branch", stimulus::source_name(&pin.pin)));
             let deck = render_deck(&template, &format!("capacitance {}", pin.pin), &models.text(), &cell.description, &cell.subckt, &header, &stimulus, &cell.outputs, cell.capacitance_load, &pin_saves, &Tolerances::NOMINAL)?;
             cell.capacitance_decks.push((pin.pin.clone(), deck, stimulus));
+            if pin.power {
+                let rise = kit_table(kit, &pin.pin, "", "combinational", "rise_power")?;
+                let fall = kit_table(kit, &pin.pin, "", "combinational", "fall_power")?;
+                if rise.index_1 != fall.index_1 {
+                    bail!("{name}: the kit's rise and fall power tables of {} have different slews", pin.pin);
+                }
+                cell.input_power.push((pin.pin.clone(), rise, fall));
+            }
         }
+
+        // output power on the kit's grid, which the timing grid holds
+        for (index, spec) in cell.timings.iter().enumerate() {
+            for (edge, kind) in [(Edge::Rise, "rise_power"), (Edge::Fall, "fall_power")] {
+                let delay = if edge == Edge::Rise { TableKind::CellRise } else { TableKind::CellFall };
+                if !spec.kinds.contains(&delay) {
+                    continue;
+                }
+                let grid = kit_table(kit, &spec.pin, &spec.related_pin, "combinational", kind)?;
+                for &slew in &grid.index_1 {
+                    on_grid(&cell.grid.slews, slew)?;
+                }
+                for &load in &grid.index_2 {
+                    on_grid(&cell.grid.loads, load)?;
+                }
+                cell.output_power.push((index, edge, grid));
+            }
+        }
+
+        // constraints on the kit's grids, on one deck at the smallest load
+        for spec in constraints::constraints(&cell.description) {
+            let grid = kit_table(kit, &spec.pin, &spec.related_pin, &spec.timing_type, spec.kind.liberty_name())?;
+            if spec.two_dimensional() == grid.index_2.is_empty() {
+                bail!("{name}: the kit's {} table has {} index", spec.label(), if grid.index_2.is_empty() { "one" } else { "two" });
+            }
+            cell.constraints.push((spec, grid));
+        }
+        if !cell.constraints.is_empty() {
+            let idle = Stimulus { sources: cell.description.inputs().map(|p| (p.name.clone(), stimulus::Source::at(false))).collect(), stop: 0.0, measures: Vec::new() };
+            cell.constraint_deck = render_deck(&template, "constraints", &models.text(), &cell.description, &cell.subckt, &header, &idle, &cell.outputs, cell.grid.loads[0], &saves, &Tolerances::NOMINAL)?;
+        }
+
+        // leakage states on one deck with its own solver settings
+        cell.leakage_states = stimulus::leakage_states(&cell.description);
+        // every node, for the operating point after each state
+        let leakage_saves = vec!["all".to_string()];
+        let first = stimulus::leakage_stimulus(&cell.description, &context.thresholds, &cell.leakage_states[0], cell.grid.loads[0]);
+        cell.leakage_deck = render_deck(&template, "leakage", &models.text(), &cell.description, &cell.subckt, &header, &first, &cell.outputs, cell.grid.loads[0], &leakage_saves, &Tolerances::LEAKAGE)?;
         cells.push(cell);
     }
     Ok(Prepared { list, setting: context, cells, template, models })
@@ -300,7 +419,8 @@ pub fn run(options: &Options) -> Result<Outcome> {
     // simulator and cache
     let mut files = BTreeSet::new();
     for cell in &cells {
-        for deck in std::iter::once(&cell.timing_deck).chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck)) {
+        let decks = [&cell.timing_deck, &cell.leakage_deck].into_iter().chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck));
+        for deck in decks.chain((!cell.constraint_deck.is_empty()).then_some(&cell.constraint_deck)) {
             files.extend(loaded_files(deck)?);
         }
     }
@@ -343,18 +463,61 @@ pub fn run(options: &Options) -> Result<Outcome> {
                 jobs.push((index, Job { id, deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() }, Purpose::Timing(chunk.to_vec())));
             }
             if round == 0 {
+                let name = cell.description.name.clone();
                 for (pin, deck, stimulus) in &cell.capacitance_decks {
                     let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, context.vdd, MAX_STEP)?;
-                    let id = format!("{}/capacitance/{pin}", cell.description.name);
+                    let id = format!("{name}/capacitance/{pin}");
                     jobs.push((index, Job { id, deck: deck.clone(), seed: None, points: vec![point], searches: Vec::new() }, Purpose::Capacitance(pin.clone())));
                     cell.transients += 1;
+
+                    // internal power of the pin at the kit's slews, on the same deck
+                    let Some((_, grid, _)) = cell.input_power.iter().find(|(p, _, _)| p == pin) else { continue };
+                    let description = cell.description.capacitances.iter().find(|c| &c.pin == pin).context("capacitance entry")?;
+                    let points = grid
+                        .index_1
+                        .iter()
+                        .map(|&slew| {
+                            let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, description, slew, cell.capacitance_load);
+                            stimulus::point(&stimulus, &cell.outputs, cell.capacitance_load, context.vdd, MAX_STEP)
+                        })
+                        .collect::<Result<Vec<_>>>()?;
+                    cell.transients += points.len();
+                    let id = format!("{name}/input power/{pin}");
+                    jobs.push((index, Job { id, deck: deck.clone(), seed: None, points, searches: Vec::new() }, Purpose::InputPower(pin.clone())));
+                }
+
+                // leakage, one job a state, since each ends in an operating point of its own circuit
+                cell.leakage = vec![f64::NAN; cell.leakage_states.len()];
+                for (number, state) in cell.leakage_states.iter().enumerate() {
+                    let stimulus = stimulus::leakage_stimulus(&cell.description, &context.thresholds, state, cell.grid.loads[0]);
+                    let point = stimulus::point(&stimulus, &cell.outputs, cell.grid.loads[0], context.vdd, MAX_STEP)?;
+                    cell.transients += 1;
+                    let id = format!("{name}/leakage/{}", state.when);
+                    jobs.push((index, Job { id, deck: cell.leakage_deck.clone(), seed: None, points: vec![point], searches: Vec::new() }, Purpose::Leakage(number)));
+                }
+
+                // constraint searches, one job a row of a table
+                let load = cell.grid.loads[0];
+                let setting = SearchSetting { thresholds: context.thresholds, vdd: context.vdd, load_pf: load, max_step: MAX_STEP, halvings: list.halvings };
+                let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
+                for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
+                    for (i, &related) in grid.index_1.iter().enumerate() {
+                        let columns: Vec<Option<f64>> = if grid.index_2.is_empty() { vec![None] } else { grid.index_2.iter().map(|&c| Some(c)).collect() };
+                        let searches = columns
+                            .iter()
+                            .map(|&constrained| constraints::search(&cell.description, spec, related, constrained, settle, &setting))
+                            .collect::<Result<Vec<_>>>()?;
+                        let job = Job { id: format!("{name}/{}/{i}", spec.label()), deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches };
+                        cell.transients += job.planned();
+                        jobs.push((index, job, Purpose::Constraint(number, i)));
+                    }
                 }
             }
         }
         if jobs.is_empty() {
             break;
         }
-        let count: usize = jobs.iter().map(|(_, job, _)| job.points.len()).sum();
+        let count: usize = jobs.iter().map(|(_, job, _)| job.planned()).sum();
         if planned + count > list.budget {
             bail!(
                 "round {round} needs {count} transients after {planned} planned, past the budget of {} in {}; nothing more was simulated and no library is written",
@@ -370,7 +533,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         let missing: Vec<usize> = (0..jobs.len()).filter(|&i| outcomes[i].is_none()).collect();
         cached_jobs += jobs.len() - missing.len();
         simulated_jobs += missing.len();
-        let missing_points: usize = missing.iter().map(|&i| jobs[i].1.points.len()).sum();
+        let missing_points: usize = missing.iter().map(|&i| jobs[i].1.planned()).sum();
         let mut done = planned - missing_points;
         let mut last_tenth = 0;
         progress(done, planned, terminal, &mut last_tenth);
@@ -397,6 +560,24 @@ pub fn run(options: &Options) -> Result<Outcome> {
                 (Ok(result), Purpose::Capacitance(pin)) => {
                     if let Err(error) = store_capacitance(cell, pin, &result, context.vdd) {
                         cell.failure.get_or_insert(format!("{}: {error:#}", job.id));
+                    }
+                }
+                (Ok(result), Purpose::InputPower(pin)) => {
+                    cell.input_energy.insert(pin.clone(), result);
+                }
+                (Ok(result), Purpose::Leakage(number)) => {
+                    if let Err(error) = store_leakage(cell, *number, &result, &context) {
+                        cell.failure.get_or_insert(format!("{}: {error:#}", job.id));
+                    }
+                }
+                (Ok(result), Purpose::Constraint(number, row)) => {
+                    for (column, found) in result.searches.into_iter().enumerate() {
+                        if let Some(reason) = &found.failure {
+                            let (spec, grid) = &cell.constraints[*number];
+                            let at = grid.index_2.get(column).map(|c| format!(", {c} ns")).unwrap_or_default();
+                            cell.failure.get_or_insert(format!("{} at ({} ns{at}): {reason}", spec.label(), grid.index_1[*row]));
+                        }
+                        cell.found.insert((*number, *row, column), found);
                     }
                 }
                 (Ok(result), Purpose::Timing(points)) => {
@@ -477,10 +658,17 @@ pub fn run(options: &Options) -> Result<Outcome> {
     Ok(Outcome { library: library_path, report: report_path, left_out, transients: planned, simulated_jobs, cached_jobs })
 }
 
-/// What a job's results are for: timing points of the cell's grid, or one pin's capacitance.
+/// What a job's results are for.
 enum Purpose {
+    /// Timing points of the cell's grid.
     Timing(Vec<(f64, f64)>),
     Capacitance(String),
+    /// One pin's internal energy at each slew of its kit table.
+    InputPower(String),
+    /// One leakage state, by its number.
+    Leakage(usize),
+    /// Constraint table and row of the job's searches.
+    Constraint(usize, usize),
 }
 
 type Mark = (Interval, String);
@@ -544,6 +732,172 @@ fn store_capacitance(cell: &mut CellRun, pin: &str, result: &JobResult, vdd: f64
     Ok(())
 }
 
+/// Supply energy of a window less the cell's leakage over it, in joules. ngspice counts a
+/// source's current positive into its + terminal, so a delivering supply reads negative.
+fn supply_energy(charge: f64, window: (f64, f64), vdd: f64, leakage_watts: f64) -> f64 {
+    -charge * vdd - leakage_watts * (window.1 - window.0)
+}
+
+fn window(measure: &crate::jobs::Measure) -> Result<(f64, f64)> {
+    match measure {
+        crate::jobs::Measure::Charge { from, to, .. } | crate::jobs::Measure::Span { from, to, .. } => Ok((*from, *to)),
+        _ => bail!("no window on this measure"),
+    }
+}
+
+impl CellRun {
+    /// Mean leakage of the measured states, in watts.
+    fn leakage_watts(&self) -> Result<f64> {
+        if self.leakage.is_empty() || self.leakage.iter().any(|v| !v.is_finite()) {
+            bail!("{}: energy needs the leakage, which was not measured", self.description.name);
+        }
+        Ok(self.leakage.iter().sum::<f64>() / self.leakage.len() as f64 * 1e-9)
+    }
+}
+
+/// Input energies of one pin at each slew, in pJ. Needs the cell's leakage.
+fn input_energies(cell: &CellRun, pin: &str, result: &JobResult, context: &Setting) -> Result<Vec<[f64; 2]>> {
+    let (_, grid, _) = cell.input_power.iter().find(|(p, _, _)| p == pin).context("input power grid")?;
+    let description = cell.description.capacitances.iter().find(|c| c.pin == pin).context("capacitance entry")?;
+    let leakage = cell.leakage_watts()?;
+    let mut energies = Vec::new();
+    for (&slew, values) in grid.index_1.iter().zip(&result.points) {
+        let stimulus = stimulus::capacitance_stimulus(&cell.description, &context.thresholds, description, slew, cell.capacitance_load);
+        let mut pair = [f64::NAN; 2];
+        for ((measure, target), values) in stimulus.measures.iter().zip(values) {
+            match target {
+                Target::InputEnergy { edge } => {
+                    let slot = if *edge == Edge::Rise { 0 } else { 1 };
+                    pair[slot] = supply_energy(values[0], window(measure)?, context.vdd, leakage) * 1e12;
+                }
+                Target::Still { output } => {
+                    if values[1] - values[0] > BAND * context.vdd {
+                        bail!("{output} moved from {:.3} to {:.3} V while {pin} toggled at {slew} ns, so the toggles are no input power", values[0], values[1]);
+                    }
+                }
+                _ => {}
+            }
+        }
+        if pair.iter().any(|e| !e.is_finite()) {
+            bail!("{pin} at {slew} ns has no rise or fall energy");
+        }
+        energies.push(pair);
+    }
+    if energies.len() != grid.index_1.len() {
+        bail!("{pin}: {} slews but {} results", grid.index_1.len(), energies.len());
+    }
+    Ok(energies)
+}
+
+fn store_leakage(cell: &mut CellRun, number: usize, result: &JobResult, context: &Setting) -> Result<()> {
+    let state = cell.leakage_states.get(number).context("no such leakage state")?;
+    let values = result.points.first().context("a leakage job has no point")?;
+    let stimulus = stimulus::leakage_stimulus(&cell.description, &context.thresholds, state, cell.grid.loads[0]);
+    let mut watts = None;
+    for ((_, target), values) in stimulus.measures.iter().zip(values) {
+        match target {
+            Target::Leakage => watts = Some(-values[0] * context.vdd + values[1]),
+            Target::Level { output, level } => {
+                let off = if *level { context.vdd - values[0] } else { values[1] };
+                if off > BAND * context.vdd {
+                    bail!("{output} is not at {} in leakage state {}: it spans {:.3} to {:.3} V", u8::from(*level), state.when, values[0], values[1]);
+                }
+            }
+            _ => {}
+        }
+    }
+    let watts = watts.context("a leakage state has no static measure")?;
+    if !(watts > 0.0) {
+        bail!("leakage state {} draws {watts:e} W from its sources", state.when);
+    }
+    cell.leakage[number] = watts * 1e9;
+    Ok(())
+}
+
+/// Internal power of each output arc on the kit's grid: the larger energy of its side states at
+/// each point, less the load's C V^2 where the output rises and the supply charges the load.
+fn output_power(cell: &CellRun, context: &Setting) -> Result<BTreeMap<usize, InternalPower>> {
+    let mut groups: BTreeMap<usize, InternalPower> = BTreeMap::new();
+    let leakage = cell.leakage_watts()?;
+    for (timing, edge, grid) in &cell.output_power {
+        let mut values = Vec::new();
+        let (mut slews, mut loads) = (Vec::new(), Vec::new());
+        for &kit_slew in &grid.index_1 {
+            slews.push(on_grid(&cell.grid.slews, kit_slew)?);
+        }
+        for &kit_load in &grid.index_2 {
+            loads.push(on_grid(&cell.grid.loads, kit_load)?);
+        }
+        for &slew in &slews {
+            for &load in &loads {
+                let point = cell.values.get(&bits(slew, load)).context("a power grid point was not simulated")?;
+                let stimulus = context.stimulus(cell, slew, load);
+                let mut candidates = Vec::new();
+                for ((measure, target), values) in stimulus.measures.iter().zip(point) {
+                    let Target::Energy { timing: t, edge: e, state } = target else { continue };
+                    if t != timing || e != edge {
+                        continue;
+                    }
+                    let mut energy = supply_energy(values[0], window(measure)?, context.vdd, leakage);
+                    if *edge == Edge::Rise {
+                        energy -= load * 1e-12 * context.vdd * context.vdd;
+                    }
+                    candidates.push((state.clone(), energy * 1e12));
+                }
+                values.push(largest(&candidates).context("output energy")?.1);
+            }
+        }
+        let table = TemplateTable { template: grid.template.clone(), index_1: slews, index_2: loads, values };
+        let spec = &cell.timings[*timing];
+        let group = groups.entry(*timing).or_insert_with(|| InternalPower {
+            related_pin: Some(spec.related_pin.clone()),
+            when: None,
+            rise_power: None,
+            fall_power: None,
+        });
+        match edge {
+            Edge::Rise => group.rise_power = Some(table),
+            Edge::Fall => group.fall_power = Some(table),
+        }
+    }
+    Ok(groups)
+}
+
+/// Constraint timing groups of one pin, in the order of the cell's constraints.
+fn constraint_timings(cell: &CellRun, pin: &str) -> Result<Vec<Timing>> {
+    let mut timings: Vec<Timing> = Vec::new();
+    for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
+        if spec.pin != pin {
+            continue;
+        }
+        let columns = grid.index_2.len().max(1);
+        let mut values = Vec::new();
+        for row in 0..grid.index_1.len() {
+            for column in 0..columns {
+                let found = cell.found.get(&(number, row, column)).with_context(|| format!("{} has no result at row {row}", spec.label()))?;
+                let value = found.value.with_context(|| format!("{}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+                values.push(value * 1e9);
+            }
+        }
+        let table = TemplateTable { template: grid.template.clone(), index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+        let existing = timings.iter_mut().find(|t| t.related_pin == spec.related_pin && t.timing_type.as_deref() == Some(spec.timing_type.as_str()));
+        match existing {
+            Some(timing) => timing.constraints.push((spec.kind, table)),
+            None => timings.push(Timing {
+                related_pin: spec.related_pin.clone(),
+                timing_type: Some(spec.timing_type.clone()),
+                timing_sense: None,
+                related_output_pin: spec.related_output_pin.clone(),
+                when: None,
+                sdf_cond: None,
+                tables: Vec::new(),
+                constraints: vec![(spec.kind, table)],
+            }),
+        }
+    }
+    Ok(timings)
+}
+
 /// The cell as Liberty holds it, and for each table built from several side states the number of
 /// points that each state won.
 fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(String, String), usize>)> {
@@ -591,6 +945,7 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
     }
 
     // pins
+    let output_groups = output_power(cell, context)?;
     let mut pins = Vec::new();
     for pin in &description.pins {
         let direction = if pin.direction == "input" { Direction::Input } else { Direction::Output };
@@ -620,6 +975,26 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
                 constraints: Vec::new(),
             });
         }
+        timing.extend(constraint_timings(cell, &pin.name)?);
+        let mut internal_power = Vec::new();
+        if let Some(result) = cell.input_energy.get(&pin.name) {
+            let energies = input_energies(cell, &pin.name, result, context)?;
+            let (_, rise, fall) = cell.input_power.iter().find(|(p, _, _)| p == &pin.name).context("input power grid")?;
+            let table = |grid: &KitGrid, slot: usize| TemplateTable {
+                template: grid.template.clone(),
+                index_1: grid.index_1.clone(),
+                index_2: Vec::new(),
+                values: energies.iter().map(|pair| pair[slot]).collect(),
+            };
+            internal_power.push(InternalPower { related_pin: None, when: None, rise_power: Some(table(rise, 0)), fall_power: Some(table(fall, 1)) });
+        } else if cell.input_power.iter().any(|(p, _, _)| p == &pin.name) {
+            bail!("{}: input {} has no internal energy", description.name, pin.name);
+        }
+        for (timing_index, group) in &output_groups {
+            if cell.timings[*timing_index].pin == pin.name {
+                internal_power.push(group.clone());
+            }
+        }
         let largest_transition = timing
             .iter()
             .flat_map(|t| t.tables.iter())
@@ -639,7 +1014,7 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
             related_power_pin: "VPWR".into(),
             related_ground_pin: "VGND".into(),
             timing,
-            internal_power: Vec::new(),
+            internal_power,
         });
     }
 
@@ -651,14 +1026,19 @@ fn build_cell(cell: &CellRun, context: &Setting) -> Result<(Cell, BTreeMap<(Stri
         clear: ff.clear.clone(),
         preset: ff.preset.clone(),
     });
+    if cell.leakage.len() != cell.leakage_states.len() || cell.leakage.is_empty() || cell.leakage.iter().any(|v| !v.is_finite()) {
+        bail!("{}: leakage was not measured in every state", description.name);
+    }
+    let leakage: Vec<Leakage> = cell.leakage_states.iter().zip(&cell.leakage).map(|(state, &value)| Leakage { when: state.when.clone(), value }).collect();
+    let cell_leakage_power = Some(cell.leakage.iter().sum::<f64>() / cell.leakage.len() as f64);
     let cell = Cell {
         name: description.name.clone(),
         area: cell.area,
         pg_pins: pg_pins(&cell.subckt),
         ff,
         pins,
-        leakage: Vec::new(),
-        cell_leakage_power: None,
+        leakage,
+        cell_leakage_power,
         comments: description.absent.iter().map(|a| format!("Not characterised yet: {a}")).collect(),
     };
     Ok((cell, winners))

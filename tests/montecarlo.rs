@@ -244,7 +244,7 @@ fn run_points(session: &mut Session, points: &[Point]) -> (Vec<Vec<Vec<f64>>>, V
     let mut seconds = Vec::new();
     for point in points {
         let before = session.analysis_seconds().unwrap();
-        values.push(worker::run_point(session, point).unwrap());
+        values.push(worker::run_point(session, "", point).unwrap());
         seconds.push(session.analysis_seconds().unwrap() - before);
         session.destroy_plots().unwrap();
     }

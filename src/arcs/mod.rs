@@ -60,6 +60,9 @@ pub struct CapacitanceDescription {
     /// Levels of the other inputs while the pin is toggled.
     #[serde(default)]
     pub state: BTreeMap<String, bool>,
+    /// The outputs stay put in this state, so the same toggles give the pin's internal_power.
+    #[serde(default)]
+    pub power: bool,
 }
 
 /// A cell as we describe it: pins, function, arcs and how long its output takes to settle.
@@ -180,6 +183,8 @@ pub struct CellList {
     pub budget: usize,
     /// Rounds of grid refinement at most.
     pub refine_rounds: usize,
+    /// Halvings of a constraint search at most; a search that needs more fails its cell.
+    pub halvings: usize,
     /// Folders of cell descriptions, relative to the cell list's folder.
     #[serde(default = "default_descriptions")]
     pub descriptions: Vec<String>,
@@ -249,6 +254,7 @@ models = "tt"
 signoff = "signoff/sample.toml"
 budget = 10
 refine_rounds = 0
+halvings = 24
 cells = ["sky130_fd_sc_hd__inv_1"]
 "#;
 

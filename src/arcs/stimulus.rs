@@ -27,7 +27,7 @@ pub struct Source {
 }
 
 impl Source {
-    fn at(initial: bool) -> Source {
+    pub fn at(initial: bool) -> Source {
         Source { initial, ramps: Vec::new() }
     }
 
@@ -57,8 +57,21 @@ impl Source {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Target {
     Timing { timing: usize, delay: TableKind, transition: TableKind, state: String },
+    /// Supply charge over the window of a measured output edge.
+    Energy { timing: usize, edge: Edge, state: String },
     Capacitance { edge: Edge },
+    /// Supply charge while an input toggles and the outputs stay put.
+    InputEnergy { edge: Edge },
+    /// Static power of a state at its DC operating point.
+    Leakage,
+    /// Lowest and highest level of an output that must sit at `level`.
+    Level { output: String, level: bool },
+    /// Lowest and highest level of an output that must not move.
+    Still { output: String },
 }
+
+/// Name of the supply's current vector.
+pub const SUPPLY_CURRENT: &str = "v_vpwr#branch";
 
 /// One transient: the input waveforms, its length and what it measures.
 #[derive(Debug, Clone)]
@@ -191,7 +204,15 @@ impl<'a> Timeline<'a> {
             settle_by,
             thresholds: *self.thresholds,
         };
+        let energy = match &target {
+            Target::Timing { timing, state, .. } => Some(Target::Energy { timing: *timing, edge: out_edge, state: state.clone() }),
+            _ => None,
+        };
         self.stimulus.measures.push((measure, target));
+        if let Some(energy) = energy {
+            let supply = Measure::Charge { current: SUPPLY_CURRENT.to_string(), from: start, to: settle_by };
+            self.stimulus.measures.push((supply, energy));
+        }
         settle_by
     }
 
@@ -266,8 +287,9 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
     }
 }
 
-/// Toggles one input up and down, for its capacitance from the charge that its source delivers.
-pub fn capacitance_stimulus(description: &Description, thresholds: &Thresholds, pin: &CapacitanceDescription, load_pf: f64) -> Stimulus {
+/// Toggles one input up and down at `slew_ns`, for its capacitance from the charge that its source
+/// delivers and, where the outputs stay put, its internal energy from the supply's charge.
+pub fn capacitance_stimulus(description: &Description, thresholds: &Thresholds, pin: &CapacitanceDescription, slew_ns: f64, load_pf: f64) -> Stimulus {
     let mut line = Timeline::new(description, thresholds, load_pf);
     let mut t = 0.1 * NS;
 
@@ -284,18 +306,109 @@ pub fn capacitance_stimulus(description: &Description, thresholds: &Thresholds, 
     t += 0.4 * NS;
 
     let current = format!("{}#branch", source_name(&pin.pin));
+    let outputs: Vec<&str> = description.pins.iter().filter(|p| p.direction == "output").map(|p| p.name.as_str()).collect();
     for level in [true, false] {
         let edge = if level { Edge::Rise } else { Edge::Fall };
-        let time = line.ramp_time(description.capacitance_slew_ns, edge);
+        let time = line.ramp_time(slew_ns, edge);
         line.stimulus.sources.get_mut(&pin.pin).expect("input pin").ramp(t, time, level);
         let end = t + time + line.settle;
-        line.stimulus.measures.push((
-            Measure::Charge { current: current.clone(), from: t, to: end },
-            Target::Capacitance { edge },
-        ));
+        line.stimulus.measures.push((Measure::Charge { current: current.clone(), from: t, to: end }, Target::Capacitance { edge }));
+        if pin.power {
+            let supply = Measure::Charge { current: SUPPLY_CURRENT.to_string(), from: t, to: end };
+            line.stimulus.measures.push((supply, Target::InputEnergy { edge }));
+            for output in &outputs {
+                let span = Measure::Span { node: node(output), from: t, to: end };
+                line.stimulus.measures.push((span, Target::Still { output: output.to_string() }));
+            }
+        }
         t = end;
     }
     line.finish(t)
+}
+
+/// Settling time after the last edge of a leakage state, and the window in which the output
+/// must sit at its level before the operating point is solved.
+const LEAKAGE_SETTLE_NS: f64 = 1.0;
+const LEAKAGE_WINDOW_NS: f64 = 0.2;
+
+/// Name of the supply source.
+pub const SUPPLY: &str = "v_vpwr";
+
+/// A static state whose leakage is measured: the input levels and, for a flip-flop, the stored
+/// level. `when` is the Liberty condition of the state.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeakageState {
+    pub when: String,
+    pub inputs: BTreeMap<String, bool>,
+    pub stored: Option<bool>,
+}
+
+fn literal(pin: &str, level: bool) -> String {
+    if level { pin.to_string() } else { format!("!{pin}") }
+}
+
+/// Every input combination, and for a flip-flop each stored level that its clear allows.
+pub fn leakage_states(description: &Description) -> Vec<LeakageState> {
+    let inputs: Vec<&str> = description.inputs().map(|p| p.name.as_str()).collect();
+    let ff = description.ff.as_ref().filter(|_| description.kind == Kind::FlipFlop);
+    let mut states = Vec::new();
+    for code in 0..(1usize << inputs.len()) {
+        let levels: BTreeMap<String, bool> =
+            inputs.iter().enumerate().map(|(bit, pin)| (pin.to_string(), code >> (inputs.len() - 1 - bit) & 1 == 1)).collect();
+        let terms: Vec<String> = inputs.iter().map(|pin| literal(pin, levels[*pin])).collect();
+        match ff {
+            None => states.push(LeakageState { when: terms.join("&"), inputs: levels, stored: None }),
+            Some(ff) => {
+                let cleared = ff.clear_pin.as_ref().is_some_and(|clear| !levels[clear]);
+                let stored: &[bool] = if cleared { &[false] } else { &[false, true] };
+                for &q in stored {
+                    let when = format!("{}&{}", terms.join("&"), literal(&ff.output_pin, q));
+                    states.push(LeakageState { when, inputs: levels.clone(), stored: Some(q) });
+                }
+            }
+        }
+    }
+    states
+}
+
+/// Sets up one static state; its power comes from a DC operating point solved from the node
+/// voltages at the end, because some nodes of a flop relax through leakage over microseconds.
+pub fn leakage_stimulus(description: &Description, thresholds: &Thresholds, state: &LeakageState, load_pf: f64) -> Stimulus {
+    let mut line = Timeline::new(description, thresholds, load_pf);
+    for (pin, level) in &state.inputs {
+        line.set_initial(pin, *level);
+    }
+    let mut t = 0.1 * NS;
+    let ff = description.ff.as_ref().filter(|_| description.kind == Kind::FlipFlop);
+    if let (Some(ff), Some(q)) = (ff, state.stored) {
+        let cleared = ff.clear_pin.as_ref().is_some_and(|clear| !state.inputs[clear]);
+        if !cleared {
+            // clear, release, clock in the stored level, then move clock and data to the state
+            let (clock, data) = (ff.clock_pin.as_str(), ff.data_pin.as_str());
+            line.set_initial(clock, false);
+            line.set_initial(data, q);
+            if let Some(clear) = &ff.clear_pin {
+                line.set_initial(clear, false);
+                line.set(clear, 0.1 * NS, true);
+            }
+            t = line.set(clock, 0.3 * NS, true);
+            if !state.inputs[clock] {
+                t = line.set(clock, 0.8 * NS, false);
+            }
+            if state.inputs[data] != q {
+                t = line.set(data, 1.2 * NS, state.inputs[data]);
+            }
+        }
+    }
+    let from = t + LEAKAGE_SETTLE_NS * NS;
+    let to = from + LEAKAGE_WINDOW_NS * NS;
+    if let (Some(ff), Some(q)) = (ff, state.stored) {
+        let span = Measure::Span { node: node(&ff.output_pin), from, to };
+        line.stimulus.measures.push((span, Target::Level { output: ff.output_pin.clone(), level: q }));
+    }
+    let inputs = description.inputs().map(|pin| (source_name(&pin.name), node(&pin.name))).collect();
+    line.stimulus.measures.push((Measure::Static { supply: SUPPLY.to_string(), inputs }, Target::Leakage));
+    line.finish(to)
 }
 
 fn format_pwl(pairs: &[(f64, f64)]) -> String {

@@ -25,6 +25,14 @@ pub struct Job {
     pub searches: Vec<search::Search>,
 }
 
+impl Job {
+    /// Transients the job may run: its points, and for each search its reference, both ends of
+    /// the bracket and every halving it is allowed.
+    pub fn planned(&self) -> usize {
+        self.points.len() + self.searches.iter().map(|search| search.halvings + 3).sum::<usize>()
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Tran {
     pub step: f64,
@@ -56,27 +64,29 @@ pub enum Measure {
     },
     /// Charge through a voltage source's current vector over a window.
     Charge { current: String, from: f64, to: f64 },
-    /// A supply's charge over a window and its current at both ends, for energy less leakage.
-    Supply { current: String, from: f64, to: f64 },
     /// Lowest and highest value of a node over a window.
     Span { node: String, from: f64, to: f64 },
+    /// Static power of the state that the transient ends in: the supply's current, and the power
+    /// that the input sources deliver, at a DC operating point solved from every node's final
+    /// voltage. `inputs` pairs each input source with its node.
+    Static { supply: String, inputs: Vec<(String, String)> },
 }
 
 impl Measure {
     pub fn vectors(&self) -> Vec<&str> {
         match self {
             Measure::Edge { input, output, .. } => vec![input, output],
-            Measure::Charge { current, .. } | Measure::Supply { current, .. } => vec![current],
+            Measure::Charge { current, .. } => vec![current],
             Measure::Span { node, .. } => vec![node],
+            Measure::Static { .. } => Vec::new(),
         }
     }
 
     /// Number of values the measure returns.
     pub fn width(&self) -> usize {
         match self {
-            Measure::Edge { .. } | Measure::Span { .. } => 2,
+            Measure::Edge { .. } | Measure::Span { .. } | Measure::Static { .. } => 2,
             Measure::Charge { .. } => 1,
-            Measure::Supply { .. } => 3,
         }
     }
 }

@@ -118,7 +118,7 @@ impl Pool {
                 let mut first = true;
                 loop {
                     let Some((index, job)) = queue.lock().expect("queue lock").pop_front() else { break };
-                    let points = job.points.len();
+                    let points = job.planned();
                     if worker.is_none() {
                         let started = Worker::start(&exe, &dir, first);
                         first = false;

@@ -94,8 +94,9 @@ pub struct SearchResult {
     /// The smallest offset that passed, and the largest that failed.
     pub value: Option<f64>,
     pub failing: Option<f64>,
-    /// Delays of the capture and latch checks at the long offset, in check order.
-    pub references: Vec<f64>,
+    /// Delays of the capture and latch checks at the long offset, in check order; a quiet check
+    /// has none.
+    pub references: Vec<Option<f64>>,
     pub trials: usize,
     pub failure: Option<String>,
 }
@@ -172,7 +173,7 @@ struct Trial {
     delays: Vec<Option<f64>>,
 }
 
-fn run_trial(session: &mut Session, search: &Search, offset: f64, references: Option<&[f64]>) -> Result<Trial> {
+fn run_trial(session: &mut Session, search: &Search, offset: f64, references: Option<&[Option<f64>]>) -> Result<Trial> {
     for source in &search.sources {
         let pairs = pwl(source, offset, search.vdd, &search.thresholds)?;
         session.command(&alter(source, &pairs))?;
@@ -217,7 +218,7 @@ fn run_trial(session: &mut Session, search: &Search, offset: f64, references: Op
         match (delay, references) {
             (None, _) => passed = false,
             (Some(delay), Some(references)) => {
-                let reference = references.get(index).copied().context("a capture check has no reference delay")?;
+                let reference = references.get(index).copied().flatten().context("a capture check has no reference delay")?;
                 if constraint::pushed_out(delay, reference) {
                     passed = false;
                 }
@@ -233,7 +234,7 @@ fn run_trial(session: &mut Session, search: &Search, offset: f64, references: Op
 /// Runs one search on the loaded circuit. Simulator errors end the job; a search that does not
 /// bracket or runs out of halvings is a result with its reason.
 pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
-    let failed = |trials: usize, references: Vec<f64>, reason: String| SearchResult {
+    let failed = |trials: usize, references: Vec<Option<f64>>, reason: String| SearchResult {
         value: None,
         failing: None,
         references,
@@ -243,7 +244,7 @@ pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
 
     // reference trial at the long offset
     let reference = run_trial(session, search, search.reference, None).with_context(|| format!("{}: trial at the long offset", search.name))?;
-    let references: Vec<f64> = reference.delays.iter().map(|d| d.unwrap_or(f64::NAN)).collect();
+    let references = reference.delays.clone();
     if !reference.passed {
         return Ok(failed(1, references, format!("the trial fails even at the long offset of {:.4} ns", search.reference * 1e9)));
     }
@@ -348,7 +349,7 @@ mod tests {
 
     #[test]
     fn a_result_fits_only_when_whole() {
-        let good = SearchResult { value: Some(0.2), failing: Some(0.1), references: vec![0.3], trials: 5, failure: None };
+        let good = SearchResult { value: Some(0.2), failing: Some(0.1), references: vec![Some(0.3), None], trials: 5, failure: None };
         assert!(good.fits());
         assert!(!SearchResult { failing: Some(0.3), ..good.clone() }.fits());
         assert!(!SearchResult { value: None, ..good.clone() }.fits());

@@ -60,7 +60,11 @@ pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
 
     let mut points = Vec::with_capacity(job.points.len());
     for (index, point) in job.points.iter().enumerate() {
-        let values = run_point(session, point).with_context(|| format!("job {} point {index}", job.id))?;
+        let is_static = point.measures.iter().any(|m| matches!(m, Measure::Static { .. }));
+        if is_static && index + 1 != job.points.len() {
+            bail!("job {}: a static measure must be on the last point, because it loads a circuit of its own", job.id);
+        }
+        let values = run_point(session, &job.deck, point).with_context(|| format!("job {} point {index}", job.id))?;
         points.push(values);
         session.destroy_plots()?;
     }
@@ -73,8 +77,50 @@ pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
     Ok(JobResult { points, searches, analysis_seconds })
 }
 
+/// The deck again with every node set to its final voltage in the current plot and every input
+/// source held at its node's final level; its operating point is the state the transient ended
+/// in. Returns the supply's current and the power that the input sources deliver.
+fn static_power(session: &mut Session, deck: &str, supply: &str, inputs: &[(String, String)]) -> Result<Vec<f64>> {
+    let plot = session.current_plot()?;
+    let mut nodesets = Vec::new();
+    let mut finals = HashMap::new();
+    for name in session.vector_names(&plot)? {
+        if name == "time" || name.contains('#') || name.contains('(') {
+            continue;
+        }
+        let value = *session.vector(&name)?.last().context("an empty vector")?;
+        nodesets.push(format!(".nodeset v({name})={value:.9e}"));
+        finals.insert(name, value);
+    }
+    let body = deck.trim_end().strip_suffix(".end").context("deck does not end with .end")?;
+    let text = format!("{body}{}
+.end
+", nodesets.join("\n"));
+    let text = text.replace("\n", "
+");
+    session.load(&text).context("the operating point deck did not load")?;
+    let mut levels = Vec::new();
+    for (source, node) in inputs {
+        let level = *finals.get(node).with_context(|| format!("no final voltage of {node}"))?;
+        session.command(&format!("alter @{source}[pwl] = [ 0 {level:.9e} ]"))?;
+        levels.push((source, level));
+    }
+    session.command("op")?;
+    let current = |session: &Session, source: &str| -> Result<f64> {
+        session.vector(&format!("{source}#branch"))?.first().copied().context("an empty current")
+    };
+    let supply_current = current(session, supply)?;
+    let mut input_power = 0.0;
+    for (source, level) in levels {
+        input_power -= level * current(session, source)?;
+    }
+    session.destroy_plots()?;
+    session.remove_circuit()?;
+    Ok(vec![supply_current, input_power])
+}
+
 /// Drives the loaded circuit to one point and measures it.
-pub fn run_point(session: &mut Session, point: &super::Point) -> Result<Vec<Vec<f64>>> {
+pub fn run_point(session: &mut Session, deck: &str, point: &super::Point) -> Result<Vec<Vec<f64>>> {
     for command in &point.commands {
         session.command(command)?;
     }
@@ -117,10 +163,7 @@ pub fn run_point(session: &mut Session, point: &super::Point) -> Result<Vec<Vec<
                 let wave = Wave::new(&time, &vectors[current.as_str()])?;
                 vec![charge(&wave, *from, *to)?]
             }
-            Measure::Supply { current, from, to } => {
-                let wave = Wave::new(&time, &vectors[current.as_str()])?;
-                vec![charge(&wave, *from, *to)?, wave.at(*from)?, wave.at(*to)?]
-            }
+            Measure::Static { supply, inputs } => static_power(session, deck, supply, inputs)?,
             Measure::Span { node, from, to } => {
                 let wave = Wave::new(&time, &vectors[node.as_str()])?;
                 let (low, high) = span(&wave, *from, *to)?;

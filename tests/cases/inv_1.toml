@@ -7,5 +7,6 @@ netlist = "extracted"
 signoff = "signoff/sample.toml"
 budget = 1000
 refine_rounds = 2
+halvings = 24
 descriptions = ["../../cells"]
 cells = ["sky130_fd_sc_hd__inv_1"]
