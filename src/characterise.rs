@@ -20,7 +20,7 @@ use crate::kit::models::{ModelSection, contents_digest, loaded_files};
 use crate::kit::extract::{extract, signoff_netlist};
 use crate::kit::netlist::{NetlistChoice, Subckt, own_subckt, subckt};
 use crate::liberty::model::{
-    Cell, Direction, Ff, InternalPower, Leakage, Library, PgPin, Pin, Table, TableKind, TemplateTable, Timing,
+    Cell, ConstraintKind, Direction, Ff, InternalPower, Leakage, Library, PgPin, Pin, Table, TableKind, TemplateTable, Timing,
 };
 use crate::measure::{Edge, Thresholds};
 
@@ -1144,4 +1144,49 @@ pub fn timing_deck_with(options: &Options, name: &str, purpose: &str, models: &s
         .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step))
         .collect::<Result<Vec<_>>>()?;
     Ok((deck, points))
+}
+
+/// One constraint trial as a standalone deck for `ngspice -b`: the cell's constraint deck with
+/// every source at its waveform for `offset` (seconds), and what the trial checks. The caller
+/// adds its own analysis and measurements before `.end`.
+pub struct TrialDeck {
+    pub deck: String,
+    pub stop: f64,
+    pub checks: Vec<crate::jobs::search::Check>,
+    pub low: f64,
+    pub high: f64,
+}
+
+pub fn trial_deck(options: &Options, name: &str, timing_type: &str, kind: ConstraintKind, related_ns: f64, constrained_ns: Option<f64>, offset: f64) -> Result<TrialDeck> {
+    let prepared = prepare(options)?;
+    let setting = &prepared.setting;
+    let cell = prepared.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))?;
+    let (spec, _) = cell
+        .constraints
+        .iter()
+        .find(|(spec, _)| spec.timing_type == timing_type && spec.kind == kind)
+        .with_context(|| format!("{name} has no {timing_type} {}", kind.liberty_name()))?;
+    let load = cell.grid.loads[0];
+    let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings: prepared.list.halvings };
+    let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
+    let search = constraints::search(&cell.description, spec, related_ns, constrained_ns, settle, &search_setting)?;
+
+    // the sources of the deck, replaced by the trial's waveforms
+    let mut deck = String::new();
+    for line in cell.constraint_deck.lines() {
+        let source = search.sources.iter().find(|s| line.starts_with(&format!("{} ", s.name)));
+        match source {
+            Some(source) => {
+                let pairs = crate::jobs::search::pwl(source, offset, setting.vdd, &setting.thresholds)?;
+                let text: Vec<String> = pairs.iter().map(|(t, v)| format!("{t:.6e} {v}")).collect();
+                let node = line.split_whitespace().nth(1).context("source line without a node")?;
+                deck.push_str(&format!("{} {node} 0 pwl({})\n", source.name, text.join(" ")));
+            }
+            None => {
+                deck.push_str(line);
+                deck.push('\n');
+            }
+        }
+    }
+    Ok(TrialDeck { deck, stop: search.stop.resolve(offset), checks: search.checks, low: search.low, high: search.high })
 }
