@@ -57,8 +57,16 @@ Findings of the design review
    * - 6
      - One pass rule for every constraint fails on latches and removal.
      - serious
-     - A pass rule for each check type.
-     - Not built yet (``invarro:setup-hold``, ``invarro:recovery-removal``).
+     - A pass rule for each check type: a capture within 10 percent push-out for flip-flop
+       setup, hold, recovery and pulse width, a quiet output at every solver step for removal,
+       and a D to Q delay from the D edge for latch setup.
+     - ``src/measure/constraint.rs`` unit tests (a latch waveform whose Q switches before the
+       closing edge passes the latch rule and gives no capture from the closing edge; a removal
+       trial with no output edge is quiet and captures nothing); signoff's arcs check in CI
+       simulates every dfrtp_4 constraint at one grid point at its value and 30 percent short;
+       ``tests/second_computations.rs`` reruns a setup and a hold through ``ngspice -b``. The
+       latch rule meets dlxtn_2 only when that cell is built
+       (``invarro:cell:sky130_fd_sc_hd__dlxtn_2``).
    * - 7
      - A cell left out after a miss either breaks the lock or escapes judgement.
      - serious
@@ -186,7 +194,10 @@ would show it, or by calculation where its part is not built yet.
      - serious
      - A quiet-output rule over the whole active phase, and a full pulse for an enabled gate
        (``doc/checks_to_build.md``).
-     - Not built yet; ``invarro:miss:review2-quiet-output`` on ``signoff/pending``.
+     - The quiet rule is built and judges the removal of dfrtp_4 (``src/measure/constraint.rs``
+       unit tests, signoff's arcs check in CI). The clock gate and edfxtp_1 trials it was written
+       for come with those cells; ``invarro:miss:review2-quiet-output`` on ``signoff/pending``
+       until then.
    * - 3
      - The sigma bound follows the largest sigma of a class, so small entries can be wrong by
        any factor.

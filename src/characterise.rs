@@ -1139,9 +1139,14 @@ pub fn timing_deck_with(options: &Options, name: &str, purpose: &str, models: &s
     let &(slew, load) = points.first().context("no points asked for")?;
     let first = setting.stimulus(cell, slew, load);
     let deck = render_deck(&prepared.template, purpose, models, &cell.description, &cell.subckt, &setting.header, &first, &cell.outputs, load, &cell.saves, tolerances)?;
+    // a sample deck measures only the delays and transitions whose sigma it serves
     let points = points
         .iter()
-        .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step))
+        .map(|&(slew, load)| {
+            let mut point = stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step)?;
+            point.measures.retain(|m| matches!(m, crate::jobs::Measure::Edge { .. }));
+            Ok(point)
+        })
         .collect::<Result<Vec<_>>>()?;
     Ok((deck, points))
 }

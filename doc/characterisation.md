@@ -40,8 +40,8 @@ cell named, and no library is written. Magic renames the nets inside a cell (`x1
 
 ## Decks
 
-Each cell has one timing deck and one capacitance deck for each input, rendered from
-`decks/cell.sp`. A deck holds the models, the cell's subcircuit copied from the kit's netlist, a
+Each cell has a timing deck, a capacitance deck for each input, a leakage deck and, for a
+flip-flop, a constraint deck, all rendered from `decks/cell.sp`. A deck holds the models, the cell's subcircuit copied from the kit's netlist, a
 PWL source for every input, a capacitor on every output and `.save` lines for the measured nodes
 only. The subcircuit is copied into the deck from the cell's netlist, so the cache key of every
 job changes with any element of that netlist. A worker loads the deck once and drives it over its points with `alter` on the PWL sources
@@ -84,6 +84,68 @@ the other inputs hold the levels that the description gives (a flip-flop's clear
 so the state is known), and the charge through its source over each edge and its window, divided
 by the supply, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is their mean.
 
+## Constraints
+
+Setup, hold, recovery and removal are found by bisection on the offset between the constrained
+edge and the related clock edge, each taken at its 50 percent crossing, on the kit's 3 by 3
+`vio_3_3_1` grid (clock transition by constrained pin transition). Minimum pulse width uses the
+same search on the width of a pulse between its two 50 percent crossings, on the kit's
+`constraint_3_0_1` slews. A width shorter than the ramps gives a runt whose edges meet part way,
+as a real driver would.
+
+| table | trial | passes when |
+|---|---|---|
+| `setup_rising` on D | D moves to the new level before CLK rises; Q starts at the other level | Q makes its edge and holds it, no more than 10 percent later than at a long offset |
+| `hold_rising` on D | D leaves the captured level after CLK rises; Q starts at the other level | the same, for the old level |
+| `recovery_rising` on RESET_B | RESET_B releases before CLK rises, D high | Q rises as for setup |
+| `removal_rising` on RESET_B | RESET_B releases after CLK rises, D high | Q stays within 10 percent of the swing of ground from the start of the clock ramp to the end of the settle window, at every solver step |
+| `min_pulse_width` on CLK, rise | a high pulse captures 1, then a full cycle captures 0 | both captures as for setup |
+| `min_pulse_width` on CLK, fall | a low pulse whose closing edge captures 1, then a full cycle that captures 0 | both captures as for setup |
+| `min_pulse_width` on RESET_B, fall | a clear pulse from Q high, then a clock edge that captures 1 | both captures as for setup |
+
+Each search first runs the trial at the long offset (1 ns plus both full ramp times, or 1 ns plus
+the ramp for a pulse), whose clock to output delays are the references. The bracket then runs
+from an offset that must fail (the constrained edge 0.5 ns plus both ramps on the wrong side of
+the clock, or a 1 ps pulse) to the long offset. A search whose failing end passes, or that needs
+more halvings than the cell list's `halvings` to reach 0.1 ps, fails its cell with the reason, and
+so does a search whose long-offset trial fails. The value written is the smallest offset that
+passed, negative where that is what was found. Trials run at the smallest load of the output's
+grid, with the nominal solver settings.
+
+The worker runs a whole search on its loaded deck (`src/jobs/search.rs`), one job for each row of
+a table. The planner counts each search as its halving limit plus three transients, which bounds
+the trials it can run. The pass rules are in `src/measure/constraint.rs`. A latch setup rule,
+which measures D to Q from the D edge because Q follows D while the latch is open, is there for
+the latch of the next cells.
+
+## Power and leakage
+
+Leakage is measured in every state that a `when` names: every input combination and, for a
+flip-flop, each stored level that its clear allows (12 states for dfrtp_4, 2 for inv_1). A short
+transient sets the state up, and the output must sit at the state's level. Some internal nodes of
+the flop then relax through leakage over microseconds, so the power is taken from a DC operating
+point instead. With every input high, the supply current of dfrtp_4 averaged 21 nA 3 ns after the
+last edge and still 53 pA after 1 us, while its operating point draws 13 pA
+(`doc/probes/leakage_settling.sh`, run on 2026-12-20). The worker loads the deck again with a `.nodeset` for every node at its
+final voltage, holds each input at its level and runs `op`. The power is that of every source.
+Leakage decks run with gmin 1e-15 S, because ngspice's default of 1e-12 S puts 1.8 pA across every
+junction. The same probe gives inv_1 with A low 1.93 pA under the default and 0.13 pA under 1e-15 S.
+`cell_leakage_power` is the mean of the states.
+
+Internal energy is the supply's charge over a window times the supply voltage, less the cell's
+mean leakage over the window, in pJ (the header's volt times picofarad). An output arc takes the
+windows of its measured edges from the timing transients, on the points of the kit's
+`power_outputs_1` grid, which the timing grid contains. Where the output rises the load's `C V^2`
+is taken off, since the supply charges the load then. Where several side states drive the arc
+(the clear of dfrtp_4 with CLK high and low), the larger energy is written. An input's
+`power_inputs_1` table comes from the capacitance deck, run at each of the kit's slews, in the
+state that the description gives for the pin, and the run fails if an output moves by more than
+10 percent of the swing. inv_1's input has no such table, because its output always switches.
+
+The kit splits the load's energy between the edges (`fall_power` goes negative at large loads), so
+its rise and fall tables differ from ours one by one, while their sum is the same quantity.
+Signoff compares that sum.
+
 ## Grid refinement
 
 The grid of a cell starts as the kit's `index_1` (input transition) and `index_2` (load). Each
@@ -120,8 +182,9 @@ reads a written library back with OpenSTA (every table value through `report_dca
 Input pins carry `capacitance`, `rise_capacitance` and `fall_capacitance` and the header's
 `default_max_transition`. Output pins carry the largest load of their grid as `max_capacitance`
 and the largest transition of their tables as `max_transition`. Groups of a cell that are not
-characterised yet (dfrtp_4's constraints, power and leakage) are named in a comment inside the
-cell and are not written.
+characterised yet are named in a comment inside the cell and are not written. Constraint and
+power tables are written on the kit's own templates (`vio_3_3_1`, `constraint_3_0_1`,
+`power_inputs_1`, `power_outputs_1`), which the header defines as the kit does.
 
 ## Against the kit
 
