@@ -1195,3 +1195,26 @@ pub fn trial_deck(options: &Options, name: &str, timing_type: &str, kind: Constr
     }
     Ok(TrialDeck { deck, stop: search.stop.resolve(offset), checks: search.checks, low: search.low, high: search.high })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn energy_is_the_delivered_charge_less_leakage() {
+        // 10 fC delivered at 1.8 V over 1 ns, 1 nW of leakage: 18 fJ less 1e-18 J
+        let energy = supply_energy(-10e-15, (1e-9, 2e-9), 1.8, 1e-9);
+        assert!((energy - (18e-15 - 1e-18)).abs() < 1e-24, "{energy:e}");
+        // charge flowing into the supply reads as negative energy
+        assert!(supply_energy(10e-15, (1e-9, 2e-9), 1.8, 0.0) < 0.0);
+    }
+
+    #[test]
+    fn kit_index_values_find_their_grid_point() {
+        let axis = [0.0005, 0.0013351700, 0.0035653300];
+        assert_eq!(on_grid(&axis, 0.0013351650).unwrap(), 0.0013351700);
+        assert_eq!(on_grid(&axis, 0.0005).unwrap(), 0.0005);
+        assert!(on_grid(&axis, 0.0014).is_err());
+        assert!(on_grid(&axis, f64::NAN).is_err());
+    }
+}

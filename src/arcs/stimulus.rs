@@ -445,6 +445,45 @@ pub fn point(stimulus: &Stimulus, outputs: &[String], load_pf: f64, vdd: f64, ma
 mod tests {
     use super::*;
 
+    fn described(name: &str) -> Description {
+        let path = format!("{}/cells/{name}.toml", env!("CARGO_MANIFEST_DIR"));
+        toml::from_str(&std::fs::read_to_string(path).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn leakage_states_of_an_inverter_and_a_flop() {
+        let inverter: Vec<String> = leakage_states(&described("sky130_fd_sc_hd__inv_1")).into_iter().map(|s| s.when).collect();
+        assert_eq!(inverter, ["!A", "A"]);
+
+        // a cleared flop stores 0 only: 4 cleared states and 8 others
+        let flop = leakage_states(&described("sky130_fd_sc_hd__dfrtp_4"));
+        assert_eq!(flop.len(), 12);
+        assert_eq!(flop.iter().filter(|s| !s.inputs["RESET_B"]).count(), 4);
+        assert!(flop.iter().filter(|s| !s.inputs["RESET_B"]).all(|s| s.stored == Some(false)));
+        assert!(flop.iter().any(|s| s.when == "CLK&D&RESET_B&Q"));
+        let mut whens: Vec<&str> = flop.iter().map(|s| s.when.as_str()).collect();
+        whens.sort();
+        whens.dedup();
+        assert_eq!(whens.len(), 12);
+    }
+
+    #[test]
+    fn a_stored_one_is_clocked_in_before_the_state() {
+        let flop = described("sky130_fd_sc_hd__dfrtp_4");
+        let state = leakage_states(&flop).into_iter().find(|s| s.when == "!CLK&!D&RESET_B&Q").unwrap();
+        let thresholds = crate::measure::tests::thresholds(1.0);
+        let stimulus = leakage_stimulus(&flop, &thresholds, &state, 0.0005);
+        let levels = |pin: &str| {
+            let source = &stimulus.sources[pin];
+            std::iter::once(source.initial).chain(source.ramps.iter().map(|r| r.level)).collect::<Vec<_>>()
+        };
+        assert_eq!(levels("RESET_B"), [false, true]);
+        assert_eq!(levels("CLK"), [false, true, false]);
+        assert_eq!(levels("D"), [true, false]);
+        assert!(matches!(stimulus.measures.last(), Some((Measure::Static { .. }, Target::Leakage))));
+        assert!(stimulus.measures.iter().any(|(_, t)| *t == Target::Level { output: "Q".into(), level: true }));
+    }
+
     #[test]
     fn pwl_of_a_source() {
         let mut source = Source::at(false);
