@@ -318,17 +318,7 @@ mod tests {
     }
 
     fn setting() -> SearchSetting {
-        let thresholds = Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 20.0,
-            slew_lower_fall: 20.0,
-            slew_upper_rise: 80.0,
-            slew_upper_fall: 80.0,
-            slew_derate: 1.0,
-        };
+        let thresholds = crate::measure::tests::thresholds(1.0);
         SearchSetting { thresholds, vdd: 1.8, load_pf: 0.0005, max_step: 10e-12, halvings: 24 }
     }
 

@@ -284,17 +284,7 @@ mod tests {
     use super::*;
 
     fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 20.0,
-            slew_lower_fall: 20.0,
-            slew_upper_rise: 80.0,
-            slew_upper_fall: 80.0,
-            slew_derate: 1.0,
-        }
+        crate::measure::tests::thresholds(1.0)
     }
 
     // a high pulse whose width is the offset
