@@ -147,7 +147,12 @@ struct Setting {
 
 impl Setting {
     fn stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
-        stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load)
+        stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load, true)
+    }
+
+    /// The same transient without energy windows, for sample decks, which write no power.
+    fn sample_stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
+        stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load, false)
     }
 }
 
@@ -1137,16 +1142,11 @@ pub fn timing_deck_with(options: &Options, name: &str, purpose: &str, models: &s
     let setting = &prepared.setting;
     let cell = prepared.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))?;
     let &(slew, load) = points.first().context("no points asked for")?;
-    let first = setting.stimulus(cell, slew, load);
+    let first = setting.sample_stimulus(cell, slew, load);
     let deck = render_deck(&prepared.template, purpose, models, &cell.description, &cell.subckt, &setting.header, &first, &cell.outputs, load, &cell.saves, tolerances)?;
-    // a sample deck measures only the delays and transitions whose sigma it serves
     let points = points
         .iter()
-        .map(|&(slew, load)| {
-            let mut point = stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step)?;
-            point.measures.retain(|m| matches!(m, crate::jobs::Measure::Edge { .. }));
-            Ok(point)
-        })
+        .map(|&(slew, load)| stimulus::point(&setting.sample_stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step))
         .collect::<Result<Vec<_>>>()?;
     Ok((deck, points))
 }

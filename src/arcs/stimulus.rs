@@ -157,9 +157,16 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
     }
 }
 
+/// Settle windows that an energy window spans. The output is within 2 percent of its rail after
+/// one, while 2 percent of a 0.18 pF load at 1.8 V is 11.7 fJ, more than inv_1's own energy; after
+/// 2.5 an exponential tail has dropped below 0.01 percent.
+const ENERGY_SETTLES: f64 = 2.5;
+
 struct Timeline<'a> {
     thresholds: &'a Thresholds,
     settle: f64,
+    /// Measured edges also measure the supply's charge, over a window of ENERGY_SETTLES.
+    energy: bool,
     stimulus: Stimulus,
 }
 
@@ -169,6 +176,7 @@ impl<'a> Timeline<'a> {
         Timeline {
             thresholds,
             settle: (description.settle_ns + description.settle_ns_per_pf * load_pf) * NS,
+            energy: false,
             stimulus: Stimulus { sources, stop: 0.0, measures: Vec::new() },
         }
     }
@@ -189,7 +197,8 @@ impl<'a> Timeline<'a> {
         start + time
     }
 
-    /// A measured edge on `pin` that moves `output`; returns the time by which it has settled.
+    /// A measured edge on `pin` that moves `output`; returns the time by which it has settled, or
+    /// for a timeline that measures energy, the end of the energy window.
     fn switch(&mut self, pin: &str, start: f64, slew_ns: f64, level: bool, output: &str, out_edge: Edge, target: Target) -> f64 {
         let edge = if level { Edge::Rise } else { Edge::Fall };
         let time = self.ramp_time(slew_ns, edge);
@@ -205,15 +214,19 @@ impl<'a> Timeline<'a> {
             thresholds: *self.thresholds,
         };
         let energy = match &target {
-            Target::Timing { timing, state, .. } => Some(Target::Energy { timing: *timing, edge: out_edge, state: state.clone() }),
+            Target::Timing { timing, state, .. } if self.energy => Some(Target::Energy { timing: *timing, edge: out_edge, state: state.clone() }),
             _ => None,
         };
         self.stimulus.measures.push((measure, target));
-        if let Some(energy) = energy {
-            let supply = Measure::Charge { current: SUPPLY_CURRENT.to_string(), from: start, to: settle_by };
-            self.stimulus.measures.push((supply, energy));
+        match energy {
+            Some(energy) => {
+                let end = start + time + ENERGY_SETTLES * self.settle;
+                let supply = Measure::Charge { current: SUPPLY_CURRENT.to_string(), from: start, to: end };
+                self.stimulus.measures.push((supply, energy));
+                end
+            }
+            None => settle_by,
         }
-        settle_by
     }
 
     fn finish(mut self, stop: f64) -> Stimulus {
@@ -222,10 +235,12 @@ impl<'a> Timeline<'a> {
     }
 }
 
-/// The timing transient of a cell at one input slew and output load.
-pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_ns: f64, load_pf: f64) -> Stimulus {
+/// The timing transient of a cell at one input slew and output load. With `energy`, each
+/// measured edge also measures the supply's charge, and the next edge waits for its window.
+pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_ns: f64, load_pf: f64, energy: bool) -> Stimulus {
     let specs = timings(description);
     let mut line = Timeline::new(description, thresholds, load_pf);
+    line.energy = energy;
     match description.kind {
         Kind::Combinational => {
             let mut t = 0.2 * NS;

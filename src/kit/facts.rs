@@ -889,7 +889,7 @@ pub fn cell_points(session: &mut Session, options: &FactsOptions) -> Result<Cell
         } else {
             format!("outside {grid}")
         };
-        let targets: Vec<Target> = stimulus::timing_stimulus(&description, &Thresholds::from_header(&header), slew, load)
+        let targets: Vec<Target> = stimulus::timing_stimulus(&description, &Thresholds::from_header(&header), slew, load, false)
             .measures
             .into_iter()
             .map(|(_, target)| target)

@@ -3,7 +3,9 @@
 Invarro characterises sky130_fd_sc_hd cells at the transistor level with ngspice and writes a Liberty
 file. Its NLDM tables come from our own ngspice runs on the netlists that `signoff extract` writes
 from the kit's layouts (the kit's plain netlists are an option of the cell list), on the kit's index
-grids refined where interpolation between points would miss. Seeded mismatch sampling
+grids refined where interpolation between points would miss. Setup, hold, recovery, removal and
+minimum pulse width are found by bisection, and leakage and internal power are measured in the
+same runs (`doc/characterisation.md`). Seeded mismatch sampling
 (`doc/monte_carlo.md`) is built, and the LVF sigma tables that use it are the next step (see
 `signoff/pending` for what is not built yet). The design is described in
 `doc/`.
