@@ -219,3 +219,45 @@ would show it, or by calculation where its part is not built yet.
      - ``doc/probes/ring_null.py`` (intercept standard deviation 3.59 stages, 33 percent of null
        sets at or below -1 stage); the bench is not built yet,
        ``invarro:miss:review2-ring-separation``.
+
+Cases found while building constraints and power
+------------------------------------------------
+
+Each case was found by a second computation or a signoff run of the constraint and power work, and
+each is fixed in the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - An energy window that ends when the output is within 2 percent of its rail leaves out 2
+       percent of the load's charge, which at inv_1's 0.18 pF is more than the cell's own
+       energy. The written rise plus fall energy at 0.122 ns and 0.18 pF was 66 percent low.
+     - serious
+     - Energy windows span 2.5 settle windows, and the next edge waits for them.
+     - ``tests/second_computations.rs`` (the same point now agrees within 0.35 percent of the
+       cycle's supply integral less C V^2, and fails by 8374 percent with the load term put
+       back).
+   * - 2
+     - Leakage taken from a transient is not the state's leakage. The trapezoidal rule rings the
+       supply current by about 0.1 uA long after the last edge, and some dfrtp_4 nodes relax
+       through leakage for microseconds (53 pA after 1 us against 13 pA at the operating point).
+       One state came out at 37.7 nW against signoff's 24 pW.
+     - serious
+     - Each state ends in a DC operating point solved from a ``.nodeset`` of every node's final
+       voltage, with gmin 1e-15 S.
+     - Signoff's arcs check in CI (three leakage states within 1.35);
+       ``tests/second_computations.rs`` (inv_1 with A high against its own ``.op``, within 1
+       percent); ``doc/probes/leakage_settling.sh``.
+   * - 3
+     - ngspice's default gmin of 1e-12 S puts 1.8 pA across every junction, so inv_1 with A low
+       reads 1.93 pA instead of 0.13 pA.
+     - serious
+     - Leakage decks run with gmin 1e-15 S.
+     - ``doc/probes/leakage_settling.sh``; ``tests/second_computations.rs``.

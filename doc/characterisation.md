@@ -134,7 +134,10 @@ junction. The same probe gives inv_1 with A low 1.93 pA under the default and 0.
 
 Internal energy is the supply's charge over a window times the supply voltage, less the cell's
 mean leakage over the window, in pJ (the header's volt times picofarad). An output arc takes the
-windows of its measured edges from the timing transients, on the points of the kit's
+windows of its measured edges from the timing transients, each 2.5 settle windows long, because
+the 2 percent of the swing that a delay window leaves is 11.7 fJ on a 0.18 pF load, more than
+inv_1's own energy. The next edge waits for the window, so the nominal transients are longer than
+the sample decks', which write no power. The windows are taken on the points of the kit's
 `power_outputs_1` grid, which the timing grid contains. Where the output rises the load's `C V^2`
 is taken off, since the supply charges the load then. Where several side states drive the arc
 (the clear of dfrtp_4 with CLK high and low), the larger energy is written. An input's
