@@ -1,49 +1,59 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-42f88b5 with a copy of `shared/` beside it, started as
+80abfcf with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
-on 2026-12-20 on the 8-core development machine with nothing else running. Cargo fetched every
-crate into the empty HOME, so the first phase holds the build as well as the tests.
+on 2026-12-20 on the 8-core development machine, with other work kept on cores 2 to 7. Cargo
+fetched every crate into the empty HOME, so the first phase holds the build (82 s of compiling) as
+well as the tests.
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built, `cargo test --release --locked` (137 tests, 3 ignored) | 234 s | 234 s |
-| `invarro characterise cells/sample.toml` (extraction, 421 transients, no cache) | 296 s | 62 s |
-| `signoff run signoff/sample.toml` | 305 s | 9 s |
+| crates fetched and built, `cargo test --release --locked` | 495 s | 495 s |
+| `invarro characterise cells/sample.toml` (2157 transients planned, all 85 jobs from the cache) | 497 s | 2 s |
+| `signoff run signoff/sample.toml` | 507 s | 10 s |
 
-The whole run took 305 s, so 54.9 of the 60 minutes are left (a margin of 92 percent). The test
-binaries that take longest are `tests/characterise.rs` (six characterise runs, 58 s),
-`tests/solver_floor.rs` (200 inv_1 samples and four reruns, 28 s), `tests/ngspice_memory.rs` (200
-dfrtp_4 samples, 18 s), `tests/kit_facts.rs` (9 s) and `tests/ngspice_models.rs` (8 s). The sample
-holds inv_1 and dfrtp_4 with nominal tables only, on the netlists that `signoff extract` writes.
-The transient budget in `cells/sample.toml` is 1500, against the 421 that the run planned.
+The whole run took 507 s, so 51.5 of the 60 minutes are left (a margin of 86 percent).
+`tests/second_computations.rs` characterises the sample into the cache that the command line uses,
+so the characterise phase finds every job there. The test binaries that take longest are
+`tests/second_computations.rs` (the whole sample with no cache and its `ngspice -b` reruns, 185 s),
+`tests/constraint_limits.rs` (dfrtp_4 with every search cut at two halvings, 104 s),
+`tests/characterise.rs` (six characterise runs, 52 s), `tests/solver_floor.rs` (23 s) and
+`tests/ngspice_memory.rs` (18 s). The sample holds inv_1 and dfrtp_4 with nominal tables,
+constraints, leakage and internal power, on the netlists that `signoff extract` writes. The
+transient budget in `cells/sample.toml` is 3000, against the 2157 that the run planned, of which
+1701 are the bounds of dfrtp_4's 63 searches (24 halvings and three more each).
 
-An earlier 2-core run of cc0b44e took 390 s (100 s build, 174 s tests, 105 s characterise). The
-same work took less time here although tests were added, and the two runs differ mostly in
-characterise (62 s against 105 s for the same 421 transients), so runs on this machine vary by
-tens of percent.
+The previous recorded run, of 42f88b5 with nominal tables only, took 305 s.
 
 ## Analysis time per point
 
-Each cached job records ngspice's own analysis time. Summed over the jobs of each cell and divided
-by the points, they give the cost of one transient of each nominal deck (largest step 10 ps,
-`reltol=1e-4`). The extracted figures come from the cache of the two-core run of cc0b44e, the plain ones
-from a run of commit 41d4733 with 3 workers on the 8-core machine (2026-12-20).
+Each cached job records ngspice's own analysis time. Summed over the jobs of each deck and divided
+by its transients (points, or trials of a search), they give the cost of one transient (largest
+step 10 ps, `reltol=1e-4`). The figures come from the cache of the two-core CI run of 80abfcf
+above.
 
-| cell | deck | netlist | points | analysis s | per point |
-|---|---|---|---|---|---|
-| dfrtp_4 | timing (CLK to Q both ways, clear twice) | extracted | 180 | 170.3 | 0.95 s |
-| dfrtp_4 | timing | plain | 199 | 169.4 | 0.85 s |
-| dfrtp_4 | capacitance, each pin | extracted | 3 | 0.3 | 0.10 s |
-| inv_1 | timing (rise and fall) | extracted | 237 | 4.3 | 18 ms |
-| inv_1 | timing | plain | 355 | 5.6 | 16 ms |
+| cell | deck | transients | analysis s | per transient |
+|---|---|---|---|---|
+| dfrtp_4 | timing (CLK to Q both ways, clear twice, energy windows) | 180 points | 146.0 | 0.81 s |
+| dfrtp_4 | setup_rising, 18 searches | 340 trials | 73.2 | 0.22 s |
+| dfrtp_4 | hold_rising, 18 searches | 340 trials | 83.6 | 0.25 s |
+| dfrtp_4 | recovery_rising, 9 searches | 170 trials | 33.8 | 0.20 s |
+| dfrtp_4 | removal_rising, 9 searches | 170 trials | 29.5 | 0.17 s |
+| dfrtp_4 | min_pulse_width, 9 searches | 162 trials | 34.6 | 0.21 s |
+| dfrtp_4 | input power, 3 pins at 7 slews | 21 points | 3.4 | 0.16 s |
+| dfrtp_4 | capacitance, each pin | 3 points | 0.4 | 0.13 s |
+| dfrtp_4 | leakage, 12 states (transient only) | 12 points | 1.1 | 0.09 s |
+| inv_1 | timing (rise and fall, energy windows) | 237 points | 4.7 | 20 ms |
 
-dfrtp_4 costs about 50 inv_1 transients a point, and with two workers its 180 points take some 85 s
-of the 105 s that characterise needs. The grids differ between the two netlists, so the per-point
-figures mix different slews and loads, and the two runs shared their cores differently. On the same
-49 points of the kit's grid, `invarro benchmark` measured 1.04 s a point extracted against 0.83 s
-plain (`doc/performance.md`).
+A search ran 18 to 19 trials (the long offset, both ends of the bracket and 15 or 16 halvings to
+reach 0.1 ps), well inside its bound of 27. The constraints cost 255 s of the 410 s of analysis
+that the sample needs (62 percent), against 146 s for dfrtp_4's timing. The searches of
+`tests/constraint_limits.rs` add 85 s more. The
+operating points of the leakage states run in a circuit of their own, whose time is not in these
+figures. The timing figure of dfrtp_4 was 0.95 s a point in the run of cc0b44e without energy
+windows. The grids and the load on the machine differ between the two runs, so the two figures do
+not isolate the cost of the longer windows.
 
 ## Monte Carlo cost
 
@@ -58,8 +68,9 @@ A sample is one `setseed` and `mc_source` of a template parse, and then its poin
 | dfrtp_4 | 0.082 s | 0.70 s, 0.85 s, 2.62 s |
 
 The template parse costs 0.4 to 0.6 s once for each worker and deck. The solver floor does not allow
-a larger step than the nominal deck's 10 ps (`doc/kit_variation.md`), so the per-point figures of
-the nominal decks above hold for the sample decks.
+a larger step than the nominal deck's 10 ps (`doc/kit_variation.md`). The sample decks keep the
+short timeline without energy windows, so the per-point figures of the run of cc0b44e (18 ms and
+0.95 s) are the ones that apply to them.
 
 At the CI counts of the architecture (200 samples for inv_1 sigma, 50 for dfrtp_4, 200 for the
 fresh check), with the extracted grids of the sample (inv_1 10 by 12, dfrtp_4 8 by 11) and the mean

@@ -238,3 +238,29 @@ applies to a single table.
 Refinement needed fewer points on the extracted netlist (421 transients against 558), and the
 plain inv_1 needed a third round. Signoff's median runs over our refined grids, so a cell whose grid gains many points weighs more in
 it than one that keeps the kit's 7 by 7.
+
+### Constraints against the kit
+
+In the CI run of 80abfcf (`doc/budget.md`) signoff put our constraints 8.98 percent from the kit's
+at the median (`kit_median_error_tt_constraints_pct`, which no bar judges), while its arcs check
+found every dfrtp_4 constraint working at its value and disturbed 30 percent short of it. The
+difference is ours less the kit's, over the entries of each table.
+
+| pin | table | median of the magnitude, ps | smallest, ps | largest, ps |
+|---|---|---|---|---|
+| D | setup_rising rise_constraint | 14 | +8 | +42 |
+| D | setup_rising fall_constraint | 31 | +2 | +64 |
+| D | hold_rising rise_constraint | 13 | -36 | -2 |
+| D | hold_rising fall_constraint | 6 | -40 | +6 |
+| RESET_B | recovery_rising rise_constraint | 11 | -5 | +46 |
+| RESET_B | removal_rising rise_constraint | 34 | -72 | -14 |
+| CLK | min_pulse_width rise_constraint | 525 | -2067 | -3 |
+| CLK | min_pulse_width fall_constraint | 341 | -1599 | -16 |
+| RESET_B | min_pulse_width fall_constraint | 75 | -1082 | +22 |
+
+Setup, hold, recovery and removal follow the kit's within tens of picoseconds, with our setup a
+little longer and our hold a little shorter, which is what the 10 percent push-out rule gives
+against a looser one. The pulse widths agree at the fastest slew and fall far below the kit's at
+the slow ones. The kit's are the full ramp time there (0.833 ns at 0.5 ns and 2.5 ns at 1.5 ns,
+which is the slew over 0.6), while ours are the shortest pulse, runts included, after which the
+flop still captures within the push-out.

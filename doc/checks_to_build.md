@@ -17,6 +17,9 @@ of the clock and the settling window after it, sampled at every solver step and 
 end. A trial in which the clock gate is enabled passes only on a full GCLK pulse whose delay from
 CLK is within 10 percent of its value at a long offset.
 
+The quiet rule is built (`quiet` in `src/measure/constraint.rs`) and judges the removal of
+dfrtp_4. The clock gate and edfxtp_1 trials that it was written for come with those cells.
+
 ## Sigma against fresh Monte Carlo, point by point
 
 The absolute bound of a class is set by the largest sigma of its table, so a small entry could be
