@@ -125,9 +125,10 @@ flip-flop, each stored level that its clear allows (12 states for dfrtp_4, 2 for
 transient sets the state up, and the output must sit at the state's level. Some internal nodes of
 the flop then relax through leakage over microseconds, so the power is taken from a DC operating
 point instead. With every input high, the supply current of dfrtp_4 averaged 21 nA 3 ns after the
-last edge and still 53 pA after 1 us, while its operating point draws 13 pA
-(`doc/probes/leakage_settling.sh`, run on 2026-12-20). The worker loads the deck again with a `.nodeset` for every node at its
-final voltage, holds each input at its level and runs `op`. The power is that of every source.
+last edge and still 53 pA after 1 us (`doc/probes/leakage_settling.sh`, run on 2026-12-20), while
+its operating point gives 24.2 pW, or 13 pA, in the CI run of 80abfcf. The worker loads the deck
+again with a `.nodeset` for every node at its final voltage, holds each input at its level and
+runs `op`. The power is that of every source.
 Leakage decks run with gmin 1e-15 S, because ngspice's default of 1e-12 S puts 1.8 pA across every
 junction. The same probe gives inv_1 with A low 1.93 pA under the default and 0.13 pA under 1e-15 S.
 `cell_leakage_power` is the mean of the states.
@@ -137,7 +138,7 @@ mean leakage over the window, in pJ (the header's volt times picofarad). An outp
 windows of its measured edges from the timing transients, each 2.5 settle windows long, because
 the 2 percent of the swing that a delay window leaves is 11.7 fJ on a 0.18 pF load, more than
 inv_1's own energy. The next edge waits for the window, so the nominal transients are longer than
-the sample decks', which write no power. The windows are taken on the points of the kit's
+the sample decks', which write no power. Energies are taken at the points of the kit's
 `power_outputs_1` grid, which the timing grid contains. Where the output rises the load's `C V^2`
 is taken off, since the supply charges the load then. Where several side states drive the arc
 (the clear of dfrtp_4 with CLK high and low), the larger energy is written. An input's
@@ -148,6 +149,28 @@ state that the description gives for the pin, and the run fails if an output mov
 The kit splits the load's energy between the edges (`fall_power` goes negative at large loads), so
 its rise and fall tables differ from ours one by one, while their sum is the same quantity.
 Signoff compares that sum.
+
+## Second computations
+
+Signoff simulates each constraint at one grid point but not its exact value, and compares
+capacitance, leakage and energy only within a factor of 1.35. `tests/second_computations.rs`
+therefore checks one point of each against decks of its own, run through `ngspice -b` with its own
+`.meas` lines and its own small judging code.
+
+| figure | second computation | bound |
+|---|---|---|
+| dfrtp_4 setup (rise) and hold (fall) at CLK 0.5 ns, D 0.5 ns | the trial at the found offset captures within 10 percent push-out, 30 percent short it does not | pass or fail |
+| inv_1 leakage with A high | `.op` of the extracted netlist, gmin 1e-15 S | 1 percent |
+| inv_1 rise plus fall energy at 0.122 ns, 0.18 pF | the cycle's supply charge times 1.8 V, less C V^2 and leakage | 3 percent |
+| inv_1 A capacitance | input current over dV/dt in the middle 60 percent of a 1 ns ramp | 20 percent, for the Miller coupling to Y |
+
+The energy check also puts the load term back into the written value, which must then fail. The
+capacitance check catches a factor of 2 but not a swap of rise and fall, which differ by 0.2
+percent on inv_1. A run of the test at 4140cb7 (`cargo test --release --test second_computations --
+--nocapture`) gave leakage within 0.001 percent, energy within 0.35 percent (8374 percent off with
+the load term put back), capacitance 9.6 percent (rise) and 8.9 percent (fall) below the ramp's
+figure, and setup and hold captured at their found offsets with 9.98 percent push-out and failed 30
+percent short.
 
 ## Grid refinement
 
