@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::stimulus::{FAST_SLEW_NS, node, source_name};
+use super::stimulus::{FAST_SLEW_NS, load_name, node, source_name};
 use super::{Description, Kind};
 use crate::jobs::search::{Check, Search, SearchEdge, SearchSource, Time};
 use crate::liberty::model::ConstraintKind;
@@ -95,6 +95,7 @@ pub struct SearchSetting {
 struct Plan<'a> {
     setting: &'a SearchSetting,
     sources: BTreeMap<String, SearchSource>,
+    loads: Vec<String>,
 }
 
 impl<'a> Plan<'a> {
@@ -103,7 +104,13 @@ impl<'a> Plan<'a> {
             .inputs()
             .map(|pin| (pin.name.clone(), SearchSource { name: source_name(&pin.name), initial: false, edges: Vec::new() }))
             .collect();
-        Plan { setting, sources }
+        let loads = description
+            .pins
+            .iter()
+            .filter(|pin| pin.direction == "output")
+            .map(|pin| format!("alter {} = {:e}", load_name(&pin.name), setting.load_pf * 1e-12))
+            .collect();
+        Plan { setting, sources, loads }
     }
 
     fn ramp_time(&self, slew_ns: f64, level: bool) -> f64 {
@@ -156,18 +163,14 @@ impl<'a> Plan<'a> {
         Search {
             name: spec.label(),
             sources: self.sources.into_values().collect(),
-            commands: Vec::new(),
+            commands: self.loads,
             stop,
             max_step: setting.max_step,
             vdd: setting.vdd,
             thresholds: setting.thresholds,
             checks,
-            reference: high,
             low,
             high,
-            // the bracket runs from an offset that surely fails to the long offset, which the
-            // reference trial has already passed, so a search that does not bracket has failed
-            widenings: 0,
             halvings: setting.halvings,
             resolution: RESOLUTION,
         }
@@ -348,7 +351,7 @@ mod tests {
         let at = |offset: f64| *cross(&search, "D", offset).last().unwrap();
         assert_eq!(clock.len(), 1);
         assert!((clock[0] - at(0.2e-9) - 0.2e-9).abs() < 1e-15);
-        assert!(search.low < 0.0 && search.high > 1e-9 && search.reference == search.high);
+        assert!(search.low < 0.0 && search.high > 1e-9 && search.commands == ["alter c_q = 5e-16"]);
         for offset in [search.low, search.high] {
             for source in &search.sources {
                 pwl(source, offset, 1.8, &setting().thresholds).unwrap();

@@ -26,10 +26,10 @@ pub struct Job {
 }
 
 impl Job {
-    /// Transients the job may run: its points, and for each search its reference, both ends of
-    /// the bracket and every halving it is allowed.
+    /// Transients the job may run: its points, and for each search both ends of the bracket and
+    /// every halving it is allowed.
     pub fn planned(&self) -> usize {
-        self.points.len() + self.searches.iter().map(|search| search.halvings + 3).sum::<usize>()
+        self.points.len() + self.searches.iter().map(|search| search.halvings + 2).sum::<usize>()
     }
 }
 

@@ -66,23 +66,21 @@ impl Check {
 }
 
 /// A bisection on the offset between a constrained edge and its related edge. The worker runs
-/// it on the loaded deck: a trial at a long offset first, whose delays are the references, and
-/// then the bracket and the halvings of `measure::bisect`.
+/// it on the loaded deck with `measure::bisect`, whose first trial is the high end of the
+/// bracket, a long offset: its delays are the references of every later trial.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Search {
     pub name: String,
     pub sources: Vec<SearchSource>,
-    /// Commands run before every trial that do not depend on the offset (loads).
+    /// Commands run before every trial that do not depend on the offset: the output loads.
     pub commands: Vec<String>,
     pub stop: Time,
     pub max_step: f64,
     pub vdd: f64,
     pub thresholds: Thresholds,
     pub checks: Vec<Check>,
-    pub reference: f64,
     pub low: f64,
     pub high: f64,
-    pub widenings: usize,
     pub halvings: usize,
     pub resolution: f64,
 }
@@ -95,7 +93,7 @@ pub struct SearchResult {
     pub value: Option<f64>,
     pub failing: Option<f64>,
     /// Delays of the capture and latch checks at the long offset, in check order; a quiet check
-    /// has none.
+    /// has none. Empty when the long offset did not capture.
     pub references: Vec<Option<f64>>,
     pub trials: usize,
     pub failure: Option<String>,
@@ -234,28 +232,26 @@ fn run_trial(session: &mut Session, search: &Search, offset: f64, references: Op
 /// Runs one search on the loaded circuit. Simulator errors end the job; a search that does not
 /// bracket or runs out of halvings is a result with its reason.
 pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
-    let failed = |trials: usize, references: Vec<Option<f64>>, reason: String| SearchResult {
-        value: None,
-        failing: None,
-        references,
-        trials,
-        failure: Some(reason),
-    };
-
-    // reference trial at the long offset
-    let reference = run_trial(session, search, search.reference, None).with_context(|| format!("{}: trial at the long offset", search.name))?;
-    let references = reference.delays.clone();
-    if !reference.passed {
-        return Ok(failed(1, references, format!("the trial fails even at the long offset of {:.4} ns", search.reference * 1e9)));
-    }
-
-    let limits = Limits { widenings: search.widenings, halvings: search.halvings, resolution: search.resolution };
-    let mut trials = 1;
+    let limits = Limits { halvings: search.halvings, resolution: search.resolution };
+    let mut references: Option<Vec<Option<f64>>> = None;
+    let mut trials = 0;
     let mut simulator_error = None;
     let mut pass = |offset: f64| -> Result<bool> {
         trials += 1;
-        match run_trial(session, search, offset, Some(&references)) {
-            Ok(trial) => Ok(trial.passed),
+
+        // the first trial is the long offset, which sets the references
+        let trial = match &references {
+            None if offset != search.high => bail!("the first trial must be the long offset"),
+            None => run_trial(session, search, offset, None),
+            Some(references) => run_trial(session, search, offset, Some(references)),
+        };
+        match trial {
+            Ok(trial) => {
+                if references.is_none() && trial.passed {
+                    references = Some(trial.delays);
+                }
+                Ok(trial.passed)
+            }
             Err(error) => {
                 let message = format!("{error:#}");
                 simulator_error = Some(error);
@@ -267,15 +263,10 @@ pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
     if let Some(error) = simulator_error {
         return Err(error.context(format!("{}: a trial did not run", search.name)));
     }
+    let references = references.unwrap_or_default();
     Ok(match found {
-        Ok(found) => SearchResult {
-            value: Some(found.value),
-            failing: Some(found.failing),
-            references,
-            trials: found.trials + 1,
-            failure: None,
-        },
-        Err(error) => failed(trials, references, format!("{error:#}")),
+        Ok(found) => SearchResult { value: Some(found.value), failing: Some(found.failing), references, trials: found.trials, failure: None },
+        Err(error) => SearchResult { value: None, failing: None, references, trials, failure: Some(format!("{error:#}")) },
     })
 }
 

@@ -1,9 +1,8 @@
 use anyhow::{Context, Result, bail};
 
-/// Counts for the bracket and the halving, and the width at which the search stops.
+/// Count of halvings, and the width at which the search stops.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Limits {
-    pub widenings: usize,
     pub halvings: usize,
     pub resolution: f64,
 }
@@ -15,7 +14,9 @@ pub struct Found {
     pub trials: usize,
 }
 
-/// Smallest passing offset of a trial that fails below some threshold and passes above it.
+/// Smallest passing offset of a trial that fails below some threshold and passes above it. The
+/// bracket is tried first, `high` and then `low`: a high end that fails or a low end that passes
+/// ends the search, since the threshold then lies outside it.
 pub fn bisect(low: f64, high: f64, limits: &Limits, pass: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
     if !low.is_finite() || !high.is_finite() || low >= high {
         bail!("bisection bracket {low:e} to {high:e} is not an increasing pair of finite offsets");
@@ -31,32 +32,12 @@ pub fn bisect(low: f64, high: f64, limits: &Limits, pass: &mut dyn FnMut(f64) ->
     };
     let (mut low, mut high) = (low, high);
 
-    // widen upward until high passes
-    let mut low_fails = false;
-    let mut widened = 0;
-    while !trial(high)? {
-        if widened == limits.widenings {
-            bail!("the trial never passes up to {high:e} after {widened} widenings");
-        }
-        let width = high - low;
-        low = high;
-        high = finite(high + 2.0 * width)?;
-        low_fails = true;
-        widened += 1;
+    // bracket
+    if !trial(high)? {
+        bail!("the trial never passes: it fails at the high end of the bracket, {high:e}");
     }
-
-    // widen downward until low fails
-    if !low_fails {
-        let mut widened = 0;
-        while trial(low)? {
-            if widened == limits.widenings {
-                bail!("the trial always passes down to {low:e} after {widened} widenings");
-            }
-            let width = high - low;
-            high = low;
-            low = finite(low - 2.0 * width)?;
-            widened += 1;
-        }
+    if trial(low)? {
+        bail!("the trial always passes: it passes at the low end of the bracket, {low:e}");
     }
 
     // halve until the width is at most the resolution
@@ -82,13 +63,6 @@ pub fn bisect(low: f64, high: f64, limits: &Limits, pass: &mut dyn FnMut(f64) ->
     Ok(Found { value: high, failing: low, trials })
 }
 
-fn finite(offset: f64) -> Result<f64> {
-    if !offset.is_finite() {
-        bail!("bisection bracket widened past the range of a float");
-    }
-    Ok(offset)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -96,8 +70,8 @@ mod tests {
     // dyadic bracket and resolution keep every midpoint exact
     const RESOLUTION: f64 = 1.0 / 1024.0;
 
-    fn limits(widenings: usize, halvings: usize) -> Limits {
-        Limits { widenings, halvings, resolution: RESOLUTION }
+    fn limits(halvings: usize) -> Limits {
+        Limits { halvings, resolution: RESOLUTION }
     }
 
     fn above(threshold: f64) -> impl FnMut(f64) -> Result<bool> {
@@ -114,42 +88,35 @@ mod tests {
     #[test]
     fn threshold_just_inside_the_bracket() {
         for threshold in [1e-6, 1.0 - 1e-6] {
-            let found = bisect(0.0, 1.0, &limits(0, 10), &mut above(threshold)).unwrap();
+            let found = bisect(0.0, 1.0, &limits(10), &mut above(threshold)).unwrap();
             found_near(&found, threshold);
         }
     }
 
     #[test]
     fn threshold_just_outside_the_bracket() {
-        // above high: one upward widening to [1, 3]
-        let error = bisect(0.0, 1.0, &limits(0, 20), &mut above(1.0 + 1e-6)).unwrap_err();
+        let error = bisect(0.0, 1.0, &limits(20), &mut above(1.0 + 1e-6)).unwrap_err();
         assert!(format!("{error:#}").contains("never passes"), "{error:#}");
-        let found = bisect(0.0, 1.0, &limits(1, 20), &mut above(1.0 + 1e-6)).unwrap();
-        found_near(&found, 1.0 + 1e-6);
-
-        // below low: one downward widening to [-2, 0]
-        let error = bisect(0.0, 1.0, &limits(0, 20), &mut above(-1e-6)).unwrap_err();
+        let error = bisect(0.0, 1.0, &limits(20), &mut above(-1e-6)).unwrap_err();
         assert!(format!("{error:#}").contains("always passes"), "{error:#}");
-        let found = bisect(0.0, 1.0, &limits(1, 20), &mut above(-1e-6)).unwrap();
-        found_near(&found, -1e-6);
     }
 
     #[test]
     fn never_and_always_passing_fail() {
-        let error = bisect(0.0, 1.0, &limits(5, 20), &mut |_| Ok(false)).unwrap_err();
-        assert!(format!("{error:#}").contains("never passes up to"), "{error:#}");
+        let error = bisect(0.0, 1.0, &limits(20), &mut |_| Ok(false)).unwrap_err();
+        assert!(format!("{error:#}").contains("never passes"), "{error:#}");
 
-        let error = bisect(0.0, 1.0, &limits(5, 20), &mut |_| Ok(true)).unwrap_err();
-        assert!(format!("{error:#}").contains("always passes down to"), "{error:#}");
+        let error = bisect(0.0, 1.0, &limits(20), &mut |_| Ok(true)).unwrap_err();
+        assert!(format!("{error:#}").contains("always passes"), "{error:#}");
     }
 
     #[test]
     fn halving_limit_one_short_and_exact() {
         // width 1 reaches 1/1024 after exactly 10 halvings
-        let error = bisect(0.0, 1.0, &limits(0, 9), &mut above(0.3)).unwrap_err();
+        let error = bisect(0.0, 1.0, &limits(9), &mut above(0.3)).unwrap_err();
         assert!(format!("{error:#}").contains("limit of 9 halvings"), "{error:#}");
 
-        let found = bisect(0.0, 1.0, &limits(0, 10), &mut above(0.3)).unwrap();
+        let found = bisect(0.0, 1.0, &limits(10), &mut above(0.3)).unwrap();
         found_near(&found, 0.3);
         assert_eq!(found.value - found.failing, RESOLUTION);
     }
@@ -157,7 +124,7 @@ mod tests {
     #[test]
     fn error_from_a_trial_ends_the_search() {
         let mut trial = |offset: f64| if offset < 0.5 { Ok(false) } else { bail!("ngspice did not converge") };
-        let error = bisect(0.0, 1.0, &limits(0, 10), &mut trial).unwrap_err();
+        let error = bisect(0.0, 1.0, &limits(10), &mut trial).unwrap_err();
         let text = format!("{error:#}");
         assert!(text.contains("ngspice did not converge"), "{text}");
         assert!(text.contains("trial at offset 1e0"), "{text}");
@@ -165,24 +132,21 @@ mod tests {
 
     #[test]
     fn trial_count() {
-        // high, low and ten midpoints
-        let found = bisect(0.0, 1.0, &limits(0, 10), &mut above(0.3)).unwrap();
-        assert_eq!(found.trials, 12);
-
-        // after an upward widening the low is known to fail and is not tried; [1, 3] takes 11 halvings
-        let mut calls = 0;
+        // high, low and ten midpoints, high first
+        let mut offsets = Vec::new();
         let mut counted = |offset: f64| {
-            calls += 1;
-            Ok(offset >= 1.5)
+            offsets.push(offset);
+            Ok(offset >= 0.3)
         };
-        let found = bisect(0.0, 1.0, &limits(1, 11), &mut counted).unwrap();
-        assert_eq!(found.trials, 13);
-        assert_eq!(calls, 13);
+        let found = bisect(0.0, 1.0, &limits(10), &mut counted).unwrap();
+        assert_eq!(found.trials, 12);
+        assert_eq!(offsets.len(), 12);
+        assert_eq!(offsets[..2], [1.0, 0.0]);
     }
 
     #[test]
     fn garbled_limits_fail() {
-        let good = limits(1, 10);
+        let good = limits(10);
         assert!(bisect(1.0, 1.0, &good, &mut above(0.5)).is_err());
         assert!(bisect(1.0, 0.0, &good, &mut above(0.5)).is_err());
         assert!(bisect(f64::NAN, 1.0, &good, &mut above(0.5)).is_err());

@@ -103,17 +103,16 @@ as a real driver would.
 | `min_pulse_width` on CLK, fall | a low pulse whose closing edge captures 1, then a full cycle that captures 0 | both captures as for setup |
 | `min_pulse_width` on RESET_B, fall | a clear pulse from Q high, then a clock edge that captures 1 | both captures as for setup |
 
-Each search first runs the trial at the long offset (1 ns plus both full ramp times, or 1 ns plus
-the ramp for a pulse), whose clock to output delays are the references. The bracket then runs
-from an offset that must fail (the constrained edge 0.5 ns plus both ramps on the wrong side of
-the clock, or a 1 ps pulse) to the long offset. A search whose failing end passes, or that needs
-more halvings than the cell list's `halvings` to reach 0.1 ps, fails its cell with the reason, and
-so does a search whose long-offset trial fails. The value written is the smallest offset that
-passed, negative where that is what was found. Trials run at the smallest load of the output's
-grid, with the nominal solver settings.
+The bracket of a search runs from an offset that must fail (the constrained edge 0.5 ns plus both
+ramps on the wrong side of the clock, or a 1 ps pulse) to a long offset (1 ns plus both full ramp
+times, or 1 ns plus the ramp for a pulse). The long offset is tried first, and its clock to output
+delays are the references of every later trial. A search whose long offset fails, whose failing end
+passes, or that needs more halvings than the cell list's `halvings` to reach 0.1 ps fails its cell
+with the reason. The value written is the smallest offset that passed, negative where that is what
+was found. Trials run at the smallest load of the output's grid, with the nominal solver settings.
 
 The worker runs a whole search on its loaded deck (`src/jobs/search.rs`), one job for each row of
-a table. The planner counts each search as its halving limit plus three transients, which bounds
+a table. The planner counts each search as its halving limit plus two transients, which bounds
 the trials it can run. The pass rules are in `src/measure/constraint.rs`. A latch setup rule,
 which measures D to Q from the D edge because Q follows D while the latch is open, is there for
 the latch of the next cells.
