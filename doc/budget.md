@@ -1,28 +1,28 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-80abfcf with a copy of `shared/` beside it, started as
+4b77c09 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on 2026-12-20 on the 8-core development machine, with other work kept on cores 2 to 7. Cargo
-fetched every crate into the empty HOME, so the first phase holds the build (82 s of compiling) as
+fetched every crate into the empty HOME, so the first phase holds the build (89 s of compiling) as
 well as the tests.
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built, `cargo test --release --locked` | 495 s | 495 s |
-| `invarro characterise cells/sample.toml` (2157 transients planned, all 85 jobs from the cache) | 497 s | 2 s |
-| `signoff run signoff/sample.toml` | 507 s | 10 s |
+| crates fetched and built, `cargo test --release --locked` | 490 s | 490 s |
+| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 492 s | 2 s |
+| `signoff run signoff/sample.toml` | 500 s | 8 s |
 
-The whole run took 507 s, so 51.5 of the 60 minutes are left (a margin of 86 percent).
+The whole run took 500 s, so 51.7 of the 60 minutes are left (a margin of 86 percent).
 `tests/second_computations.rs` characterises the sample into the cache that the command line uses,
 so the characterise phase finds every job there. The test binaries that take longest are
-`tests/second_computations.rs` (the whole sample with no cache and its `ngspice -b` reruns, 185 s),
-`tests/constraint_limits.rs` (dfrtp_4 with every search cut at two halvings, 104 s),
-`tests/characterise.rs` (six characterise runs, 52 s), `tests/solver_floor.rs` (23 s) and
-`tests/ngspice_memory.rs` (18 s). The sample holds inv_1 and dfrtp_4 with nominal tables,
+`tests/second_computations.rs` (the whole sample with no cache and its `ngspice -b` reruns, 231 s),
+`tests/constraint_limits.rs` (dfrtp_4 with every search cut at two halvings, 68 s),
+`tests/characterise.rs` (six characterise runs, 44 s), `tests/solver_floor.rs` (22 s) and
+`tests/ngspice_memory.rs` (13 s). The sample holds inv_1 and dfrtp_4 with nominal tables,
 constraints, leakage and internal power, on the netlists that `signoff extract` writes. The
-transient budget in `cells/sample.toml` is 3000, against the 2157 that the run planned, of which
-1701 are the bounds of dfrtp_4's 63 searches (24 halvings and three more each).
+transient budget in `cells/sample.toml` is 3000, against the 2094 that the run planned, of which
+1638 are the bounds of dfrtp_4's 63 searches (24 halvings and both ends of the bracket each).
 
 The previous recorded run, of 42f88b5 with nominal tables only, took 305 s.
 
@@ -30,30 +30,29 @@ The previous recorded run, of 42f88b5 with nominal tables only, took 305 s.
 
 Each cached job records ngspice's own analysis time. Summed over the jobs of each deck and divided
 by its transients (points, or trials of a search), they give the cost of one transient (largest
-step 10 ps, `reltol=1e-4`). The figures come from the cache of the two-core CI run of 80abfcf
+step 10 ps, `reltol=1e-4`). The figures come from the cache of the two-core CI run of 4b77c09
 above.
 
 | cell | deck | transients | analysis s | per transient |
 |---|---|---|---|---|
-| dfrtp_4 | timing (CLK to Q both ways, clear twice, energy windows) | 180 points | 146.0 | 0.81 s |
-| dfrtp_4 | setup_rising, 18 searches | 340 trials | 73.2 | 0.22 s |
-| dfrtp_4 | hold_rising, 18 searches | 340 trials | 83.6 | 0.25 s |
-| dfrtp_4 | recovery_rising, 9 searches | 170 trials | 33.8 | 0.20 s |
-| dfrtp_4 | removal_rising, 9 searches | 170 trials | 29.5 | 0.17 s |
-| dfrtp_4 | min_pulse_width, 9 searches | 162 trials | 34.6 | 0.21 s |
-| dfrtp_4 | input power, 3 pins at 7 slews | 21 points | 3.4 | 0.16 s |
-| dfrtp_4 | capacitance, each pin | 3 points | 0.4 | 0.13 s |
-| dfrtp_4 | leakage, 12 states (transient only) | 12 points | 1.1 | 0.09 s |
-| inv_1 | timing (rise and fall, energy windows) | 237 points | 4.7 | 20 ms |
+| dfrtp_4 | timing (CLK to Q both ways, clear twice, energy windows) | 180 points | 129.1 | 0.72 s |
+| dfrtp_4 | setup_rising, 18 searches | 322 trials | 70.0 | 0.22 s |
+| dfrtp_4 | hold_rising, 18 searches | 322 trials | 64.6 | 0.20 s |
+| dfrtp_4 | recovery_rising, 9 searches | 161 trials | 23.4 | 0.15 s |
+| dfrtp_4 | removal_rising, 9 searches | 161 trials | 26.4 | 0.16 s |
+| dfrtp_4 | min_pulse_width, 9 searches | 153 trials | 33.8 | 0.22 s |
+| dfrtp_4 | input power, 3 pins at 7 slews | 21 points | 2.2 | 0.10 s |
+| dfrtp_4 | capacitance, each pin | 3 points | 0.2 | 0.07 s |
+| dfrtp_4 | leakage, 12 states (transient only) | 12 points | 0.6 | 0.05 s |
+| inv_1 | timing (rise and fall, energy windows) | 237 points | 3.7 | 16 ms |
 
-A search ran 18 to 19 trials (the long offset, both ends of the bracket and 15 or 16 halvings to
-reach 0.1 ps), well inside its bound of 27. The constraints cost 255 s of the 410 s of analysis
-that the sample needs (62 percent), against 146 s for dfrtp_4's timing. The searches of
-`tests/constraint_limits.rs` add 85 s more. The
-operating points of the leakage states run in a circuit of their own, whose time is not in these
-figures. The timing figure of dfrtp_4 was 0.95 s a point in the run of cc0b44e without energy
-windows. The grids and the load on the machine differ between the two runs, so the two figures do
-not isolate the cost of the longer windows.
+A search ran 16 to 19 trials (the long offset, the failing end of the bracket and 14 to 17 halvings
+to reach 0.1 ps), well inside its bound of 26. The constraints cost 218 s of the 354 s of analysis
+that the sample needs (62 percent), against 129 s for dfrtp_4's timing. The searches of
+`tests/constraint_limits.rs` add 46 s more. The operating points of the leakage states run in a
+circuit of their own, whose time is not in these figures. The timing figure of dfrtp_4 was 0.95 s
+a point in the run of cc0b44e without energy windows. The grids and the load on the machine differ
+between the two runs, so the two figures do not isolate the cost of the longer windows.
 
 ## Monte Carlo cost
 

@@ -125,7 +125,7 @@ transient sets the state up, and the output must sit at the state's level. Some 
 the flop then relax through leakage over microseconds, so the power is taken from a DC operating
 point instead. With every input high, the supply current of dfrtp_4 averaged 21 nA 3 ns after the
 last edge and still 53 pA after 1 us (`doc/probes/leakage_settling.sh`, run on 2026-12-20), while
-its operating point gives 24.2 pW, or 13 pA, in the CI run of 80abfcf. The worker loads the deck
+its operating point gives 24.2 pW, or 13 pA, in the CI run of 4b77c09. The worker loads the deck
 again with a `.nodeset` for every node at its final voltage, holds each input at its level and
 runs `op`. The power is that of every source.
 Leakage decks run with gmin 1e-15 S, because ngspice's default of 1e-12 S puts 1.8 pA across every
@@ -263,7 +263,7 @@ it than one that keeps the kit's 7 by 7.
 
 ### Constraints against the kit
 
-In the CI run of 80abfcf (`doc/budget.md`) signoff put our constraints 8.98 percent from the kit's
+In the CI run of 4b77c09 (`doc/budget.md`) signoff put our constraints 8.98 percent from the kit's
 at the median (`kit_median_error_tt_constraints_pct`, which no bar judges), while its arcs check
 found every dfrtp_4 constraint working at its value and disturbed 30 percent short of it. The
 difference is ours less the kit's, over the entries of each table.
