@@ -81,12 +81,12 @@ Findings of the design review
      - serious
      - The floor is taken from a change with no physical effect, a rerun of the zero-mismatch
        sample deck at half its largest step, together with that deck's offset from the nominal
-       deck (``measure::floor``).
+       deck (``variation::floor``).
      - ``tests/solver_floor.rs``: at inv_1 (0.01 ns, 0.18 pF) and (1.5 ns, 0.0005 pF) the floor
        passes at the sample deck's settings (largest ratio 0.069 against 200 samples) and fails
        at reltol 1 (0.68). It does not fail with reltol loosened a hundredfold to 1e-2 (0.091),
        which stands as ``invarro:miss:floor-reltol-hundredfold``. Unit tests in
-       ``measure::floor`` for the limit, the worst entry and garbled input.
+       ``variation::floor`` for the limit, the worst entry and garbled input.
    * - 9
      - Path sigma is held to a bound far wider than 10 percent.
      - serious
@@ -154,8 +154,8 @@ Findings of the review of the revised plan
      - serious
      - The second computation evaluates each device's own ``delvto`` expression, with the
        ``.param`` lines of its subcircuit, at draws of plus and minus one at its W and L
-       (``kit::variation``).
-     - ``kit::variation`` unit tests on the kit's ``tt_mm`` section: nfet_01v8 at W 0.65, L 0.15
+       (``variation::draws``).
+     - ``variation::draws`` unit tests on the kit's ``tt_mm`` section: nfet_01v8 at W 0.65, L 0.15
        gives 32.19 mV per unit draw, 2.9953 times ``sw_mm_vth0 / sqrt(W L)`` (10.75 mV);
        pfet_01v8_hvt at W 1, L 0.15 gives 14.20 mV, equal to ``sw_mm_vth0 / sqrt(W L)``.
        ``tests/kit_facts.rs`` and ``doc/kit_variation.md``: the ``delvto`` spread of 300 instances

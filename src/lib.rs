@@ -1,10 +1,13 @@
+pub mod benchmark;
+pub mod variation;
+
 pub mod arcs;
-pub mod deck;
+pub mod characterise;
 pub mod jobs;
-pub mod kit;
 pub mod liberty;
 pub mod measure;
+
+pub mod deck;
+pub mod kit;
 pub mod ngspice;
 pub mod stats;
-pub mod characterise;
-pub mod benchmark;

@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::time::Instant;
 
-use invarro::kit::global::DieDraw;
+use invarro::variation::global::DieDraw;
 use invarro::ngspice::Session;
 
 fn correlation(x: &[f64], y: &[f64]) -> f64 {

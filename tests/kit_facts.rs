@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
 
-use invarro::kit::facts::{FactsOptions, PairModels, measure_all, pair_draw, threshold_spread};
+use invarro::variation::facts::{FactsOptions, PairModels, measure_all, pair_draw, threshold_spread};
 use invarro::stats::sample::within;
 use invarro::ngspice::Session;
 

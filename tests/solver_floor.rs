@@ -2,7 +2,7 @@ mod common;
 
 
 use invarro::characterise::{Options, Tolerances, timing_deck};
-use invarro::measure::floor::{CELL, FloorReport, rerun, run_samples};
+use invarro::variation::floor::{CELL, FloorReport, rerun, run_samples};
 use invarro::ngspice::session::Session;
 
 const SAMPLES: usize = 200;

@@ -1,11 +1,7 @@
 pub mod extract;
-pub mod facts;
-pub mod global;
 pub mod grids;
 pub mod header;
 pub mod lef;
 pub mod liberty;
 pub mod models;
 pub mod netlist;
-pub mod report;
-pub mod variation;

@@ -1,6 +1,5 @@
 pub mod bisect;
 pub mod constraint;
-pub mod floor;
 
 use anyhow::{Result, bail};
 

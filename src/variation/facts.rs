@@ -8,12 +8,12 @@ use crate::characterise::{self, KitPaths};
 use crate::deck::{Template, include_target};
 use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, Measure, worker};
-use crate::kit::global::DieDraw;
+use crate::variation::global::DieDraw;
 use crate::kit::header::read_kit_liberty;
 use crate::kit::models::ModelSection;
-use crate::kit::variation::Parameters;
+use crate::variation::draws::Parameters;
 use crate::measure::{Edge, Thresholds};
-use crate::kit::global::special_nfet_files;
+use crate::variation::global::special_nfet_files;
 use crate::ngspice::Session;
 use crate::stats::sample::{correlation_interval, deviation_interval, mean, pearson, slope, standard_deviation, within};
 

@@ -5,7 +5,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::deck::include_target;
 use crate::kit::models::ModelSection;
-use crate::kit::variation::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, resolve, statements};
+use crate::variation::draws::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, resolve, statements};
 use crate::stats::random::Random;
 
 const SECTION: &str = "mc";

@@ -7,7 +7,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::deck::include_target;
 use crate::kit::models::ModelSection;
-use crate::kit::variation::{Parameters, Statement, evaluate, items, keyword, parameter_assignments};
+use crate::variation::draws::{Parameters, Statement, evaluate, items, keyword, parameter_assignments};
 
 const LIBRARY: &str = "libs.tech/combined/sky130.lib.spice";
 const NETLIST: &str = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
@@ -2068,7 +2068,7 @@ mod tests {
     use std::sync::OnceLock;
 
     use super::*;
-    use crate::kit::variation::statements;
+    use crate::variation::draws::statements;
 
     const RELEASE: [&str; 8] = RELEASE_CELLS;
     const NFET: &str = "sky130_fd_pr__nfet_01v8";

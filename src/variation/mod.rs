@@ -1,0 +1,5 @@
+pub mod draws;
+pub mod facts;
+pub mod floor;
+pub mod global;
+pub mod report;

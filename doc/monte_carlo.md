@@ -65,7 +65,7 @@ run yet. The sigma tables will read them.
 ## Solver settings of the sample deck
 
 The sample deck runs with the nominal deck's settings, `reltol=1e-4`, `trtol=1` and a largest step
-of 10 ps. The solver floor at inv_1 (`src/measure/floor.rs`) takes the larger of two changes with no
+of 10 ps. The solver floor at inv_1 (`src/variation/floor.rs`) takes the larger of two changes with no
 physical effect, a rerun of the zero-mismatch deck at half the step and that deck's offset from the
 nominal deck, and holds it below a tenth of the sigma of 200 samples at the same point. At these
 settings the largest ratio is 0.069, at the fall transition of the slow point (1.5 ns, 0.0005 pF),
