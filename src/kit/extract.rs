@@ -173,6 +173,11 @@ mod tests {
         assert_eq!(signoff_netlist(Path::new("top.toml"), &root, "b").unwrap(), NetlistChoice::Plain);
         assert_eq!(signoff_netlist(Path::new("top.toml"), &root, "a").unwrap(), NetlistChoice::Extracted);
 
+        // the locked limits' parasitics, with none in the including file
+        std::fs::write(root.join("locked.toml"), "kind = \"models\"\n[library]\nparasitics = \"c\"\n").unwrap();
+        std::fs::write(root.join("sample.toml"), "include = \"locked.toml\"\n[library]\ncells = [\"a\"]\n").unwrap();
+        assert_eq!(signoff_netlist(Path::new("sample.toml"), &root, "a").unwrap(), NetlistChoice::Extracted);
+
         let rc = write("rc.toml", "[library]\nparasitics = \"rc\"\n");
         assert!(format!("{:#}", signoff_netlist(&rc, &root, "a").unwrap_err()).contains("\"rc\""));
         let schematic = write("schematic.toml", "[library]\nschematic = \"cells/{cell}.spice\"\n");
