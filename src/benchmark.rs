@@ -4,7 +4,7 @@ use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 
-use crate::characterise::{Options, kit_grid_runs};
+use crate::characterise::{Options, prepare};
 use crate::jobs::pool::Pool;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_4";
@@ -21,8 +21,9 @@ pub fn run(workers: &str, pdk_root: &Path) -> Result<()> {
         exe: std::env::current_exe()?,
         jobs: 1,
         cache: root.join("build/benchmark/unused-cache"),
+        out: Some(root.join("build/benchmark")),
     };
-    let (jobs, decks) = kit_grid_runs(&options, CELL)?;
+    let (jobs, decks) = prepare(&options)?.kit_grid_runs(CELL)?;
     let points: usize = jobs.iter().map(|j| j.points.len()).sum();
     println!("{CELL}: {points} points of the kit grid in {} jobs, no cache", jobs.len());
     println!("workers | wall s | ngspice analysis s (sum) | analysis / (wall * workers) | points/s");

@@ -82,11 +82,13 @@ fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Resu
         exe: std::env::current_exe()?,
         jobs,
         cache,
+        out: None,
     };
     let outcome = invarro::characterise::run(&options)?;
     eprintln!(
-        "wrote {} ({} transients, {} jobs simulated, {} from the cache); report {}",
+        "wrote {} (sha256 {}, {} transients, {} jobs simulated, {} from the cache); report {}",
         outcome.library.display(),
+        outcome.library_digest,
         outcome.transients,
         outcome.simulated_jobs,
         outcome.cached_jobs,
@@ -103,7 +105,7 @@ fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Resu
 
 fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_samples: usize) -> anyhow::Result<()> {
     use anyhow::Context;
-    use invarro::characterise::{Options, Tolerances};
+    use invarro::characterise::{Options, Tolerances, prepare};
 
     let root = std::env::current_dir()?;
     let pdk_root = pdk_root();
@@ -121,12 +123,24 @@ fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_s
     // what the kit's files say
     let report = invarro::variation::report::KitReport::read(&pdk_root, &["tt", "tt_mm", "mc"], &invarro::variation::report::RELEASE_CELLS)?;
 
+    // the list's decks on netlists extracted into the report's own folder, once
+    let work = root.join("build/kit_report");
+    let options = Options {
+        cell_list: cell_list.clone(),
+        root: root.clone(),
+        pdk_root: pdk_root.clone(),
+        exe: std::env::current_exe()?,
+        jobs: 1,
+        cache: work.join("cache"),
+        out: Some(work.clone()),
+    };
+    let prepared = prepare(&options)?;
+
     // what ngspice does with them
     let mut session = invarro::ngspice::Session::new()?;
-    let facts_options = invarro::variation::facts::FactsOptions { pdk_root: pdk_root.clone(), root: root.clone(), samples, work: root.join("build/kit_report") };
-    let facts = invarro::variation::facts::measure_all(&mut session, &facts_options)?;
-    let options = Options { cell_list: cell_list.clone(), root: root.clone(), pdk_root: pdk_root.clone(), exe: std::env::current_exe()?, jobs: 1, cache: root.join("build/cache") };
-    let floor = invarro::variation::floor::measure(&mut session, &options, &Tolerances::NOMINAL, floor_samples)?;
+    let facts_options = invarro::variation::facts::FactsOptions { pdk_root: pdk_root.clone(), root: root.clone(), samples, work };
+    let facts = invarro::variation::facts::measure_all(&mut session, &facts_options, &prepared)?;
+    let floor = invarro::variation::floor::measure(&mut session, &prepared, &Tolerances::NOMINAL, floor_samples)?;
 
     let date = std::process::Command::new("date").args(["-u", "+%Y-%m-%d"]).output().context("running date")?;
     let command = format!(

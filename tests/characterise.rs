@@ -3,6 +3,7 @@ use std::sync::Mutex;
 
 use invarro::characterise::{Options, run};
 use invarro::jobs::cache::Entry;
+use sha2::Digest;
 
 // runs share the cores and one cache folder, so they go one at a time
 static SERIAL: Mutex<()> = Mutex::new(());
@@ -26,6 +27,7 @@ fn options(cell_list: &Path, cache: &Path) -> Options {
         exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
         jobs: 2,
         cache: cache.to_path_buf(),
+        out: None,
     }
 }
 
@@ -279,9 +281,10 @@ fn plain_list_pairs_with_a_plain_configuration() {
     let dir = scratch("plain");
     let cache = dir.join("cache");
 
-    // the plain list and its configuration, which names no parasitics
+    // the plain list and its configuration, which names no parasitics and includes no file
     let config = root().join("tests/cases/signoff/sample_plain.toml");
-    assert!(!std::fs::read_to_string(&config).unwrap().contains("parasitics"));
+    let table: toml::Table = toml::from_str(&std::fs::read_to_string(&config).unwrap()).unwrap();
+    assert!(table.get("include").is_none() && table["library"].get("parasitics").is_none(), "{table}");
     let plain = run(&options(&variant_of("inv_1_plain.toml", &dir, "plain.toml", &[]), &cache)).unwrap();
     assert!(plain.left_out.is_empty(), "{:?}", plain.left_out);
     let report = std::fs::read_to_string(&plain.report).unwrap();
@@ -289,7 +292,12 @@ fn plain_list_pairs_with_a_plain_configuration() {
     assert!(std::fs::read_to_string(&plain.library).unwrap().contains("ngspice runs on the kit's plain netlists"));
     assert!(!dir.join("out/extracted").exists());
 
-    // a configuration that simulates the other netlist is refused before anything runs
+    // a configuration that simulates the other netlist is refused before anything runs; the
+    // sample's own sets no parasitics, and the locked limits that it includes set "c"
+    let own: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("signoff/sample.toml")).unwrap()).unwrap();
+    assert!(own["library"].get("parasitics").is_none() && own["include"].as_str() == Some("signoff/sample.limits.toml"), "{own}");
+    let limits: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("signoff/sample.limits.toml")).unwrap()).unwrap();
+    assert_eq!(limits["library"]["parasitics"].as_str(), Some("c"));
     std::fs::remove_dir_all(dir.join("out")).unwrap();
     let crossed = variant_of("inv_1_plain.toml", &dir, "crossed.toml", &[("tests/cases/signoff/sample_plain.toml", "signoff/sample.toml")]);
     let error = format!("{:#}", run(&options(&crossed, &cache)).unwrap_err());
@@ -330,4 +338,79 @@ fn capacitance_by_current(pdk_root: &Path) -> f64 {
     let window: Vec<f64> = time.iter().zip(&current).filter(|(t, _)| **t > 0.6e-9 && **t < 1.8e-9).map(|(_, i)| -i / slope).collect();
     assert!(window.len() > 20);
     window.iter().sum::<f64>() / window.len() as f64 * 1e12
+}
+
+/// Names of the entries of a folder, sorted.
+fn entries(folder: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+    names.sort();
+    names
+}
+
+/// Run folders of this process left in build/run.
+fn run_folders_left() -> Vec<String> {
+    let prefix = format!("{}-", std::process::id());
+    let runs = root().join("build/run");
+    if !runs.exists() {
+        return Vec::new();
+    }
+    entries(&runs).into_iter().filter(|name| name.starts_with(&prefix)).collect()
+}
+
+#[test]
+fn runs_of_one_list_started_together() {
+    const TOGETHER: usize = 2;
+    const REPORT_PREPARES: usize = 3;
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("together");
+    let cache = dir.join("cache");
+    let list = variant_of("inv_1.toml", &dir, "inv_1.toml", &[]);
+    let out = dir.join("out");
+
+    // one run alone fills the cache and gives the library every later run must write
+    let alone = run(&options(&list, &cache)).unwrap();
+    let expected = alone.library_digest.clone();
+    assert!(alone.left_out.is_empty(), "{:?}", alone.left_out);
+
+    // runs of the same list, and kit report preparations into their own folder, all at once
+    let barrier = std::sync::Barrier::new(TOGETHER + 1);
+    let report_out = dir.join("kit_report");
+    let (outcomes, prepared) = std::thread::scope(|scope| {
+        let runs: Vec<_> = (0..TOGETHER)
+            .map(|_| {
+                scope.spawn(|| {
+                    barrier.wait();
+                    run(&options(&list, &cache))
+                })
+            })
+            .collect();
+        let report = scope.spawn(|| {
+            let mut report_options = options(&list, &cache);
+            report_options.out = Some(report_out.clone());
+            barrier.wait();
+            (0..REPORT_PREPARES).map(|_| invarro::characterise::prepare(&report_options).map(|_| ())).collect::<Vec<_>>()
+        });
+        let outcomes: Vec<_> = runs.into_iter().map(|handle| handle.join().unwrap()).collect();
+        (outcomes, report.join().unwrap())
+    });
+    for outcome in outcomes {
+        let outcome = outcome.unwrap();
+        assert_eq!(outcome.library_digest, expected);
+        assert_eq!(outcome.simulated_jobs, 0, "{outcome:?}");
+    }
+    assert_eq!(prepared.len(), REPORT_PREPARES);
+    for result in prepared {
+        result.unwrap();
+    }
+
+    // one whole library and one set of netlists in each folder, and no run's scratch left
+    let written = std::fs::read_to_string(&alone.library).unwrap();
+    let digest: String = sha2::Sha256::digest(written.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect();
+    assert_eq!(digest, expected);
+    assert_eq!(entries(&out), ["extract", "extracted", "invarro_test_inv_1.lib", "invarro_test_inv_1.report.txt"]);
+    assert_eq!(entries(&out.join("extracted")), ["sky130_fd_sc_hd__inv_1.spice"]);
+    assert!(entries(&out.join("extract")).is_empty());
+    assert_eq!(entries(&report_out), ["extract", "extracted"]);
+    assert_eq!(std::fs::read(out.join("extracted/sky130_fd_sc_hd__inv_1.spice")).unwrap(), std::fs::read(report_out.join("extracted/sky130_fd_sc_hd__inv_1.spice")).unwrap());
+    assert!(run_folders_left().is_empty(), "{:?}", run_folders_left());
 }

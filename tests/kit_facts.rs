@@ -1,3 +1,5 @@
+mod common;
+
 use std::path::PathBuf;
 use std::sync::{Mutex, MutexGuard, OnceLock};
 use std::time::Instant;
@@ -98,7 +100,8 @@ fn threshold_spread_refuses_a_missing_kit() {
 fn report_at_300_samples() {
     let mut session = session();
     let start = Instant::now();
-    let result = measure_all(&mut session, &options(300, "report"));
+    let prepared = common::prepared("kit_facts");
+    let result = measure_all(&mut session, &options(300, "report"), &prepared);
     println!("measure_all at 300 samples: {:.1} s", start.elapsed().as_secs_f64());
     println!("{}", result.unwrap());
 }

@@ -7,7 +7,7 @@ use std::sync::{Mutex, MutexGuard};
 use std::time::Instant;
 
 use invarro::arcs::CellList;
-use invarro::characterise::{Options, timing_deck};
+use invarro::characterise::{Prepared, Tolerances};
 use invarro::jobs::seeds::{Purpose, RANGE};
 use invarro::jobs::{Job, Point, worker};
 use invarro::kit::header::read_kit_liberty;
@@ -29,8 +29,12 @@ fn session() -> MutexGuard<'static, Option<Session>> {
     guard
 }
 
-fn options() -> Options {
-    common::options("montecarlo")
+fn prepared() -> Prepared {
+    common::prepared("montecarlo")
+}
+
+fn at_step(max_step: f64) -> Tolerances {
+    Tolerances { max_step, ..Tolerances::NOMINAL }
 }
 
 fn tt_mm() -> String {
@@ -65,7 +69,7 @@ fn inverter_samples() {
     let session = guard.as_mut().unwrap();
     let (slews, loads) = kit_grid(INVERTER);
     let grid = [(slews[0], loads[0]), (slews[3], loads[3])];
-    let (deck, points) = timing_deck(&options(), INVERTER, "sample", &tt_mm(), &grid, MAX_STEP).expect("inv_1 deck");
+    let (deck, points) = prepared().timing_deck(INVERTER, "sample", &tt_mm(), &grid, &at_step(MAX_STEP)).expect("inv_1 deck");
     let first = Purpose::Characterisation.seed(0).unwrap();
     let second = Purpose::Characterisation.seed(1).unwrap();
 
@@ -176,6 +180,7 @@ fn sample_cost() {
     let mut guard = session();
     let session = guard.as_mut().unwrap();
     let mismatch = tt_mm();
+    let prepared = prepared();
     let mean = |values: &[f64]| values.iter().sum::<f64>() / values.len() as f64;
     let greatest = |values: &[f64]| values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
 
@@ -185,7 +190,7 @@ fn sample_cost() {
         let last = slews.len().min(loads.len()) - 1;
         let grid = [(slews[0], loads[0]), (slews[last / 2], loads[last / 2]), (slews[last], loads[last])];
         for max_step in [10e-12, 20e-12] {
-            let (deck, points) = timing_deck(&options(), cell, "sample", &mismatch, &grid, max_step).expect("deck");
+            let (deck, points) = prepared.timing_deck(cell, "sample", &mismatch, &grid, &at_step(max_step)).expect("deck");
 
             // setseed and a fresh parse
             let mut fresh = Vec::new();

@@ -4,7 +4,7 @@ use common::pdk_root;
 
 use std::time::Instant;
 
-use invarro::characterise::timing_deck;
+use invarro::characterise::Tolerances;
 use invarro::jobs::seeds::Purpose;
 use invarro::jobs::{Job, Measure, Point, worker};
 use invarro::kit::header::read_kit_liberty;
@@ -27,8 +27,8 @@ fn sample_deck() -> (String, Vec<Point>) {
     let first = (table.index_1[0], table.index_2[0]);
 
     let models = ModelSection::read(&pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"), "tt_mm").expect("section tt_mm");
-    let options = common::options("ngspice_memory");
-    let (deck, mut points) = timing_deck(&options, CELL, "memory", &models.text(), &[first], MAX_STEP).expect("dfrtp_4 deck");
+    let tolerances = Tolerances { max_step: MAX_STEP, ..Tolerances::NOMINAL };
+    let (deck, mut points) = common::prepared("ngspice_memory").timing_deck(CELL, "memory", &models.text(), &[first], &tolerances).expect("dfrtp_4 deck");
     let point = &mut points[0];
     point.measures.truncate(1);
     let Measure::Edge { settle_by, .. } = point.measures[0] else { panic!("the first measure is not an edge") };

@@ -6,7 +6,7 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use anyhow::{Context, Result, bail};
-use invarro::characterise::{self, Options, TrialDeck};
+use invarro::characterise::{self, Prepared, TrialDeck};
 use invarro::jobs::search::Check;
 use invarro::kit::liberty::{self, Group};
 use invarro::kit::models::ModelSection;
@@ -24,7 +24,8 @@ const PUSH_OUT: f64 = 0.1;
 // sample library, characterised once for every test
 
 struct Sample {
-    options: Options,
+    /// The sample's list prepared again after its run, for the constraint trial decks.
+    prepared: Prepared,
     out: PathBuf,
     /// inv_1's extracted netlist as characterise wrote it.
     netlist: PathBuf,
@@ -59,11 +60,9 @@ fn characterise_sample() -> Result<Sample> {
     let setting = Setting::read(&library)?;
     let out = options.root.join(&list.out);
 
-    // trial_deck extracts afresh into the same folder, so the inverter decks read a copy
-    let netlist = out.join(format!("second/{INVERTER}.spice"));
-    std::fs::create_dir_all(out.join("second"))?;
-    std::fs::copy(out.join(format!("extracted/{INVERTER}.spice")), &netlist).context("inv_1's extracted netlist")?;
-    Ok(Sample { options, out, netlist, models, library, setting })
+    let netlist = out.join(format!("extracted/{INVERTER}.spice"));
+    let prepared = characterise::prepare(&options)?;
+    Ok(Sample { prepared, out, netlist, models, library, setting })
 }
 
 /// Supply, temperature and thresholds as the written library states them.
@@ -561,7 +560,7 @@ fn setup_and_hold_replayed_through_ngspice() {
 
         let found = value_ns * 1e-9;
         let short = found - 0.3 * found.abs();
-        let deck = |offset: f64| characterise::trial_deck(&sample.options, FLOP, timing_type, kind, related_ns, Some(constrained_ns), offset).unwrap();
+        let deck = |offset: f64| sample.prepared.trial_deck(FLOP, timing_type, kind, related_ns, Some(constrained_ns), offset).unwrap();
         let long = deck(found).high;
         let label = format!("{timing_type}_{}", kind.liberty_name());
         let reference = run_trial(sample, &format!("{label}_long"), &deck(long), long, q_rises).unwrap();

@@ -1,15 +1,15 @@
 mod common;
 
 
-use invarro::characterise::{Options, Tolerances, timing_deck};
+use invarro::characterise::{Prepared, Tolerances};
 use invarro::variation::floor::{CELL, FloorReport, rerun, run_samples};
 use invarro::ngspice::session::Session;
 
 const SAMPLES: usize = 200;
 const RELTOL_MISS: &str = "invarro:miss:floor-reltol-hundredfold";
 
-fn options() -> Options {
-    common::options("solver_floor")
+fn prepared() -> Prepared {
+    common::prepared("solver_floor")
 }
 
 fn listed(row: &str) -> bool {
@@ -22,8 +22,8 @@ fn listed(row: &str) -> bool {
 // zero-mismatch centre exactly on the nominal value.
 #[test]
 fn floor_at_the_sample_settings_and_under_looser_solvers() {
-    let options = options();
-    let (deck, _) = timing_deck(&options, CELL, "floor", "* no models", &[(0.01, 0.18)], 10e-12).unwrap();
+    let options = prepared();
+    let (deck, _) = options.timing_deck(CELL, "floor", "* no models", &[(0.01, 0.18)], &Tolerances::NOMINAL).unwrap();
     assert!(deck.lines().any(|line| line == ".options reltol=1e-4 trtol=1"), "{deck}");
 
     let mut session = Session::new().expect("ngspice starts");
@@ -62,7 +62,7 @@ fn floor_at_the_sample_settings_and_under_looser_solvers() {
 #[test]
 #[ignore]
 fn settings_search() {
-    let options = options();
+    let options = prepared();
     let mut session = Session::new().expect("ngspice starts");
     let samples = run_samples(&mut session, &options, &Tolerances::NOMINAL, SAMPLES).unwrap();
     let nominal = rerun(&mut session, &options, &Tolerances::NOMINAL).unwrap();

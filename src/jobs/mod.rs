@@ -1,4 +1,5 @@
 pub mod cache;
+pub mod folder;
 pub mod pool;
 pub mod search;
 pub mod seeds;

@@ -3,8 +3,8 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, anyhow, bail};
 
 use crate::arcs::stimulus::{self, Target};
-use crate::arcs::{CellList, Description};
-use crate::characterise::{self, KitPaths};
+use crate::arcs::Description;
+use crate::characterise::{Prepared, Tolerances};
 use crate::deck::{Template, include_target};
 use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, Measure, worker};
@@ -68,7 +68,7 @@ impl FactsOptions {
 /// Every measured fact of the kit variation report, in order, as markdown. Each fact that failed
 /// says so with ngspice's message. The text is also written to `kit_facts.md` in the scratch
 /// folder, and any failed run or disagreeing spread then ends in an error that names it.
-pub fn measure_all(session: &mut Session, options: &FactsOptions) -> Result<String> {
+pub fn measure_all(session: &mut Session, options: &FactsOptions, prepared: &Prepared) -> Result<String> {
     std::fs::create_dir_all(&options.work).with_context(|| format!("cannot create {}", options.work.display()))?;
     let answer = session.version()?;
     let version = answer.split(" :").next().unwrap_or(&answer).trim();
@@ -102,7 +102,7 @@ pub fn measure_all(session: &mut Session, options: &FactsOptions) -> Result<Stri
     }
 
     text.push_str("\n## One point of a cell under each section\n\n");
-    match cell_points(session, options) {
+    match cell_points(session, prepared) {
         Ok(points) => text.push_str(&points.markdown()),
         Err(error) => {
             text.push_str(&format!("The runs failed: {}\n", message(&error)));
@@ -852,27 +852,16 @@ impl CellPoints {
 
 /// One point of inv_1 and of dfrtp_4 under tt, tt_mm, mc and mc with the special_nfet_01v8
 /// files, each a job of the characterisation's own worker.
-pub fn cell_points(session: &mut Session, options: &FactsOptions) -> Result<CellPoints> {
-    let cell_list = options.root.join("cells/sample.toml");
-    let list = CellList::read(&cell_list)?;
-    let paths = KitPaths::new(&options.pdk_root, &list.corner);
+pub fn cell_points(session: &mut Session, prepared: &Prepared) -> Result<CellPoints> {
+    let paths = &prepared.paths;
     let seed = Purpose::Characterisation.seed(0)?;
     let models = model_variants(&paths.models)?;
-    let settings = characterise::Options {
-        cell_list: cell_list.clone(),
-        root: options.root.clone(),
-        pdk_root: options.pdk_root.clone(),
-        exe: std::env::current_exe().context("cannot find the running program")?,
-        jobs: 1,
-        cache: options.work.join("cache"),
-    };
-    let list_dir = cell_list.parent().unwrap_or(Path::new("."));
-    let description_dirs: Vec<PathBuf> = list.descriptions.iter().map(|folder| list_dir.join(folder)).collect();
+    let description_dirs = &prepared.descriptions;
 
     let mut cells = Vec::new();
     for name in ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_4"] {
         let (header, kit) = read_kit_liberty(&paths.liberty, &[name])?;
-        let description = Description::find(&description_dirs, name)?;
+        let description = Description::find(description_dirs, name)?;
         let specs = stimulus::timings(&description);
         let spec = &specs[0];
         let table = kit[0].table(&spec.pin, &spec.related_pin, spec.kit_type(), "cell_rise")?;
@@ -898,7 +887,7 @@ pub fn cell_points(session: &mut Session, options: &FactsOptions) -> Result<Cell
         let mut runs = Vec::new();
         for (label, text, seeded) in &models {
             let seed = seeded.then_some(seed);
-            let (deck, points) = characterise::timing_deck(&settings, name, &format!("kit report {label}"), text, &[(slew, load)], CELL_MAX_STEP)?;
+            let (deck, points) = prepared.timing_deck(name, &format!("kit report {label}"), text, &[(slew, load)], &Tolerances { max_step: CELL_MAX_STEP, ..Tolerances::NOMINAL })?;
             if points[0].measures.len() != targets.len() {
                 bail!("{name}: the deck measures {} edges, the stimulus names {}", points[0].measures.len(), targets.len());
             }

@@ -4,8 +4,7 @@ use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
 
-use crate::arcs::CellList;
-use crate::characterise::{KitPaths, Options, Tolerances, timing_deck_with};
+use crate::characterise::{Prepared, Tolerances};
 use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, Measure, Point, worker};
 use crate::kit::models::ModelSection;
@@ -198,10 +197,9 @@ fn values(job: &Job, result: &crate::jobs::JobResult) -> Result<BTreeMap<(usize,
     Ok(values)
 }
 
-fn section_text(options: &Options, mismatch: bool) -> Result<String> {
-    let list = CellList::read(&options.cell_list)?;
-    let library = KitPaths::new(&options.pdk_root, &list.corner).models;
-    let mut section = ModelSection::read(&library, SECTION)?;
+fn section_text(prepared: &Prepared, mismatch: bool) -> Result<String> {
+    let library = &prepared.paths.models;
+    let mut section = ModelSection::read(library, SECTION)?;
     if !mismatch {
         section.lines = without_mismatch(&section.lines).with_context(|| format!("section {SECTION} of {}", library.display()))?;
     }
@@ -253,9 +251,9 @@ fn slews_and_loads() -> Vec<(f64, f64)> {
 
 /// Runs `count` mismatch samples of inv_1 at both points, each sample one parse and seeded for
 /// characterisation.
-pub fn run_samples(session: &mut Session, options: &Options, tolerances: &Tolerances, count: usize) -> Result<Samples> {
-    let models = section_text(options, true)?;
-    let (deck, points) = timing_deck_with(options, CELL, "floor", &models, &slews_and_loads(), tolerances)?;
+pub fn run_samples(session: &mut Session, prepared: &Prepared, tolerances: &Tolerances, count: usize) -> Result<Samples> {
+    let models = section_text(prepared, true)?;
+    let (deck, points) = prepared.timing_deck(CELL, "floor", &models, &slews_and_loads(), tolerances)?;
     let first = Purpose::Characterisation.seed(0)?;
     let mut values: BTreeMap<(usize, TableKind), Vec<f64>> = BTreeMap::new();
     let start = Instant::now();
@@ -273,9 +271,9 @@ pub fn run_samples(session: &mut Session, options: &Options, tolerances: &Tolera
 }
 
 /// Runs the zero-mismatch deck at its step and again at half the step.
-pub fn rerun(session: &mut Session, options: &Options, tolerances: &Tolerances) -> Result<Reruns> {
-    let models = section_text(options, false)?;
-    let (deck, points) = timing_deck_with(options, CELL, "floor", &models, &slews_and_loads(), tolerances)?;
+pub fn rerun(session: &mut Session, prepared: &Prepared, tolerances: &Tolerances) -> Result<Reruns> {
+    let models = section_text(prepared, false)?;
+    let (deck, points) = prepared.timing_deck(CELL, "floor", &models, &slews_and_loads(), tolerances)?;
     let halved: Vec<Point> = points
         .iter()
         .map(|point| {
@@ -346,10 +344,10 @@ impl FloorReport {
 }
 
 /// The floor at `tolerances` from `count` samples, each sample and rerun in this session.
-pub fn measure(session: &mut Session, options: &Options, tolerances: &Tolerances, count: usize) -> Result<FloorReport> {
-    let samples = run_samples(session, options, tolerances, count)?;
-    let reruns = rerun(session, options, tolerances)?;
-    let nominal = if *tolerances == Tolerances::NOMINAL { None } else { Some(rerun(session, options, &Tolerances::NOMINAL)?) };
+pub fn measure(session: &mut Session, prepared: &Prepared, tolerances: &Tolerances, count: usize) -> Result<FloorReport> {
+    let samples = run_samples(session, prepared, tolerances, count)?;
+    let reruns = rerun(session, prepared, tolerances)?;
+    let nominal = if *tolerances == Tolerances::NOMINAL { None } else { Some(rerun(session, prepared, &Tolerances::NOMINAL)?) };
     FloorReport::new(&samples, &reruns, nominal.as_ref().unwrap_or(&reruns))
 }
 

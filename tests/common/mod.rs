@@ -2,7 +2,7 @@
 
 use std::path::PathBuf;
 
-use invarro::characterise::Options;
+use invarro::characterise::{Options, Prepared, prepare};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -36,5 +36,11 @@ pub fn options(name: &str) -> Options {
         exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
         jobs: 1,
         cache: root().join(format!("build/test/{name}/cache")),
+        out: None,
     }
+}
+
+/// The moved cell list read and its netlists extracted, for tests that build their own decks.
+pub fn prepared(name: &str) -> Prepared {
+    prepare(&options(name)).expect("the moved sample list prepares")
 }

@@ -1,0 +1,155 @@
+mod plan;
+mod report;
+mod simulate;
+mod tables;
+
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::path::PathBuf;
+
+use anyhow::{Context, Result};
+
+use crate::arcs::Description;
+use crate::arcs::constraint::ConstraintSpec;
+use crate::arcs::refine::Grid;
+use crate::arcs::stimulus::{self, LeakageState, Stimulus, TimingSpec};
+use crate::jobs::JobResult;
+use crate::jobs::search::SearchResult;
+use crate::kit::header::Header;
+use crate::kit::netlist::Subckt;
+use crate::measure::{Edge, Thresholds};
+
+pub use plan::{KitPaths, Prepared, Tolerances, TrialDeck, prepare};
+
+pub struct Options {
+    pub cell_list: PathBuf,
+    pub root: PathBuf,
+    pub pdk_root: PathBuf,
+    pub exe: PathBuf,
+    pub jobs: usize,
+    pub cache: PathBuf,
+    /// Folder for the library, the report and the extraction in place of the list's `out`, so
+    /// that a study (the kit report, the solver floor) leaves the list's own run alone.
+    pub out: Option<PathBuf>,
+}
+
+#[derive(Debug)]
+pub struct Outcome {
+    pub library: PathBuf,
+    /// SHA-256 of the library text as this run wrote it.
+    pub library_digest: String,
+    pub report: PathBuf,
+    pub left_out: Vec<(String, String)>,
+    pub transients: usize,
+    pub simulated_jobs: usize,
+    pub cached_jobs: usize,
+}
+
+/// Plans the jobs, simulates them, builds the tables round by round until no interval misses, and
+/// writes the library and its report.
+pub fn run(options: &Options) -> Result<Outcome> {
+    let mut prepared = prepare(options)?;
+    let mut simulator = simulate::Simulator::start(options, &prepared)?;
+    for round in 0.. {
+        let jobs = plan::round(&mut prepared, round)?;
+        if jobs.is_empty() {
+            break;
+        }
+        let outcomes = simulator.run(round, &jobs, &prepared.list, options)?;
+        simulate::store(&mut prepared.cells, &jobs, outcomes, &prepared.setting)?;
+        tables::refine(&mut prepared.cells, &prepared.setting, round, prepared.list.refine_rounds);
+    }
+    let built = tables::build(&prepared.cells, &prepared.setting);
+    report::write(options, &prepared, built, &simulator.counts)
+}
+
+/// One cell through the run: its decks, its grid as refined so far and every result.
+struct CellRun {
+    description: Description,
+    subckt: Subckt,
+    area: f64,
+    timings: Vec<TimingSpec>,
+    outputs: Vec<String>,
+    grid: Grid,
+    timing_deck: String,
+    capacitance_decks: Vec<(String, String, Stimulus)>,
+    capacitance_load: f64,
+    /// Constraint tables with the kit's template and grid, their searches and results.
+    constraints: Vec<(ConstraintSpec, KitGrid)>,
+    constraint_deck: String,
+    found: BTreeMap<(usize, usize, usize), SearchResult>,
+    /// Output power tables: timing index, output edge and the kit's grid.
+    output_power: Vec<(usize, Edge, KitGrid)>,
+    /// Input power: pin, its kit grids for rise and fall, and the energies found at each slew.
+    input_power: Vec<(String, KitGrid, KitGrid)>,
+    input_energy: BTreeMap<String, JobResult>,
+    leakage_states: Vec<LeakageState>,
+    leakage_deck: String,
+    leakage: Vec<f64>,
+    saves: Vec<String>,
+    values: HashMap<(u64, u64), Vec<Vec<f64>>>,
+    checked: BTreeSet<(u64, u64, u64, u64)>,
+    capacitance: BTreeMap<String, [f64; 2]>,
+    misses_left: Vec<String>,
+    rounds: usize,
+    transients: usize,
+    failure: Option<String>,
+    done: bool,
+}
+
+impl CellRun {
+    fn active(&self) -> bool {
+        !self.done && self.failure.is_none()
+    }
+}
+
+struct Setting {
+    header: Header,
+    thresholds: Thresholds,
+    vdd: f64,
+}
+
+impl Setting {
+    fn stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
+        stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load, true)
+    }
+
+    /// The same transient without energy windows, for sample decks, which write no power.
+    fn sample_stimulus(&self, cell: &CellRun, slew: f64, load: f64) -> Stimulus {
+        stimulus::timing_stimulus(&cell.description, &self.thresholds, slew, load, false)
+    }
+}
+
+/// Template and index of a kit table that we fill with our own values.
+#[derive(Debug, Clone, PartialEq)]
+struct KitGrid {
+    template: String,
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+}
+
+fn bits(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+/// The grid value that a kit index value names: the kit writes the same slews and loads with
+/// other roundings in its power tables (0.0230505800 and 0.0230506000).
+fn on_grid(axis: &[f64], value: f64) -> Result<f64> {
+    axis.iter()
+        .copied()
+        .find(|&x| (x - value).abs() <= 1e-4 * value.abs().max(1e-9))
+        .with_context(|| format!("{value} is not a point of the grid {axis:?}"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn kit_index_values_find_their_grid_point() {
+        let axis = [0.0005, 0.0013351700, 0.0035653300];
+        assert_eq!(on_grid(&axis, 0.0013351650).unwrap(), 0.0013351700);
+        assert_eq!(on_grid(&axis, 0.0005).unwrap(), 0.0005);
+        assert!(on_grid(&axis, 0.0014).is_err());
+        assert!(on_grid(&axis, f64::NAN).is_err());
+    }
+}

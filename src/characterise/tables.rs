@@ -1,0 +1,425 @@
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail};
+
+use super::{CellRun, KitGrid, Setting, bits, on_grid};
+use crate::arcs::refine::{Grid, Interval, misses, slowest};
+use crate::arcs::stimulus::{self, Target};
+use crate::jobs::JobResult;
+use crate::kit::netlist::Subckt;
+use crate::liberty::model::{Cell, Direction, Ff, InternalPower, Leakage, PgPin, Pin, Table, TableKind, TemplateTable, Timing};
+use crate::measure::Edge;
+use crate::measure::constraint::{BAND, largest};
+
+/// Cells whose tables were built, those left out with the reason, and which side state won where.
+pub(super) struct Built {
+    pub cells: Vec<Cell>,
+    pub left_out: Vec<(String, String)>,
+    pub states: Vec<String>,
+}
+
+/// Checks the interval centres of each active cell after a round, and splits the intervals that
+/// miss, until the list's rounds are spent.
+pub(super) fn refine(cells: &mut [CellRun], setting: &Setting, round: usize, rounds: usize) {
+    for cell in cells.iter_mut().filter(|cell| cell.active()) {
+        cell.rounds = round + 1;
+        match check_intervals(cell, setting) {
+            Err(error) => {
+                cell.failure = Some(format!("{error:#}"));
+            }
+            Ok(marks) if marks.is_empty() => cell.done = true,
+            Ok(marks) if round >= rounds => {
+                cell.misses_left = marks.iter().map(|m| describe_interval(&cell.grid, m)).collect();
+                cell.done = true;
+            }
+            Ok(marks) => {
+                let intervals: Vec<Interval> = marks.iter().map(|m| m.0).collect();
+                cell.grid = cell.grid.split(&intervals);
+            }
+        }
+    }
+}
+
+/// The Liberty cell of every cell that has all its results, and the reason for each that has not.
+pub(super) fn build(cells: &[CellRun], setting: &Setting) -> Built {
+    let mut built = Built { cells: Vec::new(), left_out: Vec::new(), states: Vec::new() };
+    for cell in cells {
+        let result = match &cell.failure {
+            Some(reason) => Err(anyhow::anyhow!("{reason}")),
+            None => build_cell(cell, setting),
+        };
+        match result {
+            Ok((liberty_cell, winners)) => {
+                for ((table, state), count) in winners {
+                    built.states.push(format!("{} {table}: {state} slowest at {count} points", liberty_cell.name));
+                }
+                built.cells.push(liberty_cell);
+            }
+            Err(error) => built.left_out.push((cell.description.name.clone(), format!("{error:#}"))),
+        }
+    }
+    built
+}
+
+type Mark = (Interval, String);
+
+fn describe_interval(grid: &Grid, mark: &Mark) -> String {
+    let (s0, s1, l0, l1) = grid.corners(mark.0);
+    format!("slew {s0}..{s1} ns, load {l0}..{l1} pF: {}", mark.1)
+}
+
+/// Intervals whose centre misses interpolation on any table of the cell.
+fn check_intervals(cell: &mut CellRun, setting: &Setting) -> Result<Vec<Mark>> {
+    let mut marks = Vec::new();
+    'interval: for interval in cell.grid.intervals() {
+        let (s0, s1, l0, l1) = cell.grid.corners(interval);
+        let id = (s0.to_bits(), s1.to_bits(), l0.to_bits(), l1.to_bits());
+        if !cell.checked.insert(id) {
+            continue;
+        }
+        let (sc, lc) = cell.grid.center(interval);
+        let stimulus = setting.stimulus(cell, sc, lc);
+        for (position, (_, target)) in stimulus.measures.iter().enumerate() {
+            let Target::Timing { timing, delay, transition, .. } = target else { continue };
+            for (slot, kind) in [(0, *delay), (1, *transition)] {
+                let value = |s: f64, l: f64| -> Result<f64> {
+                    let values = cell.values.get(&bits(s, l)).context("a grid point was not simulated")?;
+                    Ok(values[position][slot] * 1e9)
+                };
+                let corners = [value(s0, l0)?, value(s0, l1)?, value(s1, l0)?, value(s1, l1)?];
+                let center = value(sc, lc)?;
+                if misses(corners, center) {
+                    let spec = &cell.timings[*timing];
+                    let mean = corners.iter().sum::<f64>() / 4.0;
+                    let what = format!("{} to {} {}: {mean:.5} ns interpolated, {center:.5} ns simulated", spec.related_pin, spec.pin, kind.liberty_name());
+                    marks.push((interval, what));
+                    continue 'interval;
+                }
+            }
+        }
+    }
+    Ok(marks)
+}
+
+/// Supply energy of a window less the cell's leakage over it, in joules. ngspice counts a
+/// source's current positive into its + terminal, so a delivering supply reads negative.
+fn supply_energy(charge: f64, window: (f64, f64), vdd: f64, leakage_watts: f64) -> f64 {
+    -charge * vdd - leakage_watts * (window.1 - window.0)
+}
+
+fn window(measure: &crate::jobs::Measure) -> Result<(f64, f64)> {
+    match measure {
+        crate::jobs::Measure::Charge { from, to, .. } | crate::jobs::Measure::Span { from, to, .. } => Ok((*from, *to)),
+        _ => bail!("no window on this measure"),
+    }
+}
+
+impl CellRun {
+    /// Mean leakage of the measured states, in watts.
+    fn leakage_watts(&self) -> Result<f64> {
+        if self.leakage.is_empty() || self.leakage.iter().any(|v| !v.is_finite()) {
+            bail!("{}: energy needs the leakage, which was not measured", self.description.name);
+        }
+        Ok(self.leakage.iter().sum::<f64>() / self.leakage.len() as f64 * 1e-9)
+    }
+}
+
+/// Input energies of one pin at each slew, in pJ. Needs the cell's leakage.
+fn input_energies(cell: &CellRun, pin: &str, result: &JobResult, setting: &Setting) -> Result<Vec<[f64; 2]>> {
+    let (_, grid, _) = cell.input_power.iter().find(|(p, _, _)| p == pin).context("input power grid")?;
+    let description = cell.description.capacitances.iter().find(|c| c.pin == pin).context("capacitance entry")?;
+    let leakage = cell.leakage_watts()?;
+    let mut energies = Vec::new();
+    for (&slew, values) in grid.index_1.iter().zip(&result.points) {
+        let stimulus = stimulus::capacitance_stimulus(&cell.description, &setting.thresholds, description, slew, cell.capacitance_load);
+        let mut pair = [f64::NAN; 2];
+        for ((measure, target), values) in stimulus.measures.iter().zip(values) {
+            match target {
+                Target::InputEnergy { edge } => {
+                    let slot = if *edge == Edge::Rise { 0 } else { 1 };
+                    pair[slot] = supply_energy(values[0], window(measure)?, setting.vdd, leakage) * 1e12;
+                }
+                Target::Still { output } => {
+                    if values[1] - values[0] > BAND * setting.vdd {
+                        bail!("{output} moved from {:.3} to {:.3} V while {pin} toggled at {slew} ns, so the toggles are no input power", values[0], values[1]);
+                    }
+                }
+                _ => {}
+            }
+        }
+        if pair.iter().any(|e| !e.is_finite()) {
+            bail!("{pin} at {slew} ns has no rise or fall energy");
+        }
+        energies.push(pair);
+    }
+    if energies.len() != grid.index_1.len() {
+        bail!("{pin}: {} slews but {} results", grid.index_1.len(), energies.len());
+    }
+    Ok(energies)
+}
+
+/// Internal power of each output arc on the kit's grid: the larger energy of its side states at
+/// each point, less the load's C V^2 where the output rises and the supply charges the load.
+fn output_power(cell: &CellRun, setting: &Setting) -> Result<BTreeMap<usize, InternalPower>> {
+    let mut groups: BTreeMap<usize, InternalPower> = BTreeMap::new();
+    let leakage = cell.leakage_watts()?;
+    for (timing, edge, grid) in &cell.output_power {
+        let mut values = Vec::new();
+        let (mut slews, mut loads) = (Vec::new(), Vec::new());
+        for &kit_slew in &grid.index_1 {
+            slews.push(on_grid(&cell.grid.slews, kit_slew)?);
+        }
+        for &kit_load in &grid.index_2 {
+            loads.push(on_grid(&cell.grid.loads, kit_load)?);
+        }
+        for &slew in &slews {
+            for &load in &loads {
+                let point = cell.values.get(&bits(slew, load)).context("a power grid point was not simulated")?;
+                let stimulus = setting.stimulus(cell, slew, load);
+                let mut candidates = Vec::new();
+                for ((measure, target), values) in stimulus.measures.iter().zip(point) {
+                    let Target::Energy { timing: t, edge: e, state } = target else { continue };
+                    if t != timing || e != edge {
+                        continue;
+                    }
+                    let mut energy = supply_energy(values[0], window(measure)?, setting.vdd, leakage);
+                    if *edge == Edge::Rise {
+                        energy -= load * 1e-12 * setting.vdd * setting.vdd;
+                    }
+                    candidates.push((state.clone(), energy * 1e12));
+                }
+                values.push(largest(&candidates).context("output energy")?.1);
+            }
+        }
+        let table = TemplateTable { template: grid.template.clone(), index_1: slews, index_2: loads, values };
+        let spec = &cell.timings[*timing];
+        let group = groups.entry(*timing).or_insert_with(|| InternalPower {
+            related_pin: Some(spec.related_pin.clone()),
+            when: None,
+            rise_power: None,
+            fall_power: None,
+        });
+        match edge {
+            Edge::Rise => group.rise_power = Some(table),
+            Edge::Fall => group.fall_power = Some(table),
+        }
+    }
+    Ok(groups)
+}
+
+/// Constraint timing groups of one pin, in the order of the cell's constraints.
+fn constraint_timings(cell: &CellRun, pin: &str) -> Result<Vec<Timing>> {
+    let mut timings: Vec<Timing> = Vec::new();
+    for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
+        if spec.pin != pin {
+            continue;
+        }
+        let columns = grid.index_2.len().max(1);
+        let mut values = Vec::new();
+        for row in 0..grid.index_1.len() {
+            for column in 0..columns {
+                let found = cell.found.get(&(number, row, column)).with_context(|| format!("{} has no result at row {row}", spec.label()))?;
+                let value = found.value.with_context(|| format!("{}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+                values.push(value * 1e9);
+            }
+        }
+        let table = TemplateTable { template: grid.template.clone(), index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+        let existing = timings.iter_mut().find(|t| t.related_pin == spec.related_pin && t.timing_type.as_deref() == Some(spec.timing_type.as_str()));
+        match existing {
+            Some(timing) => timing.constraints.push((spec.kind, table)),
+            None => timings.push(Timing {
+                related_pin: spec.related_pin.clone(),
+                timing_type: Some(spec.timing_type.clone()),
+                timing_sense: None,
+                related_output_pin: spec.related_output_pin.clone(),
+                when: None,
+                sdf_cond: None,
+                tables: Vec::new(),
+                constraints: vec![(spec.kind, table)],
+            }),
+        }
+    }
+    Ok(timings)
+}
+
+/// The cell as Liberty holds it, and for each table built from several side states the number of
+/// points that each state won.
+fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, BTreeMap<(String, String), usize>)> {
+    let description = &cell.description;
+    let grid = &cell.grid;
+
+    // every table of every timing, the slowest side state at each point
+    let mut tables: Vec<BTreeMap<TableKind, Table>> = vec![BTreeMap::new(); cell.timings.len()];
+    let mut candidates: BTreeMap<(usize, TableKind), Vec<Vec<Vec<(String, f64)>>>> = BTreeMap::new();
+    for (i, &slew) in grid.slews.iter().enumerate() {
+        for (j, &load) in grid.loads.iter().enumerate() {
+            let values = cell.values.get(&bits(slew, load)).context("a grid point has no result")?;
+            let stimulus = setting.stimulus(cell, slew, load);
+            for (position, (_, target)) in stimulus.measures.iter().enumerate() {
+                let Target::Timing { timing, delay, transition, state } = target else { continue };
+                for (slot, kind) in [(0, *delay), (1, *transition)] {
+                    let entry = candidates
+                        .entry((*timing, kind))
+                        .or_insert_with(|| vec![vec![Vec::new(); grid.loads.len()]; grid.slews.len()]);
+                    entry[i][j].push((state.clone(), values[position][slot] * 1e9));
+                }
+            }
+        }
+    }
+    let mut winners = BTreeMap::new();
+    for ((timing, kind), points) in candidates {
+        let mut values = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
+        for (i, row) in points.iter().enumerate() {
+            for (j, states) in row.iter().enumerate() {
+                let (state, value) = slowest(states)?;
+                values[i][j] = *value;
+                if states.len() > 1 {
+                    let spec = &cell.timings[timing];
+                    let name = format!("{} to {} {}", spec.related_pin, spec.pin, kind.liberty_name());
+                    *winners.entry((name, state.clone())).or_insert(0usize) += 1;
+                }
+            }
+        }
+        let table = Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values };
+        table.check_shape()?;
+        if matches!(kind, TableKind::RiseTransition | TableKind::FallTransition) && table.values.iter().flatten().any(|&v| !(v > 0.0)) {
+            bail!("{}: a {} entry is not positive", description.name, kind.liberty_name());
+        }
+        tables[timing].insert(kind, table);
+    }
+
+    // pins
+    let output_groups = output_power(cell, setting)?;
+    let mut pins = Vec::new();
+    for pin in &description.pins {
+        let direction = if pin.direction == "input" { Direction::Input } else { Direction::Output };
+        let (capacitance, rise, fall) = match (direction, cell.capacitance.get(&pin.name)) {
+            (Direction::Input, Some([rise, fall])) => (Some(0.5 * (rise + fall)), Some(*rise), Some(*fall)),
+            (Direction::Input, None) => bail!("{}: input {} has no capacitance", description.name, pin.name),
+            _ => (None, None, None),
+        };
+        let mut timing = Vec::new();
+        for (spec, kinds) in cell.timings.iter().zip(&tables) {
+            if spec.pin != pin.name {
+                continue;
+            }
+            let mut written = Vec::new();
+            for kind in &spec.kinds {
+                let table = kinds.get(kind).with_context(|| format!("{}: no {} table", description.name, kind.liberty_name()))?;
+                written.push((*kind, table.clone()));
+            }
+            timing.push(Timing {
+                related_pin: spec.related_pin.clone(),
+                timing_type: spec.timing_type.clone(),
+                timing_sense: Some(spec.timing_sense.clone()),
+                related_output_pin: None,
+                when: None,
+                sdf_cond: None,
+                tables: written,
+                constraints: Vec::new(),
+            });
+        }
+        timing.extend(constraint_timings(cell, &pin.name)?);
+        let mut internal_power = Vec::new();
+        if let Some(result) = cell.input_energy.get(&pin.name) {
+            let energies = input_energies(cell, &pin.name, result, setting)?;
+            let (_, rise, fall) = cell.input_power.iter().find(|(p, _, _)| p == &pin.name).context("input power grid")?;
+            let table = |grid: &KitGrid, slot: usize| TemplateTable {
+                template: grid.template.clone(),
+                index_1: grid.index_1.clone(),
+                index_2: Vec::new(),
+                values: energies.iter().map(|pair| pair[slot]).collect(),
+            };
+            internal_power.push(InternalPower { related_pin: None, when: None, rise_power: Some(table(rise, 0)), fall_power: Some(table(fall, 1)) });
+        } else if cell.input_power.iter().any(|(p, _, _)| p == &pin.name) {
+            bail!("{}: input {} has no internal energy", description.name, pin.name);
+        }
+        for (timing_index, group) in &output_groups {
+            if cell.timings[*timing_index].pin == pin.name {
+                internal_power.push(group.clone());
+            }
+        }
+        let largest_transition = timing
+            .iter()
+            .flat_map(|t| t.tables.iter())
+            .filter(|(k, _)| matches!(k, TableKind::RiseTransition | TableKind::FallTransition))
+            .flat_map(|(_, t)| t.values.iter().flatten().copied())
+            .fold(0.0f64, f64::max);
+        pins.push(Pin {
+            name: pin.name.clone(),
+            direction,
+            function: pin.function.clone(),
+            clock: pin.clock,
+            capacitance,
+            rise_capacitance: rise,
+            fall_capacitance: fall,
+            max_transition: Some(if direction == Direction::Input { setting.header.default_max_transition } else { largest_transition }),
+            max_capacitance: (direction == Direction::Output).then(|| *grid.loads.last().expect("grid has loads")),
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            timing,
+            internal_power,
+        });
+    }
+
+    let ff = description.ff.as_ref().map(|ff| Ff {
+        state: "IQ".into(),
+        state_inverted: "IQ_N".into(),
+        clocked_on: ff.clocked_on.clone(),
+        next_state: ff.next_state.clone(),
+        clear: ff.clear.clone(),
+        preset: ff.preset.clone(),
+    });
+    if cell.leakage.len() != cell.leakage_states.len() || cell.leakage.is_empty() || cell.leakage.iter().any(|v| !v.is_finite()) {
+        bail!("{}: leakage was not measured in every state", description.name);
+    }
+    let leakage: Vec<Leakage> = cell.leakage_states.iter().zip(&cell.leakage).map(|(state, &value)| Leakage { when: state.when.clone(), value }).collect();
+    let cell_leakage_power = Some(cell.leakage.iter().sum::<f64>() / cell.leakage.len() as f64);
+    let cell = Cell {
+        name: description.name.clone(),
+        area: cell.area,
+        pg_pins: pg_pins(&cell.subckt),
+        ff,
+        pins,
+        leakage,
+        cell_leakage_power,
+        comments: description.absent.iter().map(|a| format!("Not characterised yet: {a}")).collect(),
+    };
+    Ok((cell, winners))
+}
+
+fn pg_pins(subckt: &Subckt) -> Vec<PgPin> {
+    let mut pins = Vec::new();
+    for port in &subckt.ports {
+        let (pg_type, related, physical) = match port.as_str() {
+            "VGND" => ("primary_ground", Some("VNB"), None),
+            "VNB" => ("pwell", None, Some("device_layer")),
+            "VPB" => ("nwell", None, Some("device_layer")),
+            "VPWR" => ("primary_power", Some("VPB"), None),
+            _ => continue,
+        };
+        pins.push(PgPin {
+            name: port.clone(),
+            pg_type: pg_type.into(),
+            voltage_name: port.clone(),
+            related_bias_pin: related.map(str::to_string),
+            physical_connection: physical.map(str::to_string),
+        });
+    }
+    pins.sort_by(|a, b| a.name.cmp(&b.name));
+    pins
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn energy_is_the_delivered_charge_less_leakage() {
+        // 10 fC delivered at 1.8 V over 1 ns, 1 nW of leakage: 18 fJ less 1e-18 J
+        let energy = supply_energy(-10e-15, (1e-9, 2e-9), 1.8, 1e-9);
+        assert!((energy - (18e-15 - 1e-18)).abs() < 1e-24, "{energy:e}");
+        // charge flowing into the supply reads as negative energy
+        assert!(supply_energy(10e-15, (1e-9, 2e-9), 1.8, 0.0) < 0.0);
+    }
+}
