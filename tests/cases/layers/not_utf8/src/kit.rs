@@ -1,0 +1,2 @@
+use crate::deck;
+// ÿş
