@@ -22,17 +22,25 @@ The list also names the signoff configuration that judges the library (`signoff 
 "signoff/sample.toml"`). Signoff's arcs check compares our tables with its own ngspice runs, so it
 must simulate the same netlist. Before anything is simulated, the run reads from that configuration
 (includes followed, a cell's `[[cell]]` entry before `[library]`) which netlist signoff simulates
-for each cell, and stops when it is not the list's. `signoff/sample.toml` sets `parasitics = "c"`
-for that reason. A configuration that simulates a schematic or an RC extraction is refused, since
+for each cell, and stops when it is not the list's. The locked limits that `signoff/sample.toml`
+includes set `parasitics = "c"`, and the configuration sets no netlist of its own. An including file
+cannot take that key away, so a plain list against `signoff/sample.toml` is refused, and the plain
+test configuration `tests/cases/signoff/sample_plain.toml` states the corner itself instead of
+including the locked file. A configuration that simulates a schematic or an RC extraction is refused, since
 we characterise neither. For a path of our own the configuration sets the same path as `netlist`.
 Signoff's help does not say which bar that key gets. In the one run made with it
 (`signoff run --only reference` on 2026-12-20, with `netlist` naming the extracted files of the
 sample) signoff applied `reference_extracted_pct`, and the run report names that limit.
 
-For `"extracted"`, the run empties `OUT/extracted`, runs `signoff extract CONFIG CELLS --to
-OUT/extracted --out OUT/extract` with `PDK_ROOT` set to the run's kit, and reads
-`OUT/extracted/CELL.spice`. Extraction takes a few seconds, so every run extracts afresh and no
-netlist is committed. A netlist must hold the cell's subcircuit with the kit's port order and, for an
+For `"extracted"`, each run extracts once. It runs `signoff extract CONFIG CELLS --to
+OUT/extract/RUN/netlists --out OUT/extract/RUN/logs` with `PDK_ROOT` set to the run's kit, where RUN
+is named by the process and a count, and reads the netlists from there. Once every cell is read,
+the folder is moved to `OUT/extracted` whole, so a reader of that folder never finds a half-written
+netlist, and `OUT/extract/RUN` is removed. Two runs of one list in one project root therefore
+neither race on `signoff extract`'s folders nor read each other's files. The decks of the studies
+(the kit report, the solver floor, the benchmark) come from the same preparation with a folder of
+their own in place of `OUT` (`build/kit_report`, `build/benchmark`). Extraction takes a few
+seconds, so every run extracts afresh and no netlist is committed. A netlist must hold the cell's subcircuit with the kit's port order and, for an
 extraction, at least one capacitor. A missing `signoff`, a failed extraction, a missing netlist, a
 port list that differs from the kit's or an extraction without capacitors stops the run with the
 cell named, and no library is written. Magic renames the nets inside a cell (`x1/n` becomes
