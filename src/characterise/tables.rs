@@ -242,13 +242,14 @@ fn constraint_timings(cell: &CellRun, pin: &str) -> Result<Vec<Timing>> {
     Ok(timings)
 }
 
-/// The cell as Liberty holds it, and for each table built from several side states the number of
-/// points that each state won.
-fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, BTreeMap<(String, String), usize>)> {
+/// Number of points that each side state won, by table name and state.
+type Winners = BTreeMap<(String, String), usize>;
+
+/// Every table of every timing, with the slowest side state at each point, and the points that
+/// each state won where a table has several.
+fn slowest_tables(cell: &CellRun, setting: &Setting) -> Result<(Vec<BTreeMap<TableKind, Table>>, Winners)> {
     let description = &cell.description;
     let grid = &cell.grid;
-
-    // every table of every timing, the slowest side state at each point
     let mut tables: Vec<BTreeMap<TableKind, Table>> = vec![BTreeMap::new(); cell.timings.len()];
     let mut candidates: BTreeMap<(usize, TableKind), Vec<Vec<Vec<(String, f64)>>>> = BTreeMap::new();
     for (i, &slew) in grid.slews.iter().enumerate() {
@@ -287,6 +288,15 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, BTreeMap<(Stri
         }
         tables[timing].insert(kind, table);
     }
+    Ok((tables, winners))
+}
+
+/// The cell as Liberty holds it, and for each table built from several side states the number of
+/// points that each state won.
+fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
+    let description = &cell.description;
+    let grid = &cell.grid;
+    let (tables, winners) = slowest_tables(cell, setting)?;
 
     // pins
     let output_groups = output_power(cell, setting)?;
