@@ -261,3 +261,58 @@ each is fixed in the product.
      - serious
      - Leakage decks run with gmin 1e-15 S.
      - ``doc/probes/leakage_settling.sh``; ``tests/second_computations.rs``.
+
+Cases found while repairing the layout and the run folders
+-----------------------------------------------------------
+
+Each case was found while the modules were moved and the run folders repaired, by reading the
+code or by the run named beside it, and each is fixed in the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Two characterise runs of one list in one project root extract into the same folders.
+       ``signoff extract`` refuses the second (``another run is using build/test/inv_1/extract``),
+       and a run that gets past it can read a netlist that the other is rewriting. With the code
+       of f65e2ee, 3 of 6 runs failed in three rounds of two runs started together.
+     - serious
+     - Each run extracts once, into ``OUT/extract/RUN``, reads its netlists there, and moves them
+       to ``OUT/extracted`` whole when every cell is read. The library and the report are
+       written under another name and renamed into place.
+     - ``tests/characterise.rs`` (``runs_of_one_list_started_together``: two runs started
+       together write the library of a run alone, byte for byte);
+       ``doc/probes/extraction_race.sh`` (0 of 6 runs fail at 37cbfda).
+   * - 2
+     - The kit report, the solver floor and each constraint trial deck of the second
+       computations extracted into the cell list's ``OUT/extracted``, so a kit report beside a
+       characterise run of the sample rewrote the netlists that it was reading.
+     - serious
+     - One preparation serves every deck of a run, and the studies prepare into a folder of
+       their own (``build/kit_report``, ``build/benchmark``).
+     - ``runs_of_one_list_started_together`` (three kit report preparations during the two runs
+       write only their own folder); ``invarro kit-report`` rerun at 37cbfda gave the committed
+       report's text below its header.
+   * - 3
+     - Every run started its workers in ``build/run/worker-N``, so two runs shared worker folders
+       and each truncated the other's ``worker.log``.
+     - minor
+     - Each run's workers live in ``build/run/RUN``, removed when the run ends.
+     - ``runs_of_one_list_started_together`` (no run folder of the test's process is left).
+   * - 4
+     - A configuration that includes the locked limits can no longer name the plain netlist,
+       because the limits set ``parasitics = "c"`` and signoff refuses an included key set
+       again (``library.parasitics is already set, to another value, by an included file``).
+       The plain test configuration included them, so it now simulated the extracted netlist.
+     - moderate
+     - ``signoff/sample.toml`` takes ``parasitics`` from the locked limits alone, and the plain
+       test configuration states the corner itself.
+     - ``tests/characterise.rs`` (``plain_list_pairs_with_a_plain_configuration``: a plain list
+       against ``signoff/sample.toml`` is refused); ``kit::extract`` unit test of a key that only
+       the included file sets.
