@@ -10,4 +10,5 @@ pub mod measure;
 pub mod deck;
 pub mod kit;
 pub mod ngspice;
+pub mod scratch;
 pub mod stats;

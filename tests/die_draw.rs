@@ -3,6 +3,7 @@ use std::time::Instant;
 
 use invarro::variation::global::DieDraw;
 use invarro::ngspice::Session;
+use invarro::scratch::ScratchFolder;
 
 fn correlation(x: &[f64], y: &[f64]) -> f64 {
     let n = x.len() as f64;
@@ -19,8 +20,8 @@ fn two_devices_share_one_die_draw() {
     let pdk = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
     let library = pdk.join("sky130A/libs.tech/combined/sky130.lib.spice");
     let draw = DieDraw::read(&library).unwrap();
-    let folder = std::env::temp_dir().join(format!("invarro-die-draw-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
+    let folder = ScratchFolder::temporary("die-draw").unwrap();
+    let entries = || std::fs::read_dir(&folder).unwrap().count();
     let mut session = Session::new().unwrap();
 
     // two identical devices at Vgs = Vds = 0.9 V, each with its own drain source
@@ -53,6 +54,11 @@ fn two_devices_share_one_die_draw() {
         let drawn = sample.values.iter().find(|(name, _)| name == "sw_polycd").unwrap().1;
         assert!((read - drawn).abs() <= 1e-12 * drawn.abs(), "seed {seed}: ngspice read sw_polycd {read:e}, drawn {drawn:e}");
         polycd.push(drawn);
+
+        // the sample's copies go with it
+        assert_eq!(entries(), 1);
+        drop(sample);
+        assert_eq!(entries(), 0);
     }
 
     let n = first.len() as f64;

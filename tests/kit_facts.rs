@@ -80,6 +80,26 @@ fn die_level_draw_correlates_two_devices_and_mc_does_not() {
 }
 
 #[test]
+fn die_samples_leave_no_copies() {
+    let mut session = session();
+    let good = options(0, "die");
+    let mut unparsed = options(0, "die_unparsed");
+    unparsed.root = unparsed.root.join("tests/cases/unparsed_pair");
+    for options in [&good, &unparsed] {
+        let _ = std::fs::remove_dir_all(&options.work);
+    }
+
+    let draw = pair_draw(&mut session, &good, PairModels::Die { mismatch: false }, 4).unwrap();
+    assert_eq!(draw.outcome.as_ref().map(Vec::len), Ok(4));
+    assert_eq!(std::fs::read_dir(good.work.join("die")).unwrap().count(), 0);
+
+    let draw = pair_draw(&mut session, &unparsed, PairModels::Die { mismatch: false }, 4).unwrap();
+    let error = draw.outcome.unwrap_err();
+    assert!(error.contains("is not a valid resistor instance line"), "{error}");
+    assert_eq!(std::fs::read_dir(unparsed.work.join("die")).unwrap().count(), 0);
+}
+
+#[test]
 fn threshold_spread_refuses_a_missing_kit() {
     let mut session = session();
     let mut options = options(200, "nokit");

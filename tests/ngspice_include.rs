@@ -1,12 +1,11 @@
-use std::env;
 use std::fs;
 
 use invarro::ngspice::Session;
+use invarro::scratch::{ScratchFolder, run_tests_alone};
 
 #[test]
 fn nested_includes_reach_ngspice() {
-    let folder = env::temp_dir().join(format!("invarro-include-test-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&folder);
+    let folder = ScratchFolder::temporary("include-test").unwrap();
     fs::create_dir_all(folder.join("models/inner")).unwrap();
     fs::write(
         folder.join("models/outer.spice"),
@@ -53,6 +52,37 @@ fn nested_includes_reach_ngspice() {
     assert!(message.contains("Could not find include file"), "{message}");
     assert!(message.contains("models/inner/nokit.spice"), "{message}");
     assert!(!session.is_usable());
+}
 
-    fs::remove_dir_all(&folder).unwrap();
+#[test]
+#[ignore = "fails on purpose with ngspice started; a_test_run_leaves_no_folder_behind runs it"]
+fn fails_after_an_include() {
+    let folder = ScratchFolder::temporary("include-failing").unwrap();
+    fs::write(folder.join("values.spice"), ".param rbase=1k\n").unwrap();
+    println!("scratch folder {}", folder.display());
+
+    let mut session = Session::new().expect("ngspice starts");
+    let deck = format!(
+        "divider\n.include \"{}\"\nv1 a 0 2\nr1 a b {{rbase}}\nr2 b 0 {{rbase}}\n.end\n",
+        folder.join("values.spice").display()
+    );
+    session.load(&deck).expect("deck loads");
+    panic!("failing on purpose with a circuit loaded");
+}
+
+#[test]
+fn a_test_run_leaves_no_folder_behind() {
+    let temporary = ScratchFolder::temporary("child-tmp").unwrap();
+    let entries = || fs::read_dir(&temporary).unwrap().count();
+
+    let run = run_tests_alone(&["nested_includes_reach_ngspice"], false, &temporary).unwrap();
+    assert_eq!((run.passed, run.failed), (1, 0), "{}", run.output);
+    assert_eq!(entries(), 0, "{}", run.output);
+
+    let run = run_tests_alone(&["fails_after_an_include"], true, &temporary).unwrap();
+    assert_eq!((run.passed, run.failed), (0, 1), "{}", run.output);
+    assert!(run.output.contains("failing on purpose with a circuit loaded"), "{}", run.output);
+    let printed = run.output.lines().find_map(|line| line.split_once("scratch folder ").map(|(_, path)| path)).expect("the failing test names its folder");
+    assert!(printed.starts_with(&temporary.display().to_string()), "{printed}");
+    assert_eq!(entries(), 0, "{}", run.output);
 }

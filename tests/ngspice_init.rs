@@ -2,13 +2,13 @@ use std::env;
 use std::fs;
 
 use invarro::ngspice::Session;
+use invarro::scratch::ScratchFolder;
 
 const MARKER: &str = "invarro-spiceinit-was-read";
 
 #[test]
 fn init_ignores_spiceinit_and_reports_version() {
-    let folder = env::temp_dir().join(format!("invarro-spiceinit-test-{}", std::process::id()));
-    fs::create_dir_all(&folder).unwrap();
+    let folder = ScratchFolder::temporary("spiceinit-test").unwrap();
     fs::write(
         folder.join(".spiceinit"),
         format!("echo {MARKER}\nset ngbehavior=ps\n"),
@@ -21,7 +21,7 @@ fn init_ignores_spiceinit_and_reports_version() {
     assert!(!log.contains(MARKER), "ngspice read ./.spiceinit:\n{log}");
     assert_eq!(
         env::current_dir().unwrap(),
-        folder,
+        folder.path(),
         "working directory was not restored"
     );
 
@@ -43,6 +43,4 @@ fn init_ignores_spiceinit_and_reports_version() {
     let middle = session.vector("b").expect("node b");
     assert_eq!(middle.len(), 1);
     assert!((middle[0] - 1.0).abs() < 1e-9, "v(b) = {}", middle[0]);
-
-    fs::remove_dir_all(&folder).unwrap();
 }

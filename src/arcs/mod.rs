@@ -242,9 +242,8 @@ impl CellList {
 
 #[cfg(test)]
 mod tests {
-    use std::sync::atomic::{AtomicUsize, Ordering};
-
     use super::*;
+    use crate::scratch::ScratchFolder;
 
     const LIST: &str = r#"
 library = "invarro_test"
@@ -258,16 +257,11 @@ halvings = 24
 cells = ["sky130_fd_sc_hd__inv_1"]
 "#;
 
-    static NEXT: AtomicUsize = AtomicUsize::new(0);
-
     fn read(samples: &str) -> Result<CellList> {
-        let dir = std::env::temp_dir().join(format!("invarro-cell-list-{}", std::process::id()));
-        std::fs::create_dir_all(&dir)?;
-        let path = dir.join(format!("{}.toml", NEXT.fetch_add(1, Ordering::Relaxed)));
+        let dir = ScratchFolder::temporary("cell-list")?;
+        let path = dir.join("cells.toml");
         std::fs::write(&path, format!("{LIST}{samples}"))?;
-        let list = CellList::read(&path);
-        std::fs::remove_file(&path)?;
-        list
+        CellList::read(&path)
     }
 
     #[test]

@@ -155,8 +155,7 @@ mod tests {
 
     #[test]
     fn truncated_or_unfit_entry_is_not_used() {
-        let dir = std::env::temp_dir().join(format!("invarro-cache-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
+        let dir = crate::scratch::ScratchFolder::temporary("cache").unwrap();
         let cache = Cache::new(&dir).unwrap();
         let job = job();
         let key = key(&job, &context());

@@ -139,12 +139,10 @@ fn read_tables(path: &Path, root: &Path, cell: &str, tables: &mut Tables, depth:
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::scratch::ScratchFolder;
 
-    fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("invarro-extract-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
-        std::fs::create_dir_all(&dir).unwrap();
-        dir
+    fn scratch(name: &str) -> ScratchFolder {
+        ScratchFolder::temporary(&format!("extract-{name}")).unwrap()
     }
 
     #[test]

@@ -163,11 +163,11 @@ pub fn hex(bytes: &[u8]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::scratch::ScratchFolder;
 
-    fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("invarro-models-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
-        std::fs::create_dir_all(dir.join("sub")).unwrap();
+    fn scratch(name: &str) -> ScratchFolder {
+        let dir = ScratchFolder::temporary(&format!("models-{name}")).unwrap();
+        std::fs::create_dir(dir.join("sub")).unwrap();
         dir
     }
 

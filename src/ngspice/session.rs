@@ -14,6 +14,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::ffi;
 use crate::deck::include_target;
+use crate::scratch::ScratchFolder;
 
 const TAIL_LINES: usize = 20;
 const LOG_CAPACITY: usize = 20_000;
@@ -548,16 +549,14 @@ impl Session {
 
 fn with_empty_spiceinit<T>(init: impl FnOnce() -> T) -> Result<T> {
     let original = env::current_dir().context("reading the working directory")?;
-    let scratch = env::temp_dir().join(format!("invarro-ngspice-{}", std::process::id()));
-    fs::create_dir_all(&scratch).with_context(|| format!("creating {}", scratch.display()))?;
+    let scratch = ScratchFolder::temporary("ngspice")?;
     fs::write(scratch.join(".spiceinit"), "")
         .with_context(|| format!("writing {}/.spiceinit", scratch.display()))?;
 
     env::set_current_dir(&scratch).with_context(|| format!("entering {}", scratch.display()))?;
     let result = init();
-    let restored = env::set_current_dir(&original);
-    let _ = fs::remove_dir_all(&scratch);
-    restored.with_context(|| format!("returning to {}", original.display()))?;
+    env::set_current_dir(&original)
+        .with_context(|| format!("returning to {}", original.display()))?;
     Ok(result)
 }
 
@@ -711,10 +710,9 @@ pub fn resident_bytes() -> Result<u64> {
 mod tests {
     use super::*;
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder = env::temp_dir().join(format!("invarro-deck-{name}-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&folder);
-        fs::create_dir_all(folder.join("models")).unwrap();
+    fn scratch(name: &str) -> ScratchFolder {
+        let folder = ScratchFolder::temporary(&format!("deck-{name}")).unwrap();
+        fs::create_dir(folder.join("models")).unwrap();
         folder
     }
 
@@ -748,7 +746,6 @@ mod tests {
                 ".end"
             ]
         );
-        fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
@@ -778,7 +775,6 @@ mod tests {
                 ".end"
             ]
         );
-        fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

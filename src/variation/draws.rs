@@ -639,6 +639,7 @@ impl Subcircuit {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::scratch::ScratchFolder;
 
     fn plain(expression: &str, draw: f64) -> Result<f64> {
         let names = BTreeMap::from([("a".to_string(), 2.0), ("b_1".to_string(), 0.5)]);
@@ -654,11 +655,8 @@ mod tests {
         root.join("sky130A/libs.tech/combined/sky130.lib.spice")
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("invarro-variation-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
-        std::fs::create_dir_all(&dir).unwrap();
-        dir
+    fn scratch(name: &str) -> ScratchFolder {
+        ScratchFolder::temporary(&format!("variation-{name}")).unwrap()
     }
 
     #[test]

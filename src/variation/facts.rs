@@ -623,14 +623,14 @@ pub fn pair_draw(session: &mut Session, options: &FactsOptions, models: PairMode
     let outcome = match models {
         PairModels::Section(section) => {
             let deck = pair_deck(options, section, &ModelSection::read(&library, section)?.text())?;
-            pair_samples(session, &seeds, |_| Ok(deck.clone()))
+            pair_samples(session, &seeds, |_| Ok((deck.clone(), ())))
         }
         PairModels::Die { mismatch } => match DieDraw::read(&library) {
             Ok(die) => {
                 let folder = options.work.join("die");
                 pair_samples(session, &seeds, |seed| {
                     let sample = die.sample(seed, &folder, mismatch, false)?;
-                    pair_deck(options, &name, &sample.models)
+                    Ok((pair_deck(options, &name, &sample.models)?, sample))
                 })
             }
             Err(error) => Err(format!("the die-level draw cannot read the kit: {error:#}")),
@@ -733,12 +733,14 @@ fn literal_polycd(section: &ModelSection, value: &str, work: &Path) -> Result<St
     Ok(text)
 }
 
-fn pair_samples(session: &mut Session, seeds: &[u64], mut deck: impl FnMut(u64) -> Result<String>) -> std::result::Result<Vec<(f64, f64)>, String> {
+/// `deck` gives each seed's deck and what the deck reads from, such as the die sample whose
+/// copies it includes. That is kept until the seed's currents are read or have failed.
+fn pair_samples<T>(session: &mut Session, seeds: &[u64], mut deck: impl FnMut(u64) -> Result<(String, T)>) -> std::result::Result<Vec<(f64, f64)>, String> {
     seeds
         .iter()
         .map(|&seed| {
             deck(seed)
-                .and_then(|deck| pair_currents(session, &deck, seed, &[]))
+                .and_then(|(deck, _source)| pair_currents(session, &deck, seed, &[]))
                 .map_err(|error| format!("seed {seed}: {}", message(&error)))
         })
         .collect()

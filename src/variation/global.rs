@@ -5,6 +5,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use crate::deck::include_target;
 use crate::kit::models::ModelSection;
+use crate::scratch::ScratchFolder;
 use crate::variation::draws::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, resolve, statements};
 use crate::stats::random::Random;
 
@@ -41,11 +42,15 @@ pub struct ProcessParameter {
     span: usize,
 }
 
-#[derive(Debug, Clone, PartialEq)]
+/// The drawn values of one sample and the model text that loads them. The text includes copies
+/// in a folder of the sample's own, which is removed when the sample is dropped, so a deck with
+/// this text loads only while the sample lives.
+#[derive(Debug)]
 pub struct DieSample {
     pub seed: u64,
     pub values: Vec<(String, f64)>,
     pub models: String,
+    copies: ScratchFolder,
 }
 
 #[derive(Debug, Clone)]
@@ -68,6 +73,12 @@ struct Reading {
     assignments: BTreeMap<String, Assignment>,
     statements: Vec<(String, Vec<Statement>)>,
     parameters: Vec<ProcessParameter>,
+}
+
+impl DieSample {
+    pub fn folder(&self) -> &Path {
+        &self.copies
+    }
 }
 
 impl DieDraw {
@@ -158,18 +169,18 @@ impl DieDraw {
             .ok_or_else(|| anyhow!("section {SECTION} of {} draws no process parameter {name}", self.library.display()))
     }
 
-    /// Writes the copies into `folder` and returns the model text that a deck inlines: the
-    /// section's own .param lines with MC_PR_SWITCH at 0 (the draws are literal values now) and
-    /// MC_MM_SWITCH at 1 when `mismatch`, else 0, then the section's includes in their order,
-    /// each file with process draws replaced by its copy. With `special_nfet`, the
-    /// special_nfet_01v8 model and mismatch files that section tt includes follow.
+    /// Writes the copies into a folder of the sample's own inside `folder` and returns the model
+    /// text that a deck inlines: the section's own .param lines with MC_PR_SWITCH at 0 (the
+    /// draws are literal values now) and MC_MM_SWITCH at 1 when `mismatch`, else 0, then the
+    /// section's includes in their order, each file with process draws replaced by its copy.
+    /// With `special_nfet`, the special_nfet_01v8 model and mismatch files that section tt
+    /// includes follow.
     pub fn sample(&self, seed: u64, folder: &Path, mismatch: bool, special_nfet: bool) -> Result<DieSample> {
         let values = self.values(seed)?;
-        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let folder = folder.canonicalize().with_context(|| format!("cannot resolve {}", folder.display()))?;
+        let copies = ScratchFolder::inside(folder, &format!("seed{seed}"))?;
 
         // copies
-        let mut copies = BTreeMap::new();
+        let mut written = BTreeMap::new();
         for (index, file) in self.files.iter().enumerate() {
             let Some(text) = &file.text else { continue };
             let mut lines: Vec<String> = text.split('\n').map(str::to_string).collect();
@@ -185,16 +196,12 @@ impl DieDraw {
                 }
             }
             let stem = file.path.file_stem().and_then(|stem| stem.to_str()).unwrap_or("models");
-            let copy = folder.join(format!("{stem}.seed{seed}.spice"));
-            if copies.values().any(|earlier| earlier == &copy) {
+            let copy = copies.join(format!("{stem}.seed{seed}.spice"));
+            if written.values().any(|earlier| earlier == &copy) {
                 bail!("two files of section {SECTION} with process draws are named {stem}, and their copies would collide");
             }
-
-            // a worker that loads the same seed's copy never reads a half-written file
-            let partial = folder.join(format!("{stem}.seed{seed}.spice.{}", std::process::id()));
-            std::fs::write(&partial, lines.join("\n")).with_context(|| format!("cannot write {}", partial.display()))?;
-            std::fs::rename(&partial, &copy).with_context(|| format!("cannot write {}", copy.display()))?;
-            copies.insert(index, copy);
+            std::fs::write(&copy, lines.join("\n")).with_context(|| format!("cannot write {}", copy.display()))?;
+            written.insert(index, copy);
         }
 
         // model text
@@ -209,7 +216,7 @@ impl DieDraw {
                     format!(".param MC_MM_SWITCH={}", u8::from(mismatch))
                 }
                 SectionLine::Param { text, .. } => text.clone(),
-                SectionLine::Include(index) => match copies.get(index) {
+                SectionLine::Include(index) => match written.get(index) {
                     Some(copy) => format!(".include \"{}\"", copy.display()),
                     None => format!(".include \"{}\"", self.files[*index].path.display()),
                 },
@@ -223,7 +230,7 @@ impl DieDraw {
                 models.push_str(&format!(".include \"{}\"\n", path.display()));
             }
         }
-        Ok(DieSample { seed, values, models })
+        Ok(DieSample { seed, values, models, copies })
     }
 
     fn values(&self, seed: u64) -> Result<Vec<(String, f64)>> {
@@ -564,11 +571,8 @@ mod tests {
         kit().join("sky130.lib.spice")
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let dir = std::env::temp_dir().join(format!("invarro-global-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&dir);
-        std::fs::create_dir_all(&dir).unwrap();
-        dir
+    fn scratch(name: &str) -> ScratchFolder {
+        ScratchFolder::temporary(&format!("global-{name}")).unwrap()
     }
 
     fn close(value: f64, expected: f64) -> bool {
@@ -741,7 +745,9 @@ mod tests {
 
         let one = draw.sample(7, &first, false, false).unwrap();
         let again = draw.sample(7, &first, false, false).unwrap();
-        assert_eq!(one, again);
+        assert_eq!(one.values, again.values);
+        assert_eq!(contents(&one.models), contents(&again.models));
+        assert_ne!(one.folder(), again.folder());
         let elsewhere = draw.sample(7, &second, false, false).unwrap();
         assert_eq!(one.values, elsewhere.values);
         assert_eq!(contents(&one.models), contents(&elsewhere.models));
@@ -752,6 +758,36 @@ mod tests {
         let drawn = draw.parameters().iter().filter(|parameter| parameter.sigma > 0.0).count();
         assert_eq!(differing, drawn);
         assert_ne!(contents(&one.models), contents(&other.models));
+    }
+
+    #[test]
+    fn sample_folders_go_with_their_samples() {
+        let draw = DieDraw::read(&library()).unwrap();
+        let dir = scratch("folders");
+        let count = |folder: &Path| std::fs::read_dir(folder).unwrap().count();
+
+        // one folder a live sample, four copies in each
+        let samples: Vec<DieSample> = (0..3).chain([1]).map(|seed| draw.sample(seed, &dir, false, false).unwrap()).collect();
+        assert_eq!(count(&dir), 4);
+        for sample in &samples {
+            assert!(sample.folder().starts_with(dir.path()), "{}", sample.folder().display());
+            assert_eq!(count(sample.folder()), 4);
+            assert!(included(&sample.models).iter().all(|file| file.is_file()));
+        }
+        let folders: Vec<PathBuf> = samples.iter().map(|sample| sample.folder().to_path_buf()).collect();
+        drop(samples);
+        assert_eq!(count(&dir), 0);
+        assert!(folders.iter().all(|folder| !folder.exists()));
+
+        // a sample that fails after writing its copies leaves none
+        let plain = DieDraw::read(&scratch_library(&dir, &kit_parameters(), false)).unwrap();
+        let out = dir.join("out");
+        assert!(plain.sample(5, &out, false, true).is_err());
+        assert_eq!(count(&out), 0);
+        let kept = plain.sample(5, &out, false, false).unwrap();
+        assert_eq!(count(&out), 1);
+        drop(kept);
+        assert_eq!(count(&out), 0);
     }
 
     #[test]

@@ -2068,6 +2068,7 @@ mod tests {
     use std::sync::OnceLock;
 
     use super::*;
+    use crate::scratch::ScratchFolder;
     use crate::variation::draws::statements;
 
     const RELEASE: [&str; 8] = RELEASE_CELLS;
@@ -2356,14 +2357,12 @@ mod tests {
     // scratch kits
 
     struct Scratch {
-        dir: PathBuf,
+        dir: ScratchFolder,
     }
 
     impl Scratch {
         fn new(name: &str) -> Scratch {
-            let dir = std::env::temp_dir().join(format!("invarro-report-{name}-{}", std::process::id()));
-            let _ = std::fs::remove_dir_all(&dir);
-            let scratch = Scratch { dir };
+            let scratch = Scratch { dir: ScratchFolder::temporary(&format!("report-{name}")).unwrap() };
             scratch.write(
                 LIBRARY,
                 "* scratch library\n\
@@ -2466,12 +2465,6 @@ mod tests {
 
         fn error(&self, sections: &[&str], cells: &[&str]) -> String {
             format!("{:#}", self.read(sections, cells).unwrap_err())
-        }
-    }
-
-    impl Drop for Scratch {
-        fn drop(&mut self) {
-            let _ = std::fs::remove_dir_all(&self.dir);
         }
     }
 
