@@ -50,7 +50,24 @@ pub fn serve(dir: &std::path::Path) -> Result<()> {
     Ok(())
 }
 
+/// Runs one job on the session. A failed job leaves no circuit loaded, whether its deck did not
+/// load or a point failed, so the session can take the next job. The template of the samples goes
+/// with the rest and is parsed again by the next sample.
 pub fn run(session: &mut Session, job: &Job) -> Result<JobResult> {
+    let error = match load_and_run(session, job) {
+        Ok(result) => return Ok(result),
+        Err(error) => error,
+    };
+    if !session.is_usable() {
+        return Err(error);
+    }
+    match session.remove_all_circuits() {
+        Ok(()) => Err(error),
+        Err(removal) => Err(error.context(format!("job {}: its circuits could not be removed: {removal:#}", job.id))),
+    }
+}
+
+fn load_and_run(session: &mut Session, job: &Job) -> Result<JobResult> {
     let start = session.analysis_seconds()?;
     match job.seed {
         Some(seed) => session.load_sample(&job.deck, seed),

@@ -261,6 +261,12 @@ impl Session {
             bail!("deck has no .end line, so ngspice would wait for more input");
         }
 
+        // Loading takes the current circuit's stored deck away, and mc_source on a template
+        // without one ends ngspice, so a template that is current goes first
+        if self.template.is_some() && self.circuit_count()? == 1 {
+            self.remove_circuit()?;
+        }
+
         let prepared = prepare_deck(deck)?;
         let lines = prepared
             .iter()
@@ -362,6 +368,19 @@ impl Session {
         self.command("remcirc")
     }
 
+    /// Removes every circuit, the template of the samples among them.
+    pub fn remove_all_circuits(&mut self) -> Result<()> {
+        let count = self.circuit_count()?;
+        for _ in 0..count {
+            self.remove_circuit()?;
+        }
+        let left = self.circuit_count()?;
+        if left > 0 {
+            bail!("{left} of {count} circuits are still loaded after {count} remcirc commands");
+        }
+        Ok(())
+    }
+
     /// Parses the deck afresh with the mismatch draws of `seed`, as a new current circuit that
     /// `remove_circuit` drops after the sample.
     ///
@@ -369,7 +388,8 @@ impl Session {
     /// `setseed` and `mc_source`, which parses the template's stored deck again without reading
     /// a file. It draws what `setseed` and a fresh load of the deck draw. `mc_source` copies
     /// whatever circuit is current and says nothing when there is none, so the circuits are
-    /// counted before and after it.
+    /// counted before and after it. A deck that `load` parses while the template is the only
+    /// circuit drops the template, and the next sample parses it again.
     pub fn load_sample(&mut self, deck: &str, seed: u64) -> Result<()> {
         self.check_alive()?;
         if seed > i32::MAX as u64 {
