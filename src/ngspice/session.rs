@@ -14,6 +14,7 @@ use anyhow::{Context, Result, anyhow, bail};
 
 use super::ffi;
 use crate::deck::include_target;
+use crate::scratch::ScratchFolder;
 
 const TAIL_LINES: usize = 20;
 const LOG_CAPACITY: usize = 20_000;
@@ -260,6 +261,12 @@ impl Session {
             bail!("deck has no .end line, so ngspice would wait for more input");
         }
 
+        // Loading takes the current circuit's stored deck away, and mc_source on a template
+        // without one ends ngspice, so a template that is current goes first
+        if self.template.is_some() && self.circuit_count()? == 1 {
+            self.remove_circuit()?;
+        }
+
         let prepared = prepare_deck(deck)?;
         let lines = prepared
             .iter()
@@ -361,6 +368,19 @@ impl Session {
         self.command("remcirc")
     }
 
+    /// Removes every circuit, the template of the samples among them.
+    pub fn remove_all_circuits(&mut self) -> Result<()> {
+        let count = self.circuit_count()?;
+        for _ in 0..count {
+            self.remove_circuit()?;
+        }
+        let left = self.circuit_count()?;
+        if left > 0 {
+            bail!("{left} of {count} circuits are still loaded after {count} remcirc commands");
+        }
+        Ok(())
+    }
+
     /// Parses the deck afresh with the mismatch draws of `seed`, as a new current circuit that
     /// `remove_circuit` drops after the sample.
     ///
@@ -368,7 +388,8 @@ impl Session {
     /// `setseed` and `mc_source`, which parses the template's stored deck again without reading
     /// a file. It draws what `setseed` and a fresh load of the deck draw. `mc_source` copies
     /// whatever circuit is current and says nothing when there is none, so the circuits are
-    /// counted before and after it.
+    /// counted before and after it. A deck that `load` parses while the template is the only
+    /// circuit drops the template, and the next sample parses it again.
     pub fn load_sample(&mut self, deck: &str, seed: u64) -> Result<()> {
         self.check_alive()?;
         if seed > i32::MAX as u64 {
@@ -548,16 +569,14 @@ impl Session {
 
 fn with_empty_spiceinit<T>(init: impl FnOnce() -> T) -> Result<T> {
     let original = env::current_dir().context("reading the working directory")?;
-    let scratch = env::temp_dir().join(format!("invarro-ngspice-{}", std::process::id()));
-    fs::create_dir_all(&scratch).with_context(|| format!("creating {}", scratch.display()))?;
+    let scratch = ScratchFolder::temporary("ngspice")?;
     fs::write(scratch.join(".spiceinit"), "")
         .with_context(|| format!("writing {}/.spiceinit", scratch.display()))?;
 
     env::set_current_dir(&scratch).with_context(|| format!("entering {}", scratch.display()))?;
     let result = init();
-    let restored = env::set_current_dir(&original);
-    let _ = fs::remove_dir_all(&scratch);
-    restored.with_context(|| format!("returning to {}", original.display()))?;
+    env::set_current_dir(&original)
+        .with_context(|| format!("returning to {}", original.display()))?;
     Ok(result)
 }
 
@@ -711,10 +730,9 @@ pub fn resident_bytes() -> Result<u64> {
 mod tests {
     use super::*;
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder = env::temp_dir().join(format!("invarro-deck-{name}-{}", std::process::id()));
-        let _ = fs::remove_dir_all(&folder);
-        fs::create_dir_all(folder.join("models")).unwrap();
+    fn scratch(name: &str) -> ScratchFolder {
+        let folder = ScratchFolder::temporary(&format!("deck-{name}")).unwrap();
+        fs::create_dir(folder.join("models")).unwrap();
         folder
     }
 
@@ -748,7 +766,6 @@ mod tests {
                 ".end"
             ]
         );
-        fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
@@ -778,7 +795,6 @@ mod tests {
                 ".end"
             ]
         );
-        fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
