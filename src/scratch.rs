@@ -8,6 +8,14 @@ use anyhow::{Context, Result, bail};
 
 static NEXT: AtomicUsize = AtomicUsize::new(0);
 
+/// Renames of an occupied target before `publish` gives up.
+const PUBLISH_TRIES: usize = 8;
+
+/// `STEM-PID-N`, a name that no other call of this process takes, nor another live process.
+fn unique(stem: &str) -> String {
+    format!("{stem}-{}-{}", std::process::id(), NEXT.fetch_add(1, Ordering::Relaxed))
+}
+
 /// A folder of its own, removed with everything in it when the value is dropped, also while a
 /// panic unwinds.
 #[derive(Debug)]
@@ -27,7 +35,7 @@ impl ScratchFolder {
         std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
         let parent = parent.canonicalize().with_context(|| format!("cannot resolve {}", parent.display()))?;
         loop {
-            let path = parent.join(format!("{name}-{}-{}", std::process::id(), NEXT.fetch_add(1, Ordering::Relaxed)));
+            let path = parent.join(unique(name));
             match std::fs::create_dir(&path) {
                 Ok(()) => return Ok(ScratchFolder { path }),
 
@@ -61,6 +69,42 @@ impl Drop for ScratchFolder {
     fn drop(&mut self) {
         let _ = std::fs::remove_dir_all(&self.path);
     }
+}
+
+/// Moves the finished folder `from` to `to`, replacing what stands there, so that a reader of
+/// `to` finds either the old folder or the new one whole. A rename cannot replace a folder that
+/// holds files, so the old one is first renamed aside and then removed.
+pub fn publish(from: &Path, to: &Path) -> Result<()> {
+    let name = to.file_name().with_context(|| format!("{} names no folder", to.display()))?.to_string_lossy().to_string();
+    for _ in 0..PUBLISH_TRIES {
+        match std::fs::rename(from, to) {
+            Ok(()) => return Ok(()),
+            Err(error) if matches!(error.kind(), ErrorKind::DirectoryNotEmpty | ErrorKind::AlreadyExists) => {
+                let aside = to.with_file_name(unique(&format!("{name}.old")));
+                match std::fs::rename(to, &aside) {
+                    Ok(()) => std::fs::remove_dir_all(&aside).with_context(|| format!("cannot remove {}", aside.display()))?,
+                    // another run moved it first
+                    Err(error) if error.kind() == ErrorKind::NotFound => {}
+                    Err(error) => return Err(error).with_context(|| format!("cannot move {} aside", to.display())),
+                }
+            }
+            Err(error) => return Err(error).with_context(|| format!("cannot move {} to {}", from.display(), to.display())),
+        }
+    }
+    bail!("{} was occupied again at each of {PUBLISH_TRIES} tries to move {} there", to.display(), from.display())
+}
+
+/// Writes `text` to `path` under a name of its own beside it and renames it into place, so that a
+/// reader finds the old file or the new one whole.
+pub fn write_whole(path: &Path, text: &str) -> Result<()> {
+    let name = path.file_name().with_context(|| format!("{} names no file", path.display()))?.to_string_lossy().to_string();
+    let partial = path.with_file_name(unique(&format!(".{name}.partial")));
+    std::fs::write(&partial, text).with_context(|| format!("cannot write {}", partial.display()))?;
+    if let Err(error) = std::fs::rename(&partial, path) {
+        let _ = std::fs::remove_file(&partial);
+        return Err(error).with_context(|| format!("cannot move {} to {}", partial.display(), path.display()));
+    }
+    Ok(())
 }
 
 /// Counts from a test binary that ran some of its own tests in a child process.
@@ -199,5 +243,89 @@ mod tests {
         // a name that matches no test is refused
         let error = run_tests_alone(&["scratch::tests::nokit"], false, &temporary).unwrap_err();
         assert!(format!("{error:#}").contains("0 tests ran of the 1 named"), "{error:#}");
+    }
+
+    fn files(folder: &Path) -> Vec<(String, String)> {
+        let mut found: Vec<(String, String)> = std::fs::read_dir(folder)
+            .unwrap()
+            .map(|entry| {
+                let path = entry.unwrap().path();
+                (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read_to_string(&path).unwrap())
+            })
+            .collect();
+        found.sort();
+        found
+    }
+
+    #[test]
+    fn publish_replaces_whole_folders() {
+        let parent = ScratchFolder::temporary("publish").unwrap();
+        let to = parent.path().join("extracted");
+
+        // into an empty place, then over a folder with other files
+        for (round, names) in [(0, vec!["a", "b"]), (1, vec!["c"])] {
+            let from = parent.path().join(format!("new{round}"));
+            std::fs::create_dir_all(&from).unwrap();
+            for name in &names {
+                std::fs::write(from.join(name), format!("{round}")).unwrap();
+            }
+            publish(&from, &to).unwrap();
+            assert!(!from.exists());
+            let expected: Vec<(String, String)> = names.iter().map(|n| (n.to_string(), format!("{round}"))).collect();
+            assert_eq!(files(&to), expected);
+        }
+
+        // nothing is left aside
+        let left: Vec<String> = std::fs::read_dir(parent.path()).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().to_string()).collect();
+        assert_eq!(left, ["extracted"]);
+    }
+
+    #[test]
+    fn concurrent_publishers_leave_one_whole_folder() {
+        let parent = ScratchFolder::temporary("publish").unwrap();
+        let to = parent.path().join("extracted");
+        let runs = 6;
+        let barrier = std::sync::Barrier::new(runs);
+        std::thread::scope(|scope| {
+            for run in 0..runs {
+                let (to, barrier, parent) = (&to, &barrier, parent.path());
+                scope.spawn(move || {
+                    let from = parent.join(format!("run{run}"));
+                    std::fs::create_dir_all(&from).unwrap();
+                    for name in ["inv_1.spice", "dfrtp_4.spice"] {
+                        std::fs::write(from.join(name), format!("{run}")).unwrap();
+                    }
+                    barrier.wait();
+                    publish(&from, to).unwrap();
+                });
+            }
+        });
+        let found = files(&to);
+        assert_eq!(found.len(), 2);
+        assert_eq!(found[0].1, found[1].1, "{found:?}");
+        assert_eq!(std::fs::read_dir(parent.path()).unwrap().count(), 1);
+    }
+
+    #[test]
+    fn whole_files_replace_old_ones_and_leave_nothing_else() {
+        let parent = ScratchFolder::temporary("publish").unwrap();
+        let path = parent.path().join("library.lib");
+        write_whole(&path, "old").unwrap();
+        write_whole(&path, "new").unwrap();
+        assert_eq!(files(parent.path()), [("library.lib".to_string(), "new".to_string())]);
+
+        // a folder in the way fails, and the partial file goes
+        std::fs::create_dir_all(parent.path().join("taken/inner")).unwrap();
+        assert!(write_whole(&parent.path().join("taken"), "text").is_err());
+        assert_eq!(std::fs::read_dir(parent.path()).unwrap().count(), 2);
+        assert!(write_whole(&parent.path().join("absent/library.lib"), "text").is_err());
+    }
+
+    #[test]
+    fn publish_of_a_missing_folder_fails() {
+        let parent = ScratchFolder::temporary("publish").unwrap();
+        let error = publish(&parent.path().join("absent"), &parent.path().join("extracted")).unwrap_err();
+        assert!(format!("{error:#}").contains("cannot move"), "{error:#}");
+        assert!(publish(&parent.path().join("absent"), Path::new("/")).is_err());
     }
 }

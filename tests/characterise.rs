@@ -349,7 +349,7 @@ fn entries(folder: &Path) -> Vec<String> {
 
 /// Run folders of this process left in build/run.
 fn run_folders_left() -> Vec<String> {
-    let prefix = format!("{}-", std::process::id());
+    let prefix = format!("run-{}-", std::process::id());
     let runs = root().join("build/run");
     if !runs.exists() {
         return Vec::new();

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 const LAYERS: [&[&str]; 3] = [
     &["main", "benchmark", "bench", "variation"],
     &["characterise", "arcs", "jobs", "measure", "liberty"],
-    &["kit", "ngspice", "stats", "deck"],
+    &["kit", "ngspice", "stats", "deck", "scratch"],
 ];
 
 struct Report {

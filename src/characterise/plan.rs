@@ -9,7 +9,7 @@ use crate::arcs::refine::Grid;
 use crate::arcs::stimulus::{self, Stimulus, TimingSpec};
 use crate::arcs::{CellList, Description};
 use crate::deck::Template;
-use crate::jobs::folder::{RunFolder, publish};
+use crate::scratch::{ScratchFolder, publish};
 use crate::jobs::{Job, Point};
 use crate::kit::extract::{extract, signoff_netlist};
 use crate::kit::grids::KitCell;
@@ -219,7 +219,7 @@ pub fn prepare(options: &Options) -> Result<Prepared> {
     let out = options.out.clone().unwrap_or_else(|| options.root.join(&list.out));
     let extraction = match list.netlist {
         NetlistChoice::Extracted => {
-            let folder = RunFolder::new(&out.join("extract"))?;
+            let folder = ScratchFolder::inside(&out.join("extract"), "run")?;
             extract(signoff, &names, &folder.path().join("netlists"), &folder.path().join("logs"), &options.root, &options.pdk_root)?;
             Some(folder)
         }

@@ -5,7 +5,7 @@ use super::plan::Prepared;
 use super::simulate::Counts;
 use super::tables::Built;
 use super::{CellRun, Options, Outcome};
-use crate::jobs::folder::write_whole;
+use crate::scratch::write_whole;
 use crate::liberty::model::Library;
 
 /// Writes the library of the cells that were built and the run's report beside it. Each file is

@@ -10,7 +10,7 @@ use crate::arcs::CellList;
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
 use crate::jobs::cache::{Cache, KeyContext, key};
-use crate::jobs::folder::RunFolder;
+use crate::scratch::ScratchFolder;
 use crate::jobs::pool::{self, Pool};
 use crate::kit::models::{contents_digest, loaded_files};
 use crate::measure::Edge;
@@ -32,7 +32,7 @@ pub(super) struct Simulator {
     terminal: bool,
     pub counts: Counts,
     // dropped last, after the pool's workers have ended
-    _folder: RunFolder,
+    _folder: ScratchFolder,
 }
 
 impl Simulator {
@@ -45,7 +45,7 @@ impl Simulator {
             }
         }
         let files: Vec<PathBuf> = files.into_iter().collect();
-        let folder = RunFolder::new(&options.root.join("build/run"))?;
+        let folder = ScratchFolder::inside(&options.root.join("build/run"), "run")?;
         let pool = Pool { exe: options.exe.clone(), run_dir: folder.path().to_path_buf(), workers: options.jobs.max(1) };
         let key_context = KeyContext { ngspice_version: pool.ngspice_version()?, files_digest: contents_digest(&files)? };
         let cache = Cache::new(&options.cache)?;

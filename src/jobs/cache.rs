@@ -171,4 +171,19 @@ mod tests {
         cache.put(&key, &job, &short).unwrap();
         assert_eq!(cache.get(&key, &job), None);
     }
+
+    #[test]
+    fn cached_values_come_back_bit_for_bit() {
+        // serde_json's default float parser reads this value one unit in the last place low
+        let dir = crate::scratch::ScratchFolder::temporary("cache").unwrap();
+        let cache = Cache::new(&dir).unwrap();
+        let job = job();
+        let key = key(&job, &context());
+        let values = vec![0.9421327650386379, 3.7056179775280896e-10];
+        let result = JobResult { points: vec![vec![values.clone()]], searches: Vec::new(), analysis_seconds: 0.1 };
+        cache.put(&key, &job, &result).unwrap();
+        let read = cache.get(&key, &job).unwrap();
+        let bits = |list: &[f64]| list.iter().map(|v| v.to_bits()).collect::<Vec<_>>();
+        assert_eq!(bits(&read.points[0][0]), bits(&values));
+    }
 }

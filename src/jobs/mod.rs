@@ -1,5 +1,4 @@
 pub mod cache;
-pub mod folder;
 pub mod pool;
 pub mod search;
 pub mod seeds;

@@ -905,11 +905,7 @@ pub fn cell_points(session: &mut Session, prepared: &Prepared) -> Result<CellPoi
                     })
                     .collect::<Result<Vec<_>>>()
                     .map_err(|error| format!("{error:#}")),
-                Err(error) => {
-                    // a deck that did not load may leave a half-built circuit behind
-                    session.remove_circuit()?;
-                    Err(message(&error))
-                }
+                Err(error) => Err(message(&error)),
             };
             runs.push(ModelRun { models: label.clone(), seed, outcome });
         }
