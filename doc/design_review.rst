@@ -316,3 +316,41 @@ code or by the run named beside it, and each is fixed in the product.
      - ``tests/characterise.rs`` (``plain_list_pairs_with_a_plain_configuration``: a plain list
        against ``signoff/sample.toml`` is refused); ``kit::extract`` unit test of a key that only
        the included file sets.
+   * - 5
+     - ``worker::run`` left the circuit of a failed job loaded. The worker process exits after a
+       failed job, but the kit report, the solver floor and the tests keep their session, so
+       the next job ran beside a stale circuit. A bad element line leaves one circuit, and a
+       failed static measure two.
+     - moderate
+     - A failed job removes every circuit that ngspice still holds, the template of the samples
+       among them, and fails if any remains.
+     - ``tests/failed_jobs.rs`` (seven failing jobs in one session, each followed by no circuit,
+       and the good nominal and seeded jobs then equal to a fresh session's, bit for bit).
+   * - 6
+     - A seeded job, then a nominal job, then a seeded job of the same deck ended ngspice inside
+       ``mc_source`` (``No circuit loaded``): loading a deck takes the stored deck of the current
+       circuit away, and ``mc_source`` of the template needs it. A worker given jobs in that
+       order would have died.
+     - serious
+     - ``Session::load`` removes the template first when it is the only circuit, and the next
+       sample parses it again.
+     - ``tests/failed_jobs.rs`` (fails with the fix taken out).
+   * - 7
+     - The die-level draws left their model copies behind (about 40 MB from the 2000 seeds of
+       one unit test), and a run of the unit tests left 13 ``invarro-*`` folders in the system's
+       temporary folder.
+     - minor
+     - One scratch guard (``scratch::ScratchFolder``) removes its folder when dropped, also while
+       a failing test unwinds. Each die-level sample owns its folder until its deck is loaded.
+     - ``scratch::tests::a_test_run_leaves_no_folder_behind`` (ten scratch-making tests, one that
+       fails on purpose, in a child with its own temporary folder, which stays empty);
+       ``tests/kit_facts.rs`` (``die_samples_leave_no_copies``).
+   * - 8
+     - serde_json without its ``float_roundtrip`` feature reads some numbers one unit in the last
+       place off (0.9421327650386379 came back as 0.942132765038638), so results from the
+       workers and the cache could differ from ngspice's values in the last bit.
+     - minor
+     - serde_json is built with ``float_roundtrip``. The sample library of the cached run is
+       byte-identical with and without it.
+     - ``jobs::cache`` unit test (``cached_values_come_back_bit_for_bit`` fails without the
+       feature).
