@@ -72,8 +72,8 @@ impl Drop for ScratchFolder {
 }
 
 /// Moves the finished folder `from` to `to`, replacing what stands there, so that a reader of
-/// `to` finds either the old folder or the new one whole. A rename cannot replace a folder that
-/// holds files, so the old one is first renamed aside and then removed.
+/// `to` never finds a folder half written. A rename cannot replace a folder that holds files, so
+/// the old one is first renamed aside and then removed, and `to` is missing in between.
 pub fn publish(from: &Path, to: &Path) -> Result<()> {
     let name = to.file_name().with_context(|| format!("{} names no folder", to.display()))?.to_string_lossy().to_string();
     for _ in 0..PUBLISH_TRIES {
