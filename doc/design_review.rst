@@ -354,3 +354,12 @@ code or by the run named beside it, and each is fixed in the product.
        byte-identical with and without it.
      - ``jobs::cache`` unit test (``cached_values_come_back_bit_for_bit`` fails without the
        feature).
+   * - 9
+     - ``Session::new`` moves the whole process into a scratch folder while ngspice starts, and
+       removes the folder after. A child test process started from another thread in that moment
+       began in the removed folder, and its own ``Session::new`` failed on ``reading the working
+       directory`` (once, in a full test run on four cores).
+     - minor
+     - ``run_tests_alone`` starts its child in the package's folder.
+     - ``tests/ngspice_include.rs`` (six runs pass after the fix); the process-wide folder change
+       stays, and any other test that starts a child without naming its folder can meet it.

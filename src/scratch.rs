@@ -123,6 +123,10 @@ pub fn run_tests_alone(names: &[&str], ignored: bool, temporary: &Path) -> Resul
     let exe = std::env::current_exe().context("cannot find the running test binary")?;
     let mut command = Command::new(&exe);
     command.args(names).args(["--exact", "--nocapture", "--test-threads=1"]).env("TMPDIR", temporary);
+
+    // Session::new moves the whole process into a scratch folder for a moment, so a child started
+    // meanwhile from another test's thread would begin in a folder that is then removed
+    command.current_dir(env!("CARGO_MANIFEST_DIR"));
     if ignored {
         command.arg("--ignored");
     }
