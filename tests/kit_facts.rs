@@ -116,7 +116,7 @@ fn threshold_spread_refuses_a_missing_kit() {
 /// The report's figures at 300 samples, run with `--ignored`. Left out of CI because it takes
 /// over three minutes on one core; `invarro kit-report` runs the same measurements.
 #[test]
-#[ignore]
+#[ignore = "over three minutes on one core; invarro kit-report runs the same measurements"]
 fn report_at_300_samples() {
     let mut session = session();
     let start = Instant::now();

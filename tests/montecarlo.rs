@@ -174,7 +174,7 @@ fn every_cell_list_keeps_its_samples_inside_their_seed_ranges() {
 /// `cargo test --release --test montecarlo -- --ignored --nocapture`. Left out of CI because it
 /// measures time and judges nothing; its figures are in doc/budget.md.
 #[test]
-#[ignore]
+#[ignore = "measures time and judges nothing; its figures are in doc/budget.md"]
 fn sample_cost() {
     const SAMPLES: usize = 20;
     let mut guard = session();

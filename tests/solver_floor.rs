@@ -60,7 +60,7 @@ fn floor_at_the_sample_settings_and_under_looser_solvers() {
 /// because it takes four minutes and judges nothing; it is the study behind the sample deck's
 /// settings in doc/monte_carlo.md.
 #[test]
-#[ignore]
+#[ignore = "four minutes of study that judges nothing; its table is in doc/monte_carlo.md"]
 fn settings_search() {
     let options = prepared();
     let mut session = Session::new().expect("ngspice starts");
