@@ -347,13 +347,16 @@ code or by the run named beside it, and each is fixed in the product.
        ``tests/kit_facts.rs`` (``die_samples_leave_no_copies``).
    * - 8
      - serde_json without its ``float_roundtrip`` feature reads some numbers one unit in the last
-       place off (0.9421327650386379 came back as 0.942132765038638), so results from the
-       workers and the cache could differ from ngspice's values in the last bit.
+       place off (0.9421327650386379 comes back as 0.942132765038638), so results from the
+       workers and the cache can differ from ngspice's values in the last bit, and a worker reads
+       its job's bisection brackets the same way. A bisection value can sit on a tie of the
+       writer's ten digits, and with the feature on, one entry of dfrtp_4's removal table moved
+       from 0.4016601562 to 0.4016601563 in the CI run of fef8717.
      - minor
-     - serde_json is built with ``float_roundtrip``. The sample library of the cached run is
-       byte-identical with and without it.
-     - ``jobs::cache`` unit test (``cached_values_come_back_bit_for_bit`` fails without the
-       feature).
+     - Not fixed here, because this repair must leave the sample library byte-identical. The
+       feature is the fix, and a change that may alter the library can take it.
+     - ``jobs::cache`` unit test (``cached_values_come_back_bit_for_bit``), a listed miss,
+       ``invarro:miss:json-float-roundtrip``.
    * - 9
      - ``Session::new`` moves the whole process into a scratch folder while ngspice starts, and
        removes the folder after. A child test process started from another thread in that moment
