@@ -1,30 +1,37 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-4b77c09 with a copy of `shared/` beside it, started as
+cbf6a47 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
-on 2026-12-20 on the 8-core development machine, with other work kept on cores 2 to 7. Cargo
-fetched every crate into the empty HOME, so the first phase holds the build (89 s of compiling) as
+on 2026-12-20 on the 8-core development machine, with cores 2 to 7 left nearly idle. Cargo
+fetched every crate into the empty HOME, so the first phase holds the build (133 s of compiling) as
 well as the tests.
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built, `cargo test --release --locked` | 490 s | 490 s |
-| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 492 s | 2 s |
-| `signoff run signoff/sample.toml` | 500 s | 8 s |
+| crates fetched and built, `cargo test --release --locked` | 733 s | 733 s |
+| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 735 s | 2 s |
+| `signoff run signoff/sample.toml` | 749 s | 14 s |
 
-The whole run took 500 s, so 51.7 of the 60 minutes are left (a margin of 86 percent).
+The whole run took 749 s, so 47.5 of the 60 minutes are left (a margin of 79 percent).
 `tests/second_computations.rs` characterises the sample into the cache that the command line uses,
 so the characterise phase finds every job there. The test binaries that take longest are
-`tests/second_computations.rs` (the whole sample with no cache and its `ngspice -b` reruns, 231 s),
-`tests/constraint_limits.rs` (dfrtp_4 with every search cut at two halvings, 68 s),
-`tests/characterise.rs` (six characterise runs, 44 s), `tests/solver_floor.rs` (22 s) and
-`tests/ngspice_memory.rs` (13 s). The sample holds inv_1 and dfrtp_4 with nominal tables,
-constraints, leakage and internal power, on the netlists that `signoff extract` writes. The
-transient budget in `cells/sample.toml` is 3000, against the 2094 that the run planned, of which
-1638 are the bounds of dfrtp_4's 63 searches (24 halvings and both ends of the bracket each).
+`tests/second_computations.rs` (the whole sample with no cache and its `ngspice -b` reruns, 283 s),
+`tests/constraint_limits.rs` (dfrtp_4 with every search cut at two halvings, 119 s),
+`tests/characterise.rs` (its characterise runs, two of them started together, 101 s),
+`tests/ngspice_memory.rs` (29 s) and `tests/solver_floor.rs` (22 s). The sample holds inv_1 and
+dfrtp_4 with nominal tables, constraints, leakage and internal power, on the netlists that
+`signoff extract` writes. The transient budget in `cells/sample.toml` is 3000, against the 2094
+that the run planned, of which 1638 are the bounds of dfrtp_4's 63 searches (24 halvings and both
+ends of the bracket each). The library that this run wrote is byte-identical to the one of
+f65e2ee (SHA-256 3cc351f4...10f7).
 
-The previous recorded run, of 42f88b5 with nominal tables only, took 305 s.
+An earlier 2-core run at fef8717, which differs from cbf6a47 in serde_json's `float_roundtrip`
+feature (on there), the cache test and the attributes of three ignored tests, took 655 s. There `tests/second_computations.rs` took 262 s, `tests/constraint_limits.rs`
+93 s and `tests/characterise.rs` 70 s, so the same binaries took 8 to 44 percent longer in the
+recorded run. The previous recorded run, of 4b77c09, took 500 s. Since then `tests/characterise.rs`
+gained two characterise runs started together (after a cold inv_1 run that fills their cache), and
+`tests/failed_jobs.rs`, `tests/layers.rs` and the scratch tests are new.
 
 ## Analysis time per point
 
