@@ -19,6 +19,10 @@ Characterise the default cell list (`cells/sample.toml`) into `build/sample/tt/`
 
     cargo run --release -- characterise cells/sample.toml
 
+The run prints the library's path and SHA-256. It extracts the netlists once into a folder of its
+own and moves them to `build/sample/tt/extracted` when they are complete, so two runs can share one
+project root.
+
 Run the tests:
 
     cargo test --release --locked
