@@ -24,7 +24,7 @@ const PUSH_OUT: f64 = 0.1;
 // sample library, characterised once for every test
 
 struct Sample {
-    /// The sample's list prepared again after its run, for the constraint trial decks.
+    /// The sample's list as its run prepared it, for the constraint trial decks.
     prepared: Prepared,
     out: PathBuf,
     /// inv_1's extracted netlist as characterise wrote it.
@@ -47,21 +47,20 @@ fn characterise_sample() -> Result<Sample> {
     let mut options = common::options("second_computations");
     options.cache = common::root().join("build/cache");
     options.jobs = 2;
-    let outcome = characterise::run(&options)?;
+    let mut prepared = characterise::prepare(&options)?;
+    let outcome = characterise::run_prepared(&options, &mut prepared)?;
     println!(
         "sample: {} transients, {} jobs simulated, {} from the cache, left out {:?}",
         outcome.transients, outcome.simulated_jobs, outcome.cached_jobs, outcome.left_out
     );
 
-    let list = invarro::arcs::CellList::read(&options.cell_list)?;
-    let models = ModelSection::read(&options.pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"), &list.models)?.text();
+    let list = &prepared.list;
+    let models = ModelSection::read(&prepared.paths.models, &list.models)?.text();
     let text = std::fs::read_to_string(&outcome.library).with_context(|| format!("cannot read {}", outcome.library.display()))?;
     let library = liberty::parse(&text, &outcome.library.display().to_string())?;
     let setting = Setting::read(&library)?;
-    let out = options.root.join(&list.out);
-
+    let out = prepared.out.clone();
     let netlist = out.join(format!("extracted/{INVERTER}.spice"));
-    let prepared = characterise::prepare(&options)?;
     Ok(Sample { prepared, out, netlist, models, library, setting })
 }
 

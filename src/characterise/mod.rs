@@ -47,10 +47,15 @@ pub struct Outcome {
 /// Plans the jobs, simulates them, builds the tables round by round until no interval misses, and
 /// writes the library and its report.
 pub fn run(options: &Options) -> Result<Outcome> {
-    let mut prepared = prepare(options)?;
-    let mut simulator = simulate::Simulator::start(options, &prepared)?;
+    run_prepared(options, &mut prepare(options)?)
+}
+
+/// The same run on a list that is already prepared, whose decks then stay at hand for the
+/// caller's own studies.
+pub fn run_prepared(options: &Options, prepared: &mut Prepared) -> Result<Outcome> {
+    let mut simulator = simulate::Simulator::start(options, prepared)?;
     for round in 0.. {
-        let jobs = plan::round(&mut prepared, round)?;
+        let jobs = plan::round(prepared, round)?;
         if jobs.is_empty() {
             break;
         }
@@ -59,7 +64,7 @@ pub fn run(options: &Options) -> Result<Outcome> {
         tables::refine(&mut prepared.cells, &prepared.setting, round, prepared.list.refine_rounds);
     }
     let built = tables::build(&prepared.cells, &prepared.setting);
-    report::write(options, &prepared, built, &simulator.counts)
+    report::write(options, prepared, built, &simulator.counts)
 }
 
 /// One cell through the run: its decks, its grid as refined so far and every result.
