@@ -1,14 +1,16 @@
 pub mod constraint;
+pub mod function;
 pub mod refine;
 pub mod stimulus;
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 use serde::Deserialize;
 
 use crate::jobs::seeds::Purpose;
+use function::Function;
 use crate::kit::netlist::NetlistChoice;
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -16,6 +18,8 @@ use crate::kit::netlist::NetlistChoice;
 pub enum Kind {
     Combinational,
     FlipFlop,
+    Latch,
+    ClockGate,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -51,6 +55,42 @@ pub struct FfDescription {
     pub data_pin: String,
     pub clear_pin: Option<String>,
     pub output_pin: String,
+    /// Data paths of the clock to output arc, one for each `when` under which the arc is
+    /// written. None means the data pin alone, with no condition.
+    #[serde(default, rename = "path")]
+    pub paths: Vec<PathDescription>,
+}
+
+/// One data path of a flip-flop: the pin that switches Q and the condition that selects it.
+/// Every level of the other inputs that `when` allows is a side state of the path.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PathDescription {
+    pub data: String,
+    pub when: String,
+}
+
+/// A level-sensitive latch. `enable` is the Liberty function under which the latch is open.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LatchDescription {
+    pub data_in: String,
+    pub enable: String,
+    pub enable_pin: String,
+    pub data_pin: String,
+    pub output_pin: String,
+}
+
+/// An integrated clock gate: a latch that is open while the clock is low and holds `enable`,
+/// and an AND of the clock with the latch's state.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ClockGateDescription {
+    pub enable: String,
+    pub clock_pin: String,
+    pub enable_pin: String,
+    pub test_pin: Option<String>,
+    pub output_pin: String,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -81,6 +121,8 @@ pub struct Description {
     #[serde(default, rename = "arc")]
     pub arcs: Vec<ArcDescription>,
     pub ff: Option<FfDescription>,
+    pub latch: Option<LatchDescription>,
+    pub clock_gate: Option<ClockGateDescription>,
     #[serde(rename = "capacitance")]
     pub capacitances: Vec<CapacitanceDescription>,
     /// Groups of the cell that are not characterised yet, written as comments.
@@ -110,22 +152,44 @@ impl Description {
         if description.name != name {
             bail!("{} describes {}, not {name}", path.display(), description.name);
         }
-        description.check().with_context(|| format!("in {}", path.display()))?;
+        if let Err(error) = description.check() {
+            let place = match line_of(&text, &format!("{error:#}")) {
+                Some(line) => format!("{}, line {line}", path.display()),
+                None => path.display().to_string(),
+            };
+            return Err(error.context(format!("in {place}")));
+        }
         Ok(description)
     }
 
     pub fn pin(&self, name: &str) -> Result<&PinDescription> {
-        self.pins.iter().find(|p| p.name == name).with_context(|| format!("no pin {name}"))
+        self.pins.iter().find(|p| p.name == name).with_context(|| format!("no pin `{name}`"))
     }
 
     pub fn inputs(&self) -> impl Iterator<Item = &PinDescription> {
         self.pins.iter().filter(|p| p.direction == "input")
     }
 
+    /// Names that a function of the cell may read: its pins and the state of its storage.
+    fn known(&self, name: &str) -> bool {
+        self.pins.iter().any(|p| p.name == name) || matches!(name, "IQ" | "IQ_N")
+    }
+
+    fn function(&self, text: &str) -> Result<Function> {
+        let function = Function::parse(text)?;
+        if let Some(name) = function.names().into_iter().find(|n| !self.known(n)) {
+            bail!("`{text}` reads {name}, which is no pin of {}", self.name);
+        }
+        Ok(function)
+    }
+
     fn check(&self) -> Result<()> {
         for pin in &self.pins {
             if pin.direction != "input" && pin.direction != "output" {
-                bail!("pin {} has direction {}", pin.name, pin.direction);
+                bail!("pin {} has direction `{}`", pin.name, pin.direction);
+            }
+            if let Some(function) = &pin.function {
+                self.function(function).with_context(|| format!("function of {}", pin.name))?;
             }
         }
         for arc in &self.arcs {
@@ -135,19 +199,59 @@ impl Description {
                 self.pin(side)?;
             }
             if arc.sense != "positive_unate" && arc.sense != "negative_unate" {
-                bail!("arc {} to {} has sense {}", arc.from, arc.to, arc.sense);
+                bail!("arc {} to {} has sense `{}`", arc.from, arc.to, arc.sense);
             }
         }
-        match (&self.kind, &self.ff) {
-            (Kind::FlipFlop, Some(ff)) => {
-                for pin in [&ff.clock_pin, &ff.data_pin, &ff.output_pin].into_iter().chain(&ff.clear_pin) {
-                    self.pin(pin)?;
-                }
+        let groups = [self.ff.is_some(), self.latch.is_some(), self.clock_gate.is_some()];
+        let wanted = match self.kind {
+            Kind::Combinational => [false, false, false],
+            Kind::FlipFlop => [true, false, false],
+            Kind::Latch => [false, true, false],
+            Kind::ClockGate => [false, false, true],
+        };
+        if groups != wanted {
+            let (kind, table) = match self.kind {
+                Kind::Combinational => ("combinational", "none"),
+                Kind::FlipFlop => ("flip_flop", "[ff]"),
+                Kind::Latch => ("latch", "[latch]"),
+                Kind::ClockGate => ("clock_gate", "[clock_gate]"),
+            };
+            bail!("a cell of kind `{kind}` takes {table} alone of the tables [ff], [latch] and [clock_gate]");
+        }
+        if self.kind == Kind::Combinational && self.arcs.is_empty() {
+            bail!("a combinational cell needs an [[arc]]");
+        }
+        if let Some(ff) = &self.ff {
+            for pin in [&ff.clock_pin, &ff.data_pin, &ff.output_pin].into_iter().chain(&ff.clear_pin) {
+                self.pin(pin)?;
             }
-            (Kind::FlipFlop, None) => bail!("a flip_flop needs an [ff] table"),
-            (Kind::Combinational, Some(_)) => bail!("a combinational cell has no [ff] table"),
-            (Kind::Combinational, None) if self.arcs.is_empty() => bail!("a combinational cell needs an [[arc]]"),
-            _ => {}
+            for text in [&ff.clocked_on, &ff.next_state].into_iter().chain(&ff.clear).chain(&ff.preset) {
+                self.function(text)?;
+            }
+            for path in &ff.paths {
+                self.pin(&path.data)?;
+                self.function(&path.when).with_context(|| format!("when of the path from {}", path.data))?;
+            }
+        }
+        if let Some(latch) = &self.latch {
+            for pin in [&latch.enable_pin, &latch.data_pin, &latch.output_pin] {
+                self.pin(pin)?;
+            }
+            self.function(&latch.data_in)?;
+            let enable = self.function(&latch.enable)?;
+            if enable.names().into_iter().collect::<Vec<_>>() != [latch.enable_pin.clone()] {
+                bail!("the latch's enable `{}` must read {} alone", latch.enable, latch.enable_pin);
+            }
+        }
+        if let Some(gate) = &self.clock_gate {
+            for pin in [&gate.clock_pin, &gate.enable_pin, &gate.output_pin].into_iter().chain(&gate.test_pin) {
+                self.pin(pin)?;
+            }
+            let enable = self.function(&gate.enable)?;
+            let expected: BTreeSet<String> = std::iter::once(gate.enable_pin.clone()).chain(gate.test_pin.clone()).collect();
+            if enable.names() != expected {
+                bail!("the clock gate's enable `{}` must read {expected:?}", gate.enable);
+            }
         }
         for capacitance in &self.capacitances {
             self.pin(&capacitance.pin)?;
@@ -160,6 +264,14 @@ impl Description {
         }
         Ok(())
     }
+}
+
+/// The line of a description that holds the first quoted value (`...`) of a check's message.
+fn line_of(text: &str, message: &str) -> Option<usize> {
+    let start = message.find('`')? + 1;
+    let value = &message[start..start + message[start..].find('`')?];
+    let quoted = format!("\"{value}\"");
+    text.lines().position(|line| line.contains(&quoted)).map(|index| index + 1)
 }
 
 /// The list of cells of one run, with its corner and transient budget.
@@ -262,6 +374,37 @@ cells = ["sky130_fd_sc_hd__inv_1"]
         let path = dir.join("cells.toml");
         std::fs::write(&path, format!("{LIST}{samples}"))?;
         CellList::read(&path)
+    }
+
+    fn cells() -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("cells")
+    }
+
+    #[test]
+    fn every_cell_description_reads() {
+        let mut read = 0;
+        for entry in std::fs::read_dir(cells()).unwrap() {
+            let name = entry.unwrap().file_name().into_string().unwrap();
+            let Some(cell) = name.strip_prefix("sky130_fd_sc_hd__").and_then(|n| n.strip_suffix(".toml")) else { continue };
+            Description::read(&cells(), &format!("sky130_fd_sc_hd__{cell}")).unwrap();
+            read += 1;
+        }
+        assert_eq!(read, 8);
+    }
+
+    #[test]
+    fn garbled_descriptions_fail_with_their_line() {
+        let garbled = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cells/garbled");
+        for (cell, expected) in [
+            ("sdfxtp_1", "line 9"),
+            ("sdlclkp_2", "line 9"),
+            ("dlxtn_1", "line 10"),
+            ("dlxtn_2", "line 2"),
+            ("nand2_1", "line 18"),
+        ] {
+            let error = format!("{:#}", Description::read(&garbled, &format!("sky130_fd_sc_hd__{cell}")).unwrap_err());
+            assert!(error.contains(expected), "{cell}: {error}");
+        }
     }
 
     #[test]

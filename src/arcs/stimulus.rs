@@ -154,6 +154,7 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
             }
             specs
         }
+        Kind::Latch | Kind::ClockGate => todo!("timings of latches and clock gates"),
     }
 }
 
@@ -299,6 +300,7 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
             }
             line.finish(t)
         }
+        Kind::Latch | Kind::ClockGate => todo!("timing stimulus of latches and clock gates"),
     }
 }
 
