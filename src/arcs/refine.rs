@@ -1,4 +1,8 @@
-use anyhow::{Context, Result};
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail};
+
+use super::function::Function;
 
 use crate::measure::constraint::largest;
 
@@ -86,6 +90,35 @@ pub fn slowest(candidates: &[(String, f64)]) -> Result<&(String, f64)> {
     largest(candidates).context("slowest side state")
 }
 
+/// Input levels of a side state as the timing stimulus names it ("SCD=1 SCE=0").
+pub fn state_levels(state: &str) -> Result<BTreeMap<String, bool>> {
+    let mut levels = BTreeMap::new();
+    for term in state.split_whitespace() {
+        let level = match term.split_once('=') {
+            Some((pin, "0")) if !pin.is_empty() => (pin, false),
+            Some((pin, "1")) if !pin.is_empty() => (pin, true),
+            _ => bail!("side state `{state}`: `{term}` is no PIN=0 or PIN=1"),
+        };
+        if levels.insert(level.0.to_string(), level.1).is_some() {
+            bail!("side state `{state}` names {} twice", level.0);
+        }
+    }
+    Ok(levels)
+}
+
+/// The slowest of the side states that `when` allows. Every state must decide `when`.
+pub fn slowest_under<'a>(candidates: &'a [(String, f64)], when: &Function) -> Result<&'a (String, f64)> {
+    let mut allowed = Vec::new();
+    for (index, (state, _)) in candidates.iter().enumerate() {
+        if when.eval(&state_levels(state)?).with_context(|| format!("side state `{state}`"))? {
+            allowed.push(index);
+        }
+    }
+    let chosen: Vec<(String, f64)> = allowed.iter().map(|&i| candidates[i].clone()).collect();
+    let (state, _) = largest(&chosen).with_context(|| format!("slowest side state under `{}`", when.text()))?;
+    Ok(candidates.iter().find(|(s, _)| s == state).expect("a chosen state is a candidate"))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -99,6 +132,28 @@ mod tests {
         assert!(slowest(&[]).is_err());
         assert!(slowest(&[("x".to_string(), f64::NAN)]).is_err());
         assert!(slowest(&[("x".to_string(), 0.1), ("y".to_string(), f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn slowest_under_a_condition_in_both_orders() {
+        let when = Function::parse("!SCE").unwrap();
+        let a = vec![
+            ("SCD=0 SCE=0".to_string(), 0.31),
+            ("SCD=1 SCE=0".to_string(), 0.33),
+            ("D=0 SCE=1".to_string(), 0.40),
+        ];
+        let mut b = a.clone();
+        b.swap(0, 1);
+        assert_eq!(slowest_under(&a, &when).unwrap().0, "SCD=1 SCE=0");
+        assert_eq!(slowest_under(&b, &when).unwrap().0, "SCD=1 SCE=0");
+        assert_eq!(slowest(&a).unwrap().0, "D=0 SCE=1");
+
+        // a state allowed by none, one that leaves the condition open, a garbled state
+        assert!(slowest_under(&a[2..], &when).is_err());
+        assert!(slowest_under(&[("SCD=1".to_string(), 0.3)], &when).is_err());
+        for state in ["SCE=2", "SCE", "=1", "SCE=0 SCE=1"] {
+            assert!(slowest_under(&[(state.to_string(), 0.3)], &when).is_err(), "{state}");
+        }
     }
 
     #[test]

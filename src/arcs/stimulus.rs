@@ -89,6 +89,10 @@ pub struct TimingSpec {
     pub timing_type: Option<String>,
     pub timing_sense: String,
     pub kinds: Vec<TableKind>,
+    /// Condition of a conditional timing, whose tables take the slowest of the side states of
+    /// the unconditional timing that it allows. No measure names a conditional timing.
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
 }
 
 impl TimingSpec {
@@ -132,6 +136,8 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
                 timing_type: Some("combinational".into()),
                 timing_sense: arc.sense.clone(),
                 kinds: vec![TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition],
+                when: None,
+                sdf_cond: None,
             })
             .collect(),
         Kind::FlipFlop => {
@@ -142,6 +148,8 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
                 timing_type: Some("rising_edge".into()),
                 timing_sense: "non_unate".into(),
                 kinds: vec![TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition],
+                when: None,
+                sdf_cond: None,
             }];
             if let Some(clear) = &ff.clear_pin {
                 specs.push(TimingSpec {
@@ -150,6 +158,8 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
                     timing_type: Some("clear".into()),
                     timing_sense: "positive_unate".into(),
                     kinds: vec![TableKind::CellFall, TableKind::FallTransition],
+                    when: None,
+                    sdf_cond: None,
                 });
             }
             specs

@@ -3,7 +3,8 @@ use std::collections::BTreeMap;
 use anyhow::{Context, Result, bail};
 
 use super::{CellRun, KitGrid, Setting, bits, on_grid};
-use crate::arcs::refine::{Grid, Interval, misses, slowest};
+use crate::arcs::function::Function;
+use crate::arcs::refine::{Grid, Interval, misses, slowest, slowest_under};
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
 use crate::kit::netlist::Subckt;
@@ -268,27 +269,64 @@ fn slowest_tables(cell: &CellRun, setting: &Setting) -> Result<(Vec<BTreeMap<Tab
         }
     }
     let mut winners = BTreeMap::new();
-    for ((timing, kind), points) in candidates {
-        let mut values = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
-        for (i, row) in points.iter().enumerate() {
-            for (j, states) in row.iter().enumerate() {
-                let (state, value) = slowest(states)?;
-                values[i][j] = *value;
-                if states.len() > 1 {
-                    let spec = &cell.timings[timing];
-                    let name = format!("{} to {} {}", spec.related_pin, spec.pin, kind.liberty_name());
-                    *winners.entry((name, state.clone())).or_insert(0usize) += 1;
-                }
-            }
+    for ((timing, kind), points) in &candidates {
+        let spec = &cell.timings[*timing];
+        if spec.when.is_some() {
+            bail!("{}: a measure names the conditional timing {} to {}", description.name, spec.related_pin, spec.pin);
         }
-        let table = Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values };
-        table.check_shape()?;
-        if matches!(kind, TableKind::RiseTransition | TableKind::FallTransition) && table.values.iter().flatten().any(|&v| !(v > 0.0)) {
-            bail!("{}: a {} entry is not positive", description.name, kind.liberty_name());
+        let table = table_of(grid, points, &mut winners, &format!("{} to {} {}", spec.related_pin, spec.pin, kind.liberty_name()), slowest)?;
+        check_table(description, *kind, &table)?;
+        tables[*timing].insert(*kind, table);
+    }
+
+    // a conditional timing takes the slowest of the states its `when` allows
+    for (index, spec) in cell.timings.iter().enumerate() {
+        let Some(when) = &spec.when else { continue };
+        let when = Function::parse(when)?;
+        let base = cell
+            .timings
+            .iter()
+            .position(|b| b.when.is_none() && b.pin == spec.pin && b.related_pin == spec.related_pin && b.timing_type == spec.timing_type)
+            .with_context(|| format!("{}: no unconditional timing beside `{}`", description.name, when.text()))?;
+        for &kind in &spec.kinds {
+            let points = candidates.get(&(base, kind)).with_context(|| format!("{}: no {} was measured", description.name, kind.liberty_name()))?;
+            let name = format!("{} to {} {} when {}", spec.related_pin, spec.pin, kind.liberty_name(), when.text());
+            let table = table_of(grid, points, &mut winners, &name, |states| slowest_under(states, &when))?;
+            check_table(description, kind, &table)?;
+            tables[index].insert(kind, table);
         }
-        tables[timing].insert(kind, table);
     }
     Ok((tables, winners))
+}
+
+/// One table from the side states measured at each point, counting the points that each state
+/// won where there are several.
+fn table_of<'a>(
+    grid: &Grid,
+    points: &'a [Vec<Vec<(String, f64)>>],
+    winners: &mut Winners,
+    name: &str,
+    pick: impl Fn(&'a [(String, f64)]) -> Result<&'a (String, f64)>,
+) -> Result<Table> {
+    let mut values = vec![vec![0.0; grid.loads.len()]; grid.slews.len()];
+    for (i, row) in points.iter().enumerate() {
+        for (j, states) in row.iter().enumerate() {
+            let (state, value) = pick(states)?;
+            values[i][j] = *value;
+            if states.len() > 1 {
+                *winners.entry((name.to_string(), state.clone())).or_insert(0usize) += 1;
+            }
+        }
+    }
+    Ok(Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values })
+}
+
+fn check_table(description: &crate::arcs::Description, kind: TableKind, table: &Table) -> Result<()> {
+    table.check_shape()?;
+    if matches!(kind, TableKind::RiseTransition | TableKind::FallTransition) && table.values.iter().flatten().any(|&v| !(v > 0.0)) {
+        bail!("{}: a {} entry is not positive", description.name, kind.liberty_name());
+    }
+    Ok(())
 }
 
 /// The cell as Liberty holds it, and for each table built from several side states the number of
@@ -323,8 +361,8 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
                 timing_type: spec.timing_type.clone(),
                 timing_sense: Some(spec.timing_sense.clone()),
                 related_output_pin: None,
-                when: None,
-                sdf_cond: None,
+                when: spec.when.clone(),
+                sdf_cond: spec.sdf_cond.clone(),
                 tables: written,
                 constraints: Vec::new(),
             });
