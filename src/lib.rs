@@ -1,4 +1,5 @@
 pub mod benchmark;
+pub mod histograms;
 pub mod variation;
 
 pub mod arcs;

@@ -47,6 +47,13 @@ enum Command {
         #[arg(long, default_value = "1,2,4")]
         workers: String,
     },
+    /// Draw error histograms of a signoff run folder against the kit's tt tables, and summarise them
+    Histograms {
+        /// Signoff run folder, such as build/signoff/release
+        signoff_dir: PathBuf,
+        /// Folder for the SVG files and summary.md
+        out_dir: PathBuf,
+    },
 }
 
 fn pdk_root() -> PathBuf {
@@ -64,6 +71,10 @@ fn main() -> ExitCode {
         Command::Characterise { cell_list, jobs, cache } => characterise(cell_list, jobs.unwrap_or_else(cores), cache),
         Command::KitReport { out, cell_list, samples, floor_samples } => kit_report(&out, cell_list, samples, floor_samples).map(|_| ExitCode::SUCCESS),
         Command::Benchmark { workers } => invarro::benchmark::run(&workers, &pdk_root()).map(|_| ExitCode::SUCCESS),
+        Command::Histograms { signoff_dir, out_dir } => invarro::histograms::run(&signoff_dir, &out_dir).map(|outcome| {
+            print!("{}", outcome.summary);
+            ExitCode::SUCCESS
+        }),
     };
     match result {
         Ok(code) => code,

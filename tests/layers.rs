@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 // Top layer first
 const LAYERS: [&[&str]; 3] = [
-    &["main", "benchmark", "bench", "variation"],
+    &["main", "benchmark", "histograms", "bench", "variation"],
     &["characterise", "arcs", "jobs", "measure", "liberty"],
     &["kit", "ngspice", "stats", "deck", "scratch"],
 ];
