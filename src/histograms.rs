@@ -51,7 +51,7 @@ pub fn spread(errors: &[f64]) -> Result<Spread> {
     let mut sizes: Vec<f64> = errors.iter().map(|error| error.abs()).collect();
     sizes.sort_by(f64::total_cmp);
     let middle = sizes.len() / 2;
-    let median = if sizes.len() % 2 == 0 { (sizes[middle - 1] + sizes[middle]) / 2.0 } else { sizes[middle] };
+    let median = if sizes.len().is_multiple_of(2) { (sizes[middle - 1] + sizes[middle]) / 2.0 } else { sizes[middle] };
 
     let mut worst_index = 0;
     for (index, error) in errors.iter().enumerate() {

@@ -23,6 +23,16 @@ The run prints the library's path and SHA-256. It extracts the netlists once int
 own and moves them to `build/sample/tt/extracted` when they are complete, so two runs can share one
 project root.
 
+Draw the error histograms of a signoff run folder against the kit's tt tables, one SVG per arc
+type, with a summary of the count, median and worst error of each on stdout and in
+`build/report/summary.md`:
+
+    cargo run --release -- histograms build/signoff/sample build/report
+
+It reads `report.json` and `models/reference.tt.csv` from that folder, so signoff's reference check
+must have run there. Where its arcs check ran too, each histogram also shows our tables against
+signoff's own ngspice runs.
+
 Run the tests:
 
     cargo test --release --locked
