@@ -33,7 +33,7 @@ pub fn span_error_pct(table: f64, low: f64, high: f64) -> f64 {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spread {
     pub count: usize,
-    /// Median of the errors' sizes, the figure signoff bounds
+    /// Median of the errors' sizes, as in signoff's figures
     pub median: f64,
     /// Largest in size, with its sign; the first of equal sizes
     pub worst: f64,
@@ -393,8 +393,8 @@ pub fn run(signoff_dir: &Path, out: &Path) -> Result<Outcome> {
     writeln!(
         text,
         "The error of an entry is our value less the kit's, in percent of the kit's value, as signoff's reference check \
-         defines it (it divides by no less than 0.001 ps). The median is that of the errors' sizes, which is the figure \
-         signoff bounds, and the worst is the largest in size, with its sign. The ngspice columns compare our table with \
+         defines it (it divides by no less than 0.001 ps). The median is that of the errors' sizes, as in signoff's \
+         figures, and the worst is the largest in size, with its sign. The ngspice columns compare our table with \
          signoff's fresh ngspice runs at the points its arcs check picked, against the nearer end of the span that the \
          side states gave, so a value inside the span reads 0.\n"
     )?;
