@@ -262,7 +262,7 @@ impl Description {
         if !(self.settle_ns > 0.0 && self.settle_ns_per_pf >= 0.0 && self.capacitance_slew_ns > 0.0) {
             bail!("settle and capacitance figures must be positive");
         }
-        Ok(())
+        stimulus::check_states(self)
     }
 }
 

@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 
-use super::{CapacitanceDescription, Description, Kind};
+use super::function::{self, Function, assignments};
+use super::{CapacitanceDescription, ClockGateDescription, Description, FfDescription, Kind, LatchDescription};
 use crate::jobs::{Measure, Point, Tran};
 use crate::liberty::model::TableKind;
 use crate::measure::{Edge, Thresholds};
@@ -89,6 +90,10 @@ pub struct TimingSpec {
     pub timing_type: Option<String>,
     pub timing_sense: String,
     pub kinds: Vec<TableKind>,
+    /// Condition of a table that holds some side states of the unconditional spec; no measure
+    /// names such a spec.
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
 }
 
 impl TimingSpec {
@@ -121,41 +126,162 @@ fn kinds_for(edge: Edge) -> (TableKind, TableKind) {
     }
 }
 
+const ALL_KINDS: [TableKind; 4] = [TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition];
+
+fn spec(pin: &str, related_pin: &str, timing_type: &str, timing_sense: &str, kinds: &[TableKind]) -> TimingSpec {
+    TimingSpec {
+        pin: pin.to_string(),
+        related_pin: related_pin.to_string(),
+        timing_type: Some(timing_type.to_string()),
+        timing_sense: timing_sense.to_string(),
+        kinds: kinds.to_vec(),
+        when: None,
+        sdf_cond: None,
+    }
+}
+
 pub fn timings(description: &Description) -> Vec<TimingSpec> {
     match description.kind {
-        Kind::Combinational => description
-            .arcs
-            .iter()
-            .map(|arc| TimingSpec {
-                pin: arc.to.clone(),
-                related_pin: arc.from.clone(),
-                timing_type: Some("combinational".into()),
-                timing_sense: arc.sense.clone(),
-                kinds: vec![TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition],
-            })
-            .collect(),
+        Kind::Combinational => description.arcs.iter().map(|arc| spec(&arc.to, &arc.from, "combinational", &arc.sense, &ALL_KINDS)).collect(),
         Kind::FlipFlop => {
             let ff = description.ff.as_ref().expect("checked when read");
-            let mut specs = vec![TimingSpec {
-                pin: ff.output_pin.clone(),
-                related_pin: ff.clock_pin.clone(),
-                timing_type: Some("rising_edge".into()),
-                timing_sense: "non_unate".into(),
-                kinds: vec![TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition],
-            }];
-            if let Some(clear) = &ff.clear_pin {
+            let mut specs = vec![spec(&ff.output_pin, &ff.clock_pin, "rising_edge", "non_unate", &ALL_KINDS)];
+            for path in &ff.paths {
+                let when = Function::parse(&path.when).expect("checked when read");
                 specs.push(TimingSpec {
-                    pin: ff.output_pin.clone(),
-                    related_pin: clear.clone(),
-                    timing_type: Some("clear".into()),
-                    timing_sense: "positive_unate".into(),
-                    kinds: vec![TableKind::CellFall, TableKind::FallTransition],
+                    when: Some(path.when.clone()),
+                    sdf_cond: Some(function::sdf_cond(&when).expect("checked when read")),
+                    ..specs[0].clone()
                 });
+            }
+            if let Some(clear) = &ff.clear_pin {
+                specs.push(spec(&ff.output_pin, clear, "clear", "positive_unate", &[TableKind::CellFall, TableKind::FallTransition]));
             }
             specs
         }
-        Kind::Latch | Kind::ClockGate => todo!("timings of latches and clock gates"),
+        Kind::Latch => {
+            let latch = description.latch.as_ref().expect("checked when read");
+            let opening = if open_level(latch).expect("checked when read") { "rising_edge" } else { "falling_edge" };
+            vec![
+                spec(&latch.output_pin, &latch.data_pin, "combinational", "positive_unate", &ALL_KINDS),
+                spec(&latch.output_pin, &latch.enable_pin, opening, "non_unate", &ALL_KINDS),
+            ]
+        }
+        Kind::ClockGate => {
+            let gate = description.clock_gate.as_ref().expect("checked when read");
+            vec![spec(&gate.output_pin, &gate.clock_pin, "combinational", "positive_unate", &ALL_KINDS)]
+        }
     }
+}
+
+/// Held inputs as a state name, `PIN=0` or `PIN=1` in pin order.
+fn state_name(description: &Description, held: &BTreeMap<String, bool>) -> String {
+    let names: Vec<String> = description.inputs().filter_map(|pin| held.get(&pin.name).map(|level| format!("{}={}", pin.name, u8::from(*level)))).collect();
+    names.join(" ")
+}
+
+/// Levels that a function reads, with both levels of the stored state.
+fn with_stored(levels: &BTreeMap<String, bool>, stored: bool) -> BTreeMap<String, bool> {
+    let mut levels = levels.clone();
+    levels.insert("IQ".into(), stored);
+    levels.insert("IQ_N".into(), !stored);
+    levels
+}
+
+/// The level of a latch's enable pin that opens it.
+fn open_level(latch: &LatchDescription) -> Result<bool> {
+    let enable = Function::parse(&latch.enable)?;
+    let at = |level: bool| enable.eval(&BTreeMap::from([(latch.enable_pin.clone(), level)]));
+    match (at(false)?, at(true)?) {
+        (false, true) => Ok(true),
+        (true, false) => Ok(false),
+        _ => bail!("the latch's enable `{}` does not tell open from closed", latch.enable),
+    }
+}
+
+/// Inputs of a clock gate's enable, in pin order.
+fn enable_inputs(description: &Description, gate: &ClockGateDescription) -> Vec<String> {
+    description.inputs().map(|pin| pin.name.clone()).filter(|name| *name == gate.enable_pin || gate.test_pin.as_ref() == Some(name)).collect()
+}
+
+/// One side state of a flop's clock to output arc: the data pin that switches and the levels of
+/// the other inputs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SideState {
+    pub data: String,
+    pub held: BTreeMap<String, bool>,
+    pub name: String,
+}
+
+/// For every path of a flop, each level of the inputs other than the clock and the path's data
+/// that its `when` allows. A state in which the data does not set Q whatever Q held is an error.
+pub fn side_states(description: &Description, ff: &FfDescription) -> Result<Vec<SideState>> {
+    let next_state = Function::parse(&ff.next_state)?;
+    let mut states = Vec::new();
+    for path in &ff.paths {
+        let when = Function::parse(&path.when)?;
+        let others: Vec<String> = description.inputs().map(|pin| pin.name.clone()).filter(|name| *name != ff.clock_pin && *name != path.data).collect();
+        for held in assignments(&others) {
+            if !when.eval(&held)? {
+                continue;
+            }
+            for (data, stored) in [(false, false), (false, true), (true, false), (true, true)] {
+                let mut levels = with_stored(&held, stored);
+                levels.insert(path.data.clone(), data);
+                if next_state.eval(&levels)? != data {
+                    bail!("under `{}` with {} the next state `{}` does not follow {}", path.when, state_name(description, &held), ff.next_state, path.data);
+                }
+            }
+            let name = state_name(description, &held);
+            states.push(SideState { data: path.data.clone(), held, name });
+        }
+        if !states.iter().any(|state| state.data == path.data) {
+            bail!("no level of the other inputs meets `{}`, the condition of the path from {}", path.when, path.data);
+        }
+    }
+    Ok(states)
+}
+
+/// Levels of the enable inputs under which a clock gate passes the clock, in counting order.
+fn gate_states(description: &Description, gate: &ClockGateDescription) -> Result<Vec<BTreeMap<String, bool>>> {
+    let enable = Function::parse(&gate.enable)?;
+    let mut states = Vec::new();
+    for levels in assignments(&enable_inputs(description, gate)) {
+        if enable.eval(&levels)? {
+            states.push(levels);
+        }
+    }
+    if states.is_empty() {
+        bail!("the clock gate's enable `{}` is never true", gate.enable);
+    }
+    Ok(states)
+}
+
+/// Fails where a description leaves the stimulus without a state it needs: a path whose data
+/// does not set Q, a latch enable without one open level, a clock gate that never passes the
+/// clock, or a leakage state that no clock edge or closing latch can store.
+pub fn check_states(description: &Description) -> Result<()> {
+    match description.kind {
+        Kind::FlipFlop => {
+            let ff = description.ff.as_ref().context("a flip-flop without [ff]")?;
+            for path in &ff.paths {
+                let when = Function::parse(&path.when)?;
+                function::sdf_cond(&when).with_context(|| format!("when of the path from {}", path.data))?;
+            }
+            side_states(description, ff)?;
+        }
+        Kind::Latch => {
+            open_level(description.latch.as_ref().context("a latch without [latch]")?)?;
+        }
+        Kind::ClockGate => {
+            gate_states(description, description.clock_gate.as_ref().context("a clock gate without [clock_gate]")?)?;
+        }
+        Kind::Combinational => {}
+    }
+    for state in leakage_states(description) {
+        storing(description, &state).with_context(|| format!("leakage state {}", state.when))?;
+    }
+    Ok(())
 }
 
 /// Settle windows that an energy window spans. The output is within 2 percent of its rail after
@@ -184,6 +310,24 @@ impl<'a> Timeline<'a> {
 
     fn ramp_time(&self, slew_ns: f64, edge: Edge) -> f64 {
         self.thresholds.ramp_time(slew_ns * NS, edge)
+    }
+
+    /// The level that a source ends at so far.
+    fn level(&self, pin: &str) -> bool {
+        let source = &self.stimulus.sources[pin];
+        source.ramps.last().map(|ramp| ramp.level).unwrap_or(source.initial)
+    }
+
+    /// Fast edges from `start` that bring each pin to its level, where it is not there yet;
+    /// returns the end of the last.
+    fn set_all(&mut self, levels: &BTreeMap<String, bool>, start: f64) -> f64 {
+        let mut end = start;
+        for (pin, &level) in levels {
+            if self.level(pin) != level {
+                end = end.max(self.set(pin, start, level));
+            }
+        }
+        end
     }
 
     fn set_initial(&mut self, pin: &str, level: bool) {
@@ -259,6 +403,9 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
             }
             line.finish(t)
         }
+        Kind::FlipFlop if !description.ff.as_ref().expect("checked when read").paths.is_empty() => {
+            path_stimulus(description, description.ff.as_ref().expect("checked when read"), line, slew_ns)
+        }
         Kind::FlipFlop => {
             let ff = description.ff.as_ref().expect("checked when read");
             let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), ff.output_pin.as_str());
@@ -300,8 +447,85 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
             }
             line.finish(t)
         }
-        Kind::Latch | Kind::ClockGate => todo!("timing stimulus of latches and clock gates"),
+        Kind::Latch => latch_stimulus(description.latch.as_ref().expect("checked when read"), line, slew_ns),
+        Kind::ClockGate => gate_stimulus(description, description.clock_gate.as_ref().expect("checked when read"), line, slew_ns),
     }
+}
+
+fn timing_target(timing: usize, edge: Edge, state: &str) -> Target {
+    let (delay, transition) = kinds_for(edge);
+    Target::Timing { timing, delay, transition, state: state.to_string() }
+}
+
+/// Every side state of a flop's paths in turn, each with Q rising and then falling on rising
+/// clock edges.
+fn path_stimulus(description: &Description, ff: &FfDescription, mut line: Timeline, slew_ns: f64) -> Stimulus {
+    let states = side_states(description, ff).expect("checked when read");
+    let (clock, output) = (ff.clock_pin.as_str(), ff.output_pin.as_str());
+
+    // the first state with its data low, and a clock edge that stores it
+    for (pin, &level) in &states[0].held {
+        line.set_initial(pin, level);
+    }
+    let mut t = line.set(clock, 0.1 * NS, true) + line.settle;
+
+    for state in &states {
+        if line.level(clock) {
+            t = line.set(clock, t, false);
+        }
+        let mut levels = state.held.clone();
+        levels.insert(state.data.clone(), true);
+        t = line.set_all(&levels, t + 0.05 * NS) + 1.0 * NS;
+        t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, timing_target(0, Edge::Rise, &state.name));
+
+        t = line.set(clock, t, false);
+        line.set(&state.data, t + 0.05 * NS, false);
+        t += 1.0 * NS;
+        t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, timing_target(0, Edge::Fall, &state.name));
+    }
+    line.finish(t)
+}
+
+/// The latch opens with D opposite to Q, so that Q rises and then falls from the enable, and
+/// then D moves Q both ways while the latch stays open.
+fn latch_stimulus(latch: &LatchDescription, mut line: Timeline, slew_ns: f64) -> Stimulus {
+    let open = open_level(latch).expect("checked when read");
+    let (enable, data, output) = (latch.enable_pin.as_str(), latch.data_pin.as_str(), latch.output_pin.as_str());
+
+    // open with D low from the start, then closed holding a low Q
+    line.set_initial(enable, open);
+    line.set_initial(data, false);
+    let mut t = line.set(enable, 0.1 * NS, !open) + 0.5 * NS;
+
+    for level in [true, false] {
+        if line.level(enable) == open {
+            t = line.set(enable, t, !open) + 0.5 * NS;
+        }
+        t = line.set(data, t, level) + 1.0 * NS;
+        let edge = if level { Edge::Rise } else { Edge::Fall };
+        t = line.switch(enable, t, slew_ns, open, output, edge, timing_target(1, edge, &format!("{data}={}", u8::from(level))));
+    }
+
+    let state = format!("{enable}={}", u8::from(open));
+    for level in [true, false] {
+        let edge = if level { Edge::Rise } else { Edge::Fall };
+        t = line.switch(data, t, slew_ns, level, output, edge, timing_target(0, edge, &state));
+    }
+    line.finish(t)
+}
+
+/// For each level of the enable inputs that passes the clock, set while the clock is low, the
+/// clock rises and falls and the gated clock follows.
+fn gate_stimulus(description: &Description, gate: &ClockGateDescription, mut line: Timeline, slew_ns: f64) -> Stimulus {
+    let (clock, output) = (gate.clock_pin.as_str(), gate.output_pin.as_str());
+    let mut t = 0.1 * NS;
+    for levels in gate_states(description, gate).expect("checked when read") {
+        let state = state_name(description, &levels);
+        t = line.set_all(&levels, t) + 1.0 * NS;
+        t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, timing_target(0, Edge::Rise, &state));
+        t = line.switch(clock, t, slew_ns, false, output, Edge::Fall, timing_target(0, Edge::Fall, &state));
+    }
+    line.finish(t)
 }
 
 /// Toggles one input up and down at `slew_ns`, for its capacitance from the charge that its source
@@ -319,6 +543,31 @@ pub fn capacitance_stimulus(description: &Description, thresholds: &Thresholds, 
         } else {
             line.set_initial(other, *level);
         }
+    }
+
+    // storage without a clear starts from a known state
+    match (&description.kind, &description.ff, &description.latch, &description.clock_gate) {
+        (Kind::FlipFlop, Some(ff), _, _) if ff.clear_pin.is_none() => {
+            let level = line.level(&ff.clock_pin);
+            line.set_initial(&ff.clock_pin, false);
+            t = line.set(&ff.clock_pin, t, true) + line.settle;
+            if !level {
+                t = line.set(&ff.clock_pin, t, false);
+            }
+        }
+        (Kind::Latch, _, Some(latch), _) => {
+            let open = open_level(latch).expect("checked when read");
+            let level = line.level(&latch.enable_pin);
+            if level != open {
+                line.set_initial(&latch.enable_pin, open);
+                t = line.set(&latch.enable_pin, t, level);
+            }
+        }
+        (Kind::ClockGate, _, _, Some(gate)) if line.level(&gate.clock_pin) => {
+            line.set_initial(&gate.clock_pin, false);
+            t = line.set(&gate.clock_pin, t, true);
+        }
+        _ => {}
     }
     t += 0.4 * NS;
 
@@ -351,8 +600,8 @@ const LEAKAGE_WINDOW_NS: f64 = 0.2;
 /// Name of the supply source.
 pub const SUPPLY: &str = "v_vpwr";
 
-/// A static state whose leakage is measured: the input levels and, for a flip-flop, the stored
-/// level. `when` is the Liberty condition of the state.
+/// A static state whose leakage is measured: the input levels and, for a cell with storage, the
+/// output level. `when` is the Liberty condition of the state.
 #[derive(Debug, Clone, PartialEq)]
 pub struct LeakageState {
     pub when: String,
@@ -364,28 +613,106 @@ fn literal(pin: &str, level: bool) -> String {
     if level { pin.to_string() } else { format!("!{pin}") }
 }
 
-/// Every input combination, and for a flip-flop each stored level that its clear allows.
+/// The output of a cell with storage.
+fn stored_output(description: &Description) -> Option<&str> {
+    match description.kind {
+        Kind::Combinational => None,
+        Kind::FlipFlop => description.ff.as_ref().map(|ff| ff.output_pin.as_str()),
+        Kind::Latch => description.latch.as_ref().map(|latch| latch.output_pin.as_str()),
+        Kind::ClockGate => description.clock_gate.as_ref().map(|gate| gate.output_pin.as_str()),
+    }
+}
+
+/// Output levels that a cell with storage may hold at these inputs.
+fn held_levels(description: &Description, levels: &BTreeMap<String, bool>) -> Vec<bool> {
+    match (&description.kind, &description.ff, &description.latch, &description.clock_gate) {
+        (Kind::FlipFlop, Some(ff), _, _) if ff.clear_pin.as_ref().is_some_and(|clear| !levels[clear]) => vec![false],
+        (Kind::Latch, _, Some(latch), _) if levels[&latch.enable_pin] == open_level(latch).expect("checked when read") => {
+            let data_in = Function::parse(&latch.data_in).expect("checked when read");
+            let value = |stored| data_in.eval(&with_stored(levels, stored)).expect("checked when read");
+            if value(false) == value(true) { vec![value(false)] } else { vec![false, true] }
+        }
+        (Kind::ClockGate, _, _, Some(gate)) if !levels[&gate.clock_pin] => vec![false],
+        _ => vec![false, true],
+    }
+}
+
+/// Every input combination, and for a cell with storage each output level that the inputs allow:
+/// a cleared flop and a closed clock gate hold their output low, and an open latch passes D.
 pub fn leakage_states(description: &Description) -> Vec<LeakageState> {
-    let inputs: Vec<&str> = description.inputs().map(|p| p.name.as_str()).collect();
-    let ff = description.ff.as_ref().filter(|_| description.kind == Kind::FlipFlop);
+    let inputs: Vec<String> = description.inputs().map(|p| p.name.clone()).collect();
+    let output = stored_output(description);
     let mut states = Vec::new();
-    for code in 0..(1usize << inputs.len()) {
-        let levels: BTreeMap<String, bool> =
-            inputs.iter().enumerate().map(|(bit, pin)| (pin.to_string(), code >> (inputs.len() - 1 - bit) & 1 == 1)).collect();
-        let terms: Vec<String> = inputs.iter().map(|pin| literal(pin, levels[*pin])).collect();
-        match ff {
+    for levels in assignments(&inputs) {
+        let terms: Vec<String> = inputs.iter().map(|pin| literal(pin, levels[pin])).collect();
+        match output {
             None => states.push(LeakageState { when: terms.join("&"), inputs: levels, stored: None }),
-            Some(ff) => {
-                let cleared = ff.clear_pin.as_ref().is_some_and(|clear| !levels[clear]);
-                let stored: &[bool] = if cleared { &[false] } else { &[false, true] };
-                for &q in stored {
-                    let when = format!("{}&{}", terms.join("&"), literal(&ff.output_pin, q));
+            Some(output) => {
+                for q in held_levels(description, &levels) {
+                    let when = format!("{}&{}", terms.join("&"), literal(output, q));
                     states.push(LeakageState { when, inputs: levels.clone(), stored: Some(q) });
                 }
             }
         }
     }
     states
+}
+
+/// How a stored level is set up before a leakage state: the pin that stores (a clock or a latch
+/// enable), the level at which it passes its inputs, and levels of the other inputs under which
+/// the stored function gives the wanted output whatever was stored before.
+#[derive(Debug, Clone, PartialEq)]
+struct Storing {
+    pin: String,
+    passing: bool,
+    loading: BTreeMap<String, bool>,
+}
+
+/// None where the state needs no storing edge: a cell without storage, a cleared flop, an open
+/// latch and a clock gate with its clock low.
+fn storing(description: &Description, state: &LeakageState) -> Result<Option<Storing>> {
+    let Some(q) = state.stored else { return Ok(None) };
+    let (pin, passing, function, free) = match (&description.kind, &description.ff, &description.latch, &description.clock_gate) {
+        (Kind::FlipFlop, Some(ff), _, _) => {
+            if ff.clear_pin.as_ref().is_some_and(|clear| !state.inputs[clear]) {
+                return Ok(None);
+            }
+            let free: Vec<String> = state.inputs.keys().filter(|pin| **pin != ff.clock_pin && Some(*pin) != ff.clear_pin.as_ref()).cloned().collect();
+            (ff.clock_pin.clone(), true, ff.next_state.clone(), free)
+        }
+        (Kind::Latch, _, Some(latch), _) => {
+            let open = open_level(latch)?;
+            if state.inputs[&latch.enable_pin] == open {
+                return Ok(None);
+            }
+            let free: Vec<String> = state.inputs.keys().filter(|pin| **pin != latch.enable_pin).cloned().collect();
+            (latch.enable_pin.clone(), open, latch.data_in.clone(), free)
+        }
+        (Kind::ClockGate, _, _, Some(gate)) => {
+            if !state.inputs[&gate.clock_pin] {
+                return Ok(None);
+            }
+            (gate.clock_pin.clone(), false, gate.enable.clone(), enable_inputs(description, gate))
+        }
+        _ => bail!("{} stores a level but has no storage", description.name),
+    };
+
+    // the loading levels closest to the state's own
+    let function = Function::parse(&function)?;
+    let mut best: Option<(usize, BTreeMap<String, bool>)> = None;
+    for choice in assignments(&free) {
+        let mut levels = state.inputs.clone();
+        levels.extend(choice.clone());
+        if function.eval(&with_stored(&levels, false))? != q || function.eval(&with_stored(&levels, true))? != q {
+            continue;
+        }
+        let changes = choice.iter().filter(|(pin, level)| state.inputs[*pin] != **level).count();
+        if best.as_ref().is_none_or(|(fewest, _)| changes < *fewest) {
+            best = Some((changes, choice));
+        }
+    }
+    let (_, loading) = best.with_context(|| format!("no input levels make `{}` store {}", function.text(), u8::from(q)))?;
+    Ok(Some(Storing { pin, passing, loading }))
 }
 
 /// Sets up one static state; its power comes from a DC operating point solved from the node
@@ -396,32 +723,31 @@ pub fn leakage_stimulus(description: &Description, thresholds: &Thresholds, stat
         line.set_initial(pin, *level);
     }
     let mut t = 0.1 * NS;
-    let ff = description.ff.as_ref().filter(|_| description.kind == Kind::FlipFlop);
-    if let (Some(ff), Some(q)) = (ff, state.stored) {
-        let cleared = ff.clear_pin.as_ref().is_some_and(|clear| !state.inputs[clear]);
-        if !cleared {
-            // clear, release, clock in the stored level, then move clock and data to the state
-            let (clock, data) = (ff.clock_pin.as_str(), ff.data_pin.as_str());
-            line.set_initial(clock, false);
-            line.set_initial(data, q);
-            if let Some(clear) = &ff.clear_pin {
-                line.set_initial(clear, false);
-                line.set(clear, 0.1 * NS, true);
-            }
-            t = line.set(clock, 0.3 * NS, true);
-            if !state.inputs[clock] {
-                t = line.set(clock, 0.8 * NS, false);
-            }
-            if state.inputs[data] != q {
-                t = line.set(data, 1.2 * NS, state.inputs[data]);
+    if let Some(storing) = storing(description, state).expect("checked when read") {
+        // store the level with the loading levels, close, then move the inputs to the state
+        for (pin, &level) in &storing.loading {
+            line.set_initial(pin, level);
+        }
+        line.set_initial(&storing.pin, !storing.passing);
+        if let Some(clear) = description.ff.as_ref().and_then(|ff| ff.clear_pin.as_ref()) {
+            line.set_initial(clear, false);
+            line.set(clear, 0.1 * NS, true);
+        }
+        t = line.set(&storing.pin, 0.3 * NS, storing.passing);
+        if state.inputs[&storing.pin] != storing.passing {
+            t = line.set(&storing.pin, 0.8 * NS, !storing.passing);
+        }
+        for (pin, &level) in &state.inputs {
+            if line.level(pin) != level {
+                t = t.max(line.set(pin, 1.2 * NS, level));
             }
         }
     }
     let from = t + LEAKAGE_SETTLE_NS * NS;
     let to = from + LEAKAGE_WINDOW_NS * NS;
-    if let (Some(ff), Some(q)) = (ff, state.stored) {
-        let span = Measure::Span { node: node(&ff.output_pin), from, to };
-        line.stimulus.measures.push((span, Target::Level { output: ff.output_pin.clone(), level: q }));
+    if let (Some(output), Some(q)) = (stored_output(description), state.stored) {
+        let span = Measure::Span { node: node(output), from, to };
+        line.stimulus.measures.push((span, Target::Level { output: output.to_string(), level: q }));
     }
     let inputs = description.inputs().map(|pin| (source_name(&pin.name), node(&pin.name))).collect();
     line.stimulus.measures.push((Measure::Static { supply: SUPPLY.to_string(), inputs }, Target::Leakage));

@@ -315,6 +315,10 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
 
     // output power on the kit's grid, which the timing grid holds
     for (index, spec) in cell.timings.iter().enumerate() {
+        // a conditional spec's side states are measured under the unconditional one, which takes the largest energy
+        if spec.when.is_some() {
+            continue;
+        }
         for (edge, kind) in [(Edge::Rise, "rise_power"), (Edge::Fall, "fall_power")] {
             let delay = if edge == Edge::Rise { TableKind::CellRise } else { TableKind::CellFall };
             if !spec.kinds.contains(&delay) {
