@@ -390,8 +390,14 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
         Kind::Combinational => {
             let mut t = 0.2 * NS;
             for (index, arc) in description.arcs.iter().enumerate() {
+                // the input of an earlier arc may stand high as this arc's side, and this one's input may too
+                if line.level(&arc.from) {
+                    t = line.set(&arc.from, t, false) + 0.1 * NS;
+                }
                 for (pin, level) in &arc.side {
-                    t = line.set(pin, t, *level) + 0.1 * NS;
+                    if line.level(pin) != *level {
+                        t = line.set(pin, t, *level) + 0.1 * NS;
+                    }
                 }
                 let state: Vec<String> = arc.side.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect();
                 for input in [Edge::Rise, Edge::Fall] {

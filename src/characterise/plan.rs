@@ -489,6 +489,21 @@ impl Prepared {
         Ok((jobs, decks))
     }
 
+    /// One cell's timing transients at the given slews (ns) and loads (pF) as one job on the deck
+    /// that characterise sends, with the stimulus of each point, which names what its measures fill.
+    pub fn timing_job(&self, name: &str, points: &[(f64, f64)]) -> Result<(Job, Vec<Stimulus>)> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        let stimuli: Vec<Stimulus> = points.iter().map(|&(slew, load)| setting.stimulus(cell, slew, load)).collect();
+        let points = stimuli
+            .iter()
+            .zip(points)
+            .map(|(stimulus, &(_, load))| stimulus::point(stimulus, &cell.outputs, load, setting.vdd, MAX_STEP))
+            .collect::<Result<Vec<_>>>()?;
+        let job = Job { id: format!("{name}/timing"), deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() };
+        Ok((job, stimuli))
+    }
+
     /// One cell's timing deck with other model lines in place of the list's section and its own
     /// solver settings, and the points that drive it at the given slews (ns) and loads (pF). The
     /// first point sets the deck's sources.
