@@ -10,6 +10,8 @@ use invarro::jobs::Measure;
 use invarro::jobs::pool::Pool;
 use invarro::kit::liberty::{self, Group};
 use invarro::liberty::model::TableKind;
+use invarro::measure::Edge;
+use invarro::measure::constraint::BAND;
 
 const NAME: &str = "new_cell_timing";
 
@@ -154,4 +156,92 @@ fn new_cells_time_at_the_corners_of_their_grids() {
         }
     }
     assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+/// A `when` with its literals sorted, since the kit orders them its own way.
+fn literals(when: &str) -> Vec<String> {
+    let mut literals: Vec<String> = when.split('&').map(|l| l.trim().to_string()).collect();
+    literals.sort();
+    literals
+}
+
+/// Capacitance toggles and leakage states of each new cell, run by the workers that characterise
+/// starts. Outputs marked still must stay within the band of their rail, every stored output
+/// must sit at its level before the operating point, and charge and leakage must be positive.
+#[test]
+fn new_cells_hold_their_states_for_capacitance_and_leakage() {
+    let options = release_options();
+    let prepared = characterise::prepare(&options).unwrap();
+    let kit_text = std::fs::read_to_string(&prepared.paths.liberty).unwrap();
+    let kit = liberty::parse(&kit_text, &prepared.paths.liberty.display().to_string()).unwrap();
+
+    let mut planned = Vec::new();
+    for cell in CELLS {
+        for (job, stimulus) in prepared.static_jobs(cell).unwrap() {
+            planned.push((cell, job, stimulus));
+        }
+    }
+    let run_dir = common::root().join(format!("build/test/{NAME}/static"));
+    let pool = Pool { exe: options.exe.clone(), run_dir, workers: 2 };
+    let outcomes = pool.run(planned.iter().map(|(_, job, _)| job.clone()).collect(), &mut |_| {});
+
+    let mut failures = Vec::new();
+    let mut counts = (0, 0);
+    for ((cell, job, stimulus), outcome) in planned.iter().zip(outcomes) {
+        let result = match outcome {
+            Ok(result) if result.fits(job) => result,
+            Ok(_) => {
+                failures.push(format!("{}: a measure has no finite value", job.id));
+                continue;
+            }
+            Err(failure) => {
+                failures.push(format!("{}: {}", job.id, failure.message));
+                continue;
+            }
+        };
+        let vdd = job.points[0].vdd;
+        let kit_cell = kit.subgroup("cell", cell).expect("kit cell");
+        for ((measure, target), values) in stimulus.measures.iter().zip(&result.points[0]) {
+            match target {
+                Target::Capacitance { edge } => {
+                    counts.0 += 1;
+                    let charge = if *edge == Edge::Rise { -values[0] } else { values[0] };
+                    let Measure::Charge { current, .. } = measure else { panic!("a capacitance target without a charge") };
+                    let pin = current.trim_start_matches("v_").trim_end_matches("#branch").to_ascii_uppercase();
+                    let theirs = kit_cell.subgroup("pin", &pin).and_then(|p| p.number("capacitance").ok()).unwrap_or(f64::NAN);
+                    println!("{cell} {pin} {edge:?}: {:.6} pF, kit {theirs:.6} pF", charge / vdd * 1e12);
+                    if !(charge > 0.0) {
+                        failures.push(format!("{}: {edge:?} charge {charge:e} C", job.id));
+                    }
+                }
+                Target::Still { output } if values[1] - values[0] > BAND * vdd => {
+                    failures.push(format!("{}: {output} moved from {:.3} to {:.3} V", job.id, values[0], values[1]));
+                }
+                Target::Level { output, level } => {
+                    let off = if *level { vdd - values[0] } else { values[1] };
+                    if off > BAND * vdd {
+                        failures.push(format!("{}: {output} is not at {} but spans {:.3} to {:.3} V", job.id, u8::from(*level), values[0], values[1]));
+                    }
+                }
+                Target::Leakage => {
+                    counts.1 += 1;
+                    let watts = -values[0] * vdd + values[1];
+                    let when = job.id.rsplit('/').next().unwrap();
+                    let theirs = kit_cell
+                        .subgroups("leakage_power")
+                        .find(|group| group.optional_text("when").is_some_and(|w| literals(w) == literals(when)))
+                        .and_then(|group| group.number("value").ok())
+                        .unwrap_or(f64::NAN);
+                    println!("{cell} leakage {when}: {:.5} nW, kit {theirs:.5} nW", watts * 1e9);
+                    if !(watts > 0.0) || theirs.is_nan() {
+                        failures.push(format!("{}: {watts:e} W, the kit's state {}", job.id, if theirs.is_nan() { "not found" } else { "found" }));
+                    }
+                }
+                _ => {}
+            }
+        }
+    }
+    println!("{} capacitance edges, {} leakage states", counts.0, counts.1);
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    assert_eq!(counts.1, 4 + 32 + 16 + 6 + 6 + 12);
 }

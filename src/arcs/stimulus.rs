@@ -671,6 +671,8 @@ pub fn leakage_states(description: &Description) -> Vec<LeakageState> {
 struct Storing {
     pin: String,
     passing: bool,
+    /// A flop stores on an edge into the passing level; a latch stores as it leaves it.
+    edge: bool,
     loading: BTreeMap<String, bool>,
 }
 
@@ -678,13 +680,13 @@ struct Storing {
 /// latch and a clock gate with its clock low.
 fn storing(description: &Description, state: &LeakageState) -> Result<Option<Storing>> {
     let Some(q) = state.stored else { return Ok(None) };
-    let (pin, passing, function, free) = match (&description.kind, &description.ff, &description.latch, &description.clock_gate) {
+    let (pin, passing, edge, function, free) = match (&description.kind, &description.ff, &description.latch, &description.clock_gate) {
         (Kind::FlipFlop, Some(ff), _, _) => {
             if ff.clear_pin.as_ref().is_some_and(|clear| !state.inputs[clear]) {
                 return Ok(None);
             }
             let free: Vec<String> = state.inputs.keys().filter(|pin| **pin != ff.clock_pin && Some(*pin) != ff.clear_pin.as_ref()).cloned().collect();
-            (ff.clock_pin.clone(), true, ff.next_state.clone(), free)
+            (ff.clock_pin.clone(), true, true, ff.next_state.clone(), free)
         }
         (Kind::Latch, _, Some(latch), _) => {
             let open = open_level(latch)?;
@@ -692,13 +694,13 @@ fn storing(description: &Description, state: &LeakageState) -> Result<Option<Sto
                 return Ok(None);
             }
             let free: Vec<String> = state.inputs.keys().filter(|pin| **pin != latch.enable_pin).cloned().collect();
-            (latch.enable_pin.clone(), open, latch.data_in.clone(), free)
+            (latch.enable_pin.clone(), open, false, latch.data_in.clone(), free)
         }
         (Kind::ClockGate, _, _, Some(gate)) => {
             if !state.inputs[&gate.clock_pin] {
                 return Ok(None);
             }
-            (gate.clock_pin.clone(), false, gate.enable.clone(), enable_inputs(description, gate))
+            (gate.clock_pin.clone(), false, false, gate.enable.clone(), enable_inputs(description, gate))
         }
         _ => bail!("{} stores a level but has no storage", description.name),
     };
@@ -718,7 +720,7 @@ fn storing(description: &Description, state: &LeakageState) -> Result<Option<Sto
         }
     }
     let (_, loading) = best.with_context(|| format!("no input levels make `{}` store {}", function.text(), u8::from(q)))?;
-    Ok(Some(Storing { pin, passing, loading }))
+    Ok(Some(Storing { pin, passing, edge, loading }))
 }
 
 /// Sets up one static state; its power comes from a DC operating point solved from the node
@@ -730,18 +732,23 @@ pub fn leakage_stimulus(description: &Description, thresholds: &Thresholds, stat
     }
     let mut t = 0.1 * NS;
     if let Some(storing) = storing(description, state).expect("checked when read") {
-        // store the level with the loading levels, close, then move the inputs to the state
+        // store the level from the loading levels, then move the inputs to the state
         for (pin, &level) in &storing.loading {
             line.set_initial(pin, level);
         }
-        line.set_initial(&storing.pin, !storing.passing);
         if let Some(clear) = description.ff.as_ref().and_then(|ff| ff.clear_pin.as_ref()) {
             line.set_initial(clear, false);
             line.set(clear, 0.1 * NS, true);
         }
-        t = line.set(&storing.pin, 0.3 * NS, storing.passing);
-        if state.inputs[&storing.pin] != storing.passing {
-            t = line.set(&storing.pin, 0.8 * NS, !storing.passing);
+        if storing.edge {
+            line.set_initial(&storing.pin, !storing.passing);
+            t = line.set(&storing.pin, 0.3 * NS, storing.passing);
+            if state.inputs[&storing.pin] != storing.passing {
+                t = line.set(&storing.pin, 0.8 * NS, !storing.passing);
+            }
+        } else {
+            line.set_initial(&storing.pin, storing.passing);
+            t = line.set(&storing.pin, 0.3 * NS, !storing.passing);
         }
         for (pin, &level) in &state.inputs {
             if line.level(pin) != level {
@@ -831,6 +838,257 @@ mod tests {
         assert_eq!(levels("D"), [true, false]);
         assert!(matches!(stimulus.measures.last(), Some((Measure::Static { .. }, Target::Leakage))));
         assert!(stimulus.measures.iter().any(|(_, t)| *t == Target::Level { output: "Q".into(), level: true }));
+    }
+
+    fn read(name: &str) -> Description {
+        let cells = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        Description::read(&cells, &format!("sky130_fd_sc_hd__{name}")).unwrap()
+    }
+
+    fn timing_targets(description: &Description, energy: bool) -> Vec<Target> {
+        let thresholds = crate::measure::tests::thresholds(1.0);
+        timing_stimulus(description, &thresholds, 0.5, 0.01, energy).measures.into_iter().map(|(_, target)| target).collect()
+    }
+
+    /// Timing index, delay table and state of every timing measure, in order.
+    fn timing_states(description: &Description) -> Vec<(usize, TableKind, String)> {
+        timing_targets(description, false)
+            .into_iter()
+            .filter_map(|target| match target {
+                Target::Timing { timing, delay, state, .. } => Some((timing, delay, state)),
+                _ => None,
+            })
+            .collect()
+    }
+
+    fn levels(stimulus: &Stimulus, pin: &str) -> Vec<bool> {
+        let source = &stimulus.sources[pin];
+        std::iter::once(source.initial).chain(source.ramps.iter().map(|r| r.level)).collect()
+    }
+
+    fn leakage_of(description: &Description, when: &str) -> Stimulus {
+        let state = leakage_states(description).into_iter().find(|s| s.when == when).unwrap();
+        leakage_stimulus(description, &crate::measure::tests::thresholds(1.0), &state, 0.0005)
+    }
+
+    #[test]
+    fn scan_flop_paths_are_conditional_specs_of_one_measured_arc() {
+        let flop = read("sdfxtp_1");
+        let specs = timings(&flop);
+        assert_eq!(specs.len(), 3);
+        assert_eq!((specs[0].when.as_deref(), specs[0].sdf_cond.as_deref()), (None, None));
+        assert_eq!((specs[1].when.as_deref(), specs[1].sdf_cond.as_deref()), (Some("!SCE"), Some("SCE == 1'b0")));
+        assert_eq!((specs[2].when.as_deref(), specs[2].sdf_cond.as_deref()), (Some("SCE"), Some("SCE == 1'b1")));
+        assert!(specs.iter().all(|s| s.related_pin == "CLK" && s.kit_type() == "rising_edge" && s.timing_sense == "non_unate" && s.kinds.len() == 4));
+
+        // four side states, each with Q rising then falling, all on spec 0
+        let mut expected = Vec::new();
+        for state in ["SCD=0 SCE=0", "SCD=1 SCE=0", "D=0 SCE=1", "D=1 SCE=1"] {
+            expected.push((0, TableKind::CellRise, state.to_string()));
+            expected.push((0, TableKind::CellFall, state.to_string()));
+        }
+        assert_eq!(timing_states(&flop), expected);
+    }
+
+    #[test]
+    fn an_enabled_flop_has_one_side_state() {
+        let flop = read("edfxtp_1");
+        let specs = timings(&flop);
+        assert_eq!(specs.len(), 2);
+        assert_eq!((specs[1].when.as_deref(), specs[1].sdf_cond.as_deref()), (Some("DE"), Some("DE == 1'b1")));
+        let states = timing_states(&flop);
+        assert_eq!(states, [(0, TableKind::CellRise, "DE=1".to_string()), (0, TableKind::CellFall, "DE=1".to_string())]);
+    }
+
+    #[test]
+    fn the_cleared_flop_keeps_its_specs_and_states() {
+        let flop = read("dfrtp_4");
+        let specs = timings(&flop);
+        assert_eq!(specs.iter().map(|s| s.kit_type()).collect::<Vec<_>>(), ["rising_edge", "clear"]);
+        assert!(specs.iter().all(|s| s.when.is_none() && s.sdf_cond.is_none()));
+        let states: Vec<(usize, String)> = timing_states(&flop).into_iter().map(|(t, _, s)| (t, s)).collect();
+        let expected = [(0, "RESET_B=1"), (0, "RESET_B=1"), (1, "CLK=1"), (1, "CLK=0")];
+        assert_eq!(states, expected.map(|(t, s)| (t, s.to_string())));
+    }
+
+    #[test]
+    fn latch_opens_both_ways_then_passes_d_both_ways() {
+        let latch = read("dlxtn_2");
+        let specs = timings(&latch);
+        assert_eq!(
+            specs.iter().map(|s| (s.related_pin.as_str(), s.kit_type(), s.timing_sense.as_str())).collect::<Vec<_>>(),
+            [("D", "combinational", "positive_unate"), ("GATE_N", "falling_edge", "non_unate")]
+        );
+        let expected = [(1, TableKind::CellRise, "D=1"), (1, TableKind::CellFall, "D=0"), (0, TableKind::CellRise, "GATE_N=0"), (0, TableKind::CellFall, "GATE_N=0")];
+        assert_eq!(timing_states(&latch), expected.map(|(t, k, s)| (t, k, s.to_string())));
+
+        // GATE_N opens on its falling edges, and stays open for the D edges
+        let stimulus = timing_stimulus(&latch, &crate::measure::tests::thresholds(1.0), 0.5, 0.01, false);
+        assert_eq!(levels(&stimulus, "GATE_N"), [false, true, false, true, false]);
+        assert_eq!(levels(&stimulus, "D"), [false, true, false, true, false]);
+        let opening: Vec<Edge> = stimulus.measures.iter().filter_map(|(m, _)| match m {
+            Measure::Edge { input, input_edge, .. } if input == "gate_n" => Some(*input_edge),
+            _ => None,
+        }).collect();
+        assert_eq!(opening, [Edge::Fall, Edge::Fall]);
+
+        // an enable that is the pin itself opens on the rising edge
+        let mut high = latch.clone();
+        high.latch.as_mut().unwrap().enable = "GATE_N".into();
+        assert_eq!(timings(&high)[1].kit_type(), "rising_edge");
+        let stimulus = timing_stimulus(&high, &crate::measure::tests::thresholds(1.0), 0.5, 0.01, false);
+        assert_eq!(levels(&stimulus, "GATE_N"), [true, false, true, false, true]);
+    }
+
+    #[test]
+    fn clock_gates_pass_the_clock_in_every_enabled_state() {
+        let gate = read("sdlclkp_2");
+        let specs = timings(&gate);
+        assert_eq!(specs.len(), 1);
+        assert_eq!((specs[0].related_pin.as_str(), specs[0].kit_type(), specs[0].timing_sense.as_str()), ("CLK", "combinational", "positive_unate"));
+        let mut expected = Vec::new();
+        for state in ["GATE=0 SCE=1", "GATE=1 SCE=0", "GATE=1 SCE=1"] {
+            expected.push((0, TableKind::CellRise, state.to_string()));
+            expected.push((0, TableKind::CellFall, state.to_string()));
+        }
+        assert_eq!(timing_states(&gate), expected);
+        assert_eq!(timing_states(&read("dlclkp_4")).len(), 2);
+    }
+
+    #[test]
+    fn every_measured_edge_has_its_energy_window() {
+        for name in ["sdfxtp_1", "edfxtp_1", "dlxtn_2", "dlclkp_4", "sdlclkp_2", "nand2_1"] {
+            let targets = timing_targets(&read(name), true);
+            let timings: Vec<(usize, Edge, String)> = targets.iter().filter_map(|t| match t {
+                Target::Timing { timing, delay, state, .. } => Some((*timing, if *delay == TableKind::CellRise { Edge::Rise } else { Edge::Fall }, state.clone())),
+                _ => None,
+            }).collect();
+            let energies: Vec<(usize, Edge, String)> = targets.iter().filter_map(|t| match t {
+                Target::Energy { timing, edge, state } => Some((*timing, *edge, state.clone())),
+                _ => None,
+            }).collect();
+            assert_eq!(timings, energies, "{name}");
+            assert!(!timing_targets(&read(name), false).iter().any(|t| matches!(t, Target::Energy { .. })), "{name}");
+        }
+    }
+
+    #[test]
+    fn the_second_nand_arc_starts_from_its_input_low() {
+        let stimulus = timing_stimulus(&read("nand2_1"), &crate::measure::tests::thresholds(1.0), 0.5, 0.01, false);
+        assert_eq!(levels(&stimulus, "A"), [false, true, false, true]);
+        assert_eq!(levels(&stimulus, "B"), [false, true, false, true, false]);
+    }
+
+    #[test]
+    fn leakage_states_match_the_kits_counts() {
+        for (name, count) in [("sdfxtp_1", 32), ("edfxtp_1", 16), ("dlxtn_2", 6), ("dlclkp_4", 6), ("sdlclkp_2", 12), ("nand2_1", 4)] {
+            let states = leakage_states(&read(name));
+            assert_eq!(states.len(), count, "{name}");
+            let mut whens: Vec<&str> = states.iter().map(|s| s.when.as_str()).collect();
+            whens.sort();
+            whens.dedup();
+            assert_eq!(whens.len(), count, "{name}");
+        }
+        let mut latch: Vec<String> = leakage_states(&read("dlxtn_2")).into_iter().map(|s| s.when).collect();
+        latch.sort();
+        assert_eq!(latch, ["!D&!GATE_N&!Q", "!D&GATE_N&!Q", "!D&GATE_N&Q", "D&!GATE_N&Q", "D&GATE_N&!Q", "D&GATE_N&Q"]);
+        let mut gate: Vec<String> = leakage_states(&read("dlclkp_4")).into_iter().map(|s| s.when).collect();
+        gate.sort();
+        assert_eq!(gate, ["!CLK&!GATE&!GCLK", "!CLK&GATE&!GCLK", "CLK&!GATE&!GCLK", "CLK&!GATE&GCLK", "CLK&GATE&!GCLK", "CLK&GATE&GCLK"]);
+        assert!(leakage_states(&read("sdlclkp_2")).iter().any(|s| s.when == "CLK&!GATE&!SCE&GCLK"));
+    }
+
+    #[test]
+    fn stored_levels_are_loaded_by_their_function() {
+        // with DE low the flop holds, so a stored one is loaded with D and DE high
+        let flop = read("edfxtp_1");
+        let stimulus = leakage_of(&flop, "!CLK&!D&!DE&Q");
+        assert_eq!(levels(&stimulus, "CLK"), [false, true, false]);
+        assert_eq!(levels(&stimulus, "D"), [true, false]);
+        assert_eq!(levels(&stimulus, "DE"), [true, false]);
+        assert!(stimulus.measures.iter().any(|(_, t)| *t == Target::Level { output: "Q".into(), level: true }));
+
+        // the nearest loading levels, not the first that work: SCD low alone stores a zero
+        let scan = read("sdfxtp_1");
+        let stimulus = leakage_of(&scan, "CLK&D&SCD&SCE&!Q");
+        assert_eq!(levels(&stimulus, "CLK"), [false, true]);
+        assert_eq!(levels(&stimulus, "SCD"), [false, true]);
+        assert_eq!(levels(&stimulus, "D"), [true]);
+        assert_eq!(levels(&stimulus, "SCE"), [true]);
+
+        // a closed latch is opened with its stored level, an open one needs no edge
+        let latch = read("dlxtn_2");
+        let stimulus = leakage_of(&latch, "D&GATE_N&!Q");
+        assert_eq!(levels(&stimulus, "GATE_N"), [false, true]);
+        assert_eq!(levels(&stimulus, "D"), [false, true]);
+        let stimulus = leakage_of(&latch, "D&!GATE_N&Q");
+        assert!(stimulus.sources.values().all(|s| s.ramps.is_empty()));
+        assert!(stimulus.measures.iter().any(|(_, t)| *t == Target::Level { output: "Q".into(), level: true }));
+
+        // a clock gate stores its enable as the clock rises
+        let gate = read("sdlclkp_2");
+        let stimulus = leakage_of(&gate, "CLK&!GATE&!SCE&GCLK");
+        assert_eq!(levels(&stimulus, "CLK"), [false, true]);
+        assert_eq!(levels(&stimulus, "GATE"), [false]);
+        assert_eq!(levels(&stimulus, "SCE"), [true, false]);
+        let stimulus = leakage_of(&gate, "!CLK&GATE&!SCE&!GCLK");
+        assert!(stimulus.sources.values().all(|s| s.ramps.is_empty()));
+    }
+
+    #[test]
+    fn storage_is_known_before_the_capacitance_toggles() {
+        let thresholds = crate::measure::tests::thresholds(1.0);
+        let toggles = |name: &str, pin: &str| {
+            let description = read(name);
+            let entry = description.capacitances.iter().find(|c| c.pin == pin).unwrap().clone();
+            capacitance_stimulus(&description, &thresholds, &entry, 0.05, 0.0005)
+        };
+
+        // a flop without a clear is clocked once before its clock toggles
+        let stimulus = toggles("sdfxtp_1", "CLK");
+        assert_eq!(levels(&stimulus, "CLK"), [false, true, false, true, false]);
+        let first = stimulus.measures.iter().find_map(|(m, _)| match m {
+            Measure::Charge { from, .. } => Some(*from),
+            _ => None,
+        });
+        assert!(first.unwrap() > stimulus.sources["CLK"].ramps[1].start);
+        assert_eq!(levels(&toggles("sdfxtp_1", "D"), "CLK"), [false, true, false]);
+
+        // a closed latch is opened with the data level and closed first
+        assert_eq!(levels(&toggles("dlxtn_2", "D"), "GATE_N"), [false, true]);
+        assert_eq!(levels(&toggles("dlxtn_2", "GATE_N"), "GATE_N"), [false, true, false]);
+
+        // a clock gate with its clock low and a cleared flop need nothing more
+        assert_eq!(levels(&toggles("dlclkp_4", "CLK"), "CLK"), [false, true, false]);
+        assert_eq!(levels(&toggles("dlclkp_4", "GATE"), "CLK"), [false]);
+        assert_eq!(levels(&toggles("dfrtp_4", "CLK"), "RESET_B"), [false, true]);
+        assert_eq!(levels(&toggles("dfrtp_4", "CLK"), "CLK"), [false, true, false]);
+    }
+
+    #[test]
+    fn descriptions_the_stimulus_cannot_drive_fail() {
+        // a path under which the data does not set Q, and a clock gate that never passes the clock
+        let garbled = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cells/garbled");
+        for (cell, expected) in [("edfxtp_1", "line 17"), ("dlclkp_4", "line 8")] {
+            let error = format!("{:#}", Description::read(&garbled, &format!("sky130_fd_sc_hd__{cell}")).unwrap_err());
+            assert!(error.contains(expected), "{cell}: {error}");
+        }
+
+        // a path condition that is no product, one that is never true, a latch that never opens,
+        // and a flop that nothing can load
+        let mut flop = read("sdfxtp_1");
+        flop.ff.as_mut().unwrap().paths[0].when = "!SCE | D".into();
+        assert!(format!("{:#}", check_states(&flop).unwrap_err()).contains("sdf_cond"));
+        flop.ff.as_mut().unwrap().paths[0].when = "SCE & !SCE".into();
+        assert!(format!("{:#}", check_states(&flop).unwrap_err()).contains("no level"));
+        let mut latch = read("dlxtn_2");
+        latch.latch.as_mut().unwrap().enable = "GATE_N & !GATE_N".into();
+        assert!(check_states(&latch).is_err());
+        let mut held = read("dfrtp_4");
+        held.ff.as_mut().unwrap().next_state = "IQ".into();
+        assert!(format!("{:#}", check_states(&held).unwrap_err()).contains("make `IQ` store"));
+        held.ff.as_mut().unwrap().next_state = "D".into();
+        check_states(&held).unwrap();
     }
 
     #[test]

@@ -504,6 +504,26 @@ impl Prepared {
         Ok((job, stimuli))
     }
 
+    /// One cell's capacitance transients and leakage states as characterise sends them, one job
+    /// each, with the stimulus of its point.
+    pub fn static_jobs(&self, name: &str) -> Result<Vec<(Job, Stimulus)>> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        let load = cell.grid.loads[0];
+        let job = |id: String, deck: &str, point: Point| Job { id, deck: deck.to_string(), seed: None, points: vec![point], searches: Vec::new() };
+        let mut jobs = Vec::new();
+        for (pin, deck, stimulus) in &cell.capacitance_decks {
+            let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, setting.vdd, MAX_STEP)?;
+            jobs.push((job(format!("{name}/capacitance/{pin}"), deck, point), stimulus.clone()));
+        }
+        for state in &cell.leakage_states {
+            let stimulus = stimulus::leakage_stimulus(&cell.description, &setting.thresholds, state, load);
+            let point = stimulus::point(&stimulus, &cell.outputs, load, setting.vdd, MAX_STEP)?;
+            jobs.push((job(format!("{name}/leakage/{}", state.when), &cell.leakage_deck, point), stimulus));
+        }
+        Ok(jobs)
+    }
+
     /// One cell's timing deck with other model lines in place of the list's section and its own
     /// solver settings, and the points that drive it at the given slews (ns) and loads (pF). The
     /// first point sets the deck's sources.
