@@ -24,11 +24,11 @@ const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__sdlclkp_2",
 ];
 
-/// The release list with its output moved to build/test/NAME, so that this test's extraction
-/// leaves the release run alone.
-fn release_options() -> Options {
+/// The release list with its output moved to a folder of the test's own, so that its extraction
+/// leaves the release run and the other tests of this file alone.
+fn release_options(test: &str) -> Options {
     let root = common::root();
-    let folder = format!("build/test/{NAME}");
+    let folder = format!("build/test/{NAME}/{test}");
     let text = std::fs::read_to_string(root.join("cells/release.toml")).expect("cells/release.toml");
     let cells = format!("descriptions = [\"{}\"]", root.join("cells").display());
     let moved = text.replacen("out = \"build/release/tt\"", &format!("out = \"{folder}\""), 1).replacen("descriptions = [\".\"]", &cells, 1);
@@ -50,7 +50,7 @@ fn release_options() -> Options {
 
 #[test]
 fn every_release_cell_prepares() {
-    let prepared = characterise::prepare(&release_options()).unwrap();
+    let prepared = characterise::prepare(&release_options("prepare")).unwrap();
     assert_eq!(prepared.list.cells.len(), 8);
 }
 
@@ -92,7 +92,7 @@ fn slowest(stimulus: &Stimulus, values: &[Vec<f64>], timing: usize, kind: TableK
 /// one, and the cell_rise of each cell's first timing must lie within a factor of two of the kit's.
 #[test]
 fn new_cells_time_at_the_corners_of_their_grids() {
-    let options = release_options();
+    let options = release_options("timing");
     let prepared = characterise::prepare(&options).unwrap();
     let kit_text = std::fs::read_to_string(&prepared.paths.liberty).unwrap();
     let kit = liberty::parse(&kit_text, &prepared.paths.liberty.display().to_string()).unwrap();
@@ -113,7 +113,7 @@ fn new_cells_time_at_the_corners_of_their_grids() {
         plans.push((cell, specs, corners, points, stimuli));
     }
 
-    let run_dir = common::root().join(format!("build/test/{NAME}/run"));
+    let run_dir = common::root().join(format!("build/test/{NAME}/timing/run"));
     let pool = Pool { exe: options.exe.clone(), run_dir, workers: 2 };
     let outcomes = pool.run(jobs.clone(), &mut |_| {});
 
@@ -170,7 +170,7 @@ fn literals(when: &str) -> Vec<String> {
 /// must sit at its level before the operating point, and charge and leakage must be positive.
 #[test]
 fn new_cells_hold_their_states_for_capacitance_and_leakage() {
-    let options = release_options();
+    let options = release_options("static");
     let prepared = characterise::prepare(&options).unwrap();
     let kit_text = std::fs::read_to_string(&prepared.paths.liberty).unwrap();
     let kit = liberty::parse(&kit_text, &prepared.paths.liberty.display().to_string()).unwrap();
@@ -181,7 +181,7 @@ fn new_cells_hold_their_states_for_capacitance_and_leakage() {
             planned.push((cell, job, stimulus));
         }
     }
-    let run_dir = common::root().join(format!("build/test/{NAME}/static"));
+    let run_dir = common::root().join(format!("build/test/{NAME}/static/run"));
     let pool = Pool { exe: options.exe.clone(), run_dir, workers: 2 };
     let outcomes = pool.run(planned.iter().map(|(_, job, _)| job.clone()).collect(), &mut |_| {});
 

@@ -207,15 +207,15 @@ fn enable_inputs(description: &Description, gate: &ClockGateDescription) -> Vec<
 /// One side state of a flop's clock to output arc: the data pin that switches and the levels of
 /// the other inputs.
 #[derive(Debug, Clone, PartialEq)]
-pub struct SideState {
-    pub data: String,
-    pub held: BTreeMap<String, bool>,
-    pub name: String,
+struct SideState {
+    data: String,
+    held: BTreeMap<String, bool>,
+    name: String,
 }
 
 /// For every path of a flop, each level of the inputs other than the clock and the path's data
 /// that its `when` allows. A state in which the data does not set Q whatever Q held is an error.
-pub fn side_states(description: &Description, ff: &FfDescription) -> Result<Vec<SideState>> {
+fn side_states(description: &Description, ff: &FfDescription) -> Result<Vec<SideState>> {
     let next_state = Function::parse(&ff.next_state)?;
     let mut states = Vec::new();
     for path in &ff.paths {
@@ -390,7 +390,7 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
         Kind::Combinational => {
             let mut t = 0.2 * NS;
             for (index, arc) in description.arcs.iter().enumerate() {
-                // the input of an earlier arc may stand high as this arc's side, and this one's input may too
+                // an earlier arc may leave this arc's input high, as nand2_1's A arc leaves B
                 if line.level(&arc.from) {
                     t = line.set(&arc.from, t, false) + 0.1 * NS;
                 }
