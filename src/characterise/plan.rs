@@ -315,6 +315,7 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
 
     // output power on the kit's grid, which the timing grid holds
     for (index, spec) in cell.timings.iter().enumerate() {
+        // a conditional spec's side states are measured under the unconditional one, which takes the largest energy
         if spec.when.is_some() {
             continue;
         }
@@ -486,6 +487,41 @@ impl Prepared {
             decks.push(format!("{body}.control\ntran {MAX_STEP:e} {:e} 0 {MAX_STEP:e}\nquit\n.endc\n.end\n", stimulus.stop));
         }
         Ok((jobs, decks))
+    }
+
+    /// One cell's timing transients at the given slews (ns) and loads (pF) as one job on the deck
+    /// that characterise sends, with the stimulus of each point, which names what its measures fill.
+    pub fn timing_job(&self, name: &str, points: &[(f64, f64)]) -> Result<(Job, Vec<Stimulus>)> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        let stimuli: Vec<Stimulus> = points.iter().map(|&(slew, load)| setting.stimulus(cell, slew, load)).collect();
+        let points = stimuli
+            .iter()
+            .zip(points)
+            .map(|(stimulus, &(_, load))| stimulus::point(stimulus, &cell.outputs, load, setting.vdd, MAX_STEP))
+            .collect::<Result<Vec<_>>>()?;
+        let job = Job { id: format!("{name}/timing"), deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() };
+        Ok((job, stimuli))
+    }
+
+    /// One cell's capacitance transients and leakage states as characterise sends them, one job
+    /// each, with the stimulus of its point.
+    pub fn static_jobs(&self, name: &str) -> Result<Vec<(Job, Stimulus)>> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        let load = cell.grid.loads[0];
+        let job = |id: String, deck: &str, point: Point| Job { id, deck: deck.to_string(), seed: None, points: vec![point], searches: Vec::new() };
+        let mut jobs = Vec::new();
+        for (pin, deck, stimulus) in &cell.capacitance_decks {
+            let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, setting.vdd, MAX_STEP)?;
+            jobs.push((job(format!("{name}/capacitance/{pin}"), deck, point), stimulus.clone()));
+        }
+        for state in &cell.leakage_states {
+            let stimulus = stimulus::leakage_stimulus(&cell.description, &setting.thresholds, state, load);
+            let point = stimulus::point(&stimulus, &cell.outputs, load, setting.vdd, MAX_STEP)?;
+            jobs.push((job(format!("{name}/leakage/{}", state.when), &cell.leakage_deck, point), stimulus));
+        }
+        Ok(jobs)
     }
 
     /// One cell's timing deck with other model lines in place of the list's section and its own
