@@ -23,21 +23,30 @@ The run prints the library's path and SHA-256. It extracts the netlists once int
 own and moves them to `build/sample/tt/extracted` when they are complete, so two runs can share one
 project root.
 
-Draw the error histograms of a signoff run folder against the kit's tt tables, one SVG per arc
-type, with a summary of the count, median and worst error of each on stdout and in
-`build/report/summary.md`:
-
-    cargo run --release -- histograms build/signoff/sample build/report
-
-It reads `report.json` and `models/reference.tt.csv` from that folder, so signoff's reference check
-must have run there. Where its arcs check ran too, each histogram also shows our tables against
-signoff's own ngspice runs.
-
 Run the tests:
 
     cargo test --release --locked
 
 `.ci/run` runs the tests, characterises the sample and signs it off.
+
+## The release library
+
+The release library holds all eight cells of the first release (`cells/release.toml`). It is
+built and signed off outside CI, and its runs are recorded in `doc/release.md`:
+
+    cargo run --release -- characterise cells/release.toml; signoff run signoff/release.toml
+
+The error histograms of a signoff run folder against the kit's tt tables, one SVG per arc type, go
+to `build/report/` with a summary of the count, median and worst error of each (on stdout and in
+`build/report/summary.md`):
+
+    cargo run --release -- histograms build/signoff/release build/report
+
+The command reads `report.json` and `models/reference.tt.csv` from that folder, so signoff's
+reference check must have run there. Where its arcs check ran too, each histogram also shows our
+tables against signoff's own ngspice runs.
+
+## The kit report
 
 The report of how the kit switches mismatch and process variation, `doc/kit_variation.md`, is
 generated with its measurements (about 4 minutes on one core, so CI runs only its tests):
