@@ -186,6 +186,8 @@ fn test_library() -> Library {
         area: 3.7536,
         pg_pins: pg_pins(),
         ff: None,
+        latch: None,
+        clock_gate: None,
         pins: vec![
             input("A", 0.002302, false),
             output(
@@ -303,6 +305,8 @@ fn test_library() -> Library {
             clear: Some("!RESET_B".to_string()),
             preset: None,
         }),
+        latch: None,
+        clock_gate: None,
         pins: vec![clock, data, state, clear],
         leakage: LEAKAGE
             .iter()

@@ -1,6 +1,7 @@
 mod plan;
 mod report;
 mod simulate;
+pub mod storage;
 mod tables;
 
 use std::collections::{BTreeMap, BTreeSet, HashMap};

@@ -2,12 +2,13 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
+use super::storage::storage;
 use super::{CellRun, KitGrid, Setting, bits, on_grid};
 use crate::arcs::refine::{Grid, Interval, misses, slowest};
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
 use crate::kit::netlist::Subckt;
-use crate::liberty::model::{Cell, Direction, Ff, InternalPower, Leakage, PgPin, Pin, Table, TableKind, TemplateTable, Timing};
+use crate::liberty::model::{Cell, Direction, InternalPower, Leakage, PgPin, Pin, Table, TableKind, TemplateTable, Timing};
 use crate::measure::Edge;
 use crate::measure::constraint::{BAND, largest};
 
@@ -372,14 +373,7 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
         });
     }
 
-    let ff = description.ff.as_ref().map(|ff| Ff {
-        state: "IQ".into(),
-        state_inverted: "IQ_N".into(),
-        clocked_on: ff.clocked_on.clone(),
-        next_state: ff.next_state.clone(),
-        clear: ff.clear.clone(),
-        preset: ff.preset.clone(),
-    });
+    let storage = storage(description)?;
     if cell.leakage.len() != cell.leakage_states.len() || cell.leakage.is_empty() || cell.leakage.iter().any(|v| !v.is_finite()) {
         bail!("{}: leakage was not measured in every state", description.name);
     }
@@ -389,7 +383,9 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
         name: description.name.clone(),
         area: cell.area,
         pg_pins: pg_pins(&cell.subckt),
-        ff,
+        ff: storage.ff,
+        latch: storage.latch,
+        clock_gate: storage.clock_gate,
         pins,
         leakage,
         cell_leakage_power,

@@ -15,6 +15,8 @@ pub struct Cell {
     pub area: f64,
     pub pg_pins: Vec<PgPin>,
     pub ff: Option<Ff>,
+    pub latch: Option<Latch>,
+    pub clock_gate: Option<ClockGate>,
     pub pins: Vec<Pin>,
     /// One leakage_power group a state, in the header's leakage_power_unit.
     pub leakage: Vec<Leakage>,
@@ -47,6 +49,79 @@ pub struct Ff {
     pub next_state: String,
     pub clear: Option<String>,
     pub preset: Option<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Latch {
+    pub state: String,
+    pub state_inverted: String,
+    pub data_in: String,
+    pub enable: String,
+}
+
+/// An integrated clock gate whose latch holds the enable while the clock is low, and whose
+/// output is the AND of the clock with the latch node. The writer marks the named pins, adds
+/// the node as an internal pin and gives the output its state_function.
+#[derive(Debug, Clone)]
+pub struct ClockGate {
+    pub clock_pin: String,
+    pub enable_pin: String,
+    pub test_pin: Option<String>,
+    pub output_pin: String,
+    pub node: String,
+    pub statetable: Statetable,
+}
+
+impl ClockGate {
+    /// clock_gating_integrated_cell: a test pin joins the enable ahead of the latch.
+    pub fn integrated_cell(&self) -> &'static str {
+        match self.test_pin {
+            Some(_) => "latch_posedge_precontrol",
+            None => "latch_posedge",
+        }
+    }
+
+    pub fn state_function(&self) -> String {
+        format!("{} & {}", self.clock_pin, self.node)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Statetable {
+    pub inputs: Vec<String>,
+    pub nodes: Vec<String>,
+    pub rows: Vec<StatetableRow>,
+}
+
+/// One line of a statetable: the input levels, the present node levels and the next ones.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StatetableRow {
+    pub inputs: Vec<Level>,
+    pub present: Vec<Level>,
+    pub next: Vec<Level>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Level {
+    Low,
+    High,
+    Any,
+    Unchanged,
+}
+
+impl Level {
+    pub fn symbol(self) -> &'static str {
+        match self {
+            Level::Low => "L",
+            Level::High => "H",
+            Level::Any => "-",
+            Level::Unchanged => "N",
+        }
+    }
+
+    pub fn of(high: bool) -> Level {
+        if high { Level::High } else { Level::Low }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

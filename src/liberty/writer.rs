@@ -4,7 +4,8 @@ use anyhow::{Result, anyhow, bail};
 
 use crate::kit::header::Header;
 use crate::liberty::model::{
-    Cell, Direction, Ff, InternalPower, Library, PgPin, Pin, Table, TemplateTable, Timing,
+    Cell, ClockGate, Direction, Ff, InternalPower, Latch, Level, Library, PgPin, Pin, Statetable,
+    Table, TemplateTable, Timing,
 };
 
 const INDENT: &str = "    ";
@@ -162,6 +163,19 @@ fn check_cell(cell: &Cell) -> Result<()> {
             plain(text)?;
         }
     }
+    if let Some(latch) = &cell.latch {
+        for text in [
+            &latch.state,
+            &latch.state_inverted,
+            &latch.data_in,
+            &latch.enable,
+        ] {
+            plain(text)?;
+        }
+    }
+    if let Some(gate) = &cell.clock_gate {
+        check_clock_gate(cell, gate).map_err(|error| anyhow!("clock gate: {error:#}"))?;
+    }
     for pin in &cell.pins {
         for text in [&pin.name, &pin.related_power_pin, &pin.related_ground_pin] {
             plain(text)?;
@@ -217,6 +231,85 @@ fn check_cell(cell: &Cell) -> Result<()> {
                     )
                 })?;
             }
+        }
+    }
+    Ok(())
+}
+
+fn check_clock_gate(cell: &Cell, gate: &ClockGate) -> Result<()> {
+    let pin = |name: &str, direction: Direction| -> Result<&Pin> {
+        plain(name)?;
+        let found = cell
+            .pins
+            .iter()
+            .find(|pin| pin.name == name)
+            .ok_or_else(|| anyhow!("{name} is no pin of the cell"))?;
+        if found.direction != direction {
+            bail!("{name} is an {:?} pin, not an {direction:?} one", found.direction);
+        }
+        Ok(found)
+    };
+    for name in [&gate.clock_pin, &gate.enable_pin]
+        .into_iter()
+        .chain(&gate.test_pin)
+    {
+        pin(name, Direction::Input)?;
+    }
+    if pin(&gate.output_pin, Direction::Output)?.function.is_some() {
+        bail!(
+            "output {} has a function, where its state_function holds it",
+            gate.output_pin
+        );
+    }
+    plain(&gate.node)?;
+    if gate.node.is_empty() || cell.pins.iter().any(|pin| pin.name == gate.node) {
+        bail!("the latch node `{}` needs a name of its own", gate.node);
+    }
+
+    let table = &gate.statetable;
+    if table.nodes != [gate.node.clone()] {
+        bail!(
+            "the statetable holds {:?}, not the latch node {}",
+            table.nodes,
+            gate.node
+        );
+    }
+    if !table.inputs.contains(&gate.clock_pin) {
+        bail!("the statetable does not read the clock {}", gate.clock_pin);
+    }
+    for input in &table.inputs {
+        pin(input, Direction::Input).map_err(|error| anyhow!("statetable: {error:#}"))?;
+    }
+    check_statetable(table)
+}
+
+fn check_statetable(table: &Statetable) -> Result<()> {
+    if table.rows.is_empty() {
+        bail!("the statetable has no row");
+    }
+    for (number, row) in table.rows.iter().enumerate() {
+        let widths = [
+            (row.inputs.len(), table.inputs.len()),
+            (row.present.len(), table.nodes.len()),
+            (row.next.len(), table.nodes.len()),
+        ];
+        if widths.iter().any(|(found, wanted)| found != wanted) {
+            bail!(
+                "statetable row {} has {}, {} and {} levels where the table has {} inputs and {} \
+                 nodes",
+                number + 1,
+                row.inputs.len(),
+                row.present.len(),
+                row.next.len(),
+                table.inputs.len(),
+                table.nodes.len()
+            );
+        }
+        if row.inputs.iter().chain(&row.present).any(|level| *level == Level::Unchanged) {
+            bail!(
+                "statetable row {} has N among its inputs or present levels",
+                number + 1
+            );
         }
     }
     Ok(())
@@ -636,6 +729,9 @@ fn write_cell(out: &mut Output, cell: &Cell) {
         out.comment(comment);
     }
     out.number("area", cell.area);
+    if let Some(gate) = &cell.clock_gate {
+        out.text("clock_gating_integrated_cell", gate.integrated_cell());
+    }
     if let Some(power) = cell.cell_leakage_power {
         out.number("cell_leakage_power", power);
     }
@@ -651,8 +747,18 @@ fn write_cell(out: &mut Output, cell: &Cell) {
     if let Some(ff) = &cell.ff {
         write_ff(out, ff);
     }
+    if let Some(latch) = &cell.latch {
+        write_latch(out, latch);
+    }
     for pin in &cell.pins {
-        write_pin(out, pin);
+        write_pin(out, pin, cell.clock_gate.as_ref());
+    }
+    if let Some(gate) = &cell.clock_gate {
+        out.open(&format!("pin (\"{}\")", gate.node));
+        out.text("direction", "internal");
+        out.text("internal_node", &gate.node);
+        out.close();
+        write_statetable(out, &gate.statetable);
     }
     out.close();
 }
@@ -683,8 +789,60 @@ fn write_ff(out: &mut Output, ff: &Ff) {
     out.close();
 }
 
-fn write_pin(out: &mut Output, pin: &Pin) {
+fn write_latch(out: &mut Output, latch: &Latch) {
+    out.open(&format!(
+        "latch (\"{}\",\"{}\")",
+        latch.state, latch.state_inverted
+    ));
+    out.text("data_in", &latch.data_in);
+    out.text("enable", &latch.enable);
+    out.close();
+}
+
+fn write_statetable(out: &mut Output, table: &Statetable) {
+    out.open(&format!(
+        "statetable (\"{}\", \"{}\")",
+        table.inputs.join(" "),
+        table.nodes.join(" ")
+    ));
+    let symbols = |levels: &[Level]| {
+        levels
+            .iter()
+            .map(|level| level.symbol())
+            .collect::<Vec<_>>()
+            .join(" ")
+    };
+    let rows: Vec<String> = table
+        .rows
+        .iter()
+        .map(|row| {
+            format!(
+                "{} : {} : {}",
+                symbols(&row.inputs),
+                symbols(&row.present),
+                symbols(&row.next)
+            )
+        })
+        .collect();
+    out.text("table", &rows.join(", "));
+    out.close();
+}
+
+fn write_pin(out: &mut Output, pin: &Pin, gate: Option<&ClockGate>) {
     out.open(&format!("pin (\"{}\")", pin.name));
+    if let Some(gate) = gate {
+        let roles = [
+            ("clock_gate_clock_pin", Some(&gate.clock_pin)),
+            ("clock_gate_enable_pin", Some(&gate.enable_pin)),
+            ("clock_gate_test_pin", gate.test_pin.as_ref()),
+            ("clock_gate_out_pin", Some(&gate.output_pin)),
+        ];
+        for (attribute, name) in roles {
+            if name == Some(&pin.name) {
+                out.text(attribute, "true");
+            }
+        }
+    }
     match pin.direction {
         Direction::Input => {
             out.text("direction", "input");
@@ -694,6 +852,9 @@ fn write_pin(out: &mut Output, pin: &Pin) {
     }
     if let Some(function) = &pin.function {
         out.text("function", function);
+    }
+    if let Some(gate) = gate.filter(|gate| gate.output_pin == pin.name) {
+        out.text("state_function", &gate.state_function());
     }
     let numbers = [
         ("capacitance", pin.capacitance),
