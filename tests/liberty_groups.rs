@@ -474,3 +474,109 @@ fn yosys_reads_latch_gate_and_conditional_groups() {
         assert!(log.contains(&format!("Ignoring cell {gate} with missing function on output GCLK")), "{log}");
     }
 }
+
+fn cell_mut<'a>(library: &'a mut Library, name: &str) -> &'a mut Cell {
+    library.cells.iter_mut().find(|cell| cell.name == name).unwrap()
+}
+
+fn rejected(library: &Library, words: &[&str]) {
+    let error = format!("{:#}", writer::check(library).unwrap_err());
+    for word in words {
+        assert!(error.contains(word), "`{word}` missing from: {error}");
+    }
+}
+
+#[test]
+fn check_rejects_a_quote_in_a_storage_function() {
+    writer::check(&test_library()).unwrap();
+
+    let mut latch = test_library();
+    cell_mut(&mut latch, LATCH).latch.as_mut().unwrap().enable = "!\"GATE_N\"".to_string();
+    rejected(&latch, &[LATCH, "quote"]);
+
+    let mut data = test_library();
+    cell_mut(&mut data, LATCH).latch.as_mut().unwrap().data_in = "D\"".to_string();
+    rejected(&data, &[LATCH, "quote"]);
+
+    let mut next = test_library();
+    cell_mut(&mut next, ENABLE_FLOP).ff.as_mut().unwrap().next_state = "(D & DE) | (\"IQ\" & !DE)".to_string();
+    rejected(&next, &[ENABLE_FLOP, "quote"]);
+
+    let mut node = test_library();
+    let gate = cell_mut(&mut node, GATE).clock_gate.as_mut().unwrap();
+    gate.node = "I\"Q".to_string();
+    gate.statetable.nodes = vec![gate.node.clone()];
+    rejected(&node, &[GATE, "quote"]);
+
+    let written = std::panic::catch_unwind(|| writer::write(&latch));
+    assert!(written.is_err(), "a latch with a quote was written");
+}
+
+fn rows(library: &mut Library) -> &mut Vec<StatetableRow> {
+    &mut cell_mut(library, SCAN_GATE).clock_gate.as_mut().unwrap().statetable.rows
+}
+
+#[test]
+fn check_rejects_a_statetable_row_of_another_width() {
+    // The built table holds three inputs and one node in every row
+    assert!(rows(&mut test_library()).iter().all(|row| row.inputs.len() == 3 && row.present.len() == 1 && row.next.len() == 1));
+
+    let mut short = test_library();
+    rows(&mut short)[1].inputs.pop();
+    rejected(&short, &[SCAN_GATE, "row 2 has 2 input levels", "has 3"]);
+
+    let mut long = test_library();
+    rows(&mut long)[4].inputs.push(Level::Any);
+    rejected(&long, &[SCAN_GATE, "row 5 has 4 input levels", "has 3"]);
+
+    let mut present = test_library();
+    rows(&mut present)[0].present.push(Level::Any);
+    rejected(&present, &[SCAN_GATE, "row 1 has 2 present levels", "has 1"]);
+
+    let mut next = test_library();
+    rows(&mut next)[2].next.clear();
+    rejected(&next, &[SCAN_GATE, "row 3 has 0 next levels", "has 1"]);
+
+    let mut empty = test_library();
+    rows(&mut empty).clear();
+    rejected(&empty, &[SCAN_GATE, "no row"]);
+
+    let mut held_input = test_library();
+    rows(&mut held_input)[0].inputs[1] = Level::Unchanged;
+    rejected(&held_input, &[SCAN_GATE, "row 1", "N"]);
+}
+
+#[test]
+fn check_rejects_a_clock_gate_unlike_its_pins() {
+    let gate = |library: &mut Library| cell_mut(library, SCAN_GATE).clock_gate.as_mut().unwrap().clone();
+
+    let mut missing = test_library();
+    let mut changed = gate(&mut missing);
+    changed.test_pin = Some("SCAN".to_string());
+    cell_mut(&mut missing, SCAN_GATE).clock_gate = Some(changed);
+    rejected(&missing, &[SCAN_GATE, "SCAN is no pin"]);
+
+    let mut output_as_enable = test_library();
+    let mut changed = gate(&mut output_as_enable);
+    changed.enable_pin = "GCLK".to_string();
+    cell_mut(&mut output_as_enable, SCAN_GATE).clock_gate = Some(changed);
+    rejected(&output_as_enable, &[SCAN_GATE, "GCLK is an output pin, not an input one"]);
+
+    let mut function = test_library();
+    let output = cell_mut(&mut function, SCAN_GATE).pins.iter_mut().find(|pin| pin.name == "GCLK").unwrap();
+    output.function = Some("CLK & GATE".to_string());
+    rejected(&function, &[SCAN_GATE, "GCLK has a function"]);
+
+    let mut unclocked = test_library();
+    let mut changed = gate(&mut unclocked);
+    changed.statetable.inputs[0] = "SCE".to_string();
+    cell_mut(&mut unclocked, SCAN_GATE).clock_gate = Some(changed);
+    rejected(&unclocked, &[SCAN_GATE, "does not read the clock"]);
+
+    let mut shadowed = test_library();
+    let mut changed = gate(&mut shadowed);
+    changed.node = "GATE".to_string();
+    changed.statetable.nodes = vec!["GATE".to_string()];
+    cell_mut(&mut shadowed, SCAN_GATE).clock_gate = Some(changed);
+    rejected(&shadowed, &[SCAN_GATE, "name of its own"]);
+}

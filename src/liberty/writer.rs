@@ -245,7 +245,12 @@ fn check_clock_gate(cell: &Cell, gate: &ClockGate) -> Result<()> {
             .find(|pin| pin.name == name)
             .ok_or_else(|| anyhow!("{name} is no pin of the cell"))?;
         if found.direction != direction {
-            bail!("{name} is an {:?} pin, not an {direction:?} one", found.direction);
+            let word = |direction: Direction| format!("{direction:?}").to_lowercase();
+            bail!(
+                "{name} is an {} pin, not an {} one",
+                word(found.direction),
+                word(direction)
+            );
         }
         Ok(found)
     };
@@ -289,23 +294,19 @@ fn check_statetable(table: &Statetable) -> Result<()> {
     }
     for (number, row) in table.rows.iter().enumerate() {
         let widths = [
-            (row.inputs.len(), table.inputs.len()),
-            (row.present.len(), table.nodes.len()),
-            (row.next.len(), table.nodes.len()),
+            ("input", row.inputs.len(), table.inputs.len()),
+            ("present", row.present.len(), table.nodes.len()),
+            ("next", row.next.len(), table.nodes.len()),
         ];
-        if widths.iter().any(|(found, wanted)| found != wanted) {
-            bail!(
-                "statetable row {} has {}, {} and {} levels where the table has {} inputs and {} \
-                 nodes",
-                number + 1,
-                row.inputs.len(),
-                row.present.len(),
-                row.next.len(),
-                table.inputs.len(),
-                table.nodes.len()
-            );
+        for (part, found, wanted) in widths {
+            if found != wanted {
+                bail!(
+                    "statetable row {} has {found} {part} levels, and the table has {wanted}",
+                    number + 1
+                );
+            }
         }
-        if row.inputs.iter().chain(&row.present).any(|level| *level == Level::Unchanged) {
+        if row.inputs.contains(&Level::Unchanged) || row.present.contains(&Level::Unchanged) {
             bail!(
                 "statetable row {} has N among its inputs or present levels",
                 number + 1
