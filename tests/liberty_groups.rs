@@ -579,4 +579,11 @@ fn check_rejects_a_clock_gate_unlike_its_pins() {
     changed.statetable.nodes = vec!["GATE".to_string()];
     cell_mut(&mut shadowed, SCAN_GATE).clock_gate = Some(changed);
     rejected(&shadowed, &[SCAN_GATE, "name of its own"]);
+
+    let mut spaced = test_library();
+    let mut changed = gate(&mut spaced);
+    changed.node = "I Q".to_string();
+    changed.statetable.nodes = vec!["I Q".to_string()];
+    cell_mut(&mut spaced, SCAN_GATE).clock_gate = Some(changed);
+    rejected(&spaced, &[SCAN_GATE, "without spaces"]);
 }

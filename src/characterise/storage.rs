@@ -7,7 +7,7 @@ use crate::liberty::model::{ClockGate, Ff, Latch, Level, Statetable, StatetableR
 const STATE: &str = "IQ";
 const STATE_INVERTED: &str = "IQ_N";
 
-/// The storage groups of a cell as Liberty holds them: at most one of them for our kinds.
+/// The storage groups of a cell as Liberty holds them. Each of our kinds has one at most.
 #[derive(Debug, Clone, Default)]
 pub struct Storage {
     pub ff: Option<Ff>,

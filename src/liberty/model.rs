@@ -73,7 +73,8 @@ pub struct ClockGate {
 }
 
 impl ClockGate {
-    /// clock_gating_integrated_cell: a test pin joins the enable ahead of the latch.
+    /// The value of clock_gating_integrated_cell. A test pin is ORed with the enable ahead of
+    /// the latch, which Liberty calls precontrol.
     pub fn integrated_cell(&self) -> &'static str {
         match self.test_pin {
             Some(_) => "latch_posedge_precontrol",

@@ -267,8 +267,12 @@ fn check_clock_gate(cell: &Cell, gate: &ClockGate) -> Result<()> {
         );
     }
     plain(&gate.node)?;
-    if gate.node.is_empty() || cell.pins.iter().any(|pin| pin.name == gate.node) {
-        bail!("the latch node `{}` needs a name of its own", gate.node);
+    let spaced = gate.node.is_empty() || gate.node.contains(char::is_whitespace);
+    if spaced || cell.pins.iter().any(|pin| pin.name == gate.node) {
+        bail!(
+            "the latch node `{}` needs a name of its own without spaces",
+            gate.node
+        );
     }
 
     let table = &gate.statetable;

@@ -219,6 +219,18 @@ characterised yet are named in a comment inside the cell and are not written. Co
 power tables are written on the kit's own templates (`vio_3_3_1`, `constraint_3_0_1`,
 `power_inputs_1`, `power_outputs_1`), which the header defines as the kit does.
 
+Each cell's storage group is written from its description. A flip-flop gets an `ff` group and a
+latch a `latch` group, both on the state `IQ` and `IQ_N`. A clock gate gets
+`clock_gating_integrated_cell`, the `clock_gate_*_pin` attributes on its pins, an internal pin `IQ`
+for its latch node, `state_function : "CLK & IQ"` on its output and a `statetable`. The value is
+`latch_posedge`, or `latch_posedge_precontrol` when a test pin joins the enable ahead of the latch
+as SCE does in sdlclkp_2. The rows of the statetable come from evaluating the description's
+`enable` at every level of its inputs with the clock low, and one more row holds the node (`N`)
+while the clock is high. OpenSTA marks instances of both gates as clock gates (`is_clock_gate`).
+Yosys imports them with `read_liberty -lib`, and without `-lib` it skips them, because it builds a
+cell's model from `function`, `ff` and `latch` alone. `tests/liberty_groups.rs` reads all of this
+back from a written file.
+
 ## Against the kit
 
 `doc/probes/netlist_medians.sh` characterises the sample on both netlists, runs signoff on each
