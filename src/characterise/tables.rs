@@ -11,7 +11,7 @@ use crate::jobs::JobResult;
 use crate::kit::netlist::Subckt;
 use crate::liberty::model::{Cell, Direction, InternalPower, Leakage, PgPin, Pin, Table, TableKind, TemplateTable, Timing};
 use crate::measure::Edge;
-use crate::measure::constraint::{BAND, largest};
+use crate::measure::constraint::{held, largest};
 
 /// Cells whose tables were built, those left out with the reason, and which side state won where.
 pub(super) struct Built {
@@ -142,7 +142,7 @@ fn input_energies(cell: &CellRun, pin: &str, result: &JobResult, setting: &Setti
                     pair[slot] = supply_energy(values[0], window(measure)?, setting.vdd, leakage) * 1e12;
                 }
                 Target::Still { output } => {
-                    if values[1] - values[0] > BAND * setting.vdd {
+                    if !held(values[0], values[1], setting.vdd)? {
                         bail!("{output} moved from {:.3} to {:.3} V while {pin} toggled at {slew} ns, so the toggles are no input power", values[0], values[1]);
                     }
                 }

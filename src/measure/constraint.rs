@@ -38,6 +38,18 @@ pub fn quiet(output: &Wave, level: bool, vdd: f64, from: f64, until: f64) -> Res
     holds(output, rail, vdd, from, until, true)
 }
 
+/// An output held at a rail while an input toggles, from its lowest and highest level over the
+/// window: it stays within BAND of one rail on the side of the other rail. A fast input edge
+/// couples through the gate to drain capacitance and lifts a held-high output above VDD
+/// (nand2_1's Y by 0.2 V at a 10 ps edge on A), which is the input's own charge and no
+/// switching of the output, so the far side of the rail is not bounded.
+pub fn held(low: f64, high: f64, vdd: f64) -> Result<bool> {
+    if !(low.is_finite() && high.is_finite() && low <= high && vdd > 0.0) {
+        bail!("an output span of {low} to {high} V is no span");
+    }
+    Ok(low >= (1.0 - BAND) * vdd || high <= BAND * vdd)
+}
+
 /// Latch setup. Q follows D while the latch is open, so the output may cross its threshold
 /// before the closing edge. It must hold within BAND of the new rail from the later of its
 /// first time in that band and `closing_time`, through `until`. Returns the D to Q delay
@@ -163,6 +175,21 @@ fn holds(output: &Wave, rail: f64, vdd: f64, from: f64, until: f64, check_start:
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_held_output_may_pass_its_own_rail_but_not_approach_the_other() {
+        let vdd = 1.8;
+        assert!(held(1.792, 1.996, vdd).unwrap());
+        assert!(held(-0.2, 0.01, vdd).unwrap());
+        assert!(held(0.9 * vdd + 1e-9, vdd, vdd).unwrap());
+        assert!(!held(0.9 * vdd - 1e-9, vdd, vdd).unwrap());
+        assert!(held(0.0, 0.1 * vdd - 1e-9, vdd).unwrap());
+        assert!(!held(0.0, 0.1 * vdd + 1e-9, vdd).unwrap());
+        assert!(!held(0.0, vdd, vdd).unwrap());
+        for (low, high) in [(f64::NAN, 1.8), (1.8, f64::INFINITY), (1.8, 1.7)] {
+            assert!(held(low, high, vdd).is_err(), "{low} {high}");
+        }
+    }
     use crate::measure::tests::thresholds;
 
     const VDD: f64 = 1.8;
