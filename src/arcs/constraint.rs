@@ -403,4 +403,23 @@ mod tests {
         assert!(search(&flop(), &spec("setup_rising", "D", ConstraintKind::Fall), 0.5, None, 1e-9, &setting()).is_err());
         assert!(search(&flop(), &spec("min_pulse_width", "CLK", ConstraintKind::Rise), 0.5, Some(0.5), 1e-9, &setting()).is_err());
     }
+
+    #[test]
+    fn the_sample_flop_searches_stay_as_they_were() {
+        use sha2::{Digest, Sha256};
+        let mut hasher = Sha256::new();
+        let slews = [0.01, 0.5, 1.5];
+        for spec in constraints(&flop()) {
+            hasher.update(spec.label().as_bytes());
+            let columns: Vec<Option<f64>> = if spec.two_dimensional() { slews.iter().map(|&s| Some(s)).collect() } else { vec![None] };
+            for related in slews {
+                for &constrained in &columns {
+                    let search = search(&flop(), &spec, related, constrained, 1.005e-9, &setting()).unwrap();
+                    hasher.update(serde_json::to_string(&search).unwrap().as_bytes());
+                }
+            }
+        }
+        let digest: String = hasher.finalize().iter().map(|b| format!("{b:02x}")).collect();
+        assert_eq!(digest, "0048f4ad538a1c9a22c1545561366b074e36106dc98aff547e4bce91a32a3fb9");
+    }
 }
