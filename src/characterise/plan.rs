@@ -332,7 +332,7 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
     }
 
     // constraints on the kit's grids, on one deck at the smallest load
-    for spec in constraints::constraints(&cell.description) {
+    for spec in constraints::constraints(&cell.description)? {
         let grid = kit_table(kit, &spec.pin, &spec.related_pin, &spec.timing_type, spec.kind.liberty_name())?;
         if spec.two_dimensional() == grid.index_2.is_empty() {
             bail!("{name}: the kit's {} table has {} index", spec.label(), if grid.index_2.is_empty() { "one" } else { "two" });

@@ -207,9 +207,11 @@ fn output_power(cell: &CellRun, setting: &Setting) -> Result<BTreeMap<usize, Int
     Ok(groups)
 }
 
-/// Constraint timing groups of one pin, in the order of the cell's constraints.
-fn constraint_timings(cell: &CellRun, pin: &str) -> Result<Vec<Timing>> {
-    let mut timings: Vec<Timing> = Vec::new();
+/// Constraint timing groups of one pin, in the order of the cell's constraints. Specs that differ
+/// only in their side state feed one table, which takes the larger value at each entry, and a
+/// state whose search failed fails the table.
+fn constraint_timings(cell: &CellRun, pin: &str, winners: &mut Winners) -> Result<Vec<Timing>> {
+    let mut tables: Vec<(usize, Vec<(String, Vec<f64>)>)> = Vec::new();
     for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
         if spec.pin != pin {
             continue;
@@ -223,6 +225,22 @@ fn constraint_timings(cell: &CellRun, pin: &str) -> Result<Vec<Timing>> {
                 values.push(value * 1e9);
             }
         }
+        let table = spec.table_name();
+        match tables.iter_mut().find(|(first, _)| cell.constraints[*first].0.table_name() == table) {
+            Some((first, states)) => {
+                if cell.constraints[*first].1 != *grid {
+                    bail!("{table}: its side states have different grids");
+                }
+                states.push((spec.state_name(), values));
+            }
+            None => tables.push((number, vec![(spec.state_name(), values)])),
+        }
+    }
+
+    let mut timings: Vec<Timing> = Vec::new();
+    for (first, states) in tables {
+        let (spec, grid) = &cell.constraints[first];
+        let values = largest_entries(&spec.table_name(), &states, winners)?;
         let table = TemplateTable { template: grid.template.clone(), index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
         let existing = timings.iter_mut().find(|t| t.related_pin == spec.related_pin && t.timing_type.as_deref() == Some(spec.timing_type.as_str()));
         match existing {
@@ -240,6 +258,25 @@ fn constraint_timings(cell: &CellRun, pin: &str) -> Result<Vec<Timing>> {
         }
     }
     Ok(timings)
+}
+
+/// The larger value of the side states at each entry of a table. Where there are several, each
+/// entry counts for the state that gave it.
+fn largest_entries(table: &str, states: &[(String, Vec<f64>)], winners: &mut Winners) -> Result<Vec<f64>> {
+    let entries = states.first().with_context(|| format!("{table} has no side state"))?.1.len();
+    if let Some((state, values)) = states.iter().find(|(_, values)| values.len() != entries) {
+        bail!("{table}: state {state} has {} entries, not {entries}", values.len());
+    }
+    let mut values = Vec::new();
+    for entry in 0..entries {
+        let candidates: Vec<(String, f64)> = states.iter().map(|(state, values)| (state.clone(), values[entry])).collect();
+        let (state, value) = largest(&candidates).with_context(|| table.to_string())?;
+        values.push(*value);
+        if states.len() > 1 {
+            *winners.entry((table.to_string(), state.clone())).or_insert(0) += 1;
+        }
+    }
+    Ok(values)
 }
 
 /// Number of points that each side state won, by table name and state.
@@ -296,7 +333,7 @@ fn slowest_tables(cell: &CellRun, setting: &Setting) -> Result<(Vec<BTreeMap<Tab
 fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
     let description = &cell.description;
     let grid = &cell.grid;
-    let (tables, winners) = slowest_tables(cell, setting)?;
+    let (tables, mut winners) = slowest_tables(cell, setting)?;
 
     // pins
     let output_groups = output_power(cell, setting)?;
@@ -329,7 +366,7 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
                 constraints: Vec::new(),
             });
         }
-        timing.extend(constraint_timings(cell, &pin.name)?);
+        timing.extend(constraint_timings(cell, &pin.name, &mut winners)?);
         let mut internal_power = Vec::new();
         if let Some(result) = cell.input_energy.get(&pin.name) {
             let energies = input_energies(cell, &pin.name, result, setting)?;
@@ -431,5 +468,33 @@ mod tests {
         assert!((energy - (18e-15 - 1e-18)).abs() < 1e-24, "{energy:e}");
         // charge flowing into the supply reads as negative energy
         assert!(supply_energy(10e-15, (1e-9, 2e-9), 1.8, 0.0) < 0.0);
+    }
+
+    #[test]
+    fn side_states_give_the_larger_entry_in_either_order() {
+        let first = ("D=0 SCD=1 Q=0".to_string(), vec![0.10, 0.25, -0.05]);
+        let second = ("D=1 SCD=0 Q=1".to_string(), vec![0.12, 0.20, -0.07]);
+        for states in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let mut winners = Winners::new();
+            let values = largest_entries("setup_rising rise_constraint of SCE to CLK", &states, &mut winners).unwrap();
+            assert_eq!(values, [0.12, 0.25, -0.05]);
+            let counts: Vec<usize> = winners.values().copied().collect();
+            assert_eq!(counts, [2, 1], "{winners:?}");
+        }
+
+        // one state wins nothing to report
+        let mut winners = Winners::new();
+        assert_eq!(largest_entries("t", &[first.clone()], &mut winners).unwrap(), first.1);
+        assert!(winners.is_empty());
+    }
+
+    #[test]
+    fn garbled_side_states_fail_the_table() {
+        let mut winners = Winners::new();
+        assert!(largest_entries("t", &[], &mut winners).is_err());
+        let short = [("a".to_string(), vec![0.1, 0.2]), ("b".to_string(), vec![0.1])];
+        assert!(largest_entries("t", &short, &mut winners).is_err());
+        let missing = [("a".to_string(), vec![0.1, 0.2]), ("b".to_string(), vec![0.3, f64::NAN])];
+        assert!(largest_entries("t", &missing, &mut winners).is_err());
     }
 }
