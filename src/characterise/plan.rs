@@ -315,6 +315,10 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
 
     // output power on the kit's grid, which the timing grid holds
     for (index, spec) in cell.timings.iter().enumerate() {
+        // a conditional spec's side states are measured under the unconditional one, which takes the largest energy
+        if spec.when.is_some() {
+            continue;
+        }
         for (edge, kind) in [(Edge::Rise, "rise_power"), (Edge::Fall, "fall_power")] {
             let delay = if edge == Edge::Rise { TableKind::CellRise } else { TableKind::CellFall };
             if !spec.kinds.contains(&delay) {
@@ -483,6 +487,21 @@ impl Prepared {
             decks.push(format!("{body}.control\ntran {MAX_STEP:e} {:e} 0 {MAX_STEP:e}\nquit\n.endc\n.end\n", stimulus.stop));
         }
         Ok((jobs, decks))
+    }
+
+    /// One cell's timing transients at the given slews (ns) and loads (pF) as one job on the deck
+    /// that characterise sends, with the stimulus of each point, which names what its measures fill.
+    pub fn timing_job(&self, name: &str, points: &[(f64, f64)]) -> Result<(Job, Vec<Stimulus>)> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        let stimuli: Vec<Stimulus> = points.iter().map(|&(slew, load)| setting.stimulus(cell, slew, load)).collect();
+        let points = stimuli
+            .iter()
+            .zip(points)
+            .map(|(stimulus, &(_, load))| stimulus::point(stimulus, &cell.outputs, load, setting.vdd, MAX_STEP))
+            .collect::<Result<Vec<_>>>()?;
+        let job = Job { id: format!("{name}/timing"), deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() };
+        Ok((job, stimuli))
     }
 
     /// One cell's timing deck with other model lines in place of the list's section and its own
