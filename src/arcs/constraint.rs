@@ -713,8 +713,9 @@ fn latch_search(
             let data_cross = Time::moving(anchor, if before { -1.0 } else { 1.0 });
             plan.edge(data, data_cross, window.constrained_ns, rising);
 
-            // Hold judges Q through the settling time after the latest D edge, which is longer
-            // than five output transitions, so that a D edge leaking through late is seen.
+            // Hold judges Q from the closing edge through the settling time after the latest D
+            // edge of the bracket, not five output transitions alone, so that a D edge that
+            // leaks through late is seen.
             let last_data = anchor + window.reach(!before) + window.constrained_time;
             let until = Time::fixed(last_data + settle);
             let check = match before {

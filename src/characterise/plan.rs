@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use super::{CellRun, KitGrid, Options, Setting, bits, on_grid};
-use crate::arcs::constraint::{self as constraints, SearchSetting};
+use crate::arcs::constraint::{self as constraints, ConstraintSpec, SearchSetting};
 use crate::arcs::refine::Grid;
 use crate::arcs::stimulus::{self, Stimulus, TimingSpec};
 use crate::arcs::{CellList, Description};
@@ -518,6 +518,21 @@ impl Prepared {
             .map(|&(slew, load)| stimulus::point(&setting.sample_stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, tolerances.max_step))
             .collect::<Result<Vec<_>>>()?;
         Ok((deck, points))
+    }
+
+    /// One search of a cell's constraint spec at one related and constrained transition (ns), as a
+    /// job on the deck and with the load and settling time that characterise uses.
+    pub fn constraint_job(&self, name: &str, spec: &ConstraintSpec, related_ns: f64, constrained_ns: Option<f64>) -> Result<Job> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        if !cell.constraints.iter().any(|(planned, _)| planned == spec) {
+            bail!("{name} has no {}", spec.label());
+        }
+        let load = cell.grid.loads[0];
+        let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings: self.list.halvings };
+        let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
+        let search = constraints::search(&cell.description, spec, related_ns, constrained_ns, settle, &search_setting)?;
+        Ok(Job { id: format!("{name}/{}", spec.label()), deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches: vec![search] })
     }
 
     pub fn trial_deck(&self, name: &str, timing_type: &str, kind: ConstraintKind, related_ns: f64, constrained_ns: Option<f64>, offset: f64) -> Result<TrialDeck> {
