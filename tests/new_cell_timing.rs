@@ -10,6 +10,8 @@ use invarro::jobs::Measure;
 use invarro::jobs::pool::Pool;
 use invarro::kit::liberty::{self, Group};
 use invarro::liberty::model::TableKind;
+use invarro::measure::Edge;
+use invarro::measure::constraint::BAND;
 
 const NAME: &str = "new_cell_timing";
 
@@ -22,11 +24,11 @@ const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__sdlclkp_2",
 ];
 
-/// The release list with its output moved to build/test/NAME, so that this test's extraction
-/// leaves the release run alone.
-fn release_options() -> Options {
+/// The release list with its output moved to a folder of the test's own, so that its extraction
+/// leaves the release run and the other tests of this file alone.
+fn release_options(test: &str) -> Options {
     let root = common::root();
-    let folder = format!("build/test/{NAME}");
+    let folder = format!("build/test/{NAME}/{test}");
     let text = std::fs::read_to_string(root.join("cells/release.toml")).expect("cells/release.toml");
     let cells = format!("descriptions = [\"{}\"]", root.join("cells").display());
     let moved = text.replacen("out = \"build/release/tt\"", &format!("out = \"{folder}\""), 1).replacen("descriptions = [\".\"]", &cells, 1);
@@ -48,7 +50,7 @@ fn release_options() -> Options {
 
 #[test]
 fn every_release_cell_prepares() {
-    let prepared = characterise::prepare(&release_options()).unwrap();
+    let prepared = characterise::prepare(&release_options("prepare")).unwrap();
     assert_eq!(prepared.list.cells.len(), 8);
 }
 
@@ -90,7 +92,7 @@ fn slowest(stimulus: &Stimulus, values: &[Vec<f64>], timing: usize, kind: TableK
 /// one, and the cell_rise of each cell's first timing must lie within a factor of two of the kit's.
 #[test]
 fn new_cells_time_at_the_corners_of_their_grids() {
-    let options = release_options();
+    let options = release_options("timing");
     let prepared = characterise::prepare(&options).unwrap();
     let kit_text = std::fs::read_to_string(&prepared.paths.liberty).unwrap();
     let kit = liberty::parse(&kit_text, &prepared.paths.liberty.display().to_string()).unwrap();
@@ -111,7 +113,7 @@ fn new_cells_time_at_the_corners_of_their_grids() {
         plans.push((cell, specs, corners, points, stimuli));
     }
 
-    let run_dir = common::root().join(format!("build/test/{NAME}/run"));
+    let run_dir = common::root().join(format!("build/test/{NAME}/timing/run"));
     let pool = Pool { exe: options.exe.clone(), run_dir, workers: 2 };
     let outcomes = pool.run(jobs.clone(), &mut |_| {});
 
@@ -154,4 +156,92 @@ fn new_cells_time_at_the_corners_of_their_grids() {
         }
     }
     assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+/// A `when` with its literals sorted, since the kit orders them its own way.
+fn literals(when: &str) -> Vec<String> {
+    let mut literals: Vec<String> = when.split('&').map(|l| l.trim().to_string()).collect();
+    literals.sort();
+    literals
+}
+
+/// Capacitance toggles and leakage states of each new cell, run by the workers that characterise
+/// starts. Outputs marked still must stay within the band of their rail, every stored output
+/// must sit at its level before the operating point, and charge and leakage must be positive.
+#[test]
+fn new_cells_hold_their_states_for_capacitance_and_leakage() {
+    let options = release_options("static");
+    let prepared = characterise::prepare(&options).unwrap();
+    let kit_text = std::fs::read_to_string(&prepared.paths.liberty).unwrap();
+    let kit = liberty::parse(&kit_text, &prepared.paths.liberty.display().to_string()).unwrap();
+
+    let mut planned = Vec::new();
+    for cell in CELLS {
+        for (job, stimulus) in prepared.static_jobs(cell).unwrap() {
+            planned.push((cell, job, stimulus));
+        }
+    }
+    let run_dir = common::root().join(format!("build/test/{NAME}/static/run"));
+    let pool = Pool { exe: options.exe.clone(), run_dir, workers: 2 };
+    let outcomes = pool.run(planned.iter().map(|(_, job, _)| job.clone()).collect(), &mut |_| {});
+
+    let mut failures = Vec::new();
+    let mut counts = (0, 0);
+    for ((cell, job, stimulus), outcome) in planned.iter().zip(outcomes) {
+        let result = match outcome {
+            Ok(result) if result.fits(job) => result,
+            Ok(_) => {
+                failures.push(format!("{}: a measure has no finite value", job.id));
+                continue;
+            }
+            Err(failure) => {
+                failures.push(format!("{}: {}", job.id, failure.message));
+                continue;
+            }
+        };
+        let vdd = job.points[0].vdd;
+        let kit_cell = kit.subgroup("cell", cell).expect("kit cell");
+        for ((measure, target), values) in stimulus.measures.iter().zip(&result.points[0]) {
+            match target {
+                Target::Capacitance { edge } => {
+                    counts.0 += 1;
+                    let charge = if *edge == Edge::Rise { -values[0] } else { values[0] };
+                    let Measure::Charge { current, .. } = measure else { panic!("a capacitance target without a charge") };
+                    let pin = current.trim_start_matches("v_").trim_end_matches("#branch").to_ascii_uppercase();
+                    let theirs = kit_cell.subgroup("pin", &pin).and_then(|p| p.number("capacitance").ok()).unwrap_or(f64::NAN);
+                    println!("{cell} {pin} {edge:?}: {:.6} pF, kit {theirs:.6} pF", charge / vdd * 1e12);
+                    if !(charge > 0.0) {
+                        failures.push(format!("{}: {edge:?} charge {charge:e} C", job.id));
+                    }
+                }
+                Target::Still { output } if values[1] - values[0] > BAND * vdd => {
+                    failures.push(format!("{}: {output} moved from {:.3} to {:.3} V", job.id, values[0], values[1]));
+                }
+                Target::Level { output, level } => {
+                    let off = if *level { vdd - values[0] } else { values[1] };
+                    if off > BAND * vdd {
+                        failures.push(format!("{}: {output} is not at {} but spans {:.3} to {:.3} V", job.id, u8::from(*level), values[0], values[1]));
+                    }
+                }
+                Target::Leakage => {
+                    counts.1 += 1;
+                    let watts = -values[0] * vdd + values[1];
+                    let when = job.id.rsplit('/').next().unwrap();
+                    let theirs = kit_cell
+                        .subgroups("leakage_power")
+                        .find(|group| group.optional_text("when").is_some_and(|w| literals(w) == literals(when)))
+                        .and_then(|group| group.number("value").ok())
+                        .unwrap_or(f64::NAN);
+                    println!("{cell} leakage {when}: {:.5} nW, kit {theirs:.5} nW", watts * 1e9);
+                    if !(watts > 0.0) || theirs.is_nan() {
+                        failures.push(format!("{}: {watts:e} W, the kit's state {}", job.id, if theirs.is_nan() { "not found" } else { "found" }));
+                    }
+                }
+                _ => {}
+            }
+        }
+    }
+    println!("{} capacitance edges, {} leakage states", counts.0, counts.1);
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    assert_eq!(counts.1, 4 + 32 + 16 + 6 + 6 + 12);
 }
