@@ -155,8 +155,17 @@ fn flop_constraints(description: &Description, ff: &FfDescription) -> Result<Vec
     if specs.is_empty() {
         bail!("{name}: the next state `{}` reads no input", ff.next_state);
     }
+
+    // each path stores either level first, since a pulse may pass one level and not the other
     for kind in EDGES {
-        specs.push(spec(&ff.clock_pin, &ff.clock_pin, "min_pulse_width", kind, CheckType::PulseWidth, output, Vec::new()));
+        for path in &ff.paths {
+            let levels = following(&next, &path.data)?;
+            for first in [true, false] {
+                let mut state: Vec<(String, bool)> = levels.iter().filter(|(pin, _)| **pin != path.data).map(|(pin, level)| (pin.clone(), *level)).collect();
+                state.push((output.to_string(), !first));
+                specs.push(spec(&ff.clock_pin, &ff.clock_pin, "min_pulse_width", kind, CheckType::PulseWidth, output, state));
+            }
+        }
     }
     Ok(specs)
 }
@@ -525,13 +534,13 @@ fn plain_flop_search(
             if pulsed == clock && rising {
                 let end = plan.start(description, false);
                 let ready = plan.set(data, end + 0.2 * NS, true);
-                (checks, stop) = high_pulse(&mut plan, clock, data, &output, ready, related_ns, settle);
+                (checks, stop) = high_pulse(&mut plan, clock, data, &output, ready, related_ns, settle, true);
             } else if pulsed == clock {
                 plan.initial(clock, true);
                 plan.initial(data, true);
                 let clear = ff.clear_pin.as_deref().context("a low clock pulse starts from a cleared flop")?;
                 let end = plan.set(clear, 0.1 * NS, true);
-                (checks, stop) = low_pulse(&mut plan, clock, data, &output, end, related_ns, settle);
+                (checks, stop) = low_pulse(&mut plan, clock, data, &output, end, related_ns, settle, true);
             } else if Some(pulsed) == ff.clear_pin.as_deref() && !rising {
                 // a clear pulse from Q high, then a clock edge that captures 1
                 let end = plan.start(description, true);
@@ -555,35 +564,37 @@ fn plain_flop_search(
     }
 }
 
-/// A high clock pulse from `ready`, with D high, that captures 1, then D low and an edge that
-/// captures 0.
-fn high_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64, related_ns: f64, settle: f64) -> (Vec<Check>, Time) {
+/// A high clock pulse from `ready`, with D at `first`, that captures it, then D at the other level
+/// and an edge that captures that.
+#[allow(clippy::too_many_arguments)]
+fn high_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64, related_ns: f64, settle: f64, first: bool) -> (Vec<Check>, Time) {
     let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
-    let first = ready + MARGIN + related_time;
-    plan.edge(clock, Time::fixed(first), related_ns, true);
-    let fall_end = plan.edge(clock, Time::moving(first, 1.0), related_ns, false);
-    let data_fall = Time::moving(fall_end.at + 0.3 * NS, 1.0);
-    plan.edge(data, data_fall, FAST_SLEW_NS, false);
+    let start = ready + MARGIN + related_time;
+    plan.edge(clock, Time::fixed(start), related_ns, true);
+    let fall_end = plan.edge(clock, Time::moving(start, 1.0), related_ns, false);
+    let data_change = Time::moving(fall_end.at + 0.3 * NS, 1.0);
+    plan.edge(data, data_change, FAST_SLEW_NS, !first);
     let next_start = Time::moving(fall_end.at + settle, 1.0);
     let next = Time::moving(next_start.at + plan.share(true) * plan.ramp_time(related_ns, true), 1.0);
     plan.edge(clock, next, related_ns, true);
     let until = Time::moving(next.at + related_time + settle, 1.0);
     let checks = vec![
-        Check::Capture { output: output.to_string(), edge: Edge::Rise, clock: Time::fixed(first), until: next_start },
-        Check::Capture { output: output.to_string(), edge: Edge::Fall, clock: next, until },
+        Check::Capture { output: output.to_string(), edge: edge_of(first), clock: Time::fixed(start), until: next_start },
+        Check::Capture { output: output.to_string(), edge: edge_of(!first), clock: next, until },
     ];
     (checks, Time::moving(until.at + 0.1 * NS, 1.0))
 }
 
-/// A low clock pulse from `ready`, with the clock high and D high, whose closing edge captures 1,
-/// then D low and a full cycle that captures 0.
-fn low_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64, related_ns: f64, settle: f64) -> (Vec<Check>, Time) {
+/// A low clock pulse from `ready`, with the clock high and D at `first`, whose closing edge
+/// captures it, then D at the other level and a full cycle that captures that.
+#[allow(clippy::too_many_arguments)]
+fn low_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64, related_ns: f64, settle: f64, first: bool) -> (Vec<Check>, Time) {
     let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
-    let first = ready + MARGIN + related_time;
-    plan.edge(clock, Time::fixed(first), related_ns, false);
-    let closing = Time::moving(first, 1.0);
+    let start = ready + MARGIN + related_time;
+    plan.edge(clock, Time::fixed(start), related_ns, false);
+    let closing = Time::moving(start, 1.0);
     let rise_end = plan.edge(clock, closing, related_ns, true);
-    plan.edge(data, Time::moving(rise_end.at + 0.3 * NS, 1.0), FAST_SLEW_NS, false);
+    plan.edge(data, Time::moving(rise_end.at + 0.3 * NS, 1.0), FAST_SLEW_NS, !first);
     let next_fall_start = Time::moving(rise_end.at + settle, 1.0);
     let next_fall = Time::moving(next_fall_start.at + plan.share(false) * plan.ramp_time(related_ns, false), 1.0);
     let fall_end = plan.edge(clock, next_fall, related_ns, false);
@@ -591,8 +602,8 @@ fn low_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64,
     plan.edge(clock, next, related_ns, true);
     let until = Time::moving(next.at + related_time + settle, 1.0);
     let checks = vec![
-        Check::Capture { output: output.to_string(), edge: Edge::Rise, clock: closing, until: next_fall_start },
-        Check::Capture { output: output.to_string(), edge: Edge::Fall, clock: next, until },
+        Check::Capture { output: output.to_string(), edge: edge_of(first), clock: closing, until: next_fall_start },
+        Check::Capture { output: output.to_string(), edge: edge_of(!first), clock: next, until },
     ];
     (checks, Time::moving(until.at + 0.1 * NS, 1.0))
 }
@@ -626,7 +637,7 @@ fn flop_search(
     setting: &SearchSetting,
 ) -> Result<Search> {
     let next = Function::parse(&ff.next_state)?;
-    let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), node(&ff.output_pin));
+    let (clock, output) = (ff.clock_pin.as_str(), node(&ff.output_pin));
     let mut plan = Plan::new(description, setting);
     let rising = spec.kind == ConstraintKind::Rise;
     let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
@@ -656,19 +667,26 @@ fn flop_search(
         }
         CheckType::PulseWidth if spec.pin == clock => {
             let (low, high) = (1e-3 * NS, 1.0 * NS + related_time);
-            let levels = following(&next, data)?;
+            let first = !spec.level(&ff.output_pin)?;
+            let path = ff
+                .paths
+                .iter()
+                .find(|path| !spec.state.iter().any(|(pin, _)| *pin == path.data))
+                .with_context(|| format!("{} names no data path", spec.label()))?;
+            let mut levels: BTreeMap<String, bool> = spec.state.iter().filter(|(pin, _)| *pin != ff.output_pin).cloned().collect();
+            levels.insert(path.data.clone(), !first);
             let (checks, stop) = match rising {
                 true => {
-                    let end = plan.load(&next, clock, &levels, false)?;
-                    let ready = plan.set(data, end + 0.2 * NS, true);
-                    high_pulse(&mut plan, clock, data, &output, ready, related_ns, settle)
+                    let end = plan.load(&next, clock, &levels, !first)?;
+                    let ready = plan.set(&path.data, end + 0.2 * NS, first);
+                    high_pulse(&mut plan, clock, &path.data, &output, ready, related_ns, settle, first)
                 }
                 false => {
-                    // the start edge clocks in 0 and leaves the clock high for the pulse
+                    // the start edge clocks in the other level and leaves the clock high for the pulse
                     plan.hold_levels(&levels);
                     let end = plan.set(clock, 0.3 * NS, true);
-                    let ready = plan.set(data, end + 0.2 * NS, true);
-                    low_pulse(&mut plan, clock, data, &output, ready, related_ns, settle)
+                    let ready = plan.set(&path.data, end + 0.2 * NS, first);
+                    low_pulse(&mut plan, clock, &path.data, &output, ready, related_ns, settle, first)
                 }
             };
             Ok(plan.finish(spec, checks, stop, low, high))
@@ -988,8 +1006,8 @@ mod tests {
         let both = [ConstraintKind::Rise, ConstraintKind::Fall];
         let fall = [ConstraintKind::Fall];
         for (name, tables, count) in [
-            ("sdfxtp_1", kit_tables(&["D", "SCD", "SCE"], "CLK", "CLK", &both), 18),
-            ("edfxtp_1", kit_tables(&["D", "DE"], "CLK", "CLK", &both), 14),
+            ("sdfxtp_1", kit_tables(&["D", "SCD", "SCE"], "CLK", "CLK", &both), 24),
+            ("edfxtp_1", kit_tables(&["D", "DE"], "CLK", "CLK", &both), 16),
             ("dlxtn_2", kit_tables(&["D"], "GATE_N", "GATE_N", &fall), 5),
             ("dlclkp_4", kit_tables(&["GATE"], "CLK", "CLK", &fall), 5),
             ("sdlclkp_2", kit_tables(&["GATE", "SCE"], "CLK", "CLK", &fall), 9),

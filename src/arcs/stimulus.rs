@@ -1052,7 +1052,8 @@ mod tests {
             _ => None,
         });
         assert!(first.unwrap() > stimulus.sources["CLK"].ramps[1].start);
-        assert_eq!(levels(&toggles("sdfxtp_1", "D"), "CLK"), [false, true, false]);
+        assert_eq!(levels(&toggles("sdfxtp_1", "D"), "CLK"), [false, true]);
+        assert_eq!(levels(&toggles("edfxtp_1", "D"), "CLK"), [false, true, false]);
 
         // a closed latch is opened with the data level and closed first
         assert_eq!(levels(&toggles("dlxtn_2", "D"), "GATE_N"), [false, true]);
