@@ -142,7 +142,7 @@ fn input_energies(cell: &CellRun, pin: &str, result: &JobResult, setting: &Setti
                     pair[slot] = supply_energy(values[0], window(measure)?, setting.vdd, leakage) * 1e12;
                 }
                 Target::Still { output } => {
-                    if !held(values[0], values[1], setting.vdd)? {
+                    if !held(values[0], values[1], setting.vdd, &setting.thresholds)? {
                         bail!("{output} moved from {:.3} to {:.3} V while {pin} toggled at {slew} ns, so the toggles are no input power", values[0], values[1]);
                     }
                 }
