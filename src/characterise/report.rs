@@ -60,7 +60,7 @@ fn report(judged: &str, cells: &[CellRun], left_out: &[(String, String)], states
         }
     }
     if !states.is_empty() {
-        text.push_str("\nside states\n");
+        text.push_str("\nside states (the slowest delay or slew, the largest constraint)\n");
         for line in states {
             text.push_str(&format!("{line}\n"));
         }

@@ -53,7 +53,7 @@ pub(super) fn build(cells: &[CellRun], setting: &Setting) -> Built {
         match result {
             Ok((liberty_cell, winners)) => {
                 for ((table, state), count) in winners {
-                    built.states.push(format!("{} {table}: {state} slowest at {count} points", liberty_cell.name));
+                    built.states.push(format!("{} {table}: {state} gives the value at {count} points", liberty_cell.name));
                 }
                 built.cells.push(liberty_cell);
             }
