@@ -194,10 +194,10 @@ would show it, or by calculation where its part is not built yet.
      - serious
      - A quiet-output rule over the whole active phase, and a full pulse for an enabled gate
        (``doc/checks_to_build.md``).
-     - The quiet rule is built and judges the removal of dfrtp_4 (``src/measure/constraint.rs``
-       unit tests, signoff's arcs check in CI). The clock gate and edfxtp_1 trials it was written
-       for come with those cells; ``invarro:miss:review2-quiet-output`` on ``signoff/pending``
-       until then.
+     - The quiet rule judges the removal of dfrtp_4 (``src/measure/constraint.rs`` unit tests,
+       signoff's arcs check in CI), edfxtp_1's DE trials and the disabled trials of both clock
+       gates, and an enabled gate passes on a full GCLK pulse (``tests/new_cell_constraints.rs``,
+       and signoff's arcs check of the release run in ``doc/release.md``).
    * - 3
      - The sigma bound follows the largest sigma of a class, so small entries can be wrong by
        any factor.
@@ -366,3 +366,65 @@ code or by the run named beside it, and each is fixed in the product.
      - ``run_tests_alone`` starts its child in the package's folder.
      - ``tests/ngspice_include.rs`` (six runs pass after the fix); the process-wide folder change
        stays, and any other test that starts a child without naming its folder can meet it.
+
+Cases found while adding the remaining cells
+--------------------------------------------
+
+Each case was found while the six remaining cells were described and characterised, by a signoff
+run of the release library or by the run or reading named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - nand2_1's B arc began with B already high, since the A arc before it had left B at its
+       side level, so the measured rise of B had no edge to measure.
+     - serious
+     - A combinational arc brings its input low before it sets its side levels.
+     - ``arcs::stimulus`` unit test ``the_second_nand_arc_starts_from_its_input_low``;
+       ``tests/new_cell_timing.rs`` (every measure of the corner points has a value).
+   * - 2
+     - The clock pulse-width trials of the flip-flops with data paths stored 1 first, through
+       D, alone. Signoff found sdfxtp_1 still failing a low pulse of 226 ps against our 215 ps
+       while storing 0 through SCD, and edfxtp_1 failing both pulses while storing 0.
+     - serious
+     - Each data path is searched storing 1 first and 0 first, and the table takes the larger
+       value.
+     - ``arcs::constraint`` unit test ``every_cell_has_the_tables_of_the_kit`` (24 specs of
+       sdfxtp_1, 16 of edfxtp_1); the release run of ``doc/release.md`` (signoff's arcs check,
+       236 of 236 items).
+   * - 3
+     - sdfxtp_1's D took its input energy with CLK low, where the master latch follows D:
+       35.48 fJ for a rise and fall at 10 ps, above the 22.88 fJ that signoff's own states of
+       the pin reach, so the energy check failed.
+     - minor
+     - D takes its energy with CLK high, 9.9 fJ in an ``ngspice -b`` deck of the extracted
+       netlist (35.3 fJ with CLK low in the same deck). The CLK-low figure is real, and the
+       library holds one unconditional table for the pin.
+     - The release run of ``doc/release.md`` (``energy/D`` passes).
+   * - 4
+     - A 10 ps edge on nand2_1's A couples into Y while B holds it high: Y reaches 1.996 V
+       when A rises and dips to 1.612 V (10.4 percent of the swing) when A falls. The input
+       power check, which borrowed the 10 percent band of the quiet trials, read that as a
+       switching output and left the cell out.
+     - serious
+     - An output that switches crosses the library's output threshold, so the input power
+       check fails an output that crosses it, and the coupled charge counts as the input's own
+       energy. The quiet trials of the constraints keep their 10 percent band.
+     - ``measure::constraint`` unit test ``a_held_output_never_crosses_the_output_threshold``;
+       the release run of ``doc/release.md``.
+   * - 5
+     - ``Prepared::trial_deck``, which builds the standalone trial decks of the second
+       computations, picks the first constraint of a timing type and edge. A cell with several
+       constrained pins or side states (every new flop and gate) can get another pin's trial.
+     - minor
+     - Not fixed. The second computations run on the sample's dfrtp_4 alone, which has one
+       spec of each kind, and a second computation of the new cells needs the pin and state
+       named.
+     - Named here and in the closing note of the work.

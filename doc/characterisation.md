@@ -48,8 +48,8 @@ cell named, and no library is written. Magic renames the nets inside a cell (`x1
 
 ## Decks
 
-Each cell has a timing deck, a capacitance deck for each input, a leakage deck and, for a
-flip-flop, a constraint deck, all rendered from `decks/cell.sp`. A deck holds the models, the cell's subcircuit copied from the kit's netlist, a
+Each cell has a timing deck, a capacitance deck for each input, a leakage deck and, for a cell
+with storage, a constraint deck, all rendered from `decks/cell.sp`. A deck holds the models, the cell's subcircuit copied from the kit's netlist, a
 PWL source for every input, a capacitor on every output and `.save` lines for the measured nodes
 only. The subcircuit is copied into the deck from the cell's netlist, so the cache key of every
 job changes with any element of that netlist. A worker loads the deck once and drives it over its points with `alter` on the PWL sources
@@ -72,13 +72,26 @@ Inputs are straight ramps. The full ramp of a table slew `s` takes
 
 | cell kind | one transient measures |
 |---|---|
-| combinational (inv_1) | for each arc, the input rising and then falling with the side inputs at their levels |
+| combinational (inv_1, nand2_1) | for each arc, the input brought low, the side inputs set to their levels, then the input rising and falling |
 | flip-flop with clear (dfrtp_4) | CLK rising with D high (Q rises), CLK rising with D low (Q falls), then from Q high RESET_B falling with CLK high, and again with CLK low (clear) |
+| flip-flop with data paths (sdfxtp_1, edfxtp_1) | for every path and every level of the other inputs that its `when` allows, Q rising and then falling on rising clock edges |
+| latch (dlxtn_2) | GATE_N opening with D opposite to Q, both ways (GATE_N to Q), then D rising and falling while the latch is open (D to Q) |
+| clock gate (dlclkp_4, sdlclkp_2) | for every level of GATE and SCE that enables the gate, set while CLK is low, CLK rising and falling (CLK to GCLK) |
 
-A table measured in more than one side state takes the slowest value at each point, and the
-report counts the points that each state won. In the CI run recorded in `doc/budget.md` the clear
-of dfrtp_4 was slowest with CLK low at 68 of 99 points of cell_fall and 87 of 99 of
-fall_transition.
+A cell is described in `cells/CELL.toml` by its kind, its pins and functions, and the table of its
+kind (`[ff]` with its `[[ff.path]]` entries, `[latch]` or `[clock_gate]`). Functions are read in
+Liberty's syntax and checked against the pins, and a description that cannot be read fails with the
+line that holds the fault. The Liberty groups and functions are written from these descriptions.
+
+The side states of an arc are all the levels of its other inputs under which the arc switches the
+output. sdfxtp_1 has four for CLK to Q (SCE low with D switching and SCD at either level, SCE high
+with SCD switching and D at either level), sdlclkp_2 three for CLK to GCLK (GATE, SCE or both
+high), and edfxtp_1 one (DE high). A table measured in more than one side state takes the slowest
+value at each point, and the report counts the points that each state won. A flip-flop path with a
+`when` also gets a conditional timing group (`when : "!SCE"`, `sdf_cond : "SCE == 1'b0"`), whose
+tables take the slowest of the states that its `when` allows. In the CI run recorded in
+`doc/budget.md` the clear of dfrtp_4 was slowest with CLK low at 68 of 99 points of cell_fall and
+87 of 99 of fall_transition.
 
 Each measured edge is given a window of `settle_ns + settle_ns_per_pf * load` after its input
 ramp (from the cell's description). The output must sit within 2 percent of its rail at the end of
@@ -88,9 +101,11 @@ crossing, and transition is the time between the slew thresholds divided by the 
 measured in Rust from the saved vectors.
 
 Pin capacitance is charge over swing. The input under test rises and falls with a 50 ps slew while
-the other inputs hold the levels that the description gives (a flip-flop's clear starts asserted,
-so the state is known), and the charge through its source over each edge and its window, divided
-by the supply, gives `rise_capacitance` and `fall_capacitance`. `capacitance` is their mean.
+the other inputs hold the levels that the description gives, and the charge through its source
+over each edge and its window, divided by the supply, gives `rise_capacitance` and
+`fall_capacitance`. `capacitance` is their mean. The cell starts in a known state: a flip-flop's
+clear starts asserted, a flip-flop without a clear is clocked once, a latch is opened with its data
+level and closed, and a clock gate's latch follows its enable while CLK is low.
 
 ## Constraints
 
@@ -119,16 +134,36 @@ passes, or that needs more halvings than the cell list's `halvings` to reach 0.1
 with the reason. The value written is the smallest offset that passed, negative where that is what
 was found. Trials run at the smallest load of the output's grid, with the nominal solver settings.
 
+The flip-flops with data paths, the latch and the clock gates take their trials from their
+functions. A flip-flop trial holds the other inputs at levels under which the old and the new
+level of the constrained pin store different values, clocks in the starting Q, and passes on the
+level that the next state gives with the new level (setup) or the old one (hold). Where that level
+is the one already stored (edfxtp_1 with DE falling, which must hold Q) the output must stay
+quiet instead, within 10 percent of the swing of its rail over the active clock phase and the
+settle window, at every solver step. Where more than one set of levels does this (SCE with D and
+SCD opposite, either way round, and DE with D at either level), each is searched and the table
+takes the larger value at each entry. The report names the state that gave it.
+
+| table | trial | passes when |
+|---|---|---|
+| `setup_rising` and `hold_rising` on D, SCD, SCE, DE | as for dfrtp_4's D, in each side state | Q captures the level as for dfrtp_4, or stays quiet where that level is the stored one |
+| `min_pulse_width` on CLK of sdfxtp_1, edfxtp_1 | a high or low pulse as for dfrtp_4, through every data path, storing 1 first and 0 first | both captures, in every state |
+| `setup_rising` of D on dlxtn_2 | D moves before GATE_N rises and closes the latch | Q follows D and holds after the closing edge, with a D to Q delay no more than 10 percent above the long offset's |
+| `hold_rising` of D on dlxtn_2 | D moves after GATE_N closes the latch | Q holds its level within 10 percent of the swing from the closing edge to the settle window after the last D edge |
+| `min_pulse_width` on GATE_N, fall | an open pulse that passes a new level, then a later opening that passes the next | both edges of Q complete |
+| `setup_rising` and `hold_rising` on GATE and SCE of the clock gates | the enable moves before (setup) or after (hold) CLK rises | an enabled gate gives a full GCLK pulse whose delay is within 10 percent of the long offset's, a disabled gate keeps GCLK within 10 percent of ground over the high phase and the settle window |
+| `min_pulse_width` on CLK of the clock gates, fall | a low pulse while the enable changes, then a rising edge | the rising edge gives a full GCLK pulse |
+
 The worker runs a whole search on its loaded deck (`src/jobs/search.rs`), one job for each row of
 a table. The planner counts each search as its halving limit plus two transients, which bounds
-the trials it can run. The pass rules are in `src/measure/constraint.rs`. A latch setup rule,
-which measures D to Q from the D edge because Q follows D while the latch is open, is there for
-the latch of the next cells.
+the trials it can run. The pass rules are in `src/measure/constraint.rs`.
 
 ## Power and leakage
 
-Leakage is measured in every state that a `when` names: every input combination and, for a
-flip-flop, each stored level that its clear allows (12 states for dfrtp_4, 2 for inv_1). A short
+Leakage is measured in every state that a `when` names: every input combination with each output
+level that the state allows (12 states for dfrtp_4, whose clear stores 0 only, 2 for inv_1, 32 for
+sdfxtp_1, 16 for edfxtp_1, 6 for dlxtn_2, whose open latch passes D, 6 for dlclkp_4 and 12 for
+sdlclkp_2, whose GCLK is low while CLK is low). A short
 transient sets the state up, and the output must sit at the state's level. Some internal nodes of
 the flop then relax through leakage over microseconds, so the power is taken from a DC operating
 point instead. With every input high, the supply current of dfrtp_4 averaged 21 nA 3 ns after the
@@ -150,8 +185,14 @@ the sample decks', which write no power. Energies are taken at the points of the
 is taken off, since the supply charges the load then. Where several side states drive the arc
 (the clear of dfrtp_4 with CLK high and low), the larger energy is written. An input's
 `power_inputs_1` table comes from the capacitance deck, run at each of the kit's slews, in the
-state that the description gives for the pin, and the run fails if an output moves by more than
-10 percent of the swing. inv_1's input has no such table, because its output always switches.
+state that the description gives for the pin, and the run fails if an output crosses the output
+threshold. A fast edge couples into a held output without switching it (nand2_1's Y dips 0.19 V
+when A falls in 10 ps with B low), and that charge is part of the input's energy. inv_1's input
+has no such table, because its output always switches. sdfxtp_1's D takes its energy with CLK high
+and the master latch closed. With CLK low the master follows D, and a rise and fall at 10 ps then
+take 35.3 fJ from the supply against 9.9 fJ with CLK high (`ngspice -b` on the extracted netlist,
+0.5 fF on Q). Signoff's own states of the pin reached at most 22.9 fJ in the release run, so the
+CLK-low figure failed its energy check.
 
 The kit splits the load's energy between the edges (`fall_power` goes negative at large loads), so
 its rise and fall tables differ from ours one by one, while their sum is the same quantity.

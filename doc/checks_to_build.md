@@ -1,24 +1,9 @@
 # Rules for checks not built yet
 
-The second review of the plan found gaps in four checks that are not built yet. Each rule below
+The second review of the plan found gaps in four checks. Three of them are not built yet. Each rule below
 is part of the check's design, and each case stands on `signoff/pending` until the check is built
-and the case passes.
-
-## Constraint trials with a quiet output
-
-Some setup and hold trials have a correct result in which the output does not move. A clock gate
-whose GATE falls just before CLK rises must keep GCLK low, and edfxtp_1 with DE low must keep Q
-whatever D does. The flip-flop rule needs a clock-to-output delay and the latch rule a D to Q
-delay, and neither exists in such a trial, while a final-level rule would pass a short false
-pulse on GCLK.
-
-Such trials pass when the output stays within 10 percent of the swing for the whole active phase
-of the clock and the settling window after it, sampled at every solver step and not only at the
-end. A trial in which the clock gate is enabled passes only on a full GCLK pulse whose delay from
-CLK is within 10 percent of its value at a long offset.
-
-The quiet rule is built (`quiet` in `src/measure/constraint.rs`) and judges the removal of
-dfrtp_4. The clock gate and edfxtp_1 trials that it was written for come with those cells.
+and the case passes. The fourth, the quiet-output rule of constraint trials, is built and described
+in `doc/characterisation.md` (Constraints).
 
 ## Sigma against fresh Monte Carlo, point by point
 
