@@ -12,19 +12,37 @@ pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into())
 }
 
-/// The sample's cell list with its output moved to build/test/NAME, so that the extraction of a
-/// test leaves the sample's own run folder alone.
-pub fn cell_list(name: &str) -> PathBuf {
-    let folder = format!("build/test/{name}");
-    let text = std::fs::read_to_string(root().join("cells/sample.toml")).expect("cells/sample.toml");
+/// A cell list of cells/ with its output moved to FOLDER below the root, so that the extraction of
+/// a test leaves the list's own run folder alone.
+pub fn moved_list(list: &str, folder: &str) -> PathBuf {
+    let text = std::fs::read_to_string(root().join("cells").join(list)).unwrap_or_else(|_| panic!("cells/{list}"));
+    let out = text.lines().find(|line| line.starts_with("out = ")).unwrap_or_else(|| panic!("cells/{list} has no out"));
     let cells = format!("descriptions = [\"{}\"]", root().join("cells").display());
-    let moved = text.replacen("out = \"build/sample/tt\"", &format!("out = \"{folder}\""), 1).replacen("descriptions = [\".\"]", &cells, 1);
-    assert!(moved.contains(&folder) && moved.contains(&cells), "cells/sample.toml has no out or descriptions to move");
-    let dir = root().join(&folder);
+    let moved = text.replacen(out, &format!("out = \"{folder}\""), 1).replacen("descriptions = [\".\"]", &cells, 1);
+    assert!(moved.contains(&cells), "cells/{list} has no descriptions to move");
+    let dir = root().join(folder);
     std::fs::create_dir_all(&dir).unwrap();
-    let path = dir.join("sample.toml");
+    let path = dir.join(list);
     std::fs::write(&path, moved).unwrap();
     path
+}
+
+/// The sample's cell list moved to build/test/NAME.
+pub fn cell_list(name: &str) -> PathBuf {
+    moved_list("sample.toml", &format!("build/test/{name}"))
+}
+
+/// Options on a moved cell list, with a cache of the test's own in its folder.
+pub fn list_options(list: &str, folder: &str, jobs: usize) -> Options {
+    Options {
+        cell_list: moved_list(list, folder),
+        root: root(),
+        pdk_root: pdk_root(),
+        exe: PathBuf::from(env!("CARGO_BIN_EXE_invarro")),
+        jobs,
+        cache: root().join(folder).join("cache"),
+        out: None,
+    }
 }
 
 /// Options on the moved cell list, one worker, a cache of the test's own.
