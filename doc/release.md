@@ -63,7 +63,8 @@ the slow input ramp does, where the kit's is 31.7 ps, and our rise delay is 293.
 183.3 ps. The inverter's rise tables are slow of the kit across the grid, as the extracted netlist
 gave from the start (`doc/characterisation.md`, Against the kit). The constraint errors in percent
 are largest where the kit's value is near zero (1.38 ps for dlclkp_4's GATE hold, -2.67 ps for
-sdfxtp_1's D setup against our 31.7 ps). Every pulse-width table of the five new cells in the kit
-holds 0.8333 ns at every slew, while ours run from 0.16 to 0.97 ns over the slews 0.01 to 1.5 ns
-(0.31 to 0.54 ns at 0.5 ns). Signoff's arcs check, which simulates a cell at our value and 30
-percent short of it, passed all of them.
+sdfxtp_1's D setup against our 31.7 ps). The kit's pulse widths of the five new cells are 0.8333 ns
+at a slew of 0.5 ns and 2.5 ns at 1.5 ns, which is the full ramp time of the edge (5/3 of the
+slew), while ours are 0.31 to 0.54 ns and 0.45 to 0.97 ns there (0.13 to 0.38 ns in the kit and
+0.16 to 0.33 ns in ours at 10 ps). Signoff's arcs check, which simulates a cell at our value and
+30 percent short of it, passed all of them.
