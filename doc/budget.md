@@ -1,44 +1,40 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-cbf6a47 with a copy of `shared/` beside it, started as
+94ddb02 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
-on 2026-12-20 on the 8-core development machine, with cores 2 to 7 left nearly idle. Cargo
-fetched every crate into the empty HOME, so the first phase holds the build (133 s of compiling) as
-well as the tests.
+on 2026-12-20 on the 8-core development machine, with cores 2 to 7 idle. Cargo fetched every
+crate into the empty HOME, so the first phase holds the build (2 min 45 s of compiling) as well as
+the tests.
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built, `cargo test --release --locked` | 733 s | 733 s |
-| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 735 s | 2 s |
-| `signoff run signoff/sample.toml` | 749 s | 14 s |
+| crates fetched and built, `cargo test --release --locked` | 807 s | 807 s |
+| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 809 s | 2 s |
+| `signoff run signoff/sample.toml` | 819 s | 10 s |
 
-The whole run took 749 s, so 47.5 of the 60 minutes are left (a margin of 79 percent).
-`tests/second_computations.rs` characterises the sample into the cache that the command line uses,
-so the characterise phase finds every job there. The test binaries that take longest are
-`tests/second_computations.rs` (the whole sample with no cache and its `ngspice -b` reruns, 283 s),
-`tests/constraint_limits.rs` (dfrtp_4 with every search cut at two halvings, 119 s),
-`tests/characterise.rs` (its characterise runs, two of them started together, 101 s),
-`tests/ngspice_memory.rs` (29 s) and `tests/solver_floor.rs` (22 s). The sample holds inv_1 and
-dfrtp_4 with nominal tables, constraints, leakage and internal power, on the netlists that
-`signoff extract` writes. The transient budget in `cells/sample.toml` is 3000, against the 2094
-that the run planned, of which 1638 are the bounds of dfrtp_4's 63 searches (24 halvings and both
-ends of the bracket each). The library that this run wrote is byte-identical to the one of
-f65e2ee (SHA-256 3cc351f4...10f7).
+The whole run took 819 s, so 46.4 of the 60 minutes are left (a margin of 77 percent). The test
+binaries that take longest are `tests/second_computations.rs` (257 s), `tests/constraint_limits.rs`
+(102 s), `tests/new_cell_constraints.rs` (80 s, one search of each constraint type of the five new
+cells with storage at the middle of its grid), `tests/characterise.rs` (69 s) and
+`tests/new_cell_timing.rs` (58 s, the new cells' timing at the corners of their grids, and their
+capacitance and leakage decks). The two new-cell binaries, the Liberty group tests and the
+histogram tests are new since the run of cbf6a47 (749 s), and `plotters` joined the build. The
+sample library is byte-identical to the one of f65e2ee (SHA-256 3cc351f4...10f7).
 
-An earlier 2-core run at fef8717, which differs from cbf6a47 in serde_json's `float_roundtrip`
-feature (on there), the cache test and the attributes of three ignored tests, took 655 s. There `tests/second_computations.rs` took 262 s, `tests/constraint_limits.rs`
-93 s and `tests/characterise.rs` 70 s, so the same binaries took 8 to 44 percent longer in the
-recorded run. The previous recorded run, of 4b77c09, took 500 s. Since then `tests/characterise.rs`
-gained two characterise runs started together (after a cold inv_1 run that fills their cache), and
-`tests/failed_jobs.rs`, `tests/layers.rs` and the scratch tests are new.
+The release library (`doc/release.md`) is built outside CI. Its run took 9 min 56 s on 8 cores,
+build and signoff included, for 14,426 transients in 431 jobs.
+
+The previous recorded run, of cbf6a47, took 749 s with 133 s of compiling; there
+`tests/second_computations.rs` took 283 s, `tests/constraint_limits.rs` 119 s and
+`tests/characterise.rs` 101 s.
 
 ## Analysis time per point
 
 Each cached job records ngspice's own analysis time. Summed over the jobs of each deck and divided
 by its transients (points, or trials of a search), they give the cost of one transient (largest
 step 10 ps, `reltol=1e-4`). The figures come from the cache of the two-core CI run of 4b77c09
-above.
+(500 s).
 
 | cell | deck | transients | analysis s | per transient |
 |---|---|---|---|---|
