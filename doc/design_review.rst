@@ -421,10 +421,10 @@ run of the release library or by the run or reading named beside it.
        the release run of ``doc/release.md``.
    * - 5
      - ``Prepared::trial_deck``, which builds the standalone trial decks of the second
-       computations, picks the first constraint of a timing type and edge. A cell with several
-       constrained pins or side states (every new flop and gate) can get another pin's trial.
+       computations, picked the first constraint of a timing type and edge. A cell with several
+       constrained pins or side states (every new flop and gate) could get another pin's trial.
      - minor
-     - Not fixed. The second computations run on the sample's dfrtp_4 alone, which has one
-       spec of each kind, and a second computation of the new cells needs the pin and state
-       named.
-     - Named here and in the closing note of the work.
+     - The caller names the pin and the side state, and a table with other states fails with
+       their names.
+     - ``tests/new_cell_constraints.rs`` (SCE's setup of sdfxtp_1 without a state fails and names
+       both, with one it gives SCE's trial); ``tests/second_computations.rs`` names D.

@@ -67,6 +67,15 @@ fn new_cells_find_each_constraint_at_one_grid_point() {
     let kit_text = std::fs::read_to_string(&prepared.paths.liberty).unwrap();
     let kit = liberty::parse(&kit_text, &prepared.paths.liberty.display().to_string()).unwrap();
 
+    // a trial deck of a table with two side states names its state
+    let scan = "sky130_fd_sc_hd__sdfxtp_1";
+    let trial = |state: &str| prepared.trial_deck(scan, "SCE", "setup_rising", ConstraintKind::Rise, state, RELATED_NS, Some(CONSTRAINED_NS), 0.2e-9);
+    let error = format!("{:#}", trial("").err().expect("SCE's setup has two states"));
+    assert!(error.contains("`D=0 SCD=1 Q=0`") && error.contains("`D=1 SCD=0 Q=1`"), "{error}");
+    let deck = trial("D=1 SCD=0 Q=1").unwrap().deck;
+    assert!(deck.lines().any(|line| line.starts_with("v_sce ")), "{deck}");
+    assert!(prepared.trial_deck(scan, "D", "setup_rising", ConstraintKind::Rise, "SCD=0 SCE=0 Q=0", RELATED_NS, Some(CONSTRAINED_NS), 0.2e-9).is_ok());
+
     let mut jobs = Vec::new();
     let mut planned = Vec::new();
     for (cell, timing_type, pin, kind) in SEARCHES {

@@ -559,7 +559,7 @@ fn setup_and_hold_replayed_through_ngspice() {
 
         let found = value_ns * 1e-9;
         let short = found - 0.3 * found.abs();
-        let deck = |offset: f64| sample.prepared.trial_deck(FLOP, timing_type, kind, related_ns, Some(constrained_ns), offset).unwrap();
+        let deck = |offset: f64| sample.prepared.trial_deck(FLOP, "D", timing_type, kind, "", related_ns, Some(constrained_ns), offset).unwrap();
         let long = deck(found).high;
         let label = format!("{timing_type}_{}", kind.liberty_name());
         let reference = run_trial(sample, &format!("{label}_long"), &deck(long), long, q_rises).unwrap();

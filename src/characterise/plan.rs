@@ -555,14 +555,22 @@ impl Prepared {
         Ok(Job { id: format!("{name}/{}", spec.label()), deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches: vec![search] })
     }
 
-    pub fn trial_deck(&self, name: &str, timing_type: &str, kind: ConstraintKind, related_ns: f64, constrained_ns: Option<f64>, offset: f64) -> Result<TrialDeck> {
+    /// The trial of one constraint spec, named by its pin, timing type, edge and side state (as
+    /// the report names it, empty for a spec without one).
+    #[allow(clippy::too_many_arguments)]
+    pub fn trial_deck(&self, name: &str, pin: &str, timing_type: &str, kind: ConstraintKind, state: &str, related_ns: f64, constrained_ns: Option<f64>, offset: f64) -> Result<TrialDeck> {
         let setting = &self.setting;
         let cell = self.cell(name)?;
-        let (spec, _) = cell
+        let table: Vec<&ConstraintSpec> = cell
             .constraints
             .iter()
-            .find(|(spec, _)| spec.timing_type == timing_type && spec.kind == kind)
-            .with_context(|| format!("{name} has no {timing_type} {}", kind.liberty_name()))?;
+            .map(|(spec, _)| spec)
+            .filter(|spec| spec.pin == pin && spec.timing_type == timing_type && spec.kind == kind)
+            .collect();
+        let spec = table.iter().find(|spec| spec.state_name() == state).with_context(|| {
+            let states: Vec<String> = table.iter().map(|spec| format!("`{}`", spec.state_name())).collect();
+            format!("{name} has no {timing_type} {} of {pin} in state `{state}` (its states: {})", kind.liberty_name(), states.join(", "))
+        })?;
         let load = cell.grid.loads[0];
         let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings: self.list.halvings };
         let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
