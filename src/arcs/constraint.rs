@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::function::{Function, assignments};
+use super::function::{Function, assignments, is_stored, with_stored};
 use super::stimulus::{FAST_SLEW_NS, load_name, node, source_name};
 use super::{ClockGateDescription, Description, FfDescription, Kind, LatchDescription};
 use crate::jobs::search::{Check, Search, SearchEdge, SearchSource, Time};
@@ -170,16 +170,10 @@ fn flop_constraints(description: &Description, ff: &FfDescription) -> Result<Vec
     Ok(specs)
 }
 
-fn is_stored(name: &str) -> bool {
-    matches!(name, "IQ" | "IQ_N")
-}
-
 /// The level that a clock edge stores with `pin` at `level`, the other pins at `levels` and `q` stored.
 fn next_level(next: &Function, levels: &BTreeMap<String, bool>, pin: &str, level: bool, q: bool) -> Result<bool> {
-    let mut all = levels.clone();
+    let mut all = with_stored(levels, q);
     all.insert(pin.to_string(), level);
-    all.insert("IQ".to_string(), q);
-    all.insert("IQ_N".to_string(), !q);
     next.eval(&all)
 }
 
@@ -214,20 +208,9 @@ fn flop_states(next: &Function, pin: &str, rising: bool, check: CheckType, outpu
     Ok(found.into_iter().map(|(_, _, state)| state).collect())
 }
 
-/// The level of the latch's enable pin at which it is open.
-fn open_level(latch: &LatchDescription) -> Result<bool> {
-    let enable = Function::parse(&latch.enable)?;
-    let at = |level: bool| enable.eval(&BTreeMap::from([(latch.enable_pin.clone(), level)]));
-    match (at(false)?, at(true)?) {
-        (true, false) => Ok(false),
-        (false, true) => Ok(true),
-        _ => bail!("the latch's enable `{}` is not open at one level of {}", latch.enable, latch.enable_pin),
-    }
-}
-
 /// Setup and hold of D against the closing edge of the enable, and the open pulse.
 fn latch_constraints(latch: &LatchDescription) -> Result<Vec<ConstraintSpec>> {
-    let open = open_level(latch)?;
+    let open = latch.open_level()?;
     let closing = if open { "falling" } else { "rising" };
     let (gate, data, output) = (latch.enable_pin.as_str(), latch.data_pin.as_str(), latch.output_pin.as_str());
     let mut specs = Vec::new();
@@ -359,12 +342,7 @@ impl<'a> Plan<'a> {
         let pins: Vec<String> = levels.keys().cloned().collect();
         let mut loading: Option<(usize, BTreeMap<String, bool>)> = None;
         for candidate in assignments(&pins) {
-            let stores = |iq: bool| -> Result<bool> {
-                let mut all = candidate.clone();
-                all.insert("IQ".to_string(), iq);
-                all.insert("IQ_N".to_string(), !iq);
-                Ok(next.eval(&all)? == q)
-            };
+            let stores = |iq: bool| -> Result<bool> { Ok(next.eval(&with_stored(&candidate, iq))? == q) };
             if !(stores(false)? && stores(true)?) {
                 continue;
             }
@@ -708,7 +686,7 @@ fn latch_search(
     setting: &SearchSetting,
 ) -> Result<Search> {
     let data_in = Function::parse(&latch.data_in)?;
-    let open = open_level(latch)?;
+    let open = latch.open_level()?;
     let (gate, data, output) = (latch.enable_pin.as_str(), latch.data_pin.as_str(), node(&latch.output_pin));
     let stored = |level: bool| data_in.eval(&BTreeMap::from([(data.to_string(), level)]));
     if stored(false)? == stored(true)? {

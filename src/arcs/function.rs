@@ -235,6 +235,22 @@ fn product(expression: &Expression, literals: &mut Vec<(String, bool)>) -> bool 
     }
 }
 
+/// Names of the stored state that `next_state`, `data_in` and Liberty's storage groups read.
+pub const STATE: &str = "IQ";
+pub const STATE_INVERTED: &str = "IQ_N";
+
+pub fn is_stored(name: &str) -> bool {
+    name == STATE || name == STATE_INVERTED
+}
+
+/// Levels with the stored state added, for a function that may read it.
+pub fn with_stored(levels: &BTreeMap<String, bool>, stored: bool) -> BTreeMap<String, bool> {
+    let mut levels = levels.clone();
+    levels.insert(STATE.to_string(), stored);
+    levels.insert(STATE_INVERTED.to_string(), !stored);
+    levels
+}
+
 /// The `sdf_cond` of a `when` that is a product of literals, in the form SDF readers take
 /// (`SCE == 1'b0 && DE == 1'b1`).
 pub fn sdf_cond(when: &Function) -> Result<String> {

@@ -81,6 +81,19 @@ pub struct LatchDescription {
     pub output_pin: String,
 }
 
+impl LatchDescription {
+    /// The level of the enable pin at which the latch is open.
+    pub fn open_level(&self) -> Result<bool> {
+        let enable = Function::parse(&self.enable)?;
+        let at = |level: bool| enable.eval(&BTreeMap::from([(self.enable_pin.clone(), level)]));
+        match (at(false)?, at(true)?) {
+            (false, true) => Ok(true),
+            (true, false) => Ok(false),
+            _ => bail!("the latch's enable `{}` is not open at one level of {}", self.enable, self.enable_pin),
+        }
+    }
+}
+
 /// An integrated clock gate: a latch that is open while the clock is low and holds `enable`,
 /// and an AND of the clock with the latch's state.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -172,7 +185,7 @@ impl Description {
 
     /// Names that a function of the cell may read: its pins and the state of its storage.
     fn known(&self, name: &str) -> bool {
-        self.pins.iter().any(|p| p.name == name) || matches!(name, "IQ" | "IQ_N")
+        self.pins.iter().any(|p| p.name == name) || function::is_stored(name)
     }
 
     fn function(&self, text: &str) -> Result<Function> {

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
-use super::function::{self, Function, assignments};
+use super::function::{self, Function, assignments, with_stored};
 use super::{CapacitanceDescription, ClockGateDescription, Description, FfDescription, Kind, LatchDescription};
 use crate::jobs::{Measure, Point, Tran};
 use crate::liberty::model::TableKind;
@@ -161,7 +161,7 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
         }
         Kind::Latch => {
             let latch = description.latch.as_ref().expect("checked when read");
-            let opening = if open_level(latch).expect("checked when read") { "rising_edge" } else { "falling_edge" };
+            let opening = if latch.open_level().expect("checked when read") { "rising_edge" } else { "falling_edge" };
             vec![
                 spec(&latch.output_pin, &latch.data_pin, "combinational", "positive_unate", &ALL_KINDS),
                 spec(&latch.output_pin, &latch.enable_pin, opening, "non_unate", &ALL_KINDS),
@@ -178,25 +178,6 @@ pub fn timings(description: &Description) -> Vec<TimingSpec> {
 fn state_name(description: &Description, held: &BTreeMap<String, bool>) -> String {
     let names: Vec<String> = description.inputs().filter_map(|pin| held.get(&pin.name).map(|level| format!("{}={}", pin.name, u8::from(*level)))).collect();
     names.join(" ")
-}
-
-/// Levels that a function reads, with both levels of the stored state.
-fn with_stored(levels: &BTreeMap<String, bool>, stored: bool) -> BTreeMap<String, bool> {
-    let mut levels = levels.clone();
-    levels.insert("IQ".into(), stored);
-    levels.insert("IQ_N".into(), !stored);
-    levels
-}
-
-/// The level of a latch's enable pin that opens it.
-fn open_level(latch: &LatchDescription) -> Result<bool> {
-    let enable = Function::parse(&latch.enable)?;
-    let at = |level: bool| enable.eval(&BTreeMap::from([(latch.enable_pin.clone(), level)]));
-    match (at(false)?, at(true)?) {
-        (false, true) => Ok(true),
-        (true, false) => Ok(false),
-        _ => bail!("the latch's enable `{}` does not tell open from closed", latch.enable),
-    }
 }
 
 /// Inputs of a clock gate's enable, in pin order.
@@ -271,7 +252,7 @@ pub fn check_states(description: &Description) -> Result<()> {
             side_states(description, ff)?;
         }
         Kind::Latch => {
-            open_level(description.latch.as_ref().context("a latch without [latch]")?)?;
+            description.latch.as_ref().context("a latch without [latch]")?.open_level()?;
         }
         Kind::ClockGate => {
             gate_states(description, description.clock_gate.as_ref().context("a clock gate without [clock_gate]")?)?;
@@ -495,7 +476,7 @@ fn path_stimulus(description: &Description, ff: &FfDescription, mut line: Timeli
 /// The latch opens with D opposite to Q, so that Q rises and then falls from the enable, and
 /// then D moves Q both ways while the latch stays open.
 fn latch_stimulus(latch: &LatchDescription, mut line: Timeline, slew_ns: f64) -> Stimulus {
-    let open = open_level(latch).expect("checked when read");
+    let open = latch.open_level().expect("checked when read");
     let (enable, data, output) = (latch.enable_pin.as_str(), latch.data_pin.as_str(), latch.output_pin.as_str());
 
     // open with D low from the start, then closed holding a low Q
@@ -562,7 +543,7 @@ pub fn capacitance_stimulus(description: &Description, thresholds: &Thresholds, 
             }
         }
         (Kind::Latch, _, Some(latch), _) => {
-            let open = open_level(latch).expect("checked when read");
+            let open = latch.open_level().expect("checked when read");
             let level = line.level(&latch.enable_pin);
             if level != open {
                 line.set_initial(&latch.enable_pin, open);
@@ -633,7 +614,7 @@ fn stored_output(description: &Description) -> Option<&str> {
 fn held_levels(description: &Description, levels: &BTreeMap<String, bool>) -> Vec<bool> {
     match (&description.kind, &description.ff, &description.latch, &description.clock_gate) {
         (Kind::FlipFlop, Some(ff), _, _) if ff.clear_pin.as_ref().is_some_and(|clear| !levels[clear]) => vec![false],
-        (Kind::Latch, _, Some(latch), _) if levels[&latch.enable_pin] == open_level(latch).expect("checked when read") => {
+        (Kind::Latch, _, Some(latch), _) if levels[&latch.enable_pin] == latch.open_level().expect("checked when read") => {
             let data_in = Function::parse(&latch.data_in).expect("checked when read");
             let value = |stored| data_in.eval(&with_stored(levels, stored)).expect("checked when read");
             if value(false) == value(true) { vec![value(false)] } else { vec![false, true] }
@@ -689,7 +670,7 @@ fn storing(description: &Description, state: &LeakageState) -> Result<Option<Sto
             (ff.clock_pin.clone(), true, true, ff.next_state.clone(), free)
         }
         (Kind::Latch, _, Some(latch), _) => {
-            let open = open_level(latch)?;
+            let open = latch.open_level()?;
             if state.inputs[&latch.enable_pin] == open {
                 return Ok(None);
             }

@@ -6,10 +6,11 @@ use anyhow::{Context, Result, bail};
 use super::{CellRun, KitGrid, Options, Setting, bits, on_grid};
 use crate::arcs::constraint::{self as constraints, ConstraintSpec, SearchSetting};
 use crate::arcs::refine::Grid;
-use crate::arcs::stimulus::{self, Stimulus, TimingSpec};
+use crate::arcs::stimulus::{self, LeakageState, Stimulus, TimingSpec};
 use crate::arcs::{CellList, Description};
 use crate::deck::Template;
 use crate::scratch::{ScratchFolder, publish};
+use crate::jobs::search::Search;
 use crate::jobs::{Job, Point};
 use crate::kit::extract::{extract, signoff_netlist};
 use crate::kit::grids::KitCell;
@@ -401,8 +402,7 @@ fn first_round(index: usize, cell: &mut CellRun, setting: &Setting, halvings: us
     let name = cell.description.name.clone();
     let job = |id: String, deck: &str, points: Vec<Point>| Job { id, deck: deck.to_string(), seed: None, points, searches: Vec::new() };
     for (pin, deck, stimulus) in &cell.capacitance_decks {
-        let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, setting.vdd, MAX_STEP)?;
-        jobs.push(Planned { cell: index, job: job(format!("{name}/capacitance/{pin}"), deck, vec![point]), purpose: Purpose::Capacitance(pin.clone()) });
+        jobs.push(Planned { cell: index, job: cell.capacitance_job(setting, pin, deck, stimulus)?, purpose: Purpose::Capacitance(pin.clone()) });
         cell.transients += 1;
 
         // internal power of the pin at the kit's slews, on the same deck
@@ -423,30 +423,46 @@ fn first_round(index: usize, cell: &mut CellRun, setting: &Setting, halvings: us
     // leakage, one job a state, since each ends in an operating point of its own circuit
     cell.leakage = vec![f64::NAN; cell.leakage_states.len()];
     for (number, state) in cell.leakage_states.iter().enumerate() {
-        let stimulus = stimulus::leakage_stimulus(&cell.description, &setting.thresholds, state, cell.grid.loads[0]);
-        let point = stimulus::point(&stimulus, &cell.outputs, cell.grid.loads[0], setting.vdd, MAX_STEP)?;
         cell.transients += 1;
-        let id = format!("{name}/leakage/{}", state.when);
-        jobs.push(Planned { cell: index, job: job(id, &cell.leakage_deck, vec![point]), purpose: Purpose::Leakage(number) });
+        jobs.push(Planned { cell: index, job: cell.leakage_job(setting, state)?.0, purpose: Purpose::Leakage(number) });
     }
 
     // constraint searches, one job a row of a table
-    let load = cell.grid.loads[0];
-    let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings };
-    let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
     for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
         for (i, &related) in grid.index_1.iter().enumerate() {
             let columns: Vec<Option<f64>> = if grid.index_2.is_empty() { vec![None] } else { grid.index_2.iter().map(|&c| Some(c)).collect() };
-            let searches = columns
-                .iter()
-                .map(|&constrained| constraints::search(&cell.description, spec, related, constrained, settle, &search_setting))
-                .collect::<Result<Vec<_>>>()?;
+            let searches = columns.iter().map(|&constrained| cell.constraint_search(setting, halvings, spec, related, constrained)).collect::<Result<Vec<_>>>()?;
             let job = Job { id: format!("{name}/{}/{i}", spec.label()), deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches };
             cell.transients += job.planned();
             jobs.push(Planned { cell: index, job, purpose: Purpose::Constraint(number, i) });
         }
     }
     Ok(jobs)
+}
+
+impl CellRun {
+    /// The capacitance transient of one pin on its deck.
+    fn capacitance_job(&self, setting: &Setting, pin: &str, deck: &str, stimulus: &Stimulus) -> Result<Job> {
+        let point = stimulus::point(stimulus, &self.outputs, self.capacitance_load, setting.vdd, MAX_STEP)?;
+        Ok(Job { id: format!("{}/capacitance/{pin}", self.description.name), deck: deck.to_string(), seed: None, points: vec![point], searches: Vec::new() })
+    }
+
+    /// The transient of one leakage state, with its stimulus.
+    fn leakage_job(&self, setting: &Setting, state: &LeakageState) -> Result<(Job, Stimulus)> {
+        let load = self.grid.loads[0];
+        let stimulus = stimulus::leakage_stimulus(&self.description, &setting.thresholds, state, load);
+        let point = stimulus::point(&stimulus, &self.outputs, load, setting.vdd, MAX_STEP)?;
+        let id = format!("{}/leakage/{}", self.description.name, state.when);
+        Ok((Job { id, deck: self.leakage_deck.clone(), seed: None, points: vec![point], searches: Vec::new() }, stimulus))
+    }
+
+    /// The search of one constraint entry at the cell's smallest load.
+    fn constraint_search(&self, setting: &Setting, halvings: usize, spec: &ConstraintSpec, related_ns: f64, constrained_ns: Option<f64>) -> Result<Search> {
+        let load = self.grid.loads[0];
+        let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings };
+        let settle = (self.description.settle_ns + self.description.settle_ns_per_pf * load) * 1e-9;
+        constraints::search(&self.description, spec, related_ns, constrained_ns, settle, &search_setting)
+    }
 }
 
 /// One constraint trial as a standalone deck for `ngspice -b`: the cell's constraint deck with
@@ -507,19 +523,13 @@ impl Prepared {
     /// One cell's capacitance transients and leakage states as characterise sends them, one job
     /// each, with the stimulus of its point.
     pub fn static_jobs(&self, name: &str) -> Result<Vec<(Job, Stimulus)>> {
-        let setting = &self.setting;
         let cell = self.cell(name)?;
-        let load = cell.grid.loads[0];
-        let job = |id: String, deck: &str, point: Point| Job { id, deck: deck.to_string(), seed: None, points: vec![point], searches: Vec::new() };
         let mut jobs = Vec::new();
         for (pin, deck, stimulus) in &cell.capacitance_decks {
-            let point = stimulus::point(stimulus, &cell.outputs, cell.capacitance_load, setting.vdd, MAX_STEP)?;
-            jobs.push((job(format!("{name}/capacitance/{pin}"), deck, point), stimulus.clone()));
+            jobs.push((cell.capacitance_job(&self.setting, pin, deck, stimulus)?, stimulus.clone()));
         }
         for state in &cell.leakage_states {
-            let stimulus = stimulus::leakage_stimulus(&cell.description, &setting.thresholds, state, load);
-            let point = stimulus::point(&stimulus, &cell.outputs, load, setting.vdd, MAX_STEP)?;
-            jobs.push((job(format!("{name}/leakage/{}", state.when), &cell.leakage_deck, point), stimulus));
+            jobs.push(cell.leakage_job(&self.setting, state)?);
         }
         Ok(jobs)
     }
@@ -543,15 +553,11 @@ impl Prepared {
     /// One search of a cell's constraint spec at one related and constrained transition (ns), as a
     /// job on the deck and with the load and settling time that characterise uses.
     pub fn constraint_job(&self, name: &str, spec: &ConstraintSpec, related_ns: f64, constrained_ns: Option<f64>) -> Result<Job> {
-        let setting = &self.setting;
         let cell = self.cell(name)?;
         if !cell.constraints.iter().any(|(planned, _)| planned == spec) {
             bail!("{name} has no {}", spec.label());
         }
-        let load = cell.grid.loads[0];
-        let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings: self.list.halvings };
-        let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
-        let search = constraints::search(&cell.description, spec, related_ns, constrained_ns, settle, &search_setting)?;
+        let search = cell.constraint_search(&self.setting, self.list.halvings, spec, related_ns, constrained_ns)?;
         Ok(Job { id: format!("{name}/{}", spec.label()), deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches: vec![search] })
     }
 
@@ -571,10 +577,7 @@ impl Prepared {
             let states: Vec<String> = table.iter().map(|spec| format!("`{}`", spec.state_name())).collect();
             format!("{name} has no {timing_type} {} of {pin} in state `{state}` (its states: {})", kind.liberty_name(), states.join(", "))
         })?;
-        let load = cell.grid.loads[0];
-        let search_setting = SearchSetting { thresholds: setting.thresholds, vdd: setting.vdd, load_pf: load, max_step: MAX_STEP, halvings: self.list.halvings };
-        let settle = (cell.description.settle_ns + cell.description.settle_ns_per_pf * load) * 1e-9;
-        let search = constraints::search(&cell.description, spec, related_ns, constrained_ns, settle, &search_setting)?;
+        let search = cell.constraint_search(setting, self.list.halvings, spec, related_ns, constrained_ns)?;
 
         // the sources of the deck, replaced by the trial's waveforms
         let mut deck = String::new();

@@ -1,11 +1,8 @@
 use anyhow::{Context, Result};
 
 use crate::arcs::{ClockGateDescription, Description};
-use crate::arcs::function::{Function, assignments};
+use crate::arcs::function::{Function, STATE, STATE_INVERTED, assignments};
 use crate::liberty::model::{ClockGate, Ff, Latch, Level, Statetable, StatetableRow};
-
-const STATE: &str = "IQ";
-const STATE_INVERTED: &str = "IQ_N";
 
 /// The storage groups of a cell as Liberty holds them. Each of our kinds has one at most.
 #[derive(Debug, Clone, Default)]
