@@ -14,7 +14,7 @@ fn deck(name: &str) -> String {
 fn point(commands: &[&str], measures: Vec<Measure>) -> Point {
     Point {
         commands: commands.iter().map(|command| command.to_string()).collect(),
-        tran: Tran { step: 1e-12, stop: 3e-9, max_step: 10e-12 },
+        tran: Tran { step: 1e-12, stop: 3e-9, max_step: 10e-12, until: None },
         vdd: 1.0,
         measures,
     }

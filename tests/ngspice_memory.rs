@@ -32,7 +32,7 @@ fn sample_deck() -> (String, Vec<Point>) {
     let point = &mut points[0];
     point.measures.truncate(1);
     let Measure::Edge { settle_by, .. } = point.measures[0] else { panic!("the first measure is not an edge") };
-    point.tran.stop = settle_by;
+    point.tran.stop = settle_by.expect("a nominal edge settles");
     (deck, points)
 }
 

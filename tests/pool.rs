@@ -8,7 +8,7 @@ fn job(id: &str) -> Job {
         id: id.to_string(),
         deck: "* fake\n.end\n".into(),
         seed: None,
-        points: vec![Point { commands: Vec::new(), tran: Tran { step: 1e-12, stop: 1e-9, max_step: 1e-12 }, vdd: 1.8, measures: Vec::new() }],
+        points: vec![Point { commands: Vec::new(), tran: Tran { step: 1e-12, stop: 1e-9, max_step: 1e-12, until: None }, vdd: 1.8, measures: Vec::new() }],
         searches: Vec::new(),
     }
 }

@@ -336,7 +336,7 @@ impl<'a> Timeline<'a> {
             output: node(output),
             output_edge: out_edge,
             after: start,
-            settle_by,
+            settle_by: Some(settle_by),
             thresholds: *self.thresholds,
         };
         let energy = match &target {
@@ -772,7 +772,7 @@ pub fn point(stimulus: &Stimulus, outputs: &[String], load_pf: f64, vdd: f64, ma
     }
     Ok(Point {
         commands,
-        tran: Tran { step: max_step, stop: stimulus.stop, max_step },
+        tran: Tran { step: max_step, stop: stimulus.stop, max_step, until: None },
         vdd,
         measures: stimulus.measures.iter().map(|(m, _)| m.clone()).collect(),
     })

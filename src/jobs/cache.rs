@@ -100,7 +100,7 @@ mod tests {
             seed: None,
             points: vec![Point {
                 commands: vec!["alter cload 1e-15".into()],
-                tran: Tran { step: 1e-12, stop: 1e-9, max_step: 1e-11 },
+                tran: Tran { step: 1e-12, stop: 1e-9, max_step: 1e-11, until: None },
                 vdd: 1.8,
                 measures: vec![Measure::Edge {
                     input: "v(a)".into(),
@@ -108,7 +108,7 @@ mod tests {
                     output: "v(y)".into(),
                     output_edge: Edge::Fall,
                     after: 0.0,
-                    settle_by: 1e-9,
+                    settle_by: Some(1e-9),
                     thresholds: thresholds(),
                 }],
             }],

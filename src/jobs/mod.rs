@@ -38,7 +38,25 @@ pub struct Tran {
     pub step: f64,
     pub stop: f64,
     pub max_step: f64,
+    /// Ends the transient early, POINTS_AFTER_STOP solver points after the condition holds; `stop`
+    /// is then the latest end.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub until: Option<Until>,
 }
+
+/// A level that a node must pass after the last input ramp has ended. ngspice's `stop when` tests
+/// a level, not a crossing, and an output that returns to where it started already sits past its
+/// last threshold at t = 0, so the condition is armed only from `armed`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Until {
+    pub armed: f64,
+    pub node: String,
+    pub edge: Edge,
+    pub level: f64,
+}
+
+/// Solver points run after a stop fires, so that a cubic has two points beyond the last threshold.
+pub const POINTS_AFTER_STOP: usize = 3;
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Point {
@@ -59,7 +77,9 @@ pub enum Measure {
         output: String,
         output_edge: Edge,
         after: f64,
-        settle_by: f64,
+        /// Time by which the output sits at its new rail; None for the last edge of a transient
+        /// that ends on a stop condition.
+        settle_by: Option<f64>,
         thresholds: Thresholds,
     },
     /// Charge through a voltage source's current vector over a window.

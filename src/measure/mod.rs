@@ -131,8 +131,9 @@ pub struct EdgeResult {
 }
 
 /// Measures the output edge that follows the input edge starting at `after`.
-/// `settle_by` is the time by which the output must sit within `settle_fraction` of the swing
-/// of its final rail, so that a window too short for the load is an error and not a short value.
+/// `settle_by` is the time by which the output must sit within 2 percent of the swing of its
+/// final rail, so that a window too short for the load is an error and not a short value. It is
+/// None for the last edge of a transient that stops once the output has passed its last threshold.
 pub fn delay_and_transition(
     input: &Wave,
     input_edge: Edge,
@@ -141,7 +142,7 @@ pub fn delay_and_transition(
     vdd: f64,
     thresholds: &Thresholds,
     after: f64,
-    settle_by: f64,
+    settle_by: Option<f64>,
 ) -> Result<EdgeResult> {
     let input_pct = match input_edge {
         Edge::Rise => thresholds.input_rise,
@@ -162,15 +163,17 @@ pub fn delay_and_transition(
     let t_first = output.crossing(vdd * first / 100.0, output_edge, after)?;
     let t_second = output.crossing(vdd * second / 100.0, output_edge, t_first)?;
 
-    let settled = output.at(settle_by)?;
-    let target = match output_edge {
-        Edge::Rise => vdd,
-        Edge::Fall => 0.0,
-    };
-    if (settled - target).abs() > 0.02 * vdd {
-        bail!(
-            "output sits at {settled:.4} V at {settle_by:.4e} s, not within 2 percent of {target} V; the window is too short"
-        );
+    if let Some(settle_by) = settle_by {
+        let settled = output.at(settle_by)?;
+        let target = match output_edge {
+            Edge::Rise => vdd,
+            Edge::Fall => 0.0,
+        };
+        if (settled - target).abs() > 0.02 * vdd {
+            bail!(
+                "output sits at {settled:.4} V at {settle_by:.4e} s, not within 2 percent of {target} V; the window is too short"
+            );
+        }
     }
     Ok(EdgeResult { delay: t_out - t_in, transition: (t_second - t_first) / thresholds.slew_derate })
 }

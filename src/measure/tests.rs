@@ -28,7 +28,7 @@ fn falling_output_delay_and_transition() {
     let (time, input, output) = waves();
     let input = Wave::new(&time, &input).unwrap();
     let output = Wave::new(&time, &output).unwrap();
-    let result = delay_and_transition(&input, Edge::Rise, &output, Edge::Fall, 1.8, &thresholds(1.0), 0.5e-9, 4e-9).unwrap();
+    let result = delay_and_transition(&input, Edge::Rise, &output, Edge::Fall, 1.8, &thresholds(1.0), 0.5e-9, Some(4e-9)).unwrap();
 
     // input crosses 0.9 V at 1.5 ns; output falls 1.2 V/0.5 ns then 1.2 V/1.5 ns,
     // so it crosses 0.9 V at 2.0 + 0.3/1.2*1.5 = 2.375 ns
@@ -44,18 +44,18 @@ fn rising_output_and_derate() {
     let input: Vec<f64> = input.iter().map(|v| 1.8 - v).collect();
     let input = Wave::new(&time, &input).unwrap();
     let output = Wave::new(&time, &output).unwrap();
-    let result = delay_and_transition(&input, Edge::Fall, &output, Edge::Rise, 1.8, &thresholds(1.0), 4.5e-9, 7e-9);
+    let result = delay_and_transition(&input, Edge::Fall, &output, Edge::Rise, 1.8, &thresholds(1.0), 4.5e-9, Some(7e-9));
 
     // the input never falls after 4.5 ns
     assert!(result.is_err());
 
-    let result = delay_and_transition(&input, Edge::Fall, &output, Edge::Rise, 1.8, &thresholds(1.0), 0.5e-9, 7e-9);
+    let result = delay_and_transition(&input, Edge::Fall, &output, Edge::Rise, 1.8, &thresholds(1.0), 0.5e-9, Some(7e-9));
     // output rise at 5..6 ns crosses 0.9 V at 5.5 ns; input falls through 0.9 V at 1.5 ns
     let result = result.unwrap();
     assert!((result.delay - 4.0e-9).abs() < 1e-15);
     assert!((result.transition - 0.6e-9).abs() < 1e-15);
 
-    let halved = delay_and_transition(&input, Edge::Fall, &output, Edge::Rise, 1.8, &thresholds(0.5), 0.5e-9, 7e-9).unwrap();
+    let halved = delay_and_transition(&input, Edge::Fall, &output, Edge::Rise, 1.8, &thresholds(0.5), 0.5e-9, Some(7e-9)).unwrap();
     assert!((halved.transition - 1.2e-9).abs() < 1e-15);
     assert_eq!(halved.delay, result.delay);
 }
@@ -67,7 +67,7 @@ fn output_that_never_crosses_fails() {
     let output = vec![1.8, 1.8, 1.2, 1.0];
     let input = Wave::new(&time, &input).unwrap();
     let output = Wave::new(&time, &output).unwrap();
-    let result = delay_and_transition(&input, Edge::Rise, &output, Edge::Fall, 1.8, &thresholds(1.0), 0.0, 3e-9);
+    let result = delay_and_transition(&input, Edge::Rise, &output, Edge::Fall, 1.8, &thresholds(1.0), 0.0, Some(3e-9));
     assert!(result.is_err());
 }
 
@@ -77,7 +77,7 @@ fn unsettled_output_fails() {
     let input = Wave::new(&time, &input).unwrap();
     let output = Wave::new(&time, &output).unwrap();
     // at 3 ns the output is still at 0.4 V
-    let result = delay_and_transition(&input, Edge::Rise, &output, Edge::Fall, 1.8, &thresholds(1.0), 0.5e-9, 3.0e-9);
+    let result = delay_and_transition(&input, Edge::Rise, &output, Edge::Fall, 1.8, &thresholds(1.0), 0.5e-9, Some(3.0e-9));
     assert!(result.unwrap_err().to_string().contains("too short"));
 }
 
