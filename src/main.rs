@@ -42,6 +42,27 @@ enum Command {
         #[arg(long, default_value_t = 200)]
         floor_samples: usize,
     },
+    /// Measure the solver floor and the centre rule of each cell's sample deck at each step fraction over its whole grid
+    FloorStudy {
+        #[arg(long, default_value = "cells/sample.toml")]
+        cell_list: PathBuf,
+        /// Shares of each point's output transition to try as its largest step
+        #[arg(long, value_delimiter = ',', default_value = "0.1,0.15,0.2")]
+        fractions: Vec<f64>,
+        /// Mismatch samples of each cell, as CELL=COUNT
+        #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1=200,sky130_fd_sc_hd__dfrtp_4=50")]
+        samples: Vec<String>,
+        /// Samples of the deck before the lean timeline, for its cost
+        #[arg(long, default_value_t = 4)]
+        baseline_samples: usize,
+        /// Folder for the tables, the summary and the nominal run
+        #[arg(long, default_value = "build/floor-study")]
+        out: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+    },
     /// Time dfrtp_4's kit grid against one ngspice process a point, with 1, 2 and 4 workers
     Benchmark {
         #[arg(long, default_value = "1,2,4")]
@@ -70,6 +91,9 @@ fn main() -> ExitCode {
         Command::Worker { dir } => invarro::jobs::worker::serve(&dir).map(|_| ExitCode::SUCCESS),
         Command::Characterise { cell_list, jobs, cache } => characterise(cell_list, jobs.unwrap_or_else(cores), cache),
         Command::KitReport { out, cell_list, samples, floor_samples } => kit_report(&out, cell_list, samples, floor_samples).map(|_| ExitCode::SUCCESS),
+        Command::FloorStudy { cell_list, fractions, samples, baseline_samples, out, jobs, cache } => {
+            floor_study(cell_list, &fractions, &samples, baseline_samples, &out, jobs.unwrap_or_else(cores), cache).map(|_| ExitCode::SUCCESS)
+        }
         Command::Benchmark { workers } => invarro::benchmark::run(&workers, &pdk_root()).map(|_| ExitCode::SUCCESS),
         Command::Histograms { signoff_dir, out_dir } => invarro::histograms::run(&signoff_dir, &out_dir).map(|outcome| {
             print!("{}", outcome.summary);
@@ -83,6 +107,27 @@ fn main() -> ExitCode {
             ExitCode::FAILURE
         }
     }
+}
+
+fn floor_study(cell_list: PathBuf, fractions: &[f64], samples: &[String], baseline: usize, out: &std::path::Path, jobs: usize, cache: PathBuf) -> anyhow::Result<()> {
+    use anyhow::Context;
+    let mut counts = Vec::new();
+    for pair in samples {
+        let (cell, count) = pair.split_once('=').with_context(|| format!("`{pair}` is no CELL=COUNT"))?;
+        counts.push((cell.to_string(), count.parse::<usize>().with_context(|| format!("`{pair}` has no count"))?));
+    }
+    let options = invarro::characterise::Options {
+        cell_list,
+        root: std::env::current_dir()?,
+        pdk_root: pdk_root(),
+        exe: std::env::current_exe()?,
+        jobs,
+        cache,
+        out: Some(out.join("nominal")),
+    };
+    let summary = invarro::variation::sample_floor::study(&options, fractions, &counts, baseline, out)?;
+    println!("{summary}");
+    Ok(())
 }
 
 fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Result<ExitCode> {

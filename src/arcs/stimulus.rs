@@ -4,7 +4,7 @@ use anyhow::{Context, Result, bail};
 
 use super::function::{self, Function, assignments, with_stored};
 use super::{CapacitanceDescription, ClockGateDescription, Description, FfDescription, Kind, LatchDescription};
-use crate::jobs::{Measure, Point, Tran};
+use crate::jobs::{Measure, Point, Tran, Until};
 use crate::liberty::model::TableKind;
 use crate::measure::{Edge, Thresholds};
 
@@ -80,6 +80,8 @@ pub struct Stimulus {
     pub sources: BTreeMap<String, Source>,
     pub stop: f64,
     pub measures: Vec<(Measure, Target)>,
+    /// Condition that ends the transient before `stop`, on sample decks.
+    pub until: Option<Until>,
 }
 
 /// A timing group as Liberty will hold it, with the kit table whose grid it takes.
@@ -285,7 +287,7 @@ impl<'a> Timeline<'a> {
             thresholds,
             settle: (description.settle_ns + description.settle_ns_per_pf * load_pf) * NS,
             energy: false,
-            stimulus: Stimulus { sources, stop: 0.0, measures: Vec::new() },
+            stimulus: Stimulus { sources, stop: 0.0, measures: Vec::new(), until: None },
         }
     }
 
@@ -437,6 +439,94 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
         Kind::Latch => latch_stimulus(description.latch.as_ref().expect("checked when read"), line, slew_ns),
         Kind::ClockGate => gate_stimulus(description, description.clock_gate.as_ref().expect("checked when read"), line, slew_ns),
     }
+}
+
+/// The transient of one Monte Carlo sample point: only the edges whose sigma is written, with
+/// set-up edges only where the next measured edge needs a state. A flop's clear runs once, with
+/// its clock at `clear_clock`, the level that was slowest at this point in the nominal run. The
+/// transient stops once the last measured output has passed its last threshold, armed from the
+/// end of the last input ramp, and the old settle window stays as the latest stop.
+pub fn sample_stimulus(description: &Description, thresholds: &Thresholds, vdd: f64, slew_ns: f64, load_pf: f64, clear_clock: Option<bool>) -> Result<Stimulus> {
+    let mut line = Timeline::new(description, thresholds, load_pf);
+    let stimulus = match description.kind {
+        Kind::Combinational => {
+            if clear_clock.is_some() {
+                bail!("{} has no clear whose clock state could be chosen", description.name);
+            }
+            timing_stimulus(description, thresholds, slew_ns, load_pf, false)
+        }
+        Kind::FlipFlop if description.ff.as_ref().is_some_and(|ff| ff.paths.is_empty()) => {
+            let ff = description.ff.as_ref().expect("checked when read");
+            let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), ff.output_pin.as_str());
+            if ff.clear_pin.is_some() != clear_clock.is_some() {
+                bail!("{}: the clear's clock state is given exactly when the flop has a clear", description.name);
+            }
+            line.set_initial(data, true);
+            let mut t = 0.1 * NS;
+            if let Some(clear) = &ff.clear_pin {
+                t = line.set(clear, t, true);
+            }
+            t += 1.0 * NS;
+
+            // Q rises, then falls
+            let state = ff.clear_pin.as_ref().map(|pin| format!("{pin}=1")).unwrap_or_default();
+            t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, timing_target(0, Edge::Rise, &state));
+            t = line.set(clock, t, false);
+            line.set(data, t + 0.05 * NS, false);
+            t += 1.0 * NS;
+            t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, timing_target(0, Edge::Fall, &state));
+
+            // one rise of Q sets up the clear
+            if let (Some(clear), Some(clock_high)) = (&ff.clear_pin, clear_clock) {
+                let index = timings(description).iter().position(|s| s.timing_type.as_deref() == Some("clear")).expect("clear spec");
+                t = line.set(clock, t, false);
+                line.set(data, t + 0.05 * NS, true);
+                t += 1.0 * NS;
+                t = line.set(clock, t, true) + line.settle;
+                if !clock_high {
+                    t = line.set(clock, t, false) + 0.5 * NS;
+                }
+                let target = timing_target(index, Edge::Fall, &format!("{clock}={}", u8::from(clock_high)));
+                t = line.switch(clear, t, slew_ns, false, output, Edge::Fall, target);
+            }
+            line.finish(t)
+        }
+        _ => bail!("{} has no sample transient yet; its sigma tables are not built", description.name),
+    };
+    stop_after_last_edge(stimulus, thresholds, vdd, slew_ns)
+}
+
+/// Arms the stop on the last measured edge and drops its settle check, which the stop replaces.
+fn stop_after_last_edge(mut stimulus: Stimulus, thresholds: &Thresholds, vdd: f64, slew_ns: f64) -> Result<Stimulus> {
+    let Some((Measure::Edge { input_edge, output, output_edge, after, settle_by, .. }, _)) = stimulus.measures.last_mut() else {
+        bail!("a sample transient ends on a measured edge");
+    };
+    let percent = match output_edge {
+        Edge::Rise => thresholds.slew_upper_rise,
+        Edge::Fall => thresholds.slew_lower_fall,
+    };
+    let armed = *after + thresholds.ramp_time(slew_ns * NS, *input_edge);
+    stimulus.until = Some(Until { armed, node: output.clone(), edge: *output_edge, level: vdd * percent / 100.0 });
+    *settle_by = None;
+    Ok(stimulus)
+}
+
+/// The clock level of a flop's clear in its sample transient: the side state (`CLK=0`, `CLK=1`)
+/// whose nominal clear delay was the larger at that point.
+pub fn clear_clock_level(clock: &str, nominal: &[(String, f64)]) -> Result<bool> {
+    if nominal.len() != 2 {
+        bail!("the clear has {} nominal clock states, not two", nominal.len());
+    }
+    let mut seen = Vec::new();
+    for (state, _) in nominal {
+        let levels = super::refine::state_levels(state)?;
+        match (levels.get(clock), levels.len()) {
+            (Some(&level), 1) if !seen.contains(&level) => seen.push(level),
+            _ => bail!("side state `{state}` of the clear is not one level of {clock}"),
+        }
+    }
+    let (state, _) = super::refine::slowest(nominal)?;
+    Ok(super::refine::state_levels(state)?[clock])
 }
 
 fn timing_target(timing: usize, edge: Edge, state: &str) -> Target {
@@ -772,7 +862,7 @@ pub fn point(stimulus: &Stimulus, outputs: &[String], load_pf: f64, vdd: f64, ma
     }
     Ok(Point {
         commands,
-        tran: Tran { step: max_step, stop: stimulus.stop, max_step, until: None },
+        tran: Tran { step: max_step, stop: stimulus.stop, max_step, until: stimulus.until.clone() },
         vdd,
         measures: stimulus.measures.iter().map(|(m, _)| m.clone()).collect(),
     })
@@ -1081,5 +1171,101 @@ mod tests {
         assert_eq!(source.pwl(1.8).unwrap(), vec![(0.0, 0.0), (1.0, 0.0), (1.5, 1.8), (3.0, 1.8), (4.0, 0.0)]);
         source.ramp(3.5, 1.0, true);
         assert!(source.pwl(1.8).is_err());
+    }
+
+    fn level_at(stimulus: &Stimulus, pin: &str, time: f64) -> bool {
+        let source = &stimulus.sources[pin];
+        source.ramps.iter().take_while(|ramp| ramp.start + ramp.time <= time).last().map(|ramp| ramp.level).unwrap_or(source.initial)
+    }
+
+    #[test]
+    fn a_sample_transient_stops_after_its_last_edge() {
+        let thresholds = crate::measure::tests::thresholds(1.0);
+        let inverter = read("inv_1");
+        let stimulus = sample_stimulus(&inverter, &thresholds, 1.8, 1.5, 0.0005, None).unwrap();
+        let edges: Vec<(Edge, Option<f64>, f64)> = stimulus
+            .measures
+            .iter()
+            .map(|(measure, _)| match measure {
+                Measure::Edge { output_edge, settle_by, after, .. } => (*output_edge, *settle_by, *after),
+                _ => panic!("a sample measures edges only"),
+            })
+            .collect();
+        assert_eq!(edges.len(), 2);
+        assert!(edges[0].1.is_some() && edges[1].1.is_none());
+
+        // armed when A has finished falling, on Y passing the upper slew threshold
+        let until = stimulus.until.as_ref().unwrap();
+        let ramp = thresholds.ramp_time(1.5 * NS, Edge::Fall);
+        assert!((until.armed - (edges[1].2 + ramp)).abs() < 1e-18);
+        assert_eq!((until.node.as_str(), until.edge), ("y", Edge::Rise));
+        assert!((until.level - 1.8 * thresholds.slew_upper_rise / 100.0).abs() < 1e-12);
+        assert!(stimulus.stop > until.armed);
+        let source = &stimulus.sources["A"];
+        assert_eq!(source.ramps.last().unwrap().start + source.ramps.last().unwrap().time, until.armed);
+
+        // the nominal transient has no stop
+        assert!(timing_stimulus(&inverter, &thresholds, 1.5, 0.0005, false).until.is_none());
+    }
+
+    #[test]
+    fn a_flop_sample_clears_once_in_the_clock_state_asked_for() {
+        let thresholds = crate::measure::tests::thresholds(1.0);
+        let flop = read("dfrtp_4");
+        for clock_high in [true, false] {
+            let stimulus = sample_stimulus(&flop, &thresholds, 1.8, 0.5, 0.05, Some(clock_high)).unwrap();
+            let states: Vec<(usize, TableKind, String)> = stimulus
+                .measures
+                .iter()
+                .map(|(_, target)| match target {
+                    Target::Timing { timing, delay, state, .. } => (*timing, *delay, state.clone()),
+                    other => panic!("{other:?}"),
+                })
+                .collect();
+            let clock = format!("CLK={}", u8::from(clock_high));
+            assert_eq!(states, [(0, TableKind::CellRise, "RESET_B=1".to_string()), (0, TableKind::CellFall, "RESET_B=1".to_string()), (1, TableKind::CellFall, clock)]);
+
+            // one clear edge, and the clock sits at the level asked for when it starts
+            let clear = &stimulus.sources["RESET_B"];
+            assert_eq!(levels(&stimulus, "RESET_B"), [false, true, false]);
+            let start = clear.ramps.last().unwrap().start;
+            assert_eq!(level_at(&stimulus, "CLK", start), clock_high);
+            assert!(level_at(&stimulus, "D", start));
+            let until = stimulus.until.as_ref().unwrap();
+            assert_eq!((until.node.as_str(), until.edge), ("q", Edge::Fall));
+            assert!((until.level - 1.8 * thresholds.slew_lower_fall / 100.0).abs() < 1e-12);
+            assert!((until.armed - (start + thresholds.ramp_time(0.5 * NS, Edge::Fall))).abs() < 1e-18);
+
+            // shorter than the nominal transient, which clears twice
+            assert!(stimulus.stop < timing_stimulus(&flop, &thresholds, 0.5, 0.05, false).stop);
+        }
+    }
+
+    #[test]
+    fn a_sample_transient_needs_a_clock_state_exactly_for_a_clear() {
+        let thresholds = crate::measure::tests::thresholds(1.0);
+        assert!(sample_stimulus(&read("dfrtp_4"), &thresholds, 1.8, 0.5, 0.05, None).is_err());
+        assert!(sample_stimulus(&read("inv_1"), &thresholds, 1.8, 0.5, 0.05, Some(true)).is_err());
+        for name in ["sdfxtp_1", "dlxtn_2", "dlclkp_4"] {
+            assert!(sample_stimulus(&read(name), &thresholds, 1.8, 0.5, 0.05, None).is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn the_clear_takes_the_slower_clock_state_in_either_order() {
+        let slow_low = [("CLK=0".to_string(), 120e-12), ("CLK=1".to_string(), 110e-12)];
+        let slow_high = [("CLK=0".to_string(), 110e-12), ("CLK=1".to_string(), 120e-12)];
+        assert!(!clear_clock_level("CLK", &slow_low).unwrap());
+        assert!(clear_clock_level("CLK", &slow_high).unwrap());
+        let reversed: Vec<(String, f64)> = slow_low.iter().rev().cloned().collect();
+        assert!(!clear_clock_level("CLK", &reversed).unwrap());
+        let reversed: Vec<(String, f64)> = slow_high.iter().rev().cloned().collect();
+        assert!(clear_clock_level("CLK", &reversed).unwrap());
+
+        // one state, a garbled state, another pin or a value that is not finite
+        assert!(clear_clock_level("CLK", &slow_low[..1]).is_err());
+        assert!(clear_clock_level("CLK", &[("CLK=x".to_string(), 1e-12), ("CLK=1".to_string(), 2e-12)]).is_err());
+        assert!(clear_clock_level("CLK", &[("D=0".to_string(), 3e-12), ("D=1".to_string(), 2e-12)]).is_err());
+        assert!(clear_clock_level("CLK", &[("CLK=0".to_string(), f64::NAN), ("CLK=1".to_string(), 2e-12)]).is_err());
     }
 }

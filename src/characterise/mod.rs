@@ -1,5 +1,6 @@
 mod plan;
 mod report;
+pub mod sample;
 mod simulate;
 pub mod storage;
 mod tables;

@@ -90,7 +90,7 @@ pub struct Prepared {
     pub out: PathBuf,
     pub(super) setting: Setting,
     pub(super) cells: Vec<CellRun>,
-    template: Template,
+    pub(super) template: Template,
     models: ModelSection,
 }
 
@@ -135,7 +135,7 @@ fn port_nodes(subckt: &Subckt, description: &Description) -> Result<String> {
     Ok(nodes.join(" "))
 }
 
-fn render_deck(
+pub(super) fn render_deck(
     template: &Template,
     purpose: &str,
     models: &str,
@@ -345,7 +345,7 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
         cell.constraints.push((spec, grid));
     }
     if !cell.constraints.is_empty() {
-        let idle = Stimulus { sources: cell.description.inputs().map(|p| (p.name.clone(), stimulus::Source::at(false))).collect(), stop: 0.0, measures: Vec::new() };
+        let idle = Stimulus { sources: cell.description.inputs().map(|p| (p.name.clone(), stimulus::Source::at(false))).collect(), stop: 0.0, measures: Vec::new(), until: None };
         cell.constraint_deck = render_deck(template, "constraints", &models.text(), &cell.description, &cell.subckt, header, &idle, &cell.outputs, cell.grid.loads[0], &saves, &Tolerances::NOMINAL)?;
     }
 
@@ -477,7 +477,7 @@ pub struct TrialDeck {
 }
 
 impl Prepared {
-    fn cell(&self, name: &str) -> Result<&CellRun> {
+    pub(super) fn cell(&self, name: &str) -> Result<&CellRun> {
         self.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))
     }
 

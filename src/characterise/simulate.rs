@@ -8,7 +8,7 @@ use super::plan::{Planned, Prepared, Purpose};
 use super::{CellRun, Options, Setting, bits};
 use crate::arcs::CellList;
 use crate::arcs::stimulus::{self, Target};
-use crate::jobs::JobResult;
+use crate::jobs::{Job, JobResult};
 use crate::jobs::cache::{Cache, KeyContext, key};
 use crate::scratch::ScratchFolder;
 use crate::jobs::pool::{self, Pool};
@@ -37,15 +37,22 @@ pub(super) struct Simulator {
 
 impl Simulator {
     pub fn start(options: &Options, prepared: &Prepared) -> Result<Simulator> {
-        let mut files = BTreeSet::new();
+        let mut decks = Vec::new();
         for cell in &prepared.cells {
-            let decks = [&cell.timing_deck, &cell.leakage_deck].into_iter().chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck));
-            for deck in decks.chain((!cell.constraint_deck.is_empty()).then_some(&cell.constraint_deck)) {
-                files.extend(loaded_files(deck)?);
-            }
+            decks.extend([&cell.timing_deck, &cell.leakage_deck].into_iter().chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck)));
+            decks.extend((!cell.constraint_deck.is_empty()).then_some(&cell.constraint_deck));
+        }
+        Simulator::over(options, decks.into_iter().map(String::as_str), "run")
+    }
+
+    /// Workers and cache for jobs on the given decks, whose loaded files key the results.
+    pub fn over<'a>(options: &Options, decks: impl IntoIterator<Item = &'a str>, name: &str) -> Result<Simulator> {
+        let mut files = BTreeSet::new();
+        for deck in decks {
+            files.extend(loaded_files(deck)?);
         }
         let files: Vec<PathBuf> = files.into_iter().collect();
-        let folder = ScratchFolder::inside(&options.root.join("build/run"), "run")?;
+        let folder = ScratchFolder::inside(&options.root.join("build/run"), name)?;
         let pool = Pool { exe: options.exe.clone(), run_dir: folder.path().to_path_buf(), workers: options.jobs.max(1) };
         let key_context = KeyContext { ngspice_version: pool.ngspice_version()?, files_digest: contents_digest(&files)? };
         let cache = Cache::new(&options.cache)?;
@@ -65,26 +72,31 @@ impl Simulator {
             );
         }
         self.counts.planned += count;
-        let planned = self.counts.planned;
+        let jobs: Vec<&Job> = jobs.iter().map(|planned| &planned.job).collect();
+        self.outcomes(&jobs, self.counts.planned - count)
+    }
 
-        // cache first, then the workers
-        let keys: Vec<String> = jobs.iter().map(|planned| key(&planned.job, &self.key_context)).collect();
-        let mut outcomes: Vec<Option<pool::Outcome>> = jobs.iter().zip(&keys).map(|(planned, k)| self.cache.get(k, &planned.job).map(Ok)).collect();
+    /// Outcomes of jobs in order, from the cache where it holds them, else from the workers.
+    /// Progress counts from `before`, the transients of earlier rounds.
+    pub fn outcomes(&mut self, jobs: &[&Job], before: usize) -> Result<Vec<pool::Outcome>> {
+        let planned = before + jobs.iter().map(|job| job.planned()).sum::<usize>();
+        let keys: Vec<String> = jobs.iter().map(|job| key(job, &self.key_context)).collect();
+        let mut outcomes: Vec<Option<pool::Outcome>> = jobs.iter().zip(&keys).map(|(job, k)| self.cache.get(k, job).map(Ok)).collect();
         let missing: Vec<usize> = (0..jobs.len()).filter(|&i| outcomes[i].is_none()).collect();
         self.counts.cached_jobs += jobs.len() - missing.len();
         self.counts.simulated_jobs += missing.len();
-        let missing_points: usize = missing.iter().map(|&i| jobs[i].job.planned()).sum();
+        let missing_points: usize = missing.iter().map(|&i| jobs[i].planned()).sum();
         let mut done = planned - missing_points;
         let mut last_tenth = 0;
         let terminal = self.terminal;
         progress(done, planned, terminal, &mut last_tenth);
-        let fresh = self.pool.run(missing.iter().map(|&i| jobs[i].job.clone()).collect(), &mut |points| {
+        let fresh = self.pool.run(missing.iter().map(|&i| jobs[i].clone()).collect(), &mut |points| {
             done += points;
             progress(done, planned, terminal, &mut last_tenth);
         });
         for (&i, outcome) in missing.iter().zip(fresh) {
             if let Ok(result) = &outcome {
-                self.cache.put(&keys[i], &jobs[i].job, result)?;
+                self.cache.put(&keys[i], jobs[i], result)?;
             }
             outcomes[i] = Some(outcome);
         }

@@ -1,5 +1,6 @@
 pub mod bisect;
 pub mod constraint;
+pub mod solver;
 
 use anyhow::{Result, bail};
 

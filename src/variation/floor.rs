@@ -197,7 +197,8 @@ fn values(job: &Job, result: &crate::jobs::JobResult) -> Result<BTreeMap<(usize,
     Ok(values)
 }
 
-fn section_text(prepared: &Prepared, mismatch: bool) -> Result<String> {
+/// Model lines of section tt_mm, with mismatch or with MC_MM_SWITCH set to 0.
+pub fn section_text(prepared: &Prepared, mismatch: bool) -> Result<String> {
     let library = &prepared.paths.models;
     let mut section = ModelSection::read(library, SECTION)?;
     if !mismatch {

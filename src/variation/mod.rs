@@ -3,3 +3,4 @@ pub mod facts;
 pub mod floor;
 pub mod global;
 pub mod report;
+pub mod sample_floor;

@@ -1,0 +1,152 @@
+use anyhow::{Context, Result, bail};
+
+use super::plan::{Prepared, Tolerances, render_deck};
+use super::simulate::Simulator;
+use super::{CellRun, Options, bits};
+use crate::arcs::stimulus::{self, Stimulus, Target};
+use crate::jobs::pool::Outcome;
+use crate::jobs::{Job, Measure};
+use crate::liberty::model::TableKind;
+use crate::measure::solver::largest_step;
+
+/// One point of a cell's sample deck, set from the nominal run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SamplePoint {
+    /// Input slew in ns and output load in pF.
+    pub slew: f64,
+    pub load: f64,
+    /// Clock level of a flop's clear, the slower in the nominal run.
+    pub clear_clock: Option<bool>,
+    /// Largest step of the transient, in seconds.
+    pub step: f64,
+    /// What each measure of the sample fills, with the nominal delay and transition of the same
+    /// arc and side state, in seconds.
+    pub quantities: Vec<(Target, [f64; 2])>,
+    /// Arc and side state of each measure, such as `CLK to Q (RESET_B=1)`.
+    pub arcs: Vec<String>,
+}
+
+impl SamplePoint {
+    /// Delay and transition kinds of each measure, in measure order.
+    pub fn kinds(&self) -> Vec<[TableKind; 2]> {
+        self.quantities
+            .iter()
+            .map(|(target, _)| match target {
+                Target::Timing { delay, transition, .. } => [*delay, *transition],
+                _ => unreachable!("sample points hold timing targets only"),
+            })
+            .collect()
+    }
+}
+
+impl CellRun {
+    /// Nominal delay and transition of every timing measure at a simulated point, with its target.
+    fn nominal(&self, setting: &super::Setting, slew: f64, load: f64) -> Result<Vec<(Target, [f64; 2])>> {
+        let values = self.values.get(&bits(slew, load)).with_context(|| format!("{} has no nominal result at {slew} ns, {load} pF", self.description.name))?;
+        let stimulus = setting.stimulus(self, slew, load);
+        let mut found = Vec::new();
+        for ((_, target), values) in stimulus.measures.iter().zip(values) {
+            if let Target::Timing { .. } = target {
+                let &[delay, transition] = values.as_slice() else { bail!("a timing measure holds {} values", values.len()) };
+                found.push((target.clone(), [delay, transition]));
+            }
+        }
+        Ok(found)
+    }
+
+    fn sample_stimulus(&self, setting: &super::Setting, point: &SamplePoint) -> Result<Stimulus> {
+        stimulus::sample_stimulus(&self.description, &setting.thresholds, setting.vdd, point.slew, point.load, point.clear_clock)
+    }
+}
+
+impl Prepared {
+    /// Every point of a cell's grid as the nominal run refined it.
+    pub fn grid_points(&self, name: &str) -> Result<Vec<(f64, f64)>> {
+        let cell = self.cell(name)?;
+        if !cell.done || cell.failure.is_some() {
+            bail!("{name} has no finished nominal run");
+        }
+        Ok(cell.grid.points())
+    }
+
+    /// The sample points of a cell at the given slews (ns) and loads (pF), each with its clear's
+    /// clock state and its largest step, `fraction` of its fastest nominal output transition.
+    pub fn sample_points(&self, name: &str, fraction: f64, points: &[(f64, f64)]) -> Result<Vec<SamplePoint>> {
+        let cell = self.cell(name)?;
+        let setting = &self.setting;
+        let clear = cell.timings.iter().position(|s| s.timing_type.as_deref() == Some("clear"));
+        let mut sample_points = Vec::new();
+        for &(slew, load) in points {
+            let place = || format!("{name} at {slew} ns, {load} pF");
+            let nominal = cell.nominal(setting, slew, load).with_context(place)?;
+            let clear_clock = match clear {
+                Some(index) => {
+                    let clock = &cell.description.ff.as_ref().context("a clear without a flop")?.clock_pin;
+                    let states: Vec<(String, f64)> = nominal
+                        .iter()
+                        .filter_map(|(target, values)| match target {
+                            Target::Timing { timing, delay: TableKind::CellFall, state, .. } if *timing == index => Some((state.clone(), values[0])),
+                            _ => None,
+                        })
+                        .collect();
+                    Some(stimulus::clear_clock_level(clock, &states).with_context(place)?)
+                }
+                None => None,
+            };
+            let mut point = SamplePoint { slew, load, clear_clock, step: f64::NAN, quantities: Vec::new(), arcs: Vec::new() };
+            let stimulus = cell.sample_stimulus(setting, &point).with_context(place)?;
+            for (_, target) in &stimulus.measures {
+                let (_, values) = nominal.iter().find(|(t, _)| t == target).with_context(|| format!("{}: the nominal run has no {target:?}", place()))?;
+                point.quantities.push((target.clone(), *values));
+                let Target::Timing { timing, state, .. } = target else { bail!("{}: a sample measures timing only", place()) };
+                let spec = &cell.timings[*timing];
+                let state = if state.is_empty() { String::new() } else { format!(" ({state})") };
+                point.arcs.push(format!("{} to {}{state}", spec.related_pin, spec.pin));
+            }
+            let transitions: Vec<f64> = point.quantities.iter().map(|(_, values)| values[1]).collect();
+            point.step = largest_step(fraction, &transitions).with_context(place)?;
+            sample_points.push(point);
+        }
+        Ok(sample_points)
+    }
+
+    /// A cell's sample deck on the given model lines. Its sources start as the first grid point
+    /// with the clear clocked high, and every point alters them.
+    pub fn sample_deck(&self, name: &str, models: &str) -> Result<String> {
+        let cell = self.cell(name)?;
+        let setting = &self.setting;
+        let has_clear = cell.timings.iter().any(|s| s.timing_type.as_deref() == Some("clear"));
+        let first = SamplePoint { slew: cell.grid.slews[0], load: cell.grid.loads[0], clear_clock: has_clear.then_some(true), step: f64::NAN, quantities: Vec::new(), arcs: Vec::new() };
+        let stimulus = cell.sample_stimulus(setting, &first)?;
+        let mut saves: Vec<String> = cell.description.inputs().map(|p| stimulus::node(&p.name)).collect();
+        saves.extend(cell.outputs.iter().map(|o| stimulus::node(o)));
+        render_deck(&self.template, "sample", models, &cell.description, &cell.subckt, &setting.header, &stimulus, &cell.outputs, first.load, &saves, &Tolerances::NOMINAL)
+    }
+
+    /// One job on a sample deck over the given points, each at its own largest step times `scale`.
+    pub fn sample_job(&self, name: &str, id: String, deck: &str, seed: Option<u64>, points: &[SamplePoint], scale: f64) -> Result<Job> {
+        let cell = self.cell(name)?;
+        let setting = &self.setting;
+        let mut job_points = Vec::with_capacity(points.len());
+        for point in points {
+            let stimulus = cell.sample_stimulus(setting, point)?;
+            let measures: Vec<&Target> = stimulus.measures.iter().map(|(_, t)| t).collect();
+            if measures.len() != point.quantities.len() || measures.iter().zip(&point.quantities).any(|(a, (b, _))| *a != b) {
+                bail!("{name} at {} ns, {} pF: the sample point does not match its transient", point.slew, point.load);
+            }
+            if stimulus.measures.iter().any(|(m, _)| !matches!(m, Measure::Edge { .. })) {
+                bail!("{name}: a sample transient measures edges only");
+            }
+            job_points.push(stimulus::point(&stimulus, &cell.outputs, point.load, setting.vdd, point.step * scale)?);
+        }
+        Ok(Job { id, deck: deck.to_string(), seed, points: job_points, searches: Vec::new() })
+    }
+}
+
+/// Runs sample jobs through the cache and the workers; one outcome a job, in order.
+pub fn simulate(options: &Options, jobs: &[Job]) -> Result<Vec<Outcome>> {
+    let decks: std::collections::BTreeSet<&str> = jobs.iter().map(|job| job.deck.as_str()).collect();
+    let mut simulator = Simulator::over(options, decks, "samples")?;
+    let jobs: Vec<&Job> = jobs.iter().collect();
+    simulator.outcomes(&jobs, 0)
+}
