@@ -320,14 +320,20 @@ pub struct CellList {
 }
 
 /// Sample counts of a cell list, one a purpose, each drawn from the purpose's own seed range.
-#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Samples {
     pub characterisation: usize,
     pub fresh_check: usize,
     pub ring: usize,
     pub path: usize,
+    /// Samples of each cell's sigma tables, where fewer than `characterisation` fit the budget.
+    #[serde(default)]
+    pub sigma: std::collections::BTreeMap<String, usize>,
 }
+
+/// Fewest samples of a sigma table.
+pub const LEAST_SIGMA_SAMPLES: usize = 50;
 
 impl Samples {
     pub fn count(&self, purpose: Purpose) -> usize {
@@ -339,9 +345,19 @@ impl Samples {
         }
     }
 
+    /// Samples of one cell's sigma tables.
+    pub fn sigma_count(&self, cell: &str) -> usize {
+        self.sigma.get(cell).copied().unwrap_or(self.characterisation)
+    }
+
     pub fn check(&self) -> Result<()> {
         for purpose in Purpose::ALL {
             purpose.check_count(self.count(purpose))?;
+        }
+        for (cell, &count) in &self.sigma {
+            if !(LEAST_SIGMA_SAMPLES..=self.characterisation).contains(&count) {
+                bail!("{cell} takes {count} sigma samples, outside {LEAST_SIGMA_SAMPLES} to the {} of characterisation", self.characterisation);
+            }
         }
         Ok(())
     }
@@ -360,6 +376,9 @@ impl CellList {
         }
         if let Some(samples) = &list.samples {
             samples.check().with_context(|| format!("in {}", path.display()))?;
+            if let Some(stray) = samples.sigma.keys().find(|cell| !list.cells.contains(cell)) {
+                bail!("{} gives sigma samples to {stray}, which it does not list", path.display());
+            }
         }
         Ok(list)
     }
@@ -451,8 +470,29 @@ cells = ["sky130_fd_sc_hd__inv_1"]
             "[samples]\ncharacterisation = 200\nfresh_check = 200\nring = 300\npath = 200\nrings = 300\n",
             "[samples]\ncharacterisation = \"200\"\nfresh_check = 200\nring = 300\npath = 200\n",
             "[samples]\ncharacterisation = -1\nfresh_check = 200\nring = 300\npath = 200\n",
+            "[samples]\ncharacterisation = 200\nfresh_check = 200\nring = 300\npath = 200\n[samples.sigma]\nsky130_fd_sc_hd__inv_1 = \"50\"\n",
         ] {
             assert!(read(samples).is_err(), "{samples}");
         }
+    }
+
+    #[test]
+    fn sigma_counts_lie_between_the_least_and_characterisation() {
+        let base = "[samples]\ncharacterisation = 200\nfresh_check = 200\nring = 300\npath = 200\n";
+        let list = read(base).unwrap();
+        assert_eq!(list.samples.unwrap().sigma_count("sky130_fd_sc_hd__inv_1"), 200);
+        for (count, good) in [(49, false), (50, true), (200, true), (201, false)] {
+            let text = format!("{base}[samples.sigma]\nsky130_fd_sc_hd__inv_1 = {count}\n");
+            match read(&text) {
+                Ok(list) => {
+                    assert!(good, "{count}");
+                    assert_eq!(list.samples.unwrap().sigma_count("sky130_fd_sc_hd__inv_1"), count);
+                }
+                Err(error) => assert!(!good, "{count}: {error:#}"),
+            }
+        }
+
+        // a cell the list does not name
+        assert!(read(&format!("{base}[samples.sigma]\nsky130_fd_sc_hd__nokit_1 = 100\n")).is_err());
     }
 }
