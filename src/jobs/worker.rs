@@ -4,8 +4,8 @@ use std::io::{BufRead, Write};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
-use super::{Job, JobResult, Measure};
-use crate::measure::{Wave, charge, delay_and_transition, span};
+use super::{Job, JobResult, Measure, POINTS_AFTER_STOP, Tran, Until};
+use crate::measure::{Edge, Wave, charge, delay_and_transition, span};
 use crate::ngspice::session::Session;
 
 #[derive(Debug, Serialize, Deserialize)]
@@ -138,16 +138,24 @@ fn static_power(session: &mut Session, deck: &str, supply: &str, inputs: &[(Stri
 
 /// Drives the loaded circuit to one point and measures it.
 pub fn run_point(session: &mut Session, deck: &str, point: &super::Point) -> Result<Vec<Vec<f64>>> {
+    if point.tran.until.is_some() && point.measures.iter().any(|m| matches!(m, Measure::Static { .. })) {
+        bail!("a static measure reads the state a transient settles in, and a stopped transient ends on an edge");
+    }
     for command in &point.commands {
         session.command(command)?;
     }
     let tran = &point.tran;
-    session.command(&format!("tran {:e} {:e} 0 {:e}", tran.step, tran.stop, tran.max_step))?;
-
-    let time = session.vector("time")?;
-    if time.last().is_none_or(|&t| t < tran.stop * (1.0 - 1e-9)) {
-        bail!("transient ended before {:e} s", tran.stop);
-    }
+    let time = match &tran.until {
+        None => {
+            session.command(&tran_line(tran))?;
+            let time = session.vector("time")?;
+            if !reached(&time, tran.stop) {
+                bail!("transient ended before {:e} s", tran.stop);
+            }
+            time
+        }
+        Some(until) => run_until(session, tran, until)?,
+    };
     let mut vectors: HashMap<&str, Vec<f64>> = HashMap::new();
     for measure in &point.measures {
         for name in measure.vectors() {
@@ -189,4 +197,95 @@ pub fn run_point(session: &mut Session, deck: &str, point: &super::Point) -> Res
         });
     }
     Ok(values)
+}
+
+fn tran_line(tran: &Tran) -> String {
+    format!("tran {:e} {:e} 0 {:e}", tran.step, tran.stop, tran.max_step)
+}
+
+fn reached(time: &[f64], stop: f64) -> bool {
+    time.last().is_some_and(|&t| t >= stop * (1.0 - 1e-9))
+}
+
+/// Runs the transient until `until` holds and then POINTS_AFTER_STOP solver points more, or to
+/// `tran.stop` when that comes first, and returns its time vector. The stops it sets are deleted
+/// again whatever happens, so that none reaches the next point.
+fn run_until(session: &mut Session, tran: &Tran, until: &Until) -> Result<Vec<f64>> {
+    let mut stops = Vec::new();
+    let outcome = stopped_transient(session, tran, until, &mut stops);
+    let mut cleared = Ok(());
+    for number in stops {
+        if let Err(error) = session.delete_stop(number) {
+            cleared = Err(error);
+        }
+    }
+    match (outcome, cleared) {
+        (Ok(time), Ok(())) => Ok(time),
+        (Ok(_), Err(error)) => Err(error.context("the stops of the transient could not be deleted")),
+        (Err(error), Ok(())) => Err(error),
+        (Err(error), Err(deletion)) => Err(error.context(format!("its stops could not be deleted either: {deletion:#}"))),
+    }
+}
+
+fn stopped_transient(session: &mut Session, tran: &Tran, until: &Until, stops: &mut Vec<u32>) -> Result<Vec<f64>> {
+    let Until { armed, node, edge, level } = until;
+    if !(0.0..tran.stop).contains(armed) || !level.is_finite() {
+        bail!("stop condition on {node} armed at {armed:e} s at {level:e} V does not fit a transient to {:e} s", tran.stop);
+    }
+    if node.is_empty() || !node.chars().all(|c| c.is_ascii_alphanumeric() || "_.#".contains(c)) {
+        bail!("stop condition on `{node}`, which is not a node name");
+    }
+    let (operator, passed) = match edge {
+        Edge::Rise => ("gt", "rose above"),
+        Edge::Fall => ("lt", "fell below"),
+    };
+    let past = |value: f64| match edge {
+        Edge::Rise => value > *level,
+        Edge::Fall => value < *level,
+    };
+
+    // The level goes first: ngspice sets a solver breakpoint at the time of a stop whose first
+    // test is on time, which would move every later point away from the unstopped transient's.
+    // A stop that holds at the last point leaves ngspice's pause flag set, and the next transient
+    // of any circuit then pauses after its first point, so both stops end short of the stop time.
+    let short_of_end = tran.stop - 1e-3 * tran.max_step;
+    let condition = format!("when v({node}) {operator} {level:e} when time gt {armed:e} when time lt {short_of_end:e}");
+    stops.push(session.add_stop(&condition)?);
+    session.command(&tran_line(tran))?;
+    let time = session.vector("time")?;
+    let values = session.vector(node)?;
+    if reached(&time, tran.stop) {
+        if !time.iter().zip(&values).any(|(&t, &v)| t > *armed && past(v)) {
+            bail!("{node} never {passed} {level:e} V after {armed:e} s, so the transient ran to its stop at {:e} s", tran.stop);
+        }
+        return Ok(time);
+    }
+
+    // ngspice reads a number a unit or so in the last place away from ours at times (102 of 300
+    // random times through `let`), and the solver point at the end of a ramp sits that close to
+    // the corner's written time (7.458333000000001e-10 s for 7.458333e-10), so the armed time is
+    // checked with a margin.
+    let (Some(&last_time), Some(&last_value)) = (time.last(), values.last()) else {
+        bail!("the transient stopped before its first point");
+    };
+    if !past(last_value) || last_time < armed * (1.0 - 1e-12) {
+        bail!(
+            "transient ended at {last_time:e} s, before its stop at {:e} s, with {node} at {last_value:e} V, which does not meet its condition ({passed} {level:e} V after {armed:e} s)",
+            tran.stop
+        );
+    }
+    let first = time.len() - 1;
+
+    // three more points
+    let count = time.len() + POINTS_AFTER_STOP;
+    let armed_stop = *stops.last().expect("the stop just added");
+    session.delete_stop(armed_stop)?;
+    stops.pop();
+    stops.push(session.add_stop(&format!("after {count} when time lt {short_of_end:e}"))?);
+    session.command("resume")?;
+    let time = session.vector("time")?;
+    if time.len() != count && !reached(&time, tran.stop) {
+        bail!("transient resumed after point {first} ended with {} points, not {count}", time.len());
+    }
+    Ok(time)
 }

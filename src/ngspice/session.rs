@@ -37,6 +37,9 @@ const ERROR_FRAGMENTS: &[&str] = &[
     "no such command available",
 ];
 
+// A stop condition pauses the analysis with a line that the fragments above would take for an error
+const PAUSE: &str = "doanalyses: pause requested";
+
 static STARTED: AtomicBool = AtomicBool::new(false);
 static SHARED: Shared = Shared {
     journal: Mutex::new(Journal::new()),
@@ -422,6 +425,61 @@ impl Session {
         Ok(())
     }
 
+    /// Saves and stops of the current circuit as `status` lists them, each with its number.
+    pub fn debugs(&mut self) -> Result<Vec<(u32, String)>> {
+        let output = self.output_of("status")?;
+        let mut debugs = Vec::new();
+        for line in &output {
+            let text = body(line).trim();
+            if text.is_empty() {
+                continue;
+            }
+            let (number, rest) = text.split_once(char::is_whitespace).unwrap_or((text, ""));
+            let number = number
+                .parse::<u32>()
+                .with_context(|| format!("cannot read `{text}` in the answer to status"))?;
+            debugs.push((number, rest.trim().to_string()));
+        }
+        Ok(debugs)
+    }
+
+    /// Adds `stop CONDITION` to the current circuit and returns the number that ngspice gave it.
+    /// ngspice answers a condition it cannot parse with a line that is no error, so the stop is
+    /// looked for in `status` afterwards.
+    pub fn add_stop(&mut self, condition: &str) -> Result<u32> {
+        let before: Vec<u32> = self.debugs()?.into_iter().map(|(number, _)| number).collect();
+        let added = self.command(&format!("stop {condition}"));
+        let new: Vec<u32> = self
+            .debugs()?
+            .into_iter()
+            .map(|(number, _)| number)
+            .filter(|number| !before.contains(number))
+            .collect();
+        if let (Ok(()), [number]) = (&added, new.as_slice()) {
+            return Ok(*number);
+        }
+
+        for &number in &new {
+            self.delete_stop(number)?;
+        }
+        added?;
+        bail!(
+            "`stop {condition}` added {} entries to status instead of one\n--- last {TAIL_LINES} lines from ngspice ---\n{}",
+            new.len(),
+            self.log_tail(TAIL_LINES)
+        )
+    }
+
+    /// Deletes one stop by its number. `delete all` would also drop the deck's `.save` lines,
+    /// and the next transient would then save every node.
+    pub fn delete_stop(&mut self, number: u32) -> Result<()> {
+        self.command(&format!("delete {number}"))?;
+        if self.debugs()?.iter().any(|(listed, _)| *listed == number) {
+            bail!("stop {number} is still listed after `delete {number}`");
+        }
+        Ok(())
+    }
+
     pub fn version(&mut self) -> Result<String> {
         let output = self.output_of("version")?;
         output
@@ -678,6 +736,9 @@ fn is_error(line: &str) -> bool {
     }
 
     let lower = text.to_ascii_lowercase();
+    if lower == PAUSE {
+        return false;
+    }
     ERROR_PREFIXES
         .iter()
         .any(|prefix| lower.starts_with(prefix))
@@ -813,5 +874,13 @@ mod tests {
         assert!(!is_error("stderr Warning: singular matrix:  check node c"));
         assert!(!is_error("stderr Note: Starting dynamic gmin stepping"));
         assert!(!is_error("stderr Warning: there is no circuit loaded."));
+
+        // stop and resume
+        assert!(!is_error("stderr doAnalyses: pause requested"));
+        assert!(!is_error("stderr tran simulation interrupted"));
+        assert!(!is_error("stderr simulation interrupted"));
+        assert!(!is_error("stderr 4 : condition met: stop  when v(y) > 1.44 when time > 7.45833e-10"));
+        assert!(is_error("stderr doAnalyses: pause requested twice"));
+        assert!(is_error("stderr doAnalyses: iteration limit reached"));
     }
 }
