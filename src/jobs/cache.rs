@@ -86,7 +86,7 @@ impl Cache {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::jobs::{Measure, Point, Tran};
+    use crate::jobs::{Measure, Point, Tran, Until};
     use crate::measure::{Edge, Thresholds};
 
     fn thresholds() -> Thresholds {
@@ -146,6 +146,46 @@ mod tests {
         let mut version = context();
         version.ngspice_version = "ngspice-44".into();
         assert_ne!(base, key(&job(), &version));
+    }
+
+    #[test]
+    fn a_sample_rerun_at_half_the_step_or_with_another_stop_misses() {
+        let dir = crate::scratch::ScratchFolder::temporary("cache").unwrap();
+        let cache = Cache::new(&dir).unwrap();
+        let mut sample = job();
+        sample.seed = Some(1_000_007);
+        sample.points[0].tran.until = Some(Until { armed: 7.458333e-10, node: "y".into(), edge: Edge::Rise, level: 1.44 });
+        let result = JobResult { points: vec![vec![vec![1e-11, 2e-11]]], searches: Vec::new(), analysis_seconds: 0.1 };
+        cache.put(&key(&sample, &context()), &sample, &result).unwrap();
+        assert_eq!(cache.get(&key(&sample, &context()), &sample), Some(result));
+
+        // half the largest step, as the floor's rerun sends it, and the largest step alone
+        let mut half = sample.clone();
+        half.points[0].tran.step /= 2.0;
+        half.points[0].tran.max_step /= 2.0;
+        let mut largest_only = sample.clone();
+        largest_only.points[0].tran.max_step /= 2.0;
+
+        // another stop condition, down to one unit in the last place of the level
+        let stop = |change: &dyn Fn(&mut Until)| {
+            let mut changed = sample.clone();
+            change(changed.points[0].tran.until.as_mut().unwrap());
+            changed
+        };
+        let mut unstopped = sample.clone();
+        unstopped.points[0].tran.until = None;
+        let reruns = [
+            half,
+            largest_only,
+            unstopped,
+            stop(&|until| until.armed += 1e-12),
+            stop(&|until| until.level = f64::from_bits(until.level.to_bits() + 1)),
+            stop(&|until| until.edge = Edge::Fall),
+            stop(&|until| until.node = "a".into()),
+        ];
+        for rerun in &reruns {
+            assert_eq!(cache.get(&key(rerun, &context()), rerun), None, "{:?} read the cached sample", rerun.points[0].tran);
+        }
     }
 
     #[test]
