@@ -43,6 +43,50 @@ The template costs one fresh parse for each worker and deck, so the planner shou
 of one deck on one worker. An inv_1 sample is then dominated by its points and a dfrtp_4 sample
 entirely so.
 
+## How a sample transient ends
+
+A point whose `Tran` carries a stop condition (`until`) ends a few solver points after its last
+measured output has passed its last threshold, and not at the end of a settle window. The worker
+sets `stop when v(NODE) gt LEVEL when time gt ARMED when time lt END` (`lt LEVEL` for a falling
+edge). The level is the last slew threshold of the last measured edge and the arming time is the
+end of the last input ramp. ngspice tests a level and not a crossing, and inv_1's Y starts where
+its last edge ends, so a condition armed at t = 0 already holds there (finding 17 of the design
+review). The level test comes first because ngspice puts a solver breakpoint at the time of a stop
+whose first test is on `time`. On inv_1 that breakpoint moved every solver point after the arming
+time, and the stopped transient then no longer matched the full one.
+
+When the stop fires at a time vector of N points, the worker deletes it, sets
+`stop after N+3 when time lt END`, resumes, and deletes that stop too, so the transient ends
+`POINTS_AFTER_STOP` (three) points past the first point beyond the level. END lies a thousandth of
+the largest step before the stop time, because a stop that holds at the last point leaves
+ngspice's pause flag set, and on inv_1 the next transient then ended after its first point. Stops
+are deleted by number whatever the outcome of the point, since `delete all` also drops the deck's
+`.save` lines. `step 3` is not used, because ngspice keeps its count outside the circuit, and when
+the transient reached its stop time within the three steps the rest of the count ended the next
+`tran` after 2 points. The pause line `doAnalyses: pause requested` is not counted as an error.
+
+If the condition never holds, the transient runs to `tran.stop`, which stays at the old settle
+window, and the point fails with the node, the level and the arming time in its reason. A stopped
+point whose measured edges lack a crossing fails in the measurement.
+
+`tests/sample_stop.rs` runs inv_1's sample deck under `tt_mm` at the kit's fastest point
+(0.01 ns, 0.0005 pF) and its slowest (1.5 ns, 0.181284 pF), with a condition on Y's last rise at
+80 percent of the supply (`cargo test --release --test sample_stop -- --nocapture`).
+
+| case | result |
+|---|---|
+| armed at the end of the last input ramp | ends three points after the first point past the level, at 0.809 of 1.358 ns (119 of 174 points) and at 12.30 of 15.36 ns (1249 of 1556 points) |
+| the same, against the point run to its stop time | every time point and Y value up to the stop, and every delay and transition, bit for bit equal |
+| armed just before and just after the first point past the level | ends three points after that point or after the next one, with the same values |
+| armed four, two and one points before the stop time | ends at the stop time with the full transient's points and values, and the next transient runs to its own stop time |
+| armed at t = 0 | ends after five points and the point fails with no crossing |
+| a level Y never reaches (2.7 V rising, -0.5 V falling) | runs to the stop time and the point fails naming Y, the level and the arming time |
+| a NaN level, an arming time outside the transient, a garbled or missing node, a static measure | the point fails and no stop is left behind |
+| the next point of the job, and the next sample of the deck, after a stopped point | bit for bit equal to the point run first and to a fresh parse of the seed |
+
+The cache key holds each point's `Tran` with its stop condition, so a sample rerun at half the
+largest step misses the cache, and so does one whose stop condition differs (finding 19).
+
 ## Seeds
 
 The seed of sample `i` is `base + i`. Each purpose has its own range of 1 000 000 seeds, kept in
