@@ -15,8 +15,8 @@ fn fall_delay(session: &mut Session, models: &str, inverter: &str) -> f64 {
     let time = session.vector("time").unwrap();
     let a = session.vector("a").unwrap();
     let y = session.vector("y").unwrap();
-    let input = Wave::new(&time, &a).unwrap().crossing(0.9, Edge::Rise, 0.0).unwrap();
-    let output = Wave::new(&time, &y).unwrap().crossing(0.9, Edge::Fall, 0.0).unwrap();
+    let input = Wave::new(&time, &a).unwrap().line_crossing(0.9, Edge::Rise, 0.0).unwrap().time;
+    let output = Wave::new(&time, &y).unwrap().crossing(0.9, Edge::Fall, 0.0).unwrap().time;
     session.destroy_plots().unwrap();
     session.remove_circuit().unwrap();
     output - input

@@ -9,7 +9,7 @@ use serde::{Deserialize, Serialize};
 use crate::measure::{Edge, Thresholds};
 
 /// Bumped whenever measurement code or the meaning of a result changes.
-pub const SCHEMA: u32 = 2;
+pub const SCHEMA: u32 = 3;
 
 /// One deck and the points it is driven over.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

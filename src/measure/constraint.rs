@@ -31,7 +31,7 @@ pub fn pushed_out(delay: f64, reference: f64) -> bool {
 }
 
 /// Removal, latch hold and trials whose right result is a quiet output: every sample in
-/// [from, until], and the values at both ends, lie within BAND of the rail `level`.
+/// [from, until], and the fitted values at both ends, lie within BAND of the rail `level`.
 pub fn quiet(output: &Wave, level: bool, vdd: f64, from: f64, until: f64) -> Result<bool> {
     check_window(output, vdd, from, until)?;
     let rail = if level { vdd } else { 0.0 };
@@ -127,46 +127,22 @@ fn settle(output: &Wave, edge: Edge, vdd: f64, thresholds: &Thresholds, after: f
         Edge::Fall => upper,
     };
 
-    let Some(first) = crossings(output, threshold, edge, after, until).first().copied() else { return Ok(None) };
-    let Some(band) = crossings(output, entry, edge, first, until).first().copied() else { return Ok(None) };
+    let Some(first) = output.crossings(threshold, edge, after, until)?.first().map(|c| c.time) else { return Ok(None) };
+    let Some(band) = output.crossings(entry, edge, first, until)?.first().map(|c| c.time) else { return Ok(None) };
 
     // a glitch that crosses and falls back before the real edge would shorten the delay,
     // so we take the last crossing before the band
-    let crossing = crossings(output, threshold, edge, first, band).last().copied().unwrap_or(first);
+    let crossing = output.crossings(threshold, edge, first, band)?.last().map_or(first, |c| c.time);
     Ok(Some((crossing, band)))
 }
 
-/// Interpolated crossings of `level` in direction `edge` within [from, until].
-fn crossings(output: &Wave, level: f64, edge: Edge, from: f64, until: f64) -> Vec<f64> {
-    let mut found = Vec::new();
-    for i in 1..output.time.len() {
-        let (t0, t1) = (output.time[i - 1], output.time[i]);
-        let (v0, v1) = (output.value[i - 1], output.value[i]);
-        if t1 < from || t0 > until {
-            continue;
-        }
-        let crossed = match edge {
-            Edge::Rise => v0 < level && v1 >= level,
-            Edge::Fall => v0 > level && v1 <= level,
-        };
-        if !crossed {
-            continue;
-        }
-        let t = if t1 == t0 { t1 } else { t0 + (level - v0) * (t1 - t0) / (v1 - v0) };
-        if t >= from && t <= until {
-            found.push(t);
-        }
-    }
-    found
-}
-
-/// Every sample in [from, until] and the interpolated ends lie within BAND of `rail`.
-/// The start is left out when it is the band entry itself, because the interpolated value
-/// there sits on the edge of the band and rounding can put it a hair outside.
+/// Every sample in [from, until] and the fitted values at both ends lie within BAND of `rail`.
+/// The start is left out when it is the band entry itself, because the fitted value there sits
+/// on the edge of the band and rounding can put it a hair outside.
 fn holds(output: &Wave, rail: f64, vdd: f64, from: f64, until: f64, check_start: bool) -> Result<bool> {
     let (lower, upper) = band_edges(rail, vdd);
     let inside = |v: f64| v >= lower && v <= upper;
-    if (check_start && !inside(output.at(from)?)) || !inside(output.at(until)?) {
+    if (check_start && !inside(output.fitted(from)?)) || !inside(output.fitted(until)?) {
         return Ok(false);
     }
     let samples = output.time.iter().zip(output.value);
@@ -198,9 +174,8 @@ mod tests {
 
     const VDD: f64 = 1.8;
 
-    /// Piecewise-linear waveform from (ns, V) corners, in seconds.
     fn pwl(corners: &[(f64, f64)]) -> (Vec<f64>, Vec<f64>) {
-        corners.iter().map(|&(t, v)| (t * 1e-9, v)).unzip()
+        crate::measure::tests::sampled(corners)
     }
 
     // Q rises from 1.2 to 1.6 ns and crosses 0.9 V at 1.4 ns, 0.4 ns after a clock at 1 ns
