@@ -100,6 +100,34 @@ from the input's `input_threshold_pct_*` crossing to the output's `output_thresh
 crossing, and transition is the time between the slew thresholds divided by the derate. Both are
 measured in Rust from the saved vectors.
 
+An output crossing is the root of a cubic through the two solver points on each side of it. The
+root is found by bisection inside the interval whose ends lie on either side of the level, so it
+never leaves that interval. The first and last interval of a waveform take a quadratic through
+three points, a waveform of two points takes a line, and a point written twice counts once. The
+settle checks read the output from the same cubic, so the value at a crossing time sits on its
+level, while charge and the span of a held output stay linear. The input crossing is read from a
+straight line, because ngspice puts a solver point on every corner of a PWL source
+(`tests/ngspice_pwl_corners.rs`). The line is then exact on the ramp, and a cubic whose points
+straddle a corner is not. On a tanh edge with 100 ps between 20 and 80 percent, sampled every
+20 ps, the cubic lands within 0.044 ps of the exact crossing at 20, 50 and 80 percent, where a
+line misses by up to 0.83 ps (`cubic_crossing_of_a_tanh_edge` in `src/measure/tests.rs`).
+
+The cubic changed the sample library through interpolation alone. Every transient kept its 10 ps
+step, and refinement planned the same 2,094 transients. We compared the library of 85172b4, read
+from the cache of the run before, with a cold run of df80bc6 on 2026-12-20, both with `--jobs 2`
+on cores 6 and 7, using the ignored test of `tests/table_change.rs`. Power, capacitance and
+leakage did not change.
+
+| tables | entries | largest change | at | largest relative change |
+|---|---|---|---|---|
+| delay | 504 | 0.30 ps | inv_1 cell_rise (0.01 ns, 0.0005 pF) | 1.2 percent, same entry |
+| transition | 504 | 0.85 ps | inv_1 rise_transition (0.01 ns, 0.0005 pF) | 4.0 percent, same entry |
+| constraint | 63 | 0.30 ps | dfrtp_4 recovery_rising rise_constraint (0.01 ns, 1.5 ns) | 0.39 percent, the same table at (1.5 ns, 1.5 ns) |
+
+Both largest changes sit at inv_1's fastest corner, where rise_transition went from 21.33 to
+20.49 ps. `doc/probes/crossing_reference.py` simulates that point alone. At a 1 ps step its
+transition is 20.20 ps, and at 10 ps the line reads 21.32 ps and the cubic 20.47 ps.
+
 Pin capacitance is charge over swing. The input under test rises and falls with a 50 ps slew while
 the other inputs hold the levels that the description gives, and the charge through its source
 over each edge and its window, divided by the supply, gives `rise_capacitance` and
