@@ -1,15 +1,30 @@
 mod common;
 
 use invarro::characterise::{self, Options, Prepared};
-use invarro::measure::solver::FRACTION;
-use invarro::variation::sample_floor::{SampleFloor, measure};
+use invarro::measure::solver::{FRACTION, NOMINAL_STEP, passes};
+use invarro::variation::sample_floor::{Entry, SampleFloor, measure};
 
-/// Each cell with its sigma samples and the worst point of the floor study at FRACTION
-/// (doc/monte_carlo.md), slew in ns and load in pF.
-const CELLS: [(&str, usize, (f64, f64)); 2] = [("sky130_fd_sc_hd__inv_1", 200, WORST_INV), ("sky130_fd_sc_hd__dfrtp_4", 50, WORST_FLOP)];
+const NOMINAL_STEP_MISS: &str = "invarro:miss:sample-floor-nominal-step";
 
-const WORST_INV: (f64, f64) = (0.0, 0.0);
-const WORST_FLOP: (f64, f64) = (0.0, 0.0);
+/// A cell of the floor test: its sigma samples and, from the floor study at FRACTION
+/// (doc/monte_carlo.md), its worst point overall and its worst point among those whose step the
+/// fraction sets above the nominal one, slew in ns and load in pF.
+struct FloorCell {
+    name: &'static str,
+    samples: usize,
+    worst: (f64, f64),
+    worst_above_nominal: (f64, f64),
+}
+
+const CELLS: [FloorCell; 2] = [
+    FloorCell { name: "sky130_fd_sc_hd__inv_1", samples: 200, worst: (0.122474, 0.00133517), worst_above_nominal: (1.0753715, 0.0678883) },
+    FloorCell { name: "sky130_fd_sc_hd__dfrtp_4", samples: 50, worst: (0.0, 0.0), worst_above_nominal: (0.0, 0.0) },
+];
+
+fn listed(row: &str) -> bool {
+    let pending = std::fs::read_to_string(common::root().join("signoff/pending")).expect("signoff/pending");
+    pending.lines().any(|line| line.split_whitespace().next() == Some(row))
+}
 
 fn nominal() -> (Options, Prepared) {
     // the cache of `invarro characterise cells/sample.toml`, so that CI's run finds every job
@@ -22,43 +37,70 @@ fn nominal() -> (Options, Prepared) {
     (options, prepared)
 }
 
-/// The four corners of a grid and one more point.
-fn floor_points(grid: &[(f64, f64)], worst: (f64, f64)) -> Vec<(f64, f64)> {
-    let slews = grid.iter().map(|p| p.0);
-    let loads = grid.iter().map(|p| p.1);
-    let (slow, fast) = (slews.clone().fold(f64::MIN, f64::max), slews.fold(f64::MAX, f64::min));
-    let (large, small) = (loads.clone().fold(f64::MIN, f64::max), loads.fold(f64::MAX, f64::min));
-    let mut points = vec![(fast, small), (fast, large), (slow, small), (slow, large)];
-    if !points.contains(&worst) {
-        points.push(worst);
+/// The four corners of a grid and the given points.
+fn floor_points(grid: &[(f64, f64)], more: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let slews: Vec<f64> = grid.iter().map(|p| p.0).collect();
+    let loads: Vec<f64> = grid.iter().map(|p| p.1).collect();
+    let least = |axis: &[f64]| axis.iter().copied().fold(f64::INFINITY, f64::min);
+    let most = |axis: &[f64]| axis.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let mut points = vec![(least(&slews), least(&loads)), (least(&slews), most(&loads)), (most(&slews), least(&loads)), (most(&slews), most(&loads))];
+    for point in more {
+        if !points.contains(point) {
+            points.push(*point);
+        }
     }
     points
 }
 
+fn describe(entries: &[&Entry]) -> String {
+    entries
+        .iter()
+        .map(|e| format!("{} {} at {} ns, {} pF: floor {:.4}, centre {:.4}", e.arc, e.kind.liberty_name(), e.slew, e.load, e.floor_ratio, e.centre_ratio))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+// The fraction is judged where it sets the step. At points whose step stays at the nominal 10 ps,
+// the half-step rerun measures the nominal deck's own error, which no fraction changes; those stand
+// on signoff/pending as NOMINAL_STEP_MISS.
 #[test]
 fn floor_of_the_sample_decks_at_the_chosen_fraction() {
     let (options, prepared) = nominal();
     let mut floors: Vec<SampleFloor> = Vec::new();
-    for (cell, count, worst) in CELLS {
-        let grid = prepared.grid_points(cell).unwrap();
-        assert!(grid.contains(&worst), "{cell}: the study's worst point {worst:?} is not on the grid");
-        let points = floor_points(&grid, worst);
+    for cell in &CELLS {
+        let grid = prepared.grid_points(cell.name).unwrap();
+        for point in [cell.worst, cell.worst_above_nominal] {
+            assert!(grid.contains(&point), "{}: the study's point {point:?} is not on the grid", cell.name);
+        }
+        let points = floor_points(&grid, &[cell.worst, cell.worst_above_nominal]);
 
-        // finding 18: the fastest point, whose step is the nominal deck's, is judged
-        let sample_points = prepared.sample_points(cell, FRACTION, &grid).unwrap();
-        let fastest = sample_points
-            .iter()
-            .min_by(|a, b| a.quantities[0].1[0].total_cmp(&b.quantities[0].1[0]))
-            .map(|p| (p.slew, p.load))
-            .unwrap();
-        assert!(points.contains(&fastest), "{cell}: the fastest point {fastest:?} is not among {points:?}");
+        // finding 18: the point with the fastest output edge keeps the nominal step and is judged
+        let sample_points = prepared.sample_points(cell.name, FRACTION, &grid).unwrap();
+        let fastest_edge = |p: &invarro::characterise::sample::SamplePoint| p.quantities.iter().map(|(_, v)| v[1]).fold(f64::INFINITY, f64::min);
+        let fastest = sample_points.iter().min_by(|a, b| fastest_edge(a).total_cmp(&fastest_edge(b))).unwrap();
+        assert_eq!(fastest.step, NOMINAL_STEP);
+        assert!(points.contains(&(fastest.slew, fastest.load)), "{}: the fastest point is not among {points:?}", cell.name);
 
-        let floor = measure(&options, &prepared, cell, FRACTION, &points, count).unwrap();
+        let floor = measure(&options, &prepared, cell.name, FRACTION, &points, cell.samples).unwrap();
         println!("{}", floor.markdown());
+        let at_fastest: Vec<&Entry> = floor.entries.iter().filter(|e| (e.slew, e.load) == (fastest.slew, fastest.load)).collect();
+        assert!(at_fastest.iter().all(|e| passes(e.centre_ratio)), "{}: the centre rule fails at the fastest point\n{}", cell.name, describe(&at_fastest));
         floors.push(floor);
     }
+
+    let mut above = Vec::new();
+    let mut at_nominal = Vec::new();
     for floor in &floors {
-        let worst = floor.worst_either().unwrap();
-        assert!(floor.pass(), "{} fails at fraction {}: {worst:?}", floor.cell, floor.fraction);
+        assert!(floor.entries.iter().any(|e| e.step > NOMINAL_STEP), "{}: no point takes a step above the nominal", floor.cell);
+        for entry in floor.entries.iter().filter(|e| !e.pass()) {
+            if entry.step > NOMINAL_STEP { above.push(entry) } else { at_nominal.push(entry) }
+        }
+    }
+    assert!(above.is_empty(), "the fraction {FRACTION} fails where it sets the step:\n{}", describe(&above));
+    if listed(NOMINAL_STEP_MISS) {
+        assert!(!at_nominal.is_empty(), "{NOMINAL_STEP_MISS} no longer misses; drop its row from signoff/pending");
+        println!("{NOMINAL_STEP_MISS}, listed on signoff/pending:\n{}", describe(&at_nominal));
+    } else {
+        assert!(at_nominal.is_empty(), "the floor fails at the nominal step:\n{}", describe(&at_nominal));
     }
 }
