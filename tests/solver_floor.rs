@@ -39,8 +39,9 @@ fn floor_at_the_sample_settings_and_under_looser_solvers() {
     println!("{:.3} s a sample\n", samples.seconds_per_sample);
     assert!(clean.floor.pass(), "worst {:?}", clean.floor.worst());
 
-    // a sample deck at twice the step moves its centre off the nominal value
-    let coarse = judged(&mut session, Tolerances { max_step: 2.0 * Tolerances::NOMINAL.max_step, ..Tolerances::NOMINAL });
+    // a sample deck at four times the step moves its centre off the nominal value. With cubic
+    // crossings, twice the step stays under the floor.
+    let coarse = judged(&mut session, Tolerances { max_step: 4.0 * Tolerances::NOMINAL.max_step, ..Tolerances::NOMINAL });
     assert!(!coarse.floor.pass());
 
     // reltol at 1e-2 still passes, so the check cannot see a hundredfold loosening from 1e-4

@@ -68,18 +68,21 @@ The sample deck runs with the nominal deck's settings, `reltol=1e-4`, `trtol=1` 
 of 10 ps. The solver floor at inv_1 (`src/variation/floor.rs`) takes the larger of two changes with no
 physical effect, a rerun of the zero-mismatch deck at half the step and that deck's offset from the
 nominal deck, and holds it below a tenth of the sigma of 200 samples at the same point. At these
-settings the largest ratio is 0.069, at the fall transition of the slow point (1.5 ns, 0.0005 pF),
-where sigma is only 1.9 ps. A 20 ps step fails (0.155), and so does every reltol at 20 ps. A looser
-reltol buys no time here: an inv_1 sample is bound by its parse and points, and one dfrtp_4 point
-took 1.16 s of analysis at `reltol=1e-2` against 0.51 to 0.75 s at `1e-4` (command-line ngspice on
-the benchmark deck of point 24, 2026-12-20). With equal settings, the zero-mismatch centre of a
+settings the largest ratio is 0.019, at the fall transition of the slow point (1.5 ns, 0.0005 pF),
+where sigma is only 1.9 ps. Output crossings are read from a cubic through the solver points
+(`doc/characterisation.md`), and with them a 20 ps step passes at `reltol=1e-4` (0.088) but fails
+at `3e-3` (0.119), while a 40 ps step fails at every reltol (the ignored `settings_search` of
+`tests/solver_floor.rs`, run on 2026-12-20 at 90c98d8). A looser reltol buys no time here: an inv_1
+sample is bound by its parse and points, and one dfrtp_4 point took 1.16 s of analysis at
+`reltol=1e-2` against 0.51 to 0.75 s at `1e-4` (command-line ngspice on the benchmark deck of
+point 24, 2026-12-20). With equal settings, the zero-mismatch centre of a
 sample deck falls exactly on the nominal value.
 
-The floor does not fail when reltol is loosened a hundredfold to `1e-2` (largest ratio 0.091). A
+The floor does not fail when reltol is loosened a hundredfold to `1e-2` (largest ratio 0.095). A
 rerun at half the step at the same reltol barely moves with reltol, and at `1e-2` the offset from
 the nominal deck is still below a tenth of sigma. That case stays in `tests/solver_floor.rs` and on
 `signoff/pending` as `invarro:miss:floor-reltol-hundredfold`. The same test holds that a reltol of 1
-fails (0.68). The full table of the floor is in `doc/kit_variation.md`.
+fails (0.69). The full table of the floor is in `doc/kit_variation.md`.
 
 ## Die-level global draw
 
