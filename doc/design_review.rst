@@ -428,3 +428,104 @@ run of the release library or by the run or reading named beside it.
        their names.
      - ``tests/new_cell_constraints.rs`` (SCE's setup of sdfxtp_1 without a state fails and names
        both, with one it gives SCE's trial); ``tests/second_computations.rs`` names D.
+
+Findings of the review of the sample-cost change
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - ngspice's ``stop when`` fires on a level. Both sample cells end their transient on an
+       output that returns to where it started, so a stop on the last threshold holds at t = 0
+       and ends the transient before any measured edge.
+     - serious
+     - The stop is armed at the end of the last input ramp (``Until::armed``), the level test
+       comes first (a first test on ``time`` puts a solver breakpoint there and moves the solver
+       path), three more points run after it fires, the old settle window stays as the stop
+       time, and a point whose stop never fires fails with the node, level and arming time.
+     - ``tests/sample_stop.rs``: at inv_1's fastest and slowest points the stopped transient ends
+       three points past the level and every value up to there is bit for bit the full run's;
+       armed at t = 0 it ends after five points and the point fails; a level never reached runs
+       to the stop time and fails. ``arcs::stimulus`` unit tests place the arming time at the end
+       of the last ramp of inv_1 and of dfrtp_4's clear.
+   * - 18
+     - A sample step finer than the nominal deck's 10 ps makes the centre rule measure the
+       nominal deck's own error at the fast points.
+     - serious
+     - ``measure::solver::largest_step`` never goes below 10 ps, so the fast points keep the
+       nominal settings. Their centre then sits on the nominal value (ratio 0.0000 at every
+       CLK to Q point of dfrtp_4 at 10 ps in the floor study).
+     - ``measure::solver`` unit tests (a point just below the 10 ps bound and one just above the
+       upper bound are clamped, a point without a transition fails); ``tests/sample_floor.rs``
+       judges the point with the fastest output edge of each cell, asserts its step is 10 ps and
+       that the centre rule passes there. The half-step rerun at those points still fails
+       (case 1 below).
+   * - 19
+     - A key without each point's step would let a half-step rerun read the full-step result.
+     - serious
+     - The key holds every point's ``Tran``, its largest step and stop condition included.
+     - ``jobs::cache`` unit test: a cached sample rerun at half the step, or with another stop
+       condition, misses; the same job hits.
+
+Cases found while building the sample decks
+-------------------------------------------
+
+Each case was found while the sample decks, their stop and the cubic crossings were built, by the
+run or reading named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At the nominal 10 ps step the solver floor fails at fast output edges: a rerun at half the
+       step moves inv_1's rise_transition at (0.122474 ns, 0.00133517 pF) by 3.81 of its sigma
+       of 200 samples, and 73 of 480 inv_1 and 32 of 528 dfrtp_4 entries of the floor study fail.
+       The edges span three or four solver points, and their transition sigma is as small as
+       0.03 ps. No step fraction changes these points.
+     - serious
+     - Not fixed. The fraction is chosen where it sets the step, and the points at 10 ps stand on
+       ``signoff/pending`` as ``invarro:miss:sample-floor-nominal-step``. A sigma table cannot
+       pass its floor there until the nominal and sample decks both take a finer step at fast
+       edges.
+     - The floor study of ``doc/monte_carlo.md``; ``tests/sample_floor.rs`` (asserts the miss
+       while it is listed).
+   * - 2
+     - ``delete all``, the obvious way to clear a stop, also removes the deck's ``.save`` lines, so
+       the next transient saved every node.
+     - minor
+     - Stops are deleted by their numbers from ``status``, whatever the outcome of the point.
+     - ``tests/sample_stop.rs`` (the next point of a job is bit for bit the same as when run
+       first).
+   * - 3
+     - A stop that holds at the last point of a transient leaves ngspice's pause flag set, and the
+       next transient of any circuit then ended after one point.
+     - serious
+     - Both stops carry ``time lt END``, a thousandth of the largest step before the stop time.
+     - ``tests/sample_stop.rs`` (armed four, two and one points before the stop time, the next
+       transient runs to its own stop time).
+   * - 4
+     - The measure unit tests gave waveforms as corners a few ns apart, and a cubic through such
+       corners overshoots (2.4 V at 7 ns), so ten tests failed under cubic crossings.
+     - minor
+     - The same corners are sampled every 10 ps, as a solver writes them, and every expected value
+       is unchanged.
+     - ``src/measure/tests.rs``.
+   * - 5
+     - The solver floor test held that a sample deck at twice the nominal step fails the floor.
+       With cubic crossings 20 ps passes at inv_1's two points (largest ratio 0.088).
+     - minor
+     - The test now holds that twice the step passes and four times fails (0.133).
+     - ``tests/solver_floor.rs``.

@@ -39,8 +39,10 @@ fn floor_at_the_sample_settings_and_under_looser_solvers() {
     println!("{:.3} s a sample\n", samples.seconds_per_sample);
     assert!(clean.floor.pass(), "worst {:?}", clean.floor.worst());
 
-    // a sample deck at four times the step moves its centre off the nominal value. With cubic
-    // crossings, twice the step stays under the floor.
+    // with cubic crossings twice the step stays under the floor at these two points (0.088 at
+    // 90c98d8), and four times the step moves the centre off the nominal value
+    let doubled = judged(&mut session, Tolerances { max_step: 2.0 * Tolerances::NOMINAL.max_step, ..Tolerances::NOMINAL });
+    assert!(doubled.floor.pass(), "worst {:?}", doubled.floor.worst());
     let coarse = judged(&mut session, Tolerances { max_step: 4.0 * Tolerances::NOMINAL.max_step, ..Tolerances::NOMINAL });
     assert!(!coarse.floor.pass());
 

@@ -8,7 +8,7 @@ pub const UPPER_STEP: f64 = 100e-12;
 
 /// Share of a point's fastest output transition that sets its largest step, from the floor study
 /// in doc/monte_carlo.md.
-pub const FRACTION: f64 = 0.1;
+pub const FRACTION: f64 = 0.05;
 
 /// Largest change over sigma that the solver floor and the centre rule allow.
 pub const LIMIT: f64 = 0.1;
@@ -64,7 +64,7 @@ mod tests {
         assert_eq!(largest_step(0.1, &[300e-12]).unwrap(), 30e-12);
         assert_eq!(largest_step(0.1, &[500e-12, 300e-12]).unwrap(), 30e-12);
         assert_eq!(largest_step(0.1, &[300e-12, 500e-12]).unwrap(), 30e-12);
-        assert_eq!(largest_step(0.2, &[300e-12]).unwrap(), 60e-12);
+        assert_eq!(largest_step(0.05, &[600e-12]).unwrap(), 30e-12);
     }
 
     #[test]

@@ -5,8 +5,8 @@ file. Its NLDM tables come from our own ngspice runs on the netlists that `signo
 from the kit's layouts (the kit's plain netlists are an option of the cell list), on the kit's index
 grids refined where interpolation between points would miss. Setup, hold, recovery, removal and
 minimum pulse width are found by bisection, and leakage and internal power are measured in the
-same runs (`doc/characterisation.md`). Seeded mismatch sampling
-(`doc/monte_carlo.md`) is built, and the LVF sigma tables that use it are the next step (see
+same runs (`doc/characterisation.md`). Seeded mismatch sampling and the sample decks
+(`doc/monte_carlo.md`) are built, and the LVF sigma tables that use them are the next step (see
 `signoff/pending` for what is not built yet). The design is described in
 `doc/`.
 
@@ -52,6 +52,16 @@ The report of how the kit switches mismatch and process variation, `doc/kit_vari
 generated with its measurements (about 4 minutes on one core, so CI runs only its tests):
 
     cargo run --release -- kit-report
+
+## The floor study
+
+The step fraction of the sample decks (`FRACTION` in `src/measure/solver.rs`) comes from a study of
+the solver floor and the centre rule at every grid point of the sample cells, recorded in
+`doc/monte_carlo.md` (25 minutes on 6 cores at 0284e8f):
+
+    cargo run --release -- floor-study --fractions 0.03,0.05,0.1 --jobs 6
+
+It writes one table a cell and fraction and `summary.md` to `build/floor-study/`.
 
 ## Tools it needs
 

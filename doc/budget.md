@@ -59,34 +59,41 @@ between the two runs, so the two figures do not isolate the cost of the longer w
 
 ## Monte Carlo cost
 
-A sample is one `setseed` and `mc_source` of a template parse, and then its points
-(`doc/monte_carlo.md`). From 20 samples of each deck under `tt_mm` with a largest step of 10 ps
-(`cargo test --release --test montecarlo -- --ignored --nocapture sample_cost` at commit 3cc42bf,
-2026-12-20, 8-core machine under load):
+A sample is one `setseed` and `mc_source` of a template parse (0.023 s for inv_1, 0.082 s for
+dfrtp_4, `doc/monte_carlo.md`), and then its points. The sample decks now run the lean timeline,
+stop three solver points after their last threshold and take a step of 0.05 of each point's
+fastest output transition, at least 10 ps (`doc/monte_carlo.md`). Their analysis time a sample
+point, over every point of the refined grids (inv_1 120, dfrtp_4 88), was measured with
+`invarro floor-study --fractions 0.05 --jobs 2` on cores 0 and 1 at commit 0284e8f on 2026-12-20,
+with the rest of the machine idle and a cache without sample results. The same run timed the deck
+as it was before, the nominal timeline without energy windows at 10 ps on every point
+(`--baseline-samples 2`).
 
-| cell | parse a sample | analysis a point (first, middle, last grid point) |
-|---|---|---|
-| inv_1 | 0.023 s | 8.5 ms, 10.4 ms, 64.9 ms |
-| dfrtp_4 | 0.082 s | 0.70 s, 0.85 s, 2.62 s |
+| cell | samples timed | before | after | change |
+|---|---|---|---|---|
+| inv_1 | 20 (before 2) | 11.5 ms | 7.4 ms | 0.64 |
+| dfrtp_4 | 2 | 737 ms | 427 ms | 0.58 |
 
-The template parse costs 0.4 to 0.6 s once for each worker and deck. The solver floor does not allow
-a larger step than the nominal deck's 10 ps (`doc/kit_variation.md`). The sample decks keep the
-short timeline without energy windows, so the per-point figures of the run of cc0b44e (18 ms and
-0.95 s) are the ones that apply to them.
+The floor study on 6 busy cores gave 11.5 ms and 518 ms at the same settings over 200 and 50
+samples, and 17.4 ms and 733 ms for the deck before, so the two-core figures are the ones that
+apply to CI.
 
-At the CI counts of the architecture (200 samples for inv_1 sigma, 50 for dfrtp_4, 200 for the
-fresh check), with the extracted grids of the sample (inv_1 10 by 12, dfrtp_4 8 by 11) and the mean
-analysis time of the nominal run (18 ms and 0.95 s a point), the sigma tables would cost about:
+With these figures, the sigma runs on two cores cost, as arithmetic on the measured figures and
+not as a run:
 
 | work | samples | points | one core | two cores |
 |---|---|---|---|---|
-| inv_1 sigma | 200 | 120 | 200 x (0.023 + 120 x 0.018) s = 437 s | 219 s |
-| dfrtp_4 sigma | 50 | 88 | 50 x (0.082 + 88 x 0.95) s = 4184 s | 2092 s |
-| fresh check, dfrtp_4, three points | 200 | 3 | 200 x (0.082 + 3 x 0.95) s = 586 s | 293 s |
+| inv_1 sigma | 200 | 120 | 200 x (0.023 + 120 x 0.0074) s = 182 s | 91 s |
+| dfrtp_4 sigma | 50 | 88 | 50 x (0.082 + 88 x 0.427) s = 1883 s | 942 s |
+| dfrtp_4 sigma | 100 | 88 | 3766 s | 1883 s |
+| dfrtp_4 sigma | 200 | 88 | 7532 s | 3766 s |
 
-This is arithmetic on the measured figures, not a run. The dfrtp_4 sigma tables alone would take
-35 minutes of the 60 on two cores, beside the 5 minutes that CI takes today, and the ring and path
-benches are not measured yet. The counts are therefore not yet confirmed for CI, and
-`cells/sample.toml` states only the largest count of each purpose so that the seed ranges can be
-checked. The counts will be fixed with the sigma tables, and a sample that does not fit is cut by
-cells, not by points or samples.
+Before the change, dfrtp_4 at 50 samples would have cost 50 x (0.082 + 88 x 0.737) s = 3245 s on
+one core, 1622 s on two. CI took 819 s in the run recorded above, and the floor
+test of the sample decks adds about 100 s (`tests/sample_floor.rs`, 99 s on 2 cores). With 15
+minutes held for the ring and path benches, which are not measured yet, 60 minutes leave about
+1600 s for the sigma tables and the fresh check. inv_1 at 200 samples and dfrtp_4 at 50 take
+1033 s of it, and dfrtp_4 at 100 alone would take 1883 s. `cells/sample.toml` therefore sets 200
+samples for inv_1 (the list's `characterisation` count) and 50 for dfrtp_4 (`[samples.sigma]`).
+The fresh check of the next step must fit in the 570 s or so that remain. A sample that no longer
+fits is cut by cells, not by points or by samples below 50.

@@ -43,6 +43,69 @@ The template costs one fresh parse for each worker and deck, so the planner shou
 of one deck on one worker. An inv_1 sample is then dominated by its points and a dfrtp_4 sample
 entirely so.
 
+## Sample decks
+
+A sample deck measures only the arcs whose sigma it writes (`characterise::sample`). inv_1's A
+rises and falls, so Y falls and then rises. dfrtp_4's clock raises Q and then lowers it, and one
+more clock edge raises Q again to set up the clear, which then lowers it with the clock in the state
+whose nominal clear delay was the larger at that point (CLK=0 at 59 of the 88 points, CLK=1 at 29).
+The nominal deck clears twice, once in each state. Cells of other kinds have no sample deck yet. A
+sample point is built from the nominal run: its clear's clock state, its largest step and the
+nominal value of every delay and transition it measures. Each transient stops three solver points
+after its last measured output has passed its last threshold (next section).
+
+The largest step of a sample point is a fixed fraction of the fastest nominal output transition
+among the edges that it measures, never below the nominal deck's 10 ps and never above 100 ps
+(`measure::solver::largest_step`, with `FRACTION` 0.05). The error of the crossings grows with
+the square of step over transition, so slow points with large loads, which dominate the cost, can
+take steps several times the nominal one. Fast points keep the nominal settings exactly, so that
+the centre rule compares decks at equal settings there (finding 18 of the design review).
+
+Two rules judge the solver at each point, both in `measure::solver`. The floor rule reruns the
+zero-mismatch deck (`MC_MM_SWITCH=0`) at half the step and holds the change below a tenth of the
+sigma of the samples. The centre rule holds the zero-mismatch value at the point's own step within
+a tenth of sigma of the nominal run's value for the same arc and side state.
+
+### The floor study
+
+`invarro floor-study` runs both rules at every point of the refined grids of inv_1 (120 points)
+and dfrtp_4 (88 points) for each fraction asked for, with 200 samples of inv_1 and 50 of dfrtp_4
+seeded for characterisation. The run below was made at commit 0284e8f on 2026-12-20 with
+`--fractions 0.03,0.05,0.1 --jobs 6` on cores 0 to 5, while cores 6 and 7 ran builds and tests. Each point gives
+four entries for inv_1 and six for dfrtp_4.
+
+| cell | fraction | points above 10 ps | failing entries | failing above 10 ps | largest ratio above 10 ps | analysis a sample point |
+|---|---|---|---|---|---|---|
+| inv_1 | 0.03 | 16 | 73 of 480 | 0 | 0.030 | 13.1 ms |
+| inv_1 | 0.05 | 38 | 73 of 480 | 0 | 0.091 | 11.5 ms |
+| inv_1 | 0.1 | 66 | 94 of 480 | 27 | 0.286 | 9.0 ms |
+| dfrtp_4 | 0.03 | 8 | 32 of 528 | 0 | 0.034 | 658 ms |
+| dfrtp_4 | 0.05 | 16 | 32 of 528 | 0 | 0.055 | 518 ms |
+| dfrtp_4 | 0.1 | 32 | 33 of 528 | 1 | 0.122 | 467 ms |
+
+Every entry that fails at 0.03 and 0.05 sits at a point whose step stays at 10 ps, where no
+fraction changes anything. There a rerun at 5 ps moves fast transitions by far more than their
+sigma. The largest floor ratio of the study is 3.81, for inv_1's rise_transition at (0.122474 ns,
+0.00133517 pF), whose sigma is 0.104 ps and which moves by 0.40 ps. dfrtp_4's largest is 0.201, its
+CLK to Q rise_transition at (0.122474 ns, 0.0005 pF). These edges span three or four solver points
+at 10 ps, and their transition moves little under mismatch. The largest centre ratio at 10 ps is
+0.392 (inv_1's rise_transition at (0.122474 ns, 0.0005 pF)), and at every CLK to Q point of
+dfrtp_4 at 10 ps the centre falls on the nominal value. No fraction therefore passes at every
+point. We take the largest fraction at which every entry whose step the fraction raises above
+10 ps passes both rules, which is 0.05. Its largest ratios there are 0.091 (inv_1's fall_transition
+at (1.0753715 ns, 0.0678883 pF), centre rule) and 0.055 (dfrtp_4's clear, CLK=1, cell_fall at
+(0.0531329 ns, 0.551157 pF), centre rule). At 0.1, 27 entries of inv_1 and one of dfrtp_4 fail where
+the fraction acts. The points at 10 ps stand on `signoff/pending` as `invarro:miss:sample-floor-nominal-step`,
+and a sigma table cannot pass its floor there until the nominal and the sample decks both take a
+finer step at fast edges.
+
+`tests/sample_floor.rs` runs both rules at the chosen fraction at the four corners of each grid,
+the study's worst point overall and its worst point above 10 ps, and the point with the fastest
+output edge (inv_1 and dfrtp_4 both at (0.01 ns, 0.0005 pF)). It fails when an entry above 10 ps
+fails either rule or when the centre rule fails at the fastest point, and it holds the listed miss
+true: while the row stands, some entry at 10 ps must fail. In its run on 2026-12-20 (2 workers on
+cores 6 and 7) it took 99 s and gave the study's ratios at the same points.
+
 ## How a sample transient ends
 
 A point whose `Tran` carries a stop condition (`until`) ends a few solver points after its last
@@ -103,13 +166,16 @@ because `setseed` reads a C int.
 A cell list states the largest sample count of each purpose in a `[samples]` table, and reading the
 list fails when a count would run past its range. `cells/sample.toml` holds the CI counts of the
 architecture (characterisation 200, fresh check 200, ring 300, path 200), and a test reads every cell list
-under `cells/` and `tests/cases/` and checks each against the ranges. The counts are not used by a
-run yet. The sigma tables will read them.
+under `cells/` and `tests/cases/` and checks each against the ranges. A `[samples.sigma]` table
+gives a cell fewer sigma samples than `characterisation`, never fewer than 50, and only to a cell
+of the list. `cells/sample.toml` gives dfrtp_4 50, which is what fits CI (`doc/budget.md`), and
+inv_1 takes 200. The sigma tables will read these counts.
 
-## Solver settings of the sample deck
+## Tolerances of the sample deck
 
-The sample deck runs with the nominal deck's settings, `reltol=1e-4`, `trtol=1` and a largest step
-of 10 ps. The solver floor at inv_1 (`src/variation/floor.rs`) takes the larger of two changes with no
+The sample deck keeps the nominal deck's `reltol=1e-4` and `trtol=1`. They were chosen on the
+nominal timeline at a fixed step, before the sample decks had their own timeline and step. The
+solver floor at inv_1 (`src/variation/floor.rs`) takes the larger of two changes with no
 physical effect, a rerun of the zero-mismatch deck at half the step and that deck's offset from the
 nominal deck, and holds it below a tenth of the sigma of 200 samples at the same point. At these
 settings the largest ratio is 0.019, at the fall transition of the slow point (1.5 ns, 0.0005 pF),
