@@ -116,30 +116,18 @@ fn floor_study(cell_list: PathBuf, fractions: &[f64], samples: &[String], baseli
         let (cell, count) = pair.split_once('=').with_context(|| format!("`{pair}` is no CELL=COUNT"))?;
         counts.push((cell.to_string(), count.parse::<usize>().with_context(|| format!("`{pair}` has no count"))?));
     }
-    let options = invarro::characterise::Options {
-        cell_list,
-        root: std::env::current_dir()?,
-        pdk_root: pdk_root(),
-        exe: std::env::current_exe()?,
-        jobs,
-        cache,
-        out: Some(out.join("nominal")),
-    };
+    let options = run_options(cell_list, jobs, cache, Some(out.join("nominal")))?;
     let summary = invarro::variation::sample_floor::study(&options, fractions, &counts, baseline, out)?;
     println!("{summary}");
     Ok(())
 }
 
+fn run_options(cell_list: PathBuf, jobs: usize, cache: PathBuf, out: Option<PathBuf>) -> anyhow::Result<invarro::characterise::Options> {
+    Ok(invarro::characterise::Options { cell_list, root: std::env::current_dir()?, pdk_root: pdk_root(), exe: std::env::current_exe()?, jobs, cache, out })
+}
+
 fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Result<ExitCode> {
-    let options = invarro::characterise::Options {
-        cell_list,
-        root: std::env::current_dir()?,
-        pdk_root: pdk_root(),
-        exe: std::env::current_exe()?,
-        jobs,
-        cache,
-        out: None,
-    };
+    let options = run_options(cell_list, jobs, cache, None)?;
     let outcome = invarro::characterise::run(&options)?;
     eprintln!(
         "wrote {} (sha256 {}, {} transients, {} jobs simulated, {} from the cache); report {}",

@@ -49,9 +49,11 @@ pub struct Tran {
 /// last threshold at t = 0, so the condition is armed only from `armed`.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Until {
+    /// Seconds.
     pub armed: f64,
     pub node: String,
     pub edge: Edge,
+    /// Volts.
     pub level: f64,
 }
 
