@@ -1,33 +1,34 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-94ddb02 with a copy of `shared/` beside it, started as
+03d2d56 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on 2026-12-20 on the 8-core development machine, with cores 2 to 7 idle. Cargo fetched every
-crate into the empty HOME, so the first phase holds the build (2 min 45 s of compiling) as well as
+crate into the empty HOME, so the first phase holds the build (3 min 20 s of compiling) as well as
 the tests.
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built, `cargo test --release --locked` | 807 s | 807 s |
-| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 809 s | 2 s |
-| `signoff run signoff/sample.toml` | 819 s | 10 s |
+| crates fetched and built, `cargo test --release --locked` | 990 s | 990 s |
+| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 993 s | 3 s |
+| `signoff run signoff/sample.toml` | 1005 s | 12 s |
 
-The whole run took 819 s, so 46.4 of the 60 minutes are left (a margin of 77 percent). The test
-binaries that take longest are `tests/second_computations.rs` (257 s), `tests/constraint_limits.rs`
-(102 s), `tests/new_cell_constraints.rs` (80 s, one search of each constraint type of the five new
-cells with storage at the middle of its grid), `tests/characterise.rs` (69 s) and
-`tests/new_cell_timing.rs` (58 s, the new cells' timing at the corners of their grids, and their
-capacitance and leakage decks). The two new-cell binaries, the Liberty group tests and the
-histogram tests are new since the run of cbf6a47 (749 s), and `plotters` joined the build. The
-sample library is byte-identical to the one of f65e2ee (SHA-256 3cc351f4...10f7).
+The whole run took 1005 s, so 43.2 of the 60 minutes are left (a margin of 72 percent). The test
+binaries that take longest are `tests/sample_floor.rs` (340 s, of which the nominal run of the
+sample list, which now fills the cache before `tests/second_computations.rs` does, is about
+240 s, and the floor of the sample decks at six points of each cell about 100 s),
+`tests/characterise.rs` (92 s), `tests/constraint_limits.rs` (87 s),
+`tests/new_cell_constraints.rs` (83 s) and `tests/new_cell_timing.rs` (65 s).
+`tests/second_computations.rs` took 22 s, against 257 s when it ran the nominal sample first. The
+sample library changed with cubic crossings (SHA-256 0c99b04b...a7e, `doc/characterisation.md`),
+and signoff passed it.
+
+The previous recorded run, of 94ddb02, took 819 s with 2 min 45 s of compiling; there
+`tests/second_computations.rs` took 257 s, `tests/constraint_limits.rs` 102 s and
+`tests/characterise.rs` 69 s.
 
 The release library (`doc/release.md`) is built outside CI. Its run took 9 min 56 s on 8 cores,
 build and signoff included, for 14,426 transients in 431 jobs.
-
-The previous recorded run, of cbf6a47, took 749 s with 133 s of compiling; there
-`tests/second_computations.rs` took 283 s, `tests/constraint_limits.rs` 119 s and
-`tests/characterise.rs` 101 s.
 
 ## Analysis time per point
 
@@ -89,11 +90,10 @@ not as a run:
 | dfrtp_4 sigma | 200 | 88 | 7532 s | 3766 s |
 
 Before the change, dfrtp_4 at 50 samples would have cost 50 x (0.082 + 88 x 0.737) s = 3245 s on
-one core, 1622 s on two. CI took 819 s in the run recorded above, and the floor
-test of the sample decks adds about 100 s (`tests/sample_floor.rs`, 99 s on 2 cores). With 15
-minutes held for the ring and path benches, which are not measured yet, 60 minutes leave about
-1600 s for the sigma tables and the fresh check. inv_1 at 200 samples and dfrtp_4 at 50 take
-1033 s of it, and dfrtp_4 at 100 alone would take 1883 s. `cells/sample.toml` therefore sets 200
+one core, 1622 s on two. CI took 1005 s in the run recorded above, the floor
+test of the sample decks included. With 15 minutes held for the ring and path benches, which are
+not measured yet, 60 minutes leave 1695 s for the sigma tables and the fresh check. inv_1 at 200
+samples and dfrtp_4 at 50 take 1033 s of it, and dfrtp_4 at 100 alone would take 1883 s. `cells/sample.toml` therefore sets 200
 samples for inv_1 (the list's `characterisation` count) and 50 for dfrtp_4 (`[samples.sigma]`).
-The fresh check of the next step must fit in the 570 s or so that remain. A sample that no longer
+The fresh check of the next step must fit in the 662 s that remain. A sample that no longer
 fits is cut by cells, not by points or by samples below 50.
