@@ -113,8 +113,6 @@ fn static_power(session: &mut Session, deck: &str, supply: &str, inputs: &[(Stri
     let text = format!("{body}{}
 .end
 ", nodesets.join("\n"));
-    let text = text.replace("\n", "
-");
     session.load(&text).context("the operating point deck did not load")?;
     let mut levels = Vec::new();
     for (source, node) in inputs {

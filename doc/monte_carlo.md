@@ -56,9 +56,9 @@ after its last measured output has passed its last threshold (next section).
 
 The largest step of a sample point is a fixed fraction of the fastest nominal output transition
 among the edges that it measures, never below the nominal deck's 10 ps and never above 100 ps
-(`measure::solver::largest_step`, with `FRACTION` 0.05). The error of the crossings grows with
-the square of step over transition, so slow points with large loads, which dominate the cost, can
-take steps several times the nominal one. Fast points keep the nominal settings exactly, so that
+(`measure::solver::largest_step`, with `FRACTION` 0.05). The solver's error in a crossing grows
+with step over transition, so slow points with large loads, which dominate the cost, can take
+steps several times the nominal one. Fast points keep the nominal settings exactly, so that
 the centre rule compares decks at equal settings there (finding 18 of the design review).
 
 Two rules judge the solver at each point, both in `measure::solver`. The floor rule reruns the
@@ -71,8 +71,8 @@ a tenth of sigma of the nominal run's value for the same arc and side state.
 `invarro floor-study` runs both rules at every point of the refined grids of inv_1 (120 points)
 and dfrtp_4 (88 points) for each fraction asked for, with 200 samples of inv_1 and 50 of dfrtp_4
 seeded for characterisation. The run below was made at commit 0284e8f on 2026-12-20 with
-`--fractions 0.03,0.05,0.1 --jobs 6` on cores 0 to 5, while cores 6 and 7 ran builds and tests. Each point gives
-four entries for inv_1 and six for dfrtp_4.
+`--fractions 0.03,0.05,0.1 --jobs 6` on cores 0 to 5, while cores 6 and 7 ran builds and tests.
+Each point gives four entries for inv_1 and six for dfrtp_4.
 
 | cell | fraction | points above 10 ps | failing entries | failing above 10 ps | largest ratio above 10 ps | analysis a sample point |
 |---|---|---|---|---|---|---|
@@ -89,14 +89,16 @@ sigma. The largest floor ratio of the study is 3.81, for inv_1's rise_transition
 0.00133517 pF), whose sigma is 0.104 ps and which moves by 0.40 ps. dfrtp_4's largest is 0.201, its
 CLK to Q rise_transition at (0.122474 ns, 0.0005 pF). These edges span three or four solver points
 at 10 ps, and their transition moves little under mismatch. The largest centre ratio at 10 ps is
-0.392 (inv_1's rise_transition at (0.122474 ns, 0.0005 pF)), and at every CLK to Q point of
-dfrtp_4 at 10 ps the centre falls on the nominal value. No fraction therefore passes at every
+0.392 (inv_1's rise_transition at (0.122474 ns, 0.0005 pF)). The two decks differ there only in when
+inv_1's second edge starts, which is earlier in the sample deck because the nominal deck's energy
+windows are longer. At every CLK to Q point of dfrtp_4 at 10 ps the centre falls on the
+nominal value. No fraction therefore passes at every
 point. We take the largest fraction at which every entry whose step the fraction raises above
 10 ps passes both rules, which is 0.05. Its largest ratios there are 0.091 (inv_1's fall_transition
 at (1.0753715 ns, 0.0678883 pF), centre rule) and 0.055 (dfrtp_4's clear, CLK=1, cell_fall at
-(0.0531329 ns, 0.551157 pF), centre rule). At 0.1, 27 entries of inv_1 and one of dfrtp_4 fail where
-the fraction acts. The points at 10 ps stand on `signoff/pending` as `invarro:miss:sample-floor-nominal-step`,
-and a sigma table cannot pass its floor there until the nominal and the sample decks both take a
+(0.0531329 ns, 0.551157 pF), centre rule). At 0.1, 27 entries of inv_1 and one of dfrtp_4 fail
+where the fraction acts. The points at 10 ps stand on `signoff/pending` as
+`invarro:miss:sample-floor-nominal-step`, and a sigma table cannot pass its floor there until the nominal and the sample decks both take a
 finer step at fast edges.
 
 `tests/sample_floor.rs` runs both rules at the chosen fraction at the four corners of each grid,
