@@ -296,6 +296,11 @@ impl<'a> Plan<'a> {
         self.setting.thresholds.ramp_time(slew_ns * NS, edge)
     }
 
+    /// Ramp time of the slower of a rising and a falling edge.
+    fn clock_time(&self, slew_ns: f64) -> f64 {
+        self.ramp_time(slew_ns, true).max(self.ramp_time(slew_ns, false))
+    }
+
     /// Share of a ramp's time before it crosses the input threshold.
     fn share(&self, level: bool) -> f64 {
         let thresholds = &self.setting.thresholds;
@@ -371,8 +376,10 @@ impl<'a> Plan<'a> {
         }
     }
 
-    fn finish(self, spec: &ConstraintSpec, checks: Vec<Check>, stop: Time, low: f64, high: f64) -> Search {
+    /// The search, whose transient ends 0.1 ns after `until`, the end of its last check.
+    fn finish(self, spec: &ConstraintSpec, checks: Vec<Check>, until: Time, low: f64, high: f64) -> Search {
         let setting = self.setting;
+        let stop = Time { at: until.at + 0.1 * NS, shift: until.shift };
         Search {
             name: spec.label(),
             sources: self.sources.into_values().collect(),
@@ -390,6 +397,11 @@ impl<'a> Plan<'a> {
     }
 }
 
+/// Bracket of a pulse width search, from a pulse that no cell passes to one that every cell does.
+fn pulse_bracket(related_time: f64) -> (f64, f64) {
+    (1e-3 * NS, 1.0 * NS + related_time)
+}
+
 fn edge_of(level: bool) -> Edge {
     if level { Edge::Rise } else { Edge::Fall }
 }
@@ -405,10 +417,16 @@ struct Window {
 impl Window {
     fn new(plan: &Plan, spec: &ConstraintSpec, related_ns: f64, constrained_ns: Option<f64>) -> Result<Window> {
         let constrained_ns = constrained_ns.with_context(|| format!("{} needs a constrained pin transition", spec.label()))?;
-        let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+        let related_time = plan.clock_time(related_ns);
         let constrained_time = plan.ramp_time(constrained_ns, spec.kind == ConstraintKind::Rise);
         let (low, high) = (-(0.5 * NS + related_time + constrained_time), 1.0 * NS + related_time + constrained_time);
         Ok(Window { constrained_ns, constrained_time, low, high })
+    }
+
+    /// Where the related edge crosses, so that every constrained edge of the bracket and the
+    /// related ramp itself start after `ready`.
+    fn anchor(&self, ready: f64, before: bool, related_time: f64) -> f64 {
+        ready + MARGIN + (self.reach(before) + self.constrained_time).max(related_time)
     }
 
     /// How far the constrained edge moves from the related one within the bracket.
@@ -464,14 +482,12 @@ fn plain_flop_search(
     let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), node(&ff.output_pin));
     let mut plan = Plan::new(description, setting);
     let rising = spec.kind == ConstraintKind::Rise;
-    let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+    let related_time = plan.clock_time(related_ns);
 
     match spec.check {
         CheckType::Setup | CheckType::Hold | CheckType::Recovery | CheckType::Removal => {
             let window = Window::new(&plan, spec, related_ns, constrained_ns)?;
-            let (constrained_ns, constrained_time, low, high) = (window.constrained_ns, window.constrained_time, window.low, window.high);
             let before = matches!(spec.check, CheckType::Setup | CheckType::Recovery);
-            let reach = window.reach(before);
 
             // state before the trial
             let prepared = match spec.check {
@@ -488,12 +504,12 @@ fn plain_flop_search(
                 }
                 CheckType::PulseWidth => unreachable!(),
             };
-            let anchor = prepared + MARGIN + (reach + constrained_time).max(related_time);
+            let anchor = window.anchor(prepared, before, related_time);
 
             // the related clock edge and the moving constrained edge
             plan.edge(clock, Time::fixed(anchor), related_ns, true);
             let shift = if before { -1.0 } else { 1.0 };
-            plan.edge(&spec.pin, Time::moving(anchor, shift), constrained_ns, rising);
+            plan.edge(&spec.pin, Time::moving(anchor, shift), window.constrained_ns, rising);
 
             let until = Time::fixed(anchor + related_time + settle);
             let check = match spec.check {
@@ -502,23 +518,22 @@ fn plain_flop_search(
                 CheckType::Recovery => Check::Capture { output, edge: Edge::Rise, clock: Time::fixed(anchor), until },
                 _ => Check::Quiet { output, level: false, from: Time::fixed(anchor - plan.share(true) * related_time), until },
             };
-            let stop = Time::fixed(until.at + 0.1 * NS);
-            Ok(plan.finish(spec, vec![check], stop, low, high))
+            Ok(plan.finish(spec, vec![check], until, window.low, window.high))
         }
         CheckType::PulseWidth => {
-            let (low, high) = (1e-3 * NS, 1.0 * NS + related_time);
+            let (low, high) = pulse_bracket(related_time);
             let pulsed = spec.pin.as_str();
-            let (checks, stop);
+            let (checks, until);
             if pulsed == clock && rising {
                 let end = plan.start(description, false);
                 let ready = plan.set(data, end + 0.2 * NS, true);
-                (checks, stop) = high_pulse(&mut plan, clock, data, &output, ready, related_ns, settle, true);
+                (checks, until) = high_pulse(&mut plan, clock, data, &output, ready, related_ns, settle, true);
             } else if pulsed == clock {
                 plan.initial(clock, true);
                 plan.initial(data, true);
                 let clear = ff.clear_pin.as_deref().context("a low clock pulse starts from a cleared flop")?;
                 let end = plan.set(clear, 0.1 * NS, true);
-                (checks, stop) = low_pulse(&mut plan, clock, data, &output, end, related_ns, settle, true);
+                (checks, until) = low_pulse(&mut plan, clock, data, &output, end, related_ns, settle, true);
             } else if Some(pulsed) == ff.clear_pin.as_deref() && !rising {
                 // a clear pulse from Q high, then a clock edge that captures 1
                 let end = plan.start(description, true);
@@ -528,16 +543,15 @@ fn plain_flop_search(
                 let next_start = Time::moving(release_end.at + settle, 1.0);
                 let next = Time::moving(next_start.at + plan.share(true) * plan.ramp_time(FAST_SLEW_NS, true), 1.0);
                 plan.edge(clock, next, FAST_SLEW_NS, true);
-                let until = Time::moving(next.at + settle, 1.0);
+                until = Time::moving(next.at + settle, 1.0);
                 checks = vec![
                     Check::Capture { output: output.clone(), edge: Edge::Fall, clock: Time::fixed(first), until: next_start },
                     Check::Capture { output, edge: Edge::Rise, clock: next, until },
                 ];
-                stop = Time::moving(until.at + 0.1 * NS, 1.0);
             } else {
                 bail!("no pulse width trial for {}", spec.label());
             }
-            Ok(plan.finish(spec, checks, stop, low, high))
+            Ok(plan.finish(spec, checks, until, low, high))
         }
     }
 }
@@ -546,7 +560,7 @@ fn plain_flop_search(
 /// and an edge that captures that.
 #[allow(clippy::too_many_arguments)]
 fn high_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64, related_ns: f64, settle: f64, first: bool) -> (Vec<Check>, Time) {
-    let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+    let related_time = plan.clock_time(related_ns);
     let start = ready + MARGIN + related_time;
     plan.edge(clock, Time::fixed(start), related_ns, true);
     let fall_end = plan.edge(clock, Time::moving(start, 1.0), related_ns, false);
@@ -560,14 +574,14 @@ fn high_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64
         Check::Capture { output: output.to_string(), edge: edge_of(first), clock: Time::fixed(start), until: next_start },
         Check::Capture { output: output.to_string(), edge: edge_of(!first), clock: next, until },
     ];
-    (checks, Time::moving(until.at + 0.1 * NS, 1.0))
+    (checks, until)
 }
 
 /// A low clock pulse from `ready`, with the clock high and D at `first`, whose closing edge
 /// captures it, then D at the other level and a full cycle that captures that.
 #[allow(clippy::too_many_arguments)]
 fn low_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64, related_ns: f64, settle: f64, first: bool) -> (Vec<Check>, Time) {
-    let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+    let related_time = plan.clock_time(related_ns);
     let start = ready + MARGIN + related_time;
     plan.edge(clock, Time::fixed(start), related_ns, false);
     let closing = Time::moving(start, 1.0);
@@ -583,7 +597,7 @@ fn low_pulse(plan: &mut Plan, clock: &str, data: &str, output: &str, ready: f64,
         Check::Capture { output: output.to_string(), edge: edge_of(first), clock: closing, until: next_fall_start },
         Check::Capture { output: output.to_string(), edge: edge_of(!first), clock: next, until },
     ];
-    (checks, Time::moving(until.at + 0.1 * NS, 1.0))
+    (checks, until)
 }
 
 /// Levels of the other pins that the next state reads under which it stores `data` as it is.
@@ -618,7 +632,7 @@ fn flop_search(
     let (clock, output) = (ff.clock_pin.as_str(), node(&ff.output_pin));
     let mut plan = Plan::new(description, setting);
     let rising = spec.kind == ConstraintKind::Rise;
-    let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+    let related_time = plan.clock_time(related_ns);
 
     match spec.check {
         CheckType::Setup | CheckType::Hold => {
@@ -630,7 +644,7 @@ fn flop_search(
             let passing = next_level(&next, &levels, &spec.pin, if before { rising } else { !rising }, q)?;
 
             let prepared = plan.load(&next, clock, &levels, q)?;
-            let anchor = prepared + MARGIN + (window.reach(before) + window.constrained_time).max(related_time);
+            let anchor = window.anchor(prepared, before, related_time);
             plan.edge(clock, Time::fixed(anchor), related_ns, true);
             let shift = if before { -1.0 } else { 1.0 };
             plan.edge(&spec.pin, Time::moving(anchor, shift), window.constrained_ns, rising);
@@ -640,11 +654,10 @@ fn flop_search(
                 true => Check::Quiet { output, level: q, from: Time::fixed(anchor - plan.share(true) * related_time), until },
                 false => Check::Capture { output, edge: edge_of(passing), clock: Time::fixed(anchor), until },
             };
-            let stop = Time::fixed(until.at + 0.1 * NS);
-            Ok(plan.finish(spec, vec![check], stop, window.low, window.high))
+            Ok(plan.finish(spec, vec![check], until, window.low, window.high))
         }
         CheckType::PulseWidth if spec.pin == clock => {
-            let (low, high) = (1e-3 * NS, 1.0 * NS + related_time);
+            let (low, high) = pulse_bracket(related_time);
             let first = !spec.level(&ff.output_pin)?;
             let path = ff
                 .paths
@@ -653,7 +666,7 @@ fn flop_search(
                 .with_context(|| format!("{} names no data path", spec.label()))?;
             let mut levels: BTreeMap<String, bool> = spec.state.iter().filter(|(pin, _)| *pin != ff.output_pin).cloned().collect();
             levels.insert(path.data.clone(), !first);
-            let (checks, stop) = match rising {
+            let (checks, until) = match rising {
                 true => {
                     let end = plan.load(&next, clock, &levels, !first)?;
                     let ready = plan.set(&path.data, end + 0.2 * NS, first);
@@ -667,7 +680,7 @@ fn flop_search(
                     low_pulse(&mut plan, clock, &path.data, &output, ready, related_ns, settle, first)
                 }
             };
-            Ok(plan.finish(spec, checks, stop, low, high))
+            Ok(plan.finish(spec, checks, until, low, high))
         }
         _ => bail!("no {} trial for {}", spec.label(), description.name),
     }
@@ -694,7 +707,7 @@ fn latch_search(
     }
     let mut plan = Plan::new(description, setting);
     let rising = spec.kind == ConstraintKind::Rise;
-    let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+    let related_time = plan.clock_time(related_ns);
 
     match spec.check {
         CheckType::Setup | CheckType::Hold if spec.pin == data => {
@@ -704,7 +717,7 @@ fn latch_search(
             // open from the start, so Q holds the old level
             plan.initial(gate, open);
             plan.initial(data, !rising);
-            let anchor = 0.1 * NS + MARGIN + (window.reach(before) + window.constrained_time).max(related_time);
+            let anchor = window.anchor(0.1 * NS, before, related_time);
             plan.edge(gate, Time::fixed(anchor), related_ns, !open);
             let data_cross = Time::moving(anchor, if before { -1.0 } else { 1.0 });
             plan.edge(data, data_cross, window.constrained_ns, rising);
@@ -718,11 +731,10 @@ fn latch_search(
                 true => Check::LatchSetup { output, edge: edge_of(stored(rising)?), data: data_cross, closing: Time::fixed(anchor), until },
                 false => Check::Quiet { output, level: stored(!rising)?, from: Time::fixed(anchor - plan.share(!open) * related_time), until },
             };
-            let stop = Time::fixed(until.at + 0.1 * NS);
-            Ok(plan.finish(spec, vec![check], stop, window.low, window.high))
+            Ok(plan.finish(spec, vec![check], until, window.low, window.high))
         }
         CheckType::PulseWidth if spec.pin == gate && rising == open => {
-            let (low, high) = (1e-3 * NS, 1.0 * NS + related_time);
+            let (low, high) = pulse_bracket(related_time);
 
             // closed on a stored 0 with D high, then an open pulse that passes D
             plan.initial(gate, open);
@@ -742,7 +754,7 @@ fn latch_search(
                 Check::Capture { output: output.clone(), edge: edge_of(stored(true)?), clock: Time::fixed(first), until: next_start },
                 Check::Capture { output, edge: edge_of(stored(false)?), clock: next, until },
             ];
-            Ok(plan.finish(spec, checks, Time::moving(until.at + 0.1 * NS, 1.0), low, high))
+            Ok(plan.finish(spec, checks, until, low, high))
         }
         _ => bail!("no {} trial for {}", spec.label(), description.name),
     }
@@ -764,7 +776,7 @@ fn gate_search(
     let (clock, output) = (gate.clock_pin.as_str(), node(&gate.output_pin));
     let mut plan = Plan::new(description, setting);
     let rising = spec.kind == ConstraintKind::Rise;
-    let related_time = plan.ramp_time(related_ns, true).max(plan.ramp_time(related_ns, false));
+    let related_time = plan.clock_time(related_ns);
     let fall_share = plan.share(false) * plan.ramp_time(related_ns, false);
 
     match spec.check {
@@ -783,7 +795,7 @@ fn gate_search(
             // the latch is open with the clock low, holding the old level
             levels.insert(spec.pin.clone(), !rising);
             plan.hold_levels(&levels);
-            let anchor = 0.1 * NS + MARGIN + (window.reach(before) + window.constrained_time).max(related_time);
+            let anchor = window.anchor(0.1 * NS, before, related_time);
             plan.edge(clock, Time::fixed(anchor), related_ns, true);
             plan.edge(&spec.pin, Time::moving(anchor, if before { -1.0 } else { 1.0 }), window.constrained_ns, rising);
 
@@ -799,11 +811,10 @@ fn gate_search(
                 ],
                 false => vec![Check::Quiet { output, level: false, from: Time::fixed(anchor - plan.share(true) * related_time), until }],
             };
-            let stop = Time::fixed(until.at + 0.1 * NS);
-            Ok(plan.finish(spec, checks, stop, window.low, window.high))
+            Ok(plan.finish(spec, checks, until, window.low, window.high))
         }
         CheckType::PulseWidth if spec.pin == clock && !rising => {
-            let (low, high) = (1e-3 * NS, 1.0 * NS + related_time);
+            let (low, high) = pulse_bracket(related_time);
             let names: Vec<String> = enable.names().into_iter().collect();
             let mut disabled = None;
             for levels in assignments(&names) {
@@ -833,7 +844,7 @@ fn gate_search(
                 Check::Capture { output: output.clone(), edge: Edge::Rise, clock: closing, until: fall_start },
                 Check::Capture { output, edge: Edge::Fall, clock: fall, until },
             ];
-            Ok(plan.finish(spec, checks, Time::moving(until.at + 0.1 * NS, 1.0), low, high))
+            Ok(plan.finish(spec, checks, until, low, high))
         }
         _ => bail!("no {} trial for {}", spec.label(), description.name),
     }
