@@ -397,32 +397,14 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
         }
         Kind::FlipFlop => {
             let ff = description.ff.as_ref().expect("checked when read");
-            let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), ff.output_pin.as_str());
-            line.set_initial(data, true);
-
-            // clear first, so the flop starts from a known state
-            let mut t = 0.1 * NS;
-            if let Some(clear) = &ff.clear_pin {
-                t = line.set(clear, t, true);
-            }
-            t += 1.0 * NS;
-
-            // Q rises, then falls, on rising clock edges
-            let (rise, fall) = (kinds_for(Edge::Rise), kinds_for(Edge::Fall));
-            let state = ff.clear_pin.as_ref().map(|pin| format!("{pin}=1")).unwrap_or_default();
-            t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, Target::Timing { timing: 0, delay: rise.0, transition: rise.1, state: state.clone() });
-            t = line.set(clock, t, false);
-            line.set(data, t + 0.05 * NS, false);
-            t += 1.0 * NS;
-            t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, Target::Timing { timing: 0, delay: fall.0, transition: fall.1, state });
+            let (clock, output) = (ff.clock_pin.as_str(), ff.output_pin.as_str());
+            let fall = kinds_for(Edge::Fall);
+            let mut t = clock_both_ways(ff, &mut line, slew_ns);
 
             // clear with the clock high and with it low, each from Q high
             if let Some(clear) = &ff.clear_pin {
                 let index = specs.iter().position(|s| s.timing_type.as_deref() == Some("clear")).expect("clear spec");
-                t = line.set(clock, t, false);
-                line.set(data, t + 0.05 * NS, true);
-                t += 1.0 * NS;
-                t = line.set(clock, t, true) + line.settle;
+                t = clock_in_one(ff, &mut line, t);
                 let target = Target::Timing { timing: index, delay: fall.0, transition: fall.1, state: format!("{clock}=1") };
                 t = line.switch(clear, t, slew_ns, false, output, Edge::Fall, target);
 
@@ -457,32 +439,16 @@ pub fn sample_stimulus(description: &Description, thresholds: &Thresholds, vdd: 
         }
         Kind::FlipFlop if description.ff.as_ref().is_some_and(|ff| ff.paths.is_empty()) => {
             let ff = description.ff.as_ref().expect("checked when read");
-            let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), ff.output_pin.as_str());
+            let (clock, output) = (ff.clock_pin.as_str(), ff.output_pin.as_str());
             if ff.clear_pin.is_some() != clear_clock.is_some() {
                 bail!("{}: the clear's clock state is given exactly when the flop has a clear", description.name);
             }
-            line.set_initial(data, true);
-            let mut t = 0.1 * NS;
-            if let Some(clear) = &ff.clear_pin {
-                t = line.set(clear, t, true);
-            }
-            t += 1.0 * NS;
-
-            // Q rises, then falls
-            let state = ff.clear_pin.as_ref().map(|pin| format!("{pin}=1")).unwrap_or_default();
-            t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, timing_target(0, Edge::Rise, &state));
-            t = line.set(clock, t, false);
-            line.set(data, t + 0.05 * NS, false);
-            t += 1.0 * NS;
-            t = line.switch(clock, t, slew_ns, true, output, Edge::Fall, timing_target(0, Edge::Fall, &state));
+            let mut t = clock_both_ways(ff, &mut line, slew_ns);
 
             // one rise of Q sets up the clear
             if let (Some(clear), Some(clock_high)) = (&ff.clear_pin, clear_clock) {
                 let index = timings(description).iter().position(|s| s.timing_type.as_deref() == Some("clear")).expect("clear spec");
-                t = line.set(clock, t, false);
-                line.set(data, t + 0.05 * NS, true);
-                t += 1.0 * NS;
-                t = line.set(clock, t, true) + line.settle;
+                t = clock_in_one(ff, &mut line, t);
                 if !clock_high {
                     t = line.set(clock, t, false) + 0.5 * NS;
                 }
@@ -527,6 +493,35 @@ pub fn clear_clock_level(clock: &str, nominal: &[(String, f64)]) -> Result<bool>
     }
     let (state, _) = super::refine::slowest(nominal)?;
     Ok(super::refine::state_levels(state)?[clock])
+}
+
+/// A plain flop from its clear (or from D high when it has none): Q rises, then falls, on
+/// rising clock edges. Returns the time by which the second edge has settled.
+fn clock_both_ways(ff: &FfDescription, line: &mut Timeline, slew_ns: f64) -> f64 {
+    let (clock, data, output) = (ff.clock_pin.as_str(), ff.data_pin.as_str(), ff.output_pin.as_str());
+    line.set_initial(data, true);
+
+    // clear first, so the flop starts from a known state
+    let mut t = 0.1 * NS;
+    if let Some(clear) = &ff.clear_pin {
+        t = line.set(clear, t, true);
+    }
+    t += 1.0 * NS;
+
+    let state = ff.clear_pin.as_ref().map(|pin| format!("{pin}=1")).unwrap_or_default();
+    t = line.switch(clock, t, slew_ns, true, output, Edge::Rise, timing_target(0, Edge::Rise, &state));
+    t = line.set(clock, t, false);
+    line.set(data, t + 0.05 * NS, false);
+    t += 1.0 * NS;
+    line.switch(clock, t, slew_ns, true, output, Edge::Fall, timing_target(0, Edge::Fall, &state))
+}
+
+/// Fast edges from `start` that clock a 1 into a plain flop and leave the clock high. Returns the
+/// time by which Q has settled.
+fn clock_in_one(ff: &FfDescription, line: &mut Timeline, start: f64) -> f64 {
+    let t = line.set(&ff.clock_pin, start, false);
+    line.set(&ff.data_pin, t + 0.05 * NS, true);
+    line.set(&ff.clock_pin, t + 1.0 * NS, true) + line.settle
 }
 
 fn timing_target(timing: usize, edge: Edge, state: &str) -> Target {
