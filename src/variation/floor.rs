@@ -10,11 +10,10 @@ use crate::jobs::{Job, Measure, Point, worker};
 use crate::kit::models::ModelSection;
 use crate::liberty::model::TableKind;
 use crate::measure::Edge;
+use crate::measure::solver::{LIMIT, centre_ratio, floor_ratio, passes};
 use crate::ngspice::session::Session;
 use crate::stats::sample::standard_deviation;
 
-/// Largest change over sigma that passes.
-pub const LIMIT: f64 = 0.1;
 
 pub const QUANTITIES: [TableKind; 4] = [TableKind::CellRise, TableKind::CellFall, TableKind::RiseTransition, TableKind::FallTransition];
 
@@ -143,7 +142,7 @@ pub fn judge(points: &[FloorPoint], observations: &[Observation]) -> Result<Floo
             }
             let change = (observation.at_half_step - observation.at_step).abs();
             let offset = (observation.at_step - observation.nominal).abs();
-            let ratio = change.max(offset) / sigma;
+            let ratio = floor_ratio(observation.at_step, observation.at_half_step, sigma)?.max(centre_ratio(observation.at_step, observation.nominal, sigma)?);
             entries.push(Entry {
                 point,
                 quantity,
@@ -153,7 +152,7 @@ pub fn judge(points: &[FloorPoint], observations: &[Observation]) -> Result<Floo
                 sigma,
                 samples: observation.samples.len(),
                 ratio,
-                pass: ratio < LIMIT,
+                pass: passes(ratio),
             });
         }
     }
