@@ -74,7 +74,7 @@ fn floor_of_the_sample_decks_at_the_chosen_fraction() {
         }
         // finding 18: the point with the fastest output edge keeps the nominal step and is judged
         let sample_points = prepared.sample_points(cell.name, FRACTION, &grid).unwrap();
-        let fastest_edge = |p: &invarro::characterise::sample::SamplePoint| p.quantities.iter().map(|(_, v)| v[1]).fold(f64::INFINITY, f64::min);
+        let fastest_edge = |p: &invarro::characterise::sample::SamplePoint| p.quantities.iter().map(|quantity| quantity.nominal[1]).fold(f64::INFINITY, f64::min);
         let fastest = sample_points.iter().min_by(|a, b| fastest_edge(a).total_cmp(&fastest_edge(b))).unwrap();
         assert_eq!(fastest.step, NOMINAL_STEP);
         let points = floor_points(&grid, &[cell.worst, cell.worst_above_nominal, (fastest.slew, fastest.load)]);

@@ -9,6 +9,17 @@ use crate::jobs::{Job, Measure};
 use crate::liberty::model::TableKind;
 use crate::measure::solver::largest_step;
 
+/// One delay and transition that a sample point measures.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Quantity {
+    pub target: Target,
+    pub kinds: [TableKind; 2],
+    /// The nominal run's delay and transition of the same arc and side state, in seconds.
+    pub nominal: [f64; 2],
+    /// Arc and side state, such as `CLK to Q (RESET_B=1)`.
+    pub arc: String,
+}
+
 /// One point of a cell's sample deck, set from the nominal run.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SamplePoint {
@@ -19,24 +30,8 @@ pub struct SamplePoint {
     pub clear_clock: Option<bool>,
     /// Largest step of the transient, in seconds.
     pub step: f64,
-    /// What each measure of the sample fills, with the nominal delay and transition of the same
-    /// arc and side state, in seconds.
-    pub quantities: Vec<(Target, [f64; 2])>,
-    /// Arc and side state of each measure, such as `CLK to Q (RESET_B=1)`.
-    pub arcs: Vec<String>,
-}
-
-impl SamplePoint {
-    /// Delay and transition kinds of each measure, in measure order.
-    pub fn kinds(&self) -> Vec<[TableKind; 2]> {
-        self.quantities
-            .iter()
-            .map(|(target, _)| match target {
-                Target::Timing { delay, transition, .. } => [*delay, *transition],
-                _ => unreachable!("sample points hold timing targets only"),
-            })
-            .collect()
-    }
+    /// What each measure of the sample fills, in measure order.
+    pub quantities: Vec<Quantity>,
 }
 
 impl CellRun {
@@ -93,17 +88,17 @@ impl Prepared {
                 }
                 None => None,
             };
-            let mut point = SamplePoint { slew, load, clear_clock, step: f64::NAN, quantities: Vec::new(), arcs: Vec::new() };
+            let mut point = SamplePoint { slew, load, clear_clock, step: f64::NAN, quantities: Vec::new() };
             let stimulus = cell.sample_stimulus(setting, &point).with_context(place)?;
             for (_, target) in &stimulus.measures {
                 let (_, values) = nominal.iter().find(|(t, _)| t == target).with_context(|| format!("{}: the nominal run has no {target:?}", place()))?;
-                point.quantities.push((target.clone(), *values));
-                let Target::Timing { timing, state, .. } = target else { bail!("{}: a sample measures timing only", place()) };
+                let Target::Timing { timing, delay, transition, state } = target else { bail!("{}: a sample measures timing only", place()) };
                 let spec = &cell.timings[*timing];
                 let state = if state.is_empty() { String::new() } else { format!(" ({state})") };
-                point.arcs.push(format!("{} to {}{state}", spec.related_pin, spec.pin));
+                let arc = format!("{} to {}{state}", spec.related_pin, spec.pin);
+                point.quantities.push(Quantity { target: target.clone(), kinds: [*delay, *transition], nominal: *values, arc });
             }
-            let transitions: Vec<f64> = point.quantities.iter().map(|(_, values)| values[1]).collect();
+            let transitions: Vec<f64> = point.quantities.iter().map(|quantity| quantity.nominal[1]).collect();
             point.step = largest_step(fraction, &transitions).with_context(place)?;
             sample_points.push(point);
         }
@@ -116,7 +111,7 @@ impl Prepared {
         let cell = self.cell(name)?;
         let setting = &self.setting;
         let has_clear = cell.timings.iter().any(|s| s.timing_type.as_deref() == Some("clear"));
-        let first = SamplePoint { slew: cell.grid.slews[0], load: cell.grid.loads[0], clear_clock: has_clear.then_some(true), step: f64::NAN, quantities: Vec::new(), arcs: Vec::new() };
+        let first = SamplePoint { slew: cell.grid.slews[0], load: cell.grid.loads[0], clear_clock: has_clear.then_some(true), step: f64::NAN, quantities: Vec::new() };
         let stimulus = cell.sample_stimulus(setting, &first)?;
         let mut saves: Vec<String> = cell.description.inputs().map(|p| stimulus::node(&p.name)).collect();
         saves.extend(cell.outputs.iter().map(|o| stimulus::node(o)));
@@ -131,7 +126,7 @@ impl Prepared {
         for point in points {
             let stimulus = cell.sample_stimulus(setting, point)?;
             let measures: Vec<&Target> = stimulus.measures.iter().map(|(_, t)| t).collect();
-            if measures.len() != point.quantities.len() || measures.iter().zip(&point.quantities).any(|(a, (b, _))| *a != b) {
+            if measures.len() != point.quantities.len() || measures.iter().zip(&point.quantities).any(|(target, quantity)| **target != quantity.target) {
                 bail!("{name} at {} ns, {} pF: the sample point does not match its transient", point.slew, point.load);
             }
             if stimulus.measures.iter().any(|(m, _)| !matches!(m, Measure::Edge { .. })) {

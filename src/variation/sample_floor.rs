@@ -63,18 +63,18 @@ pub fn judge(points: &[SamplePoint], centre: &JobResult, half_step: &JobResult, 
 
     let mut entries = Vec::new();
     for (index, point) in points.iter().enumerate() {
-        for (measure, (kinds, (_, nominal))) in point.kinds().into_iter().zip(&point.quantities).enumerate() {
+        for (measure, quantity) in point.quantities.iter().enumerate() {
             for slot in 0..2 {
                 let values: Vec<f64> = samples.iter().map(|result| result.points[index][measure][slot]).collect();
                 let mut entry = Entry {
                     slew: point.slew,
                     load: point.load,
-                    arc: point.arcs.get(measure).cloned().unwrap_or_default(),
-                    kind: kinds[slot],
+                    arc: quantity.arc.clone(),
+                    kind: quantity.kinds[slot],
                     step: point.step,
                     centre: centre.points[index][measure][slot],
                     half_step: half_step.points[index][measure][slot],
-                    nominal: nominal[slot],
+                    nominal: quantity.nominal[slot],
                     sigma: f64::NAN,
                     samples: values.len(),
                     floor_ratio: f64::NAN,
@@ -286,10 +286,12 @@ pub fn study(options: &Options, fractions: &[f64], samples: &[(String, usize)], 
 mod tests {
     use super::*;
     use crate::arcs::stimulus::Target;
+    use crate::characterise::sample::Quantity;
 
     fn point(slew: f64) -> SamplePoint {
         let target = Target::Timing { timing: 0, delay: TableKind::CellRise, transition: TableKind::RiseTransition, state: String::new() };
-        SamplePoint { slew, load: 0.01, clear_clock: None, step: 10e-12, quantities: vec![(target, [50e-12, 30e-12])], arcs: vec!["A to Y".into()] }
+        let quantity = Quantity { target, kinds: [TableKind::CellRise, TableKind::RiseTransition], nominal: [50e-12, 30e-12], arc: "A to Y".into() };
+        SamplePoint { slew, load: 0.01, clear_clock: None, step: 10e-12, quantities: vec![quantity] }
     }
 
     fn result(points: usize, delay: f64, transition: f64) -> JobResult {
