@@ -1,6 +1,6 @@
 mod common;
 
-use invarro::characterise::{self, Options, Prepared};
+use invarro::characterise::{Options, Prepared};
 use invarro::measure::solver::{FRACTION, NOMINAL_STEP, passes};
 use invarro::variation::sample_floor::{Entry, SampleFloor, measure};
 
@@ -27,12 +27,7 @@ fn listed(row: &str) -> bool {
 }
 
 fn nominal() -> (Options, Prepared) {
-    // the cache of `invarro characterise cells/sample.toml`, so that CI's run finds every job
-    let mut options = common::options("sample_floor");
-    options.cache = common::root().join("build/cache");
-    options.jobs = 2;
-    let mut prepared = characterise::prepare(&options).expect("the sample list prepares");
-    let outcome = characterise::run_prepared(&options, &mut prepared).expect("the nominal run");
+    let (options, prepared, outcome) = common::characterised_sample("sample_floor").expect("the nominal run");
     assert!(outcome.left_out.is_empty(), "{:?}", outcome.left_out);
     (options, prepared)
 }

@@ -6,7 +6,7 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use anyhow::{Context, Result, bail};
-use invarro::characterise::{self, Prepared, TrialDeck};
+use invarro::characterise::{Prepared, TrialDeck};
 use invarro::jobs::search::Check;
 use invarro::kit::liberty::{self, Group};
 use invarro::kit::models::ModelSection;
@@ -43,12 +43,7 @@ fn sample() -> &'static Sample {
 }
 
 fn characterise_sample() -> Result<Sample> {
-    // the cache that `invarro characterise cells/sample.toml` uses, so that CI's run finds every job
-    let mut options = common::options("second_computations");
-    options.cache = common::root().join("build/cache");
-    options.jobs = 2;
-    let mut prepared = characterise::prepare(&options)?;
-    let outcome = characterise::run_prepared(&options, &mut prepared)?;
+    let (_, prepared, outcome) = common::characterised_sample("second_computations")?;
     println!(
         "sample: {} transients, {} jobs simulated, {} from the cache, left out {:?}",
         outcome.transients, outcome.simulated_jobs, outcome.cached_jobs, outcome.left_out

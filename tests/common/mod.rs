@@ -2,7 +2,7 @@
 
 use std::path::PathBuf;
 
-use invarro::characterise::{Options, Prepared, prepare};
+use invarro::characterise::{Options, Outcome, Prepared, prepare, run_prepared};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -61,4 +61,15 @@ pub fn options(name: &str) -> Options {
 /// The moved cell list read and its netlists extracted, for tests that build their own decks.
 pub fn prepared(name: &str) -> Prepared {
     prepare(&options(name)).expect("the moved sample list prepares")
+}
+
+/// The sample list characterised on two workers, with the cache that `invarro characterise
+/// cells/sample.toml` uses, so that CI's own run finds every job.
+pub fn characterised_sample(name: &str) -> anyhow::Result<(Options, Prepared, Outcome)> {
+    let mut options = options(name);
+    options.cache = root().join("build/cache");
+    options.jobs = 2;
+    let mut prepared = prepare(&options)?;
+    let outcome = run_prepared(&options, &mut prepared)?;
+    Ok((options, prepared, outcome))
 }
