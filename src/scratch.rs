@@ -224,7 +224,7 @@ mod tests {
             "scratch::tests::dropped_folders_go_with_their_contents",
             "variation::draws::tests::scratch_library",
             "variation::global::tests::same_seed_same_copies_and_two_seeds_differ",
-            "variation::global::tests::sample_folders_go_with_their_samples",
+            "variation::global::tests::seed_folders_outlive_their_samples",
             "variation::report::tests::scratch_kit_report",
         ];
         let temporary = ScratchFolder::temporary("child-tmp").unwrap();

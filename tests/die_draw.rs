@@ -55,10 +55,11 @@ fn two_devices_share_one_die_draw() {
         assert!((read - drawn).abs() <= 1e-12 * drawn.abs(), "seed {seed}: ngspice read sw_polycd {read:e}, drawn {drawn:e}");
         polycd.push(drawn);
 
-        // the sample's copies go with it
-        assert_eq!(entries(), 1);
+        // the seed's copies stay for the next run that draws it
+        let copies = sample.folder().to_path_buf();
         drop(sample);
-        assert_eq!(entries(), 0);
+        assert_eq!(entries(), seed as usize);
+        assert_eq!(std::fs::read_dir(&copies).unwrap().count(), 4);
     }
 
     let n = first.len() as f64;

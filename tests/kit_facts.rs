@@ -82,7 +82,7 @@ fn die_level_draw_correlates_two_devices_and_mc_does_not() {
 }
 
 #[test]
-fn die_samples_leave_no_copies() {
+fn die_samples_keep_one_folder_a_seed() {
     let mut session = session();
     let good = options(0, "die");
     let mut unparsed = options(0, "die_unparsed");
@@ -91,14 +91,19 @@ fn die_samples_leave_no_copies() {
         let _ = std::fs::remove_dir_all(&options.work);
     }
 
+    // the copies stay for the next run of the same seeds, four files a seed
     let draw = pair_draw(&mut session, &good, PairModels::Die { mismatch: false }, 4).unwrap();
     assert_eq!(draw.outcome.as_ref().map(Vec::len), Ok(4));
-    assert_eq!(std::fs::read_dir(good.work.join("die")).unwrap().count(), 0);
+    let folders: Vec<std::path::PathBuf> = std::fs::read_dir(good.work.join("die")).unwrap().map(|entry| entry.unwrap().path()).collect();
+    assert_eq!(folders.len(), 4);
+    for folder in &folders {
+        assert!(folder.file_name().unwrap().to_str().unwrap().starts_with("seed"), "{}", folder.display());
+        assert_eq!(std::fs::read_dir(folder).unwrap().count(), 4);
+    }
 
     let draw = pair_draw(&mut session, &unparsed, PairModels::Die { mismatch: false }, 4).unwrap();
     let error = draw.outcome.unwrap_err();
     assert!(error.contains("is not a valid resistor instance line"), "{error}");
-    assert_eq!(std::fs::read_dir(unparsed.work.join("die")).unwrap().count(), 0);
 }
 
 #[test]

@@ -2,10 +2,11 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, anyhow, bail};
+use sha2::{Digest, Sha256};
 
 use crate::deck::include_target;
 use crate::kit::models::ModelSection;
-use crate::scratch::ScratchFolder;
+use crate::scratch::write_whole;
 use crate::variation::draws::{Assignment, Statement, evaluate, items, keyword, parameter_assignments, resolve, statements};
 use crate::stats::random::Random;
 
@@ -43,14 +44,14 @@ pub struct ProcessParameter {
 }
 
 /// The drawn values of one sample and the model text that loads them. The text includes copies
-/// in a folder of the sample's own, which is removed when the sample is dropped, so a deck with
-/// this text loads only while the sample lives.
+/// in the seed's folder, which is kept when the sample is dropped, because another sample or
+/// another run may load the same copies.
 #[derive(Debug)]
 pub struct DieSample {
     pub seed: u64,
     pub values: Vec<(String, f64)>,
     pub models: String,
-    copies: ScratchFolder,
+    copies: PathBuf,
 }
 
 #[derive(Debug, Clone)]
@@ -169,18 +170,22 @@ impl DieDraw {
             .ok_or_else(|| anyhow!("section {SECTION} of {} draws no process parameter {name}", self.library.display()))
     }
 
-    /// Writes the copies into a folder of the sample's own inside `folder` and returns the model
-    /// text that a deck inlines: the section's own .param lines with MC_PR_SWITCH at 0 (the
+    /// Writes the copies into `seed{seed}-DIGEST` inside `folder`, where they are left, and returns the
+    /// model text that a deck inlines: the section's own .param lines with MC_PR_SWITCH at 0 (the
     /// draws are literal values now) and MC_MM_SWITCH at 1 when `mismatch`, else 0, then the
     /// section's includes in their order, each file with process draws replaced by its copy.
     /// With `special_nfet`, the special_nfet_01v8 model and mismatch files that section tt
     /// includes follow.
     pub fn sample(&self, seed: u64, folder: &Path, mismatch: bool, special_nfet: bool) -> Result<DieSample> {
         let values = self.values(seed)?;
-        let copies = ScratchFolder::inside(folder, &format!("seed{seed}"))?;
+        let special_nfet_files = if special_nfet {
+            self.special_nfet.as_ref().map_err(|reason| anyhow!("{reason}"))?.as_slice()
+        } else {
+            &[]
+        };
 
         // copies
-        let mut written = BTreeMap::new();
+        let mut texts = Vec::new();
         for (index, file) in self.files.iter().enumerate() {
             let Some(text) = &file.text else { continue };
             let mut lines: Vec<String> = text.split('\n').map(str::to_string).collect();
@@ -196,12 +201,33 @@ impl DieDraw {
                 }
             }
             let stem = file.path.file_stem().and_then(|stem| stem.to_str()).unwrap_or("models");
-            let copy = copies.join(format!("{stem}.seed{seed}.spice"));
+            texts.push((index, format!("{stem}.seed{seed}.spice"), lines.join("\n")));
+        }
+
+        // The seed's folder is kept in the caller's folder (build/kit_report/die for the kit
+        // report) rather than the system's temporary folder, so it lasts as long as the cache
+        // that keys on the copies' paths and contents. It is never removed here, because every
+        // run that draws the seed loads the same paths, and one run's cleanup would pull the
+        // copies out from under another run's parse. The name carries a digest of the copies, so
+        // a run of another kit or build never overwrites the copies that a run is loading.
+        let mut digest = Sha256::new();
+        for (_, name, text) in &texts {
+            digest.update(name.as_bytes());
+            digest.update((text.len() as u64).to_le_bytes());
+            digest.update(text.as_bytes());
+        }
+        let digest = crate::kit::models::hex(&digest.finalize());
+        let copies = folder.join(format!("seed{seed}-{}", &digest[..12]));
+        std::fs::create_dir_all(&copies).with_context(|| format!("cannot create {}", copies.display()))?;
+        let copies = copies.canonicalize().with_context(|| format!("cannot resolve {}", copies.display()))?;
+        let mut written = BTreeMap::new();
+        for (index, name, text) in &texts {
+            let copy = copies.join(name);
             if written.values().any(|earlier| earlier == &copy) {
-                bail!("two files of section {SECTION} with process draws are named {stem}, and their copies would collide");
+                bail!("two files of section {SECTION} with process draws are named {name}, and their copies would collide");
             }
-            std::fs::write(&copy, lines.join("\n")).with_context(|| format!("cannot write {}", copy.display()))?;
-            written.insert(index, copy);
+            write_copy(&copy, text)?;
+            written.insert(*index, copy);
         }
 
         // model text
@@ -224,11 +250,8 @@ impl DieDraw {
             models.push_str(&text);
             models.push('\n');
         }
-        if special_nfet {
-            let files = self.special_nfet.as_ref().map_err(|reason| anyhow!("{reason}"))?;
-            for path in files {
-                models.push_str(&format!(".include \"{}\"\n", path.display()));
-            }
+        for path in special_nfet_files {
+            models.push_str(&format!(".include \"{}\"\n", path.display()));
         }
         Ok(DieSample { seed, values, models, copies })
     }
@@ -365,6 +388,16 @@ impl Reading {
         }
         self.statements.push((source, statements));
         Ok(draws)
+    }
+}
+
+/// Writes a copy unless the same bytes are already in place. A leftover that differs, garbled or
+/// from another draw, is replaced whole through a rename, so a run that is reading it meanwhile
+/// finds one whole file or the other.
+fn write_copy(path: &Path, text: &str) -> Result<()> {
+    match std::fs::read(path) {
+        Ok(found) if found == text.as_bytes() => Ok(()),
+        _ => write_whole(path, text),
     }
 }
 
@@ -561,6 +594,7 @@ pub fn special_nfet_files(library: &Path) -> Result<Vec<PathBuf>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::scratch::ScratchFolder;
 
     fn kit() -> PathBuf {
         let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
@@ -735,59 +769,134 @@ mod tests {
         assert_eq!(files[files.len() - 2..], expected[..]);
     }
 
+    /// Every file in a folder with its bytes, by name.
+    fn contents(folder: &Path) -> Vec<(String, Vec<u8>)> {
+        let mut found: Vec<(String, Vec<u8>)> = std::fs::read_dir(folder)
+            .unwrap()
+            .map(|entry| {
+                let path = entry.unwrap().path();
+                (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read(&path).unwrap())
+            })
+            .collect();
+        found.sort();
+        found
+    }
+
     #[test]
     fn same_seed_same_copies_and_two_seeds_differ() {
         let draw = DieDraw::read(&library()).unwrap();
         let (first, second) = (scratch("same-a"), scratch("same-b"));
-        let contents = |models: &str| -> Vec<String> {
-            included(models).iter().map(|file| std::fs::read_to_string(file).unwrap()).collect()
-        };
+        let die = first.join("die");
+        std::fs::create_dir(&die).unwrap();
+        std::os::unix::fs::symlink(&die, second.join("die")).unwrap();
 
-        let one = draw.sample(7, &first, false, false).unwrap();
-        let again = draw.sample(7, &first, false, false).unwrap();
+        // two parents that name one die folder give one deck text
+        let one = draw.sample(7, &die, false, false).unwrap();
+        let again = draw.sample(7, &second.join("die"), false, false).unwrap();
+        assert_eq!(one.models, again.models);
         assert_eq!(one.values, again.values);
-        assert_eq!(contents(&one.models), contents(&again.models));
-        assert_ne!(one.folder(), again.folder());
-        let elsewhere = draw.sample(7, &second, false, false).unwrap();
-        assert_eq!(one.values, elsewhere.values);
-        assert_eq!(contents(&one.models), contents(&elsewhere.models));
+        assert_eq!(one.folder(), again.folder());
+        assert!(one.folder().starts_with(first.path()), "{}", one.folder().display());
 
-        let other = draw.sample(8, &first, false, false).unwrap();
+        // a folder elsewhere holds the same bytes
+        let elsewhere = draw.sample(7, &second.join("other"), false, false).unwrap();
+        assert_ne!(one.models, elsewhere.models);
+        assert_eq!(contents(one.folder()), contents(elsewhere.folder()));
+
+        let other = draw.sample(8, &die, false, false).unwrap();
         assert_ne!(one.models, other.models);
         let differing = one.values.iter().zip(&other.values).filter(|(a, b)| a.1 != b.1).count();
         let drawn = draw.parameters().iter().filter(|parameter| parameter.sigma > 0.0).count();
         assert_eq!(differing, drawn);
-        assert_ne!(contents(&one.models), contents(&other.models));
+        let bytes = |folder: &Path| contents(folder).into_iter().map(|(_, text)| text).collect::<Vec<_>>();
+        assert_ne!(bytes(one.folder()), bytes(other.folder()));
     }
 
     #[test]
-    fn sample_folders_go_with_their_samples() {
+    fn seed_folders_outlive_their_samples() {
         let draw = DieDraw::read(&library()).unwrap();
         let dir = scratch("folders");
         let count = |folder: &Path| std::fs::read_dir(folder).unwrap().count();
 
-        // one folder a live sample, four copies in each
+        // one folder a seed, four copies in each, kept after the samples go
         let samples: Vec<DieSample> = (0..3).chain([1]).map(|seed| draw.sample(seed, &dir, false, false).unwrap()).collect();
-        assert_eq!(count(&dir), 4);
+        let kept: Vec<(PathBuf, Vec<(String, Vec<u8>)>)> =
+            samples.iter().map(|sample| (sample.folder().to_path_buf(), contents(sample.folder()))).collect();
+        let size: u64 = kept[0].1.iter().map(|(_, text)| text.len() as u64).sum();
+        println!("one seed's folder holds {} copies, {size} bytes", kept[0].1.len());
+        assert_eq!(count(&dir), 3);
         for sample in &samples {
             assert!(sample.folder().starts_with(dir.path()), "{}", sample.folder().display());
             assert_eq!(count(sample.folder()), 4);
             assert!(included(&sample.models).iter().all(|file| file.is_file()));
         }
-        let folders: Vec<PathBuf> = samples.iter().map(|sample| sample.folder().to_path_buf()).collect();
         drop(samples);
-        assert_eq!(count(&dir), 0);
-        assert!(folders.iter().all(|folder| !folder.exists()));
+        for (folder, files) in &kept {
+            assert_eq!(&contents(folder), files, "{}", folder.display());
+        }
 
-        // a sample that fails after writing its copies leaves none
+        // a sample that cannot load special_nfet_01v8 writes nothing
         let plain = DieDraw::read(&scratch_library(&dir, &kit_parameters(), false)).unwrap();
         let out = dir.join("out");
         assert!(plain.sample(5, &out, false, true).is_err());
-        assert_eq!(count(&out), 0);
-        let kept = plain.sample(5, &out, false, false).unwrap();
-        assert_eq!(count(&out), 1);
-        drop(kept);
-        assert_eq!(count(&out), 0);
+        assert!(!out.exists());
+        let five = plain.sample(5, &out, false, false).unwrap();
+        assert!(five.folder().file_name().unwrap().to_str().unwrap().starts_with("seed5-"));
+        assert_eq!(count(five.folder()), 4);
+    }
+
+    #[test]
+    fn garbled_or_older_copies_are_rewritten() {
+        let draw = DieDraw::read(&library()).unwrap();
+        let dir = scratch("garbled-copies");
+        let sample = draw.sample(3, &dir, false, false).unwrap();
+        let expected = contents(sample.folder());
+        assert_eq!(included(&sample.models).iter().filter(|file| file.starts_with(sample.folder())).count(), 4);
+
+        // a copy cut short, and another holding seed 4's values
+        let cut = &expected.iter().find(|(name, _)| name.starts_with("critical.")).unwrap().1;
+        std::fs::write(sample.folder().join("critical.seed3.spice"), &cut[..cut.len() / 2]).unwrap();
+        let older = draw.sample(4, &dir, false, false).unwrap();
+        std::fs::copy(older.folder().join("parameters_fet_tt.seed4.spice"), sample.folder().join("parameters_fet_tt.seed3.spice")).unwrap();
+        assert_ne!(contents(sample.folder()), expected);
+
+        let again = draw.sample(3, &dir, false, false).unwrap();
+        assert_eq!(again.models, sample.models);
+        assert_eq!(contents(again.folder()), expected);
+    }
+
+    #[test]
+    fn two_threads_drawing_one_seed_end_with_whole_copies() {
+        let draw = DieDraw::read(&library()).unwrap();
+        let dir = scratch("threads");
+        let reference = draw.sample(9, &dir.join("reference"), false, false).unwrap();
+        let expected = contents(reference.folder());
+        let shared = dir.join("shared");
+        let folder = shared.join(reference.folder().file_name().unwrap());
+
+        // each round starts from garbled copies, so that both threads write
+        for round in 0..20 {
+            if folder.exists() {
+                for (name, _) in &expected {
+                    std::fs::write(folder.join(name), format!("round {round}")).unwrap();
+                }
+            }
+            let barrier = std::sync::Barrier::new(2);
+            let models: Vec<String> = std::thread::scope(|scope| {
+                let runs: Vec<_> = (0..2)
+                    .map(|_| {
+                        let (draw, shared, barrier) = (&draw, &shared, &barrier);
+                        scope.spawn(move || {
+                            barrier.wait();
+                            draw.sample(9, shared, false, false).unwrap().models
+                        })
+                    })
+                    .collect();
+                runs.into_iter().map(|run| run.join().unwrap()).collect()
+            });
+            assert_eq!(models[0], models[1], "round {round}");
+            assert_eq!(contents(&folder), expected, "round {round}");
+        }
     }
 
     #[test]
@@ -803,6 +912,9 @@ mod tests {
             let copy = |name: &str| files.iter().find(|file| file.to_string_lossy().contains(name)).unwrap().clone();
             polycd.push(written(&copy("parameters_fet_tt.seed"), "sw_polycd"));
             threshold.push(written(&copy("critical.seed"), "lvn_threshold"));
+
+            // the test's own copies, read once
+            std::fs::remove_dir_all(sample.folder()).unwrap();
         }
 
         let n = count as f64;
