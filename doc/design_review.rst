@@ -341,10 +341,14 @@ code or by the run named beside it, and each is fixed in the product.
        temporary folder.
      - minor
      - One scratch guard (``scratch::ScratchFolder``) removes its folder when dropped, also while
-       a failing test unwinds. Each die-level sample owns its folder until its deck is loaded.
+       a failing test unwinds. Die-level copies are now kept on purpose, one folder a seed named
+       by the seed and a digest of the copies (24 KiB each) in the caller's build folder, so
+       that a die-draw deck's text is the same in every run and its results come from the cache.
      - ``scratch::tests::a_test_run_leaves_no_folder_behind`` (ten scratch-making tests, one that
        fails on purpose, in a child with its own temporary folder, which stays empty);
-       ``tests/kit_facts.rs`` (``die_samples_leave_no_copies``).
+       ``tests/kit_facts.rs`` (``die_samples_keep_one_folder_a_seed``); ``variation::global``
+       unit tests (the same seed from two folders gives the same text, a garbled or older copy
+       is rewritten, two threads drawing one seed end with whole copies).
    * - 8
      - serde_json without its ``float_roundtrip`` feature reads some numbers one unit in the last
        place off (0.9421327650386379 comes back as 0.942132765038638), so results from the
@@ -353,10 +357,10 @@ code or by the run named beside it, and each is fixed in the product.
        writer's ten digits, and with the feature on, one entry of dfrtp_4's removal table moved
        from 0.4016601562 to 0.4016601563 in the CI run of fef8717.
      - minor
-     - Not fixed here, because this repair must leave the sample library byte-identical. The
-       feature is the fix, and a change that may alter the library can take it.
-     - ``jobs::cache`` unit test (``cached_values_come_back_bit_for_bit``), a listed miss,
-       ``invarro:miss:json-float-roundtrip``.
+     - The feature is on since the step refinement of the sigma samples, which changes the
+       library anyway, with the cache schema raised to 4 so that no result read the old way is
+       reused.
+     - ``jobs::cache`` unit test (``cached_values_come_back_bit_for_bit``).
    * - 9
      - ``Session::new`` moves the whole process into a scratch folder while ngspice starts, and
        removes the folder after. A child test process started from another thread in that moment

@@ -63,6 +63,31 @@ enum Command {
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
     },
+    /// Measure how the floor and centre ratios of chosen sample points fall as their largest step is halved
+    ConvergenceStudy {
+        #[arg(long, default_value = "cells/sample.toml")]
+        cell_list: PathBuf,
+        /// Points as CELL=SLEW:LOAD, in ns and pF
+        #[arg(
+            long,
+            value_delimiter = ',',
+            default_value = "sky130_fd_sc_hd__inv_1=0.122474:0.00133517,sky130_fd_sc_hd__inv_1=0.01:0.0005,sky130_fd_sc_hd__inv_1=0.0230506:0.0005,sky130_fd_sc_hd__inv_1=0.0531329:0.0005,sky130_fd_sc_hd__dfrtp_4=0.122474:0.0005,sky130_fd_sc_hd__dfrtp_4=0.01:0.0005"
+        )]
+        points: Vec<String>,
+        /// Largest steps of the sample transients, coarse to fine, in ps
+        #[arg(long, value_delimiter = ',', default_value = "10,5,2.5,1.25,0.625")]
+        steps: Vec<f64>,
+        /// Mismatch samples of each cell, as CELL=COUNT
+        #[arg(long, value_delimiter = ',', default_value = "sky130_fd_sc_hd__inv_1=200,sky130_fd_sc_hd__dfrtp_4=50")]
+        samples: Vec<String>,
+        /// Folder for the tables and the nominal run
+        #[arg(long, default_value = "build/convergence")]
+        out: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+    },
     /// Time dfrtp_4's kit grid against one ngspice process a point, with 1, 2 and 4 workers
     Benchmark {
         #[arg(long, default_value = "1,2,4")]
@@ -94,6 +119,9 @@ fn main() -> ExitCode {
         Command::FloorStudy { cell_list, fractions, samples, baseline_samples, out, jobs, cache } => {
             floor_study(cell_list, &fractions, &samples, baseline_samples, &out, jobs.unwrap_or_else(cores), cache).map(|_| ExitCode::SUCCESS)
         }
+        Command::ConvergenceStudy { cell_list, points, steps, samples, out, jobs, cache } => {
+            convergence_study(cell_list, &points, &steps, &samples, &out, jobs.unwrap_or_else(cores), cache).map(|_| ExitCode::SUCCESS)
+        }
         Command::Benchmark { workers } => invarro::benchmark::run(&workers, &pdk_root()).map(|_| ExitCode::SUCCESS),
         Command::Histograms { signoff_dir, out_dir } => invarro::histograms::run(&signoff_dir, &out_dir).map(|outcome| {
             print!("{}", outcome.summary);
@@ -122,6 +150,22 @@ fn floor_study(cell_list: PathBuf, fractions: &[f64], samples: &[String], baseli
     Ok(())
 }
 
+fn convergence_study(cell_list: PathBuf, points: &[String], steps: &[f64], samples: &[String], out: &std::path::Path, jobs: usize, cache: PathBuf) -> anyhow::Result<()> {
+    use anyhow::Context;
+    use invarro::variation::sample_floor::{convergence_study, parse_point};
+    let points = points.iter().map(|text| parse_point(text)).collect::<anyhow::Result<Vec<_>>>()?;
+    let mut counts = Vec::new();
+    for pair in samples {
+        let (cell, count) = pair.split_once('=').with_context(|| format!("`{pair}` is no CELL=COUNT"))?;
+        counts.push((cell.to_string(), count.parse::<usize>().with_context(|| format!("`{pair}` has no count"))?));
+    }
+    let steps: Vec<f64> = steps.iter().map(|ps| ps * 1e-12).collect();
+    let options = run_options(cell_list, jobs, cache, Some(out.join("nominal")))?;
+    let table = convergence_study(&options, &points, &steps, &counts, out)?;
+    println!("{table}");
+    Ok(())
+}
+
 fn run_options(cell_list: PathBuf, jobs: usize, cache: PathBuf, out: Option<PathBuf>) -> anyhow::Result<invarro::characterise::Options> {
     Ok(invarro::characterise::Options { cell_list, root: std::env::current_dir()?, pdk_root: pdk_root(), exe: std::env::current_exe()?, jobs, cache, out })
 }
@@ -138,6 +182,9 @@ fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Resu
         outcome.cached_jobs,
         outcome.report.display()
     );
+    for (cell, reason) in &outcome.sigma_left_out {
+        eprintln!("sigma left out {cell}: {reason}");
+    }
     if outcome.left_out.is_empty() {
         return Ok(ExitCode::SUCCESS);
     }

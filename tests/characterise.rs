@@ -414,3 +414,19 @@ fn runs_of_one_list_started_together() {
     assert_eq!(std::fs::read(out.join("extracted/sky130_fd_sc_hd__inv_1.spice")).unwrap(), std::fs::read(report_out.join("extracted/sky130_fd_sc_hd__inv_1.spice")).unwrap());
     assert!(run_folders_left().is_empty(), "{:?}", run_folders_left());
 }
+
+// The first pass of inv_1's samples fits the budget, and at the nominal step some of its fast points
+// miss the floor, so the first move of the step needs transients from a reserve of none. The cache is
+// CI's, whose sample run takes the same first fifty samples of inv_1.
+#[test]
+fn refinement_past_its_reserve_stops_before_simulating() {
+    let _serial = SERIAL.lock().unwrap_or_else(|e| e.into_inner());
+    let dir = scratch("reserve");
+    let samples = "cells = [\"sky130_fd_sc_hd__inv_1\"]\nrefine_reserve = 0\n\n[samples]\ncharacterisation = 50\nfresh_check = 50\nring = 0\npath = 0\n";
+    let list = variant_of("inv_1.toml", &dir, "reserve.toml", &[("budget = 1000", "budget = 20000"), ("cells = [\"sky130_fd_sc_hd__inv_1\"]\n", samples)]);
+    let error = format!("{:#}", run(&options(&list, &root().join("build/cache"))).unwrap_err());
+    assert!(error.contains("move 1 of the step refinement") && error.contains("points of sky130_fd_sc_hd__inv_1"), "{error}");
+    assert!(error.contains("after 0 of the reserve of 0"), "{error}");
+    assert!(!dir.join("out/invarro_test_inv_1.lib").exists());
+    assert!(!dir.join("out/invarro_test_inv_1.report.txt").exists());
+}

@@ -304,8 +304,13 @@ pub struct CellList {
     /// Signoff configuration that judges the library, relative to the project's root. It must
     /// simulate the netlist that the run characterises, and it serves `signoff extract`.
     pub signoff: String,
-    /// Most transients the run may simulate, refinement included.
+    /// Most transients the run may simulate, grid refinement and sigma samples included, each
+    /// counted as 10 ps over its largest step.
     pub budget: usize,
+    /// Most transients, counted the same way, that the step refinement of the sigma samples may
+    /// add.
+    #[serde(default)]
+    pub refine_reserve: usize,
     /// Rounds of grid refinement at most.
     pub refine_rounds: usize,
     /// Halvings of a constraint search at most; a search that needs more fails its cell.

@@ -1,6 +1,7 @@
 mod plan;
 mod report;
 pub mod sample;
+pub mod sigma;
 mod simulate;
 pub mod storage;
 mod tables;
@@ -41,13 +42,18 @@ pub struct Outcome {
     pub library_digest: String,
     pub report: PathBuf,
     pub left_out: Vec<(String, String)>,
+    /// Cells whose sigma is left out, with the reason.
+    pub sigma_left_out: Vec<(String, String)>,
     pub transients: usize,
+    /// Transients weighted by their steps, and those of the step refinement.
+    pub weighted: f64,
+    pub reserve_used: f64,
     pub simulated_jobs: usize,
     pub cached_jobs: usize,
 }
 
-/// Plans the jobs, simulates them, builds the tables round by round until no interval misses, and
-/// writes the library and its report.
+/// Plans the jobs, simulates them, builds the tables round by round until no interval misses, runs
+/// the sigma samples with their step refinement, and writes the library and its report.
 pub fn run(options: &Options) -> Result<Outcome> {
     run_prepared(options, &mut prepare(options)?)
 }
@@ -55,6 +61,19 @@ pub fn run(options: &Options) -> Result<Outcome> {
 /// The same run on a list that is already prepared, whose decks then stay at hand for the
 /// caller's own studies.
 pub fn run_prepared(options: &Options, prepared: &mut Prepared) -> Result<Outcome> {
+    let mut simulator = nominal_rounds(options, prepared)?;
+    sigma::run(options, prepared, &mut simulator)?;
+    let built = tables::build(&prepared.cells, &prepared.setting);
+    report::write(options, prepared, built, &simulator.counts)
+}
+
+/// The nominal run alone, with no sigma samples and nothing written, for studies of the sample
+/// decks that set their own steps.
+pub fn run_nominal(options: &Options, prepared: &mut Prepared) -> Result<()> {
+    nominal_rounds(options, prepared).map(|_| ())
+}
+
+fn nominal_rounds(options: &Options, prepared: &mut Prepared) -> Result<simulate::Simulator> {
     let mut simulator = simulate::Simulator::start(options, prepared)?;
     for round in 0.. {
         let jobs = plan::round(prepared, round)?;
@@ -65,8 +84,7 @@ pub fn run_prepared(options: &Options, prepared: &mut Prepared) -> Result<Outcom
         simulate::store(&mut prepared.cells, &jobs, outcomes, &prepared.setting)?;
         tables::refine(&mut prepared.cells, &prepared.setting, round, prepared.list.refine_rounds);
     }
-    let built = tables::build(&prepared.cells, &prepared.setting);
-    report::write(options, prepared, built, &simulator.counts)
+    Ok(simulator)
 }
 
 /// One cell through the run: its decks, its grid as refined so far and every result.
@@ -97,6 +115,8 @@ struct CellRun {
     checked: BTreeSet<(u64, u64, u64, u64)>,
     capacitance: BTreeMap<String, [f64; 2]>,
     misses_left: Vec<String>,
+    /// Samples, steps and judgements of the sigma run, once it has run.
+    sigma: Option<sigma::CellSigma>,
     rounds: usize,
     transients: usize,
     failure: Option<String>,

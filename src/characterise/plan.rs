@@ -289,6 +289,7 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
         checked: BTreeSet::new(),
         capacitance: BTreeMap::new(),
         misses_left: Vec::new(),
+        sigma: None,
         rounds: 0,
         transients: 0,
         failure: None,
@@ -479,6 +480,16 @@ pub struct TrialDeck {
 impl Prepared {
     pub(super) fn cell(&self, name: &str) -> Result<&CellRun> {
         self.cells.iter().find(|c| c.description.name == name).with_context(|| format!("{name} is not in the cell list"))
+    }
+
+    /// A cell's sigma run, once characterise has run it.
+    pub fn sigma(&self, name: &str) -> Result<&super::sigma::CellSigma> {
+        self.cell(name)?.sigma.as_ref().with_context(|| format!("{name} has no sigma run"))
+    }
+
+    /// The values of a cell's nominal run at one point, as its tables take them.
+    pub fn nominal_values(&self, name: &str, slew: f64, load: f64) -> Result<&Vec<Vec<f64>>> {
+        self.cell(name)?.nominal_values(slew, load)
     }
 
     /// The jobs of one cell's timing transients on the kit's own grid, as characterise sends

@@ -4,6 +4,7 @@ use sha2::{Digest, Sha256};
 use super::plan::Prepared;
 use super::simulate::Counts;
 use super::tables::Built;
+use super::sigma::CellSigma;
 use super::{CellRun, Options, Outcome};
 use crate::scratch::write_whole;
 use crate::liberty::model::Library;
@@ -27,7 +28,10 @@ pub(super) fn write(options: &Options, prepared: &Prepared, built: Built, counts
     let library_path = prepared.out.join(format!("{}.lib", list.library));
     let report_path = prepared.out.join(format!("{}.report.txt", list.library));
     let judged = format!("netlist: {}, judged by {} against {}", list.netlist.describe(), list.signoff, list.netlist.reference_limit());
-    let summary = report(&judged, &prepared.cells, &built.left_out, &built.states, counts.planned, counts.simulated_jobs, counts.cached_jobs);
+    let mut summary = report(&judged, &prepared.cells, &built.left_out, &built.states, counts.planned, counts.simulated_jobs, counts.cached_jobs);
+    summary.push_str(&sigma_report(&prepared.cells, counts, list));
+    let sigma_left_out: Vec<(String, String)> =
+        prepared.cells.iter().filter_map(|cell| cell.sigma.as_ref()).filter_map(|sigma| sigma.failure.clone().map(|reason| (sigma.cell.clone(), reason))).collect();
     write_whole(&library_path, &text)?;
     write_whole(&report_path, &summary)?;
     let library_digest: String = Sha256::digest(text.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect();
@@ -36,7 +40,10 @@ pub(super) fn write(options: &Options, prepared: &Prepared, built: Built, counts
         library_digest,
         report: report_path,
         left_out: built.left_out,
+        sigma_left_out,
         transients: counts.planned,
+        weighted: counts.weighted,
+        reserve_used: counts.reserve_used,
         simulated_jobs: counts.simulated_jobs,
         cached_jobs: counts.cached_jobs,
     })
@@ -69,6 +76,51 @@ fn report(judged: &str, cells: &[CellRun], left_out: &[(String, String)], states
         text.push_str("\nleft out of the library\n");
         for (name, reason) in left_out {
             text.push_str(&format!("{name}: {reason}\n"));
+        }
+    }
+    text
+}
+
+/// Each cell's sigma run: its samples, then every point with its steps and the worst entry of
+/// each rule.
+fn sigma_report(cells: &[CellRun], counts: &Counts, list: &crate::arcs::CellList) -> String {
+    let runs: Vec<&CellSigma> = cells.iter().filter_map(|cell| cell.sigma.as_ref()).collect();
+    if runs.is_empty() {
+        return String::new();
+    }
+    let mut text = format!(
+        "\nsigma samples (transients counted at 10 ps: {:.0} of the budget of {}, {:.0} of the refinement reserve of {})\n",
+        counts.weighted, list.budget, counts.reserve_used, list.refine_reserve
+    );
+    for run in runs {
+        let moved = run.points.iter().filter(|p| p.moves() > 0).count();
+        text.push_str(&format!("\n{}: {} samples, {} points, {} with a refined step\n", run.cell, run.samples, run.points.len(), moved));
+        if let Some(reason) = &run.failure {
+            text.push_str(&format!("sigma left out: {reason}\n"));
+        }
+        text.push_str("slew (ns) | load (pF) | step (ps) | earlier steps (ps: worst ratio) | nominal step (ps) | worst floor ratio | at | worst centre ratio | at\n");
+        for point in &run.points {
+            let earlier: Vec<String> = point.earlier_steps.iter().zip(&point.earlier_ratios).map(|(s, r)| format!("{:.3}: {r:.4}", s * 1e12)).collect();
+            let judged = match (point.worst_floor(), point.worst_centre()) {
+                (Ok(floor), Ok(centre)) => format!(
+                    "{:.5} | {} {} | {:.5} | {} {}",
+                    floor.floor_ratio,
+                    floor.arc,
+                    floor.kind.liberty_name(),
+                    centre.centre_ratio,
+                    centre.arc,
+                    centre.kind.liberty_name()
+                ),
+                _ => "not judged | | not judged |".to_string(),
+            };
+            text.push_str(&format!(
+                "{} | {} | {:.3} | {} | {:.3} | {judged}\n",
+                point.point.slew,
+                point.point.load,
+                point.point.step * 1e12,
+                if earlier.is_empty() { "-".to_string() } else { earlier.join(", ") },
+                point.nominal_step * 1e12
+            ));
         }
     }
     text

@@ -7,7 +7,21 @@ use crate::arcs::stimulus::{self, Stimulus, Target};
 use crate::jobs::pool::Outcome;
 use crate::jobs::{Job, Measure};
 use crate::liberty::model::TableKind;
-use crate::measure::solver::largest_step;
+use crate::kit::models::{ModelSection, without_mismatch};
+use crate::measure::solver::{NOMINAL_STEP, largest_step};
+
+/// Model section of the sample decks, which draws mismatch.
+pub const MISMATCH_SECTION: &str = "tt_mm";
+
+/// Model lines of the mismatch section, with mismatch or with MC_MM_SWITCH set to 0.
+pub fn section_text(prepared: &Prepared, mismatch: bool) -> Result<String> {
+    let library = &prepared.paths.models;
+    let mut section = ModelSection::read(library, MISMATCH_SECTION)?;
+    if !mismatch {
+        section.lines = without_mismatch(&section.lines).with_context(|| format!("section {MISMATCH_SECTION} of {}", library.display()))?;
+    }
+    Ok(section.text())
+}
 
 /// One delay and transition that a sample point measures.
 #[derive(Debug, Clone, PartialEq)]
@@ -18,6 +32,16 @@ pub struct Quantity {
     pub nominal: [f64; 2],
     /// Arc and side state, such as `CLK to Q (RESET_B=1)`.
     pub arc: String,
+}
+
+/// How a sample point's largest step is set.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Step {
+    /// This share of the point's fastest nominal output transition, within the bounds of
+    /// `measure::solver`.
+    Fraction(f64),
+    /// This step in seconds, for a refined point.
+    Fixed(f64),
 }
 
 /// One point of a cell's sample deck, set from the nominal run.
@@ -35,10 +59,17 @@ pub struct SamplePoint {
 }
 
 impl CellRun {
-    /// Nominal delay and transition of every timing measure at a simulated point, with its target.
-    fn nominal(&self, setting: &super::Setting, slew: f64, load: f64) -> Result<Vec<(Target, [f64; 2])>> {
-        let values = self.values.get(&bits(slew, load)).with_context(|| format!("{} has no nominal result at {slew} ns, {load} pF", self.description.name))?;
+    /// The nominal run's values at a simulated point.
+    pub(super) fn nominal_values(&self, slew: f64, load: f64) -> Result<&Vec<Vec<f64>>> {
+        self.values.get(&bits(slew, load)).with_context(|| format!("{} has no nominal result at {slew} ns, {load} pF", self.description.name))
+    }
+
+    /// Nominal delay and transition of every timing measure of a nominal run's point, with its target.
+    fn nominal(&self, setting: &super::Setting, slew: f64, load: f64, values: &[Vec<f64>]) -> Result<Vec<(Target, [f64; 2])>> {
         let stimulus = setting.stimulus(self, slew, load);
+        if stimulus.measures.len() != values.len() {
+            bail!("{} at {slew} ns, {load} pF: the nominal run holds {} measures, not {}", self.description.name, values.len(), stimulus.measures.len());
+        }
         let mut found = Vec::new();
         for ((_, target), values) in stimulus.measures.iter().zip(values) {
             if let Target::Timing { .. } = target {
@@ -68,12 +99,23 @@ impl Prepared {
     /// clock state and its largest step, `fraction` of its fastest nominal output transition.
     pub fn sample_points(&self, name: &str, fraction: f64, points: &[(f64, f64)]) -> Result<Vec<SamplePoint>> {
         let cell = self.cell(name)?;
-        let setting = &self.setting;
-        let clear = cell.timings.iter().position(|s| s.timing_type.as_deref() == Some("clear"));
         let mut sample_points = Vec::new();
         for &(slew, load) in points {
+            let values = cell.nominal_values(slew, load)?;
+            sample_points.push(self.sample_point(name, slew, load, values, Step::Fraction(fraction))?);
+        }
+        Ok(sample_points)
+    }
+
+    /// The sample point of a cell at one slew (ns) and load (pF) from the values of a nominal run
+    /// there, which may be the run at a refined step.
+    pub fn sample_point(&self, name: &str, slew: f64, load: f64, values: &[Vec<f64>], step: Step) -> Result<SamplePoint> {
+        let cell = self.cell(name)?;
+        let setting = &self.setting;
+        let clear = cell.timings.iter().position(|s| s.timing_type.as_deref() == Some("clear"));
+        {
             let place = || format!("{name} at {slew} ns, {load} pF");
-            let nominal = cell.nominal(setting, slew, load).with_context(place)?;
+            let nominal = cell.nominal(setting, slew, load, values).with_context(place)?;
             let clear_clock = match clear {
                 Some(index) => {
                     let clock = &cell.description.ff.as_ref().context("a clear without a flop")?.clock_pin;
@@ -99,10 +141,28 @@ impl Prepared {
                 point.quantities.push(Quantity { target: target.clone(), kinds: [*delay, *transition], nominal: *values, arc });
             }
             let transitions: Vec<f64> = point.quantities.iter().map(|quantity| quantity.nominal[1]).collect();
-            point.step = largest_step(fraction, &transitions).with_context(place)?;
-            sample_points.push(point);
+            point.step = match step {
+                Step::Fraction(fraction) => largest_step(fraction, &transitions).with_context(place)?,
+                Step::Fixed(step) if step > 0.0 && step.is_finite() => step,
+                Step::Fixed(step) => bail!("{}: a step of {step:e} s", place()),
+            };
+            Ok(point)
         }
-        Ok(sample_points)
+    }
+
+    /// One job of a cell's nominal timing transients at the given slews (ns) and loads (pF), on
+    /// the deck that characterise sends, at the given largest step.
+    pub fn nominal_job(&self, name: &str, id: String, points: &[(f64, f64)], step: f64) -> Result<Job> {
+        let setting = &self.setting;
+        let cell = self.cell(name)?;
+        if !(step > 0.0 && step <= NOMINAL_STEP) {
+            bail!("{name}: a nominal run takes a step of at most {NOMINAL_STEP:e} s, not {step:e}");
+        }
+        let points = points
+            .iter()
+            .map(|&(slew, load)| stimulus::point(&setting.stimulus(cell, slew, load), &cell.outputs, load, setting.vdd, step))
+            .collect::<Result<Vec<_>>>()?;
+        Ok(Job { id, deck: cell.timing_deck.clone(), seed: None, points, searches: Vec::new() })
     }
 
     /// A cell's sample deck on the given model lines. Its sources start as the first grid point

@@ -9,7 +9,7 @@ use super::{CellRun, Options, Setting, bits};
 use crate::arcs::CellList;
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::{Job, JobResult};
-use crate::jobs::cache::{Cache, KeyContext, key};
+use crate::jobs::cache::{Cache, KeyContext, Stored, key};
 use crate::scratch::ScratchFolder;
 use crate::jobs::pool::{self, Pool};
 use crate::kit::models::{contents_digest, loaded_files};
@@ -20,6 +20,10 @@ use crate::measure::constraint::BAND;
 pub(super) struct Counts {
     /// Transients of every round so far, cached or not.
     pub planned: usize,
+    /// The same transients weighted by their steps (`measure::solver::weight`), against the
+    /// list's budget, and those of the step refinement against its reserve.
+    pub weighted: f64,
+    pub reserve_used: f64,
     pub simulated_jobs: usize,
     pub cached_jobs: usize,
 }
@@ -63,17 +67,24 @@ impl Simulator {
     /// workers. A round past the list's budget stops before anything is simulated.
     pub fn run(&mut self, round: usize, jobs: &[Planned], list: &CellList, options: &Options) -> Result<Vec<pool::Outcome>> {
         let count: usize = jobs.iter().map(|planned| planned.job.planned()).sum();
-        if self.counts.planned + count > list.budget {
+        let weighted: f64 = jobs.iter().map(|planned| planned.job.weighted()).sum();
+        if self.counts.weighted + weighted > list.budget as f64 {
             bail!(
-                "round {round} needs {count} transients after {} planned, past the budget of {} in {}; nothing more was simulated and no library is written",
-                self.counts.planned,
+                "round {round} needs {weighted:.0} transients at 10 ps after {:.0} planned, past the budget of {} in {}; nothing more was simulated and no library is written",
+                self.counts.weighted,
                 list.budget,
                 options.cell_list.display()
             );
         }
         self.counts.planned += count;
+        self.counts.weighted += weighted;
         let jobs: Vec<&Job> = jobs.iter().map(|planned| &planned.job).collect();
         self.outcomes(&jobs, self.counts.planned - count)
+    }
+
+    /// A job's result as the cache holds it.
+    pub fn stored(&self, job: &Job) -> Stored {
+        self.cache.stored(&key(job, &self.key_context), job)
     }
 
     /// Outcomes of jobs in order, from the cache where it holds them, else from the workers.

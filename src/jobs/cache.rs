@@ -18,6 +18,15 @@ pub struct Entry {
     pub result: JobResult,
 }
 
+/// What the cache holds for a job whose result must be there.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Stored {
+    Missing,
+    /// An entry that does not parse or does not fit its job, with the reason.
+    Garbled(String),
+    Found(JobResult),
+}
+
 /// What a key is made of, besides the job itself.
 #[derive(Debug, Clone)]
 pub struct KeyContext {
@@ -63,6 +72,21 @@ impl Cache {
         let text = std::fs::read_to_string(self.path(key)).ok()?;
         let entry: Entry = serde_json::from_str(&text).ok()?;
         entry.result.fits(job).then_some(entry.result)
+    }
+
+    /// A stored result read back strictly: a missing entry and a garbled one are told apart.
+    pub fn stored(&self, key: &str, job: &Job) -> Stored {
+        let path = self.path(key);
+        let text = match std::fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Stored::Missing,
+            Err(error) => return Stored::Garbled(format!("cannot read {}: {error}", path.display())),
+        };
+        match serde_json::from_str::<Entry>(&text) {
+            Err(error) => Stored::Garbled(format!("{} does not parse: {error}", path.display())),
+            Ok(entry) if !entry.result.fits(job) => Stored::Garbled(format!("{} does not fit job {}: a value is missing or not finite", path.display(), job.id)),
+            Ok(entry) => Stored::Found(entry.result),
+        }
     }
 
     pub fn put(&self, key: &str, job: &Job, result: &JobResult) -> Result<()> {
@@ -210,6 +234,29 @@ mod tests {
         let short = JobResult { points: vec![vec![vec![1e-11]]], searches: Vec::new(), analysis_seconds: 0.1 };
         cache.put(&key, &job, &short).unwrap();
         assert_eq!(cache.get(&key, &job), None);
+    }
+
+    #[test]
+    fn a_stored_result_is_found_missing_or_garbled() {
+        let dir = crate::scratch::ScratchFolder::temporary("cache").unwrap();
+        let cache = Cache::new(&dir).unwrap();
+        let job = job();
+        let key = key(&job, &context());
+        assert_eq!(cache.stored(&key, &job), Stored::Missing);
+
+        let result = JobResult { points: vec![vec![vec![1e-11, 2e-11]]], searches: Vec::new(), analysis_seconds: 0.1 };
+        cache.put(&key, &job, &result).unwrap();
+        assert_eq!(cache.stored(&key, &job), Stored::Found(result));
+
+        // serde_json writes a NaN as null
+        let nan = JobResult { points: vec![vec![vec![f64::NAN, 2e-11]]], searches: Vec::new(), analysis_seconds: 0.1 };
+        cache.put(&key, &job, &nan).unwrap();
+        assert!(std::fs::read_to_string(cache.entry_path(&key)).unwrap().contains("null"));
+        assert!(matches!(cache.stored(&key, &job), Stored::Garbled(_)));
+        assert_eq!(cache.get(&key, &job), None);
+
+        std::fs::write(cache.entry_path(&key), "{\"id\": \"inv\", \"result\": ").unwrap();
+        assert!(matches!(cache.stored(&key, &job), Stored::Garbled(_)));
     }
 
     #[test]

@@ -6,10 +6,11 @@ pub mod worker;
 
 use serde::{Deserialize, Serialize};
 
+use crate::measure::solver::weight;
 use crate::measure::{Edge, Thresholds};
 
 /// Bumped whenever measurement code or the meaning of a result changes.
-pub const SCHEMA: u32 = 3;
+pub const SCHEMA: u32 = 4;
 
 /// One deck and the points it is driven over.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -30,6 +31,13 @@ impl Job {
     /// every halving it is allowed.
     pub fn planned(&self) -> usize {
         self.points.len() + self.searches.iter().map(|search| search.halvings + 2).sum::<usize>()
+    }
+
+    /// The same transients each weighted by its largest step, one at the nominal 10 ps.
+    pub fn weighted(&self) -> f64 {
+        let points: f64 = self.points.iter().map(|point| weight(point.tran.max_step)).sum();
+        let searches: f64 = self.searches.iter().map(|search| (search.halvings + 2) as f64 * weight(search.max_step)).sum();
+        points + searches
     }
 }
 

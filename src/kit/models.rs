@@ -96,6 +96,30 @@ impl ModelSection {
     }
 }
 
+/// The section's lines with `MC_MM_SWITCH` set to 0, everything else the same.
+pub fn without_mismatch(lines: &[String]) -> Result<Vec<String>> {
+    let mut found = 0;
+    let mut result = Vec::with_capacity(lines.len());
+    for line in lines {
+        let lower = line.trim().to_ascii_lowercase();
+        let assignment = lower.strip_prefix(".param").map(|rest| rest.trim_start());
+        match assignment.and_then(|rest| rest.strip_prefix("mc_mm_switch")) {
+            Some(value) if value.trim_start().starts_with('=') => {
+                if value.matches('=').count() != 1 {
+                    bail!("{line} sets more than MC_MM_SWITCH");
+                }
+                found += 1;
+                result.push(".param MC_MM_SWITCH=0".to_string());
+            }
+            _ => result.push(line.clone()),
+        }
+    }
+    if found != 1 {
+        bail!("{found} lines set MC_MM_SWITCH, and exactly one must");
+    }
+    Ok(result)
+}
+
 /// Every file that a deck loads, nested includes and libraries followed, in a stable order.
 /// The deck itself must name its files by absolute path, because a worker resolves a relative
 /// one against its own run folder.

@@ -7,7 +7,8 @@ use anyhow::{Context, Result, bail};
 use crate::characterise::{Prepared, Tolerances};
 use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, Measure, Point, worker};
-use crate::kit::models::ModelSection;
+pub use crate::characterise::sample::section_text;
+pub use crate::kit::models::without_mismatch;
 use crate::liberty::model::TableKind;
 use crate::measure::Edge;
 use crate::measure::solver::{LIMIT, centre_ratio, floor_ratio, passes};
@@ -19,7 +20,7 @@ pub const QUANTITIES: [TableKind; 4] = [TableKind::CellRise, TableKind::CellFall
 
 pub const CELL: &str = "sky130_fd_sc_hd__inv_1";
 
-pub const SECTION: &str = "tt_mm";
+pub const SECTION: &str = crate::characterise::sample::MISMATCH_SECTION;
 
 /// The points of the gate, fastest slew at the largest load and slowest slew at the smallest.
 pub const POINTS: [FloorPoint; 2] = [FloorPoint { slew: 0.01, load: 0.18 }, FloorPoint { slew: 1.5, load: 0.0005 }];
@@ -194,40 +195,6 @@ fn values(job: &Job, result: &crate::jobs::JobResult) -> Result<BTreeMap<(usize,
         }
     }
     Ok(values)
-}
-
-/// Model lines of section tt_mm, with mismatch or with MC_MM_SWITCH set to 0.
-pub fn section_text(prepared: &Prepared, mismatch: bool) -> Result<String> {
-    let library = &prepared.paths.models;
-    let mut section = ModelSection::read(library, SECTION)?;
-    if !mismatch {
-        section.lines = without_mismatch(&section.lines).with_context(|| format!("section {SECTION} of {}", library.display()))?;
-    }
-    Ok(section.text())
-}
-
-/// The section's lines with `MC_MM_SWITCH` set to 0, everything else the same.
-pub fn without_mismatch(lines: &[String]) -> Result<Vec<String>> {
-    let mut found = 0;
-    let mut result = Vec::with_capacity(lines.len());
-    for line in lines {
-        let lower = line.trim().to_ascii_lowercase();
-        let assignment = lower.strip_prefix(".param").map(|rest| rest.trim_start());
-        match assignment.and_then(|rest| rest.strip_prefix("mc_mm_switch")) {
-            Some(value) if value.trim_start().starts_with('=') => {
-                if value.matches('=').count() != 1 {
-                    bail!("{line} sets more than MC_MM_SWITCH");
-                }
-                found += 1;
-                result.push(".param MC_MM_SWITCH=0".to_string());
-            }
-            _ => result.push(line.clone()),
-        }
-    }
-    if found != 1 {
-        bail!("{found} lines set MC_MM_SWITCH, and exactly one must");
-    }
-    Ok(result)
 }
 
 /// Monte Carlo values of every quantity at every point, in seconds.

@@ -3,96 +3,12 @@ use std::fmt::Write;
 use anyhow::{Context, Result, bail};
 
 use super::floor::section_text;
-use crate::characterise::sample::{self, SamplePoint};
+use crate::characterise::sample::{self, SamplePoint, Step};
+pub use crate::characterise::sigma::{Entry, judge, worst};
 use crate::characterise::{Options, Prepared, Tolerances};
 use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, JobResult};
-use crate::liberty::model::TableKind;
-use crate::measure::solver::{centre_ratio, floor_ratio, passes};
-use crate::stats::sample::standard_deviation;
-
-/// One delay or transition of one arc at one point, in seconds.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Entry {
-    pub slew: f64,
-    pub load: f64,
-    pub arc: String,
-    pub kind: TableKind,
-    pub step: f64,
-    /// Zero-mismatch value of the sample deck, at its step and at half of it.
-    pub centre: f64,
-    pub half_step: f64,
-    /// The nominal run's value of the same arc and side state.
-    pub nominal: f64,
-    pub sigma: f64,
-    pub samples: usize,
-    pub floor_ratio: f64,
-    pub centre_ratio: f64,
-}
-
-impl Entry {
-    pub fn pass(&self) -> bool {
-        passes(self.floor_ratio) && passes(self.centre_ratio)
-    }
-
-    fn place(&self) -> String {
-        format!("{} {} at {} ns, {} pF", self.arc, self.kind.liberty_name(), self.slew, self.load)
-    }
-}
-
-/// Judges every delay and transition of every point by the change at half the step and by the
-/// centre's offset from the nominal run, each over the sigma of the samples. Results must fit
-/// their points, and a value that is not finite, fewer than two samples or a sigma of zero fails.
-pub fn judge(points: &[SamplePoint], centre: &JobResult, half_step: &JobResult, samples: &[JobResult]) -> Result<Vec<Entry>> {
-    if points.is_empty() {
-        bail!("no points to judge");
-    }
-    let fits = |result: &JobResult, what: &str| -> Result<()> {
-        let widths = result.points.len() == points.len()
-            && result.points.iter().zip(points).all(|(values, point)| values.len() == point.quantities.len() && values.iter().all(|v| v.len() == 2));
-        if !widths {
-            bail!("the {what} does not fit the points");
-        }
-        Ok(())
-    };
-    fits(centre, "zero-mismatch run")?;
-    fits(half_step, "half-step run")?;
-    for (index, result) in samples.iter().enumerate() {
-        fits(result, &format!("sample {index}"))?;
-    }
-
-    let mut entries = Vec::new();
-    for (index, point) in points.iter().enumerate() {
-        for (measure, quantity) in point.quantities.iter().enumerate() {
-            for slot in 0..2 {
-                let values: Vec<f64> = samples.iter().map(|result| result.points[index][measure][slot]).collect();
-                let mut entry = Entry {
-                    slew: point.slew,
-                    load: point.load,
-                    arc: quantity.arc.clone(),
-                    kind: quantity.kinds[slot],
-                    step: point.step,
-                    centre: centre.points[index][measure][slot],
-                    half_step: half_step.points[index][measure][slot],
-                    nominal: quantity.nominal[slot],
-                    sigma: f64::NAN,
-                    samples: values.len(),
-                    floor_ratio: f64::NAN,
-                    centre_ratio: f64::NAN,
-                };
-                let place = entry.place();
-                entry.sigma = standard_deviation(&values).with_context(|| place.clone())?;
-                if entry.sigma == 0.0 {
-                    bail!("{place}: every sample is equal, so sigma is zero");
-                }
-                entry.floor_ratio = floor_ratio(entry.centre, entry.half_step, entry.sigma).with_context(|| place.clone())?;
-                entry.centre_ratio = centre_ratio(entry.centre, entry.nominal, entry.sigma).with_context(|| place.clone())?;
-                entries.push(entry);
-            }
-        }
-    }
-    Ok(entries)
-}
+use crate::measure::solver::{nominal_step, passes};
 
 /// The floor of one cell's sample deck at one step fraction.
 #[derive(Debug, Clone)]
@@ -104,20 +20,6 @@ pub struct SampleFloor {
     pub points: usize,
     /// ngspice's analysis time of the samples over their points, in seconds.
     pub analysis_per_point: f64,
-}
-
-/// The entry with the greatest value of `ratio`; the first of equals.
-pub fn worst(entries: &[Entry], ratio: impl Fn(&Entry) -> f64) -> Result<&Entry> {
-    let mut best: Option<&Entry> = None;
-    for entry in entries {
-        if !ratio(entry).is_finite() {
-            bail!("{} has no finite ratio", entry.place());
-        }
-        if best.is_none_or(|b| ratio(entry) > ratio(b)) {
-            best = Some(entry);
-        }
-    }
-    best.context("no entries")
 }
 
 impl SampleFloor {
@@ -167,31 +69,40 @@ impl SampleFloor {
             self.seeds.1,
             self.analysis_per_point * 1e3
         );
-        text.push_str("| slew (ns) | load (pF) | arc | table | step (ps) | centre (ps) | half step (ps) | nominal (ps) | sigma (ps) | floor ratio | centre ratio | result |\n");
-        text.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|\n");
-        for e in &self.entries {
-            let _ = writeln!(
-                text,
-                "| {} | {} | {} | {} | {:.2} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {} |",
-                e.slew,
-                e.load,
-                e.arc,
-                e.kind.liberty_name(),
-                e.step * 1e12,
-                e.centre * 1e12,
-                e.half_step * 1e12,
-                e.nominal * 1e12,
-                e.sigma * 1e12,
-                e.floor_ratio,
-                e.centre_ratio,
-                if e.pass() { "pass" } else { "fail" }
-            );
+        text.push_str(ENTRY_HEADER);
+        for entry in &self.entries {
+            text.push_str(&entry_row(entry));
         }
         text
     }
 }
 
+const ENTRY_HEADER: &str = "| slew (ns) | load (pF) | arc | table | step (ps) | centre (ps) | half step (ps) | nominal (ps) | sigma (ps) | floor ratio | centre ratio | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+
+fn entry_row(e: &Entry) -> String {
+    format!(
+        "| {} | {} | {} | {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {} |\n",
+        e.slew,
+        e.load,
+        e.arc,
+        e.kind.liberty_name(),
+        e.step * 1e12,
+        e.centre * 1e12,
+        e.half_step * 1e12,
+        e.nominal * 1e12,
+        e.sigma * 1e12,
+        e.floor_ratio,
+        e.centre_ratio,
+        if e.pass() { "pass" } else { "fail" }
+    )
+}
+
 pub const SUMMARY_HEADER: &str = "| cell | fraction | samples | largest floor ratio | at | largest centre ratio | at | failing | analysis a sample point (ms) |\n|---|---|---|---|---|---|---|---|---|\n";
+
+/// A step in ps, without the binary tail of its product.
+fn ps(step: f64) -> f64 {
+    (step * 1e15).round() / 1e3
+}
 
 fn short(cell: &str) -> &str {
     cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(cell)
@@ -256,10 +167,7 @@ pub fn baseline_cost(options: &Options, prepared: &Prepared, cell: &str, points:
 /// `out`, and returns the summary.
 pub fn study(options: &Options, fractions: &[f64], samples: &[(String, usize)], baseline: usize, out: &std::path::Path) -> Result<String> {
     let mut prepared = crate::characterise::prepare(options)?;
-    let outcome = crate::characterise::run_prepared(options, &mut prepared)?;
-    if !outcome.left_out.is_empty() {
-        bail!("the nominal run left out {:?}", outcome.left_out);
-    }
+    crate::characterise::run_nominal(options, &mut prepared)?;
     std::fs::create_dir_all(out)?;
     let mut summary = String::from(SUMMARY_HEADER);
     let mut costs = String::from("\n| cell | points | analysis a point before (ms) |\n|---|---|---|\n");
@@ -282,11 +190,245 @@ pub fn study(options: &Options, fractions: &[f64], samples: &[(String, usize)], 
     Ok(summary)
 }
 
+/// One point of a cell run at one largest step, with its nominal run at the same step or at the
+/// nominal one, whichever is finer.
+#[derive(Debug, Clone)]
+pub struct StepRatios {
+    pub cell: String,
+    pub slew: f64,
+    pub load: f64,
+    pub step: f64,
+    pub entries: Vec<Entry>,
+    /// ngspice's analysis time of one sample, in seconds.
+    pub analysis_per_sample: f64,
+}
+
+impl StepRatios {
+    pub fn worst_floor(&self) -> Result<&Entry> {
+        worst(&self.entries, |e| e.floor_ratio)
+    }
+
+    pub fn worst_centre(&self) -> Result<&Entry> {
+        worst(&self.entries, |e| e.centre_ratio)
+    }
+
+    /// The greater ratio of the entry that decides the point's move.
+    pub fn worst(&self) -> Result<f64> {
+        Ok(worst(&self.entries, Entry::worst)?.worst())
+    }
+
+    fn same_point(&self, other: &StepRatios) -> bool {
+        self.cell == other.cell && self.slew == other.slew && self.load == other.load
+    }
+}
+
+/// Factor by which a ratio falls for each halving of the step from `coarse_step` to the finer
+/// `fine_step`. Steps and ratios must be positive and finite.
+pub fn rate_per_halving(coarse_step: f64, coarse_ratio: f64, fine_step: f64, fine_ratio: f64) -> Result<f64> {
+    for step in [coarse_step, fine_step] {
+        if !(step > 0.0 && step.is_finite()) {
+            bail!("a step of {step:e} s has no rate");
+        }
+    }
+    if fine_step >= coarse_step {
+        bail!("a step of {fine_step:e} s is not finer than {coarse_step:e} s");
+    }
+    for ratio in [coarse_ratio, fine_ratio] {
+        if !(ratio > 0.0 && ratio.is_finite()) {
+            bail!("a ratio of {ratio} has no rate");
+        }
+    }
+    let halvings = (coarse_step / fine_step).log2();
+    let rate = (coarse_ratio / fine_ratio).powf(1.0 / halvings);
+    if !rate.is_finite() {
+        bail!("no finite rate from {coarse_ratio} at {coarse_step:e} s to {fine_ratio} at {fine_step:e} s");
+    }
+    Ok(rate)
+}
+
+/// The least rate of a point's worst ratio over every step change that starts from a miss, at
+/// the points that miss at their first step, with the finer row of that change. Each point's
+/// rows must follow one another from coarse to fine.
+pub fn least_rate(rows: &[StepRatios]) -> Result<Option<(f64, &StepRatios)>> {
+    let mut found: Option<(f64, &StepRatios)> = None;
+    let mut first_misses = false;
+    for (index, row) in rows.iter().enumerate() {
+        let Some(coarse) = index.checked_sub(1).map(|before| &rows[before]).filter(|before| before.same_point(row)) else {
+            first_misses = !passes(row.worst()?);
+            continue;
+        };
+        let coarse_worst = coarse.worst()?;
+        if !first_misses || passes(coarse_worst) {
+            continue;
+        }
+        let rate = rate_per_halving(coarse.step, coarse_worst, row.step, row.worst()?)?;
+        if found.is_none_or(|(least, _)| rate < least) {
+            found = Some((rate, row));
+        }
+    }
+    Ok(found)
+}
+
+/// A rate between two rows of one point, or a dash where either ratio is zero.
+fn rate_cell(coarse: Option<&StepRatios>, row: &StepRatios, ratio: impl Fn(&StepRatios) -> Result<f64>) -> Result<String> {
+    let Some(coarse) = coarse else { return Ok("-".to_string()) };
+    let (before, after) = (ratio(coarse)?, ratio(row)?);
+    if before == 0.0 || after == 0.0 {
+        return Ok("-".to_string());
+    }
+    Ok(format!("{:.2}", rate_per_halving(coarse.step, before, row.step, after)?))
+}
+
+/// The worst ratio of each rule and of both at every point and step, and each one's rate from the
+/// step above.
+pub fn convergence_table(rows: &[StepRatios]) -> Result<String> {
+    let mut text = String::from(
+        "| cell | slew (ns) | load (pF) | step (ps) | samples | worst floor ratio | at | rate | worst centre ratio | at | rate | worst ratio | rate | analysis a sample (ms) |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+    );
+    for (index, row) in rows.iter().enumerate() {
+        let coarse = index.checked_sub(1).map(|before| &rows[before]).filter(|before| before.same_point(row));
+        let (floor, centre) = (row.worst_floor()?, row.worst_centre()?);
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:.4} | {} {} | {} | {:.4} | {} {} | {} | {:.4} | {} | {:.1} |",
+            short(&row.cell),
+            row.slew,
+            row.load,
+            ps(row.step),
+            floor.samples,
+            floor.floor_ratio,
+            floor.arc,
+            floor.kind.liberty_name(),
+            rate_cell(coarse, row, |r| Ok(r.worst_floor()?.floor_ratio))?,
+            centre.centre_ratio,
+            centre.arc,
+            centre.kind.liberty_name(),
+            rate_cell(coarse, row, |r| Ok(r.worst_centre()?.centre_ratio))?,
+            row.worst()?,
+            rate_cell(coarse, row, StepRatios::worst)?,
+            row.analysis_per_sample * 1e3,
+        );
+    }
+    Ok(text)
+}
+
+/// A point of the study written as CELL=SLEW:LOAD, in ns and pF.
+pub fn parse_point(text: &str) -> Result<(String, f64, f64)> {
+    let (cell, place) = text.split_once('=').with_context(|| format!("`{text}` is no CELL=SLEW:LOAD"))?;
+    let (slew, load) = place.split_once(':').with_context(|| format!("`{text}` is no CELL=SLEW:LOAD"))?;
+    let slew: f64 = slew.trim().parse().with_context(|| format!("`{text}` has no slew"))?;
+    let load: f64 = load.trim().parse().with_context(|| format!("`{text}` has no load"))?;
+    if cell.is_empty() || !(slew > 0.0 && slew.is_finite() && load > 0.0 && load.is_finite()) {
+        bail!("`{text}` names no cell or no point");
+    }
+    Ok((cell.to_string(), slew, load))
+}
+
+/// A cell's points at each largest step (seconds, coarse to fine): the nominal run at the step or
+/// at the nominal one, whichever is finer, the sample point built from it, its zero-mismatch
+/// centre and half-step rerun and `count` mismatch samples, judged as the sigma run judges.
+pub fn converge(options: &Options, prepared: &Prepared, cell: &str, points: &[(f64, f64)], steps: &[f64], count: usize) -> Result<Vec<StepRatios>> {
+    if count < 2 {
+        bail!("sigma needs at least two samples, not {count}");
+    }
+    if steps.is_empty() || steps.iter().any(|s| !(*s > 0.0 && s.is_finite())) || steps.windows(2).any(|pair| pair[1] >= pair[0]) {
+        bail!("the steps {steps:?} do not fall from coarse to fine");
+    }
+    let runs: Vec<(f64, f64, f64)> = points.iter().flat_map(|&(slew, load)| steps.iter().map(move |&step| (slew, load, step))).collect();
+
+    // nominal runs
+    let mut nominal_jobs = Vec::new();
+    for &(slew, load, step) in &runs {
+        let id = format!("{cell}/convergence/nominal at {slew} ns, {load} pF, {} ps", ps(step));
+        nominal_jobs.push(prepared.nominal_job(cell, id, &[(slew, load)], nominal_step(step))?);
+    }
+    let nominal = results(sample::simulate(options, &nominal_jobs)?, &nominal_jobs)?;
+    let mut sample_points: Vec<SamplePoint> = Vec::new();
+    for (&(slew, load, step), result) in runs.iter().zip(&nominal) {
+        let values = result.points.first().context("a nominal run holds no point")?;
+        sample_points.push(prepared.sample_point(cell, slew, load, values, Step::Fixed(step))?);
+    }
+
+    // centre, half step and samples
+    let mismatch = prepared.sample_deck(cell, &section_text(prepared, true)?)?;
+    let still = prepared.sample_deck(cell, &section_text(prepared, false)?)?;
+    let mut jobs = Vec::new();
+    for point in &sample_points {
+        let place = format!("{cell}/convergence/{} ns, {} pF, {} ps", point.slew, point.load, ps(point.step));
+        let one = std::slice::from_ref(point);
+        jobs.push(prepared.sample_job(cell, format!("{place}/centre"), &still, None, one, 1.0)?);
+        jobs.push(prepared.sample_job(cell, format!("{place}/half step"), &still, None, one, 0.5)?);
+        for i in 0..count {
+            let seed = Purpose::Characterisation.seed(i)?;
+            jobs.push(prepared.sample_job(cell, format!("{place}/sample {i}"), &mismatch, Some(seed), one, 1.0)?);
+        }
+    }
+    let results = results(sample::simulate(options, &jobs)?, &jobs)?;
+
+    let mut rows = Vec::new();
+    for (point, found) in sample_points.iter().zip(results.chunks(count + 2)) {
+        let entries = judge(std::slice::from_ref(point), &found[0], &found[1], &found[2..])?;
+        let analysis: f64 = found[2..].iter().map(|r| r.analysis_seconds).sum();
+        rows.push(StepRatios { cell: cell.to_string(), slew: point.slew, load: point.load, step: point.step, entries, analysis_per_sample: analysis / count as f64 });
+    }
+    Ok(rows)
+}
+
+/// The convergence of every point over the steps (seconds), after the list's nominal run, with
+/// each cell's sample count. Writes the table and every entry into `out` and returns the table.
+pub fn convergence_study(options: &Options, points: &[(String, f64, f64)], steps: &[f64], samples: &[(String, usize)], out: &std::path::Path) -> Result<String> {
+    if let Some((cell, _, _)) = points.iter().find(|(cell, _, _)| !samples.iter().any(|(c, _)| c == cell)) {
+        bail!("{cell} has a point but no sample count");
+    }
+    let mut prepared = crate::characterise::prepare(options)?;
+    crate::characterise::run_nominal(options, &mut prepared)?;
+
+    let mut rows = Vec::new();
+    for (cell, count) in samples {
+        let cell_points: Vec<(f64, f64)> = points.iter().filter(|(c, _, _)| c == cell).map(|&(_, slew, load)| (slew, load)).collect();
+        if !cell_points.is_empty() {
+            rows.extend(converge(options, &prepared, cell, &cell_points, steps, *count)?);
+        }
+    }
+
+    let mut table = convergence_table(&rows)?;
+    if let Some((rate, row)) = least_rate(&rows)? {
+        let _ = writeln!(
+            table,
+            "\nLeast rate a halving from a miss, at points that miss at {} ps: {rate:.2}, into {} ps at {} ({} ns, {} pF).",
+            ps(steps[0]),
+            ps(row.step),
+            short(&row.cell),
+            row.slew,
+            row.load
+        );
+    }
+    let mut entries = String::new();
+    for (cell, _) in samples {
+        let cell_rows: Vec<&StepRatios> = rows.iter().filter(|row| &row.cell == cell).collect();
+        if cell_rows.is_empty() {
+            continue;
+        }
+        let count = cell_rows.iter().flat_map(|row| &row.entries).next().map_or(0, |entry| entry.samples);
+        let _ = write!(entries, "{cell}, {count} samples\n\n{ENTRY_HEADER}");
+        for entry in cell_rows.iter().flat_map(|row| &row.entries) {
+            entries.push_str(&entry_row(entry));
+        }
+        entries.push('\n');
+    }
+    std::fs::create_dir_all(out)?;
+    std::fs::write(out.join("summary.md"), &table)?;
+    std::fs::write(out.join("entries.md"), entries)?;
+    Ok(table)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::arcs::stimulus::Target;
-    use crate::characterise::sample::Quantity;
+    use crate::characterise::sample::{Quantity, SamplePoint};
+    use crate::liberty::model::TableKind;
 
     fn point(slew: f64) -> SamplePoint {
         let target = Target::Timing { timing: 0, delay: TableKind::CellRise, transition: TableKind::RiseTransition, state: String::new() };
@@ -358,5 +500,88 @@ mod tests {
         let mut short = samples(1);
         short[2].points[0][0].pop();
         assert!(judge(&points, &good, &good, &short).is_err());
+    }
+
+    fn step_row(slew: f64, step: f64, floor: f64, centre: f64) -> StepRatios {
+        let entry = Entry {
+            slew,
+            load: 0.01,
+            arc: "A to Y".into(),
+            kind: TableKind::RiseTransition,
+            step,
+            centre: 30e-12,
+            half_step: 30e-12,
+            nominal: 30e-12,
+            sigma: 1e-12,
+            samples: 3,
+            floor_ratio: floor,
+            centre_ratio: centre,
+        };
+        StepRatios { cell: "nokit".into(), slew, load: 0.01, step, entries: vec![entry], analysis_per_sample: 0.0 }
+    }
+
+    #[test]
+    fn rate_counts_halvings_between_the_steps() {
+        assert!((rate_per_halving(10e-12, 4.0, 5e-12, 1.0).unwrap() - 4.0).abs() < 1e-12);
+        assert!((rate_per_halving(10e-12, 9.0, 2.5e-12, 1.0).unwrap() - 3.0).abs() < 1e-12);
+        // a ratio that grows gives a rate below one
+        assert!((rate_per_halving(10e-12, 0.5, 5e-12, 1.0).unwrap() - 0.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn rate_needs_a_finer_step_just_past_the_coarse_one() {
+        assert!(rate_per_halving(10e-12, 1.0, 10e-12, 1.0).is_err());
+        assert!(rate_per_halving(10e-12, 1.0, 10e-12 * (1.0 + 1e-9), 1.0).is_err());
+        assert_eq!(rate_per_halving(10e-12, 1.0, 10e-12 * (1.0 - 1e-9), 1.0).unwrap(), 1.0);
+    }
+
+    #[test]
+    fn rate_of_garbled_input_fails() {
+        for bad in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            assert!(rate_per_halving(10e-12, bad, 5e-12, 1.0).is_err(), "{bad}");
+            assert!(rate_per_halving(10e-12, 1.0, 5e-12, bad).is_err(), "{bad}");
+            assert!(rate_per_halving(bad * 1e-12, 1.0, 5e-12, 1.0).is_err(), "{bad}");
+            assert!(rate_per_halving(10e-12, 1.0, bad * 1e-12, 1.0).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn least_rate_in_either_order() {
+        // rates of 5 and 3 a halving; the second point's floor and centre take turns as its worst
+        let fast = [step_row(0.01, 10e-12, 2.5, 0.01), step_row(0.01, 5e-12, 0.5, 0.01)];
+        let slow = [step_row(0.1, 10e-12, 0.02, 0.9), step_row(0.1, 5e-12, 0.3, 0.05)];
+        for rows in [[fast.clone(), slow.clone()].concat(), [slow.clone(), fast.clone()].concat()] {
+            let (rate, row) = least_rate(&rows).unwrap().unwrap();
+            assert!((rate - 3.0).abs() < 1e-12);
+            assert_eq!((row.slew, row.step), (0.1, 5e-12));
+        }
+    }
+
+    #[test]
+    fn least_rate_leaves_out_changes_from_a_pass() {
+        // the first point passes at its first step, the second only from 5 ps on
+        let rows = [
+            step_row(0.01, 10e-12, 0.09, 0.0),
+            step_row(0.01, 5e-12, 0.08, 0.0),
+            step_row(0.1, 10e-12, 0.4, 0.0),
+            step_row(0.1, 5e-12, 0.05, 0.0),
+            step_row(0.1, 2.5e-12, 0.04, 0.0),
+        ];
+        let (rate, row) = least_rate(&rows).unwrap().unwrap();
+        assert!((rate - 8.0).abs() < 1e-12);
+        assert_eq!(row.step, 5e-12);
+        assert!(least_rate(&rows[..2]).unwrap().is_none());
+
+        let mut garbled = rows.to_vec();
+        garbled[3].entries[0].floor_ratio = f64::NAN;
+        assert!(least_rate(&garbled).is_err());
+    }
+
+    #[test]
+    fn points_parse_and_garbled_ones_fail() {
+        assert_eq!(parse_point("sky130_fd_sc_hd__inv_1=0.122474:0.00133517").unwrap(), ("sky130_fd_sc_hd__inv_1".to_string(), 0.122474, 0.00133517));
+        for bad in ["sky130_fd_sc_hd__inv_1", "inv_1=0.1", "=0.1:0.01", "inv_1=0.1:", "inv_1=x:0.01", "inv_1=0:0.01", "inv_1=0.1:NaN"] {
+            assert!(parse_point(bad).is_err(), "{bad}");
+        }
     }
 }

@@ -5,10 +5,10 @@ file. Its NLDM tables come from our own ngspice runs on the netlists that `signo
 from the kit's layouts (the kit's plain netlists are an option of the cell list), on the kit's index
 grids refined where interpolation between points would miss. Setup, hold, recovery, removal and
 minimum pulse width are found by bisection, and leakage and internal power are measured in the
-same runs (`doc/characterisation.md`). Seeded mismatch sampling and the sample decks
-(`doc/monte_carlo.md`) are built, and the LVF sigma tables that use them are the next step (see
-`signoff/pending` for what is not built yet). The design is described in
-`doc/`.
+same runs (`doc/characterisation.md`). A cell list with sample counts also runs seeded mismatch
+samples of each cell at every point of its grid, and refines the step of a point where the solver
+floor misses (`doc/monte_carlo.md`). The LVF sigma tables that use them are the next step (see
+`signoff/pending` for what is not built yet). The design is described in `doc/`.
 
 ## Commands
 
@@ -62,6 +62,12 @@ the solver floor and the centre rule at every grid point of the sample cells, re
     cargo run --release -- floor-study --fractions 0.03,0.05,0.1 --jobs 6
 
 It writes one table a cell and fraction and `summary.md` to `build/floor-study/`.
+
+The rate, least step and count of moves of the step refinement (`RATE`, `LEAST_STEP` and `MOVES`)
+come from the convergence study in the same document (about 9 minutes on 2 workers), which
+writes `summary.md` and `entries.md` to `build/convergence/`:
+
+    cargo run --release -- convergence-study --jobs 2
 
 ## Tools it needs
 

@@ -257,7 +257,10 @@ table of the transient. Where one misses by more than 0.8 of the signoff bound (
 whichever is larger), both axes gain the interval's midpoint. The refined grid is the grid of
 every table of that transient. After `refine_rounds` rounds the remaining misses are listed in the
 report. Before each round the planner adds up the transients it would run and stops with an error,
-writing no library, when the run's total would pass the cell list's `budget`.
+writing no library, when the run's total would pass the cell list's `budget`. A transient counts
+10 ps over its largest step, so every nominal transient counts one, and the sigma samples
+(`doc/monte_carlo.md`) count against the same budget, while the moves of their step refinement
+count against the list's `refine_reserve`.
 
 ## Results and failures
 

@@ -108,6 +108,61 @@ fails either rule or when the centre rule fails at the fastest point, and it hol
 true: while the row stands, some entry at 10 ps must fail. In its run on 2026-12-20 (2 workers on
 cores 6 and 7) it took 99 s and gave the study's ratios at the same points.
 
+### Convergence of the step
+
+A point that misses either rule moves to the step at which `measure::solver::RATE` predicts its
+worst ratio to fall to half the limit, at most `MOVES` times and never below `LEAST_STEP`.
+`invarro convergence-study` measures how the ratios fall. At each largest step it runs the
+point's nominal transient at that step (10 ps at most), builds the sample point from it, and
+judges the zero-mismatch centre, the half-step rerun and the samples as the sigma run does. Every
+job holds one point, so the results of any step or point are reused from the cache. The points
+are the worst fast point of each cell and the fastest point of each, with two inv_1 points from a
+characterisation of `cells/sample.toml` with `RATE` 3.0, `LEAST_STEP` 0.625 ps and `MOVES` 2. At
+(0.0230506 ns, 0.0005 pF) the ratio left after the first move was the largest of that run, about
+0.40 at 2.95 ps (read back from the point's two steps in the report). At (0.0531329 ns, 0.0005 pF)
+the ratio left at the least step was the largest, 0.060. The run below was made with
+`invarro convergence-study --jobs 2` at commit bcef17b-dirty on 2026-12-20, on 2 workers while a
+characterisation used 4 to 6 of the other cores, and took about 9 minutes, most of it for dfrtp_4.
+
+The table gives the worst ratio of each point, the greater of the floor and the centre ratio over
+its four (inv_1) or six (dfrtp_4) entries, and in parentheses the factor by which it fell from the
+step before. The floor rule gives the worst ratio at every point and step. The worst entry is a
+transition at every step: inv_1's rise_transition at 10 ps at the first three points and its
+fall_transition everywhere else, and dfrtp_4's CLK to Q (RESET_B=1) rise_transition.
+
+| cell | slew (ns) | load (pF) | 10 ps | 5 ps | 2.5 ps | 1.25 ps | 0.625 ps |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 0.122474 | 0.00133517 | 3.81 | 0.791 (4.82) | 0.172 (4.59) | 0.0428 (4.03) | 0.0107 (3.99) |
+| inv_1 | 0.01 | 0.0005 | 0.631 | 0.229 (2.76) | 0.151 (1.51) | 0.0375 (4.03) | 0.0087 (4.32) |
+| inv_1 | 0.0230506 | 0.0005 | 0.346 | 0.531 (0.65) | 0.346 (1.54) | 0.149 (2.32) | 0.0389 (3.84) |
+| inv_1 | 0.0531329 | 0.0005 | 2.74 | 4.17 (0.66) | 0.887 (4.71) | 0.269 (3.29) | 0.0604 (4.45) |
+| dfrtp_4 | 0.122474 | 0.0005 | 0.201 | 0.0372 (5.39) | 0.0078 (4.78) | 0.0019 (4.10) | 0.0005 (3.98) |
+| dfrtp_4 | 0.01 | 0.0005 | 0.110 | 0.0363 (3.03) | 0.0078 (4.67) | 0.0019 (4.10) | 0.0005 (4.03) |
+
+The centre ratio stays below the limit at every point and step except inv_1 at (0.0531329 ns,
+0.0005 pF) at 10 ps (0.204, rise_transition). Below 10 ps the nominal run takes the same step as
+the samples, and the largest centre ratio is 0.072. From 1.25 to 0.625 ps every point falls by 3.8
+to 4.5. Between 10 and 2.5 ps the fall is irregular, and at two of inv_1's fast points the worst
+ratio grows from 10 to 5 ps before it falls. A sample costs 1.6 to 1.8 times as much for each
+halving (inv_1 4 to 6 ms at 10 ps and 30 to 63 ms at 0.625 ps, dfrtp_4 0.32 to 0.43 s and 3.3 to
+4.0 s), timed on a loaded machine.
+
+The least rate measured from a miss is 0.65, where the worst ratio grows from 10 to 5 ps. Over
+the whole span from 10 ps to the step at half the limit (interpolated on a log scale between the
+measured steps) the least rates are 1.66 at inv_1 (0.0230506 ns, 0.0005 pF), 2.48 at inv_1 (0.01
+ns, 0.0005 pF) and about 2.6 at inv_1 (0.0531329 ns, 0.0005 pF), which reaches half the limit just
+below 0.625 ps (extrapolated), and 3.0 to 5.4 at the other three points. `RATE` follows as 2.4,
+the second of these rounded down. A rate of 1.66 would send dfrtp_4's two points to 1.5 and 3.4 ps, at 1.4 to 1.9 times the
+cost of the steps that 2.4 gives, so inv_1 at (0.0230506 ns, 0.0005 pF) is left to its second move
+instead. That move starts from 2.2 ps, and from 2.5 ps down every point falls by at least 2.3 a
+halving, so `MOVES` stays 2. At a `RATE` of 3.0, inv_1 at (0.01 ns, 0.0005 pF) reaches 0.098 on
+its first move, and at 3.5 or more inv_1 at (0.0230506 ns, 0.0005 pF) misses after two moves.
+With 2.4 the same interpolation brings every point of the table under the limit within two moves.
+inv_1's worst fast point then goes straight to 0.625 ps, where 1.35 ps would reach half the limit,
+and the two dfrtp_4 points take 3.3 and 5.4 ps where 3.0 would give 4.2 and 6.1 ps. inv_1 at
+(0.0531329 ns, 0.0005 pF) needs about 0.79 ps to pass and still reads 0.060 at 0.625 ps, and at
+1.25 ps both of the last two inv_1 points miss, so `LEAST_STEP` stays 0.625 ps.
+
 ## How a sample transient ends
 
 A point whose `Tran` carries a stop condition (`until`) ends a few solver points after its last
@@ -206,11 +261,15 @@ top-level `.param` whose value carries an `MC_PR_SWITCH` draw (103 of them, in
 line is replaced by `.param NAME = VALUE`. The value is the kit's own expression evaluated at one
 standard normal draw for that parameter, from our own generator (`stats::random`, splitmix64 and the
 polar method) seeded by the sample's seed, so it does not depend on ngspice's generator. The copies
-keep every other line and the line count. The model text loads the section's files in their order
-with the copies in place, sets `MC_PR_SWITCH=0` so that no per-instance draw is left, and sets
-`MC_MM_SWITCH` to 1 when mismatch is drawn as well. For a sequential cell the special_nfet_01v8
-model and mismatch files, taken from the kit's `corners/tt.spice`, are added after them. Those
-transistors then carry mismatch but no global draw.
+keep every other line and the line count. They are placed in `seed{seed}-DIGEST` inside the caller's folder
+(`build/kit_report/die` for the kit report), where DIGEST is taken over the copies, and kept there,
+so that every run and process that draws a seed includes the same paths and the cache returns its
+die-level samples, while a run on another kit never overwrites them. Each copy is written
+through a rename, and a leftover that differs from the draw is replaced. The model text loads the
+section's files in their order with the copies in place, sets `MC_PR_SWITCH=0` so that no
+per-instance draw is left, and sets `MC_MM_SWITCH` to 1 when mismatch is drawn as well. For a
+sequential cell the special_nfet_01v8 model and mismatch files, taken from the kit's
+`corners/tt.spice`, are added after them. Those transistors then carry mismatch but no global draw.
 
 The draw follows ngspice's reading of each line. `GAUSS(0, r, 1)` is relative to its mean of zero,
 so the junction capacitance terms of the fets do not vary, and `{1.0} + ...*EXP(AGAUSS(...))` centres
