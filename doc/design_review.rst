@@ -477,6 +477,32 @@ Findings of the review of the sample-cost change
      - The key holds every point's ``Tran``, its largest step and stop condition included.
      - ``jobs::cache`` unit test: a cached sample rerun at half the step, or with another stop
        condition, misses; the same job hits.
+   * - 20
+     - Three plain halvings do not bring inv_1's worst fast entry under the limit, whose floor
+       ratio is 3.81 at 10 ps, if the error falls by about 3 a halving.
+     - serious
+     - A convergence study at 10, 5, 2.5, 1.25 and 0.625 ps sets ``RATE`` (2.4), ``LEAST_STEP``
+       (0.625 ps) and ``MOVES`` (2) in ``measure::solver``. A point that misses goes straight to
+       the step that the rate predicts for half the limit and is judged again with its own
+       half-step rerun, with its nominal run at the same step below 10 ps. inv_1's worst point
+       goes from 10 ps to 0.625 ps in one move and reads 0.0107 there.
+     - The convergence study in ``doc/monte_carlo.md``; ``tests/sample_floor.rs`` (inv_1's worst
+       point misses at 10 ps and passes within ``MOVES``, every point of both cells passes, the
+       nominal table at a refined point holds the refined run); ``measure::solver`` and
+       ``characterise::sigma`` unit tests (a ratio just past 0.1 moves and one just inside stays,
+       the worst entry decides in both orders, a point that misses after its last move leaves its
+       cell's sigma out with the entry, step and ratio, a sample step above 10 ps moves alone).
+   * - 21
+     - The refinement's cost was left out of the CI budget, and a transient at 1.25 ps costs about
+       5.4 times one at 10 ps, so a budget in plain transients no longer tracks time.
+     - serious
+     - A transient counts 10 ps over its largest step. The first pass of the samples counts against
+       the list's ``budget`` and every move against its ``refine_reserve``, each checked before
+       anything of that pass is simulated. The judging runs and the refinement are measured
+       analysis time in ``doc/budget.md``.
+     - ``tests/characterise.rs`` (``refinement_past_its_reserve_stops_before_simulating``, and
+       ``budget_and_leaving_out`` for the nominal rounds); ``characterise::sigma`` unit test of the
+       weighted cost of a pass; the two-core CI run in ``doc/budget.md``.
 
 Cases found while building the sample decks
 -------------------------------------------
@@ -500,12 +526,11 @@ run or reading named beside it.
        The edges span three or four solver points, and their transition sigma is as small as
        0.03 ps. No step fraction changes these points.
      - serious
-     - Not fixed. The fraction is chosen where it sets the step, and the points at 10 ps stand on
-       ``signoff/pending`` as ``invarro:miss:sample-floor-nominal-step``. A sigma table cannot
-       pass its floor there until the nominal and sample decks both take a finer step at fast
-       edges.
-     - The floor study of ``doc/monte_carlo.md``; ``tests/sample_floor.rs`` (asserts the miss
-       while it is listed).
+     - Fixed by the step refinement of findings 20 and 21. Every point is judged in
+       characterise, and a point that misses moves to a finer step with its nominal run. In the
+       characterise run of a668094 inv_1 refines 39 of 120 points and dfrtp_4 32 of 88, and every
+       point of both passes. The row ``invarro:miss:sample-floor-nominal-step`` is dropped.
+     - ``tests/sample_floor.rs`` (every point of both cells passes both rules).
    * - 2
      - ``delete all``, the obvious way to clear a stop, also removes the deck's ``.save`` lines, so
        the next transient saved every node.
@@ -533,3 +558,42 @@ run or reading named beside it.
      - minor
      - The test now holds that twice the step passes and four times fails (0.133).
      - ``tests/solver_floor.rs``.
+
+Cases found while refining the step
+-----------------------------------
+
+Each case was found while the sigma samples moved into characterise and their step was refined, by
+the run or study named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At inv_1 (0.0230506 ns, 0.0005 pF) and (0.0531329 ns, 0.0005 pF) the worst ratio grows from
+       10 to 5 ps (0.346 to 0.531, 2.74 to 4.17) before it falls, so a rate taken from single
+       halvings at points that miss is 0.65, and a ``RATE`` below one would move the step up.
+     - serious
+     - ``RATE`` is taken over the span from 10 ps to the step at half the limit (1.66, 2.48, about
+       2.6 and 3.0 to 5.4 at the study's six points) as the second least, rounded down to 2.4. The
+       point at 1.66 reaches the limit on its second move.
+     - The convergence study in ``doc/monte_carlo.md``; ``tests/sample_floor.rs``.
+   * - 2
+     - With the first ``RATE`` of 3.0, inv_1 at (0.01 ns, 0.0005 pF) passed its first move at
+       0.0976, 2 percent inside the limit (characterise of the working tree before a668094).
+     - minor
+     - ``RATE`` 2.4 from the study. The same point now moves to 1.343 ps and reads 0.0433.
+     - ``tests/sample_floor.rs``.
+   * - 3
+     - Die-level copies sat in a folder named by the process, so a die-draw deck's text changed
+       from run to run and none of its results came back from the cache.
+     - minor
+     - One folder a seed, named by the seed and a digest of the copies, kept in the caller's build
+       folder. Each copy is written through a rename, and a leftover that differs is rewritten.
+     - ``variation::global`` unit tests; ``tests/kit_facts.rs``
+       (``die_samples_keep_one_folder_a_seed``); ``tests/die_draw.rs``.

@@ -1,27 +1,68 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-03d2d56 with a copy of `shared/` beside it, started as
+a668094 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
-on 2026-12-20 on the 8-core development machine, with cores 2 to 7 idle. Cargo fetched every
-crate into the empty HOME, so the first phase holds the build (3 min 20 s of compiling) as well as
-the tests.
+on 2026-12-20 on the 8-core development machine, with cores 2 to 7 nearly idle (a few cached
+test runs). Cargo fetched every crate into the empty HOME, so the first phase holds the build as
+well as the tests. From a668094 on, the sample's characterisation runs the sigma samples of both
+cells with the step refinement (`doc/monte_carlo.md`).
 
 | phase | ends at | takes |
 |---|---|---|
-| crates fetched and built, `cargo test --release --locked` | 990 s | 990 s |
-| `invarro characterise cells/sample.toml` (2094 transients planned, every job from the cache) | 993 s | 3 s |
-| `signoff run signoff/sample.toml` | 1005 s | 12 s |
+| crates fetched and built, `cargo test --release --locked` | 3145 s | 3145 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 3151 s | 6 s |
+| `signoff run signoff/sample.toml` | 3168 s | 17 s |
 
-The whole run took 1005 s, so 43.2 of the 60 minutes are left (a margin of 72 percent). The test
-binaries that take longest are `tests/sample_floor.rs` (340 s, of which the nominal run of the
-sample list, which now fills the cache before `tests/second_computations.rs` does, is about
-240 s, and the floor of the sample decks at six points of each cell about 100 s),
-`tests/characterise.rs` (92 s), `tests/constraint_limits.rs` (87 s),
-`tests/new_cell_constraints.rs` (83 s) and `tests/new_cell_timing.rs` (65 s).
-`tests/second_computations.rs` took 22 s, against 257 s when it ran the nominal sample first. The
-sample library changed with cubic crossings (SHA-256 0c99b04b...a7e, `doc/characterisation.md`),
-and signoff passed it.
+The whole run took 3168 s, so 7.2 of the 60 minutes are left (a margin of 12 percent). The sigma
+samples run in the first test that characterises the sample on CI's cache, and every later run
+reads them back. The test binaries that take longest are `tests/sample_floor.rs` (2129 s: the
+nominal run of the sample, and dfrtp_4's samples with their refinement), `tests/constraint_limits.rs`
+(371 s: the sample list with two halvings, whose inv_1 samples and refinement the sample then
+reuses), `tests/characterise.rs` (139 s), `tests/new_cell_constraints.rs` (83 s),
+`tests/new_cell_timing.rs` (71 s) and `tests/second_computations.rs` (69 s). The sample library
+has SHA-256 74c7d83a...d05, the same as the characterise run recorded in `doc/monte_carlo.md`, and
+signoff passed it with a kit median of 4.27 percent.
+
+The run before the sigma samples, of 03d2d56, took 1005 s, with `tests/sample_floor.rs` at 340 s,
+`tests/characterise.rs` at 92 s and `tests/constraint_limits.rs` at 87 s.
+
+### Sigma samples in that run
+
+ngspice's own analysis time, summed from the cache of the run above by job. The first pass holds
+every grid point at the step that the fraction gives, and the refinement holds every move: the
+nominal reruns, and the samples and judging runs at the new steps.
+
+| cell | work | transients | analysis | each |
+|---|---|---|---|---|
+| inv_1 | first pass, 200 samples | 24,000 | 261.3 s | 10.9 ms |
+| inv_1 | first pass, centre and half step | 240 | 4.5 s | 18.9 ms |
+| inv_1 | refinement, samples | 8,800 | 251.3 s | 28.6 ms |
+| inv_1 | refinement, centre and half step | 88 | 4.3 s | 48.9 ms |
+| inv_1 | refinement, nominal reruns | 44 | 3.3 s | 74.9 ms |
+| dfrtp_4 | first pass, 50 samples | 4,400 | 1985.0 s | 451 ms |
+| dfrtp_4 | first pass, centre and half step | 176 | 100.9 s | 574 ms |
+| dfrtp_4 | refinement, samples | 1,600 | 1530.6 s | 957 ms |
+| dfrtp_4 | refinement, centre and half step | 64 | 85.4 s | 1335 ms |
+| dfrtp_4 | refinement, nominal reruns | 32 | 63.8 s | 1994 ms |
+
+The sigma samples took 4291 s of analysis, about 2150 s on two workers, which is most of the
+2142 s that CI grew by since 03d2d56. The judging runs took 195 s of it and the refinement 1939 s
+(dfrtp_4 1680 s, inv_1 259 s). dfrtp_4's refined points sample at 3.3 to 5.7 ps and cost 2.1 times
+a point at 10 ps. The architecture expected about 400 s of wall time for the refinement, and it
+took about 970 s.
+
+### Room for the next steps
+
+The 432 s that are left do not hold the fresh check (`invarro check-sigma`, estimated at 662 s in
+the plan of this budget), the ring and path benches or their fault builds. Two savings are known
+and neither is built. The first pass samples all 50 dfrtp_4 samples at the 32 points that are
+refined afterwards, 722 s of analysis that the tables never use, and judging a point on its first
+ten samples before the other forty would save most of it (about 290 s on two cores, 30 s more for
+inv_1). `RATE` is one figure for both cells, taken from inv_1's slowest convergence, while
+dfrtp_4's two points of the study converge at 3.0 and more, and a rate of its own would bring its
+steps from 3.3 to 5.7 ps to about 4.2 to 6.1 ps (roughly 125 s on two cores). Beyond those, the
+sample is cut by cells, as the architecture says, never by points or by samples.
 
 The previous recorded run, of 94ddb02, took 819 s with 2 min 45 s of compiling; there
 `tests/second_computations.rs` took 257 s, `tests/constraint_limits.rs` 102 s and
@@ -90,10 +131,10 @@ not as a run:
 | dfrtp_4 sigma | 200 | 88 | 7532 s | 3766 s |
 
 Before the change, dfrtp_4 at 50 samples would have cost 50 x (0.082 + 88 x 0.737) s = 3245 s on
-one core, 1622 s on two. CI took 1005 s in the run recorded above, the floor
+one core, 1622 s on two. CI took 1005 s in the run of 03d2d56, the floor
 test of the sample decks included. With 15 minutes held for the ring and path benches, which are
 not measured yet, 60 minutes leave 1695 s for the sigma tables and the fresh check. inv_1 at 200
 samples and dfrtp_4 at 50 take 1033 s of it, and dfrtp_4 at 100 alone would take 1883 s. `cells/sample.toml` therefore sets 200
 samples for inv_1 (the list's `characterisation` count) and 50 for dfrtp_4 (`[samples.sigma]`).
-The fresh check of the next step must fit in the 662 s that remain. A sample that no longer
-fits is cut by cells, not by points or by samples below 50.
+The fresh check of the next step was to fit in the 662 s that remain. The run of a668094 above
+measured the sigma samples with their refinement, and they leave 432 s.

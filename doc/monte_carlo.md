@@ -97,16 +97,9 @@ point. We take the largest fraction at which every entry whose step the fraction
 10 ps passes both rules, which is 0.05. Its largest ratios there are 0.091 (inv_1's fall_transition
 at (1.0753715 ns, 0.0678883 pF), centre rule) and 0.055 (dfrtp_4's clear, CLK=1, cell_fall at
 (0.0531329 ns, 0.551157 pF), centre rule). At 0.1, 27 entries of inv_1 and one of dfrtp_4 fail
-where the fraction acts. The points at 10 ps stand on `signoff/pending` as
-`invarro:miss:sample-floor-nominal-step`, and a sigma table cannot pass its floor there until the nominal and the sample decks both take a
-finer step at fast edges.
-
-`tests/sample_floor.rs` runs both rules at the chosen fraction at the four corners of each grid,
-the study's worst point overall and its worst point above 10 ps, and the point with the fastest
-output edge (inv_1 and dfrtp_4 both at (0.01 ns, 0.0005 pF)). It fails when an entry above 10 ps
-fails either rule or when the centre rule fails at the fastest point, and it holds the listed miss
-true: while the row stands, some entry at 10 ps must fail. In its run on 2026-12-20 (2 workers on
-cores 6 and 7) it took 99 s and gave the study's ratios at the same points.
+where the fraction acts. A sigma table cannot pass its floor at the points that stay at 10 ps until
+the nominal and the sample decks both take a finer step at fast edges, which the step refinement
+below does.
 
 ### Convergence of the step
 
@@ -162,6 +155,63 @@ inv_1's worst fast point then goes straight to 0.625 ps, where 1.35 ps would rea
 and the two dfrtp_4 points take 3.3 and 5.4 ps where 3.0 would give 4.2 and 6.1 ps. inv_1 at
 (0.0531329 ns, 0.0005 pF) needs about 0.79 ps to pass and still reads 0.060 at 0.625 ps, and at
 1.25 ps both of the last two inv_1 points miss, so `LEAST_STEP` stays 0.625 ps.
+
+### Step refinement
+
+`invarro characterise` runs the sigma samples of every cell of a list that has a `[samples]`
+table, after the nominal rounds (`characterise::sigma`). Every point of the refined grid runs its
+`N` mismatch samples at the step that the fraction gives, one zero-mismatch centre and one
+zero-mismatch rerun at half the step. Both rules are judged on every entry that the point writes,
+against the standard deviation of its samples, and later against the smaller of the written early
+and late sigma once the sigma tables are written. Where the worst entry of either rule reaches
+0.1, the point moves to the step at which `RATE` (2.4 a halving) predicts half the limit,
+
+    h' = h / 2^(ln(r / 0.05) / ln RATE),
+
+with `r` the worst ratio at step `h`, never below `LEAST_STEP` (0.625 ps). A sample step above
+10 ps moves alone, and the nominal run stays at 10 ps. Below 10 ps the point's nominal run is
+rerun at the same step, its values replace the point's values in every table of that transient,
+power included, and the centre rule compares the centre with them. The point is then judged again
+with a half-step rerun at its new step. After `MOVES` (2) moves a point that still misses leaves
+its cell's sigma out, and the report and the command's output name the entry, its rule, its ratio
+and its step. A sample job that fails, a cached sample that does not parse or holds a value that is
+not finite, and a point that can't be judged leave the sigma out the same way. Samples are read back
+from the cache by their keys after they run, so that the tables and the later checks read what the
+cache holds, and a sample that ran but is missing from the cache fails the run.
+
+The first pass counts against the list's `budget` and every move against its `refine_reserve`.
+Each transient counts 10 ps over its largest step, so a half-step rerun at 2.5 ps counts eight. Both
+are checked before anything of that pass is simulated, and a pass past either stops the run with
+no library written.
+
+The run report gives every point's step, its earlier steps with the worst ratio at each, its
+nominal step and the worst entry of each rule. In `invarro characterise cells/sample.toml` at commit
+a668094 on 2026-12-20 (7 workers, the first pass from the cache of an earlier run at the same
+settings) every point of both cells passes, and the CI run of the same commit (`doc/budget.md`)
+wrote the same library from an empty cache.
+
+| cell | samples | points | refined | two moves | refined steps | worst first ratio | worst ratio left |
+|---|---|---|---|---|---|---|---|
+| inv_1 | 200 | 120 | 39 | 5 | 0.625 to 5.58 ps | 3.81 | 0.09995 (at 10 ps) |
+| dfrtp_4 | 50 | 88 | 32 | 0 | 3.33 to 5.68 ps | 0.201 | 0.09989 (at 10 ps) |
+
+The worst ratios left sit at points that were never moved, inv_1's rise_transition at
+(0.466527 ns, 0.00245025 pF) and dfrtp_4's CLK to Q rise_transition at (0.122474 ns,
+0.00516502 pF), both just under the limit at 10 ps. Among refined points the largest are 0.0914
+(inv_1 at 0.943 ps) and 0.0436 (dfrtp_4 at 5.68 ps). inv_1's worst point of the floor study,
+(0.122474 ns, 0.00133517 pF), goes from 3.81 at 10 ps straight to 0.625 ps and reads 0.0107 there.
+The five inv_1 points that take two moves lie at 0.01 and 0.0230506 ns, where the convergence
+study found the ratio falling slowest. The budget counts were 27,718 of 30,000 for the first pass
+and 73,310 of 80,000 for the refinement, of which inv_1 takes about 95 percent because its
+refined steps are the finest (`doc/budget.md` gives the time).
+
+`tests/sample_floor.rs` reads the sample that the tests characterise on CI's cache. It holds that
+every point of both cells passes both rules, that the point with the fastest output edge of each
+cell samples at 10 ps or less and passes the centre rule (finding 18), that inv_1's worst point
+misses at 10 ps and passes within `MOVES` (finding 20), and that the nominal table at that point
+holds the refined run. Its rise_transition there is 44.9680 ps at 10 ps and 44.4724 ps at
+0.625 ps, and the library holds the second. `tests/characterise.rs` holds that a list whose
+refinement would pass its reserve stops before the first move with no library written.
 
 ## How a sample transient ends
 
