@@ -426,7 +426,7 @@ fn refinement_past_its_reserve_stops_before_simulating() {
     let list = variant_of("inv_1.toml", &dir, "reserve.toml", &[("budget = 1000", "budget = 20000"), ("cells = [\"sky130_fd_sc_hd__inv_1\"]\n", samples)]);
     let error = format!("{:#}", run(&options(&list, &root().join("build/cache"))).unwrap_err());
     assert!(error.contains("move 1 of the step refinement") && error.contains("points of sky130_fd_sc_hd__inv_1"), "{error}");
-    assert!(error.contains("after 0 of the reserve of 0"), "{error}");
+    assert!(error.contains("after 0 of the refinement reserve of 0"), "{error}");
     assert!(!dir.join("out/invarro_test_inv_1.lib").exists());
     assert!(!dir.join("out/invarro_test_inv_1.report.txt").exists());
 }

@@ -235,27 +235,14 @@ pub(super) fn run(options: &Options, prepared: &mut Prepared, simulator: &mut Si
             break;
         }
         let cost = pass_cost(&runs);
+        let list = options.cell_list.display();
         if pass == 0 {
-            let budget = prepared.list.budget as f64;
-            if simulator.counts.weighted + cost > budget {
-                bail!(
-                    "the sigma samples need {cost:.0} transients at 10 ps after {:.0} planned, past the budget of {budget} in {}; nothing more was simulated and no library is written",
-                    simulator.counts.weighted,
-                    options.cell_list.display()
-                );
-            }
+            within("the sigma samples", cost, simulator.counts.weighted, "budget", prepared.list.budget, &list)?;
             simulator.counts.weighted += cost;
         } else {
-            let reserve = prepared.list.refine_reserve as f64;
-            if simulator.counts.reserve_used + cost > reserve {
-                let moving: Vec<String> = runs.iter().filter(|run| !run.waiting.is_empty()).map(|run| format!("{} points of {}", run.waiting.len(), run.sigma.cell)).collect();
-                bail!(
-                    "move {pass} of the step refinement ({}) needs {cost:.0} transients at 10 ps after {:.0} of the reserve of {reserve} in {}; nothing more was simulated and no library is written",
-                    moving.join(", "),
-                    simulator.counts.reserve_used,
-                    options.cell_list.display()
-                );
-            }
+            let moving: Vec<String> = runs.iter().filter(|run| !run.waiting.is_empty()).map(|run| format!("{} points of {}", run.waiting.len(), run.sigma.cell)).collect();
+            let what = format!("move {pass} of the step refinement ({})", moving.join(", "));
+            within(&what, cost, simulator.counts.reserve_used, "refinement reserve", prepared.list.refine_reserve, &list)?;
             simulator.counts.reserve_used += cost;
             rerun_nominal(prepared, simulator, &mut runs, pass)?;
         }
@@ -264,6 +251,17 @@ pub(super) fn run(options: &Options, prepared: &mut Prepared, simulator: &mut Si
 
     for run in runs {
         prepared.cells[run.cell].sigma = Some(run.sigma);
+    }
+    Ok(())
+}
+
+/// Fails when `cost` transients after `used` would pass `limit`; exactly at the limit is within.
+fn within(what: &str, cost: f64, used: f64, name: &str, limit: usize, list: &impl std::fmt::Display) -> Result<()> {
+    if !(cost >= 0.0 && cost.is_finite()) {
+        bail!("{what} counts {cost} transients");
+    }
+    if used + cost > limit as f64 {
+        bail!("{what} needs {cost:.0} transients at 10 ps after {used:.0} of the {name} of {limit} in {list}; nothing more was simulated and no library is written");
     }
     Ok(())
 }
@@ -592,6 +590,18 @@ mod tests {
         assert!(format!("{error}").contains("sample 7 ran but its result is not in the cache"));
         assert!(read_stored(Stored::Garbled("no".into()), &job).unwrap().is_err());
         assert!(read_stored(Stored::Found(result(Vec::new())), &job).unwrap().is_ok());
+    }
+
+    #[test]
+    fn a_pass_exactly_at_its_limit_runs_and_one_past_it_stops() {
+        assert!(within("move 1", 40.0, 60.0, "refinement reserve", 100, &"nokit.toml").is_ok());
+        let error = within("move 1", 41.0, 60.0, "refinement reserve", 100, &"nokit.toml").unwrap_err();
+        assert_eq!(format!("{error}"), "move 1 needs 41 transients at 10 ps after 60 of the refinement reserve of 100 in nokit.toml; nothing more was simulated and no library is written");
+        assert!(within("the sigma samples", 0.0, 0.0, "budget", 0, &"nokit.toml").is_ok());
+        assert!(within("move 1", 40.001, 60.0, "refinement reserve", 100, &"nokit.toml").is_err());
+        for garbled in [f64::NAN, f64::INFINITY, -1.0] {
+            assert!(within("the sigma samples", garbled, 0.0, "budget", 10, &"nokit.toml").is_err(), "{garbled}");
+        }
     }
 
     #[test]
