@@ -5,6 +5,7 @@ use super::simulate::Simulator;
 use super::{CellRun, Options, bits};
 use crate::arcs::stimulus::{self, Stimulus, Target};
 use crate::jobs::pool::Outcome;
+use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, Measure};
 use crate::liberty::model::TableKind;
 use crate::kit::models::{ModelSection, without_mismatch};
@@ -195,6 +196,22 @@ impl Prepared {
             job_points.push(stimulus::point(&stimulus, &cell.outputs, point.load, setting.vdd, point.step * scale)?);
         }
         Ok(Job { id, deck: deck.to_string(), seed, points: job_points, searches: Vec::new() })
+    }
+}
+
+impl Prepared {
+    /// The jobs that judge sample points: the zero-mismatch centre on `still`, its rerun at half
+    /// the step, then `count` samples on `mismatch` seeded for characterisation, in that order.
+    pub fn judged_jobs(&self, name: &str, prefix: &str, still: &str, mismatch: &str, points: &[SamplePoint], count: usize) -> Result<Vec<Job>> {
+        let mut jobs = vec![
+            self.sample_job(name, format!("{prefix}/centre"), still, None, points, 1.0)?,
+            self.sample_job(name, format!("{prefix}/half step"), still, None, points, 0.5)?,
+        ];
+        for i in 0..count {
+            let seed = Purpose::Characterisation.seed(i)?;
+            jobs.push(self.sample_job(name, format!("{prefix}/sample {i}"), mismatch, Some(seed), points, 1.0)?);
+        }
+        Ok(jobs)
     }
 }
 

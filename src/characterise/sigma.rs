@@ -2,11 +2,10 @@ use anyhow::{Context, Result, bail};
 
 use super::plan::Prepared;
 use super::sample::{SamplePoint, Step, section_text};
-use super::simulate::Simulator;
+use super::simulate::{Simulator, within};
 use super::{Options, bits};
 use crate::jobs::cache::Stored;
 use crate::jobs::pool::Outcome;
-use crate::jobs::seeds::Purpose;
 use crate::jobs::{Job, JobResult};
 use crate::liberty::model::TableKind;
 use crate::measure::solver::{self, FRACTION, Move, NOMINAL_STEP, centre_ratio, floor_ratio, passes, weight};
@@ -196,12 +195,10 @@ struct Run {
     waiting: Vec<usize>,
 }
 
-/// The jobs of one cell in one pass, and which of them holds what.
+/// The jobs of one cell in one pass: centre, half step, then the samples.
 struct Pass {
     run: usize,
-    centre: usize,
-    half_step: usize,
-    samples: std::ops::Range<usize>,
+    jobs: std::ops::Range<usize>,
 }
 
 /// Samples of every cell of the list at every point of its refined grid, with the zero-mismatch
@@ -251,17 +248,6 @@ pub(super) fn run(options: &Options, prepared: &mut Prepared, simulator: &mut Si
 
     for run in runs {
         prepared.cells[run.cell].sigma = Some(run.sigma);
-    }
-    Ok(())
-}
-
-/// Fails when `cost` transients after `used` would pass `limit`; exactly at the limit is within.
-fn within(what: &str, cost: f64, used: f64, name: &str, limit: usize, list: &impl std::fmt::Display) -> Result<()> {
-    if !(cost >= 0.0 && cost.is_finite()) {
-        bail!("{what} counts {cost} transients");
-    }
-    if used + cost > limit as f64 {
-        bail!("{what} needs {cost:.0} transients at 10 ps after {used:.0} of the {name} of {limit} in {list}; nothing more was simulated and no library is written");
     }
     Ok(())
 }
@@ -364,22 +350,14 @@ fn simulate_pass(prepared: &Prepared, simulator: &mut Simulator, runs: &mut [Run
         }
         let name = &run.sigma.cell;
         let points: Vec<SamplePoint> = run.waiting.iter().map(|&index| run.sigma.points[index].point.clone()).collect();
-        let centre = jobs.len();
-        jobs.push(prepared.sample_job(name, format!("{name}/sigma/pass {pass}/centre"), &run.still_deck, None, &points, 1.0)?);
-        jobs.push(prepared.sample_job(name, format!("{name}/sigma/pass {pass}/half step"), &run.still_deck, None, &points, 0.5)?);
         let first = jobs.len();
-        for i in 0..run.sigma.samples {
-            let seed = Purpose::Characterisation.seed(i)?;
-            jobs.push(prepared.sample_job(name, format!("{name}/sigma/pass {pass}/sample {i}"), &run.mismatch_deck, Some(seed), &points, 1.0)?);
-        }
-        passes.push(Pass { run: run_index, centre, half_step: centre + 1, samples: first..jobs.len() });
+        jobs.extend(prepared.judged_jobs(name, &format!("{name}/sigma/pass {pass}"), &run.still_deck, &run.mismatch_deck, &points, run.sigma.samples)?);
+        passes.push(Pass { run: run_index, jobs: first..jobs.len() });
     }
     let outcomes = simulator.outcomes(&jobs.iter().collect::<Vec<_>>(), 0)?;
     let results = read_back(simulator, &jobs, outcomes)?;
     for pass in passes {
-        let mut wanted = vec![pass.centre, pass.half_step];
-        wanted.extend(pass.samples.clone());
-        settle(&mut runs[pass.run], &wanted, &results);
+        settle(&mut runs[pass.run], &results[pass.jobs]);
     }
     Ok(())
 }
@@ -387,10 +365,10 @@ fn simulate_pass(prepared: &Prepared, simulator: &mut Simulator, runs: &mut [Run
 /// Takes one cell's results of a pass (centre, half step, then the samples), judges each waiting
 /// point and moves those that miss. A failed or garbled result, a point that can't be judged and
 /// a point with no move left each leave the cell's sigma out.
-fn settle(run: &mut Run, wanted: &[usize], results: &[std::result::Result<JobResult, String>]) {
+fn settle(run: &mut Run, results: &[std::result::Result<JobResult, String>]) {
     let mut found = Vec::new();
-    for &job in wanted {
-        match &results[job] {
+    for result in results {
+        match result {
             Ok(result) => found.push(result),
             Err(reason) => return fail(run, reason.clone()),
         }
@@ -563,7 +541,7 @@ mod tests {
     #[test]
     fn settled_results_fill_the_point() {
         let mut run = run_of(point(AT_NOMINAL, AT_NOMINAL));
-        settle(&mut run, &[0, 1, 2, 3, 4], &results(Ok(result(vec![vec![50e-12, 30e-12]; 2]))));
+        settle(&mut run, &results(Ok(result(vec![vec![50e-12, 30e-12]; 2]))));
         assert_eq!(run.sigma.failure, None);
         assert!(run.waiting.is_empty());
         assert_eq!(run.sigma.points[0].samples.len(), 3);
@@ -573,12 +551,12 @@ mod tests {
     #[test]
     fn a_garbled_or_failed_sample_leaves_the_sigma_out() {
         let mut garbled = run_of(point(AT_NOMINAL, AT_NOMINAL));
-        settle(&mut garbled, &[0, 1, 2, 3, 4], &results(Err("nokit_1/sigma/pass 0/sample 1: entry does not parse".into())));
+        settle(&mut garbled, &results(Err("nokit_1/sigma/pass 0/sample 1: entry does not parse".into())));
         assert!(garbled.sigma.failure.as_deref().unwrap().contains("sample 1: entry does not parse"));
         assert!(garbled.waiting.is_empty());
 
         let mut nan = run_of(point(AT_NOMINAL, AT_NOMINAL));
-        settle(&mut nan, &[0, 1, 2, 3, 4], &results(Ok(result(vec![vec![f64::NAN, 30e-12], vec![50e-12, 30e-12]]))));
+        settle(&mut nan, &results(Ok(result(vec![vec![f64::NAN, 30e-12], vec![50e-12, 30e-12]]))));
         assert!(nan.sigma.failure.as_deref().unwrap().contains("sample 1 holds NaN"), "{:?}", nan.sigma.failure);
         assert!(nan.waiting.is_empty());
     }
@@ -590,18 +568,6 @@ mod tests {
         assert!(format!("{error}").contains("sample 7 ran but its result is not in the cache"));
         assert!(read_stored(Stored::Garbled("no".into()), &job).unwrap().is_err());
         assert!(read_stored(Stored::Found(result(Vec::new())), &job).unwrap().is_ok());
-    }
-
-    #[test]
-    fn a_pass_exactly_at_its_limit_runs_and_one_past_it_stops() {
-        assert!(within("move 1", 40.0, 60.0, "refinement reserve", 100, &"nokit.toml").is_ok());
-        let error = within("move 1", 41.0, 60.0, "refinement reserve", 100, &"nokit.toml").unwrap_err();
-        assert_eq!(format!("{error}"), "move 1 needs 41 transients at 10 ps after 60 of the refinement reserve of 100 in nokit.toml; nothing more was simulated and no library is written");
-        assert!(within("the sigma samples", 0.0, 0.0, "budget", 0, &"nokit.toml").is_ok());
-        assert!(within("move 1", 40.001, 60.0, "refinement reserve", 100, &"nokit.toml").is_err());
-        for garbled in [f64::NAN, f64::INFINITY, -1.0] {
-            assert!(within("the sigma samples", garbled, 0.0, "budget", 10, &"nokit.toml").is_err(), "{garbled}");
-        }
     }
 
     #[test]

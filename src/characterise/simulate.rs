@@ -68,14 +68,7 @@ impl Simulator {
     pub fn run(&mut self, round: usize, jobs: &[Planned], list: &CellList, options: &Options) -> Result<Vec<pool::Outcome>> {
         let count: usize = jobs.iter().map(|planned| planned.job.planned()).sum();
         let weighted: f64 = jobs.iter().map(|planned| planned.job.weighted()).sum();
-        if self.counts.weighted + weighted > list.budget as f64 {
-            bail!(
-                "round {round} needs {weighted:.0} transients at 10 ps after {:.0} planned, past the budget of {} in {}; nothing more was simulated and no library is written",
-                self.counts.weighted,
-                list.budget,
-                options.cell_list.display()
-            );
-        }
+        within(&format!("round {round}"), weighted, self.counts.weighted, "budget", list.budget, &options.cell_list.display())?;
         self.counts.planned += count;
         self.counts.weighted += weighted;
         let jobs: Vec<&Job> = jobs.iter().map(|planned| &planned.job).collect();
@@ -113,6 +106,17 @@ impl Simulator {
         }
         Ok(outcomes.into_iter().map(|outcome| outcome.expect("every job has an outcome")).collect())
     }
+}
+
+/// Fails when `cost` transients after `used` would pass `limit`; exactly at the limit is within.
+pub(super) fn within(what: &str, cost: f64, used: f64, name: &str, limit: usize, list: &impl std::fmt::Display) -> Result<()> {
+    if !(cost >= 0.0 && cost.is_finite()) {
+        bail!("{what} counts {cost} transients");
+    }
+    if used + cost > limit as f64 {
+        bail!("{what} needs {cost:.0} transients at 10 ps after {used:.0} of the {name} of {limit} in {list}; nothing more was simulated and no library is written");
+    }
+    Ok(())
 }
 
 fn progress(done: usize, planned: usize, terminal: bool, last_tenth: &mut usize) {
@@ -220,4 +224,21 @@ fn store_leakage(cell: &mut CellRun, number: usize, result: &JobResult, setting:
     }
     cell.leakage[number] = watts * 1e9;
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_pass_exactly_at_its_limit_runs_and_one_past_it_stops() {
+        assert!(within("move 1", 40.0, 60.0, "refinement reserve", 100, &"nokit.toml").is_ok());
+        let error = within("move 1", 41.0, 60.0, "refinement reserve", 100, &"nokit.toml").unwrap_err();
+        assert_eq!(format!("{error}"), "move 1 needs 41 transients at 10 ps after 60 of the refinement reserve of 100 in nokit.toml; nothing more was simulated and no library is written");
+        assert!(within("the sigma samples", 0.0, 0.0, "budget", 0, &"nokit.toml").is_ok());
+        assert!(within("move 1", 40.001, 60.0, "refinement reserve", 100, &"nokit.toml").is_err());
+        for garbled in [f64::NAN, f64::INFINITY, -1.0] {
+            assert!(within("the sigma samples", garbled, 0.0, "budget", 10, &"nokit.toml").is_err(), "{garbled}");
+        }
+    }
 }

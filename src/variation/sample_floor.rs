@@ -126,14 +126,7 @@ pub fn measure(options: &Options, prepared: &Prepared, cell: &str, fraction: f64
     let sample_points = prepared.sample_points(cell, fraction, points)?;
     let mismatch = prepared.sample_deck(cell, &section_text(prepared, true)?)?;
     let still = prepared.sample_deck(cell, &section_text(prepared, false)?)?;
-    let mut jobs = vec![
-        prepared.sample_job(cell, format!("{cell}/floor {fraction}/centre"), &still, None, &sample_points, 1.0)?,
-        prepared.sample_job(cell, format!("{cell}/floor {fraction}/half step"), &still, None, &sample_points, 0.5)?,
-    ];
-    for i in 0..count {
-        let seed = Purpose::Characterisation.seed(i)?;
-        jobs.push(prepared.sample_job(cell, format!("{cell}/floor {fraction}/sample {i}"), &mismatch, Some(seed), &sample_points, 1.0)?);
-    }
+    let jobs = prepared.judged_jobs(cell, &format!("{cell}/floor {fraction}"), &still, &mismatch, &sample_points, count)?;
     let results = results(sample::simulate(options, &jobs)?, &jobs)?;
     let entries = judge(&sample_points, &results[0], &results[1], &results[2..])?;
     let analysis: f64 = results[2..].iter().map(|r| r.analysis_seconds).sum();
@@ -357,12 +350,7 @@ pub fn converge(options: &Options, prepared: &Prepared, cell: &str, points: &[(f
     for point in &sample_points {
         let place = format!("{cell}/convergence/{} ns, {} pF, {} ps", point.slew, point.load, ps(point.step));
         let one = std::slice::from_ref(point);
-        jobs.push(prepared.sample_job(cell, format!("{place}/centre"), &still, None, one, 1.0)?);
-        jobs.push(prepared.sample_job(cell, format!("{place}/half step"), &still, None, one, 0.5)?);
-        for i in 0..count {
-            let seed = Purpose::Characterisation.seed(i)?;
-            jobs.push(prepared.sample_job(cell, format!("{place}/sample {i}"), &mismatch, Some(seed), one, 1.0)?);
-        }
+        jobs.extend(prepared.judged_jobs(cell, &place, &still, &mismatch, one, count)?);
     }
     let results = results(sample::simulate(options, &jobs)?, &jobs)?;
 
