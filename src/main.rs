@@ -22,6 +22,12 @@ enum Command {
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
     },
+    /// Recompute early and late at one point of each table from the cached samples, and compare them with the written library and with OpenSTA's read-back
+    CheckEarlyLate {
+        cell_list: PathBuf,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+    },
     /// Run jobs read as JSON lines on stdin (started by characterise)
     Worker {
         #[arg(long)]
@@ -115,6 +121,7 @@ fn main() -> ExitCode {
     let result = match cli.command {
         Command::Worker { dir } => invarro::jobs::worker::serve(&dir).map(|_| ExitCode::SUCCESS),
         Command::Characterise { cell_list, jobs, cache } => characterise(cell_list, jobs.unwrap_or_else(cores), cache),
+        Command::CheckEarlyLate { cell_list, cache } => check_early_late(cell_list, cache),
         Command::KitReport { out, cell_list, samples, floor_samples } => kit_report(&out, cell_list, samples, floor_samples).map(|_| ExitCode::SUCCESS),
         Command::FloorStudy { cell_list, fractions, samples, baseline_samples, out, jobs, cache } => {
             floor_study(cell_list, &fractions, &samples, baseline_samples, &out, jobs.unwrap_or_else(cores), cache).map(|_| ExitCode::SUCCESS)
@@ -192,6 +199,27 @@ fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Resu
         eprintln!("left out {cell}: {reason}");
     }
     Ok(ExitCode::from(3))
+}
+
+fn check_early_late(cell_list: PathBuf, cache: PathBuf) -> anyhow::Result<ExitCode> {
+    let options = run_options(cell_list, 1, cache, None)?;
+    match invarro::characterise::early_late::check(&options) {
+        Ok(lines) => {
+            for line in lines {
+                println!("{line}");
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+        Err(error) => {
+            let text = format!("{error:#}");
+            if text.starts_with("early-late: FAIL") {
+                println!("{text}");
+            } else {
+                println!("early-late: FAIL the check could not run: {text}");
+            }
+            Ok(ExitCode::FAILURE)
+        }
+    }
 }
 
 fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_samples: usize) -> anyhow::Result<()> {

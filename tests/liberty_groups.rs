@@ -66,6 +66,7 @@ fn arc(related_pin: &str, timing_type: Option<&str>, sense: &str, offset: f64) -
         when: None,
         sdf_cond: None,
         tables: delays(offset),
+        sigma: Vec::new(),
         constraints: Vec::new(),
     }
 }
@@ -97,6 +98,7 @@ fn check(related_pin: &str, timing_type: &str, first: f64) -> Timing {
         when: None,
         sdf_cond: None,
         tables: Vec::new(),
+        sigma: Vec::new(),
         constraints: vec![(ConstraintKind::Rise, table(first)), (ConstraintKind::Fall, table(first + 0.05))],
     }
 }

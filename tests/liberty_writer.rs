@@ -99,6 +99,7 @@ fn constraint(
         when: None,
         sdf_cond: None,
         tables: Vec::new(),
+        sigma: Vec::new(),
         constraints,
     }
 }
@@ -169,6 +170,7 @@ fn timing(
         when: None,
         sdf_cond: None,
         tables,
+        sigma: Vec::new(),
         constraints: Vec::new(),
     }
 }

@@ -423,6 +423,15 @@ pub fn timing_stimulus(description: &Description, thresholds: &Thresholds, slew_
     }
 }
 
+/// Whether `sample_stimulus` has a transient for this kind of cell yet.
+pub fn has_sample_transient(description: &Description) -> bool {
+    match description.kind {
+        Kind::Combinational => true,
+        Kind::FlipFlop => description.ff.as_ref().is_some_and(|ff| ff.paths.is_empty()),
+        _ => false,
+    }
+}
+
 /// The transient of one Monte Carlo sample point: only the edges whose sigma is written, with
 /// set-up edges only where the next measured edge needs a state. A flop's clear runs once, with
 /// its clock at `clear_clock`, the level that was slowest at this point in the nominal run. The

@@ -1,3 +1,4 @@
+pub mod early_late;
 mod plan;
 mod report;
 pub mod sample;
@@ -65,6 +66,16 @@ pub fn run_prepared(options: &Options, prepared: &mut Prepared) -> Result<Outcom
     sigma::run(options, prepared, &mut simulator)?;
     let built = tables::build(&prepared.cells, &prepared.setting);
     report::write(options, prepared, built, &simulator.counts)
+}
+
+/// The nominal run and the sigma samples of a list that has been characterised, every job read
+/// back from the cache and nothing simulated or written, for checks of the written library.
+pub fn read_back(options: &Options) -> Result<Prepared> {
+    let mut prepared = prepare(options)?;
+    prepared.cached_only = true;
+    let mut simulator = nominal_rounds(options, &mut prepared)?;
+    sigma::run(options, &mut prepared, &mut simulator)?;
+    Ok(prepared)
 }
 
 /// The nominal run alone, with no sigma samples and nothing written, for studies of the sample

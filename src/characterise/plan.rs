@@ -92,6 +92,8 @@ pub struct Prepared {
     pub(super) cells: Vec<CellRun>,
     pub(super) template: Template,
     models: ModelSection,
+    /// Every job must come from the cache; a check that reads samples back sets it.
+    pub(super) cached_only: bool,
 }
 
 /// What a job's results are for.
@@ -245,7 +247,7 @@ pub fn prepare(options: &Options) -> Result<Prepared> {
     if let Some(folder) = &extraction {
         publish(&folder.path().join("netlists"), &out.join("extracted"))?;
     }
-    Ok(Prepared { list, paths, descriptions, out, setting, cells, template, models })
+    Ok(Prepared { list, paths, descriptions, out, setting, cells, template, models, cached_only: false })
 }
 
 fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCell, setting: &Setting, template: &Template, models: &ModelSection) -> Result<CellRun> {

@@ -85,33 +85,38 @@ fn report(judged: &str, cells: &[CellRun], left_out: &[(String, String)], states
 /// each rule.
 fn sigma_report(cells: &[CellRun], counts: &Counts, list: &crate::arcs::CellList) -> String {
     let runs: Vec<&CellSigma> = cells.iter().filter_map(|cell| cell.sigma.as_ref()).collect();
-    if runs.is_empty() {
+    if list.samples.is_none() {
         return String::new();
     }
     let mut text = format!(
         "\nsigma samples (transients counted at 10 ps: {:.0} of the budget of {}, {:.0} of the refinement reserve of {})\n",
         counts.weighted, list.budget, counts.reserve_used, list.refine_reserve
     );
+    for cell in cells.iter().filter(|cell| cell.sigma.is_none() && cell.failure.is_none()) {
+        text.push_str(&format!("{}: no sample transient yet, so no sigma tables are written\n", cell.description.name));
+    }
     for run in runs {
         let moved = run.points.iter().filter(|p| p.moves() > 0).count();
         text.push_str(&format!("\n{}: {} samples, {} points, {} with a refined step\n", run.cell, run.samples, run.points.len(), moved));
         if let Some(reason) = &run.failure {
             text.push_str(&format!("sigma left out: {reason}\n"));
         }
-        text.push_str("slew (ns) | load (pF) | step (ps) | earlier steps (ps: worst ratio) | nominal step (ps) | worst floor ratio | at | worst centre ratio | at\n");
+        text.push_str(&extremes(run));
+        text.push_str("slew (ns) | load (pF) | step (ps) | earlier steps (ps: worst ratio) | nominal step (ps) | worst floor ratio | at | worst centre ratio | centre less nominal (ps) | at\n");
         for point in &run.points {
             let earlier: Vec<String> = point.earlier_steps.iter().zip(&point.earlier_ratios).map(|(s, r)| format!("{:.3}: {r:.4}", s * 1e12)).collect();
             let judged = match (point.worst_floor(), point.worst_centre()) {
                 (Ok(floor), Ok(centre)) => format!(
-                    "{:.5} | {} {} | {:.5} | {} {}",
+                    "{:.5} | {} {} | {:.5} | {:.4} | {} {}",
                     floor.floor_ratio,
                     floor.arc,
                     floor.kind.liberty_name(),
                     centre.centre_ratio,
+                    (centre.centre - centre.nominal) * 1e12,
                     centre.arc,
                     centre.kind.liberty_name()
                 ),
-                _ => "not judged | | not judged |".to_string(),
+                _ => "not judged | | not judged | |".to_string(),
             };
             text.push_str(&format!(
                 "{} | {} | {:.3} | {} | {:.3} | {judged}\n",
@@ -122,6 +127,30 @@ fn sigma_report(cells: &[CellRun], counts: &Counts, list: &crate::arcs::CellList
                 point.nominal_step * 1e12
             ));
         }
+    }
+    text
+}
+
+/// Largest early and late of each table of a cell over its grid, and the range of late over
+/// early, in ps.
+fn extremes(run: &CellSigma) -> String {
+    let mut tables: Vec<(String, f64, f64, f64, f64)> = Vec::new();
+    for entry in run.points.iter().flat_map(|point| &point.entries) {
+        let name = format!("{} {}", entry.arc, entry.kind.liberty_name());
+        let ratio = entry.late / entry.early;
+        match tables.iter_mut().find(|table| table.0 == name) {
+            Some(table) => {
+                table.1 = table.1.max(entry.early * 1e12);
+                table.2 = table.2.max(entry.late * 1e12);
+                table.3 = table.3.min(ratio);
+                table.4 = table.4.max(ratio);
+            }
+            None => tables.push((name, entry.early * 1e12, entry.late * 1e12, ratio, ratio)),
+        }
+    }
+    let mut text = String::from("table | largest early (ps) | largest late (ps) | late over early, least | greatest\n");
+    for (name, early, late, least, greatest) in tables {
+        text.push_str(&format!("{name} | {early:.4} | {late:.4} | {least:.4} | {greatest:.4}\n"));
     }
     text
 }

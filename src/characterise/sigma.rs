@@ -9,7 +9,6 @@ use crate::jobs::pool::Outcome;
 use crate::jobs::{Job, JobResult};
 use crate::liberty::model::TableKind;
 use crate::measure::solver::{self, FRACTION, Move, NOMINAL_STEP, centre_ratio, floor_ratio, passes, weight};
-use crate::stats::sample::standard_deviation;
 
 /// One delay or transition of one arc at one point, in seconds.
 #[derive(Debug, Clone, PartialEq)]
@@ -24,7 +23,9 @@ pub struct Entry {
     pub half_step: f64,
     /// The nominal run's value of the same arc and side state.
     pub nominal: f64,
-    pub sigma: f64,
+    /// Semi-deviations below and above the centre, which the early and late tables take.
+    pub early: f64,
+    pub late: f64,
     pub samples: usize,
     pub floor_ratio: f64,
     pub centre_ratio: f64,
@@ -33,6 +34,11 @@ pub struct Entry {
 impl Entry {
     pub fn pass(&self) -> bool {
         passes(self.floor_ratio) && passes(self.centre_ratio)
+    }
+
+    /// The smaller of early and late, which both rules are judged against.
+    pub fn sigma(&self) -> f64 {
+        self.early.min(self.late)
     }
 
     /// The greater of the two ratios.
@@ -45,10 +51,30 @@ impl Entry {
     }
 }
 
+/// Early and late sigma of samples about their zero-mismatch centre: the root of twice the mean
+/// square of the deviations on each side, over all the samples, where a deviation on the other
+/// side counts as zero. Returns (early, late).
+pub fn early_late(values: &[f64], centre: f64) -> Result<(f64, f64)> {
+    if values.is_empty() {
+        bail!("no samples about the centre");
+    }
+    if !centre.is_finite() {
+        bail!("the centre is {centre}");
+    }
+    if let Some(bad) = values.iter().position(|v| !v.is_finite()) {
+        bail!("sample {bad} holds {}", values[bad]);
+    }
+    let side = |below: bool| {
+        let sum: f64 = values.iter().map(|v| v - centre).filter(|d| if below { *d < 0.0 } else { *d > 0.0 }).map(|d| d * d).sum();
+        (2.0 * sum / values.len() as f64).sqrt()
+    };
+    Ok((side(true), side(false)))
+}
+
 /// Judges every delay and transition of one point by the change at half the step and by the
-/// centre's offset from the nominal run, each over the sigma of the samples. Each argument holds
-/// the point's measures in order, a delay and a transition each. A value that is not finite, a
-/// result that does not fit, fewer than two samples or a sigma of zero fails.
+/// centre's offset from the nominal run, each over the smaller of early and late. Each argument
+/// holds the point's measures in order, a delay and a transition each. A value that is not
+/// finite, a result that does not fit, fewer than two samples or an early or late of zero fails.
 pub fn judge_point(point: &SamplePoint, centre: &[Vec<f64>], half_step: &[Vec<f64>], samples: &[&[Vec<f64>]]) -> Result<Vec<Entry>> {
     let fits = |values: &[Vec<f64>], what: &str| -> Result<()> {
         if values.len() != point.quantities.len() || values.iter().any(|v| v.len() != 2) {
@@ -75,7 +101,8 @@ pub fn judge_point(point: &SamplePoint, centre: &[Vec<f64>], half_step: &[Vec<f6
                 centre: centre[measure][slot],
                 half_step: half_step[measure][slot],
                 nominal: quantity.nominal[slot],
-                sigma: f64::NAN,
+                early: f64::NAN,
+                late: f64::NAN,
                 samples: values.len(),
                 floor_ratio: f64::NAN,
                 centre_ratio: f64::NAN,
@@ -84,12 +111,16 @@ pub fn judge_point(point: &SamplePoint, centre: &[Vec<f64>], half_step: &[Vec<f6
             if let Some(bad) = values.iter().position(|v| !v.is_finite()) {
                 bail!("{place}: sample {bad} holds {}", values[bad]);
             }
-            entry.sigma = standard_deviation(&values).with_context(|| place.clone())?;
-            if entry.sigma == 0.0 {
-                bail!("{place}: every sample is equal, so sigma is zero");
+            if values.len() < 2 {
+                bail!("{place}: {} samples are too few for a sigma", values.len());
             }
-            entry.floor_ratio = floor_ratio(entry.centre, entry.half_step, entry.sigma).with_context(|| place.clone())?;
-            entry.centre_ratio = centre_ratio(entry.centre, entry.nominal, entry.sigma).with_context(|| place.clone())?;
+            (entry.early, entry.late) = early_late(&values, entry.centre).with_context(|| place.clone())?;
+            if entry.sigma() == 0.0 {
+                let side = if entry.early == 0.0 { "below" } else { "above" };
+                bail!("{place}: no sample lies {side} the centre, so one sigma is zero");
+            }
+            entry.floor_ratio = floor_ratio(entry.centre, entry.half_step, entry.sigma()).with_context(|| place.clone())?;
+            entry.centre_ratio = centre_ratio(entry.centre, entry.nominal, entry.sigma()).with_context(|| place.clone())?;
             entries.push(entry);
         }
     }
@@ -213,7 +244,7 @@ pub(super) fn run(options: &Options, prepared: &mut Prepared, simulator: &mut Si
     let mut runs = Vec::new();
     for index in 0..prepared.cells.len() {
         let cell = &prepared.cells[index];
-        if cell.failure.is_some() {
+        if cell.failure.is_some() || !crate::arcs::stimulus::has_sample_transient(&cell.description) {
             continue;
         }
         let name = cell.description.name.clone();
@@ -451,10 +482,15 @@ mod tests {
         Quantity { target, kinds: [TableKind::CellRise, TableKind::RiseTransition], nominal: [50e-12, 30e-12], arc: format!("A to Y{timing}") }
     }
 
-    // two measures, samples of sigma exactly 1 ps around the nominal values
+    // two measures, samples whose early and late are exactly 1 ps about the nominal values
     fn point(centre: [[f64; 2]; 2], half_step: [[f64; 2]; 2]) -> SigmaPoint {
+        let spread = 1.5f64.sqrt() * 1e-12;
+        point_with(centre, half_step, &[-spread, 0.0, spread])
+    }
+
+    fn point_with(centre: [[f64; 2]; 2], half_step: [[f64; 2]; 2], deviations: &[f64]) -> SigmaPoint {
         let sample_point = SamplePoint { slew: 0.1, load: 0.002, clear_clock: None, step: 10e-12, quantities: vec![quantity(0), quantity(1)] };
-        let samples = [-1e-12, 0.0, 1e-12].iter().map(|d| vec![vec![50e-12 + d, 30e-12 + d]; 2]).collect();
+        let samples = deviations.iter().map(|d| vec![vec![50e-12 + d, 30e-12 + d]; 2]).collect();
         SigmaPoint {
             point: sample_point,
             nominal_step: NOMINAL_STEP,
@@ -513,6 +549,68 @@ mod tests {
         }
     }
 
+    fn close(value: f64, expected: f64) -> bool {
+        (value - expected).abs() <= 1e-12 * expected.abs()
+    }
+
+    #[test]
+    fn early_and_late_of_skewed_sets_by_hand() {
+        // about 10: deviations -1, 0, 1, 4; late sqrt(2 (1 + 16) / 4), early sqrt(2 (1) / 4)
+        let (early, late) = early_late(&[9.0, 10.0, 11.0, 14.0], 10.0).unwrap();
+        assert!(close(late, 8.5f64.sqrt()) && close(early, 0.5f64.sqrt()), "{early} {late}");
+
+        // deviations -4, -0.5, 0.5, 1; early sqrt(2 (16 + 0.25) / 4), late sqrt(2 (0.25 + 1) / 4)
+        let (early, late) = early_late(&[6.0, 9.5, 10.5, 11.0], 10.0).unwrap();
+        assert!(close(early, 8.125f64.sqrt()) && close(late, 0.625f64.sqrt()), "{early} {late}");
+
+        // the centre, not the mean, splits the sides
+        let (early, late) = early_late(&[9.0, 10.0, 11.0, 14.0], 11.0).unwrap();
+        assert!(close(early, 2.5f64.sqrt()) && close(late, 4.5f64.sqrt()), "{early} {late}");
+    }
+
+    #[test]
+    fn garbled_samples_give_no_early_or_late() {
+        assert!(early_late(&[], 1.0).is_err());
+        assert!(early_late(&[1.0, f64::NAN], 1.0).unwrap_err().to_string().contains("sample 1 holds NaN"));
+        assert!(early_late(&[1.0, 2.0], f64::INFINITY).is_err());
+        assert_eq!(early_late(&[3.0, 3.0], 3.0).unwrap(), (0.0, 0.0));
+    }
+
+    #[test]
+    fn the_centre_rule_takes_the_smaller_side() {
+        // early 1 ps and late 2 ps: deviations -1, -1, 2, 2 ps about the centre
+        let skewed = [-1e-12, -1e-12, 2e-12, 2e-12];
+        let judged = |offset: f64, moves: usize| {
+            let mut centre = AT_NOMINAL;
+            centre[0][0] += offset;
+            let mut judged = point_with(centre, centre, &skewed.map(|d| d + offset));
+            judged.earlier_steps = vec![20e-12; moves];
+            judged.earlier_ratios = vec![0.3; moves];
+            let decided = decide("nokit_1", &mut judged);
+            (decided, judged)
+        };
+
+        let (inside, point) = judged(0.0999e-12, MOVES);
+        assert_eq!(inside, Ok(false));
+        let entry = &point.entries[0];
+        assert!((entry.early - 1e-12).abs() < 1e-18 && (entry.late - 2e-12).abs() < 1e-18, "{entry:?}");
+
+        // past a tenth of early though inside a tenth of late: the cell's sigma is left out
+        let (past, _) = judged(0.1001e-12, MOVES);
+        let reason = past.unwrap_err();
+        assert!(reason.contains("centre ratio 0.100") && reason.contains("A to Y0 cell_rise"), "{reason}");
+
+        // and with a move left the point moves instead
+        assert_eq!(judged(0.1001e-12, 0).0, Ok(true));
+    }
+
+    #[test]
+    fn samples_on_one_side_of_the_centre_fail() {
+        let mut one_sided = point_with(AT_NOMINAL, AT_NOMINAL, &[0.0, 1e-12, 2e-12]);
+        let reason = decide("nokit_1", &mut one_sided).unwrap_err();
+        assert!(reason.contains("no sample lies below the centre"), "{reason}");
+    }
+
     #[test]
     fn a_point_that_misses_after_the_last_move_leaves_its_sigma_out() {
         let mut last = point(AT_NOMINAL, moved_by([[0.0, 0.0], [0.0, 0.2e-12]]));
@@ -545,7 +643,9 @@ mod tests {
         assert_eq!(run.sigma.failure, None);
         assert!(run.waiting.is_empty());
         assert_eq!(run.sigma.points[0].samples.len(), 3);
-        assert!((run.sigma.points[0].entries[0].sigma - 1e-12).abs() < 1e-18);
+        let entry = &run.sigma.points[0].entries[0];
+        assert!((entry.early - (2.0f64 / 3.0).sqrt() * 1e-12).abs() < 1e-18, "{entry:?}");
+        assert!((entry.late - entry.early).abs() < 1e-18);
     }
 
     #[test]

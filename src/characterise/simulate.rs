@@ -34,6 +34,7 @@ pub(super) struct Simulator {
     cache: Cache,
     key_context: KeyContext,
     terminal: bool,
+    cached_only: bool,
     pub counts: Counts,
     // dropped last, after the pool's workers have ended
     _folder: ScratchFolder,
@@ -46,7 +47,9 @@ impl Simulator {
             decks.extend([&cell.timing_deck, &cell.leakage_deck].into_iter().chain(cell.capacitance_decks.iter().map(|(_, deck, _)| deck)));
             decks.extend((!cell.constraint_deck.is_empty()).then_some(&cell.constraint_deck));
         }
-        Simulator::over(options, decks.into_iter().map(String::as_str), "run")
+        let mut simulator = Simulator::over(options, decks.into_iter().map(String::as_str), "run")?;
+        simulator.cached_only = prepared.cached_only;
+        Ok(simulator)
     }
 
     /// Workers and cache for jobs on the given decks, whose loaded files key the results.
@@ -60,7 +63,7 @@ impl Simulator {
         let pool = Pool { exe: options.exe.clone(), run_dir: folder.path().to_path_buf(), workers: options.jobs.max(1) };
         let key_context = KeyContext { ngspice_version: pool.ngspice_version()?, files_digest: contents_digest(&files)? };
         let cache = Cache::new(&options.cache)?;
-        Ok(Simulator { pool, cache, key_context, terminal: std::io::stderr().is_terminal(), counts: Counts::default(), _folder: folder })
+        Ok(Simulator { pool, cache, key_context, terminal: std::io::stderr().is_terminal(), cached_only: false, counts: Counts::default(), _folder: folder })
     }
 
     /// Outcomes of a round's jobs, in order: from the cache where it holds them, else from the
@@ -87,6 +90,9 @@ impl Simulator {
         let keys: Vec<String> = jobs.iter().map(|job| key(job, &self.key_context)).collect();
         let mut outcomes: Vec<Option<pool::Outcome>> = jobs.iter().zip(&keys).map(|(job, k)| self.cache.get(k, job).map(Ok)).collect();
         let missing: Vec<usize> = (0..jobs.len()).filter(|&i| outcomes[i].is_none()).collect();
+        if self.cached_only && !missing.is_empty() {
+            bail!("{} of {} jobs are not in the cache (first: {}), and this run simulates nothing", missing.len(), jobs.len(), jobs[missing[0]].id);
+        }
         self.counts.cached_jobs += jobs.len() - missing.len();
         self.counts.simulated_jobs += missing.len();
         let missing_points: usize = missing.iter().map(|&i| jobs[i].planned()).sum();

@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, bail};
 
+use super::sigma::CellSigma;
 use super::storage::storage;
 use super::{CellRun, KitGrid, Setting, bits, on_grid};
 use crate::arcs::function::Function;
@@ -9,7 +10,7 @@ use crate::arcs::refine::{Grid, Interval, misses, slowest, slowest_under};
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
 use crate::kit::netlist::Subckt;
-use crate::liberty::model::{Cell, Direction, InternalPower, Leakage, PgPin, Pin, Table, TableKind, TemplateTable, Timing};
+use crate::liberty::model::{Cell, Direction, InternalPower, Leakage, PgPin, Pin, SigmaTable, SigmaType, Table, TableKind, TemplateTable, Timing};
 use crate::measure::Edge;
 use crate::measure::constraint::{held, largest};
 
@@ -255,6 +256,7 @@ fn constraint_timings(cell: &CellRun, pin: &str, winners: &mut Winners) -> Resul
                 when: None,
                 sdf_cond: None,
                 tables: Vec::new(),
+                sigma: Vec::new(),
                 constraints: vec![(spec.kind, table)],
             }),
         }
@@ -367,12 +369,70 @@ fn check_table(description: &crate::arcs::Description, kind: TableKind, table: &
     Ok(())
 }
 
+/// Early and late tables of every timing that the cell's sigma run sampled, by timing, on the
+/// cell's grid in ns; None for a cell with no sigma run. Where a point samples several side
+/// states of one table, the state with the slowest nominal value gives its sigma, as it gives the
+/// nominal table its value. A cell whose sigma run failed fails here.
+fn sigma_tables(cell: &CellRun) -> Result<Option<BTreeMap<usize, Vec<SigmaTable>>>> {
+    match &cell.sigma {
+        None => Ok(None),
+        Some(run) => sigma_tables_of(run, &cell.grid).map(Some),
+    }
+}
+
+fn sigma_tables_of(run: &CellSigma, grid: &Grid) -> Result<BTreeMap<usize, Vec<SigmaTable>>> {
+    if let Some(reason) = &run.failure {
+        bail!("sigma: {reason}");
+    }
+
+    // (nominal, early, late) of the slowest state at each point
+    type Found = Vec<Vec<Option<(f64, f64, f64)>>>;
+    let mut found: BTreeMap<(usize, TableKind), Found> = BTreeMap::new();
+    for (i, &slew) in grid.slews.iter().enumerate() {
+        for (j, &load) in grid.loads.iter().enumerate() {
+            let point = run.point(slew, load).with_context(|| format!("{}: no sigma samples at {slew} ns, {load} pF", run.cell))?;
+            if point.entries.len() != 2 * point.point.quantities.len() {
+                bail!("{}: the sigma point at {slew} ns, {load} pF was not judged", run.cell);
+            }
+            for (quantity, pair) in point.point.quantities.iter().zip(point.entries.chunks(2)) {
+                let Target::Timing { timing, .. } = quantity.target else { bail!("{}: a sample measures timing only", run.cell) };
+                for (slot, entry) in pair.iter().enumerate() {
+                    let kind = quantity.kinds[slot];
+                    if entry.kind != kind {
+                        bail!("{}: {} at {slew} ns, {load} pF is out of order", run.cell, entry.place());
+                    }
+                    let table = found.entry((timing, kind)).or_insert_with(|| vec![vec![None; grid.loads.len()]; grid.slews.len()]);
+                    let candidate = (entry.nominal, entry.early * 1e9, entry.late * 1e9);
+                    if table[i][j].is_none_or(|(nominal, _, _)| candidate.0 > nominal) {
+                        table[i][j] = Some(candidate);
+                    }
+                }
+            }
+        }
+    }
+
+    let mut tables: BTreeMap<usize, Vec<SigmaTable>> = BTreeMap::new();
+    for ((timing, kind), points) in found {
+        for (sigma_type, pick) in [(SigmaType::Early, 1), (SigmaType::Late, 2)] {
+            let values: Vec<Vec<f64>> = points
+                .iter()
+                .map(|row| row.iter().map(|value| value.map(|v| if pick == 1 { v.1 } else { v.2 })).collect::<Option<Vec<f64>>>())
+                .collect::<Option<_>>()
+                .with_context(|| format!("{}: the {} samples do not cover the grid", run.cell, kind.liberty_name()))?;
+            let table = Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values };
+            tables.entry(timing).or_default().push(SigmaTable { kind, sigma_type, table });
+        }
+    }
+    Ok(tables)
+}
+
 /// The cell as Liberty holds it, and for each table built from several side states the number of
 /// points that each state won.
 fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
     let description = &cell.description;
     let grid = &cell.grid;
     let (tables, mut winners) = slowest_tables(cell, setting)?;
+    let mut sigma_by_timing = sigma_tables(cell)?;
 
     // pins
     let output_groups = output_power(cell, setting)?;
@@ -385,7 +445,7 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
             _ => (None, None, None),
         };
         let mut timing = Vec::new();
-        for (spec, kinds) in cell.timings.iter().zip(&tables) {
+        for (index, (spec, kinds)) in cell.timings.iter().zip(&tables).enumerate() {
             if spec.pin != pin.name {
                 continue;
             }
@@ -393,6 +453,13 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
             for kind in &spec.kinds {
                 let table = kinds.get(kind).with_context(|| format!("{}: no {} table", description.name, kind.liberty_name()))?;
                 written.push((*kind, table.clone()));
+            }
+            let sigma = match sigma_by_timing.as_mut() {
+                None => Vec::new(),
+                Some(found) => found.remove(&index).unwrap_or_default(),
+            };
+            if cell.sigma.is_some() && spec.kinds.iter().any(|kind| !sigma.iter().any(|s| s.kind == *kind)) {
+                bail!("{}: {} to {} has a table with no sigma samples", description.name, spec.related_pin, spec.pin);
             }
             timing.push(Timing {
                 related_pin: spec.related_pin.clone(),
@@ -402,6 +469,7 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
                 when: spec.when.clone(),
                 sdf_cond: spec.sdf_cond.clone(),
                 tables: written,
+                sigma,
                 constraints: Vec::new(),
             });
         }
@@ -520,6 +588,136 @@ mod tests {
         let mut winners = Winners::new();
         assert_eq!(largest_entries("t", &[first.clone()], &mut winners).unwrap(), first.1);
         assert!(winners.is_empty());
+    }
+
+    use crate::characterise::sample::{Quantity, SamplePoint};
+    use crate::characterise::sigma::{SigmaPoint, judge_point};
+    use crate::liberty::model::Library;
+    use crate::measure::solver::NOMINAL_STEP;
+
+    // one arc sampled in one state, or in two where the second is faster by a nominal ps
+    fn sampled_point(slew: f64, load: f64, deviations: &[f64], states: usize) -> SigmaPoint {
+        let quantity = |state: usize| Quantity {
+            target: Target::Timing { timing: 0, delay: TableKind::CellRise, transition: TableKind::RiseTransition, state: format!("S={state}") },
+            kinds: [TableKind::CellRise, TableKind::RiseTransition],
+            nominal: [50e-12 - state as f64 * 1e-12, 30e-12],
+            arc: format!("A to Y (S={state})"),
+        };
+        let point = SamplePoint { slew, load, clear_clock: None, step: 10e-12, quantities: (0..states).map(quantity).collect() };
+        let centre: Vec<Vec<f64>> = point.quantities.iter().map(|q| q.nominal.to_vec()).collect();
+        // the second state spreads twice as wide, so a pick of the wrong state shows
+        let samples: Vec<Vec<Vec<f64>>> = deviations
+            .iter()
+            .map(|d| point.quantities.iter().enumerate().map(|(state, q)| vec![q.nominal[0] + d * (1 + state) as f64, q.nominal[1] - d * (1 + state) as f64]).collect())
+            .collect();
+        let views: Vec<&[Vec<f64>]> = samples.iter().map(Vec::as_slice).collect();
+        let entries = judge_point(&point, &centre, &centre, &views).unwrap();
+        SigmaPoint { point, nominal_step: NOMINAL_STEP, earlier_steps: Vec::new(), earlier_ratios: Vec::new(), centre: centre.clone(), half_step: centre, samples, entries }
+    }
+
+    fn skewed_run(states: usize) -> (CellSigma, Grid) {
+        let grid = Grid { slews: vec![0.01, 0.5], loads: vec![0.001, 0.01] };
+        // deviations in ps: -1, -1, 0, 4; late sqrt(2 16 / 4), early sqrt(2 2 / 4)
+        let mut points = Vec::new();
+        for (n, (slew, load)) in grid.points().into_iter().enumerate() {
+            let scale = 1e-12 * (1.0 + n as f64);
+            points.push(sampled_point(slew, load, &[-scale, -scale, 0.0, 4.0 * scale], states));
+        }
+        (CellSigma { cell: "nokit_inv".into(), samples: 4, points, failure: None }, grid)
+    }
+
+    #[test]
+    fn skewed_samples_reach_the_written_early_and_late_tables() {
+        let (run, grid) = skewed_run(1);
+        let tables = sigma_tables_of(&run, &grid).unwrap();
+        let written = &tables[&0];
+        assert_eq!(written.len(), 4);
+        let find = |kind: TableKind, sigma_type: SigmaType| &written.iter().find(|s| s.kind == kind && s.sigma_type == sigma_type).unwrap().table;
+
+        // delays skewed late, transitions (which move the other way) skewed early, in ns
+        for (n, (i, j)) in [(0, 0), (0, 1), (1, 0), (1, 1)].into_iter().enumerate() {
+            let scale = 1e-3 * (1.0 + n as f64);
+            let close = |value: f64, expected: f64| (value - expected).abs() < 1e-12 * expected;
+            assert!(close(find(TableKind::CellRise, SigmaType::Late).values[i][j], 8f64.sqrt() * scale));
+            assert!(close(find(TableKind::CellRise, SigmaType::Early).values[i][j], 1f64.sqrt() * scale));
+            assert!(close(find(TableKind::RiseTransition, SigmaType::Early).values[i][j], 8f64.sqrt() * scale));
+            assert!(close(find(TableKind::RiseTransition, SigmaType::Late).values[i][j], 1f64.sqrt() * scale));
+        }
+
+        // through the writer and back, each side under its own sigma_type, to ten digits
+        let nominal = Table { index_1: grid.slews.clone(), index_2: grid.loads.clone(), values: vec![vec![0.05, 0.06], vec![0.07, 0.08]] };
+        let timing = Timing {
+            related_pin: "A".into(),
+            timing_type: None,
+            timing_sense: Some("positive_unate".into()),
+            related_output_pin: None,
+            when: None,
+            sdf_cond: None,
+            tables: vec![(TableKind::CellRise, nominal.clone()), (TableKind::RiseTransition, nominal)],
+            sigma: written.clone(),
+            constraints: Vec::new(),
+        };
+        let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+        let kit = std::path::Path::new(&pdk_root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let header = crate::kit::header::read_kit_liberty(&kit, &[]).unwrap().0;
+        let pin = Pin {
+            name: "Y".into(),
+            direction: Direction::Output,
+            function: Some("A".into()),
+            clock: false,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: Some(1.5),
+            max_capacitance: Some(0.01),
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            timing: vec![timing],
+            internal_power: Vec::new(),
+        };
+        let cell = Cell { name: "nokit_inv".into(), area: 1.0, pg_pins: Vec::new(), ff: None, latch: None, clock_gate: None, pins: vec![pin], leakage: Vec::new(), cell_leakage_power: None, comments: Vec::new() };
+        let library = Library { name: "nokit".into(), header, cells: vec![cell], comments: Vec::new() };
+        let text = crate::liberty::writer::write(&library);
+        let parsed = crate::kit::liberty::parse(&text, "nokit.lib").unwrap();
+        let group = parsed.subgroup("cell", "nokit_inv").unwrap().subgroup("pin", "Y").unwrap().subgroups("timing").next().unwrap();
+        let read = |name: &str, side: &str| -> Vec<Vec<f64>> {
+            let tables: Vec<_> = group.subgroups(name).filter(|t| t.optional_text("sigma_type") == Some(side)).collect();
+            assert_eq!(tables.len(), 1, "{name} {side}");
+            tables[0].complex("values").unwrap().rows().unwrap()
+        };
+        assert!((read("ocv_sigma_cell_rise", "late")[1][1] - 8f64.sqrt() * 4e-3).abs() < 1e-11);
+        assert!((read("ocv_sigma_cell_rise", "early")[1][1] - 4e-3).abs() < 1e-11);
+        assert!((read("ocv_sigma_rise_transition", "early")[0][1] - 8f64.sqrt() * 2e-3).abs() < 1e-11);
+        assert!((read("ocv_sigma_rise_transition", "late")[0][1] - 2e-3).abs() < 1e-11);
+    }
+
+    #[test]
+    fn the_slowest_state_gives_the_sigma_in_either_order() {
+        let (run, grid) = skewed_run(2);
+        let late = |run: &CellSigma| {
+            let tables = sigma_tables_of(run, &grid).unwrap();
+            tables[&0].iter().find(|s| s.kind == TableKind::CellRise && s.sigma_type == SigmaType::Late).unwrap().table.values[0][0]
+        };
+        // state 0 is slower; its sigma is half the other's
+        assert!((late(&run) - 8f64.sqrt() * 1e-3).abs() < 1e-12);
+        let mut reversed = run.clone();
+        for point in &mut reversed.points {
+            point.point.quantities.reverse();
+            let entries: Vec<_> = point.entries.chunks(2).rev().flatten().cloned().collect();
+            point.entries = entries;
+        }
+        assert!((late(&reversed) - 8f64.sqrt() * 1e-3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_failed_or_partial_sigma_run_writes_no_tables() {
+        let (mut run, grid) = skewed_run(1);
+        run.failure = Some("nokit_inv at 0.5 ns, 0.01 pF: sample 3 holds NaN".into());
+        assert!(sigma_tables_of(&run, &grid).unwrap_err().to_string().contains("sample 3 holds NaN"));
+
+        let (mut run, grid) = skewed_run(1);
+        run.points.pop();
+        assert!(sigma_tables_of(&run, &grid).unwrap_err().to_string().contains("no sigma samples at 0.5 ns, 0.01 pF"));
     }
 
     #[test]

@@ -171,6 +171,8 @@ pub struct Timing {
     pub sdf_cond: Option<String>,
     /// Delay and transition tables on their own index, written on a del_1_R_C template.
     pub tables: Vec<(TableKind, Table)>,
+    /// LVF sigma tables, each on the index of the nominal table of its kind.
+    pub sigma: Vec<SigmaTable>,
     /// rise_constraint and fall_constraint tables on a template of the kit's header.
     pub constraints: Vec<(ConstraintKind, TemplateTable)>,
 }
@@ -218,6 +220,37 @@ impl TableKind {
             TableKind::RiseTransition => "rise_transition",
             TableKind::FallTransition => "fall_transition",
         }
+    }
+}
+
+/// Which side of the distribution a sigma table describes: early for min paths, late for max.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum SigmaType {
+    Early,
+    Late,
+}
+
+impl SigmaType {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            SigmaType::Early => "early",
+            SigmaType::Late => "late",
+        }
+    }
+}
+
+/// One `ocv_sigma_*` table of a timing group, in the library's time unit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SigmaTable {
+    pub kind: TableKind,
+    pub sigma_type: SigmaType,
+    pub table: Table,
+}
+
+impl SigmaTable {
+    /// The group name, such as `ocv_sigma_cell_rise`.
+    pub fn group(&self) -> String {
+        format!("ocv_sigma_{}", self.kind.liberty_name())
     }
 }
 

@@ -4,8 +4,8 @@ use anyhow::{Result, anyhow, bail};
 
 use crate::kit::header::Header;
 use crate::liberty::model::{
-    Cell, ClockGate, Direction, Ff, InternalPower, Latch, Level, Library, PgPin, Pin, Statetable,
-    Table, TemplateTable, Timing,
+    Cell, ClockGate, Direction, Ff, InternalPower, Latch, Level, Library, PgPin, Pin, SigmaType,
+    Statetable, Table, TemplateTable, Timing,
 };
 
 const INDENT: &str = "    ";
@@ -231,6 +231,48 @@ fn check_cell(cell: &Cell) -> Result<()> {
                     )
                 })?;
             }
+            check_sigma(timing).map_err(|error| {
+                anyhow!("pin {} related to {}: {error:#}", pin.name, timing.related_pin)
+            })?;
+        }
+    }
+    Ok(())
+}
+
+/// Each sigma table lies on the index of its nominal table, holds positive values, and comes
+/// with its other side, so that a min path and a max path both find one.
+fn check_sigma(timing: &Timing) -> Result<()> {
+    let mut seen = BTreeSet::new();
+    for sigma in &timing.sigma {
+        let name = format!("{} {}", sigma.group(), sigma.sigma_type.liberty_name());
+        if !seen.insert((sigma.kind, sigma.sigma_type)) {
+            bail!("{name} is written twice");
+        }
+        let Some((_, nominal)) = timing.tables.iter().find(|(kind, _)| *kind == sigma.kind) else {
+            bail!("{name} has no {} table beside it", sigma.kind.liberty_name());
+        };
+        let table = &sigma.table;
+        if table.index_1 != nominal.index_1 || table.index_2 != nominal.index_2 {
+            bail!("{name} is not on the index of its {} table", sigma.kind.liberty_name());
+        }
+        rectangular(&table.values, &table.index_1, &table.index_2)
+            .map_err(|error| anyhow!("{name}: {error:#}"))?;
+        if table.values.iter().flatten().any(|&value| !(value > 0.0)) {
+            bail!("{name} holds a sigma that is not positive");
+        }
+    }
+    for &(kind, sigma_type) in &seen {
+        let other = match sigma_type {
+            SigmaType::Early => SigmaType::Late,
+            SigmaType::Late => SigmaType::Early,
+        };
+        if !seen.contains(&(kind, other)) {
+            bail!(
+                "ocv_sigma_{} has no {} table beside its {} one",
+                kind.liberty_name(),
+                other.liberty_name(),
+                sigma_type.liberty_name()
+            );
         }
     }
     Ok(())
@@ -922,6 +964,14 @@ fn write_timing(out: &mut Output, timing: &Timing) {
         out.index("index_2", &table.index_2);
         values(out, &table.values);
         out.close();
+        for sigma in timing.sigma.iter().filter(|sigma| sigma.kind == *kind) {
+            out.open(&format!("{} (\"{}\")", sigma.group(), template_name(&sigma.table)));
+            out.text("sigma_type", sigma.sigma_type.liberty_name());
+            out.index("index_1", &sigma.table.index_1);
+            out.index("index_2", &sigma.table.index_2);
+            values(out, &sigma.table.values);
+            out.close();
+        }
     }
     for (kind, table) in &timing.constraints {
         write_template_table(out, kind.liberty_name(), table);

@@ -77,11 +77,11 @@ impl SampleFloor {
     }
 }
 
-const ENTRY_HEADER: &str = "| slew (ns) | load (pF) | arc | table | step (ps) | centre (ps) | half step (ps) | nominal (ps) | sigma (ps) | floor ratio | centre ratio | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+const ENTRY_HEADER: &str = "| slew (ns) | load (pF) | arc | table | step (ps) | centre (ps) | half step (ps) | nominal (ps) | early (ps) | late (ps) | floor ratio | centre ratio | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
 fn entry_row(e: &Entry) -> String {
     format!(
-        "| {} | {} | {} | {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {} |\n",
+        "| {} | {} | {} | {} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {} |\n",
         e.slew,
         e.load,
         e.arc,
@@ -90,7 +90,8 @@ fn entry_row(e: &Entry) -> String {
         e.centre * 1e12,
         e.half_step * 1e12,
         e.nominal * 1e12,
-        e.sigma * 1e12,
+        e.early * 1e12,
+        e.late * 1e12,
         e.floor_ratio,
         e.centre_ratio,
         if e.pass() { "pass" } else { "fail" }
@@ -428,9 +429,14 @@ mod tests {
         JobResult { points: vec![vec![vec![delay, transition]]; points], searches: Vec::new(), analysis_seconds: 0.1 }
     }
 
-    // samples of sigma exactly 1 ps around the nominal values
+    // samples whose early and late are exactly 1 ps about the nominal values
     fn samples(points: usize) -> Vec<JobResult> {
-        [-1e-12, 0.0, 1e-12].iter().map(|d| result(points, 50e-12 + d, 30e-12 + d)).collect()
+        samples_about(points, 50e-12, 30e-12)
+    }
+
+    fn samples_about(points: usize, delay: f64, transition: f64) -> Vec<JobResult> {
+        let spread = 1.5f64.sqrt() * 1e-12;
+        [-spread, 0.0, spread].iter().map(|d| result(points, delay + d, transition + d)).collect()
     }
 
     #[test]
@@ -443,7 +449,7 @@ mod tests {
         let floor = judge(&points, &result(1, 50e-12, 30e-12), &result(1, 50.1001e-12, 30e-12), &samples(1)).unwrap();
         assert!(!floor[0].pass() && floor[1].pass());
 
-        let centre = judge(&points, &result(1, 50e-12, 29.8999e-12), &result(1, 50e-12, 29.8999e-12), &samples(1)).unwrap();
+        let centre = judge(&points, &result(1, 50e-12, 29.8999e-12), &result(1, 50e-12, 29.8999e-12), &samples_about(1, 50e-12, 29.8999e-12)).unwrap();
         assert!(centre[0].pass() && !centre[1].pass());
         assert!((centre[1].centre_ratio - 0.1001).abs() < 1e-6);
     }
@@ -500,7 +506,8 @@ mod tests {
             centre: 30e-12,
             half_step: 30e-12,
             nominal: 30e-12,
-            sigma: 1e-12,
+            early: 1e-12,
+            late: 1e-12,
             samples: 3,
             floor_ratio: floor,
             centre_ratio: centre,
