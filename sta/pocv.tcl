@@ -26,7 +26,7 @@ proc pocv_check {dir} {
   set quantile $::sta_pocv_quantile
   set ports [dict create inv/A a flop/RESET_B reset_b]
 
-  # Arcs, and the five that must be there
+  # Arcs that must be there
   set arcs {}
   foreach instance {inv flop} {
     pocv::capture {set cell [get_property [get_cells $instance] ref_name]}
@@ -46,7 +46,7 @@ proc pocv_check {dir} {
     }
   }
 
-  # Reports and stages of each arc
+  # Reports of each arc
   set lines {}
   foreach arc $arcs {
     lassign $arc instance cell from to role from_edge to_edge
@@ -70,7 +70,7 @@ proc pocv_check {dir} {
       set statistical [lindex $statistical 1]
       set nominal [lindex $nominal 1]
 
-      # Sigma of every cell stage that has tables
+      # Sigma of every cell stage
       foreach stage [dict get $path stages] {
         if {[dict get $stage cell] in $ocv_cells} {
           pocv::capture {set direction [get_property [get_pins [dict get $stage pin]] direction]}

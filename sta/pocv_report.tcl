@@ -16,7 +16,7 @@ proc pocv::one_line {text} {
   return [string trim [regsub -all {\s*\n\s*} $text " | "]]
 }
 
-# Run a script in the caller's frame with OpenSTA's report output captured
+# Captured run of a script
 proc pocv::capture {script} {
   sta::redirect_string_begin
   set status [catch {uplevel 1 $script} result]
@@ -56,7 +56,7 @@ proc pocv::library_file {} {
   return $file
 }
 
-# Cells of a Liberty file with ocv_sigma tables, by a plain text scan
+# Cells with ocv_sigma tables
 proc pocv::ocv_cells {file} {
   set channel [open $file r]
   set text [read $channel]
@@ -76,7 +76,7 @@ proc pocv::ocv_cells {file} {
   return $cells
 }
 
-# Header labels and the index of the last character of each
+# Header label columns
 proc pocv::parse_header {line} {
   set columns {}
   foreach range [regexp -all -inline -indices {\S+} $line] {
@@ -97,7 +97,7 @@ proc pocv::parse_header {line} {
   return $columns
 }
 
-# One table row as a dict of its numbers by column, its edge and its description
+# One table row
 proc pocv::parse_row {line columns number} {
   set description [lindex [dict get $columns Description] 0]
   set ends {}
@@ -133,9 +133,8 @@ proc pocv::parse_row {line columns number} {
   return $row
 }
 
-# Paths of report_checks -fields {slew variation} text. Each path is a dict of start, end,
-# group, type and stages, and each stage a dict of pin, cell, edge, slew, delay, time and
-# sigma (empty when no sigma line stands above it). Anything the grammar does not hold fails.
+# A sigma line belongs to the pin line below it. Any line outside this grammar fails, so a
+# change in OpenSTA's report cannot pass unread.
 proc pocv::parse_paths {text} {
   variable descriptions
 
@@ -271,7 +270,7 @@ proc pocv::finished {path} {
   return [dict remove $path complete]
 }
 
-# The one path of a report, of the given type
+# The report's only path
 proc pocv::only_path {text type} {
   set paths [pocv::parse_paths $text]
   if {[llength $paths] != 1} {
@@ -284,7 +283,7 @@ proc pocv::only_path {text type} {
   return $path
 }
 
-# The stage at PIN and the one before it
+# Stage pair at a pin
 proc pocv::stage_pair {path pin} {
   set stages [dict get $path stages]
   for {set i 1} {$i < [llength $stages]} {incr i} {
@@ -299,7 +298,7 @@ proc pocv::edge_name {edge} {
   return [expr {$edge eq "^" ? "rise" : "fall"}]
 }
 
-# Delay arcs of an instance as from pin, to pin, role, from edge and to edge
+# Delay arcs of an instance
 proc pocv::delay_arcs {instance} {
   variable delay_roles
   variable check_roles
@@ -328,9 +327,8 @@ proc pocv::fields_args {digits} {
   return [list -fields {slew variation} -digits $digits -format full]
 }
 
-# Max and min reports of one arc with sigma and nominal, by type and then mode. OpenSTA keeps
-# one slew a pin and edge, the worst over the arcs into it, so the other arcs into the same
-# pin are disabled while these run.
+# OpenSTA keeps one slew a pin and edge, the worst over the arcs into it, so we disable the
+# other arcs into the same pin while these reports run.
 proc pocv::arc_reports {instance arcs arc start_args digits} {
   lassign $arc from to role from_edge to_edge
   set others {}
@@ -365,8 +363,7 @@ proc pocv::arc_reports {instance arcs arc start_args digits} {
   return $reports
 }
 
-# The stage at the arc's output in the report of each mode, after the start pin and on the
-# arc's edge, and the path with sigma
+# Arc output stages by mode
 proc pocv::arc_stages {name reports type instance to to_edge start} {
   set stages {}
   foreach mode {normal scalar} {

@@ -96,7 +96,7 @@ proc readback_check {dir} {
   }
   set quantile $::sta_pocv_quantile
 
-  # Paths of every delay arc and output edge
+  # Delay arcs and output edges
   set arcs [pocv::delay_arcs u0]
   if {$arcs eq {}} {
     error "$cell has no delay arc"
@@ -110,7 +110,7 @@ proc readback_check {dir} {
     lappend keys "$from $to $to_edge"
   }
 
-  # Reports and stages of each arc
+  # Reports of each arc
   set lines {}
   foreach arc $arcs {
     lassign $arc from to role from_edge to_edge
@@ -129,8 +129,8 @@ proc readback_check {dir} {
       foreach pair [list $statistical $nominal] {
         set before [lindex $pair 0]
 
-        # OpenSTA holds slews as floats in seconds, so two float steps are allowed on top of
-        # the rounding. A larger gap would move the lookup off the asked point.
+        # OpenSTA holds slews as floats in seconds, so we allow two float steps on top of the
+        # rounding. A larger gap would move the lookup off the asked point.
         set allowed [expr {0.5 * pow(10, -$digits) + $slew * pow(2, -22)}]
         if {abs([dict get $before slew] - $slew) > $allowed} {
           error "$name: input slew [dict get $before slew] at $start is not $slew"

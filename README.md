@@ -69,12 +69,29 @@ writes `summary.md` and `entries.md` to `build/convergence/`:
 
     cargo run --release -- convergence-study --jobs 2
 
+## The POCV check
+
+`sta/pocv.tcl` reads a library in OpenSTA with POCV on and times an inverter driving a flip-flop
+(`sta/pocv_path.v`) through every delay arc and edge of both cells, on max and min paths:
+
+    INVARRO_LIBERTY=build/sample/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib sta -no_init -no_splash -exit sta/pocv.tcl
+
+It prints one line a path and then `pocv: pass, 10 paths`. It fails with one line that starts with
+`pocv: FAIL` and a nonzero exit on any warning or error of OpenSTA, a report line it cannot read,
+a missing path, or a stage of a cell with sigma tables that has no sigma. A library without any
+sigma table fails too, so the sample library fails until the writer emits LVF tables.
+
+`sta/readback.tcl` prints the sigma that OpenSTA reads from the library for one cell at one slew
+and load, one line for each delay arc, output edge and path type:
+
+    INVARRO_LIBERTY=... INVARRO_CELL=sky130_fd_sc_hd__inv_1 INVARRO_SLEW=0.1 INVARRO_LOAD=0.01 sta -no_init -no_splash -exit sta/readback.tcl
+
 ## Tools it needs
 
 | tool | used for |
 |---|---|
 | libngspice 45 (`/usr/local/lib`) | every simulation, through a hand-written FFI |
-| `sta` (OpenSTA) | reading the written library back in tests |
+| `sta` (OpenSTA) | reading the written library back in tests, and the POCV check |
 | `yosys` | reading the written library back in tests |
 | `signoff` | the project's sign-off (`signoff run signoff/sample.toml`), and `signoff extract`, which writes the netlists that we characterise |
 

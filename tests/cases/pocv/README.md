@@ -1,0 +1,21 @@
+# POCV cases
+
+These are the inputs of `tests/pocv_sta.rs`, which runs `sta/pocv.tcl`, `sta/readback.tcl` and the
+report parser of `sta/pocv_report.tcl` on them.
+
+The four libraries `good.lib`, `no_clear_sigma.lib`, `no_sigma.lib` and `truncated.lib` were
+written by `add_sigma.py` from the sample library that `invarro characterise cells/sample.toml`
+wrote, which has no sigma tables yet. Their sigma values are made up. Early and late differ at
+every point, late is the larger, and no two values of a library are equal.
+
+`interpolation.lib` is made by hand. Its inverter has 3 by 3 tables that are not bilinear overall,
+so the test can work OpenSTA's interpolation out by hand in the first and last interval of each axis.
+
+The reports were printed by `report_checks -fields {slew variation} -digits 6` on the design of
+`sta/pocv_path.v` with `good.lib`. `report_good.txt` is such a report as printed. The others are
+edited copies of it. `report_unparsed_line.txt` has one line that fits no known row,
+`report_no_variation.txt` was printed without the variation field, `report_no_path.txt` holds only
+OpenSTA's answer to a path that does not exist, `report_truncated.txt` stops before its slack line,
+and `report_empty.txt` is empty.
+
+`parse_report.tcl` runs the parser on the report that `INVARRO_REPORT` names.
