@@ -202,6 +202,27 @@ fn pocv_fails_without_the_clear_arc_sigma() {
 }
 
 #[test]
+fn pocv_fails_without_the_inverter_slew_sigma() {
+    let outcome = pocv(&case("no_inverter_slew_sigma.lib"));
+    assert_fails(&outcome, "pocv: FAIL", "sky130_fd_sc_hd__inv_1 A->Y");
+    assert!(outcome.lines[0].contains("has no slew sigma"), "{}", outcome.log);
+}
+
+// Six digits print 0.45 fs as zero and 1.6 fs as 0.000002
+#[test]
+fn pocv_sigma_limit_is_the_printed_digits() {
+    let outcome = pocv(&case("tiny_clear_sigma.lib"));
+    assert_fails(&outcome, "pocv: FAIL", "sky130_fd_sc_hd__dfrtp_4 RESET_B->Q fall max");
+    assert!(outcome.lines[0].contains("has no sigma"), "{}", outcome.log);
+
+    let outcome = pocv(&case("small_clear_sigma.lib"));
+    assert!(outcome.success, "pocv.tcl failed:\n{}", outcome.log);
+    let clear = outcome.lines.iter().filter(|line| line.contains("RESET_B->Q fall")).count();
+    assert_eq!(clear, 2, "{}", outcome.log);
+    assert_eq!(outcome.lines.last().map(String::as_str), Some("pocv: pass, 10 paths"));
+}
+
+#[test]
 fn pocv_fails_without_a_library() {
     let missing = case("nokit_absent.lib");
     assert!(!missing.exists());

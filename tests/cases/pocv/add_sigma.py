@@ -68,7 +68,7 @@ def write_group(indent, kind, template, index_1, index_2, rows, sigma_type):
     return text
 
 
-def build(skip_related_pin):
+def build(change):
     counter = Counter()
     out = []
     cell = None
@@ -96,13 +96,14 @@ def build(skip_related_pin):
         out.extend(lines[position:end + 1])
         index_1, index_2, rows = table([line.strip() for line in lines[position + 1:end]])
         position = end + 1
-        if (cell, related_pin) == skip_related_pin:
+        fixed = change(cell, related_pin, kind)
+        if fixed == "skip":
             continue
         early = [[0.0] * len(row) for row in rows]
         late = [[0.0] * len(row) for row in rows]
         for i, row in enumerate(rows):
             for j, value in enumerate(row):
-                early[i][j], late[i][j] = sigma(value, KINDS[kind], counter)
+                early[i][j], late[i][j] = fixed or sigma(value, KINDS[kind], counter)
         out.extend(write_group(indent, kind, template, index_1, index_2, early, "early"))
         out.extend(write_group(indent, kind, template, index_1, index_2, late, "late"))
     return out, counter.pairs
@@ -116,18 +117,43 @@ def header(what):
     ]
 
 
-good, pairs = build(None)
-with open(f"{folder}/good.lib", "w") as handle:
-    handle.write("\n".join(header("Every delay and transition table has made-up early and late ocv_sigma tables.") + good))
-missing, _ = build(("sky130_fd_sc_hd__dfrtp_4", "RESET_B"))
-with open(f"{folder}/no_clear_sigma.lib", "w") as handle:
-    handle.write("\n".join(header("Every delay and transition table but those of RESET_B to Q has made-up early and late\n   ocv_sigma tables.") + missing))
-with open(f"{folder}/no_sigma.lib", "w") as handle:
-    handle.write("\n".join(header("It has no ocv_sigma table, as the writer leaves it today.") + lines))
+def write(name, what, text):
+    with open(f"{folder}/{name}", "w") as handle:
+        handle.write("\n".join(header(what) + text) + "\n")
+
+
+def clear(value):
+    return lambda cell, pin, kind: value if (cell, pin) == ("sky130_fd_sc_hd__dfrtp_4", "RESET_B") else None
+
+
+good, pairs = build(lambda cell, pin, kind: None)
+write("good.lib", "Every delay and transition table has made-up early and late ocv_sigma tables.", good)
+write(
+    "no_clear_sigma.lib",
+    "Every delay and transition table but those of RESET_B to Q has made-up early and late\n   ocv_sigma tables.",
+    build(clear("skip"))[0],
+)
+write(
+    "no_inverter_slew_sigma.lib",
+    "Every delay and transition table has made-up early and late ocv_sigma tables but the\n   inverter's transitions, which have none.",
+    build(lambda cell, pin, kind: "skip" if cell == "sky130_fd_sc_hd__inv_1" and "transition" in kind else None)[0],
+)
+
+# The RESET_B to Q sigma just under and just over what six digits print
+write(
+    "tiny_clear_sigma.lib",
+    "It is the good case with an early sigma of 0.4 fs and a late one of 0.45 fs on RESET_B to Q.",
+    build(clear((4e-7, 4.5e-7)))[0],
+)
+write(
+    "small_clear_sigma.lib",
+    "It is the good case with an early sigma of 1.5 fs and a late one of 1.6 fs on RESET_B to Q.",
+    build(clear((1.5e-6, 1.6e-6)))[0],
+)
+write("no_sigma.lib", "It has no ocv_sigma table, as the writer leaves it today.", lines)
 
 # Cut in a sigma table
 flop = next(n for n, text in enumerate(good) if re.match(r'\s*cell \("sky130_fd_sc_hd__dfrtp_4"\)', text))
 cut = next(n for n in range(flop, len(good)) if "ocv_sigma_" in good[n]) + 3
-with open(f"{folder}/truncated.lib", "w") as handle:
-    handle.write("\n".join(header("It is the good case cut off inside the flip-flop's first sigma table.") + good[:cut]) + "\n")
+write("truncated.lib", "It is the good case cut off inside the flip-flop's first sigma table.", good[:cut])
 print(f"{pairs} sigma pairs")

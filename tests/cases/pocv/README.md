@@ -3,10 +3,14 @@
 These are the inputs of `tests/pocv_sta.rs`, which runs `sta/pocv.tcl`, `sta/readback.tcl` and the
 report parser of `sta/pocv_report.tcl` on them.
 
-The four libraries `good.lib`, `no_clear_sigma.lib`, `no_sigma.lib` and `truncated.lib` were
-written by `add_sigma.py` from the sample library that `invarro characterise cells/sample.toml`
-wrote, which has no sigma tables yet. Their sigma values are made up. Early and late differ at
-every point, late is the larger, and no two values of a library are equal.
+The libraries other than `interpolation.lib` were written by `add_sigma.py` from the sample library
+that `invarro characterise cells/sample.toml` wrote, which has no sigma tables yet. Their sigma
+values are made up. In `good.lib` early and late differ at every point, late is the larger, and no
+two values are equal. `no_clear_sigma.lib` has no sigma on RESET_B to Q, and
+`no_inverter_slew_sigma.lib` none on the inverter's transitions. `tiny_clear_sigma.lib` and
+`small_clear_sigma.lib` put a sigma on RESET_B to Q just under and just over what six digits print.
+`no_sigma.lib` is the sample library as it stands, and `truncated.lib` is `good.lib` cut off inside
+a sigma table.
 
 `interpolation.lib` is made by hand. Its inverter has 3 by 3 tables that are not bilinear overall,
 so the test can work OpenSTA's interpolation out by hand in the first and last interval of each axis.
