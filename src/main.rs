@@ -88,6 +88,17 @@ enum Command {
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
     },
+    /// Compare inv_1's delay sigma at one point, from the threshold sensitivity of each transistor, with the library's sigma tables
+    Sensitivity {
+        cell_list: PathBuf,
+        /// Mismatch samples of the same point to print beside it, through the workers (none by default)
+        #[arg(long, default_value_t = 0)]
+        monte_carlo: usize,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+    },
     /// Time dfrtp_4's kit grid against one ngspice process a point, with 1, 2 and 4 workers
     Benchmark {
         #[arg(long, default_value = "1,2,4")]
@@ -122,6 +133,7 @@ fn main() -> ExitCode {
         Command::ConvergenceStudy { cell_list, points, steps, samples, out, jobs, cache } => {
             convergence_study(cell_list, &points, &steps, &samples, &out, jobs.unwrap_or_else(cores), cache).map(|_| ExitCode::SUCCESS)
         }
+        Command::Sensitivity { cell_list, monte_carlo, jobs, cache } => Ok(sensitivity(cell_list, monte_carlo, jobs.unwrap_or_else(cores), cache)),
         Command::Benchmark { workers } => invarro::benchmark::run(&workers, &pdk_root()).map(|_| ExitCode::SUCCESS),
         Command::Histograms { signoff_dir, out_dir } => invarro::histograms::run(&signoff_dir, &out_dir).map(|outcome| {
             print!("{}", outcome.summary);
@@ -168,6 +180,26 @@ fn convergence_study(cell_list: PathBuf, points: &[String], steps: &[f64], sampl
 
 fn run_options(cell_list: PathBuf, jobs: usize, cache: PathBuf, out: Option<PathBuf>) -> anyhow::Result<invarro::characterise::Options> {
     Ok(invarro::characterise::Options { cell_list, root: std::env::current_dir()?, pdk_root: pdk_root(), exe: std::env::current_exe()?, jobs, cache, out })
+}
+
+fn sensitivity(cell_list: PathBuf, samples: usize, jobs: usize, cache: PathBuf) -> ExitCode {
+    let outcome = run_options(cell_list, jobs, cache, None).and_then(|options| invarro::variation::sensitivity::run(&options, samples));
+    match outcome {
+        Ok(outcome) if outcome.failures.is_empty() => {
+            print!("{}", outcome.text);
+            println!("sensitivity: pass");
+            ExitCode::SUCCESS
+        }
+        Ok(outcome) => {
+            print!("{}", outcome.text);
+            println!("sensitivity: FAIL {}", outcome.failures.join("; "));
+            ExitCode::FAILURE
+        }
+        Err(error) => {
+            println!("sensitivity: FAIL {error:#}");
+            ExitCode::FAILURE
+        }
+    }
 }
 
 fn characterise(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> anyhow::Result<ExitCode> {

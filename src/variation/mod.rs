@@ -4,3 +4,4 @@ pub mod floor;
 pub mod global;
 pub mod report;
 pub mod sample_floor;
+pub mod sensitivity;

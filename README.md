@@ -46,6 +46,17 @@ The command reads `report.json` and `models/reference.tt.csv` from that folder, 
 reference check must have run there. Where its arcs check ran too, each histogram also shows our
 tables against signoff's own ngspice runs.
 
+## The sensitivity check
+
+At the middle of inv_1's grid, the delay sigma is also computed from the threshold sensitivity of
+each transistor, and the written early and late tables must agree with it within 0.7 to 1.4
+(`doc/sensitivity.md`). It runs after characterise, in a few seconds, and ends with
+`sensitivity: pass` or a line starting `sensitivity: FAIL`:
+
+    cargo run --release -- sensitivity cells/sample.toml
+
+`--monte-carlo 200` adds a plain Monte Carlo sigma of the same point beside it.
+
 ## The kit report
 
 The report of how the kit switches mismatch and process variation, `doc/kit_variation.md`, is
