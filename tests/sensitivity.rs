@@ -44,3 +44,20 @@ fn threshold_shifts_reach_the_devices_and_slow_the_right_edges() {
 
     found.check_shifts(&DELAYS).unwrap();
 }
+
+#[test]
+fn the_command_fails_without_a_library() {
+    let list = common::moved_list("sample.toml", "build/test/sensitivity_command");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_invarro"))
+        .args(["sensitivity", list.to_str().unwrap(), "--jobs", "1"])
+        .current_dir(common::root())
+        .output()
+        .expect("invarro runs");
+    let text = String::from_utf8_lossy(&output.stdout);
+    println!("{text}");
+    assert!(!output.status.success());
+    let verdict = text.lines().last().unwrap_or_default();
+    assert!(verdict.starts_with("sensitivity: FAIL "), "{verdict}");
+    assert!(verdict.contains("cannot read the library"), "{verdict}");
+    assert!(text.lines().any(|line| line.starts_with("cell_fall | ")), "{text}");
+}
