@@ -292,8 +292,8 @@ fn quantities(point: &SamplePoint, values: &[Vec<f64>]) -> Result<Vec<(TableKind
 }
 
 /// The cell's sample point at SLEW and LOAD from a nominal run of our own. With `reported`, the
-/// step that characterise reported for the point, a refined point takes that step and its
-/// nominal run moves with it, as in characterise.
+/// step that characterise took at the point, a refined point takes that step and its nominal run
+/// moves with it, as in characterise.
 pub fn sample_point(session: &mut Session, prepared: &Prepared, reported: Option<f64>) -> Result<SamplePoint> {
     let nominal = |session: &mut Session, step: f64| -> Result<Vec<Vec<f64>>> {
         let job = prepared.nominal_job(CELL, format!("{CELL}/sensitivity/nominal"), &[(SLEW, LOAD)], step)?;
@@ -304,8 +304,7 @@ pub fn sample_point(session: &mut Session, prepared: &Prepared, reported: Option
     let first = prepared.sample_point(CELL, SLEW, LOAD, &values, Step::Fraction(FRACTION))?;
     let Some(reported) = reported else { return Ok(first) };
 
-    // the report gives steps to a thousandth of a picosecond
-    if (first.step - reported).abs() <= 0.5e-15 * (1.0 + 1e-9) {
+    if first.step == reported {
         return Ok(first);
     }
     if reported > first.step {
@@ -474,30 +473,6 @@ pub fn table_sigma(library: &Group, cell: &str, pin: &str, related: &str, kind: 
     Ok(TableSigma { early: values[0], late: values[1] })
 }
 
-/// The step (seconds) that characterise's report gives for `cell`'s sigma point at (slew, load).
-pub fn reported_step(report: &str, cell: &str, slew: f64, load: f64) -> Result<f64> {
-    let header = format!("{cell}: ");
-    let mut lines = report.lines().skip_while(|line| !(line.starts_with(&header) && line.contains(" samples, ")));
-    lines.next().with_context(|| format!("the report has no sigma run of {cell}"))?;
-    let mut found = Vec::new();
-    for line in lines.take_while(|line| !line.trim().is_empty()) {
-        let fields: Vec<&str> = line.split('|').map(str::trim).collect();
-        let number = |index: usize| fields.get(index).and_then(|field| field.parse::<f64>().ok());
-        let (Some(row_slew), Some(row_load)) = (number(0), number(1)) else { continue };
-        if row_slew == slew && row_load == load {
-            let text = fields.get(2).copied().unwrap_or_default();
-            let step: f64 = text.parse().with_context(|| format!("the step `{text}` of {cell} at {slew} ns, {load} pF"))?;
-            found.push(step * 1e-12);
-        }
-    }
-    match found.as_slice() {
-        [step] if *step > 0.0 && step.is_finite() => Ok(*step),
-        [step] => bail!("the report gives {cell} a step of {step:e} s at {slew} ns, {load} pF"),
-        [] => bail!("the report has no sigma point of {cell} at {slew} ns, {load} pF"),
-        _ => bail!("the report lists {cell} at {slew} ns, {load} pF twice"),
-    }
-}
-
 // Gate
 
 /// Sensitivity sigma of one delay against the table, in seconds.
@@ -631,15 +606,17 @@ pub fn run(options: &Options, samples: usize) -> Result<Outcome> {
     let mut failures = Vec::new();
     let mut text = String::new();
     let library_path = prepared.out.join(format!("{}.lib", prepared.list.library));
-    let report_path = prepared.out.join(format!("{}.report.txt", prepared.list.library));
 
-    // step of characterise at the point
-    let reported = std::fs::read_to_string(&report_path)
-        .with_context(|| format!("cannot read the run report {}", report_path.display()))
-        .and_then(|report| reported_step(&report, CELL, SLEW, LOAD));
+    // step of characterise at the point, from its run read back from the cache
+    let reported = crate::characterise::read_back(options)
+        .and_then(|sampled| {
+            let point = sampled.sigma(CELL)?.point(SLEW, LOAD).with_context(|| format!("{CELL} has no sigma point at {SLEW} ns, {LOAD} pF"))?;
+            Ok(point.point.step)
+        })
+        .context("the characterise run of the list does not read back from the cache");
     if let Err(error) = &reported {
         failures.push(format!("{error:#}"));
-        text.push_str("the run report gives no step, so the point takes its first step\n");
+        text.push_str("the characterise run gives no step, so the point takes its first step\n");
     }
 
     // slopes
@@ -834,25 +811,6 @@ mod tests {
         assert!(transistors(&deck.replace("w=0.65", "w=0.65u"), CELL).is_err());
         assert!(transistors(&deck.replace("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 w=0.65 l=0.15", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 w=0.65"), CELL).is_err());
         assert!(transistors(&deck.replace(".ends sky130_fd_sc_hd__inv_1\n", ""), CELL).is_err());
-    }
-
-    #[test]
-    fn the_reported_step_of_a_point() {
-        let report = "side states\n\nsigma samples (transients counted at 10 ps: 1 of the budget of 2)\n\n\
-                      sky130_fd_sc_hd__inv_1: 200 samples, 2 points, 1 with a refined step\n\
-                      slew (ns) | load (pF) | step (ps) | earlier steps (ps: worst ratio) | nominal step (ps) | worst floor ratio | at | worst centre ratio | at\n\
-                      0.122474 | 0.0005 | 0.625 | 10.000: 3.8 | 0.625 | 0.01 | A to Y rise_transition | 0.0 | A to Y cell_rise\n\
-                      0.122474 | 0.00952062 | 10.000 | - | 10.000 | 0.01 | A to Y rise_transition | 0.0 | A to Y cell_rise\n\n\
-                      sky130_fd_sc_hd__dfrtp_4: 50 samples, 1 points, 0 with a refined step\n\
-                      0.122474 | 0.00952062 | 20.000 | - | 10.000 | 0.01 | CLK to Q | 0.0 | CLK to Q\n";
-        assert_eq!(reported_step(report, CELL, SLEW, LOAD).unwrap(), 10e-12);
-        assert_eq!(reported_step(report, CELL, SLEW, 0.0005).unwrap(), 0.625e-12);
-        assert_eq!(reported_step(report, "sky130_fd_sc_hd__dfrtp_4", SLEW, LOAD).unwrap(), 20e-12);
-        assert!(reported_step(report, CELL, 0.01, LOAD).is_err());
-        assert!(reported_step(report, "sky130_fd_sc_hd__nokit_1", SLEW, LOAD).is_err());
-        assert!(reported_step(&report.replace("| 10.000 | - |", "| 1O.000 | - |"), CELL, SLEW, LOAD).is_err());
-        let twice = report.replace("\n\nsky130_fd_sc_hd__dfrtp_4", "\n0.122474 | 0.00952062 | 5.000 | - | 5.000 | 0 | a | 0 | a\n\nsky130_fd_sc_hd__dfrtp_4");
-        assert!(reported_step(&twice, CELL, SLEW, LOAD).is_err());
     }
 
     #[test]

@@ -10,9 +10,9 @@ seconds.
 
 The point is the middle of the kit's 7 by 7 A to Y grid, 0.122474 ns and 0.00952062 pF (`SLEW`
 and `LOAD` in `src/variation/sensitivity.rs`). We build the cell's sample deck as characterise
-does, on the `tt_mm` section with `MC_MM_SWITCH` at 0, and drive it at the largest step that the
-run report gives for that point. Where characterise refined the point, its nominal run moves to
-the same step, as in characterise. In the run below the step went from 10 ps to 2.885 ps.
+does, on the `tt_mm` section with `MC_MM_SWITCH` at 0, and drive it at the largest step that
+characterise took at that point, read back from its cached run. Where characterise refined the
+point, its nominal run moves to the same step, as in characterise. In the run below the step went from 10 ps to 2.885 ps.
 
 For each transistor of the extracted netlist we read its `delvto` back from ngspice
 (`@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]`), set it with `alter` to that value plus and minus
@@ -35,7 +35,7 @@ For `cell_rise` and `cell_fall`, the sensitivity sigma over the early value and 
 value at the point must each lie within 0.7 to 1.4, ends included. The values come from the
 `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` groups of the timing group of pin Y related to A,
 one with `sigma_type : "early";` and one with `"late"`, on the index of the nominal table. A
-missing library, run report or table, a sigma type stated twice or not at all, a point that is not
+missing library, cached run or table, a sigma type stated twice or not at all, a point that is not
 on the index, a garbled value and a value that is not a positive finite number each fail. The
 transitions are printed but not judged.
 
