@@ -6,9 +6,10 @@ from the kit's layouts (the kit's plain netlists are an option of the cell list)
 grids refined where interpolation between points would miss. Setup, hold, recovery, removal and
 minimum pulse width are found by bisection, and leakage and internal power are measured in the
 same runs (`doc/characterisation.md`). A cell list with sample counts also runs seeded mismatch
-samples of each cell at every point of its grid, and refines the step of a point where the solver
-floor misses (`doc/monte_carlo.md`). The LVF sigma tables that use them are the next step (see
-`signoff/pending` for what is not built yet). The design is described in `doc/`.
+samples of each cell at every point of its grid, refines the step of a point where the solver
+floor misses, and writes early and late LVF sigma tables (`ocv_sigma_*`) beside the nominal delay
+and transition tables (`doc/monte_carlo.md`). See `signoff/pending` for what is not built yet.
+The design is described in `doc/`.
 
 ## Commands
 
@@ -90,7 +91,7 @@ writes `summary.md` and `entries.md` to `build/convergence/`:
 It prints one line a path and then `pocv: pass, 10 paths`. It fails with one line that starts with
 `pocv: FAIL` and a nonzero exit on any warning or error of OpenSTA, a report line it cannot read,
 a missing path, or a stage of a cell with sigma tables that has no sigma. A library without any
-sigma table fails too, so the sample library fails until the writer emits LVF tables.
+sigma table fails too.
 
 `sta/readback.tcl` prints the sigma that OpenSTA reads from the library for one cell at one slew
 and load, one line for each delay arc, output edge and path type:

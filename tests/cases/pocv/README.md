@@ -4,12 +4,12 @@ These are the inputs of `tests/pocv_sta.rs`, which runs `sta/pocv.tcl`, `sta/rea
 report parser of `sta/pocv_report.tcl` on them.
 
 The libraries other than `interpolation.lib` were written by `add_sigma.py` from the sample library
-that `invarro characterise cells/sample.toml` wrote, which has no sigma tables yet. Their sigma
+that `invarro characterise cells/sample.toml` wrote before the writer had sigma tables. Their sigma
 values are made up. In `good.lib` early and late differ at every point, late is the larger, and no
 two values are equal. `no_clear_sigma.lib` has no sigma on RESET_B to Q, and
 `no_inverter_slew_sigma.lib` none on the inverter's transitions. `tiny_clear_sigma.lib` and
 `small_clear_sigma.lib` put a sigma on RESET_B to Q just under and just over what six digits print.
-`no_sigma.lib` is the sample library as it stands, and `truncated.lib` is `good.lib` cut off inside
+`no_sigma.lib` is that sample library unchanged, and `truncated.lib` is `good.lib` cut off inside
 a sigma table.
 
 `interpolation.lib` is made by hand. Its inverter has 3 by 3 tables that are not bilinear overall,
