@@ -29,7 +29,13 @@ Findings of the design review
      - serious
      - Early and late are recomputed from the cached samples and compared to the written
        precision, and OpenSTA must use early on a min path and late on a max path.
-     - Not built yet (``invarro:early-late-check``, ``invarro:fault:swap-early-late``).
+     - ``invarro check-early-late`` in CI (20 classes at the middle grid point of each sample
+       cell: its own sort-and-sum routine against the written tables to ten digits, and
+       ``sta/readback.tcl`` with late on the max path and early on the min path); the
+       ``swap_early_late`` fault of ``signoff/sample.toml``, whose build rewrites the library from
+       the cache and which the check fails; ``characterise::tables`` unit test
+       ``skewed_samples_reach_the_written_early_and_late_tables`` (a set skewed late by 8 to 1 in
+       variance through the builder and the writer); ``tests/pocv_sta.rs``.
    * - 3
      - CI exceeds 60 minutes on two cores.
      - serious
@@ -143,8 +149,11 @@ Findings of the review of the revised plan
        from the nominal deck counts in the solver floor.
      - ``tests/montecarlo.rs`` (the zero-mismatch deck gives one value for every seed);
        ``tests/solver_floor.rs`` (a sample deck at twice the nominal step moves its centre and
-       fails the floor at 0.155 of sigma; at equal settings the offset is zero). Early and late
-       are not built yet (``invarro:lvf``).
+       fails the floor at 0.155 of sigma; at equal settings the offset is zero);
+       ``characterise::sigma`` unit tests (early and late of two skewed sets about their centre
+       by hand, and a centre offset of 0.0999 of the smaller side passing and 0.1001 leaving the
+       cell's sigma out where the other side is twice as wide). The report prints each point's
+       centre less its nominal value.
    * - 15
      - The hand calculation of the threshold spread, ``sw_mm_vth0 / sqrt(W L)``, leaves out the
        geometry factor by which nfet_01v8 multiplies its whole ``swx_vth``, mismatch draw
@@ -597,3 +606,65 @@ the run or study named beside it.
        folder. Each copy is written through a rename, and a leftover that differs is rewritten.
      - ``variation::global`` unit tests; ``tests/kit_facts.rs``
        (``die_samples_keep_one_folder_a_seed``); ``tests/die_draw.rs``.
+
+Cases found while writing the LVF tables
+----------------------------------------
+
+Each case was found while the early and late tables, their writer and their checks were built, by
+the run or reading named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Judging the floor and centre rules against the smaller of early and late, as the tables
+       are written, instead of the standard deviation, raised dfrtp_4's refined points from 32
+       to 55 of 88 (inv_1 from 39 to 41 of 120), because its CLK to Q and clear tables lean up
+       to 1.9 and 2.5 to one. The second move then needed 10,488 transients past the
+       refinement reserve of 80,000, and no library was written.
+     - serious
+     - The reserve of ``cells/sample.toml`` is 90,000 (86,233 used), and a point is judged on
+       its first ten samples before the rest run, moving at once where it misses by twice the
+       limit, so that the samples that a refined point would never use are not run.
+     - ``characterise::sigma`` unit tests (a point at 0.2001 on its first samples moves and one
+       at 0.1999 waits, a point with no move left or an empty side waits, early and late movers
+       wait together, the cost of both stages); ``tests/sample_floor.rs``; the CI run in
+       ``doc/budget.md``.
+   * - 2
+     - OpenSTA keeps one slew for each pin and edge, the worst over the arcs into it, so Q's
+       fall slew sigma read back on CLK to Q was RESET_B to Q's.
+     - moderate
+     - ``sta/pocv.tcl`` and ``sta/readback.tcl`` disable the other arcs into the same pin while
+       each arc is timed.
+     - ``tests/pocv_sta.rs`` (readback equals the case tables for all 20 combinations of arc,
+       edge, path type and table kind).
+   * - 3
+     - ``set sta_preset_clr_arcs_enabled 1`` is accepted in silence and does nothing, so the
+       clear arc was never timed. OpenSTA 3.1 names the variable ``sta_preset_clear_arcs_enabled``.
+     - moderate
+     - The scripts set that name, and a missing path fails them.
+     - ``tests/pocv_sta.rs`` (the RESET_B to Q paths are found on the good case).
+   * - 4
+     - OpenSTA reads a library with a sigma table missing from an arc without a warning and
+       reports that stage's sigma as zero.
+     - serious
+     - ``sta/pocv.tcl`` fails on a zero or missing sigma on any stage of a cell that has sigma
+       tables.
+     - ``tests/pocv_sta.rs`` (``no_clear_sigma.lib``, ``no_inverter_slew_sigma.lib`` and a clear
+       sigma below what six digits print fail; one just above passes).
+   * - 5
+     - A cell whose sigma run fails is left out of the library, and the release cells without a
+       sample transient (sdfxtp_1, edfxtp_1, dlxtn_2, dlclkp_4, sdlclkp_2) would have failed
+       their sigma run at its start and been left out with it.
+     - serious
+     - Only a cell whose kind has a sample transient runs sigma samples. The others keep their
+       nominal tables, the report says that they have no sigma tables, and their rows stay on
+       ``signoff/pending``.
+     - ``arcs::stimulus`` unit test ``sample_transients_of_the_release_cells``. The release
+       library has not been characterised again since.

@@ -146,3 +146,58 @@ fn a_refined_point_writes_its_refined_nominal_value() {
     assert!((written * 1e-9 - quantity.nominal[1]).abs() < 1e-15, "written {written} ns against the refined {:e} s", quantity.nominal[1]);
     assert!((quantity.nominal[1] - at_ten).abs() > 0.01e-12, "the refined and the 10 ps transition do not differ");
 }
+
+fn copy_folder(from: &std::path::Path, to: &std::path::Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+/// The cache file of the job with this id.
+fn cached_job(cache: &std::path::Path, id: &str) -> std::path::PathBuf {
+    for folder in std::fs::read_dir(cache).unwrap() {
+        for file in std::fs::read_dir(folder.unwrap().path()).unwrap() {
+            let path = file.unwrap().path();
+            let text = std::fs::read_to_string(&path).unwrap();
+            if text.starts_with(&format!("{{\"id\":\"{id}\",")) {
+                return path;
+            }
+        }
+    }
+    panic!("no cached job {id}");
+}
+
+// The check of early and late reads the run back from the cache and simulates nothing, so a cached
+// sample garbled with a NaN, or one that is missing, fails it. Characterise itself would run such
+// a job again.
+#[test]
+fn early_and_late_fail_on_a_garbled_or_missing_sample() {
+    let (options, _, _) = sample();
+    let folder = common::root().join("build/test/sample_floor_garbled");
+    let _ = std::fs::remove_dir_all(&folder);
+    let mut checked = options.clone();
+    checked.cache = folder.join("cache");
+    copy_folder(&options.cache, &checked.cache);
+    let lines = invarro::characterise::early_late::check(&checked).expect("the copied cache passes");
+    assert!(lines.last().unwrap().starts_with("early-late: pass, 20 classes"), "{lines:?}");
+
+    let garbled = cached_job(&checked.cache, &format!("{INVERTER}/sigma/pass 0/sample 3"));
+    let text = std::fs::read_to_string(&garbled).unwrap();
+    let at = text.find("\"points\":[[[").unwrap() + "\"points\":[[[".len();
+    let end = at + text[at..].find(',').unwrap();
+    std::fs::write(&garbled, format!("{}NaN{}", &text[..at], &text[end..])).unwrap();
+    let error = format!("{:#}", invarro::characterise::early_late::check(&checked).unwrap_err());
+    assert!(error.contains("not in the cache") && error.contains("sample 3"), "{error}");
+
+    std::fs::write(&garbled, text).unwrap();
+    std::fs::remove_file(cached_job(&checked.cache, &format!("{FLOP}/sigma/pass 0/sample 7"))).unwrap();
+    let error = format!("{:#}", invarro::characterise::early_late::check(&checked).unwrap_err());
+    assert!(error.contains("not in the cache") && error.contains("sample 7"), "{error}");
+}

@@ -920,6 +920,19 @@ mod tests {
         Description::read(&cells, &format!("sky130_fd_sc_hd__{name}")).unwrap()
     }
 
+    // the cells that sample_stimulus can drive are exactly those that report a sample transient
+    #[test]
+    fn sample_transients_of_the_release_cells() {
+        let thresholds = crate::measure::tests::thresholds(1.8);
+        for name in ["inv_1", "nand2_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "dlclkp_4", "sdlclkp_2"] {
+            let description = read(name);
+            let clear = description.ff.as_ref().and_then(|ff| ff.clear_pin.as_ref()).map(|_| true);
+            let built = sample_stimulus(&description, &thresholds, 1.8, 0.1, 0.01, clear).is_ok();
+            assert_eq!(has_sample_transient(&description), built, "{name}");
+            assert_eq!(built, ["inv_1", "nand2_1", "dfrtp_4"].contains(&name), "{name}");
+        }
+    }
+
     fn timing_targets(description: &Description, energy: bool) -> Vec<Target> {
         let thresholds = crate::measure::tests::thresholds(1.0);
         timing_stimulus(description, &thresholds, 0.5, 0.01, energy).measures.into_iter().map(|(_, target)| target).collect()

@@ -24,6 +24,7 @@ use crate::measure::{Edge, Thresholds};
 
 pub use plan::{KitPaths, Prepared, Tolerances, TrialDeck, prepare};
 
+#[derive(Debug, Clone)]
 pub struct Options {
     pub cell_list: PathBuf,
     pub root: PathBuf,

@@ -102,9 +102,15 @@ fn sigma_report(cells: &[CellRun], counts: &Counts, list: &crate::arcs::CellList
             text.push_str(&format!("sigma left out: {reason}\n"));
         }
         text.push_str(&extremes(run));
-        text.push_str("slew (ns) | load (pF) | step (ps) | earlier steps (ps: worst ratio) | nominal step (ps) | worst floor ratio | at | worst centre ratio | centre less nominal (ps) | at\n");
+        text.push_str("slew (ns) | load (pF) | step (ps) | earlier steps (ps: worst ratio on samples) | nominal step (ps) | worst floor ratio | at | worst centre ratio | centre less nominal (ps) | at\n");
         for point in &run.points {
-            let earlier: Vec<String> = point.earlier_steps.iter().zip(&point.earlier_ratios).map(|(s, r)| format!("{:.3}: {r:.4}", s * 1e12)).collect();
+            let earlier: Vec<String> = point
+                .earlier_steps
+                .iter()
+                .zip(&point.earlier_ratios)
+                .zip(&point.earlier_samples)
+                .map(|((s, r), n)| format!("{:.3}: {r:.4} on {n}", s * 1e12))
+                .collect();
             let judged = match (point.worst_floor(), point.worst_centre()) {
                 (Ok(floor), Ok(centre)) => format!(
                     "{:.5} | {} {} | {:.5} | {:.4} | {} {}",

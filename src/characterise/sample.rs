@@ -207,7 +207,14 @@ impl Prepared {
             self.sample_job(name, format!("{prefix}/centre"), still, None, points, 1.0)?,
             self.sample_job(name, format!("{prefix}/half step"), still, None, points, 0.5)?,
         ];
-        for i in 0..count {
+        jobs.extend(self.seeded_jobs(name, prefix, mismatch, points, 0..count)?);
+        Ok(jobs)
+    }
+
+    /// The samples of the given numbers on `mismatch`, seeded for characterisation.
+    pub fn seeded_jobs(&self, name: &str, prefix: &str, mismatch: &str, points: &[SamplePoint], numbers: std::ops::Range<usize>) -> Result<Vec<Job>> {
+        let mut jobs = Vec::new();
+        for i in numbers {
             let seed = Purpose::Characterisation.seed(i)?;
             jobs.push(self.sample_job(name, format!("{prefix}/sample {i}"), mismatch, Some(seed), points, 1.0)?);
         }

@@ -8,7 +8,13 @@ use crate::jobs::cache::Stored;
 use crate::jobs::pool::Outcome;
 use crate::jobs::{Job, JobResult};
 use crate::liberty::model::TableKind;
-use crate::measure::solver::{self, FRACTION, Move, NOMINAL_STEP, centre_ratio, floor_ratio, passes, weight};
+use crate::measure::solver::{self, FRACTION, LIMIT, Move, NOMINAL_STEP, centre_ratio, floor_ratio, passes, weight};
+
+/// Samples that a point is judged on before the rest of them run. A point whose worst ratio on
+/// these is past the limit by `EARLY_FACTOR` moves at once, and its other samples run only at a
+/// step where it may stay, so a point is always kept on the judgement of all its samples.
+pub const FIRST_SAMPLES: usize = 10;
+pub const EARLY_FACTOR: f64 = 2.0;
 
 /// One delay or transition of one arc at one point, in seconds.
 #[derive(Debug, Clone, PartialEq)]
@@ -171,9 +177,11 @@ pub struct SigmaPoint {
     pub point: SamplePoint,
     /// Largest step of the nominal run whose values the point's nominal tables take.
     pub nominal_step: f64,
-    /// Steps of the earlier judgements, first to last, and the worst ratio of either rule at each.
+    /// Steps of the earlier judgements, first to last, the worst ratio of either rule at each and
+    /// the samples it was judged on.
     pub earlier_steps: Vec<f64>,
     pub earlier_ratios: Vec<f64>,
+    pub earlier_samples: Vec<usize>,
     /// Zero-mismatch values at the step and at half of it, and each sample's, measure by
     /// measure, a delay and a transition each.
     pub centre: Vec<Vec<f64>>,
@@ -224,6 +232,14 @@ struct Run {
     mismatch_deck: String,
     still_deck: String,
     waiting: Vec<usize>,
+    /// Points that moved on their first samples in this pass.
+    moved: Vec<usize>,
+}
+
+impl Run {
+    fn first_samples(&self) -> usize {
+        FIRST_SAMPLES.min(self.sigma.samples)
+    }
 }
 
 /// The jobs of one cell in one pass: centre, half step, then the samples.
@@ -262,19 +278,31 @@ pub(super) fn run(options: &Options, prepared: &mut Prepared, simulator: &mut Si
         if runs.iter().all(|run| run.waiting.is_empty()) {
             break;
         }
-        let cost = pass_cost(&runs);
         let list = options.cell_list.display();
-        if pass == 0 {
-            within("the sigma samples", cost, simulator.counts.weighted, "budget", prepared.list.budget, &list)?;
-            simulator.counts.weighted += cost;
-        } else {
-            let moving: Vec<String> = runs.iter().filter(|run| !run.waiting.is_empty()).map(|run| format!("{} points of {}", run.waiting.len(), run.sigma.cell)).collect();
-            let what = format!("move {pass} of the step refinement ({})", moving.join(", "));
-            within(&what, cost, simulator.counts.reserve_used, "refinement reserve", prepared.list.refine_reserve, &list)?;
-            simulator.counts.reserve_used += cost;
+        let moving: Vec<String> = runs.iter().filter(|run| !run.waiting.is_empty()).map(|run| format!("{} points of {}", run.waiting.len(), run.sigma.cell)).collect();
+        let what = if pass == 0 { "the sigma samples".to_string() } else { format!("move {pass} of the step refinement ({})", moving.join(", ")) };
+        let (budget, reserve) = (prepared.list.budget, prepared.list.refine_reserve);
+        let count = |simulator: &mut Simulator, what: &str, cost: f64| -> Result<()> {
+            if pass == 0 {
+                within(what, cost, simulator.counts.weighted, "budget", budget, &list)?;
+                simulator.counts.weighted += cost;
+            } else {
+                within(what, cost, simulator.counts.reserve_used, "refinement reserve", reserve, &list)?;
+                simulator.counts.reserve_used += cost;
+            }
+            Ok(())
+        };
+
+        // centre, half step and the first samples of every waiting point
+        count(simulator, &what, first_cost(&runs))?;
+        if pass > 0 {
             rerun_nominal(prepared, simulator, &mut runs, pass)?;
         }
-        simulate_pass(prepared, simulator, &mut runs, pass)?;
+        simulate_pass(prepared, simulator, &mut runs, pass, Stage::First)?;
+
+        // the other samples of the points that did not move on their first
+        count(simulator, &format!("the rest of {what}"), rest_cost(&runs))?;
+        simulate_pass(prepared, simulator, &mut runs, pass, Stage::Rest)?;
     }
 
     for run in runs {
@@ -291,24 +319,36 @@ fn start(prepared: &Prepared, cell: usize, count: usize, mismatch: &str, still: 
     let still_deck = prepared.sample_deck(&name, still)?;
     let points: Vec<SigmaPoint> = points
         .into_iter()
-        .map(|point| SigmaPoint { point, nominal_step: NOMINAL_STEP, earlier_steps: Vec::new(), earlier_ratios: Vec::new(), centre: Vec::new(), half_step: Vec::new(), samples: Vec::new(), entries: Vec::new() })
+        .map(|point| SigmaPoint { point, nominal_step: NOMINAL_STEP, earlier_steps: Vec::new(), earlier_ratios: Vec::new(), earlier_samples: Vec::new(), centre: Vec::new(), half_step: Vec::new(), samples: Vec::new(), entries: Vec::new() })
         .collect();
     let waiting = (0..points.len()).collect();
-    Ok(Run { cell, sigma: CellSigma { cell: name, samples: count, points, failure: None }, mismatch_deck, still_deck, waiting })
+    Ok(Run { cell, sigma: CellSigma { cell: name, samples: count, points, failure: None }, mismatch_deck, still_deck, waiting, moved: Vec::new() })
 }
 
-/// Transients of a pass weighted by their steps: each point's samples and centre at its step, its
-/// half-step rerun, and its nominal run where that moves below the nominal step.
-fn pass_cost(runs: &[Run]) -> f64 {
+/// Transients of the first stage of a pass weighted by their steps: each point's first samples
+/// and centre at its step, its half-step rerun, and its nominal run where that moves below the
+/// nominal step.
+fn first_cost(runs: &[Run]) -> f64 {
     let mut cost = 0.0;
     for run in runs {
         for &index in &run.waiting {
             let point = &run.sigma.points[index];
             let step = point.point.step;
-            cost += (run.sigma.samples + 1) as f64 * weight(step) + weight(step / 2.0);
+            cost += (run.first_samples() + 1) as f64 * weight(step) + weight(step / 2.0);
             if point.nominal_step < NOMINAL_STEP {
                 cost += weight(point.nominal_step);
             }
+        }
+    }
+    cost
+}
+
+/// The other samples of each point that stays after its first samples, weighted by their steps.
+fn rest_cost(runs: &[Run]) -> f64 {
+    let mut cost = 0.0;
+    for run in runs {
+        for &index in &run.waiting {
+            cost += (run.sigma.samples - run.first_samples()) as f64 * weight(run.sigma.points[index].point.step);
         }
     }
     cost
@@ -368,42 +408,70 @@ fn rerun_nominal(prepared: &mut Prepared, simulator: &mut Simulator, runs: &mut 
 fn fail(run: &mut Run, reason: String) {
     run.sigma.failure.get_or_insert(reason);
     run.waiting.clear();
+    run.moved.clear();
 }
 
-/// One pass of every waiting point: simulated or read from the cache, then read back from the
+/// The two stages of a pass.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Stage {
+    /// Centre, half step and the first samples of every waiting point.
+    First,
+    /// The other samples of the points that stayed on their first.
+    Rest,
+}
+
+/// One stage of every waiting point: simulated or read from the cache, then read back from the
 /// cache, judged and moved.
-fn simulate_pass(prepared: &Prepared, simulator: &mut Simulator, runs: &mut [Run], pass: usize) -> Result<()> {
+fn simulate_pass(prepared: &Prepared, simulator: &mut Simulator, runs: &mut [Run], pass: usize, stage: Stage) -> Result<()> {
     let mut jobs: Vec<Job> = Vec::new();
     let mut passes = Vec::new();
     for (run_index, run) in runs.iter().enumerate() {
-        if run.waiting.is_empty() {
+        if run.waiting.is_empty() && stage == Stage::First {
             continue;
         }
         let name = &run.sigma.cell;
+        let prefix = format!("{name}/sigma/pass {pass}");
         let points: Vec<SamplePoint> = run.waiting.iter().map(|&index| run.sigma.points[index].point.clone()).collect();
         let first = jobs.len();
-        jobs.extend(prepared.judged_jobs(name, &format!("{name}/sigma/pass {pass}"), &run.still_deck, &run.mismatch_deck, &points, run.sigma.samples)?);
+        if !points.is_empty() {
+            match stage {
+                Stage::First => jobs.extend(prepared.judged_jobs(name, &prefix, &run.still_deck, &run.mismatch_deck, &points, run.first_samples())?),
+                Stage::Rest => jobs.extend(prepared.seeded_jobs(name, &prefix, &run.mismatch_deck, &points, run.first_samples()..run.sigma.samples)?),
+            }
+        }
         passes.push(Pass { run: run_index, jobs: first..jobs.len() });
     }
     let outcomes = simulator.outcomes(&jobs.iter().collect::<Vec<_>>(), 0)?;
     let results = read_back(simulator, &jobs, outcomes)?;
     for pass in passes {
-        settle(&mut runs[pass.run], &results[pass.jobs]);
+        let run = &mut runs[pass.run];
+        match stage {
+            Stage::First => settle_first(run, &results[pass.jobs]),
+            Stage::Rest => settle_rest(run, &results[pass.jobs]),
+        }
     }
     Ok(())
 }
 
-/// Takes one cell's results of a pass (centre, half step, then the samples), judges each waiting
-/// point and moves those that miss. A failed or garbled result, a point that can't be judged and
-/// a point with no move left each leave the cell's sigma out.
-fn settle(run: &mut Run, results: &[std::result::Result<JobResult, String>]) {
+/// Each job's result, or the reason that leaves the cell's sigma out.
+fn found<'a>(run: &mut Run, results: &'a [std::result::Result<JobResult, String>]) -> Option<Vec<&'a JobResult>> {
     let mut found = Vec::new();
     for result in results {
         match result {
             Ok(result) => found.push(result),
-            Err(reason) => return fail(run, reason.clone()),
+            Err(reason) => {
+                fail(run, reason.clone());
+                return None;
+            }
         }
     }
+    Some(found)
+}
+
+/// Takes one cell's first stage (centre, half step, then the first samples) and moves each
+/// waiting point that misses by far on them.
+fn settle_first(run: &mut Run, results: &[std::result::Result<JobResult, String>]) {
+    let Some(found) = found(run, results) else { return };
     let (centre, half_step, samples) = (found[0], found[1], &found[2..]);
     let waiting = std::mem::take(&mut run.waiting);
     for (slot, &index) in waiting.iter().enumerate() {
@@ -411,12 +479,59 @@ fn settle(run: &mut Run, results: &[std::result::Result<JobResult, String>]) {
         point.centre = centre.points[slot].clone();
         point.half_step = half_step.points[slot].clone();
         point.samples = samples.iter().map(|result| result.points[slot].clone()).collect();
+        if early_move(point) {
+            run.moved.push(index);
+        } else {
+            run.waiting.push(index);
+        }
+    }
+}
+
+/// Takes one cell's other samples of the points that stayed, judges each on all its samples and
+/// moves those that miss; the points that moved early wait beside them.
+fn settle_rest(run: &mut Run, results: &[std::result::Result<JobResult, String>]) {
+    let Some(found) = found(run, results) else { return };
+    let waiting = std::mem::take(&mut run.waiting);
+    for (slot, &index) in waiting.iter().enumerate() {
+        let point = &mut run.sigma.points[index];
+        point.samples.extend(found.iter().map(|result| result.points[slot].clone()));
         match decide(&run.sigma.cell, point) {
             Ok(true) => run.waiting.push(index),
             Ok(false) => {}
             Err(reason) => return fail(run, reason),
         }
     }
+    run.waiting.append(&mut run.moved);
+    run.waiting.sort_unstable();
+}
+
+/// Moves a point judged on its first samples when its worst ratio is past the limit by
+/// `EARLY_FACTOR` and it has a move left. A point that can't be judged on so few samples, or has
+/// no move left, waits for the rest of them.
+fn early_move(point: &mut SigmaPoint) -> bool {
+    let sample_values: Vec<&[Vec<f64>]> = point.samples.iter().map(Vec::as_slice).collect();
+    let Ok(entries) = judge_point(&point.point, &point.centre, &point.half_step, &sample_values) else { return false };
+    let Ok(worst) = worst(&entries, Entry::worst).map(Entry::worst) else { return false };
+    if worst <= EARLY_FACTOR * LIMIT {
+        return false;
+    }
+    match solver::next_move(point.point.step, worst, point.moves()) {
+        Ok(Move::To(step)) => {
+            point.entries = entries;
+            moved_to(point, step, worst);
+            true
+        }
+        _ => false,
+    }
+}
+
+/// Records the point's judgement at its present step and moves it.
+fn moved_to(point: &mut SigmaPoint, step: f64, worst: f64) {
+    point.earlier_steps.push(point.point.step);
+    point.earlier_ratios.push(worst);
+    point.earlier_samples.push(point.samples.len());
+    point.point.step = step;
+    point.nominal_step = solver::nominal_step(step);
 }
 
 /// Judges a point from its stored values and moves it where either rule misses. True when it
@@ -432,10 +547,7 @@ fn decide(cell: &str, point: &mut SigmaPoint) -> std::result::Result<bool, Strin
         Move::Stay => Ok(false),
         Move::Miss => Err(format!("{cell} misses after {} moves: {described}", point.moves())),
         Move::To(step) => {
-            point.earlier_steps.push(point.point.step);
-            point.earlier_ratios.push(worst_ratio);
-            point.point.step = step;
-            point.nominal_step = solver::nominal_step(step);
+            moved_to(point, step, worst_ratio);
             Ok(true)
         }
     }
@@ -496,6 +608,7 @@ mod tests {
             nominal_step: NOMINAL_STEP,
             earlier_steps: Vec::new(),
             earlier_ratios: Vec::new(),
+            earlier_samples: Vec::new(),
             centre: centre.iter().map(|pair| pair.to_vec()).collect(),
             half_step: half_step.iter().map(|pair| pair.to_vec()).collect(),
             samples,
@@ -623,8 +736,13 @@ mod tests {
     }
 
     fn run_of(point: SigmaPoint) -> Run {
-        let sigma = CellSigma { cell: "nokit_1".into(), samples: 3, points: vec![point], failure: None };
-        Run { cell: 0, sigma, mismatch_deck: String::new(), still_deck: String::new(), waiting: vec![0] }
+        run_of_points(vec![point], 3)
+    }
+
+    fn run_of_points(points: Vec<SigmaPoint>, samples: usize) -> Run {
+        let waiting = (0..points.len()).collect();
+        let sigma = CellSigma { cell: "nokit_1".into(), samples, points, failure: None };
+        Run { cell: 0, sigma, mismatch_deck: String::new(), still_deck: String::new(), waiting, moved: Vec::new() }
     }
 
     fn result(values: Vec<Vec<f64>>) -> JobResult {
@@ -634,6 +752,12 @@ mod tests {
     fn results(sample: std::result::Result<JobResult, String>) -> Vec<std::result::Result<JobResult, String>> {
         let still = || Ok(result(vec![vec![50e-12, 30e-12]; 2]));
         vec![still(), still(), Ok(result(vec![vec![49e-12, 29e-12]; 2])), sample, Ok(result(vec![vec![51e-12, 31e-12]; 2]))]
+    }
+
+    // both stages of a pass whose samples all run in the first
+    fn settle(run: &mut Run, results: &[std::result::Result<JobResult, String>]) {
+        settle_first(run, results);
+        settle_rest(run, &[]);
     }
 
     #[test]
@@ -646,6 +770,70 @@ mod tests {
         let entry = &run.sigma.points[0].entries[0];
         assert!((entry.early - (2.0f64 / 3.0).sqrt() * 1e-12).abs() < 1e-18, "{entry:?}");
         assert!((entry.late - entry.early).abs() < 1e-18);
+    }
+
+    // ten samples whose early and late are 1 ps about the nominal values: five at -1 ps, five at +1 ps
+    fn first_ten(half_step: [[f64; 2]; 2]) -> SigmaPoint {
+        let deviations: Vec<f64> = (0..10).map(|i| if i % 2 == 0 { -1e-12 } else { 1e-12 }).collect();
+        point_with(AT_NOMINAL, half_step, &deviations)
+    }
+
+    #[test]
+    fn a_point_far_past_the_limit_on_its_first_samples_moves_at_once() {
+        let mut inside = first_ten(moved_by([[0.1999e-12, 0.0], [0.0, 0.0]]));
+        assert!(!early_move(&mut inside));
+        assert_eq!((inside.point.step, inside.moves()), (NOMINAL_STEP, 0));
+
+        let mut past = first_ten(moved_by([[0.0, 0.0], [0.0, 0.2001e-12]]));
+        assert!(early_move(&mut past));
+        assert_eq!(past.earlier_samples, [10]);
+        assert!((past.earlier_ratios[0] - 0.2001).abs() < 1e-6);
+        assert_eq!(past.point.step, predicted_step(NOMINAL_STEP, past.earlier_ratios[0]).unwrap());
+
+        // the last step is judged on every sample
+        let mut last = first_ten(moved_by([[0.5e-12, 0.0], [0.0, 0.0]]));
+        last.earlier_steps = vec![20e-12; MOVES];
+        last.earlier_ratios = vec![0.3; MOVES];
+        last.earlier_samples = vec![10; MOVES];
+        assert!(!early_move(&mut last));
+
+        // so few samples can leave a side empty, and then the rest decide
+        let mut one_sided = point_with(AT_NOMINAL, moved_by([[0.5e-12, 0.0], [0.0, 0.0]]), &[0.0, 1e-12, 2e-12]);
+        assert!(!early_move(&mut one_sided));
+    }
+
+    #[test]
+    fn points_that_move_early_wait_beside_those_that_move_on_all_samples() {
+        // point 0 misses by 0.3 on its first ten samples, point 1 by 0.15 and on all twelve
+        let points = vec![first_ten(moved_by([[0.3e-12, 0.0], [0.0, 0.0]])), first_ten(moved_by([[0.0, 0.15e-12], [0.0, 0.0]]))];
+        let mut run = run_of_points(points, 12);
+        let first: Vec<std::result::Result<JobResult, String>> = {
+            let mut jobs = Vec::new();
+            for job in 0..12 {
+                let values = |point: usize| -> Vec<Vec<f64>> {
+                    let p = &run.sigma.points[point];
+                    match job {
+                        0 => p.centre.clone(),
+                        1 => p.half_step.clone(),
+                        n => p.samples[n - 2].clone(),
+                    }
+                };
+                jobs.push(Ok(JobResult { points: vec![values(0), values(1)], searches: Vec::new(), analysis_seconds: 0.1 }));
+            }
+            jobs
+        };
+        settle_first(&mut run, &first);
+        assert_eq!((run.moved.clone(), run.waiting.clone()), (vec![0], vec![1]));
+
+        let rest: Vec<std::result::Result<JobResult, String>> = [-1e-12, 1e-12].iter().map(|d| Ok(result(vec![vec![50e-12 + d, 30e-12 + d]; 2]))).collect();
+        settle_rest(&mut run, &rest);
+        assert_eq!(run.sigma.failure, None);
+        assert_eq!(run.waiting, [0, 1]);
+        assert!(run.moved.is_empty());
+        let (early, late) = (&run.sigma.points[0], &run.sigma.points[1]);
+        assert_eq!((early.samples.len(), early.earlier_samples.clone()), (10, vec![10]));
+        assert_eq!((late.samples.len(), late.earlier_samples.clone()), (12, vec![12]));
+        assert!((late.earlier_ratios[0] - 0.15).abs() < 1e-6);
     }
 
     #[test]
@@ -677,10 +865,16 @@ mod tests {
         moved.nominal_step = 2.5e-12;
         let run = run_of(moved);
         // three samples and the centre at 4 each, the half step at 8, the nominal run at 4
-        assert_eq!(pass_cost(&[run]), 4.0 * 4.0 + 8.0 + 4.0);
+        assert_eq!(first_cost(&[run]), 4.0 * 4.0 + 8.0 + 4.0);
 
         let mut slow = point(AT_NOMINAL, AT_NOMINAL);
         slow.point.step = 40e-12;
-        assert_eq!(pass_cost(&[run_of(slow)]), 4.0 * 0.25 + 0.5);
+        assert_eq!(first_cost(&[run_of(slow)]), 4.0 * 0.25 + 0.5);
+
+        // with 25 samples, ten and the centre first and fifteen after
+        let mut many = run_of_points(vec![point(AT_NOMINAL, AT_NOMINAL)], 25);
+        many.sigma.points[0].point.step = 5e-12;
+        assert_eq!(first_cost(std::slice::from_ref(&many)), 11.0 * 2.0 + 4.0);
+        assert_eq!(rest_cost(&[many]), 15.0 * 2.0);
     }
 }

@@ -612,7 +612,7 @@ mod tests {
             .collect();
         let views: Vec<&[Vec<f64>]> = samples.iter().map(Vec::as_slice).collect();
         let entries = judge_point(&point, &centre, &centre, &views).unwrap();
-        SigmaPoint { point, nominal_step: NOMINAL_STEP, earlier_steps: Vec::new(), earlier_ratios: Vec::new(), centre: centre.clone(), half_step: centre, samples, entries }
+        SigmaPoint { point, nominal_step: NOMINAL_STEP, earlier_steps: Vec::new(), earlier_ratios: Vec::new(), earlier_samples: Vec::new(), centre: centre.clone(), half_step: centre, samples, entries }
     }
 
     fn skewed_run(states: usize) -> (CellSigma, Grid) {

@@ -162,9 +162,9 @@ and the two dfrtp_4 points take 3.3 and 5.4 ps where 3.0 would give 4.2 and 6.1 
 table, after the nominal rounds (`characterise::sigma`). Every point of the refined grid runs its
 `N` mismatch samples at the step that the fraction gives, one zero-mismatch centre and one
 zero-mismatch rerun at half the step. Both rules are judged on every entry that the point writes,
-against the standard deviation of its samples, and later against the smaller of the written early
-and late sigma once the sigma tables are written. Where the worst entry of either rule reaches
-0.1, the point moves to the step at which `RATE` (2.4 a halving) predicts half the limit,
+against the smaller of the early and late sigma written there (see Early and late tables below).
+Where the worst entry of either rule reaches 0.1, the point moves to the step at which `RATE`
+(2.4 a halving) predicts half the limit,
 
     h' = h / 2^(ln(r / 0.05) / ln RATE),
 
@@ -179,9 +179,18 @@ not finite, and a point that can't be judged leave the sigma out the same way. S
 from the cache by their keys after they run, so that the tables and the later checks read what the
 cache holds, and a sample that ran but is missing from the cache fails the run.
 
+Each pass runs in two stages. The first runs the centre, the half-step rerun and the first ten
+samples (`FIRST_SAMPLES`) of every waiting point, and a point whose worst ratio on those ten is
+past twice the limit (`EARLY_FACTOR`) moves at once, judged on what it has. The other samples run
+only for the points that stayed, and those are judged on all their samples. A point with no move
+left, or whose ten samples leave one side of the centre empty, always waits for the rest, so a
+point is never kept on fewer than all its samples. Most refined points miss by far at 10 ps, so
+this spares the samples that the tables would never use (about 500 s on two cores in CI, see
+`doc/budget.md`). The report gives each earlier ratio with the count of samples it was judged on.
+
 The first pass counts against the list's `budget` and every move against its `refine_reserve`.
 Each transient counts 10 ps over its largest step, so a half-step rerun at 2.5 ps counts eight. Both
-are checked before anything of that pass is simulated, and a pass past either stops the run with
+are checked before each stage of a pass is simulated, and a stage past either stops the run with
 no library written.
 
 The run report gives every point's step, its earlier steps with the worst ratio at each, its
@@ -212,6 +221,83 @@ misses at 10 ps and passes within `MOVES` (finding 20), and that the nominal tab
 holds the refined run. Its rise_transition there is 44.9680 ps at 10 ps and 44.4724 ps at
 0.625 ps, and the library holds the second. `tests/characterise.rs` holds that a list whose
 refinement would pass its reserve stops before the first move with no library written.
+
+## Early and late tables
+
+Each delay and transition of a point gets an early and a late sigma about the point's
+zero-mismatch centre `c`, the centre run of the same deck at the same step:
+
+    late  = sqrt(2/N * sum over samples of max(x - c, 0)^2)
+    early = sqrt(2/N * sum over samples of max(c - x, 0)^2)
+
+Both sums run over all `N` samples, so a normal distribution gives its standard deviation on each
+side. A later value is a slower delay or a slower transition. Delay grows faster than linearly
+with a threshold shift, so late usually exceeds early, and both are written as measured. The
+floor and centre rules divide by the smaller of the two, since that is the figure that a solver
+offset would distort most. A point measures one side state of each arc (dfrtp_4's clear in the
+clock state that was slowest there in the nominal run). Where a point measures several states of
+one table, the state with the slowest nominal value gives the sigma, as it gives the nominal
+table its value.
+
+The writer puts `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and
+`ocv_sigma_fall_transition` right after the nominal table of the same kind, early first, each with
+`sigma_type`, the nominal table's template and its own `index_1` and `index_2`:
+
+    cell_rise ("del_1_7_7") { ... }
+    ocv_sigma_cell_rise ("del_1_7_7") {
+        sigma_type : "early";
+        index_1 ("...");
+        index_2 ("...");
+        values (...);
+    }
+    ocv_sigma_cell_rise ("del_1_7_7") {
+        sigma_type : "late";
+        ...
+    }
+
+It refuses a sigma table that is not on its nominal table's index, one with a value that is not
+positive, and one side without the other. A cell whose sigma run fails (a point that still misses
+after its last move, a garbled or missing sample) is left out of the library, named in the report
+and the library's comments, and characterise exits with 3. A cell whose kind has no sample
+transient yet (latches, clock gates and flops with data paths) keeps its nominal tables alone, and
+the report says so. A cell list without `[samples]` writes no sigma tables.
+
+Three checks of our own read the written library back, and CI runs each of them on every library
+that it writes.
+
+| check | what it holds |
+|---|---|
+| `sta/pocv.tcl` | OpenSTA 3.1 reads the library with `sta_pocv_mode normal` and no warning, and times an inv_1 driving a dfrtp_4 (`sta/pocv_path.v`) on max and min paths through every delay arc and edge, with a nonzero sigma on every stage of a cell that has sigma tables |
+| `invarro check-early-late LIST` | at the middle grid point of each cell, early and late of every table kind and arc recomputed from the cached samples by the check's own routine equal the written values to ten digits, and OpenSTA (`sta/readback.tcl`) takes the late value on a max path and the early one on a min path, delays and slews alike, within 0.2 fs |
+| `invarro sensitivity LIST` | inv_1's delay sigma from the threshold sensitivity of each transistor lies within 0.7 to 1.4 of early and of late (`doc/sensitivity.md`) |
+
+The check of early and late reads the run back from the cache with nothing simulated, and fails if
+any job is missing. The `swap_early_late` fault of `signoff/sample.toml` patches the writer to
+exchange early and late, rebuilds the library from the cache, and must fail that check.
+
+In `invarro characterise cells/sample.toml` of the working tree after 770ba80 on 2026-12-21 (six
+workers, the first stage from the cache of an earlier run), the tables span the following. Values
+are the largest over each table, and the ratio of late to early is taken point by point.
+
+| cell | table | largest early (ps) | largest late (ps) | late over early |
+|---|---|---|---|---|
+| inv_1 | A to Y cell_rise | 36.07 | 33.63 | 0.869 to 0.989 |
+| inv_1 | A to Y cell_fall | 46.27 | 50.26 | 1.074 to 1.219 |
+| inv_1 | A to Y rise_transition | 40.68 | 38.22 | 0.617 to 1.211 |
+| inv_1 | A to Y fall_transition | 29.60 | 36.01 | 0.869 to 2.255 |
+| dfrtp_4 | CLK to Q cell_rise | 78.39 | 103.54 | 1.302 to 1.922 |
+| dfrtp_4 | CLK to Q cell_fall | 84.21 | 93.28 | 0.982 to 1.152 |
+| dfrtp_4 | CLK to Q rise_transition | 15.53 | 15.21 | 0.980 to 2.006 |
+| dfrtp_4 | CLK to Q fall_transition | 12.05 | 14.03 | 1.010 to 1.372 |
+| dfrtp_4 | RESET_B to Q cell_fall (CLK=0) | 24.32 | 33.24 | 1.280 to 1.602 |
+| dfrtp_4 | RESET_B to Q cell_fall (CLK=1) | 23.28 | 21.01 | 0.895 to 1.613 |
+| dfrtp_4 | RESET_B to Q fall_transition (CLK=0) | 12.22 | 14.01 | 0.250 to 1.818 |
+| dfrtp_4 | RESET_B to Q fall_transition (CLK=1) | 14.12 | 15.66 | 0.214 to 2.548 |
+
+inv_1's cell_rise has late below early at every point, the only table that leans that way
+throughout. The clear's fall transition is the most skewed, with late from a fifth to two and a
+half times early. With the smaller side as the judging sigma, 41 of inv_1's 120 points and 55 of
+dfrtp_4's 88 take a refined step, against 39 and 32 when the standard deviation judged them.
 
 ## How a sample transient ends
 

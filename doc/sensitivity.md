@@ -44,7 +44,7 @@ transitions are printed but not judged.
 These figures come from `invarro characterise tests/cases/sensitivity/inv_1_sigma.toml`, which
 characterises inv_1 alone with the sample list's settings and 200 samples, and then
 `invarro sensitivity tests/cases/sensitivity/inv_1_sigma.toml --monte-carlo 200 --jobs 2`, at
-commit 5948532. The library of that run has no sigma tables yet, so the check itself fails there.
+commit 5948532, before the writer had sigma tables. The step of the point there was 2.885 ps.
 
 | device | W (um) | L (um) | delvto (mV) | spread (mV) | quantity | slope (ps/mV) | at half the shift (ps/mV) | contribution (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -68,3 +68,12 @@ Both delays sit well inside the bounds against the samples. The fall transition 
 skewed (early 0.32 ps, late 0.63 ps), which a linear sensitivity cannot show, and at the
 unrefined 10 ps step its slope at half the shift differed from the full one by 7 percent of its
 sigma. That is one reason the transitions are not judged here.
+
+Against the written tables, `invarro sensitivity cells/sample.toml` on the library of the
+characterise run recorded in `doc/monte_carlo.md` (Early and late tables), where the point's step
+is 2.054 ps, passes with these figures.
+
+| delay | sensitivity sigma (ps) | early (ps) | late (ps) | over early | over late |
+|---|---|---|---|---|---|
+| cell_rise | 2.496 | 2.368 | 2.210 | 1.054 | 1.130 |
+| cell_fall | 4.049 | 3.759 | 4.082 | 1.077 | 0.992 |
