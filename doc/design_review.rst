@@ -629,13 +629,16 @@ the run or reading named beside it.
        to 1.9 and 2.5 to one. The second move then needed 10,488 transients past the
        refinement reserve of 80,000, and no library was written.
      - serious
-     - The reserve of ``cells/sample.toml`` is 90,000 (86,233 used), and a point is judged on
-       its first ten samples before the rest run, moving at once where it misses by twice the
-       limit, so that the samples that a refined point would never use are not run.
-     - ``characterise::sigma`` unit tests (a point at 0.2001 on its first samples moves and one
-       at 0.1999 waits, a point with no move left or an empty side waits, early and late movers
-       wait together, the cost of both stages); ``tests/sample_floor.rs``; the CI run in
-       ``doc/budget.md``.
+     - The reserve of ``cells/sample.toml`` is 90,000 (84,992 used). A point is judged on its
+       first ten samples before the rest run and moves at once where it misses there, so that
+       the samples that a refined point would never use are not run. dfrtp_4 refines at its own
+       rate from the convergence study (3.0 in place of 2.4), which makes its refined transients
+       about a quarter cheaper. The CI run of c40943c, with neither, took 3939 s.
+     - ``characterise::sigma`` unit tests (a point at 0.1001 on its first samples moves and one
+       at 0.0999 waits, a point with no move left or an empty side waits, early and late movers
+       wait together, the cost of both stages, a move at a cell's own rate);
+       ``measure::solver`` and ``arcs::stimulus`` unit tests of the rate; ``tests/sample_floor.rs``;
+       the CI run in ``doc/budget.md``.
    * - 2
      - OpenSTA keeps one slew for each pin and edge, the worst over the arcs into it, so Q's
        fall slew sigma read back on CLK to Q was RESET_B to Q's.

@@ -141,6 +141,9 @@ pub struct Description {
     /// Groups of the cell that are not characterised yet, written as comments.
     #[serde(default)]
     pub absent: Vec<String>,
+    /// Factor by which the sample deck's worst ratio falls for each halving of its step, where
+    /// the convergence study measured the cell's own (`measure::solver::RATE` otherwise).
+    pub step_rate: Option<f64>,
 }
 
 impl Description {
@@ -274,6 +277,11 @@ impl Description {
         }
         if !(self.settle_ns > 0.0 && self.settle_ns_per_pf >= 0.0 && self.capacitance_slew_ns > 0.0) {
             bail!("settle and capacitance figures must be positive");
+        }
+        if let Some(rate) = self.step_rate
+            && !(rate > 1.0 && rate.is_finite())
+        {
+            bail!("a step_rate of {rate} would not bring the ratio down as the step halves");
         }
         stimulus::check_states(self)
     }

@@ -1163,6 +1163,14 @@ mod tests {
             assert!(error.contains(expected), "{cell}: {error}");
         }
 
+        // a step rate at which halving the step would not bring the ratio down
+        let mut flop = read("dfrtp_4");
+        assert_eq!(flop.step_rate, Some(3.0));
+        flop.step_rate = Some(1.0);
+        assert!(format!("{:#}", flop.check().unwrap_err()).contains("step_rate of 1"));
+        flop.step_rate = Some(1.01);
+        assert!(flop.check().is_ok());
+
         // a path condition that is no product, one that is never true, a latch that never opens,
         // and a flop that nothing can load
         let mut flop = read("sdfxtp_1");

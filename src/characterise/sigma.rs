@@ -8,13 +8,12 @@ use crate::jobs::cache::Stored;
 use crate::jobs::pool::Outcome;
 use crate::jobs::{Job, JobResult};
 use crate::liberty::model::TableKind;
-use crate::measure::solver::{self, FRACTION, LIMIT, Move, NOMINAL_STEP, centre_ratio, floor_ratio, passes, weight};
+use crate::measure::solver::{self, FRACTION, Move, NOMINAL_STEP, RATE, centre_ratio, floor_ratio, passes, weight};
 
-/// Samples that a point is judged on before the rest of them run. A point whose worst ratio on
-/// these is past the limit by `EARLY_FACTOR` moves at once, and its other samples run only at a
-/// step where it may stay, so a point is always kept on the judgement of all its samples.
+/// Samples that a point is judged on before the rest of them run. A point that misses on these
+/// moves at once, and its other samples run only at a step where it may stay, so a point is
+/// always kept on the judgement of all its samples.
 pub const FIRST_SAMPLES: usize = 10;
-pub const EARLY_FACTOR: f64 = 2.0;
 
 /// One delay or transition of one arc at one point, in seconds.
 #[derive(Debug, Clone, PartialEq)]
@@ -234,6 +233,8 @@ struct Run {
     waiting: Vec<usize>,
     /// Points that moved on their first samples in this pass.
     moved: Vec<usize>,
+    /// The cell's own convergence rate of the step.
+    rate: f64,
 }
 
 impl Run {
@@ -322,7 +323,8 @@ fn start(prepared: &Prepared, cell: usize, count: usize, mismatch: &str, still: 
         .map(|point| SigmaPoint { point, nominal_step: NOMINAL_STEP, earlier_steps: Vec::new(), earlier_ratios: Vec::new(), earlier_samples: Vec::new(), centre: Vec::new(), half_step: Vec::new(), samples: Vec::new(), entries: Vec::new() })
         .collect();
     let waiting = (0..points.len()).collect();
-    Ok(Run { cell, sigma: CellSigma { cell: name, samples: count, points, failure: None }, mismatch_deck, still_deck, waiting, moved: Vec::new() })
+    let rate = prepared.cells[cell].description.step_rate.unwrap_or(RATE);
+    Ok(Run { cell, sigma: CellSigma { cell: name, samples: count, points, failure: None }, mismatch_deck, still_deck, waiting, moved: Vec::new(), rate })
 }
 
 /// Transients of the first stage of a pass weighted by their steps: each point's first samples
@@ -479,7 +481,7 @@ fn settle_first(run: &mut Run, results: &[std::result::Result<JobResult, String>
         point.centre = centre.points[slot].clone();
         point.half_step = half_step.points[slot].clone();
         point.samples = samples.iter().map(|result| result.points[slot].clone()).collect();
-        if early_move(point) {
+        if early_move(point, run.rate) {
             run.moved.push(index);
         } else {
             run.waiting.push(index);
@@ -495,7 +497,7 @@ fn settle_rest(run: &mut Run, results: &[std::result::Result<JobResult, String>]
     for (slot, &index) in waiting.iter().enumerate() {
         let point = &mut run.sigma.points[index];
         point.samples.extend(found.iter().map(|result| result.points[slot].clone()));
-        match decide(&run.sigma.cell, point) {
+        match decide(&run.sigma.cell, point, run.rate) {
             Ok(true) => run.waiting.push(index),
             Ok(false) => {}
             Err(reason) => return fail(run, reason),
@@ -505,17 +507,13 @@ fn settle_rest(run: &mut Run, results: &[std::result::Result<JobResult, String>]
     run.waiting.sort_unstable();
 }
 
-/// Moves a point judged on its first samples when its worst ratio is past the limit by
-/// `EARLY_FACTOR` and it has a move left. A point that can't be judged on so few samples, or has
-/// no move left, waits for the rest of them.
-fn early_move(point: &mut SigmaPoint) -> bool {
+/// Moves a point judged on its first samples when it misses there and has a move left. A point
+/// that can't be judged on so few samples, or has no move left, waits for the rest of them.
+fn early_move(point: &mut SigmaPoint, rate: f64) -> bool {
     let sample_values: Vec<&[Vec<f64>]> = point.samples.iter().map(Vec::as_slice).collect();
     let Ok(entries) = judge_point(&point.point, &point.centre, &point.half_step, &sample_values) else { return false };
     let Ok(worst) = worst(&entries, Entry::worst).map(Entry::worst) else { return false };
-    if worst <= EARLY_FACTOR * LIMIT {
-        return false;
-    }
-    match solver::next_move(point.point.step, worst, point.moves()) {
+    match solver::next_move_at(point.point.step, worst, point.moves(), rate) {
         Ok(Move::To(step)) => {
             point.entries = entries;
             moved_to(point, step, worst);
@@ -536,14 +534,14 @@ fn moved_to(point: &mut SigmaPoint, step: f64, worst: f64) {
 
 /// Judges a point from its stored values and moves it where either rule misses. True when it
 /// moved, and the reason its cell's sigma is left out when it can't be judged or has no move left.
-fn decide(cell: &str, point: &mut SigmaPoint) -> std::result::Result<bool, String> {
+fn decide(cell: &str, point: &mut SigmaPoint, rate: f64) -> std::result::Result<bool, String> {
     let place = format!("{cell} at {} ns, {} pF", point.point.slew, point.point.load);
     let sample_values: Vec<&[Vec<f64>]> = point.samples.iter().map(Vec::as_slice).collect();
     point.entries = judge_point(&point.point, &point.centre, &point.half_step, &sample_values).map_err(|error| format!("{place}: {error:#}"))?;
     let worst = point.worst().map_err(|error| format!("{place}: {error:#}"))?;
     let worst_ratio = worst.worst();
     let described = describe(worst, point);
-    match solver::next_move(point.point.step, worst_ratio, point.moves()).map_err(|error| format!("{place}: {error:#}"))? {
+    match solver::next_move_at(point.point.step, worst_ratio, point.moves(), rate).map_err(|error| format!("{place}: {error:#}"))? {
         Move::Stay => Ok(false),
         Move::Miss => Err(format!("{cell} misses after {} moves: {described}", point.moves())),
         Move::To(step) => {
@@ -587,7 +585,7 @@ mod tests {
     use super::*;
     use crate::arcs::stimulus::Target;
     use crate::characterise::sample::Quantity;
-    use crate::measure::solver::{MOVES, predicted_step};
+    use crate::measure::solver::{MOVES, predicted_step, predicted_step_at};
 
     fn quantity(timing: usize) -> Quantity {
         let target = Target::Timing { timing, delay: TableKind::CellRise, transition: TableKind::RiseTransition, state: String::new() };
@@ -630,11 +628,11 @@ mod tests {
     #[test]
     fn a_point_just_past_the_limit_moves_and_one_just_inside_stays() {
         let mut inside = point(AT_NOMINAL, moved_by([[0.0999e-12, 0.0], [0.0, 0.0]]));
-        assert_eq!(decide("nokit_1", &mut inside), Ok(false));
+        assert_eq!(decide("nokit_1", &mut inside, RATE), Ok(false));
         assert_eq!(inside.point.step, NOMINAL_STEP);
 
         let mut past = point(AT_NOMINAL, moved_by([[0.1001e-12, 0.0], [0.0, 0.0]]));
-        assert_eq!(decide("nokit_1", &mut past), Ok(true));
+        assert_eq!(decide("nokit_1", &mut past, RATE), Ok(true));
         assert_eq!(past.earlier_steps, [NOMINAL_STEP]);
         assert!((past.earlier_ratios[0] - 0.1001).abs() < 1e-6);
         assert!(past.point.step < NOMINAL_STEP);
@@ -642,7 +640,7 @@ mod tests {
 
         // the centre rule moves a point the same way
         let mut centre = point(moved_by([[0.0, -0.1001e-12], [0.0, 0.0]]), moved_by([[0.0, -0.1001e-12], [0.0, 0.0]]));
-        assert_eq!(decide("nokit_1", &mut centre), Ok(true));
+        assert_eq!(decide("nokit_1", &mut centre, RATE), Ok(true));
     }
 
     #[test]
@@ -655,7 +653,7 @@ mod tests {
             let mut halves = centres;
             halves[floor][0] += 0.3e-12;
             let mut judged = point(centres, halves);
-            assert_eq!(decide("nokit_1", &mut judged), Ok(true));
+            assert_eq!(decide("nokit_1", &mut judged, RATE), Ok(true));
             assert!((judged.point.step - expected).abs() < 1e-18, "{} against {expected}", judged.point.step);
             assert_eq!(judged.worst().unwrap().arc, format!("A to Y{floor}"));
             assert_eq!(judged.worst_centre().unwrap().arc, format!("A to Y{centre}"));
@@ -699,7 +697,7 @@ mod tests {
             let mut judged = point_with(centre, centre, &skewed.map(|d| d + offset));
             judged.earlier_steps = vec![20e-12; moves];
             judged.earlier_ratios = vec![0.3; moves];
-            let decided = decide("nokit_1", &mut judged);
+            let decided = decide("nokit_1", &mut judged, RATE);
             (decided, judged)
         };
 
@@ -720,7 +718,7 @@ mod tests {
     #[test]
     fn samples_on_one_side_of_the_centre_fail() {
         let mut one_sided = point_with(AT_NOMINAL, AT_NOMINAL, &[0.0, 1e-12, 2e-12]);
-        let reason = decide("nokit_1", &mut one_sided).unwrap_err();
+        let reason = decide("nokit_1", &mut one_sided, RATE).unwrap_err();
         assert!(reason.contains("no sample lies below the centre"), "{reason}");
     }
 
@@ -729,7 +727,7 @@ mod tests {
         let mut last = point(AT_NOMINAL, moved_by([[0.0, 0.0], [0.0, 0.2e-12]]));
         last.earlier_steps = vec![20e-12; MOVES];
         last.earlier_ratios = vec![0.3; MOVES];
-        let reason = decide("nokit_1", &mut last).unwrap_err();
+        let reason = decide("nokit_1", &mut last, RATE).unwrap_err();
         for part in [format!("misses after {MOVES} moves"), "A to Y1 rise_transition at 0.1 ns, 0.002 pF".into(), "floor ratio 0.200".into(), "step of 10.000 ps".into()] {
             assert!(reason.contains(&part), "{reason} lacks {part}");
         }
@@ -742,7 +740,7 @@ mod tests {
     fn run_of_points(points: Vec<SigmaPoint>, samples: usize) -> Run {
         let waiting = (0..points.len()).collect();
         let sigma = CellSigma { cell: "nokit_1".into(), samples, points, failure: None };
-        Run { cell: 0, sigma, mismatch_deck: String::new(), still_deck: String::new(), waiting, moved: Vec::new() }
+        Run { cell: 0, sigma, mismatch_deck: String::new(), still_deck: String::new(), waiting, moved: Vec::new(), rate: RATE }
     }
 
     fn result(values: Vec<Vec<f64>>) -> JobResult {
@@ -779,33 +777,40 @@ mod tests {
     }
 
     #[test]
-    fn a_point_far_past_the_limit_on_its_first_samples_moves_at_once() {
-        let mut inside = first_ten(moved_by([[0.1999e-12, 0.0], [0.0, 0.0]]));
-        assert!(!early_move(&mut inside));
+    fn a_point_that_misses_on_its_first_samples_moves_at_once() {
+        let mut inside = first_ten(moved_by([[0.0999e-12, 0.0], [0.0, 0.0]]));
+        assert!(!early_move(&mut inside, RATE));
         assert_eq!((inside.point.step, inside.moves()), (NOMINAL_STEP, 0));
 
-        let mut past = first_ten(moved_by([[0.0, 0.0], [0.0, 0.2001e-12]]));
-        assert!(early_move(&mut past));
+        let mut past = first_ten(moved_by([[0.0, 0.0], [0.0, 0.1001e-12]]));
+        assert!(early_move(&mut past, RATE));
         assert_eq!(past.earlier_samples, [10]);
-        assert!((past.earlier_ratios[0] - 0.2001).abs() < 1e-6);
+        assert!((past.earlier_ratios[0] - 0.1001).abs() < 1e-6);
         assert_eq!(past.point.step, predicted_step(NOMINAL_STEP, past.earlier_ratios[0]).unwrap());
+
+        // at a cell's own rate
+        let mut faster = first_ten(moved_by([[0.0, 0.0], [0.0, 0.1001e-12]]));
+        assert!(early_move(&mut faster, 3.0));
+        assert_eq!(faster.point.step, predicted_step_at(NOMINAL_STEP, faster.earlier_ratios[0], 3.0).unwrap());
+        assert!(faster.point.step > past.point.step);
 
         // the last step is judged on every sample
         let mut last = first_ten(moved_by([[0.5e-12, 0.0], [0.0, 0.0]]));
         last.earlier_steps = vec![20e-12; MOVES];
         last.earlier_ratios = vec![0.3; MOVES];
         last.earlier_samples = vec![10; MOVES];
-        assert!(!early_move(&mut last));
+        assert!(!early_move(&mut last, RATE));
 
         // so few samples can leave a side empty, and then the rest decide
         let mut one_sided = point_with(AT_NOMINAL, moved_by([[0.5e-12, 0.0], [0.0, 0.0]]), &[0.0, 1e-12, 2e-12]);
-        assert!(!early_move(&mut one_sided));
+        assert!(!early_move(&mut one_sided, RATE));
     }
 
     #[test]
     fn points_that_move_early_wait_beside_those_that_move_on_all_samples() {
-        // point 0 misses by 0.3 on its first ten samples, point 1 by 0.15 and on all twelve
-        let points = vec![first_ten(moved_by([[0.3e-12, 0.0], [0.0, 0.0]])), first_ten(moved_by([[0.0, 0.15e-12], [0.0, 0.0]]))];
+        // point 0 misses by 0.3 on its first ten samples; point 1 passes at 0.095 on ten and
+        // misses on all twelve, whose last two sit on the centre and narrow both sides
+        let points = vec![first_ten(moved_by([[0.3e-12, 0.0], [0.0, 0.0]])), first_ten(moved_by([[0.0, 0.095e-12], [0.0, 0.0]]))];
         let mut run = run_of_points(points, 12);
         let first: Vec<std::result::Result<JobResult, String>> = {
             let mut jobs = Vec::new();
@@ -825,7 +830,7 @@ mod tests {
         settle_first(&mut run, &first);
         assert_eq!((run.moved.clone(), run.waiting.clone()), (vec![0], vec![1]));
 
-        let rest: Vec<std::result::Result<JobResult, String>> = [-1e-12, 1e-12].iter().map(|d| Ok(result(vec![vec![50e-12 + d, 30e-12 + d]; 2]))).collect();
+        let rest: Vec<std::result::Result<JobResult, String>> = (0..2).map(|_| Ok(result(vec![vec![50e-12, 30e-12]; 2]))).collect();
         settle_rest(&mut run, &rest);
         assert_eq!(run.sigma.failure, None);
         assert_eq!(run.waiting, [0, 1]);
@@ -833,7 +838,7 @@ mod tests {
         let (early, late) = (&run.sigma.points[0], &run.sigma.points[1]);
         assert_eq!((early.samples.len(), early.earlier_samples.clone()), (10, vec![10]));
         assert_eq!((late.samples.len(), late.earlier_samples.clone()), (12, vec![12]));
-        assert!((late.earlier_ratios[0] - 0.15).abs() < 1e-6);
+        assert!((late.earlier_ratios[0] - 0.095 / (10.0f64 / 12.0).sqrt()).abs() < 1e-6, "{:?}", late.earlier_ratios);
     }
 
     #[test]

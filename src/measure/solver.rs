@@ -38,26 +38,39 @@ pub enum Move {
 
 /// The step at which RATE predicts a point's worst ratio to fall to half the limit.
 pub fn predicted_step(step: f64, worst: f64) -> Result<f64> {
+    predicted_step_at(step, worst, RATE)
+}
+
+/// The same at a cell's own rate.
+pub fn predicted_step_at(step: f64, worst: f64, rate: f64) -> Result<f64> {
+    if !(rate > 1.0 && rate.is_finite()) {
+        bail!("a rate of {rate} can't predict a step");
+    }
     if !(step > 0.0 && step.is_finite()) {
         bail!("a step of {step:e} s can't be refined");
     }
     if !(worst > 0.0 && worst.is_finite()) {
         bail!("a worst ratio of {worst} can't predict a step");
     }
-    let halvings = (worst / (LIMIT / 2.0)).ln() / RATE.ln();
+    let halvings = (worst / (LIMIT / 2.0)).ln() / rate.ln();
     Ok(step / 2f64.powf(halvings))
 }
 
 /// The next move of a point judged at `step` after `moves` moves, from the worst ratio of
 /// either rule over every entry that it writes.
 pub fn next_move(step: f64, worst: f64, moves: usize) -> Result<Move> {
+    next_move_at(step, worst, moves, RATE)
+}
+
+/// The same at a cell's own rate.
+pub fn next_move_at(step: f64, worst: f64, moves: usize, rate: f64) -> Result<Move> {
     if passes(worst) {
         return Ok(Move::Stay);
     }
     if moves >= MOVES || step <= LEAST_STEP {
         return Ok(Move::Miss);
     }
-    Ok(Move::To(predicted_step(step, worst)?.max(LEAST_STEP)))
+    Ok(Move::To(predicted_step_at(step, worst, rate)?.max(LEAST_STEP)))
 }
 
 /// Largest step of a point's nominal run: the sample step where that is finer than the nominal
@@ -117,6 +130,18 @@ pub fn passes(ratio: f64) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_cell_of_its_own_rate_moves_less_far() {
+        // 0.45 is 9 times half the limit: two halvings at 3, 2.51 at 2.4
+        assert!((predicted_step_at(10e-12, 0.45, 3.0).unwrap() - 2.5e-12).abs() < 1e-24);
+        assert!((predicted_step(10e-12, 0.45).unwrap() - 10e-12 / 2f64.powf(9f64.ln() / 2.4f64.ln())).abs() < 1e-24);
+        assert_eq!(next_move_at(10e-12, 0.45, 0, 3.0).unwrap(), Move::To(predicted_step_at(10e-12, 0.45, 3.0).unwrap()));
+        assert_eq!(next_move_at(10e-12, 0.0999, 0, 3.0).unwrap(), Move::Stay);
+        for rate in [1.0, 0.5, f64::NAN] {
+            assert!(predicted_step_at(10e-12, 0.45, rate).is_err(), "{rate}");
+        }
+    }
 
     #[test]
     fn step_follows_the_fastest_transition_between_its_bounds() {

@@ -47,17 +47,6 @@ The command reads `report.json` and `models/reference.tt.csv` from that folder, 
 reference check must have run there. Where its arcs check ran too, each histogram also shows our
 tables against signoff's own ngspice runs.
 
-## The sensitivity check
-
-At the middle of inv_1's grid, the delay sigma is also computed from the threshold sensitivity of
-each transistor, and the written early and late tables must agree with it within 0.7 to 1.4
-(`doc/sensitivity.md`). It runs after characterise, in a few seconds, and ends with
-`sensitivity: pass` or a line starting `sensitivity: FAIL`:
-
-    cargo run --release -- sensitivity cells/sample.toml
-
-`--monte-carlo 200` adds a plain Monte Carlo sigma of the same point beside it.
-
 ## The kit report
 
 The report of how the kit switches mismatch and process variation, `doc/kit_variation.md`, is
@@ -80,6 +69,22 @@ come from the convergence study in the same document (about 9 minutes on 2 worke
 writes `summary.md` and `entries.md` to `build/convergence/`:
 
     cargo run --release -- convergence-study --jobs 2
+
+## Checks of the sigma tables
+
+CI runs three checks of our own on the written library after characterise. The POCV check below
+reads it in OpenSTA with variation on. The other two read the characterise run back from the cache
+and simulate nothing but inv_1's sensitivity point:
+
+    cargo run --release -- check-early-late cells/sample.toml
+    cargo run --release -- sensitivity cells/sample.toml
+
+The first recomputes early and late at one point of every table from the cached samples and
+compares them with the written tables and with OpenSTA's read-back (`doc/monte_carlo.md`). The
+second compares inv_1's delay sigma from each transistor's threshold sensitivity with the written
+early and late within 0.7 to 1.4 (`doc/sensitivity.md`), and `--monte-carlo 200` adds a plain
+Monte Carlo sigma of the same point beside it. Each prints a last line that ends in `pass`, or a
+line with `FAIL` and a nonzero exit.
 
 ## The POCV check
 
@@ -115,5 +120,5 @@ everything that failed stands on `signoff/pending`, which lists the parts not bu
 | status | meaning |
 |---|---|
 | 0 | every cell of the list is in the library |
-| 3 | the library is written, and the cells that missed a figure are left out and named |
+| 3 | the library is written, and the cells that missed a figure, sigma included, are left out and named |
 | 1 | no library is written (a bad cell list, kit file or netlist, a failed extraction, a budget overrun, a crashed worker) |

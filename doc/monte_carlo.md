@@ -180,13 +180,18 @@ from the cache by their keys after they run, so that the tables and the later ch
 cache holds, and a sample that ran but is missing from the cache fails the run.
 
 Each pass runs in two stages. The first runs the centre, the half-step rerun and the first ten
-samples (`FIRST_SAMPLES`) of every waiting point, and a point whose worst ratio on those ten is
-past twice the limit (`EARLY_FACTOR`) moves at once, judged on what it has. The other samples run
-only for the points that stayed, and those are judged on all their samples. A point with no move
-left, or whose ten samples leave one side of the centre empty, always waits for the rest, so a
-point is never kept on fewer than all its samples. Most refined points miss by far at 10 ps, so
-this spares the samples that the tables would never use (about 500 s on two cores in CI, see
-`doc/budget.md`). The report gives each earlier ratio with the count of samples it was judged on.
+samples (`FIRST_SAMPLES`) of every waiting point, and a point that misses on those ten moves at
+once, judged on what it has. The other samples run only for the points that stayed, and those are
+judged on all their samples. A point with no move left, or whose ten samples leave one side of the
+centre empty, always waits for the rest, so a point is never kept on fewer than all its samples.
+A point that would have passed on all its samples may move on its first ten, which costs a finer
+step but never a wrong table. The report gives each earlier ratio with the count of samples it was
+judged on.
+
+A cell description may carry its own `step_rate`, the rate of its own points in the convergence
+study, in place of `RATE`. dfrtp_4 takes 3.0, the lesser of the 3.03 and 5.39 that its two points
+fell by, so its refined steps are coarser than 2.4 would make them and about a quarter cheaper a
+transient (`doc/budget.md`).
 
 The first pass counts against the list's `budget` and every move against its `refine_reserve`.
 Each transient counts 10 ps over its largest step, so a half-step rerun at 2.5 ps counts eight. Both
@@ -275,9 +280,10 @@ The check of early and late reads the run back from the cache with nothing simul
 any job is missing. The `swap_early_late` fault of `signoff/sample.toml` patches the writer to
 exchange early and late, rebuilds the library from the cache, and must fail that check.
 
-In `invarro characterise cells/sample.toml` of the working tree after 770ba80 on 2026-12-21 (six
-workers, the first stage from the cache of an earlier run), the tables span the following. Values
-are the largest over each table, and the ratio of late to early is taken point by point.
+In `invarro characterise cells/sample.toml` of the working tree after c40943c with dfrtp_4's own
+rate, on 2026-12-21 (six workers, partly from the cache of earlier runs), the tables span the
+following. Values are the largest over each table, and the ratio of late to early is taken point
+by point.
 
 | cell | table | largest early (ps) | largest late (ps) | late over early |
 |---|---|---|---|---|
@@ -287,17 +293,20 @@ are the largest over each table, and the ratio of late to early is taken point b
 | inv_1 | A to Y fall_transition | 29.60 | 36.01 | 0.869 to 2.255 |
 | dfrtp_4 | CLK to Q cell_rise | 78.39 | 103.54 | 1.302 to 1.922 |
 | dfrtp_4 | CLK to Q cell_fall | 84.21 | 93.28 | 0.982 to 1.152 |
-| dfrtp_4 | CLK to Q rise_transition | 15.53 | 15.21 | 0.980 to 2.006 |
-| dfrtp_4 | CLK to Q fall_transition | 12.05 | 14.03 | 1.010 to 1.372 |
+| dfrtp_4 | CLK to Q rise_transition | 15.53 | 15.21 | 0.980 to 2.041 |
+| dfrtp_4 | CLK to Q fall_transition | 12.05 | 14.03 | 1.012 to 1.372 |
 | dfrtp_4 | RESET_B to Q cell_fall (CLK=0) | 24.32 | 33.24 | 1.280 to 1.602 |
 | dfrtp_4 | RESET_B to Q cell_fall (CLK=1) | 23.28 | 21.01 | 0.895 to 1.613 |
-| dfrtp_4 | RESET_B to Q fall_transition (CLK=0) | 12.22 | 14.01 | 0.250 to 1.818 |
-| dfrtp_4 | RESET_B to Q fall_transition (CLK=1) | 14.12 | 15.66 | 0.214 to 2.548 |
+| dfrtp_4 | RESET_B to Q fall_transition (CLK=0) | 12.22 | 14.01 | 0.250 to 1.815 |
+| dfrtp_4 | RESET_B to Q fall_transition (CLK=1) | 14.10 | 15.64 | 0.214 to 2.527 |
 
 inv_1's cell_rise has late below early at every point, the only table that leans that way
 throughout. The clear's fall transition is the most skewed, with late from a fifth to two and a
-half times early. With the smaller side as the judging sigma, 41 of inv_1's 120 points and 55 of
-dfrtp_4's 88 take a refined step, against 39 and 32 when the standard deviation judged them.
+half times early. With the smaller side as the judging sigma, 45 of inv_1's 120 points (6 of them
+twice) and 55 of dfrtp_4's 88 take a refined step, against 39 and 32 in the run of a668094 above,
+where the standard deviation judged them. Every dfrtp_4 point that moved did so on its first ten
+samples, and none needed a second move. The counts were 17,639 of the budget of 30,000 and 84,992
+of the refinement reserve of 90,000.
 
 ## How a sample transient ends
 
