@@ -1,6 +1,81 @@
 # CI budget
 
 CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
+28c39ef with a copy of `shared/` beside it, started as
+`env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
+on 2026-12-21 on the 8-core development machine. For its first 6.5 minutes our own test suite ran
+on cores 2 to 7, and after that they were idle. From 28c39ef on, the sample library carries early
+and late sigma tables, and CI runs our three checks of them and the swap fault
+(`doc/monte_carlo.md`, Early and late tables).
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (3 min 49 s), `cargo test --release --locked` | 3295 s | 3295 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 3300 s | 5 s |
+| `sta/pocv.tcl`, `invarro check-early-late`, `invarro sensitivity` | 3316 s | 16 s |
+| `signoff run signoff/sample.toml`, the swap fault's 101 s included | 3431 s | 115 s |
+
+The whole run took 3431 s, so 2.8 of the 60 minutes are left (a margin of 4.7 percent). The test
+binaries that take longest are `tests/sample_floor.rs` (2196 s: the nominal constraints of the
+sample and both cells' sigma samples with their refinement), `tests/constraint_limits.rs` (370 s:
+the nominal timing of both cells and inv_1's samples, which the sample then reuses),
+`tests/characterise.rs` (138 s), `tests/new_cell_constraints.rs` (90 s),
+`tests/second_computations.rs` (81 s) and `tests/new_cell_timing.rs` (71 s). The fault's build
+rebuilds `invarro` in release (about 70 s of the 101 s) and writes the library again with 0 jobs
+simulated. The sample library has SHA-256 cabc46e1...c53c, the same as the characterise run
+recorded in `doc/monte_carlo.md`, and signoff passed it with a kit median of 4.27 percent.
+
+### Sigma samples in that run
+
+ngspice's own analysis time, summed from the run's cache by `python3 doc/probes/sigma_cost.py`. The
+first pass holds every grid point at the step that the fraction gives (the first ten samples of
+every point, and the other samples of the points that did not move), and the refinement holds
+every move with its nominal reruns.
+
+| cell | work | transients | analysis (s) | each (ms) |
+|---|---|---|---|---|
+| inv_1 | first pass, samples | 15,830 | 172.3 | 10.9 |
+| inv_1 | first pass, centre and half step | 240 | 3.7 | 15.6 |
+| inv_1 | refinement, samples | 9,060 | 372.0 | 41.1 |
+| inv_1 | refinement, centre and half step | 102 | 4.5 | 44.4 |
+| inv_1 | refinement, nominal reruns | 49 | 4.0 | 81.4 |
+| dfrtp_4 | first pass, samples | 2,200 | 1150.7 | 523.0 |
+| dfrtp_4 | first pass, centre and half step | 176 | 124.8 | 709.0 |
+| dfrtp_4 | refinement, samples | 2,750 | 2277.4 | 828.1 |
+| dfrtp_4 | refinement, centre and half step | 110 | 134.4 | 1222.2 |
+| dfrtp_4 | refinement, nominal reruns | 55 | 93.8 | 1705.3 |
+
+A sample point of inv_1 takes 10.9 ms of analysis at its first step and 41 ms at a refined one,
+and a sample point of dfrtp_4 523 ms and 828 ms. The sigma samples took 4338 s of analysis, about
+2170 s on two workers, of which dfrtp_4 took 3781 s. With `N` at 200 for inv_1 and 50 for dfrtp_4
+the arithmetic is 200 x 120 x 10.9 ms = 262 s for inv_1 with every point at its first step, and
+50 x 88 x 523 ms = 2301 s for dfrtp_4, before any refinement. dfrtp_4 refines 55 of its 88 points,
+and their 50 samples then cost 2277 s in place of about 1438 s at the first step. dfrtp_4 cannot
+take fewer than 50 samples, so 50 it is. inv_1 takes the full 200, at about 280 s on two cores.
+
+### Why the judging changed its cost
+
+With early and late as the judging sigma, 55 of dfrtp_4's 88 points refine, against 32 with the
+standard deviation, because the smaller side of its skewed tables is up to half the standard
+deviation. The CI run of c40943c, which judged that way and moved a point early only past twice
+the limit, with `RATE` 2.4 for both cells, took 3939 s (tests 3807 s, `tests/sample_floor.rs`
+2776 s). There dfrtp_4's first pass ran 3,920 samples, since only 12 of its points missed by twice
+the limit on their first ten, and its refined samples took 916 ms each. 28c39ef moves a point that
+misses on its first ten samples, which left 2,200 first-pass samples, and takes dfrtp_4's own rate
+of 3.0 from the convergence study, which brought its refined sample to 828 ms. Together they took
+508 s off the run.
+
+### Room for the next steps
+
+The 169 s that are left do not hold the fresh check of `invarro check-sigma` (estimated at 662 s
+in the plan of this budget), the ring and path benches or their fault builds. inv_1 at 100 samples
+would give back about 140 s. Beyond that the sample is cut by cells, as the architecture says,
+never by points or by samples below 50, so the next step must decide which cell's sigma leaves
+the CI sample.
+
+## The run of a668094
+
+The run below is `.ci/run` on a fresh clone of commit
 a668094 with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on 2026-12-20 on the 8-core development machine, with cores 2 to 7 nearly idle (a few cached
@@ -27,7 +102,7 @@ signoff passed it with a kit median of 4.27 percent.
 The run before the sigma samples, of 03d2d56, took 1005 s, with `tests/sample_floor.rs` at 340 s,
 `tests/characterise.rs` at 92 s and `tests/constraint_limits.rs` at 87 s.
 
-### Sigma samples in that run
+### Its sigma samples
 
 ngspice's own analysis time, summed from the cache of the run above by job. The first pass holds
 every grid point at the step that the fraction gives, and the refinement holds every move: the
@@ -52,7 +127,7 @@ The sigma samples took 4291 s of analysis, about 2150 s on two workers, which is
 a point at 10 ps. The architecture expected about 400 s of wall time for the refinement, and it
 took about 970 s.
 
-### Room for the next steps
+### Room after that run
 
 The 432 s that are left do not hold the fresh check (`invarro check-sigma`, estimated at 662 s in
 the plan of this budget), the ring and path benches or their fault builds. Two savings are known

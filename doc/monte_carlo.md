@@ -280,9 +280,9 @@ The check of early and late reads the run back from the cache with nothing simul
 any job is missing. The `swap_early_late` fault of `signoff/sample.toml` patches the writer to
 exchange early and late, rebuilds the library from the cache, and must fail that check.
 
-In `invarro characterise cells/sample.toml` of the working tree after c40943c with dfrtp_4's own
-rate, on 2026-12-21 (six workers, partly from the cache of earlier runs), the tables span the
-following. Values are the largest over each table, and the ratio of late to early is taken point
+In `invarro characterise cells/sample.toml` at 28c39ef on 2026-12-21 (six workers, partly from the
+cache of earlier runs, library SHA-256 cabc46e1...c53c, which the CI run of the same commit in
+`doc/budget.md` wrote again from an empty cache), the tables span the following. Values are the largest over each table, and the ratio of late to early is taken point
 by point.
 
 | cell | table | largest early (ps) | largest late (ps) | late over early |

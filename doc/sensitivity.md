@@ -70,8 +70,9 @@ unrefined 10 ps step its slope at half the shift differed from the full one by 7
 sigma. That is one reason the transitions are not judged here.
 
 Against the written tables, `invarro sensitivity cells/sample.toml` on the library of the
-characterise run recorded in `doc/monte_carlo.md` (Early and late tables), where the point's step
-is 2.054 ps, passes with these figures.
+characterise run at 28c39ef recorded in `doc/monte_carlo.md` (Early and late tables), where the
+point's step is 1.829 ps, passes with these figures. The CI run of the same commit printed the
+same.
 
 | delay | sensitivity sigma (ps) | early (ps) | late (ps) | over early | over late |
 |---|---|---|---|---|---|
