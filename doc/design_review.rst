@@ -151,7 +151,7 @@ Findings of the review of the revised plan
        ``tests/solver_floor.rs`` (a sample deck at twice the nominal step moves its centre and
        fails the floor at 0.155 of sigma; at equal settings the offset is zero);
        ``characterise::sigma`` unit tests (early and late of two skewed sets about their centre
-       by hand, and a centre offset of 0.0999 of the smaller side passing and 0.1001 leaving the
+       against values worked out from their deviations, and a centre offset of 0.0999 of the smaller side passing and 0.1001 leaving the
        cell's sigma out where the other side is twice as wide). The report prints each point's
        centre less its nominal value.
    * - 15

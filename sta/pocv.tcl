@@ -1,7 +1,7 @@
 set pocv_dir [file dirname [file normalize [info script]]]
+source [file join $pocv_dir pocv_report.tcl]
 
 proc pocv_check {dir} {
-  source [file join $dir pocv_report.tcl]
   set digits 6
   set library [pocv::library_file]
   set ocv_cells [pocv::ocv_cells $library]
@@ -107,7 +107,7 @@ proc pocv_check {dir} {
 }
 
 if {[catch {pocv_check $pocv_dir} lines]} {
-  puts "pocv: FAIL [string trim [regsub -all {\s*\n\s*} $lines " | "]]"
+  puts "pocv: FAIL [pocv::one_line $lines]"
   exit 1
 }
 foreach line $lines {

@@ -1,4 +1,5 @@
 set readback_dir [file dirname [file normalize [info script]]]
+source [file join $readback_dir pocv_report.tcl]
 
 proc readback_netlist {cell inputs outputs} {
   set ports [concat $inputs $outputs]
@@ -17,8 +18,7 @@ proc readback_netlist {cell inputs outputs} {
   return $text
 }
 
-proc readback_check {dir} {
-  source [file join $dir pocv_report.tcl]
+proc readback_check {} {
   set digits 8
   set library [pocv::library_file]
   set cell [pocv::env INVARRO_CELL]
@@ -155,8 +155,8 @@ proc readback_check {dir} {
   return $lines
 }
 
-if {[catch {readback_check $readback_dir} lines]} {
-  puts "readback: FAIL [string trim [regsub -all {\s*\n\s*} $lines " | "]]"
+if {[catch {readback_check} lines]} {
+  puts "readback: FAIL [pocv::one_line $lines]"
   exit 1
 }
 foreach line $lines {

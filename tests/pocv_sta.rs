@@ -390,7 +390,7 @@ fn readback_interpolates_off_the_grid() {
             values[&("A".to_string(), "Y".to_string(), "rise".to_string(), path_type.to_string())]
         };
 
-        // By hand
+        // against the arithmetic written out above
         assert!((rise("max").0 - late_by_hand).abs() <= delay_tolerance(late_by_hand), "({slew}, {load})");
         assert!((rise("min").0 - early_by_hand).abs() <= delay_tolerance(early_by_hand), "({slew}, {load})");
         assert!((late.interpolate(x, y) - late_by_hand).abs() < 1e-15, "({slew}, {load})");

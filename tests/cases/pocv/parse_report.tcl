@@ -1,7 +1,7 @@
 set case_dir [file dirname [file normalize [info script]]]
+source [file join $case_dir .. .. .. sta pocv_report.tcl]
 
-proc parse_report {dir} {
-  source [file join $dir .. .. .. sta pocv_report.tcl]
+proc parse_report {} {
   set file [pocv::env INVARRO_REPORT]
   if {![file isfile $file]} {
     error "no report file $file"
@@ -23,8 +23,8 @@ proc parse_report {dir} {
   return $lines
 }
 
-if {[catch {parse_report $case_dir} lines]} {
-  puts "pocv: FAIL [string trim [regsub -all {\s*\n\s*} $lines " | "]]"
+if {[catch {parse_report} lines]} {
+  puts "pocv: FAIL [pocv::one_line $lines]"
   exit 1
 }
 foreach line $lines {

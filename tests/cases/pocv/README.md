@@ -12,8 +12,9 @@ two values are equal. `no_clear_sigma.lib` has no sigma on RESET_B to Q, and
 `no_sigma.lib` is that sample library unchanged, and `truncated.lib` is `good.lib` cut off inside
 a sigma table.
 
-`interpolation.lib` is made by hand. Its inverter has 3 by 3 tables that are not bilinear overall,
-so the test can work OpenSTA's interpolation out by hand in the first and last interval of each axis.
+`interpolation.lib` is written directly, not generated. Its inverter has 3 by 3 tables that are not
+bilinear overall, and the test writes out the bilinear arithmetic that OpenSTA must reproduce in the
+first and last interval of each axis.
 
 The reports were printed by `report_checks -fields {slew variation} -digits 6` on the design of
 `sta/pocv_path.v` with `good.lib`. `report_good.txt` is such a report as printed. The others are
