@@ -1,2 +1,3 @@
 pub mod random;
+pub mod ratio;
 pub mod sample;

@@ -132,7 +132,7 @@ pub fn normal_quantile(probability: f64) -> Result<f64> {
     bisect(-40.0, 40.0, probability, cumulative)
 }
 
-fn bisect(mut low: f64, mut high: f64, target: f64, function: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+pub(crate) fn bisect(mut low: f64, mut high: f64, target: f64, function: impl Fn(f64) -> Result<f64>) -> Result<f64> {
     for _ in 0..HALVINGS {
         let middle = (low + high) / 2.0;
         if middle == low || middle == high {
@@ -197,7 +197,7 @@ fn lower_gamma(a: f64, x: f64) -> Result<f64> {
 }
 
 // Lanczos approximation, g = 7, for arguments of one half and above
-fn ln_gamma(x: f64) -> f64 {
+pub(crate) fn ln_gamma(x: f64) -> f64 {
     const COEFFICIENTS: [f64; 9] = [
         0.999_999_999_999_809_9,
         676.520_368_121_885_1,
