@@ -23,7 +23,12 @@ Findings of the design review
      - serious
      - The factor is planted after estimation, and the check has its own plain estimator and an F
        bound at the largest-sigma corner.
-     - Not built yet (``invarro:sigma-check``, ``invarro:fault:sigma-times-two``).
+     - ``invarro check-sigma`` in CI with its own estimator (``characterise::fresh`` unit test
+       against the early-late check's routine) and an F interval at each point; the
+       ``sigma_times_two`` fault of ``signoff/sample.toml``, which the check fails with every
+       inv_1 class missing and its corner points among them (``doc/monte_carlo.md``). On dfrtp_4
+       the doubled table misses in 3 of 11 classes only, since 50 table samples give intervals
+       up to 3.3 (``invarro:miss:sigma-check-flop-resolution``).
    * - 2
      - An early and late swap is smaller than any Monte Carlo bound at affordable sample counts.
      - serious
@@ -172,6 +177,18 @@ Findings of the review of the revised plan
        to 14.63) for the pfet, and the test at 200 instances fails for twice or half the hand
        value and for the plain 10.75 mV. The gate voltage at a fixed current moves 0.913 V per
        volt of ``delvto`` in the pfet, so its spread misses (``invarro:miss:pfet-gate-voltage-spread``).
+   * - 16
+     - A semi-variance over ``N`` normal samples carries ``0.4 N`` freedoms, not the ``N / 2``
+       of one side's count, so the intervals were too narrow and a clean build would miss
+       somewhere in up to 17 percent of CI runs.
+     - serious
+     - The freedoms come from the shape of each side, ``Var(y) / E(y)^2`` of its squared
+       deviations, measured from the fourth moment over the table's grid and over the fresh
+       points, the larger of the two for both sides (see the cases below).
+     - ``stats::ratio`` unit tests: the pooled shape of 2000 normal sets gives 0.397 N and
+       0.393 N at 200 samples, 0.379 N and 0.382 N at 50, and 0.400 N and 0.397 N over one set
+       of 200,000; 12 of 1000 synthetic clean runs of the sample's 60 comparisons miss (bound
+       6.8 percent), with the grid's shared draws and samples that lean both ways.
 
 Cases of the second review of the plan
 --------------------------------------
@@ -213,7 +230,9 @@ would show it, or by calculation where its part is not built yet.
      - serious
      - Each point is also judged as a ratio against its own fresh sigma
        (``doc/checks_to_build.md``).
-     - Not built yet; ``invarro:miss:review2-sigma-ratio``.
+     - ``stats::ratio`` unit test ``each_rule_turns_just_past_its_bound`` (a point just past
+       either end of its interval fails and one just inside passes, and the absolute figure
+       turns at the figure); ``invarro check-sigma`` in CI judges every point both ways.
    * - 4
      - Logic mapping cancels the inverter stages that the path check relies on.
      - serious
@@ -671,3 +690,64 @@ the run or reading named beside it.
        ``signoff/pending``.
      - ``arcs::stimulus`` unit test ``sample_transients_of_the_release_cells``. The release
        library has not been characterised again since.
+
+Cases found while checking sigma against fresh Monte Carlo
+----------------------------------------------------------
+
+Each case was found by a synthetic run of the check's statistics or by ``invarro check-sigma`` on
+the sample library, as named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Freedoms from each sample set's own fourth moment run high, and most where that set's
+       sigma runs low, since a set without a tail sample gives both. 92 of 1000 synthetic clean
+       runs missed, against a bound of 68.
+     - serious
+     - The shape is pooled over the table's grid and over the fresh points, and the larger of
+       the two sets the freedoms of both sides.
+     - ``stats::ratio`` unit test ``clean_runs_miss_within_the_family_rate`` (12 of 1000).
+   * - 2
+     - Every grid point of a table is sampled with the same seeds, so their errors move together.
+       Taken as independent, interpolation at the middle of a cell would have given up to four
+       times the freedoms of a grid point, and pooling the grid's shape gained no draws: inv_1's
+       shapes came out between 3.4 and 6.0 at 100 samples against 4.6 to 5.2 at 200.
+     - serious
+     - Interpolation adds the grid points' standard errors as fully correlated, so it gains no
+       freedoms, and the fresh samples give the second shape.
+     - ``stats::ratio`` unit test ``interpolated_freedom_cases``; the clean runs above draw one
+       set for all grid points of a table.
+   * - 3
+     - dfrtp_4's clear takes its sigma from the clock state whose nominal delay is slower at each
+       grid point. In the last slew interval that state flips from CLK=1 to CLK=0, and the
+       fall_transition late table interpolates 4.28 ps where the fresh run, in CLK=1, gives
+       13.24 ps (ratio 0.32 against an interval of 0.42 to 2.27).
+     - serious
+     - Not built. Either the clear gets a timing group for each clock state, or the points
+       next to a flip take the larger sigma of both states. dfrtp_4 is left out of the sample
+       library until then.
+     - ``invarro check-sigma`` in CI; ``sample:liberty:sky130_fd_sc_hd__dfrtp_4/tt/present`` and
+       the dfrtp_4 row of ``signoff/pending``.
+   * - 4
+     - The class's absolute figure takes the widest half-width of its intervals times its largest
+       fresh sigma, so a point whose ratio passes never fails it, and the figure alone decides
+       nothing.
+     - minor
+     - The figure is printed for each class as the error scale a reader compares with, and the
+       ratio rule, which catches the small entries, is the binding one.
+     - ``stats::ratio`` unit test ``each_rule_turns_just_past_its_bound``.
+   * - 5
+     - With dfrtp_4 left out by the check, the swap fault's clean run of ``check-early-late``
+       reads CI's final library, which lacks the cell, and failed on it.
+     - moderate
+     - ``check-early-late`` passes over a cell that the library's header names as left out, and
+       says so, and still fails on a cell that is neither there nor named.
+     - ``characterise::early_late`` unit test ``a_left_out_cell_is_read_from_the_header_only``;
+       signoff's faults check in CI.

@@ -28,6 +28,15 @@ enum Command {
         #[arg(long, default_value = "build/cache")]
         cache: PathBuf,
     },
+    /// Compare every sigma table at three points off the grid with a fresh Monte Carlo run, and write the library again without a cell that misses
+    CheckSigma {
+        cell_list: PathBuf,
+        /// Worker processes, one simulator each (default: the core count)
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "build/cache")]
+        cache: PathBuf,
+    },
     /// Run jobs read as JSON lines on stdin (started by characterise)
     Worker {
         #[arg(long)]
@@ -133,6 +142,7 @@ fn main() -> ExitCode {
         Command::Worker { dir } => invarro::jobs::worker::serve(&dir).map(|_| ExitCode::SUCCESS),
         Command::Characterise { cell_list, jobs, cache } => characterise(cell_list, jobs.unwrap_or_else(cores), cache),
         Command::CheckEarlyLate { cell_list, cache } => check_early_late(cell_list, cache),
+        Command::CheckSigma { cell_list, jobs, cache } => Ok(check_sigma(cell_list, jobs.unwrap_or_else(cores), cache)),
         Command::KitReport { out, cell_list, samples, floor_samples } => kit_report(&out, cell_list, samples, floor_samples).map(|_| ExitCode::SUCCESS),
         Command::FloorStudy { cell_list, fractions, samples, baseline_samples, out, jobs, cache } => {
             floor_study(cell_list, &fractions, &samples, baseline_samples, &out, jobs.unwrap_or_else(cores), cache).map(|_| ExitCode::SUCCESS)
@@ -252,6 +262,36 @@ fn check_early_late(cell_list: PathBuf, cache: PathBuf) -> anyhow::Result<ExitCo
             Ok(ExitCode::FAILURE)
         }
     }
+}
+
+/// Exit 0 when every class passes, 3 when cells missed and the library was written again
+/// without them, 1 when the check could not run.
+fn check_sigma(cell_list: PathBuf, jobs: usize, cache: PathBuf) -> ExitCode {
+    use invarro::characterise::fresh::{MISS, UNDECIDED, check};
+    let checked = match run_options(cell_list, jobs, cache, None).and_then(|options| check(&options)) {
+        Ok(checked) => checked,
+        Err(error) => {
+            println!("{UNDECIDED}: {error:#}");
+            return ExitCode::FAILURE;
+        }
+    };
+    for line in &checked.lines {
+        println!("{line}");
+    }
+    if checked.misses.is_empty() {
+        println!("check-sigma: pass");
+        return ExitCode::SUCCESS;
+    }
+    for (cell, error) in &checked.misses {
+        println!("{MISS}: {cell} is left out: {error}");
+    }
+    for row in &checked.rows {
+        println!("check-sigma: its row for signoff/pending: {row}");
+    }
+    if let Some(library) = &checked.rewritten {
+        println!("check-sigma: wrote {} again without {}", library.display(), checked.misses.iter().map(|(cell, _)| cell.as_str()).collect::<Vec<_>>().join(", "));
+    }
+    ExitCode::from(3)
 }
 
 fn kit_report(out: &std::path::Path, cell_list: PathBuf, samples: usize, floor_samples: usize) -> anyhow::Result<()> {

@@ -419,6 +419,39 @@ fn readback_interpolates_off_the_grid() {
     }
 }
 
+// check-sigma interpolates the written tables itself; at the off-grid points above, in the first
+// and last intervals, it must take what OpenSTA takes from every inverter table
+#[test]
+fn check_sigma_interpolates_as_opensta_reads_back() {
+    use invarro::characterise::fresh::written_tables;
+    use invarro::liberty::model::{SigmaType, TableKind};
+
+    let path = case("interpolation.lib");
+    let parsed = library(&path);
+    let timing = timing(&parsed, INVERTER, "A", "Y");
+    let tables = written_tables(&parsed).unwrap();
+    let mut compared = 0;
+    for (slew, load) in [("0.105", "0.00325"), ("0.8", "0.0325"), ("0.0575", "0.055"), ("0.4", "0.00775")] {
+        let values = readback_values(&readback(&path, INVERTER, slew, load));
+        for table in tables.iter().filter(|t| t.cell == INVERTER) {
+            let rise = matches!(table.kind, TableKind::CellRise | TableKind::RiseTransition);
+            let path_type = if table.sigma_type == SigmaType::Late { "max" } else { "min" };
+            let key = ("A".to_string(), "Y".to_string(), if rise { "rise" } else { "fall" }.to_string(), path_type.to_string());
+            let (delay, slew_sigma) = values[&key];
+            let (x, y): (f64, f64) = (slew.parse().unwrap(), load.parse().unwrap());
+            let ours = table.at(x, y).unwrap().0;
+            let nominal_slew = nominal(timing, &kinds(if rise { "rise" } else { "fall" }).1).interpolate(x, y);
+            let (read, tolerance) = match table.kind {
+                TableKind::CellRise | TableKind::CellFall => (delay, delay_tolerance(ours)),
+                _ => (slew_sigma, slew_tolerance(nominal_slew)),
+            };
+            assert!((ours - read).abs() <= tolerance, "{} at ({slew}, {load}): ours {ours}, OpenSTA {read}", table.name());
+            compared += 1;
+        }
+    }
+    assert_eq!(compared, 32);
+}
+
 #[test]
 fn readback_fails_on_bad_input() {
     let path = case("good.lib");

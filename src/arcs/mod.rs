@@ -343,6 +343,9 @@ pub struct Samples {
     /// Samples of each cell's sigma tables, where fewer than `characterisation` fit the budget.
     #[serde(default)]
     pub sigma: std::collections::BTreeMap<String, usize>,
+    /// Samples of each cell's fresh check, where fewer than `fresh_check` fit the budget.
+    #[serde(default)]
+    pub fresh: std::collections::BTreeMap<String, usize>,
 }
 
 /// Fewest samples of a sigma table.
@@ -363,6 +366,11 @@ impl Samples {
         self.sigma.get(cell).copied().unwrap_or(self.characterisation)
     }
 
+    /// Samples of one cell's fresh check.
+    pub fn fresh_count(&self, cell: &str) -> usize {
+        self.fresh.get(cell).copied().unwrap_or(self.fresh_check)
+    }
+
     pub fn check(&self) -> Result<()> {
         for purpose in Purpose::ALL {
             purpose.check_count(self.count(purpose))?;
@@ -370,6 +378,11 @@ impl Samples {
         for (cell, &count) in &self.sigma {
             if !(LEAST_SIGMA_SAMPLES..=self.characterisation).contains(&count) {
                 bail!("{cell} takes {count} sigma samples, outside {LEAST_SIGMA_SAMPLES} to the {} of characterisation", self.characterisation);
+            }
+        }
+        for (cell, &count) in &self.fresh {
+            if !(LEAST_SIGMA_SAMPLES..=self.fresh_check).contains(&count) {
+                bail!("{cell} takes {count} fresh samples, outside {LEAST_SIGMA_SAMPLES} to the {} of fresh_check", self.fresh_check);
             }
         }
         Ok(())
@@ -391,6 +404,9 @@ impl CellList {
             samples.check().with_context(|| format!("in {}", path.display()))?;
             if let Some(stray) = samples.sigma.keys().find(|cell| !list.cells.contains(cell)) {
                 bail!("{} gives sigma samples to {stray}, which it does not list", path.display());
+            }
+            if let Some(stray) = samples.fresh.keys().find(|cell| !list.cells.contains(cell)) {
+                bail!("{} gives fresh samples to {stray}, which it does not list", path.display());
             }
         }
         Ok(list)
@@ -507,5 +523,24 @@ cells = ["sky130_fd_sc_hd__inv_1"]
 
         // a cell the list does not name
         assert!(read(&format!("{base}[samples.sigma]\nsky130_fd_sc_hd__nokit_1 = 100\n")).is_err());
+    }
+
+    #[test]
+    fn fresh_counts_lie_between_the_least_and_fresh_check() {
+        let base = "[samples]\ncharacterisation = 200\nfresh_check = 150\nring = 300\npath = 200\n";
+        let list = read(base).unwrap();
+        assert_eq!(list.samples.unwrap().fresh_count("sky130_fd_sc_hd__inv_1"), 150);
+        for (count, good) in [(49, false), (50, true), (150, true), (151, false)] {
+            let text = format!("{base}[samples.fresh]\nsky130_fd_sc_hd__inv_1 = {count}\n");
+            match read(&text) {
+                Ok(list) => {
+                    assert!(good, "{count}");
+                    assert_eq!(list.samples.unwrap().fresh_count("sky130_fd_sc_hd__inv_1"), count);
+                }
+                Err(error) => assert!(!good, "{count}: {error:#}"),
+            }
+        }
+        assert!(read(&format!("{base}[samples.fresh]\nsky130_fd_sc_hd__nokit_1 = 100\n")).is_err());
+        assert!(read(&format!("{base}[samples.fresh]\nsky130_fd_sc_hd__inv_1 = \"100\"\n")).is_err());
     }
 }

@@ -92,17 +92,25 @@ pub fn written_sigma(library: &Group, class: &Class) -> Result<f64> {
 
 /// Each class of every sampled cell at the middle point of its grid, recomputed from the
 /// cached samples and read from the written library.
-pub fn classes(options: &Options) -> Result<(Vec<Class>, std::path::PathBuf)> {
+pub fn classes(options: &Options) -> Result<(Vec<Class>, std::path::PathBuf, Vec<String>)> {
     let prepared = read_back(options)?;
     let path = prepared.out.join(format!("{}.lib", prepared.list.library));
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let library = parse(&text, &path.display().to_string())?;
 
     let mut classes = Vec::new();
+    let mut absent = Vec::new();
     for cell in &prepared.cells {
         let Some(run) = &cell.sigma else { continue };
         if let Some(reason) = &run.failure {
             bail!("{}: its sigma was left out, so nothing can be checked ({reason})", run.cell);
+        }
+        if library.subgroup("cell", &run.cell).is_none() {
+            if !left_out(&text, &run.cell) {
+                bail!("{}: the library holds neither the cell nor a note that it was left out", run.cell);
+            }
+            absent.push(run.cell.clone());
+            continue;
         }
         let (slew, load) = (cell.grid.slews[cell.grid.slews.len() / 2], cell.grid.loads[cell.grid.loads.len() / 2]);
         let point = run.point(slew, load).with_context(|| format!("{}: no samples at {slew} ns, {load} pF", run.cell))?;
@@ -141,7 +149,13 @@ pub fn classes(options: &Options) -> Result<(Vec<Class>, std::path::PathBuf)> {
     if classes.is_empty() {
         bail!("no cell of {} has sigma samples to check", options.cell_list.display());
     }
-    Ok((classes, path))
+    Ok((classes, path, absent))
+}
+
+/// True when the library's header notes that a cell was left out, as the writer puts it.
+pub fn left_out(text: &str, cell: &str) -> bool {
+    let note = format!("/* Left out: {cell}: ");
+    text.lines().take_while(|line| !line.trim_start().starts_with("cell (")).any(|line| line.trim_start().starts_with(&note))
 }
 
 /// One line of readback.tcl: the sigma that OpenSTA took for an arc and output edge on a path.
@@ -219,8 +233,8 @@ pub fn taken(readback: &[ReadBack], class: &Class) -> Result<f64> {
 /// Compares every class with its written table, then OpenSTA's read-back with the side that each
 /// path type must take. Returns the report lines, or fails with the first disagreement.
 pub fn check(options: &Options) -> Result<Vec<String>> {
-    let (classes, library) = classes(options)?;
-    let mut lines = Vec::new();
+    let (classes, library, absent) = classes(options)?;
+    let mut lines: Vec<String> = absent.iter().map(|cell| format!("early-late: {cell} is left out of the library, as its header notes, so its tables are not checked")).collect();
     for class in &classes {
         if !agrees(class.written, class.recomputed) {
             bail!("{DISAGREE}: {} is written {} ns, the samples give {:.10e} ns", class.place(), class.written, class.recomputed);
@@ -274,6 +288,15 @@ mod tests {
         assert!((early - 8.5f64.sqrt()).abs() < 1e-15 && (late - 0.5f64.sqrt()).abs() < 1e-15);
         assert!(recompute(&[], 1.0).is_err());
         assert!(recompute(&[1.0, f64::NAN], 1.0).is_err());
+    }
+
+    #[test]
+    fn a_left_out_cell_is_read_from_the_header_only() {
+        let text = "library (\"x\") {\n    /* Left out: sky130_fd_sc_hd__dfrtp_4: sigma misses */\n    cell (\"sky130_fd_sc_hd__inv_1\") {\n    /* Left out: sky130_fd_sc_hd__nokit_1: in a cell */\n    }\n}\n";
+        assert!(left_out(text, "sky130_fd_sc_hd__dfrtp_4"));
+        assert!(!left_out(text, "sky130_fd_sc_hd__dfrtp"));
+        assert!(!left_out(text, "sky130_fd_sc_hd__inv_1"));
+        assert!(!left_out(text, "sky130_fd_sc_hd__nokit_1"), "a note below the first cell is not the header's");
     }
 
     #[test]

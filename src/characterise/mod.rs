@@ -1,4 +1,5 @@
 pub mod early_late;
+pub mod fresh;
 mod plan;
 mod report;
 pub mod sample;
@@ -72,11 +73,15 @@ pub fn run_prepared(options: &Options, prepared: &mut Prepared) -> Result<Outcom
 /// The nominal run and the sigma samples of a list that has been characterised, every job read
 /// back from the cache and nothing simulated or written, for checks of the written library.
 pub fn read_back(options: &Options) -> Result<Prepared> {
+    read_back_counted(options).map(|(prepared, _)| prepared)
+}
+
+fn read_back_counted(options: &Options) -> Result<(Prepared, simulate::Counts)> {
     let mut prepared = prepare(options)?;
     prepared.cached_only = true;
     let mut simulator = nominal_rounds(options, &mut prepared)?;
     sigma::run(options, &mut prepared, &mut simulator)?;
-    Ok(prepared)
+    Ok((prepared, simulator.counts))
 }
 
 /// The nominal run alone, with no sigma samples and nothing written, for studies of the sample

@@ -100,35 +100,64 @@ fn beta_fraction(a: f64, b: f64, x: f64) -> Result<f64> {
     bail!("the incomplete beta function did not converge at a = {a}, b = {b}, x = {x}")
 }
 
-/// Degrees of freedom of the semi-variance (2 / N) sum (x - centre)^2 over one side, a deviation
-/// on the other side counting zero: 2 over the relative variance of that mean.
-pub fn semi_freedom(values: &[f64], centre: f64, below: bool) -> Result<f64> {
-    if values.len() < 2 {
-        bail!("a semi-variance needs at least 2 samples, not {}", values.len());
-    }
-    if !centre.is_finite() {
-        bail!("the centre is {centre}");
-    }
-    if let Some(bad) = values.iter().position(|value| !value.is_finite()) {
-        bail!("sample {bad} holds {}", values[bad]);
+/// Shape of one side's semi-variance estimate, pooled over sample sets (each set its values and
+/// centre): the relative variance Var(y) / E(y)^2 of y = 2 d^2 on the side and 0 off it, from the
+/// second and fourth moments of the deviations d. A normal distribution gives 5, so an estimate
+/// over N samples carries 2 N / 5 freedoms. Each set's ratio runs low in short sets, so the sum
+/// is divided by the share that a set of N loses to its own mean, which leaves the shape a few
+/// percent high at 50 samples.
+///
+/// The sets of one table share their draws, so pooling them averages the operating points and
+/// not the draws. A set that happens to hold no tail sample gives a low shape and a low sigma
+/// together, so the check takes the larger of the table's and the fresh run's shapes for both.
+pub fn semi_shape(sets: &[(&[f64], f64)], below: bool) -> Result<f64> {
+    if sets.is_empty() {
+        bail!("no sample sets to take a shape from");
     }
     let side = if below { "below" } else { "above" };
-    let on_side = |deviation: f64| if below { deviation < 0.0 } else { deviation > 0.0 };
-    let terms: Vec<f64> = values.iter().map(|value| value - centre).map(|d| if on_side(d) { 2.0 * d * d } else { 0.0 }).collect();
-    if !terms.iter().any(|term| *term > 0.0) {
-        bail!("no sample lies {side} the centre {centre}");
+    let (mut ratios, mut kept) = (0.0, 0.0);
+    for (index, (values, centre)) in sets.iter().enumerate() {
+        if values.len() < 2 {
+            bail!("set {index}: a semi-variance needs at least 2 samples, not {}", values.len());
+        }
+        if !centre.is_finite() {
+            bail!("set {index}: the centre is {centre}");
+        }
+        if let Some(bad) = values.iter().position(|value| !value.is_finite()) {
+            bail!("set {index}: sample {bad} holds {}", values[bad]);
+        }
+        let terms: Vec<f64> = values
+            .iter()
+            .map(|value| value - centre)
+            .map(|d| if (below && d < 0.0) || (!below && d > 0.0) { 2.0 * d * d } else { 0.0 })
+            .collect();
+        let average = mean(&terms)?;
+        if average == 0.0 {
+            bail!("set {index}: no sample lies {side} the centre {centre}");
+        }
+        let ratio = (standard_deviation(&terms)? / average).powi(2);
+        ratios += ratio;
+        kept += 1.0 - ratio / values.len() as f64;
     }
-
-    let average = mean(&terms)?;
-    let spread = standard_deviation(&terms)?;
-    if spread == 0.0 {
-        bail!("the squared deviations {side} the centre do not vary");
+    if !(kept > 0.0) {
+        bail!("the sets are too short to take a shape from");
     }
-    Ok(2.0 * values.len() as f64 * (average / spread).powi(2))
+    Ok(ratios / kept)
 }
 
-/// Degrees of freedom of sum w_i sigma_i over independent estimates, by the delta method with
-/// Var(sigma_i) = sigma_i^2 / (2 nu_i).
+/// Freedoms of a semi-variance over `samples` values of a distribution of this shape.
+pub fn shape_freedom(shape: f64, samples: usize) -> Result<f64> {
+    positive(shape, "the shape")?;
+    if samples < 2 {
+        bail!("a semi-variance needs at least 2 samples, not {samples}");
+    }
+    Ok(2.0 * samples as f64 / shape)
+}
+
+/// Degrees of freedom of sum w_i sigma_i over estimates from the same draws. A table's grid
+/// points are sampled with the same seeds, so their errors move together, and we take them as
+/// fully correlated: the standard errors sigma_i / sqrt(2 nu_i) add, and interpolation gains no
+/// freedoms.
 pub fn interpolated_freedom(weights: &[f64], sigmas: &[f64], freedoms: &[f64]) -> Result<f64> {
     if weights.is_empty() || weights.len() != sigmas.len() || weights.len() != freedoms.len() {
         bail!("{} weights, {} sigmas and {} freedoms", weights.len(), sigmas.len(), freedoms.len());
@@ -141,14 +170,14 @@ pub fn interpolated_freedom(weights: &[f64], sigmas: &[f64], freedoms: &[f64]) -
         bail!("the weights sum to {total}, not 1");
     }
 
-    let (mut sum, mut variance) = (0.0, 0.0);
+    let (mut sum, mut error) = (0.0, 0.0);
     for ((weight, sigma), freedom) in weights.iter().zip(sigmas).zip(freedoms) {
         positive(*sigma, "a sigma")?;
         positive(*freedom, "a freedom")?;
         sum += weight * sigma;
-        variance += (weight * sigma).powi(2) / freedom;
+        error += weight * sigma / freedom.sqrt();
     }
-    Ok(sum * sum / variance)
+    Ok((sum / error).powi(2))
 }
 
 /// Two-sided interval of sigma_a / sigma_b for two independent estimates of one sigma.
@@ -282,7 +311,6 @@ fn judge_class(class: &[Compared], alpha: f64) -> Result<ClassVerdict> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::sigma::early_late;
     use crate::stats::random::Random;
 
     fn close(value: f64, expected: f64, tolerance: f64) -> bool {
@@ -319,33 +347,47 @@ mod tests {
     }
 
     #[test]
-    fn semi_freedom_of_normal_samples_is_two_fifths_of_the_count() {
-        // The relative variance 2 / nu averages to 5 / N. Its reciprocal, the freedom, averages
-        // about 5 percent high at N = 200, as the reciprocal of a noisy estimate does.
+    fn pooled_shape_of_normal_samples_gives_two_fifths_of_the_count() {
         let mut random = Random::new(31);
-        let (sets, count) = (2000, 200);
-        for below in [true, false] {
-            let freedoms: Vec<f64> = (0..sets).map(|_| semi_freedom(&normal_set(&mut random, 4e-12, count), 0.0, below).unwrap()).collect();
-            let harmonic = sets as f64 / freedoms.iter().map(|nu| 1.0 / nu).sum::<f64>() / count as f64;
-            let arithmetic = mean(&freedoms).unwrap() / count as f64;
-            println!("{sets} sets of {count}, below {below}: freedom {harmonic:.4} N by the mean relative variance, mean freedom {arithmetic:.4} N");
-            assert!(close(harmonic, 0.4, 0.03), "{harmonic}");
+        for (sets, count) in [(2000, 200), (2000, 50)] {
+            let data: Vec<Vec<f64>> = (0..sets).map(|set| normal_set(&mut random, 1e-12 * (1.0 + (set % 7) as f64), count)).collect();
+            let pooled: Vec<(&[f64], f64)> = data.iter().map(|set| (set.as_slice(), 0.0)).collect();
+            for below in [true, false] {
+                let ratio = shape_freedom(semi_shape(&pooled, below).unwrap(), count).unwrap() / count as f64;
+                println!("{sets} sets of {count}, below {below}: freedom {ratio:.4} N");
+                assert!(close(ratio, 0.4, if count == 200 { 0.03 } else { 0.06 }), "{ratio}");
+            }
         }
 
         let count = 200_000;
         let values: Vec<f64> = normal_set(&mut random, 4e-12, count).iter().map(|value| 3e-10 + value).collect();
         for below in [true, false] {
-            let ratio = semi_freedom(&values, 3e-10, below).unwrap() / count as f64;
+            let ratio = shape_freedom(semi_shape(&[(&values, 3e-10)], below).unwrap(), count).unwrap() / count as f64;
             println!("one set of {count}, below {below}: freedom {ratio:.4} N");
             assert!(close(ratio, 0.4, 0.02), "{ratio}");
         }
+
+        // a heavier tail carries fewer freedoms: on one side of a Laplace distribution of unit
+        // scale, E(y) = 2 and E(y^2) = 4 x 24 / 2 = 48, so the relative variance is 44 / 4 = 11
+        let laplace: Vec<f64> = (0..count).map(|_| {
+            let u = random.uniform() - 0.5;
+            -u.signum() * (1.0 - 2.0 * u.abs()).ln()
+        }).collect();
+        let shape = semi_shape(&[(&laplace, 0.0)], true).unwrap();
+        assert!(close(shape, 11.0, 0.05), "{shape}");
     }
 
     #[test]
     fn interpolated_freedom_cases() {
         let (sigmas, freedoms) = ([1.0, 2.0, 3.0, 4.0], [20.0, 30.0, 40.0, 50.0]);
         assert!(close(interpolated_freedom(&[0.0, 0.0, 1.0, 0.0], &sigmas, &freedoms).unwrap(), 40.0, 1e-12));
-        assert!(close(interpolated_freedom(&[0.25; 4], &[2.0; 4], &[20.0; 4]).unwrap(), 80.0, 1e-12));
+        assert!(close(interpolated_freedom(&[0.25; 4], &[2.0; 4], &[20.0; 4]).unwrap(), 20.0, 1e-12));
+        assert!(close(interpolated_freedom(&[0.1, 0.2, 0.3, 0.4], &sigmas, &[35.0; 4]).unwrap(), 35.0, 1e-12));
+
+        // half of 1 at 16 and half of 3 at 36: errors 0.25 / 2 and 0.5 / 2 add to 0.375, so
+        // (2 / 0.375)^2 freedoms
+        let expected = (2.0f64 / 0.375).powi(2);
+        assert!(close(interpolated_freedom(&[0.5, 0.5], &[1.0, 3.0], &[16.0, 36.0]).unwrap(), expected, 1e-12));
 
         assert!(interpolated_freedom(&[0.25, 0.25, 0.25, 0.26], &sigmas, &freedoms).is_err());
         assert!(interpolated_freedom(&[0.5, 0.75, -0.25, 0.0], &sigmas, &freedoms).is_err());
@@ -355,71 +397,83 @@ mod tests {
         assert!(interpolated_freedom(&[0.25; 4], &[1.0, f64::NAN, 3.0, 4.0], &freedoms).is_err());
     }
 
-    /// Share of 1000 clean runs that miss anywhere, and its binomial bound.
-    fn clean_runs(estimated_freedoms: bool) -> (f64, f64) {
-        let (runs, corner_count, fresh_count) = (1000, 50, 100);
-        let freedom = |values: &[f64], below: bool| if estimated_freedoms { semi_freedom(values, 0.0, below).unwrap() } else { 0.4 * values.len() as f64 };
-        let semi_sigma = |values: &[f64], below: bool| {
-            let (early, late) = early_late(values, 0.0).unwrap();
-            if below { early } else { late }
-        };
+    /// Semi-deviation of samples about zero, apart from the characteriser's estimator.
+    fn semi_sigma(values: &[f64], below: bool) -> f64 {
+        let sum: f64 = values.iter().filter(|v| if below { **v < 0.0 } else { **v > 0.0 }).map(|v| v * v).sum();
+        (2.0 * sum / values.len() as f64).sqrt()
+    }
+
+    /// A delay or transition of unit scale: normal, or leaning late or early as exp(0.3 z) does.
+    fn draw(random: &mut Random, lean: i32) -> f64 {
+        let z = random.normal();
+        match lean {
+            0 => z,
+            _ => {
+                let lean = 0.3 * lean as f64;
+                ((lean * z).exp() - 1.0) / lean
+            }
+        }
+    }
+
+    /// Share of 1000 clean runs of the sample's 60 comparisons that miss anywhere, and its
+    /// binomial bound. As in the check, every grid point of a table and every fresh point take
+    /// the same draws, a table and its fresh run take independent ones, and both take the larger
+    /// of the two sets' shapes.
+    fn clean_runs() -> (f64, f64) {
+        let runs = 1000;
+        // (table samples, fresh samples, table kinds) of inv_1 and dfrtp_4
+        let cells = [(100, 200, 4), (50, 60, 6)];
+        let grid = [1.0, 1.7, 2.2, 3.1, 4.0, 5.5];
         let mut random = Random::new(20_000_101);
-        let (mut missed_runs, mut missed_points, mut freedoms) = (0, 0, (0.0, 0.0));
+        let (mut missed_runs, mut missed_points) = (0, 0);
         for _ in 0..runs {
             let mut classes = Vec::new();
-            for class in 0..20 {
-                let below = class % 2 == 0;
-                let base = 1e-12 * (1.0 + 0.5 * class as f64);
-                let corners = [base, 1.3 * base, 1.6 * base, 2.1 * base];
-                let mut points = Vec::new();
-                for (u, v) in [(0.5, 0.5), (0.75, 0.25), (0.25, 0.5)] {
-                    let weights = [(1.0 - u) * (1.0 - v), (1.0 - u) * v, u * (1.0 - v), u * v];
-                    let sets: Vec<Vec<f64>> = corners.iter().map(|sigma| normal_set(&mut random, *sigma, corner_count)).collect();
-                    let sigmas: Vec<f64> = sets.iter().map(|set| semi_sigma(set, below)).collect();
-                    let corner_freedoms: Vec<f64> = sets.iter().map(|set| freedom(set, below)).collect();
-                    let truth: f64 = weights.iter().zip(&corners).map(|(w, s)| w * s).sum();
-                    let fresh = normal_set(&mut random, truth, fresh_count);
-                    let point = Compared {
-                        table: weights.iter().zip(&sigmas).map(|(w, s)| w * s).sum(),
-                        table_freedom: interpolated_freedom(&weights, &sigmas, &corner_freedoms).unwrap(),
-                        fresh: semi_sigma(&fresh, below),
-                        fresh_freedom: freedom(&fresh, below),
-                    };
-                    freedoms = (freedoms.0 + point.table_freedom, freedoms.1 + point.fresh_freedom);
-                    points.push(point);
+            for &(table_count, fresh_count, kinds) in &cells {
+                for kind in 0..kinds {
+                    let lean = kind % 3 - 1;
+                    let table_draws: Vec<f64> = (0..table_count).map(|_| draw(&mut random, lean)).collect();
+                    let fresh_draws: Vec<f64> = (0..fresh_count).map(|_| draw(&mut random, lean)).collect();
+                    for below in [true, false] {
+                        let grid_sets: Vec<Vec<f64>> = grid.iter().map(|scale| table_draws.iter().map(|d| scale * d).collect()).collect();
+                        let pooled: Vec<(&[f64], f64)> = grid_sets.iter().map(|set| (set.as_slice(), 0.0)).collect();
+                        let fresh_shape = semi_shape(&[(&fresh_draws, 0.0)], below).unwrap();
+                        let shape = largest(&[semi_shape(&pooled, below).unwrap(), fresh_shape]).unwrap();
+                        let sigmas: Vec<f64> = grid_sets.iter().map(|set| semi_sigma(set, below)).collect();
+                        let grid_freedom = shape_freedom(shape, table_count).unwrap();
+                        let mut points = Vec::new();
+                        for (corner, share) in [(0, 0.5), (2, 0.25), (4, 0.75)] {
+                            let weights = [1.0 - share, share];
+                            let scale = weights[0] * grid[corner] + weights[1] * grid[corner + 1];
+                            let fresh: Vec<f64> = fresh_draws.iter().map(|d| scale * d).collect();
+                            let pair = [sigmas[corner], sigmas[corner + 1]];
+                            points.push(Compared {
+                                table: weights[0] * pair[0] + weights[1] * pair[1],
+                                table_freedom: interpolated_freedom(&weights, &pair, &[grid_freedom; 2]).unwrap(),
+                                fresh: semi_sigma(&fresh, below),
+                                fresh_freedom: shape_freedom(shape, fresh_count).unwrap(),
+                            });
+                        }
+                        classes.push(points);
+                    }
                 }
-                classes.push(points);
             }
             let judgement = judge(&classes, FAMILY_CONFIDENCE).unwrap();
+            assert_eq!(judgement.comparisons, 60);
             let misses = judgement.classes.iter().flat_map(|class| &class.points).filter(|point| !point.pass()).count();
             missed_points += misses;
             missed_runs += usize::from(misses > 0);
         }
 
-        let comparisons = (runs * 60) as f64;
         let allowed = 1.0 - FAMILY_CONFIDENCE;
         let bound = allowed + 2.58 * (allowed * (1.0 - allowed) / runs as f64).sqrt();
         let rate = missed_runs as f64 / runs as f64;
-        println!(
-            "estimated freedoms {estimated_freedoms}: {missed_runs} of {runs} clean runs miss (bound {bound:.4}), {:.2e} of comparisons against {:.2e}; mean freedom table {:.1}, fresh {:.1}",
-            missed_points as f64 / comparisons,
-            allowed / 60.0,
-            freedoms.0 / comparisons,
-            freedoms.1 / comparisons
-        );
+        println!("{missed_runs} of {runs} clean runs miss (bound {bound:.4}), {missed_points} points in all");
         (rate, bound)
     }
 
     #[test]
-    fn clean_runs_with_normal_freedoms_miss_within_the_family_rate() {
-        let (rate, bound) = clean_runs(false);
-        assert!(rate <= bound, "{rate} above {bound}");
-    }
-
-    #[test]
-    #[ignore = "freedoms from each set's own fourth moment run high and miss in about 9 percent of clean runs"]
-    fn clean_runs_with_estimated_freedoms_miss_within_the_family_rate() {
-        let (rate, bound) = clean_runs(true);
+    fn clean_runs_miss_within_the_family_rate() {
+        let (rate, bound) = clean_runs();
         assert!(rate <= bound, "{rate} above {bound}");
     }
 
@@ -478,13 +532,17 @@ mod tests {
             assert!(judge(&[vec![good, bad]], FAMILY_CONFIDENCE).is_err(), "{bad:?}");
         }
 
-        assert!(semi_freedom(&[], 0.0, true).is_err());
-        assert!(semi_freedom(&[-1.0], 0.0, true).is_err());
-        assert!(semi_freedom(&[1.0, 2.0, 0.0], 0.0, true).is_err());
-        assert!(semi_freedom(&[2.0, 2.0], 0.0, false).is_err());
-        assert!(semi_freedom(&[-1.0, f64::NAN, -2.0], 0.0, true).is_err());
-        assert!(semi_freedom(&[-1.0, 2.0], f64::NAN, true).is_err());
-        assert!(semi_freedom(&[-1.0, 2.0, -0.5], 0.0, true).is_ok());
+        let good_set: &[f64] = &[-1.0, 2.0, -0.5];
+        assert!(semi_shape(&[(good_set, 0.0)], true).is_ok());
+        assert!(semi_shape(&[], true).is_err());
+        for bad in [&[][..], &[-1.0][..], &[1.0, 2.0, 0.0][..], &[-1.0, f64::NAN, -2.0][..]] {
+            assert!(semi_shape(&[(good_set, 0.0), (bad, 0.0)], true).is_err(), "{bad:?}");
+        }
+        assert!(semi_shape(&[(good_set, f64::NAN)], true).is_err());
+        assert!(semi_shape(&[(&[-2.0, 2.0], 0.0)], true).is_err(), "one sample on the side does not vary");
+        assert!(shape_freedom(0.0, 100).is_err());
+        assert!(shape_freedom(f64::NAN, 100).is_err());
+        assert!(shape_freedom(5.0, 1).is_err());
 
         for probability in [0.0, 1.0, -0.1, f64::NAN] {
             assert!(f_quantile(probability, 5.0, 10.0).is_err(), "{probability}");

@@ -72,12 +72,13 @@ writes `summary.md` and `entries.md` to `build/convergence/`:
 
 ## Checks of the sigma tables
 
-CI runs three checks of our own on the written library after characterise. The POCV check below
-reads it in OpenSTA with variation on. The other two read the characterise run back from the cache
-and simulate nothing but inv_1's sensitivity point:
+CI runs four checks of our own on the written library after characterise. The POCV check below
+reads it in OpenSTA with variation on. Two read the characterise run back from the cache and
+simulate nothing but inv_1's sensitivity point, and the last runs a fresh Monte Carlo beside it:
 
     cargo run --release -- check-early-late cells/sample.toml
     cargo run --release -- sensitivity cells/sample.toml
+    cargo run --release -- check-sigma cells/sample.toml
 
 The first recomputes early and late at one point of every table from the cached samples and
 compares them with the written tables and with OpenSTA's read-back (`doc/monte_carlo.md`). The
@@ -85,6 +86,14 @@ second compares inv_1's delay sigma from each transistor's threshold sensitivity
 early and late within 0.7 to 1.4 (`doc/sensitivity.md`), and `--monte-carlo 200` adds a plain
 Monte Carlo sigma of the same point beside it. Each prints a last line that ends in `pass`, or a
 line with `FAIL` and a nonzero exit.
+
+`check-sigma` compares every sigma table at three points off the grid with fresh samples from its
+own seeds, within the F interval of the two estimates (`doc/monte_carlo.md`, Sigma against fresh
+Monte Carlo). It prints each class with its freedoms, its figure and each point's table value,
+fresh value, ratio and verdict, and ends in `check-sigma: pass`. A class that misses leaves its
+cell out of the library, which it writes again, prints the cell's row for `signoff/pending` and
+exits 3; CI goes on to signoff then. A check that cannot run exits 1 with
+`check-sigma: FAIL the check could not run`.
 
 ## The POCV check
 

@@ -1,20 +1,10 @@
 # Rules for checks not built yet
 
-The second review of the plan found gaps in four checks. Three of them are not built yet. Each rule below
-is part of the check's design, and each case stands on `signoff/pending` until the check is built
-and the case passes. The fourth, the quiet-output rule of constraint trials, is built and described
-in `doc/characterisation.md` (Constraints).
-
-## Sigma against fresh Monte Carlo, point by point
-
-The absolute bound of a class is set by the largest sigma of its table, so a small entry could be
-wrong by a large factor and still pass. For inv_1 at 100 effective samples a side, the corrected
-ratio interval is about 0.72 to 1.40. With 10 ps in the last interval and 1.5 ps inside, the
-class bound is 3.4 ps, and an inside entry of 4.5 ps or zero would pass.
-
-Each compared point is therefore also judged as a ratio against its own fresh sigma, with the F
-interval of the two sample counts and the Bonferroni split that the absolute figure already uses.
-A point passes only when both hold.
+The second review of the plan found gaps in four checks. Two of them are not built yet. Each rule
+below is part of the check's design, and each case stands on `signoff/pending` until the check is
+built and the case passes. The quiet-output rule of constraint trials is built and described in
+`doc/characterisation.md` (Constraints), and the point-by-point rule of the sigma check in
+`doc/monte_carlo.md` (Sigma against fresh Monte Carlo).
 
 ## Path sigma over real stages
 

@@ -267,7 +267,7 @@ and the library's comments, and characterise exits with 3. A cell whose kind has
 transient yet (latches, clock gates and flops with data paths) keeps its nominal tables alone, and
 the report says so. A cell list without `[samples]` writes no sigma tables.
 
-Three checks of our own read the written library back, and CI runs each of them on every library
+Four checks of our own read the written library back, and CI runs each of them on every library
 that it writes.
 
 | check | what it holds |
@@ -275,6 +275,7 @@ that it writes.
 | `sta/pocv.tcl` | OpenSTA 3.1 reads the library with `sta_pocv_mode normal` and no warning, and times an inv_1 driving a dfrtp_4 (`sta/pocv_path.v`) on max and min paths through every delay arc and edge, with a nonzero sigma on every stage of a cell that has sigma tables |
 | `invarro check-early-late LIST` | at the middle grid point of each cell, early and late of every table kind and arc recomputed from the cached samples by the check's own routine equal the written values to ten digits, and OpenSTA (`sta/readback.tcl`) takes the late value on a max path and the early one on a min path, delays and slews alike, within 0.2 fs |
 | `invarro sensitivity LIST` | inv_1's delay sigma from the threshold sensitivity of each transistor lies within 0.7 to 1.4 of early and of late (`doc/sensitivity.md`) |
+| `invarro check-sigma LIST` | every sigma table agrees with a fresh Monte Carlo run at three points off the grid, within the F interval of the two estimates (below) |
 
 The check of early and late reads the run back from the cache with nothing simulated, and fails if
 any job is missing. The `swap_early_late` fault of `signoff/sample.toml` patches the writer to
@@ -306,7 +307,114 @@ half times early. With the smaller side as the judging sigma, 45 of inv_1's 120 
 twice) and 55 of dfrtp_4's 88 take a refined step, against 39 and 32 in the run of a668094 above,
 where the standard deviation judged them. Every dfrtp_4 point that moved did so on its first ten
 samples, and none needed a second move. The counts were 17,639 of the budget of 30,000 and 84,992
-of the refinement reserve of 90,000.
+of the refinement reserve of 90,000. From the fresh check on, the sample list takes 100 inv_1
+samples in place of 200 to fit CI (`doc/budget.md`), and the tables above are those of the
+200-sample run.
+
+## Sigma against fresh Monte Carlo
+
+`invarro check-sigma LIST` reads the written library and compares every sigma table with a fresh
+Monte Carlo run at three points off the grid in both axes:
+
+| point | slew | load |
+|---|---|---|
+| inside | middle of the middle slew interval | middle of the middle load interval |
+| last slew | middle of the last slew interval | as inside |
+| corner | the interval at the table's largest corner, a quarter of the way from it | the same |
+
+For most delay tables the largest corner is the last slew and the last load, so the corner point
+lies in the last interval of both axes. The points of all tables of a cell are run together, five
+for dfrtp_4 and four for inv_1 at the present tables. At each point the check runs the nominal deck
+once, which sets the clear's clock state as characterise does, then the cell's own sample deck:
+its zero-mismatch centre, the centre at half the step, and `N_check` samples seeded from the check's
+own range (`fresh_check` and `[samples.fresh]` of the cell list). The step is the finest of the four
+grid points around the point, where the floor held, and the check fails as undecided if the floor
+misses at the fresh point. Fresh results go through the cache like any other job, so a second run
+simulates nothing.
+
+The written value is interpolated bilinearly, as OpenSTA takes it (`tests/pocv_sta.rs` compares
+the two at four off-grid points). The fresh early and late come from a short routine of the check
+(the positive parts of each side's deviations, squared, averaged over all samples and doubled),
+not from the table builder's code.
+
+### The bound
+
+A ratio of two sigma estimates is judged against the F distribution at the freedoms of each. For a
+semi-variance over `N` samples the freedoms are `2 N / q`, where `q = Var(y) / E(y)^2` of
+`y = 2 d^2` on the side (0 off it) is the shape of the side. A normal distribution gives `q = 5`,
+so `0.4 N` freedoms. The check measures `q` from the fourth moment of the deviations, twice: over
+the characterisation samples of every grid point of the table, and over the fresh samples of its
+three points. Every point of a table is sampled with the same seeds, so pooling the grid averages
+the operating points and not the draws. A draw set that holds no tail sample gives a low shape and
+a low sigma together, which made clean runs miss in 9 percent of 1000 synthetic runs when each set
+used its own shape. The check therefore takes the larger of the two shapes for both sides. For the
+same reason interpolation between grid points gains no freedoms: their errors are taken as fully
+correlated. The family-wise confidence is 95 percent, split evenly over every comparison of the
+run (Bonferroni, 60 comparisons on the sample library, `alpha` = 8.3e-4 each).
+
+Each point passes when its ratio of table over fresh lies in its F interval. Each class (table kind,
+sigma type and arc) also has one absolute figure, the widest relative half-width of its intervals
+times its largest fresh sigma, and the error of each point must stay within it. Since the figure
+takes the widest half-width and the largest sigma, a point whose ratio passes never fails the
+figure; the figure is what a reader compares errors of a class with, and the ratio rule catches
+the small entries that it would let through.
+
+A class that misses leaves its cell out of the library, which the check writes again without it,
+with its reason in the header, and the check prints the cell's row for `signoff/pending` in
+signoff's form for an absent cell. It exits 3 then, 0 when every class passes and 1 when it
+cannot run (a missing or garbled fresh result, a library without sigma tables, a floor miss at a
+fresh point). CI accepts 3, and signoff then finds the cell absent and its row on the list.
+
+The `sigma_times_two` fault of `signoff/sample.toml` doubles every early and late in the table
+builder after estimation and rewrites the library from the cache. The check reads its fresh
+samples from the cache too, so the fault simulates nothing.
+
+### Results
+
+`invarro check-sigma cells/sample.toml --jobs 2` on 2026-12-21, with the library of the sample at
+100 inv_1 samples and 50 dfrtp_4 samples (SHA-256 9b353a42...ff9d), 200 fresh samples of inv_1 and 60
+of dfrtp_4. Each class is given with its derived figure and its worst point, the point whose error
+lies nearest its bound (the larger of error over figure and the ratio's distance from 1 over the
+interval's).
+
+| cell | arc | table | side | freedoms (grid, fresh) | figure (ps) | worst point | table (ps) | fresh (ps) | ratio | interval | to bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfrtp_4 | CLK to Q | cell_rise | early | 11.0, 13.2 | 140.4563 | inside | 15.7841 | 18.6010 | 0.8486 | 0.3318 to 2.7927 | 0.227 |
+| dfrtp_4 | CLK to Q | cell_rise | late | 16.5, 19.8 | 106.6710 | corner | 96.6544 | 84.4466 | 1.1446 | 0.4209 to 2.2632 | 0.114 |
+| dfrtp_4 | CLK to Q | cell_fall | early | 8.4, 10.1 | 185.7082 | last slew | 71.2737 | 73.8477 | 0.9651 | 0.2715 to 3.3230 | 0.048 |
+| dfrtp_4 | CLK to Q | cell_fall | late | 14.0, 16.7 | 117.7902 | last slew | 80.8075 | 74.0582 | 1.0911 | 0.3848 to 2.4513 | 0.063 |
+| dfrtp_4 | CLK to Q | rise_transition | early | 25.1, 30.1 | 11.0829 | inside | 1.2047 | 1.5153 | 0.7950 | 0.5054 to 1.9183 | 0.414 |
+| dfrtp_4 | CLK to Q | rise_transition | late | 16.5, 19.8 | 14.3325 | corner | 12.6765 | 11.3374 | 1.1181 | 0.4207 to 2.2642 | 0.093 |
+| dfrtp_4 | CLK to Q | fall_transition | early | 15.6, 18.7 | 12.0533 | inside | 1.6865 | 1.8477 | 0.9128 | 0.4092 to 2.3209 | 0.148 |
+| dfrtp_4 | CLK to Q | fall_transition | late | 13.1, 15.7 | 16.1102 | inside | 2.0737 | 2.2419 | 0.9250 | 0.3710 to 2.5317 | 0.119 |
+| dfrtp_4 | RESET_B to Q | cell_fall | early | 14.8, 17.8 | 33.5730 | inside | 8.4850 | 10.3729 | 0.8180 | 0.3981 to 2.3785 | 0.302 |
+| dfrtp_4 | RESET_B to Q | cell_fall | late | 13.0, 15.6 | 39.7980 | last slew | 24.3672 | 14.9339 | 1.6317 | 0.3692 to 2.5425 | 0.410 |
+| dfrtp_4 | RESET_B to Q | fall_transition | early | 13.8, 16.5 | 21.2518 | last slew | 5.9832 | 10.1342 | 0.5904 | 0.3818 to 2.4682 | 0.663 |
+| dfrtp_4 | RESET_B to Q | fall_transition | late | 16.3, 19.6 | 16.8536 | last slew | 4.2786 | 13.2383 | 0.3232 | 0.4188 to 2.2731 | 1.165 |
+| inv_1 | A to Y | cell_rise | early | 37.3, 74.6 | 18.3556 | last slew | 15.3054 | 13.2212 | 1.1576 | 0.5968 to 1.5767 | 0.273 |
+| inv_1 | A to Y | cell_rise | late | 33.3, 66.7 | 22.7080 | corner | 29.4719 | 36.7369 | 0.8022 | 0.5771 to 1.6181 | 0.468 |
+| inv_1 | A to Y | cell_fall | early | 35.9, 71.7 | 26.2248 | last slew | 33.3992 | 35.2542 | 0.9474 | 0.5899 to 1.5909 | 0.128 |
+| inv_1 | A to Y | cell_fall | late | 31.1, 62.2 | 27.7807 | inside | 6.8680 | 7.1739 | 0.9574 | 0.5646 to 1.6456 | 0.098 |
+| inv_1 | A to Y | rise_transition | early | 35.1, 70.2 | 21.1733 | inside | 1.1340 | 1.0335 | 1.0972 | 0.5862 to 1.5989 | 0.162 |
+| inv_1 | A to Y | rise_transition | late | 33.3, 66.7 | 25.4385 | corner | 32.9212 | 41.1543 | 0.7999 | 0.5771 to 1.6181 | 0.473 |
+| inv_1 | A to Y | fall_transition | early | 36.0, 72.1 | 15.2363 | last slew | 2.3165 | 2.4430 | 0.9482 | 0.5908 to 1.5891 | 0.126 |
+| inv_1 | A to Y | fall_transition | late | 32.8, 65.5 | 17.6669 | last slew | 2.0003 | 2.2506 | 0.8888 | 0.5741 to 1.6248 | 0.261 |
+
+Every inv_1 class passes. dfrtp_4 misses at one class, RESET_B to Q fall_transition late at the
+last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples 13.24 ps.
+The clear's sigma comes from the clock state whose nominal delay was the slower at each point. At
+1.075 ns that is CLK=1, whose transition sigma is 5.6 and 8.1 ps at the two loads, and at 1.5 ns it
+is CLK=0, with 1.7 ps. Between them the fresh point takes CLK=1, whose sigma grows with the slew to
+13.2 ps there, while the table interpolates towards the other state's. The same flip puts
+the cell_fall late table 1.63 times above its fresh value at that point, and fall_transition early
+at 0.59, both inside their intervals. dfrtp_4 is therefore left out of the sample library and
+stands on `signoff/pending`.
+
+With 50 samples at each grid point and one-sided shapes of 4 to 12, dfrtp_4's intervals reach 1.9
+to 3.3, so the check can resolve a factor of two on inv_1 (upper ends 1.58 to 1.65) but not on
+most of dfrtp_4's classes. Under the doubled-sigma fault every inv_1 class misses, and dfrtp_4
+misses in 3 of the 11 classes that pass clean (CLK to Q cell_rise late and rise_transition early,
+RESET_B to Q cell_fall late), which stands as `invarro:miss:sigma-check-flop-resolution`.
 
 ## How a sample transient ends
 
