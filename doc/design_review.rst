@@ -26,9 +26,9 @@ Findings of the design review
      - ``invarro check-sigma`` in CI with its own estimator (``characterise::fresh`` unit test
        against the early-late check's routine) and an F interval at each point; the
        ``sigma_times_two`` fault of ``signoff/sample.toml``, which the check fails with every
-       inv_1 class missing and its corner points among them (``doc/monte_carlo.md``). On dfrtp_4
-       the doubled table misses in 3 of 11 classes only, since 50 table samples give intervals
-       up to 3.3 (``invarro:miss:sigma-check-flop-resolution``).
+       inv_1 class missing at its corner point (``doc/monte_carlo.md``). On dfrtp_4 the doubled
+       table misses in 7 of 12 classes, 6 at the corner, and passes in 5 whose intervals reach
+       2.0 to 2.6 at 50 table samples (``invarro:miss:sigma-check-flop-resolution``).
    * - 2
      - An early and late swap is smaller than any Monte Carlo bound at affordable sample counts.
      - serious
@@ -717,8 +717,9 @@ the sample library, as named beside it.
    * - 2
      - Every grid point of a table is sampled with the same seeds, so their errors move together.
        Taken as independent, interpolation at the middle of a cell would have given up to four
-       times the freedoms of a grid point, and pooling the grid's shape gained no draws: inv_1's
-       shapes came out between 3.4 and 6.0 at 100 samples against 4.6 to 5.2 at 200.
+       times the freedoms of a grid point, and pooling the grid's shape gained no draws: in
+       check-sigma runs of 2026-12-21, inv_1's shapes came out between 3.4 and 6.0 with 100
+       samples a grid point against 4.6 to 5.2 with 200.
      - serious
      - Interpolation adds the grid points' standard errors as fully correlated, so it gains no
        freedoms, and the fresh samples give the second shape.
@@ -728,7 +729,7 @@ the sample library, as named beside it.
      - dfrtp_4's clear takes its sigma from the clock state whose nominal delay is slower at each
        grid point. In the last slew interval that state flips from CLK=1 to CLK=0, and the
        fall_transition late table interpolates 4.28 ps where the fresh run, in CLK=1, gives
-       13.24 ps (ratio 0.32 against an interval of 0.42 to 2.27).
+       13.20 ps (ratio 0.32 against an interval of 0.44 to 1.98).
      - serious
      - Not built. Either the clear gets a timing group for each clock state, or the points
        next to a flip take the larger sigma of both states. dfrtp_4 is left out of the sample

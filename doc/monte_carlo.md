@@ -307,9 +307,7 @@ half times early. With the smaller side as the judging sigma, 45 of inv_1's 120 
 twice) and 55 of dfrtp_4's 88 take a refined step, against 39 and 32 in the run of a668094 above,
 where the standard deviation judged them. Every dfrtp_4 point that moved did so on its first ten
 samples, and none needed a second move. The counts were 17,639 of the budget of 30,000 and 84,992
-of the refinement reserve of 90,000. From the fresh check on, the sample list takes 100 inv_1
-samples in place of 200 to fit CI (`doc/budget.md`), and the tables above are those of the
-200-sample run.
+of the refinement reserve of 90,000.
 
 ## Sigma against fresh Monte Carlo
 
@@ -371,50 +369,53 @@ samples from the cache too, so the fault simulates nothing.
 
 ### Results
 
-`invarro check-sigma cells/sample.toml --jobs 2` on 2026-12-21, with the library of the sample at
-100 inv_1 samples and 50 dfrtp_4 samples (SHA-256 9b353a42...ff9d), 200 fresh samples of inv_1 and 60
-of dfrtp_4. Each class is given with its derived figure and its worst point, the point whose error
-lies nearest its bound (the larger of error over figure and the ratio's distance from 1 over the
-interval's).
+`invarro check-sigma cells/sample.toml --jobs 2` on 2026-12-21, on the library of the sample at 200
+inv_1 samples and 50 dfrtp_4 samples (SHA-256 cabc46e1...c53c, the run above), with 200 fresh
+samples of inv_1 and 100 of dfrtp_4. Each class is given with its derived figure and its worst
+point, the point nearest its bound (the larger of error over figure and the ratio's distance from 1
+over the interval's).
 
 | cell | arc | table | side | freedoms (grid, fresh) | figure (ps) | worst point | table (ps) | fresh (ps) | ratio | interval | to bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dfrtp_4 | CLK to Q | cell_rise | early | 11.0, 13.2 | 140.4563 | inside | 15.7841 | 18.6010 | 0.8486 | 0.3318 to 2.7927 | 0.227 |
-| dfrtp_4 | CLK to Q | cell_rise | late | 16.5, 19.8 | 106.6710 | corner | 96.6544 | 84.4466 | 1.1446 | 0.4209 to 2.2632 | 0.114 |
-| dfrtp_4 | CLK to Q | cell_fall | early | 8.4, 10.1 | 185.7082 | last slew | 71.2737 | 73.8477 | 0.9651 | 0.2715 to 3.3230 | 0.048 |
-| dfrtp_4 | CLK to Q | cell_fall | late | 14.0, 16.7 | 117.7902 | last slew | 80.8075 | 74.0582 | 1.0911 | 0.3848 to 2.4513 | 0.063 |
-| dfrtp_4 | CLK to Q | rise_transition | early | 25.1, 30.1 | 11.0829 | inside | 1.2047 | 1.5153 | 0.7950 | 0.5054 to 1.9183 | 0.414 |
-| dfrtp_4 | CLK to Q | rise_transition | late | 16.5, 19.8 | 14.3325 | corner | 12.6765 | 11.3374 | 1.1181 | 0.4207 to 2.2642 | 0.093 |
-| dfrtp_4 | CLK to Q | fall_transition | early | 15.6, 18.7 | 12.0533 | inside | 1.6865 | 1.8477 | 0.9128 | 0.4092 to 2.3209 | 0.148 |
-| dfrtp_4 | CLK to Q | fall_transition | late | 13.1, 15.7 | 16.1102 | inside | 2.0737 | 2.2419 | 0.9250 | 0.3710 to 2.5317 | 0.119 |
-| dfrtp_4 | RESET_B to Q | cell_fall | early | 14.8, 17.8 | 33.5730 | inside | 8.4850 | 10.3729 | 0.8180 | 0.3981 to 2.3785 | 0.302 |
-| dfrtp_4 | RESET_B to Q | cell_fall | late | 13.0, 15.6 | 39.7980 | last slew | 24.3672 | 14.9339 | 1.6317 | 0.3692 to 2.5425 | 0.410 |
-| dfrtp_4 | RESET_B to Q | fall_transition | early | 13.8, 16.5 | 21.2518 | last slew | 5.9832 | 10.1342 | 0.5904 | 0.3818 to 2.4682 | 0.663 |
-| dfrtp_4 | RESET_B to Q | fall_transition | late | 16.3, 19.6 | 16.8536 | last slew | 4.2786 | 13.2383 | 0.3232 | 0.4188 to 2.2731 | 1.165 |
-| inv_1 | A to Y | cell_rise | early | 37.3, 74.6 | 18.3556 | last slew | 15.3054 | 13.2212 | 1.1576 | 0.5968 to 1.5767 | 0.273 |
-| inv_1 | A to Y | cell_rise | late | 33.3, 66.7 | 22.7080 | corner | 29.4719 | 36.7369 | 0.8022 | 0.5771 to 1.6181 | 0.468 |
-| inv_1 | A to Y | cell_fall | early | 35.9, 71.7 | 26.2248 | last slew | 33.3992 | 35.2542 | 0.9474 | 0.5899 to 1.5909 | 0.128 |
-| inv_1 | A to Y | cell_fall | late | 31.1, 62.2 | 27.7807 | inside | 6.8680 | 7.1739 | 0.9574 | 0.5646 to 1.6456 | 0.098 |
-| inv_1 | A to Y | rise_transition | early | 35.1, 70.2 | 21.1733 | inside | 1.1340 | 1.0335 | 1.0972 | 0.5862 to 1.5989 | 0.162 |
-| inv_1 | A to Y | rise_transition | late | 33.3, 66.7 | 25.4385 | corner | 32.9212 | 41.1543 | 0.7999 | 0.5771 to 1.6181 | 0.473 |
-| inv_1 | A to Y | fall_transition | early | 36.0, 72.1 | 15.2363 | last slew | 2.3165 | 2.4430 | 0.9482 | 0.5908 to 1.5891 | 0.126 |
-| inv_1 | A to Y | fall_transition | late | 32.8, 65.5 | 17.6669 | last slew | 2.0003 | 2.2506 | 0.8888 | 0.5741 to 1.6248 | 0.261 |
+| dfrtp_4 | CLK to Q | cell_rise | early | 11.0, 22.0 | 100.53 | inside | 15.784 | 17.977 | 0.878 | 0.346 to 2.314 | 0.186 |
+| dfrtp_4 | CLK to Q | cell_rise | late | 16.8, 33.5 | 82.54 | corner | 96.654 | 85.262 | 1.134 | 0.441 to 1.968 | 0.138 |
+| dfrtp_4 | CLK to Q | cell_fall | early | 8.4, 16.9 | 124.30 | inside | 19.185 | 16.997 | 1.129 | 0.283 to 2.620 | 0.079 |
+| dfrtp_4 | CLK to Q | cell_fall | late | 19.1, 38.2 | 73.29 | inside | 19.114 | 17.185 | 1.112 | 0.469 to 1.886 | 0.127 |
+| dfrtp_4 | CLK to Q | rise_transition | early | 25.1, 50.2 | 9.29 | inside | 1.205 | 1.492 | 0.807 | 0.524 to 1.740 | 0.405 |
+| dfrtp_4 | CLK to Q | rise_transition | late | 16.5, 33.0 | 11.99 | last slew | 2.373 | 2.104 | 1.128 | 0.438 to 1.979 | 0.131 |
+| dfrtp_4 | CLK to Q | fall_transition | early | 15.6, 31.2 | 10.63 | corner | 9.970 | 10.460 | 0.953 | 0.426 to 2.017 | 0.082 |
+| dfrtp_4 | CLK to Q | fall_transition | late | 13.1, 26.2 | 13.14 | inside | 2.074 | 2.155 | 0.962 | 0.386 to 2.153 | 0.061 |
+| dfrtp_4 | RESET_B to Q | cell_fall | early | 17.4, 34.7 | 24.08 | inside | 8.485 | 10.418 | 0.814 | 0.449 to 1.944 | 0.337 |
+| dfrtp_4 | RESET_B to Q | cell_fall | late | 13.0, 26.0 | 31.02 | last slew | 24.367 | 15.725 | 1.550 | 0.385 to 2.159 | 0.474 |
+| dfrtp_4 | RESET_B to Q | fall_transition | early | 13.8, 27.5 | 17.05 | last slew | 5.983 | 10.690 | 0.560 | 0.398 to 2.112 | 0.731 |
+| dfrtp_4 | RESET_B to Q | fall_transition | late | 16.3, 32.7 | 13.00 | last slew | 4.279 | 13.199 | 0.324 | 0.436 to 1.985 | 1.198 |
+| inv_1 | A to Y | cell_rise | early | 74.6, 74.6 | 15.32 | corner | 31.117 | 31.831 | 0.978 | 0.675 to 1.481 | 0.069 |
+| inv_1 | A to Y | cell_rise | late | 80.6, 80.6 | 16.86 | corner | 28.927 | 36.737 | 0.787 | 0.685 to 1.459 | 0.676 |
+| inv_1 | A to Y | cell_fall | early | 71.7, 71.7 | 21.90 | last slew | 33.884 | 35.254 | 0.961 | 0.670 to 1.494 | 0.118 |
+| inv_1 | A to Y | cell_fall | late | 62.2, 62.2 | 23.24 | corner | 47.409 | 43.033 | 1.102 | 0.649 to 1.540 | 0.188 |
+| inv_1 | A to Y | rise_transition | early | 70.2, 70.2 | 17.69 | last slew | 4.574 | 4.829 | 0.947 | 0.667 to 1.500 | 0.158 |
+| inv_1 | A to Y | rise_transition | late | 79.4, 79.4 | 19.07 | inside | 1.003 | 1.279 | 0.784 | 0.683 to 1.463 | 0.682 |
+| inv_1 | A to Y | fall_transition | early | 72.1, 72.1 | 12.72 | last slew | 2.329 | 2.443 | 0.953 | 0.670 to 1.492 | 0.141 |
+| inv_1 | A to Y | fall_transition | late | 65.5, 65.5 | 14.77 | inside | 0.351 | 0.325 | 1.081 | 0.657 to 1.522 | 0.156 |
 
 Every inv_1 class passes. dfrtp_4 misses at one class, RESET_B to Q fall_transition late at the
-last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples 13.24 ps.
+last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples 13.20 ps.
 The clear's sigma comes from the clock state whose nominal delay was the slower at each point. At
-1.075 ns that is CLK=1, whose transition sigma is 5.6 and 8.1 ps at the two loads, and at 1.5 ns it
-is CLK=0, with 1.7 ps. Between them the fresh point takes CLK=1, whose sigma grows with the slew to
-13.2 ps there, while the table interpolates towards the other state's. The same flip puts
-the cell_fall late table 1.63 times above its fresh value at that point, and fall_transition early
-at 0.59, both inside their intervals. dfrtp_4 is therefore left out of the sample library and
-stands on `signoff/pending`.
+1.075 ns that is CLK=1, whose transition sigma is 5.6 and 8.1 ps at the two loads around the
+point, and at 1.5 ns it is CLK=0, with 1.7 ps. Between them the fresh point takes CLK=1, whose
+sigma grows with the slew to 13.2 ps there, while the table interpolates towards the other
+state's. The same flip puts the cell_fall late table 1.55 times above its fresh value at that
+point, and fall_transition early at 0.56, both inside their intervals. dfrtp_4 is therefore left
+out of the sample library and stands on `signoff/pending`.
 
-With 50 samples at each grid point and one-sided shapes of 4 to 12, dfrtp_4's intervals reach 1.9
-to 3.3, so the check can resolve a factor of two on inv_1 (upper ends 1.58 to 1.65) but not on
-most of dfrtp_4's classes. Under the doubled-sigma fault every inv_1 class misses, and dfrtp_4
-misses in 3 of the 11 classes that pass clean (CLK to Q cell_rise late and rise_transition early,
-RESET_B to Q cell_fall late), which stands as `invarro:miss:sigma-check-flop-resolution`.
+With 50 samples at each grid point and one-sided shapes of 3.5 to 12, dfrtp_4's intervals reach
+upper ends of 1.74 to 2.62, against 1.46 to 1.54 for inv_1's 200, so the check resolves a factor
+of two on inv_1 but not on every class of dfrtp_4. Under the doubled-sigma fault (the same run with
+`tests/faults/sigma_times_two.patch` applied and the library written again from the cache) every
+inv_1 class misses at its corner point, with ratios of 1.57 to 2.20. dfrtp_4 misses in 7 of its 12
+classes, 6 of them at the corner point. CLK to Q cell_rise early, cell_fall early, fall_transition
+early and late and RESET_B to Q fall_transition early pass with doubled tables, since their
+intervals reach 2.0 to 2.6, which stands as `invarro:miss:sigma-check-flop-resolution`.
 
 ## How a sample transient ends
 
