@@ -27,8 +27,8 @@ Findings of the design review
        against the early-late check's routine) and an F interval at each point; the
        ``sigma_times_two`` fault of ``signoff/sample.toml``, which the check fails with every
        inv_1 class missing at its corner point (``doc/monte_carlo.md``). On dfrtp_4 the doubled
-       table misses in 7 of 12 classes, 6 at the corner, and passes in 5 whose intervals reach
-       2.0 to 2.6 at 50 table samples (``invarro:miss:sigma-check-flop-resolution``).
+       table misses in 5 of 12 classes, 3 at the corner, and passes in 7 whose intervals reach
+       2.4 to 3.8 at 50 table and 50 fresh samples (``invarro:miss:sigma-check-flop-resolution``).
    * - 2
      - An early and late swap is smaller than any Monte Carlo bound at affordable sample counts.
      - serious
@@ -729,7 +729,7 @@ the sample library, as named beside it.
      - dfrtp_4's clear takes its sigma from the clock state whose nominal delay is slower at each
        grid point. In the last slew interval that state flips from CLK=1 to CLK=0, and the
        fall_transition late table interpolates 4.28 ps where the fresh run, in CLK=1, gives
-       13.20 ps (ratio 0.32 against an interval of 0.44 to 1.98).
+       14.04 ps (ratio 0.30 against an interval of 0.41 to 2.43).
      - serious
      - Not built. Either the clear gets a timing group for each clock state, or the points
        next to a flip take the larger sigma of both states. dfrtp_4 is left out of the sample
@@ -752,3 +752,12 @@ the sample library, as named beside it.
        says so, and still fails on a cell that is neither there nor named.
      - ``characterise::early_late`` unit test ``a_left_out_cell_is_read_from_the_header_only``;
        signoff's faults check in CI.
+   * - 6
+     - The two cores ran the same sample transients up to a quarter slower in one CI run than in
+       another (refined dfrtp_4 sample points at 873 ms against 638 ms), and the run of 991d0d8,
+       with 100 fresh dfrtp_4 samples, ended 62 s inside the hour.
+     - serious
+     - dfrtp_4 takes 50 fresh samples, the least, about 131 s less on two workers. No other cut
+       is made, and the margin stays below that variation.
+     - ``doc/budget.md`` (the runs of 9f59530 and 991d0d8); the CI run of the commit that follows
+       is in its closing note.

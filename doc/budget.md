@@ -1,12 +1,71 @@
 # CI budget
 
-CI must finish within 60 minutes on 2 cores. The run below is `.ci/run` on a fresh clone of commit
-28c39ef with a copy of `shared/` beside it, started as
+CI must finish within 60 minutes on 2 cores. Each run below is `.ci/run` on a fresh clone of the
+commit named, with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
-on 2026-12-21 on the 8-core development machine. For its first 6.5 minutes our own test suite ran
-on cores 2 to 7, and after that they were idle. From 28c39ef on, the sample library carries early
-and late sigma tables, and CI runs our three checks of them and the swap fault
-(`doc/monte_carlo.md`, Early and late tables).
+on the 8-core development machine.
+
+## The run of 991d0d8
+
+Run on 2026-12-21 with cores 2 to 7 idle. From 9f59530 on, CI runs `invarro check-sigma` after the
+other checks and plants the doubled-sigma fault beside the swap fault (`doc/monte_carlo.md`, Sigma
+against fresh Monte Carlo). 991d0d8 samples inv_1 200 times and dfrtp_4 50 times, with 200 and 100
+fresh samples.
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (3 min 40 s), `cargo test --release --locked` | 2996 s | 2996 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 3000 s | 4 s |
+| `sta/pocv.tcl`, `check-early-late`, `sensitivity`, `check-sigma` | 3325 s | 325 s |
+| `signoff run signoff/sample.toml`, the two faults' 206 s included | 3538 s | 213 s |
+
+The run took 3538 s, 62 s inside the hour. The longest test binaries were `tests/sample_floor.rs`
+(2060 s), `tests/constraint_limits.rs` (295 s), `tests/characterise.rs` (131 s),
+`tests/second_computations.rs` (77 s), `tests/new_cell_constraints.rs` (65 s) and
+`tests/new_cell_timing.rs` (54 s). The library was the one of `doc/monte_carlo.md` (SHA-256
+cabc46e1...c53c), and check-sigma left dfrtp_4 out of it before signoff.
+
+The fresh runs of check-sigma, summed from the run's cache by `python3 doc/probes/fresh_cost.py`:
+
+| cell | work | jobs | transients | analysis (s) | each (ms) |
+|---|---|---|---|---|---|
+| dfrtp_4 | centre and half step | 2 | 10 | 14.4 | 1439.1 |
+| dfrtp_4 | nominal | 5 | 5 | 13.5 | 2692.1 |
+| dfrtp_4 | samples | 100 | 500 | 523.0 | 1045.9 |
+| inv_1 | centre and half step | 2 | 8 | 0.5 | 58.6 |
+| inv_1 | nominal | 4 | 4 | 0.3 | 79.5 |
+| inv_1 | samples | 200 | 800 | 33.2 | 41.5 |
+| all | | 313 | 1,327 | 584.8 | |
+Their 585 s of analysis took about 300 s on the two workers, most of the 325 s of our checks. The
+two faults build in parallel, and each rebuilds the whole `invarro` crate, since signoff copies
+the project to a folder of its own and cargo takes the copy for another package. An incremental
+release build, which cut the rebuild of one patched file from 87 s to 30 s in place, therefore
+saved nothing there: in the run of 9f59530 both fault builds took 151 s side by side, and it was
+taken out again.
+
+### Two-core speed from run to run
+
+The run of 9f59530 (inv_1 at 100 samples, dfrtp_4 at 60 fresh samples, incremental release
+builds) took 2963 s, with `tests/sample_floor.rs` at 1639 s, our checks at 172 s and signoff at
+184 s. Its sample transients ran faster than 991d0d8's at the same steps: a refined dfrtp_4 sample
+point took 638 ms against 873 ms, and a first-pass one 369 ms against 426 ms (`doc/probes/sigma_cost.py`
+on each run's cache), with cores 2 to 7 idle in both. Of the 575 s between the two runs, inv_1's
+other 100 samples account for under 100 s and the 40 more fresh dfrtp_4 samples for about 105 s,
+so the speed of the two cores varied by up to a quarter from one run to the next, more than the
+margin above.
+
+### The sample counts that follow
+
+The commit after 991d0d8 takes 50 fresh samples of dfrtp_4, the least that a sigma may take. At
+1046 ms a sample point over five points, that is 131 s less on two workers, so about 3407 s at
+991d0d8's speed and about 2900 s at 9f59530's. inv_1 keeps its 200 samples, whose cost over 100
+is under 100 s, since its transients are short. The run of the commit itself is not recorded here.
+
+## The run of 28c39ef
+
+Run on 2026-12-21. For its first 6.5 minutes our own test suite ran on cores 2 to 7, and after
+that they were idle. From 28c39ef on, the sample library carries early and late sigma tables, and
+CI runs our three checks of them and the swap fault (`doc/monte_carlo.md`, Early and late tables).
 
 | phase | ends at | takes |
 |---|---|---|

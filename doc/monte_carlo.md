@@ -371,24 +371,24 @@ samples from the cache too, so the fault simulates nothing.
 
 `invarro check-sigma cells/sample.toml --jobs 2` on 2026-12-21, on the library of the sample at 200
 inv_1 samples and 50 dfrtp_4 samples (SHA-256 cabc46e1...c53c, the run above), with 200 fresh
-samples of inv_1 and 100 of dfrtp_4. Each class is given with its derived figure and its worst
+samples of inv_1 and 50 of dfrtp_4. Each class is given with its derived figure and its worst
 point, the point nearest its bound (the larger of error over figure and the ratio's distance from 1
 over the interval's).
 
 | cell | arc | table | side | freedoms (grid, fresh) | figure (ps) | worst point | table (ps) | fresh (ps) | ratio | interval | to bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| dfrtp_4 | CLK to Q | cell_rise | early | 11.0, 22.0 | 100.53 | inside | 15.784 | 17.977 | 0.878 | 0.346 to 2.314 | 0.186 |
-| dfrtp_4 | CLK to Q | cell_rise | late | 16.8, 33.5 | 82.54 | corner | 96.654 | 85.262 | 1.134 | 0.441 to 1.968 | 0.138 |
-| dfrtp_4 | CLK to Q | cell_fall | early | 8.4, 16.9 | 124.30 | inside | 19.185 | 16.997 | 1.129 | 0.283 to 2.620 | 0.079 |
-| dfrtp_4 | CLK to Q | cell_fall | late | 19.1, 38.2 | 73.29 | inside | 19.114 | 17.185 | 1.112 | 0.469 to 1.886 | 0.127 |
-| dfrtp_4 | CLK to Q | rise_transition | early | 25.1, 50.2 | 9.29 | inside | 1.205 | 1.492 | 0.807 | 0.524 to 1.740 | 0.405 |
-| dfrtp_4 | CLK to Q | rise_transition | late | 16.5, 33.0 | 11.99 | last slew | 2.373 | 2.104 | 1.128 | 0.438 to 1.979 | 0.131 |
-| dfrtp_4 | CLK to Q | fall_transition | early | 15.6, 31.2 | 10.63 | corner | 9.970 | 10.460 | 0.953 | 0.426 to 2.017 | 0.082 |
-| dfrtp_4 | CLK to Q | fall_transition | late | 13.1, 26.2 | 13.14 | inside | 2.074 | 2.155 | 0.962 | 0.386 to 2.153 | 0.061 |
-| dfrtp_4 | RESET_B to Q | cell_fall | early | 17.4, 34.7 | 24.08 | inside | 8.485 | 10.418 | 0.814 | 0.449 to 1.944 | 0.337 |
-| dfrtp_4 | RESET_B to Q | cell_fall | late | 13.0, 26.0 | 31.02 | last slew | 24.367 | 15.725 | 1.550 | 0.385 to 2.159 | 0.474 |
-| dfrtp_4 | RESET_B to Q | fall_transition | early | 13.8, 27.5 | 17.05 | last slew | 5.983 | 10.690 | 0.560 | 0.398 to 2.112 | 0.731 |
-| dfrtp_4 | RESET_B to Q | fall_transition | late | 16.3, 32.7 | 13.00 | last slew | 4.279 | 13.199 | 0.324 | 0.436 to 1.985 | 1.198 |
+| dfrtp_4 | CLK to Q | cell_rise | early | 11.0, 11.0 | 174.05 | inside | 15.784 | 20.299 | 0.778 | 0.326 to 3.070 | 0.330 |
+| dfrtp_4 | CLK to Q | cell_rise | late | 16.8, 16.8 | 106.49 | corner | 96.654 | 76.013 | 1.272 | 0.416 to 2.401 | 0.194 |
+| dfrtp_4 | CLK to Q | cell_fall | early | 8.4, 8.4 | 236.31 | last slew | 71.274 | 79.181 | 0.900 | 0.267 to 3.751 | 0.136 |
+| dfrtp_4 | CLK to Q | cell_fall | late | 14.6, 14.6 | 107.83 | last slew | 80.808 | 62.567 | 1.292 | 0.388 to 2.580 | 0.185 |
+| dfrtp_4 | CLK to Q | rise_transition | early | 25.1, 25.1 | 12.07 | inside | 1.205 | 1.500 | 0.803 | 0.497 to 2.012 | 0.392 |
+| dfrtp_4 | CLK to Q | rise_transition | late | 16.5, 16.5 | 15.79 | corner | 12.677 | 11.114 | 1.141 | 0.413 to 2.421 | 0.099 |
+| dfrtp_4 | CLK to Q | fall_transition | early | 15.6, 15.6 | 14.33 | inside | 1.687 | 1.921 | 0.878 | 0.402 to 2.489 | 0.204 |
+| dfrtp_4 | CLK to Q | fall_transition | late | 13.1, 13.1 | 16.80 | corner | 11.712 | 9.624 | 1.217 | 0.364 to 2.746 | 0.124 |
+| dfrtp_4 | RESET_B to Q | cell_fall | early | 17.2, 17.2 | 36.29 | inside | 8.485 | 11.160 | 0.760 | 0.422 to 2.369 | 0.415 |
+| dfrtp_4 | RESET_B to Q | cell_fall | late | 13.0, 13.0 | 46.07 | last slew | 24.367 | 15.739 | 1.548 | 0.362 to 2.759 | 0.312 |
+| dfrtp_4 | RESET_B to Q | fall_transition | early | 13.8, 13.8 | 22.21 | last slew | 5.983 | 9.403 | 0.636 | 0.375 to 2.668 | 0.582 |
+| dfrtp_4 | RESET_B to Q | fall_transition | late | 16.3, 16.3 | 20.09 | last slew | 4.279 | 14.038 | 0.305 | 0.411 to 2.431 | 1.181 |
 | inv_1 | A to Y | cell_rise | early | 74.6, 74.6 | 15.32 | corner | 31.117 | 31.831 | 0.978 | 0.675 to 1.481 | 0.069 |
 | inv_1 | A to Y | cell_rise | late | 80.6, 80.6 | 16.86 | corner | 28.927 | 36.737 | 0.787 | 0.685 to 1.459 | 0.676 |
 | inv_1 | A to Y | cell_fall | early | 71.7, 71.7 | 21.90 | last slew | 33.884 | 35.254 | 0.961 | 0.670 to 1.494 | 0.118 |
@@ -399,23 +399,24 @@ over the interval's).
 | inv_1 | A to Y | fall_transition | late | 65.5, 65.5 | 14.77 | inside | 0.351 | 0.325 | 1.081 | 0.657 to 1.522 | 0.156 |
 
 Every inv_1 class passes. dfrtp_4 misses at one class, RESET_B to Q fall_transition late at the
-last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples 13.20 ps.
+last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples 14.04 ps.
 The clear's sigma comes from the clock state whose nominal delay was the slower at each point. At
 1.075 ns that is CLK=1, whose transition sigma is 5.6 and 8.1 ps at the two loads around the
 point, and at 1.5 ns it is CLK=0, with 1.7 ps. Between them the fresh point takes CLK=1, whose
-sigma grows with the slew to 13.2 ps there, while the table interpolates towards the other
+sigma grows with the slew to 14.0 ps there, while the table interpolates towards the other
 state's. The same flip puts the cell_fall late table 1.55 times above its fresh value at that
-point, and fall_transition early at 0.56, both inside their intervals. dfrtp_4 is therefore left
+point, and fall_transition early at 0.64, both inside their intervals. dfrtp_4 is therefore left
 out of the sample library and stands on `signoff/pending`.
 
-With 50 samples at each grid point and one-sided shapes of 3.5 to 12, dfrtp_4's intervals reach
-upper ends of 1.74 to 2.62, against 1.46 to 1.54 for inv_1's 200, so the check resolves a factor
+With 50 samples at each grid point and one-sided shapes of 3.3 to 12, dfrtp_4's intervals reach
+upper ends of 2.01 to 3.75, against 1.46 to 1.54 for inv_1's 200, so the check resolves a factor
 of two on inv_1 but not on every class of dfrtp_4. Under the doubled-sigma fault (the same run with
 `tests/faults/sigma_times_two.patch` applied and the library written again from the cache) every
-inv_1 class misses at its corner point, with ratios of 1.57 to 2.20. dfrtp_4 misses in 7 of its 12
-classes, 6 of them at the corner point. CLK to Q cell_rise early, cell_fall early, fall_transition
-early and late and RESET_B to Q fall_transition early pass with doubled tables, since their
-intervals reach 2.0 to 2.6, which stands as `invarro:miss:sigma-check-flop-resolution`.
+inv_1 class misses at its corner point, with ratios of 1.57 to 2.20. dfrtp_4 misses in 5 of its 12
+classes, 3 of them at the corner point. CLK to Q cell_rise early, cell_fall early, rise_transition
+late, fall_transition early and late, and RESET_B to Q cell_fall early and fall_transition early
+pass with doubled tables, since their intervals reach 2.4 to 3.8, which stands as
+`invarro:miss:sigma-check-flop-resolution`.
 
 ## How a sample transient ends
 
