@@ -24,11 +24,6 @@ fn sample() -> &'static (Options, Prepared, Outcome) {
     SAMPLE.as_ref().expect("the characterised sample")
 }
 
-fn listed(row: &str) -> bool {
-    let pending = std::fs::read_to_string(common::root().join("signoff/pending")).expect("signoff/pending");
-    pending.lines().any(|line| line.split_whitespace().next() == Some(row))
-}
-
 fn describe(entries: &[&Entry]) -> String {
     entries
         .iter()
@@ -67,7 +62,7 @@ fn every_point_of_the_sample_passes_both_rules() {
         let refined: Vec<String> = sigma.points.iter().filter(|p| p.moves() > 0).map(|p| format!("({}, {}) at {:.3} ps", p.point.slew, p.point.load, p.point.step * 1e12)).collect();
         println!("{cell}: {} of {} points refined: {}", refined.len(), sigma.points.len(), refined.join(", "));
     }
-    if listed(NOMINAL_STEP_MISS) {
+    if common::listed(NOMINAL_STEP_MISS) {
         assert!(!misses.is_empty(), "{NOMINAL_STEP_MISS} no longer misses; drop its row from signoff/pending");
         println!("{NOMINAL_STEP_MISS}, listed on signoff/pending:\n{}", misses.join("\n"));
     } else {
@@ -98,7 +93,7 @@ fn the_worst_inverter_point_passes_within_its_moves() {
     assert!(point.moves() <= MOVES);
     assert_eq!(point.earlier_steps[0], NOMINAL_STEP);
     let failing: Vec<&Entry> = point.entries.iter().filter(|e| !e.pass()).collect();
-    if listed(NOMINAL_STEP_MISS) && sigma.failure.is_some() {
+    if common::listed(NOMINAL_STEP_MISS) && sigma.failure.is_some() {
         println!("{NOMINAL_STEP_MISS}: {}", sigma.failure.as_deref().unwrap_or(""));
         return;
     }

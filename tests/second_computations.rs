@@ -577,6 +577,84 @@ fn setup_and_hold_replayed_through_ngspice() {
     assert!(misses.is_empty(), "{misses:#?}");
 }
 
+// removal
+
+/// The removal point of the removal issue: CLK at the fastest slew, RESET_B at the slowest.
+const REMOVAL_POINT: (usize, usize) = (0, 2);
+
+/// A release after which Q still rises late in the RESET_B ramp.
+const LATE_RELEASE: f64 = 650e-12;
+
+const REMOVAL_MISS: &str = "invarro:miss:removal-window";
+
+/// Q left ground when its highest value from the clock crossing to the end of the window passes
+/// BAND of the swing.
+fn judge_quiet(log: &str, vdd: f64) -> Result<(bool, f64)> {
+    let highest = value(log, "q_high")?;
+    Ok((highest <= BAND * vdd, highest))
+}
+
+/// Runs the removal trial at `offset` through `ngspice -b` and judges Q from the clock crossing
+/// to the settle window after the end of the RESET_B ramp, which our own arithmetic places.
+fn run_removal(sample: &Sample, name: &str, constrained_ns: f64, settle: f64, trial: &TrialDeck, offset: f64) -> Result<(bool, f64)> {
+    let setting = &sample.setting;
+    let [Check::Quiet { output, .. }] = trial.checks.as_slice() else {
+        bail!("{name}: expected one quiet check, found {:?}", trial.checks);
+    };
+    let body = trial.deck.trim_end().strip_suffix(".end").context("trial deck does not end with .end")?;
+    let half = setting.input_rise * setting.vdd;
+    let probe = format!("{body}.tran 1e-11 1e-6 0 1e-11\n.meas tran t_clk when v(clk)={half} rise=1\n.meas tran t_release when v(reset_b)={half} rise=1\n.end\n");
+    let log = ngspice(&second_dir(sample), &format!("{name}_edges"), &probe)?;
+    let (clock, release) = (value(&log, "t_clk")?, value(&log, "t_release")?);
+    if (release - clock - offset).abs() > 1e-12 {
+        bail!("{name}: RESET_B crosses {:e} s after the clock, not {offset:e} s", release - clock);
+    }
+
+    let ramp_end = release + (1.0 - setting.input_rise) * setting.ramp(constrained_ns, true);
+    let until = ramp_end + settle;
+    let deck = format!("{body}.tran 1e-11 {stop:e} 0 1e-11\n.meas tran q_high max v({output}) from={clock:e} to={until:e}\n.end\n", stop = until + 0.1e-9);
+    judge_quiet(&ngspice(&second_dir(sample), name, &deck)?, setting.vdd)
+}
+
+// The written removal is the earliest release after the clock edge that leaves Q cleared. A
+// release at that value must keep Q at ground until the RESET_B ramp has ended and settled, and
+// a release at which Q leaves ground must lie below it.
+#[test]
+fn removal_replayed_through_ngspice() {
+    let sample = sample();
+    let flop = cell(&sample.library, FLOP).unwrap();
+    let group = timing(pin(flop, "RESET_B").unwrap(), "CLK", "removal_rising").unwrap();
+    let written = table(group, "rise_constraint").unwrap();
+    let (row, column) = REMOVAL_POINT;
+    let (related_ns, constrained_ns) = (written.index_1[row], written.index_2[column]);
+    let found = written.values[row][column] * 1e-9;
+
+    // the trials' load is the smallest of Q's grid
+    let load_pf = table(timing(pin(flop, "Q").unwrap(), "CLK", "rising_edge").unwrap(), "cell_rise").unwrap().index_2[0];
+    let description = invarro::arcs::Description::read(&common::root().join("cells"), FLOP).unwrap();
+    let settle = (description.settle_ns + description.settle_ns_per_pf * load_pf) * 1e-9;
+
+    let deck = |offset: f64| sample.prepared.trial_deck(FLOP, "RESET_B", "removal_rising", ConstraintKind::Rise, "", related_ns, Some(constrained_ns), offset).unwrap();
+    let (found_quiet, found_high) = run_removal(sample, "removal_found", constrained_ns, settle, &deck(found), found).unwrap();
+    let (late_quiet, late_high) = run_removal(sample, "removal_late", constrained_ns, settle, &deck(LATE_RELEASE), LATE_RELEASE).unwrap();
+    println!("{FLOP} removal_rising at CLK {related_ns} ns, RESET_B {constrained_ns} ns: written {:.4} ns", found * 1e9);
+    println!("  at the written value: Q reaches {found_high:.3} V, quiet {found_quiet}");
+    println!("  at {:.4} ns: Q reaches {late_high:.3} V, quiet {late_quiet}", LATE_RELEASE * 1e9);
+
+    let mut misses = Vec::new();
+    if !found_quiet {
+        misses.push(format!("a release {:.4} ns after the clock, the written removal, lets Q reach {found_high:.3} V", found * 1e9));
+    }
+    if !late_quiet && found <= LATE_RELEASE {
+        misses.push(format!("a release {:.4} ns after the clock lets Q reach {late_high:.3} V, past the written {:.4} ns", LATE_RELEASE * 1e9, found * 1e9));
+    }
+    if common::listed(REMOVAL_MISS) {
+        assert!(!misses.is_empty(), "{REMOVAL_MISS} no longer misses; drop its row from signoff/pending");
+    } else {
+        assert!(misses.is_empty(), "{misses:#?}");
+    }
+}
+
 // parsing and judging
 
 #[cfg(test)]
@@ -607,6 +685,15 @@ v_vpwr#branch = -1.50613e-12
         assert!(judge_capture(&LOG.replace("t_clk", "t_other"), 0.0, true, 1.8).is_err());
         let cell = library("0.0027");
         assert!(leakage_figure(&cell, "A", "v_a#branch = 0\n", 1.8).is_err());
+    }
+
+    #[test]
+    fn quiet_just_inside_and_just_past_the_band() {
+        assert_eq!(judge_quiet("q_high = 1.79e-01\n", 1.8).unwrap(), (true, 0.179));
+        assert_eq!(judge_quiet("q_high = 1.81e-01\n", 1.8).unwrap(), (false, 0.181));
+        assert!(judge_quiet("q_other = 1e-3\n", 1.8).is_err());
+        assert!(judge_quiet(".meas tran q_high max v(q) failed!\n", 1.8).is_err());
+        assert!(judge_quiet("q_high = 0.1x\n", 1.8).is_err());
     }
 
     #[test]

@@ -12,11 +12,6 @@ fn prepared() -> Prepared {
     common::prepared("solver_floor")
 }
 
-fn listed(row: &str) -> bool {
-    let pending = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending")).expect("signoff/pending");
-    pending.lines().any(|line| line.split_whitespace().next() == Some(row))
-}
-
 // The sample deck keeps the nominal deck's settings: a looser reltol bought no time here (parse-bound
 // inv_1 samples, and a dfrtp_4 point ran slower at 1e-2 than at 1e-4), and equal settings put the
 // zero-mismatch centre exactly on the nominal value.
@@ -48,7 +43,7 @@ fn floor_at_the_sample_settings_and_under_looser_solvers() {
 
     // reltol at 1e-2 still passes, so the check cannot see a hundredfold loosening from 1e-4
     let hundredfold = judged(&mut session, Tolerances { reltol: 100.0 * Tolerances::NOMINAL.reltol, ..Tolerances::NOMINAL });
-    if listed(RELTOL_MISS) {
+    if common::listed(RELTOL_MISS) {
         assert!(hundredfold.floor.pass(), "{RELTOL_MISS} no longer misses; drop its row from signoff/pending");
     } else {
         assert!(!hundredfold.floor.pass(), "worst {:?}", hundredfold.floor.worst());

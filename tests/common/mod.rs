@@ -8,6 +8,12 @@ pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
+/// Whether signoff/pending holds the row named `row`.
+pub fn listed(row: &str) -> bool {
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
+    pending.lines().any(|line| line.split_whitespace().next() == Some(row))
+}
+
 pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into())
 }
