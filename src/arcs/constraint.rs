@@ -314,7 +314,7 @@ impl<'a> Plan<'a> {
     /// An edge crossing its threshold at `cross`; returns the time at which its ramp ends.
     fn edge(&mut self, pin: &str, cross: Time, slew_ns: f64, level: bool) -> Time {
         let time = self.ramp_time(slew_ns, level);
-        let end = Time { at: cross.at + (1.0 - self.share(level)) * time, shift: cross.shift };
+        let end = cross.after((1.0 - self.share(level)) * time);
         self.sources.get_mut(pin).expect("input pin").edges.push(SearchEdge { cross, time, level });
         end
     }
@@ -379,7 +379,7 @@ impl<'a> Plan<'a> {
     /// The search, whose transient ends 0.1 ns after `until`, the end of its last check.
     fn finish(self, spec: &ConstraintSpec, checks: Vec<Check>, until: Time, low: f64, high: f64) -> Search {
         let setting = self.setting;
-        let stop = Time { at: until.at + 0.1 * NS, shift: until.shift };
+        let stop = until.after(0.1 * NS);
         Search {
             name: spec.label(),
             sources: self.sources.into_values().collect(),
@@ -509,9 +509,9 @@ fn plain_flop_search(
             // the related clock edge and the moving constrained edge
             plan.edge(clock, Time::fixed(anchor), related_ns, true);
             let shift = if before { -1.0 } else { 1.0 };
-            plan.edge(&spec.pin, Time::moving(anchor, shift), window.constrained_ns, rising);
+            let constrained_end = plan.edge(&spec.pin, Time::moving(anchor, shift), window.constrained_ns, rising);
 
-            let until = Time::fixed(anchor + related_time + settle);
+            let until = constrained_end.after(settle).or_fixed(anchor + related_time + settle);
             let check = match spec.check {
                 CheckType::Setup => Check::Capture { output, edge: edge_of(rising), clock: Time::fixed(anchor), until },
                 CheckType::Hold => Check::Capture { output, edge: edge_of(!rising), clock: Time::fixed(anchor), until },
@@ -542,8 +542,8 @@ fn plain_flop_search(
                 let release_end = plan.edge(pulsed, Time::moving(first, 1.0), related_ns, true);
                 let next_start = Time::moving(release_end.at + settle, 1.0);
                 let next = Time::moving(next_start.at + plan.share(true) * plan.ramp_time(FAST_SLEW_NS, true), 1.0);
-                plan.edge(clock, next, FAST_SLEW_NS, true);
-                until = Time::moving(next.at + settle, 1.0);
+                let next_end = plan.edge(clock, next, FAST_SLEW_NS, true);
+                until = next_end.after(settle);
                 checks = vec![
                     Check::Capture { output: output.clone(), edge: Edge::Fall, clock: Time::fixed(first), until: next_start },
                     Check::Capture { output, edge: Edge::Rise, clock: next, until },
@@ -647,9 +647,9 @@ fn flop_search(
             let anchor = window.anchor(prepared, before, related_time);
             plan.edge(clock, Time::fixed(anchor), related_ns, true);
             let shift = if before { -1.0 } else { 1.0 };
-            plan.edge(&spec.pin, Time::moving(anchor, shift), window.constrained_ns, rising);
+            let constrained_end = plan.edge(&spec.pin, Time::moving(anchor, shift), window.constrained_ns, rising);
 
-            let until = Time::fixed(anchor + related_time + settle);
+            let until = constrained_end.after(settle).or_fixed(anchor + related_time + settle);
             let check = match passing == q {
                 true => Check::Quiet { output, level: q, from: Time::fixed(anchor - plan.share(true) * related_time), until },
                 false => Check::Capture { output, edge: edge_of(passing), clock: Time::fixed(anchor), until },
@@ -797,13 +797,13 @@ fn gate_search(
             plan.hold_levels(&levels);
             let anchor = window.anchor(0.1 * NS, before, related_time);
             plan.edge(clock, Time::fixed(anchor), related_ns, true);
-            plan.edge(&spec.pin, Time::moving(anchor, if before { -1.0 } else { 1.0 }), window.constrained_ns, rising);
+            let constrained_end = plan.edge(&spec.pin, Time::moving(anchor, if before { -1.0 } else { 1.0 }), window.constrained_ns, rising);
 
             // the high phase outlasts every hold edge of the bracket
             let high_phase = related_time + settle + if before { 0.0 } else { window.high + window.constrained_time };
             let fall = Time::fixed(anchor + high_phase);
             let fall_end = plan.edge(clock, fall, related_ns, false);
-            let until = Time::fixed(fall_end.at + settle);
+            let until = constrained_end.after(settle).or_fixed(fall_end.at + settle);
             let checks = match if before { new } else { old } {
                 true => vec![
                     Check::Capture { output: output.clone(), edge: Edge::Rise, clock: Time::fixed(anchor), until: Time::fixed(fall.at - fall_share) },
@@ -960,7 +960,7 @@ mod tests {
             }
         }
         let digest: String = hasher.finalize().iter().map(|b| format!("{b:02x}")).collect();
-        assert_eq!(digest, "0048f4ad538a1c9a22c1545561366b074e36106dc98aff547e4bce91a32a3fb9");
+        assert_eq!(digest, "561d9487e945be894e3bf1fcb955999f419203e9ef33559bed646c51fb5b0d76");
     }
 
     fn cell(name: &str) -> Description {
@@ -1177,6 +1177,43 @@ mod tests {
                                 };
                                 assert!(0.0 < from && from < until && until < stop, "{name} {} at {offset:e}: {check:?}", spec.label());
                             }
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    // Each trial is cut at the settle window after its last input ramp ends. The slow constrained
+    // ramps of a hold or removal trial end well after the clock's own window.
+    #[test]
+    fn every_trial_judges_its_output_until_its_last_ramp_has_settled() {
+        let thresholds = setting().thresholds;
+        let settle = 1e-9;
+        for name in ["dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtn_2", "dlclkp_4", "sdlclkp_2"] {
+            let description = cell(name);
+            for spec in constraints(&description).unwrap() {
+                let constrained: Vec<Option<f64>> = if spec.two_dimensional() { vec![Some(0.01), Some(1.5)] } else { vec![None] };
+                for related in [0.01, 1.5] {
+                    for &constrained in &constrained {
+                        let search = search(&description, &spec, related, constrained, settle, &setting()).unwrap();
+                        for share in [0.0, 0.25, 0.5, 0.75, 1.0] {
+                            let offset = search.low + share * (search.high - search.low);
+                            let last_ramp = search
+                                .sources
+                                .iter()
+                                .map(|source| pwl(source, offset, 1.8, &thresholds).unwrap().last().unwrap().0)
+                                .fold(f64::NEG_INFINITY, f64::max);
+                            let judged = search
+                                .checks
+                                .iter()
+                                .map(|check| match check {
+                                    Check::Capture { until, .. } | Check::Quiet { until, .. } | Check::LatchSetup { until, .. } => until.resolve(offset),
+                                })
+                                .fold(f64::NEG_INFINITY, f64::max);
+                            let label = format!("{name} {} at {related} ns, {constrained:?} ns, offset {offset:e}", spec.label());
+                            assert!(judged >= last_ramp + settle - 1e-15, "{label}: judged to {judged:e} s, last ramp ends at {last_ramp:e} s");
+                            assert!(search.stop.resolve(offset) > judged, "{label}");
                         }
                     }
                 }

@@ -6,24 +6,38 @@ use crate::measure::constraint;
 use crate::measure::{Edge, Thresholds, Wave};
 use crate::ngspice::session::Session;
 
-/// A time that moves with the offset of a search: `at + shift * offset`.
+/// A time that moves with the offset of a search, `at + shift * offset`, held no earlier than
+/// `not_before` where that is set.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Time {
     pub at: f64,
     pub shift: f64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub not_before: Option<f64>,
 }
 
 impl Time {
     pub fn fixed(at: f64) -> Time {
-        Time { at, shift: 0.0 }
+        Time { at, shift: 0.0, not_before: None }
     }
 
     pub fn moving(at: f64, shift: f64) -> Time {
-        Time { at, shift }
+        Time { at, shift, not_before: None }
+    }
+
+    /// The later of this time and the fixed time `at`.
+    pub fn or_fixed(self, at: f64) -> Time {
+        Time { not_before: Some(self.not_before.map_or(at, |earliest| earliest.max(at))), ..self }
+    }
+
+    /// This time moved later by `delay`.
+    pub fn after(self, delay: f64) -> Time {
+        Time { at: self.at + delay, shift: self.shift, not_before: self.not_before.map(|earliest| earliest + delay) }
     }
 
     pub fn resolve(&self, offset: f64) -> f64 {
-        self.at + self.shift * offset
+        let moving = self.at + self.shift * offset;
+        self.not_before.map_or(moving, |earliest| moving.max(earliest))
     }
 }
 
@@ -326,6 +340,26 @@ mod tests {
     fn moving_times_follow_the_offset() {
         assert_eq!(Time::moving(2.0, -1.0).resolve(0.5), 1.5);
         assert_eq!(Time::fixed(2.0).resolve(0.5), 2.0);
+    }
+
+    #[test]
+    fn a_held_time_takes_the_later_of_its_two() {
+        let held = Time::moving(2.0, 1.0).or_fixed(3.0);
+        assert_eq!(held.resolve(0.5), 3.0);
+        assert_eq!(held.resolve(1.5), 3.5);
+        assert_eq!(Time::moving(2.0, 1.0).or_fixed(3.0).or_fixed(2.5), held);
+        assert_eq!(Time::moving(2.0, 1.0).or_fixed(2.5).or_fixed(3.0), held);
+        assert_eq!(held.after(0.25).resolve(0.5), 3.25);
+        assert_eq!(held.after(0.25).resolve(1.5), 3.75);
+    }
+
+    #[test]
+    fn a_time_without_a_hold_reads_and_writes_as_before() {
+        let text = serde_json::to_string(&Time::moving(2.0, -1.0)).unwrap();
+        assert_eq!(text, r#"{"at":2.0,"shift":-1.0}"#);
+        assert_eq!(serde_json::from_str::<Time>(&text).unwrap(), Time::moving(2.0, -1.0));
+        let held: Time = serde_json::from_str(r#"{"at":2.0,"shift":1.0,"not_before":3.0}"#).unwrap();
+        assert_eq!(held.resolve(0.5), 3.0);
     }
 
     #[test]

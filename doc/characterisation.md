@@ -149,10 +149,14 @@ as a real driver would.
 | `setup_rising` on D | D moves to the new level before CLK rises; Q starts at the other level | Q makes its edge and holds it, no more than 10 percent later than at a long offset |
 | `hold_rising` on D | D leaves the captured level after CLK rises; Q starts at the other level | the same, for the old level |
 | `recovery_rising` on RESET_B | RESET_B releases before CLK rises, D high | Q rises as for setup |
-| `removal_rising` on RESET_B | RESET_B releases after CLK rises, D high | Q stays within 10 percent of the swing of ground from the start of the clock ramp to the end of the settle window, at every solver step |
+| `removal_rising` on RESET_B | RESET_B releases after CLK rises, D high | Q stays within 10 percent of the swing of ground from the start of the clock ramp to the end of the settle window after the RESET_B ramp, at every solver step |
 | `min_pulse_width` on CLK, rise | a high pulse captures 1, then a full cycle captures 0 | both captures as for setup |
 | `min_pulse_width` on CLK, fall | a low pulse whose closing edge captures 1, then a full cycle that captures 0 | both captures as for setup |
 | `min_pulse_width` on RESET_B, fall | a clear pulse from Q high, then a clock edge that captures 1 | both captures as for setup |
+
+A trial judges its output until the settle window after its last input ramp has ended, whichever
+of the clock and the constrained pin that is. A slow RESET_B released after the clock ends its
+ramp well after the clock's own window, and the flop can still capture D late in that ramp.
 
 The bracket of a search runs from an offset that must fail (the constrained edge 0.5 ns plus both
 ramps on the wrong side of the clock, or a 1 ps pulse) to a long offset (1 ns plus both full ramp
@@ -236,6 +240,7 @@ therefore checks one point of each against decks of its own, run through `ngspic
 | figure | second computation | bound |
 |---|---|---|
 | dfrtp_4 setup (rise) and hold (fall) at CLK 0.5 ns, D 0.5 ns | the trial at the found offset captures within 10 percent push-out, 30 percent short it does not | pass or fail |
+| dfrtp_4 removal at CLK 0.01 ns, RESET_B 1.5 ns | Q stays at ground until the settle window after the RESET_B ramp, released at the found offset, and a release 650 ps after the clock that lets Q rise lies below the found offset | pass or fail |
 | inv_1 leakage with A high | `.op` of the extracted netlist, gmin 1e-15 S | 1 percent |
 | inv_1 rise plus fall energy at 0.122 ns, 0.18 pF | the cycle's supply charge times 1.8 V, less C V^2 and leakage | 3 percent |
 | inv_1 A capacitance | input current over dV/dt in the middle 60 percent of a 1 ns ramp | 20 percent, for the Miller coupling to Y |
