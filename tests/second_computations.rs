@@ -595,25 +595,31 @@ fn judge_quiet(log: &str, vdd: f64) -> Result<(bool, f64)> {
 }
 
 /// Runs the removal trial at `offset` through `ngspice -b` and judges Q from the clock crossing
-/// to the settle window after the end of the RESET_B ramp, which our own arithmetic places.
-fn run_removal(sample: &Sample, name: &str, constrained_ns: f64, settle: f64, trial: &TrialDeck, offset: f64) -> Result<(bool, f64)> {
+/// to the settle window after the end of the RESET_B ramp, which our own arithmetic places from
+/// the start of the clock ramp and the ramp times. Both crossings are measured against it.
+fn run_removal(sample: &Sample, name: &str, slews_ns: (f64, f64), settle: f64, trial: &TrialDeck, offset: f64) -> Result<(bool, f64)> {
     let setting = &sample.setting;
-    let [Check::Quiet { output, .. }] = trial.checks.as_slice() else {
+    let [Check::Quiet { output, from, .. }] = trial.checks.as_slice() else {
         bail!("{name}: expected one quiet check, found {:?}", trial.checks);
     };
+    let (related_ns, constrained_ns) = slews_ns;
+    let clock = from.resolve(offset) + setting.input_rise * setting.ramp(related_ns, true);
+    let release = clock + offset;
+    let until = release + (1.0 - setting.input_rise) * setting.ramp(constrained_ns, true) + settle;
+
     let body = trial.deck.trim_end().strip_suffix(".end").context("trial deck does not end with .end")?;
     let half = setting.input_rise * setting.vdd;
-    let probe = format!("{body}.tran 1e-11 1e-6 0 1e-11\n.meas tran t_clk when v(clk)={half} rise=1\n.meas tran t_release when v(reset_b)={half} rise=1\n.end\n");
-    let log = ngspice(&second_dir(sample), &format!("{name}_edges"), &probe)?;
-    let (clock, release) = (value(&log, "t_clk")?, value(&log, "t_release")?);
-    if (release - clock - offset).abs() > 1e-12 {
-        bail!("{name}: RESET_B crosses {:e} s after the clock, not {offset:e} s", release - clock);
+    let deck = format!(
+        "{body}.tran 1e-11 {stop:e} 0 1e-11\n.meas tran t_clk when v(clk)={half} rise=1\n.meas tran t_release when v(reset_b)={half} rise=1\n.meas tran q_high max v({output}) from={clock:e} to={until:e}\n.end\n",
+        stop = until + 0.1e-9
+    );
+    let log = ngspice(&second_dir(sample), name, &deck)?;
+    for (what, measured, placed) in [("clock", value(&log, "t_clk")?, clock), ("RESET_B", value(&log, "t_release")?, release)] {
+        if (measured - placed).abs() > 1e-12 {
+            bail!("{name}: {what} crosses at {measured:e} s, not at {placed:e} s");
+        }
     }
-
-    let ramp_end = release + (1.0 - setting.input_rise) * setting.ramp(constrained_ns, true);
-    let until = ramp_end + settle;
-    let deck = format!("{body}.tran 1e-11 {stop:e} 0 1e-11\n.meas tran q_high max v({output}) from={clock:e} to={until:e}\n.end\n", stop = until + 0.1e-9);
-    judge_quiet(&ngspice(&second_dir(sample), name, &deck)?, setting.vdd)
+    judge_quiet(&log, setting.vdd)
 }
 
 // The written removal is the earliest release after the clock edge that leaves Q cleared. A
@@ -635,8 +641,8 @@ fn removal_replayed_through_ngspice() {
     let settle = (description.settle_ns + description.settle_ns_per_pf * load_pf) * 1e-9;
 
     let deck = |offset: f64| sample.prepared.trial_deck(FLOP, "RESET_B", "removal_rising", ConstraintKind::Rise, "", related_ns, Some(constrained_ns), offset).unwrap();
-    let (found_quiet, found_high) = run_removal(sample, "removal_found", constrained_ns, settle, &deck(found), found).unwrap();
-    let (late_quiet, late_high) = run_removal(sample, "removal_late", constrained_ns, settle, &deck(LATE_RELEASE), LATE_RELEASE).unwrap();
+    let (found_quiet, found_high) = run_removal(sample, "removal_found", (related_ns, constrained_ns), settle, &deck(found), found).unwrap();
+    let (late_quiet, late_high) = run_removal(sample, "removal_late", (related_ns, constrained_ns), settle, &deck(LATE_RELEASE), LATE_RELEASE).unwrap();
     println!("{FLOP} removal_rising at CLK {related_ns} ns, RESET_B {constrained_ns} ns: written {:.4} ns", found * 1e9);
     println!("  at the written value: Q reaches {found_high:.3} V, quiet {found_quiet}");
     println!("  at {:.4} ns: Q reaches {late_high:.3} V, quiet {late_quiet}", LATE_RELEASE * 1e9);
