@@ -430,7 +430,7 @@ run of the release library or by the run or reading named beside it.
        value.
      - ``arcs::constraint`` unit test ``every_cell_has_the_tables_of_the_kit`` (24 specs of
        sdfxtp_1, 16 of edfxtp_1); the release run of ``doc/release.md`` (signoff's arcs check,
-       236 of 236 items).
+       211 of 211 items).
    * - 3
      - sdfxtp_1's D took its input energy with CLK low, where the master latch follows D:
        35.48 fJ for a rise and fall at 10 ps, above the 22.88 fJ that signoff's own states of
@@ -450,7 +450,8 @@ run of the release library or by the run or reading named beside it.
        check fails an output that crosses it, and the coupled charge counts as the input's own
        energy. The quiet trials of the constraints keep their 10 percent band.
      - ``measure::constraint`` unit test ``a_held_output_never_crosses_the_output_threshold``;
-       the release run of ``doc/release.md``.
+       the release run of db4c9c5. The run that ``doc/release.md`` records now leaves nand2_1
+       out on its sigma run, so it does not cover this case.
    * - 5
      - ``Prepared::trial_deck``, which builds the standalone trial decks of the second
        computations, picked the first constraint of a timing type and edge. A cell with several
@@ -761,3 +762,22 @@ the sample library, as named beside it.
        is made, and the margin stays below that variation.
      - ``doc/budget.md`` (the runs of 9f59530 and 991d0d8); the CI run of the commit that follows
        is in its closing note.
+
+Cases found in the constraint trials
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - dfrtp_4 removal at CLK 0.01 ns, RESET_B 1.5 ns was 68 ps optimistic, because the trial
+       stopped judging Q before the RESET_B ramp ended.
+     - serious
+     - Every trial judges until the settle window after its last ramp.
+     - ``removal_replayed_through_ngspice``; ``arcs::constraint`` unit test.

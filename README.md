@@ -32,8 +32,8 @@ Run the tests:
 
 ## The release library
 
-The release library holds all eight cells of the first release (`cells/release.toml`). It is
-built and signed off outside CI, and its runs are recorded in `doc/release.md`:
+The release library is built for all eight cells of the first release (`cells/release.toml`). It
+is built and judged by signoff outside CI, and its runs are recorded in `doc/release.md`:
 
     cargo run --release -- characterise cells/release.toml; signoff run signoff/release.toml
 

@@ -202,8 +202,9 @@ The previous recorded run, of 94ddb02, took 819 s with 2 min 45 s of compiling; 
 `tests/second_computations.rs` took 257 s, `tests/constraint_limits.rs` 102 s and
 `tests/characterise.rs` 69 s.
 
-The release library (`doc/release.md`) is built outside CI. Its run took 9 min 56 s on 8 cores,
-build and signoff included, for 14,426 transients in 431 jobs.
+The release library (`doc/release.md`) is built outside CI. With 200 sigma samples of inv_1,
+nand2_1 and dfrtp_4 it took about 20 minutes of the 8-core machine in two runs that shared a
+cache (595 s on 6 workers, then 639 s on 8).
 
 ## Analysis time per point
 

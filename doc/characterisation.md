@@ -247,11 +247,12 @@ therefore checks one point of each against decks of its own, run through `ngspic
 
 The energy check also puts the load term back into the written value, which must then fail. The
 capacitance check catches a factor of 2 but not a swap of rise and fall, which differ by 0.2
-percent on inv_1. A run of the test at 4140cb7 (`cargo test --release --test second_computations --
+percent on inv_1. A run of the test at 1253225 (`cargo test --release --test second_computations --
 --nocapture`) gave leakage within 0.001 percent, energy within 0.35 percent (8374 percent off with
 the load term put back), capacitance 9.6 percent (rise) and 8.9 percent (fall) below the ramp's
 figure, and setup and hold captured at their found offsets with 9.98 percent push-out and failed 30
-percent short.
+percent short. Released at the written removal of 698.8 ps, RESET_B left Q within 1 mV of ground,
+and released at 650 ps it let Q reach 1.8 V.
 
 ## Grid refinement
 
@@ -360,10 +361,13 @@ it than one that keeps the kit's 7 by 7.
 
 ### Constraints against the kit
 
-In the CI run of 4b77c09 (`doc/budget.md`) signoff put our constraints 8.98 percent from the kit's
-at the median (`kit_median_error_tt_constraints_pct`, which no bar judges), while its arcs check
-found every dfrtp_4 constraint working at its value and disturbed 30 percent short of it. The
-difference is ours less the kit's, over the entries of each table.
+CI's signoff no longer sees dfrtp_4, which check-sigma leaves out of the sample library. The
+figures below therefore come from `signoff run signoff/sample.toml --only reference,arcs` on the
+library that `invarro characterise cells/sample.toml` wrote at 1253225 (SHA-256
+da233ef7...ef2a), before any check. Signoff put our constraints 8.98 percent from the kit's at the
+median (`kit_median_error_tt_constraints_pct`, which no bar judges), while its arcs check found
+every dfrtp_4 constraint working at its value and disturbed 30 percent short of it. The difference
+is ours less the kit's, over the entries of each table.
 
 | pin | table | median of the magnitude, ps | smallest, ps | largest, ps |
 |---|---|---|---|---|
@@ -372,7 +376,7 @@ difference is ours less the kit's, over the entries of each table.
 | D | hold_rising rise_constraint | 13 | -36 | -2 |
 | D | hold_rising fall_constraint | 6 | -40 | +6 |
 | RESET_B | recovery_rising rise_constraint | 11 | -5 | +46 |
-| RESET_B | removal_rising rise_constraint | 34 | -72 | -14 |
+| RESET_B | removal_rising rise_constraint | 25 | -56 | -4 |
 | CLK | min_pulse_width rise_constraint | 525 | -2067 | -3 |
 | CLK | min_pulse_width fall_constraint | 341 | -1599 | -16 |
 | RESET_B | min_pulse_width fall_constraint | 75 | -1082 | +22 |

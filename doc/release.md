@@ -1,6 +1,6 @@
 # Release library
 
-The release library holds the eight cells of the first release at tt_025C_1v80, with nominal
+The release library is built for the eight cells of the first release at tt_025C_1v80, with nominal
 delay and slew tables, constraints, pulse widths, capacitance, leakage and internal power, on the
 netlists that `signoff extract` writes from the kit's layouts. Its cell list is
 `cells/release.toml` and its signoff configuration `signoff/release.toml`, which includes the locked
@@ -8,29 +8,50 @@ netlists that `signoff extract` writes from the kit's layouts. Its cell list is
 
     cargo run --release -- characterise cells/release.toml; signoff run signoff/release.toml
 
-The sigma tables are not built yet, so this library is not the release of the specification
-(`invarro:release` on `signoff/pending`).
+The release list runs 200 sigma samples of each cell with a sample transient (inv_1, nand2_1 and
+dfrtp_4) and writes their early and late tables. The other five cells have nominal tables only. A
+cell that misses a figure is left out and stands on `signoff/pending`, and the run below leaves out
+nand2_1.
+Our checks of the sigma tables (`check-early-late`, `sensitivity`, `check-sigma`) run on the sample
+list in CI and have not been run on this library, and the sample's check-sigma finds dfrtp_4's
+clear fall_transition sigma missing (`doc/monte_carlo.md`). This library is therefore not the
+release of the specification (`invarro:release` on `signoff/pending`).
 
 ## Recorded run
 
 | item | value |
 |---|---|
-| commit | db4c9c5, in a fresh clone with a copy of `shared/` beside it |
-| date | 2026-12-20, 13:55 to 14:05 UTC |
+| commit | the sources of 4177df1, with `refine_reserve = 250000` in `cells/release.toml` as committed after it |
+| date | 2026-12-21, 17:32 to 17:43 UTC, signoff at 17:50 |
 | machine | the 8-core development machine (AMD EPYC, 23 GB), ngspice 45, signoff 1.6c |
-| cores | 8, one worker each (characterise's default) |
-| wall time | 9 min 56 s for the whole command from an empty cache, of which 43 s are the build and 45 s signoff's checks |
-| transients | 14,426 planned, in 431 jobs, none from a cache |
-| library | `build/release/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib`, SHA-256 6063e62ffbf737dd52edb8851502148c73c80126ab1b9ecf584a2c314bbdc3cb |
-| verdict | `SIGNOFF PASS release: 5 passed; not applicable: spec, rebuilt, goals, faults` |
+| cores | 8, one worker each |
+| wall time | 639 s for characterise, with 549 jobs simulated and 1654 from the cache |
+| transients | 14,426 nominal transients planned; the sigma samples counted 45,363 at 10 ps of the budget of 80,000 and 167,314 of the refinement reserve of 250,000 |
+| library | `build/release/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib`, SHA-256 d4cce8b92045b0840e7575cdeaa17b7cc53da28e690eecebdbec28b80fd8f786 |
+| left out | nand2_1, whose sigma run misses the centre rule (below) |
+| verdict | `SIGNOFF OPEN release (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults` |
 
-Signoff's checks in that run were lock (3 of 3 items), liberty (28 of 28), reference (1 of 1),
-logic (8 of 8) and arcs (236 of 236). The reference check gave a kit median error of 6.42 percent
-over the delays and slews, against its bar of 10 percent, and 15.87 percent over the
-constraints, which it reports without judging. No cell was left out. A run that reads its
-results from a cache can write a library that differs in the last written digit of a bisection
-value, for the reason that `invarro:miss:json-float-roundtrip` gives, so the digest above belongs
-to a run from an empty cache.
+The cache held the jobs of the sample list and of a first release run of the same sources, which
+ran the nominal tables of all eight cells and the first pass of the sigma samples in 595 s on 6
+workers and then stopped before the step refinement, because it needed 149,965 counts against the
+reserve of 100,000 that the list had then. The two runs together are about 20 minutes of the
+development machine. A run that reads its results from a cache can write a library that differs in
+the last written digit of a bisection value, for the reason that `invarro:miss:json-float-roundtrip`
+gives.
+
+Signoff's checks in that run were lock (3 of 3 items), liberty (25 of 26), reference (1 of 1),
+logic (7 of 7) and arcs (211 of 211). The one liberty item that failed is nand2_1's presence, which
+stands on `signoff/pending`. The reference check gave a kit median error of 5.02 percent over the
+delays and slews of the seven cells, against its bar of 10 percent, and 15.88 percent over the
+constraints, which it reports without judging.
+
+nand2_1 is left out because its zero-mismatch centre at B to Y (A=1) cell_fall, 0.01 ns and
+0.166636 pF, sits 8.60 ps below the nominal value, 0.250 of the sigma there against the centre
+rule's 0.1. The two moves of the step (60.3 to 17.0 to 4.79 ps) left the ratio between 0.247 and
+0.250. At that load the centre sits 1.5 to 8.6 ps below the nominal value over the ten slews of
+the grid, most at the fastest, and eight of them miss the rule. An offset that a finer step does
+not move is not solver noise, so the sample deck and the nominal deck of nand2_1 differ at large
+loads in a way not found yet.
 
 ## Errors against the kit
 
@@ -42,20 +63,26 @@ the worst is the largest error in size, with its sign.
 
 | arc type | entries | median % | worst % | worst entry |
 |---|---|---|---|---|
-| cell_rise | 889 | 8.66 | +60.12 | inv_1 A to Y at 9 0 |
-| cell_fall | 977 | 4.06 | -170.62 | inv_1 A to Y at 9 0 |
-| rise_transition | 889 | 10.80 | +46.70 | inv_1 A to Y at 0 0 |
-| fall_transition | 977 | 5.02 | +24.53 | nand2_1 A to Y at 0 0 |
+| cell_rise | 649 | 5.76 | +60.13 | inv_1 A to Y at 9 0 |
+| cell_fall | 737 | 3.88 | -170.53 | inv_1 A to Y at 9 0 |
+| rise_transition | 649 | 9.13 | +38.89 | inv_1 A to Y at 0 0 |
+| fall_transition | 737 | 4.10 | +13.48 | dlxtn_2 GATE_N to Q at 6 0 |
 | setup_rising rise_constraint | 90 | 18.73 | +794.03 | sdfxtp_1 D to CLK at 2 0 |
 | setup_rising fall_constraint | 90 | 16.16 | +1285.88 | sdfxtp_1 D to CLK at 2 0 |
 | hold_rising rise_constraint | 90 | 12.64 | -1678.25 | sdlclkp_2 GATE to CLK at 1 0 |
-| hold_rising fall_constraint | 90 | 16.01 | -1980.32 | dlclkp_4 GATE to CLK at 1 0 |
-| recovery_rising rise_constraint | 9 | 4.98 | +1033.54 | dfrtp_4 RESET_B to CLK at 2 2 |
-| removal_rising rise_constraint | 9 | 6.92 | -10.18 | dfrtp_4 RESET_B to CLK at 0 2 |
-| min_pulse_width rise_constraint | 9 | 62.55 | -82.67 | dfrtp_4 CLK at 2 |
+| hold_rising fall_constraint | 90 | 16.00 | -1980.32 | dlclkp_4 GATE to CLK at 1 0 |
+| recovery_rising rise_constraint | 9 | 4.98 | +1037.93 | dfrtp_4 RESET_B to CLK at 2 2 |
+| removal_rising rise_constraint | 9 | 4.10 | -10.17 | dfrtp_4 RESET_B to CLK at 2 0 |
+| min_pulse_width rise_constraint | 9 | 62.54 | -82.67 | dfrtp_4 CLK at 2 |
 | min_pulse_width fall_constraint | 21 | 44.41 | +80.34 | dlxtn_2 GATE_N at 0 |
-| all delays and slews | 3,732 | 6.42 | -170.62 | inv_1 A to Y at 9 0 |
-| all constraints | 408 | 15.87 | -1980.32 | dlclkp_4 GATE to CLK at 1 0 |
+| all delays and slews | 2,772 | 5.02 | -170.53 | inv_1 A to Y at 9 0 |
+| all constraints | 408 | 15.88 | -1980.32 | dlclkp_4 GATE to CLK at 1 0 |
+
+Against the run of db4c9c5, nand2_1's 960 delay and slew entries are gone. dfrtp_4's removal at
+CLK 0.01 ns and RESET_B 1.5 ns is 698.8 ps against the kit's 702.9 ps, where it was 10.18 percent
+short of the kit's before the trials judged Q until the RESET_B ramp had settled
+(`doc/characterisation.md`, Constraints). The medians of the other constraint tables differ from
+that run by at most 0.01 of a percentage point.
 
 The largest delay errors sit at inv_1's slowest input and smallest load (row 9 of its refined
 grid, column 0). There our fall delay is -22.4 ps, since the output crosses its threshold before
