@@ -579,7 +579,8 @@ fn setup_and_hold_replayed_through_ngspice() {
 
 // removal
 
-/// The removal point of the removal issue: CLK at the fastest slew, RESET_B at the slowest.
+/// CLK at the fastest slew and RESET_B at the slowest, where the release ramp outlasts the clock's
+/// settle window most.
 const REMOVAL_POINT: (usize, usize) = (0, 2);
 
 /// A release after which Q still rises late in the RESET_B ramp.

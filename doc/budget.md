@@ -5,6 +5,28 @@ commit named, with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on the 8-core development machine.
 
+## The run of b03f3f9
+
+Run on 2026-12-21 with cores 2 to 7 idle, on the commit after which every constraint trial judges
+its output until the settle window after its last input ramp. The sample's counts are those of
+991d0d8 with 50 fresh dfrtp_4 samples.
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (2 min 43 s), `cargo test --release --locked` | 1994 s | 1994 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 1998 s | 4 s |
+| `sta/pocv.tcl`, `check-early-late`, `sensitivity`, `check-sigma` | 2126 s | 128 s |
+| `signoff run signoff/sample.toml`, the two faults' 137 s included | 2268 s | 142 s |
+
+The run took 2268 s, 1332 s inside the hour. The longest test binaries were `tests/sample_floor.rs`
+(1214 s), `tests/constraint_limits.rs` (239 s), `tests/second_computations.rs` (103 s),
+`tests/characterise.rs` (95 s), `tests/new_cell_constraints.rs` (51 s) and
+`tests/new_cell_timing.rs` (45 s). The library had SHA-256 da233ef7...ef2a, the same as the
+characterise run on 6 workers, and check-sigma left dfrtp_4 out of it before signoff. The CI run of
+294a602 a day earlier, whose work lacked only the removal replay and the longer trial windows,
+took 3181 s. Two-core speed has therefore varied between runs by more than the quarter that the
+runs below show, and the margin of one run says little about the next.
+
 ## The run of 991d0d8
 
 Run on 2026-12-21 with cores 2 to 7 idle. From 9f59530 on, CI runs `invarro check-sigma` after the

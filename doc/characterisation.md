@@ -366,8 +366,8 @@ figures below therefore come from `signoff run signoff/sample.toml --only refere
 library that `invarro characterise cells/sample.toml` wrote at 1253225 (SHA-256
 da233ef7...ef2a), before any check. Signoff put our constraints 8.98 percent from the kit's at the
 median (`kit_median_error_tt_constraints_pct`, which no bar judges), while its arcs check found
-every dfrtp_4 constraint working at its value and disturbed 30 percent short of it. The difference
-is ours less the kit's, over the entries of each table.
+each dfrtp_4 constraint table working at its value and disturbed 30 percent short of it at one grid
+point. The difference is ours less the kit's, over the entries of each table.
 
 | pin | table | median of the magnitude, ps | smallest, ps | largest, ps |
 |---|---|---|---|---|
