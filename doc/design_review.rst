@@ -781,3 +781,9 @@ Cases found in the constraint trials
      - serious
      - Every trial judges until the settle window after its last ramp.
      - ``removal_replayed_through_ngspice``; ``arcs::constraint`` unit test.
+   * - 2
+     - Constraint tables stayed on the kit's 3 by 3 grid; 12 of dfrtp_4's 30 interior points
+       missed 5 percent or 2 ps.
+     - serious
+     - Constraint and pulse width grids are refined as the delay grids are.
+     - ``tests/constraint_between_points.rs``

@@ -15,15 +15,19 @@ const NAME: &str = "constraint_between_points";
 const FLOP: &str = "sky130_fd_sc_hd__dfrtp_4";
 
 /// Transitions inside the first and the last interval of the kit's 0.01, 0.5 and 1.5 ns axes,
-/// which no refinement of ours lands on.
+/// 0.3 and 0.7 of the way across them, where no midpoint or quarter point of refinement lands.
 const INSIDE: [f64; 2] = [0.157, 1.2];
 
 /// Setup of D's rise at CLK 1.2 ns and D 0.157 ns, where the kit's grid alone gave 26.0 ps and a
-/// bisection 34.6 ps.
+/// bisection 34.5 ps.
 const SETUP_CASE: (&str, &str, ConstraintKind, f64, f64) = ("D", "setup_rising", ConstraintKind::Rise, 1.2, 0.157);
 
 const SETUP_MISS: &str = "invarro:miss:setup-between-points";
 const INTERIOR_MISS: &str = "invarro:miss:constraints-between-points";
+const CHECKS_LEFT_MISS: &str = "invarro:miss:constraint-checks-left";
+
+/// Head of the report's section of constraint grids.
+const GRIDS_HEAD: &str = "cell | constraint table | grid | rounds | interpolation misses left";
 
 /// The bound between grid points, in ns: 5 percent or 2 ps, whichever is larger.
 fn bound(reference_ns: f64) -> f64 {
@@ -34,6 +38,7 @@ struct Sample {
     options: Options,
     prepared: Prepared,
     library: Group,
+    report: String,
 }
 
 fn sample() -> &'static Sample {
@@ -42,7 +47,8 @@ fn sample() -> &'static Sample {
         let (options, prepared, outcome): (Options, Prepared, Outcome) = common::characterised_sample(NAME)?;
         let text = std::fs::read_to_string(&outcome.library).with_context(|| format!("cannot read {}", outcome.library.display()))?;
         let library = liberty::parse(&text, &outcome.library.display().to_string())?;
-        Ok(Sample { options, prepared, library })
+        let report = std::fs::read_to_string(&outcome.report).with_context(|| format!("cannot read {}", outcome.report.display()))?;
+        Ok(Sample { options, prepared, library, report })
     };
     match SAMPLE.get_or_init(|| characterised().map_err(|error| format!("{error:#}"))) {
         Ok(sample) => sample,
@@ -233,6 +239,58 @@ fn every_constraint_between_grid_points_against_a_bisection() {
         println!("{}{}", point.describe(), if point.within() { "" } else { "  MISS" });
     }
     judge(INTERIOR_MISS, &found);
+}
+
+/// The points of the last round whose interpolation still misses 0.8 of the bound, as the
+/// report lists them below its section of constraint grids: (interpolated, searched, line) in ns.
+fn checks_left(report: &str) -> Result<Vec<(f64, f64, String)>> {
+    let section = report.split_once(GRIDS_HEAD).with_context(|| format!("the report has no section `{GRIDS_HEAD}`"))?.1;
+    let mut left = Vec::new();
+    for line in section.lines().skip(1).take_while(|line| !line.trim().is_empty()) {
+        if !line.starts_with("  ") {
+            continue;
+        }
+        let parsed = || -> Option<(f64, f64)> {
+            let (_, figures) = line.rsplit_once(": ")?;
+            let (interpolated, rest) = figures.split_once(" ns interpolated, ")?;
+            let (searched, _) = rest.split_once(" ns searched at ")?;
+            Some((interpolated.parse().ok()?, searched.parse().ok()?))
+        };
+        let (interpolated, searched) = parsed().with_context(|| format!("an unparsed line in the report: `{line}`"))?;
+        left.push((interpolated, searched, line.trim().to_string()));
+    }
+    Ok(left)
+}
+
+// The interval checks of the last refinement round that still miss 0.8 of the bound, which the
+// report lists, must lie within the bound itself.
+#[test]
+fn every_check_left_by_the_refinement_within_the_bound() {
+    let sample = sample();
+    let left = checks_left(&sample.report).unwrap();
+    let misses: Vec<String> = left.iter().filter(|(interpolated, searched, _)| (interpolated - searched).abs() > bound(*searched)).map(|(_, _, line)| line.clone()).collect();
+    println!("{} checks left by the refinement, {} of them past the bound", left.len(), misses.len());
+    for line in &misses {
+        println!("  {line}");
+    }
+    if common::listed(CHECKS_LEFT_MISS) {
+        assert!(!misses.is_empty(), "{CHECKS_LEFT_MISS} no longer misses; drop its row from signoff/pending");
+    } else {
+        assert!(misses.is_empty(), "{misses:#?}");
+    }
+}
+
+#[test]
+fn checks_left_are_read_from_the_report_or_fail() {
+    let report = format!(
+        "head\n\n{GRIDS_HEAD}\nnokit | setup_rising rise_constraint of D to CLK | 9 x 7 | 3 | 1\n  setup_rising rise_constraint of D to CLK, related 1..1.25 ns, constrained 0.01..0.1325 ns: 0.00968 ns interpolated, 0.01131 ns searched at (1.125 ns, 0.07125 ns)\n\nleft out of the library\n"
+    );
+    let left = checks_left(&report).unwrap();
+    assert_eq!(left.len(), 1);
+    assert_eq!((left[0].0, left[0].1), (0.00968, 0.01131));
+    assert!(checks_left("head\n").is_err());
+    assert!(checks_left(&report.replace("ns searched at", "ns found at")).is_err());
+    assert!(checks_left(&report.replace("0.00968", "0.0O968")).is_err());
 }
 
 #[test]

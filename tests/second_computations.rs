@@ -469,6 +469,14 @@ fn pin_capacitance_against_c_dv_dt() {
 
 // setup and hold
 
+/// Middle of the kit's constraint axes, in ns.
+const KIT_MIDDLE_NS: f64 = 0.5;
+
+/// The index of a grid value on a written axis, which may hold points that refinement added.
+fn grid_index(axis: &[f64], value: f64) -> Result<usize> {
+    axis.iter().position(|&x| (x - value).abs() <= 1e-9 * value.abs()).with_context(|| format!("{value} is not a point of {axis:?}"))
+}
+
 /// One trial as our own measures saw it.
 #[derive(Debug, Clone, Copy)]
 struct Trial {
@@ -538,12 +546,14 @@ fn setup_and_hold_replayed_through_ngspice() {
     let data = pin(cell(&sample.library, FLOP).unwrap(), "D").unwrap();
     let mut misses = Vec::new();
 
-    // the middle point of each 3 by 3 table, a rise constraint of setup and a fall constraint of hold
+    // the middle point of the kit's 3 by 3 grid, which every refined grid keeps, of a rise
+    // constraint of setup and a fall constraint of hold
     for (timing_type, kind) in [("setup_rising", ConstraintKind::Rise), ("hold_rising", ConstraintKind::Fall)] {
         let group = timing(data, "CLK", timing_type).unwrap();
         let written = table(group, kind.liberty_name()).unwrap();
-        let (related_ns, constrained_ns) = (written.index_1[1], written.index_2[1]);
-        let value_ns = written.values[1][1];
+        let (row, column) = (grid_index(&written.index_1, KIT_MIDDLE_NS).unwrap(), grid_index(&written.index_2, KIT_MIDDLE_NS).unwrap());
+        let (related_ns, constrained_ns) = (written.index_1[row], written.index_2[column]);
+        let value_ns = written.values[row][column];
 
         // 30 percent of a tiny value is lost in the search's resolution of 0.1 ps
         assert!(value_ns.abs() >= 0.01, "{timing_type} {} at the middle point is only {value_ns} ns", kind.liberty_name());
@@ -579,9 +589,9 @@ fn setup_and_hold_replayed_through_ngspice() {
 
 // removal
 
-/// CLK at the fastest slew and RESET_B at the slowest, where the release ramp outlasts the clock's
-/// settle window most.
-const REMOVAL_POINT: (usize, usize) = (0, 2);
+/// CLK at the fastest slew and RESET_B at the slowest of the kit's grid (ns), where the release
+/// ramp outlasts the clock's settle window most.
+const REMOVAL_POINT: (f64, f64) = (0.01, 1.5);
 
 /// A release after which Q still rises late in the RESET_B ramp.
 const LATE_RELEASE: f64 = 650e-12;
@@ -632,7 +642,7 @@ fn removal_replayed_through_ngspice() {
     let flop = cell(&sample.library, FLOP).unwrap();
     let group = timing(pin(flop, "RESET_B").unwrap(), "CLK", "removal_rising").unwrap();
     let written = table(group, "rise_constraint").unwrap();
-    let (row, column) = REMOVAL_POINT;
+    let (row, column) = (grid_index(&written.index_1, REMOVAL_POINT.0).unwrap(), grid_index(&written.index_2, REMOVAL_POINT.1).unwrap());
     let (related_ns, constrained_ns) = (written.index_1[row], written.index_2[column]);
     let found = written.values[row][column] * 1e-9;
 
@@ -676,6 +686,16 @@ v_end               =  1.799000e+00
 q_cycle             =   -3.30213e-13 from=  0.00000e+00 to=  4.02000e-08
 v_vpwr#branch = -1.50613e-12
 ";
+
+    #[test]
+    fn grid_values_are_found_on_a_refined_axis() {
+        let axis = [0.01, 0.1325, 0.255, 0.5, 1.0, 1.5];
+        assert_eq!(grid_index(&axis, 0.5).unwrap(), 3);
+        assert_eq!(grid_index(&axis, 1.5).unwrap(), 5);
+        assert_eq!(grid_index(&axis, 0.01).unwrap(), 0);
+        assert!(grid_index(&axis, 0.75).is_err());
+        assert!(grid_index(&[], 0.5).is_err());
+    }
 
     #[test]
     fn readings_of_a_log() {

@@ -391,6 +391,7 @@ impl<'a> Plan<'a> {
             checks,
             low,
             high,
+            guess: None,
             halvings: setting.halvings,
             resolution: RESOLUTION,
         }

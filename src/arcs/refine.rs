@@ -78,11 +78,164 @@ impl Grid {
     }
 }
 
-/// Whether bilinear interpolation of the four corners misses the simulated centre.
-/// Values are in ns; the centre of a cell interpolates to the mean of its corners.
-pub fn misses(corners: [f64; 4], center: f64) -> bool {
-    let interpolated = corners.iter().sum::<f64>() / 4.0;
-    (interpolated - center).abs() > REFINE_SHARE * arc_bound_ns(center)
+/// Whether interpolation of an interval's corners misses the value simulated at its centre. Values
+/// are in ns; the centre of an interval interpolates to the mean of its corners, four on a table
+/// of two axes and two on a table of one.
+pub fn misses(corners: &[f64], center: f64) -> bool {
+    misses_value(corners.iter().sum::<f64>() / corners.len() as f64, center)
+}
+
+/// Whether an interpolated value misses the value simulated at the same point, in ns.
+pub fn misses_value(interpolated: f64, simulated: f64) -> bool {
+    (interpolated - simulated).abs() > REFINE_SHARE * arc_bound_ns(simulated)
+}
+
+/// A point of a constraint table: the related pin's transition, and the constrained pin's where
+/// the table has that axis (a pulse width table has not), in ns.
+pub type ConstraintPoint = (f64, Option<f64>);
+
+/// The grid of a constraint or pulse width table: `related_pin_transition` on index_1 and
+/// `constrained_pin_transition` on index_2, which is empty for a table of one axis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ConstraintGrid {
+    pub related: Vec<f64>,
+    pub constrained: Vec<f64>,
+}
+
+/// An interval of a constraint grid by its bounds on each axis.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ConstraintInterval {
+    pub related: (f64, f64),
+    pub constrained: Option<(f64, f64)>,
+}
+
+impl ConstraintGrid {
+    fn columns(&self) -> Vec<Option<f64>> {
+        match self.constrained.is_empty() {
+            true => vec![None],
+            false => self.constrained.iter().map(|&c| Some(c)).collect(),
+        }
+    }
+
+    /// Every point, row by row of index_1.
+    pub fn points(&self) -> Vec<ConstraintPoint> {
+        let columns = self.columns();
+        self.related.iter().flat_map(|&r| columns.iter().map(move |&c| (r, c))).collect()
+    }
+
+    pub fn intervals(&self) -> Vec<ConstraintInterval> {
+        let constrained: Vec<Option<(f64, f64)>> = match self.constrained.is_empty() {
+            true => vec![None],
+            false => self.constrained.windows(2).map(|pair| Some((pair[0], pair[1]))).collect(),
+        };
+        let mut all = Vec::new();
+        for pair in self.related.windows(2) {
+            all.extend(constrained.iter().map(|&c| ConstraintInterval { related: (pair[0], pair[1]), constrained: c }));
+        }
+        all
+    }
+
+    /// Linear interpolation at a point on a table of one axis, bilinear on two, from the values
+    /// that `value` gives at the grid's points; a point outside the grid extrapolates from the
+    /// first or last interval.
+    pub fn interpolate(&self, (related, constrained): ConstraintPoint, value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<f64> {
+        let place = |axis: &[f64], x: f64| -> Result<(usize, f64)> {
+            if axis.len() < 2 || axis.windows(2).any(|pair| !(pair[1] > pair[0])) || !x.is_finite() {
+                bail!("interpolation at {x} on the axis {axis:?}");
+            }
+            let i = axis.partition_point(|&a| a <= x).saturating_sub(1).min(axis.len() - 2);
+            Ok((i, (x - axis[i]) / (axis[i + 1] - axis[i])))
+        };
+        let (i, u) = place(&self.related, related)?;
+        let (r0, r1) = (self.related[i], self.related[i + 1]);
+        match (constrained, self.constrained.is_empty()) {
+            (None, true) => Ok((1.0 - u) * value((r0, None))? + u * value((r1, None))?),
+            (Some(c), false) => {
+                let (j, v) = place(&self.constrained, c)?;
+                let (c0, c1) = (Some(self.constrained[j]), Some(self.constrained[j + 1]));
+                Ok((1.0 - u) * (1.0 - v) * value((r0, c0))? + (1.0 - u) * v * value((r0, c1))? + u * (1.0 - v) * value((r1, c0))? + u * v * value((r1, c1))?)
+            }
+            _ => bail!("a point of {} axes on a grid of {}", if constrained.is_some() { "two" } else { "one" }, if self.constrained.is_empty() { "one" } else { "two" }),
+        }
+    }
+
+    /// The grid with the midpoints of the given intervals added on each axis.
+    pub fn split(&self, intervals: &[ConstraintInterval]) -> ConstraintGrid {
+        let mut related = self.related.clone();
+        let mut constrained = self.constrained.clone();
+        for interval in intervals {
+            related.push(midpoint(interval.related.0, interval.related.1));
+            if let Some((low, high)) = interval.constrained {
+                constrained.push(midpoint(low, high));
+            }
+        }
+        for axis in [&mut related, &mut constrained] {
+            axis.sort_by(f64::total_cmp);
+            axis.dedup();
+        }
+        ConstraintGrid { related, constrained }
+    }
+}
+
+impl ConstraintInterval {
+    /// Two corners on a table of one axis, four on a table of two.
+    pub fn corners(&self) -> Vec<ConstraintPoint> {
+        let (r0, r1) = self.related;
+        match self.constrained {
+            None => vec![(r0, None), (r1, None)],
+            Some((c0, c1)) => vec![(r0, Some(c0)), (r0, Some(c1)), (r1, Some(c0)), (r1, Some(c1))],
+        }
+    }
+
+    pub fn centre(&self) -> ConstraintPoint {
+        (midpoint(self.related.0, self.related.1), self.constrained.map(|(low, high)| midpoint(low, high)))
+    }
+
+    /// The points at which the interval is judged: its centre, and on a table of one axis also
+    /// its quarter points, since a pulse width can bend near one end of an interval and still
+    /// pass straight through its centre.
+    pub fn checks(&self) -> Vec<ConstraintPoint> {
+        let (r0, r1) = self.related;
+        match self.constrained {
+            Some(_) => vec![self.centre()],
+            None => [0.25, 0.5, 0.75].iter().map(|share| (r0 + share * (r1 - r0), None)).collect(),
+        }
+    }
+
+    /// Interpolation at a point inside the interval of its corner values, given in the order of
+    /// `corners`.
+    pub fn between(&self, corners: &[f64], (related, constrained): ConstraintPoint) -> f64 {
+        let u = (related - self.related.0) / (self.related.1 - self.related.0);
+        match (self.constrained, constrained, corners) {
+            (Some((c0, c1)), Some(c), &[q00, q01, q10, q11]) => {
+                let v = (c - c0) / (c1 - c0);
+                (1.0 - u) * (1.0 - v) * q00 + (1.0 - u) * v * q01 + u * (1.0 - v) * q10 + u * v * q11
+            }
+            (None, None, &[q0, q1]) => (1.0 - u) * q0 + u * q1,
+            _ => f64::NAN,
+        }
+    }
+
+    /// The interval's bounds as bits, to remember that it was checked.
+    pub fn key(&self) -> (u64, u64, u64, u64) {
+        let (c0, c1) = self.constrained.unwrap_or((0.0, 0.0));
+        (self.related.0.to_bits(), self.related.1.to_bits(), c0.to_bits(), c1.to_bits())
+    }
+
+    pub fn describe(&self) -> String {
+        let (r0, r1) = (short(self.related.0), short(self.related.1));
+        match self.constrained {
+            None => format!("related {r0}..{r1} ns"),
+            Some((c0, c1)) => format!("related {r0}..{r1} ns, constrained {}..{} ns", short(c0), short(c1)),
+        }
+    }
+}
+
+/// A transition in ns as a report gives it: at most six decimals, which every midpoint of the
+/// kit's axes down to a sixteenth of an interval keeps, without trailing zeros.
+pub fn short(ns: f64) -> String {
+    let text = format!("{ns:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 /// The slowest of the side states at one point, with its name.
@@ -163,13 +316,13 @@ mod tests {
         assert!((arc_bound_ns(1.0) - 0.05).abs() < 1e-15);
 
         // centre 1 ns: trigger at 0.8 * 50 ps = 40 ps
-        assert!(!misses([1.039; 4], 1.0));
-        assert!(misses([1.041; 4], 1.0));
-        assert!(misses([0.959; 4], 1.0));
+        assert!(!misses(&[1.039; 4], 1.0));
+        assert!(misses(&[1.041; 4], 1.0));
+        assert!(misses(&[0.959; 4], 1.0));
 
         // centre 10 ps: trigger at 1.6 ps
-        assert!(!misses([0.0115; 4], 0.010));
-        assert!(misses([0.0117; 4], 0.010));
+        assert!(!misses(&[0.0115; 4], 0.010));
+        assert!(misses(&[0.0117; 4], 0.010));
     }
 
     #[test]
@@ -180,5 +333,106 @@ mod tests {
         assert_eq!(refined.loads, vec![0.001, 0.0505, 0.1]);
         assert_eq!(grid.intervals().len(), 2);
         assert_eq!(refined.points().len(), 12);
+    }
+
+    #[test]
+    fn two_corners_on_one_axis_and_four_on_two() {
+        // one axis: centre 0.3 ns, corners 0.2 and 0.44 interpolate to 0.32, trigger at 12 ps
+        assert!(misses(&[0.2, 0.44], 0.3));
+        assert!(!misses(&[0.2, 0.42], 0.3));
+        // unequal corners, in both orders
+        assert_eq!(misses(&[0.0, 0.04, 0.02, 0.06], 0.0283), misses(&[0.06, 0.02, 0.04, 0.0], 0.0283));
+        assert!(!misses(&[0.0, 0.04, 0.02, 0.06], 0.0285));
+        assert!(misses(&[0.0, 0.04, 0.02, 0.06], 0.0283));
+    }
+
+    #[test]
+    fn a_constraint_grid_of_two_axes() {
+        let grid = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.5, 1.5] };
+        assert_eq!(grid.points().len(), 9);
+        assert_eq!(grid.points()[1], (0.01, Some(0.5)));
+        let intervals = grid.intervals();
+        assert_eq!(intervals.len(), 4);
+        let last = intervals[3];
+        assert_eq!(last, ConstraintInterval { related: (0.5, 1.5), constrained: Some((0.5, 1.5)) });
+        assert_eq!(last.centre(), (1.0, Some(1.0)));
+        assert_eq!(last.checks(), vec![(1.0, Some(1.0))]);
+        // corners 5, 8, 9 and 17, a quarter of the way on the first axis and at the centre of the second
+        let by_hand = 0.75 * 0.5 * 5.0 + 0.75 * 0.5 * 8.0 + 0.25 * 0.5 * 9.0 + 0.25 * 0.5 * 17.0;
+        assert!((last.between(&[5.0, 8.0, 9.0, 17.0], (0.75, Some(1.0))) - by_hand).abs() < 1e-12);
+        assert!(last.between(&[5.0, 8.0], (0.75, Some(1.0))).is_nan());
+        assert_eq!(last.corners(), vec![(0.5, Some(0.5)), (0.5, Some(1.5)), (1.5, Some(0.5)), (1.5, Some(1.5))]);
+        assert_ne!(intervals[1].key(), intervals[2].key());
+
+        let refined = grid.split(&[intervals[2]]);
+        assert_eq!(refined.related, vec![0.01, 0.5, 1.0, 1.5]);
+        assert_eq!(refined.constrained, vec![0.01, 0.255, 0.5, 1.5]);
+        assert_eq!(refined.intervals().len(), 9);
+    }
+
+    #[test]
+    fn constraint_interpolation_off_the_grid_and_in_the_last_interval() {
+        // corners of every interval differ: 1 + 3r + 5c + 7rc on an uneven grid, which bilinear
+        // interpolation gives exactly inside any interval
+        let grid = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.255, 0.5, 1.5] };
+        let surface = |(r, c): ConstraintPoint| -> Result<f64> {
+            let c = c.context("two axes")?;
+            Ok(1.0 + 3.0 * r + 5.0 * c + 7.0 * r * c)
+        };
+        for (r, c) in [(0.157, 0.157), (0.157, 1.2), (1.2, 0.157), (1.2, 1.2), (1.49, 1.49), (0.5, 0.3)] {
+            let exact = surface((r, Some(c))).unwrap();
+            assert!((grid.interpolate((r, Some(c)), surface).unwrap() - exact).abs() < 1e-12, "({r}, {c})");
+        }
+        // by hand in the last interval of both axes: corners 0.5/0.5, 0.5/1.5, 1.5/0.5, 1.5/1.5
+        let table = |(r, c): ConstraintPoint| -> Result<f64> {
+            Ok(match (r, c.context("two axes")?) {
+                (r, c) if r == 0.5 && c == 0.5 => 5.0,
+                (r, c) if r == 0.5 && c == 1.5 => 8.0,
+                (r, c) if r == 1.5 && c == 0.5 => 9.0,
+                (r, c) if r == 1.5 && c == 1.5 => 17.0,
+                _ => 0.0,
+            })
+        };
+        let by_hand = 0.3 * 0.3 * 5.0 + 0.3 * 0.7 * 8.0 + 0.7 * 0.3 * 9.0 + 0.7 * 0.7 * 17.0;
+        assert!((grid.interpolate((1.2, Some(1.2)), table).unwrap() - by_hand).abs() < 1e-12);
+
+        // one axis, in the last interval and past it
+        let pulse = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: Vec::new() };
+        let line = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.01 { 0.19 } else if r == 0.5 { 0.31 } else { 0.43 }) };
+        assert!((pulse.interpolate((1.2, None), line).unwrap() - (0.31 + 0.7 * 0.12)).abs() < 1e-12);
+        assert!((pulse.interpolate((2.0, None), line).unwrap() - (0.31 + 1.5 * 0.12)).abs() < 1e-12);
+
+        // a point of the wrong shape, a value that fails, and an axis that does not increase
+        assert!(pulse.interpolate((1.2, Some(0.5)), line).is_err());
+        assert!(grid.interpolate((1.2, None), surface).is_err());
+        assert!(grid.interpolate((1.2, Some(0.3)), |_| -> Result<f64> { bail!("no result") }).is_err());
+        let garbled = ConstraintGrid { related: vec![0.5, 0.01, 1.5], constrained: Vec::new() };
+        assert!(garbled.interpolate((1.2, None), line).is_err());
+    }
+
+    #[test]
+    fn transitions_read_short_in_a_report() {
+        assert_eq!(short(0.07125000000000001), "0.07125");
+        assert_eq!(short(0.31625000000000003), "0.31625");
+        assert_eq!(short(1.0), "1");
+        assert_eq!(short(0.040625), "0.040625");
+        let interval = ConstraintInterval { related: (0.01, 0.07125000000000001), constrained: Some((1.0, 1.5)) };
+        assert_eq!(interval.describe(), "related 0.01..0.07125 ns, constrained 1..1.5 ns");
+    }
+
+    #[test]
+    fn a_pulse_width_grid_of_one_axis() {
+        let grid = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: Vec::new() };
+        assert_eq!(grid.points(), vec![(0.01, None), (0.5, None), (1.5, None)]);
+        let intervals = grid.intervals();
+        assert_eq!(intervals.len(), 2);
+        assert_eq!(intervals[0].corners(), vec![(0.01, None), (0.5, None)]);
+        assert_eq!(intervals[1].centre(), (1.0, None));
+        assert_eq!(intervals[1].checks(), vec![(0.75, None), (1.0, None), (1.25, None)]);
+        assert!((intervals[1].between(&[0.31, 0.43], (0.75, None)) - 0.34).abs() < 1e-12);
+        assert!(intervals[1].between(&[0.31, 0.43, 0.5, 0.6], (0.75, None)).is_nan());
+        let refined = grid.split(&intervals);
+        assert_eq!(refined.related, vec![0.01, 0.255, 0.5, 1.0, 1.5]);
+        assert!(refined.constrained.is_empty());
     }
 }

@@ -15,7 +15,7 @@ use anyhow::{Context, Result};
 
 use crate::arcs::Description;
 use crate::arcs::constraint::ConstraintSpec;
-use crate::arcs::refine::Grid;
+use crate::arcs::refine::{ConstraintGrid, ConstraintPoint, Grid};
 use crate::arcs::stimulus::{self, LeakageState, Stimulus, TimingSpec};
 use crate::jobs::JobResult;
 use crate::jobs::search::SearchResult;
@@ -115,10 +115,21 @@ struct CellRun {
     timing_deck: String,
     capacitance_decks: Vec<(String, String, Stimulus)>,
     capacitance_load: f64,
-    /// Constraint tables with the kit's template and grid, their searches and results.
+    /// Constraint specs with the kit's template and grid of their table.
     constraints: Vec<(ConstraintSpec, KitGrid)>,
     constraint_deck: String,
-    found: BTreeMap<(usize, usize, usize), SearchResult>,
+    /// The grid of each constraint table by its name, the kit's refined where it needs points.
+    constraint_grids: BTreeMap<String, ConstraintGrid>,
+    /// Each table's grid as it stood when its last round was checked, every point with results,
+    /// from which the searches of new points take their guessed brackets.
+    constraint_known: BTreeMap<String, ConstraintGrid>,
+    /// Search results by spec number and point.
+    found: BTreeMap<(usize, u64, Option<u64>), SearchResult>,
+    /// Intervals of constraint tables whose centre was checked, by table name and bounds.
+    constraint_checked: BTreeSet<(String, (u64, u64, u64, u64))>,
+    constraint_misses_left: Vec<String>,
+    constraint_rounds: usize,
+    constraints_done: bool,
     /// Output power tables: timing index, output edge and the kit's grid.
     output_power: Vec<(usize, Edge, KitGrid)>,
     /// Input power: pin, its kit grids for rise and fall, and the energies found at each slew.
@@ -141,9 +152,20 @@ struct CellRun {
 }
 
 impl CellRun {
+    /// Whether the timing grid is still refined.
     fn active(&self) -> bool {
         !self.done && self.failure.is_none()
     }
+
+    /// Whether the constraint grids are still refined.
+    fn constraints_active(&self) -> bool {
+        !self.constraints_done && self.failure.is_none() && !self.constraints.is_empty()
+    }
+}
+
+/// The key of a search result: spec number and point.
+fn found_key(number: usize, (related, constrained): ConstraintPoint) -> (usize, u64, Option<u64>) {
+    (number, related.to_bits(), constrained.map(f64::to_bits))
 }
 
 struct Setting {

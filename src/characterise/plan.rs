@@ -3,9 +3,9 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use super::{CellRun, KitGrid, Options, Setting, bits, on_grid};
+use super::{CellRun, KitGrid, Options, Setting, bits, found_key, on_grid};
 use crate::arcs::constraint::{self as constraints, ConstraintSpec, SearchSetting};
-use crate::arcs::refine::Grid;
+use crate::arcs::refine::{ConstraintGrid, ConstraintPoint, Grid, arc_bound_ns};
 use crate::arcs::stimulus::{self, LeakageState, Stimulus, TimingSpec};
 use crate::arcs::{CellList, Description};
 use crate::deck::Template;
@@ -105,8 +105,8 @@ pub(super) enum Purpose {
     InputPower(String),
     /// One leakage state, by its number.
     Leakage(usize),
-    /// Constraint table and row of the job's searches.
-    Constraint(usize, usize),
+    /// Constraint spec and the point of each of the job's searches.
+    Constraint(usize, Vec<ConstraintPoint>),
 }
 
 /// A job of a round and the cell whose results it carries.
@@ -279,7 +279,13 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
         capacitance_load: 0.0,
         constraints: Vec::new(),
         constraint_deck: String::new(),
+        constraint_grids: BTreeMap::new(),
+        constraint_known: BTreeMap::new(),
         found: BTreeMap::new(),
+        constraint_checked: BTreeSet::new(),
+        constraint_misses_left: Vec::new(),
+        constraint_rounds: 0,
+        constraints_done: false,
         output_power: Vec::new(),
         input_power: Vec::new(),
         input_energy: BTreeMap::new(),
@@ -345,6 +351,16 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
         if spec.two_dimensional() == grid.index_2.is_empty() {
             bail!("{name}: the kit's {} table has {} index", spec.label(), if grid.index_2.is_empty() { "one" } else { "two" });
         }
+        // side states of one table share its grid
+        let table = spec.table_name();
+        let table_grid = ConstraintGrid { related: grid.index_1.clone(), constrained: grid.index_2.clone() };
+        match cell.constraint_grids.get(&table) {
+            Some(known) if *known != table_grid => bail!("{name}: the kit's {table} has other grids under its side states"),
+            Some(_) => {}
+            None => {
+                cell.constraint_grids.insert(table, table_grid);
+            }
+        }
         cell.constraints.push((spec, grid));
     }
     if !cell.constraints.is_empty() {
@@ -362,7 +378,8 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
 }
 
 /// The jobs of one round: the points and interval centres of each active cell's grid that have
-/// no result yet, and in the first round also capacitance, input power, leakage and constraints.
+/// no result yet, and in the first round also capacitance, input power and leakage, then the
+/// constraint searches of each cell whose constraint grids are still refined.
 pub(super) fn round(prepared: &mut Prepared, round: usize) -> Result<Vec<Planned>> {
     let setting = &prepared.setting;
     let mut jobs = Vec::new();
@@ -393,14 +410,57 @@ pub(super) fn round(prepared: &mut Prepared, round: usize) -> Result<Vec<Planned
             jobs.push(Planned { cell: index, job, purpose: Purpose::Timing(chunk.to_vec()) });
         }
         if round == 0 {
-            jobs.extend(first_round(index, cell, setting, prepared.list.halvings)?);
+            jobs.extend(first_round(index, cell, setting)?);
+        }
+    }
+    for (index, cell) in prepared.cells.iter_mut().enumerate() {
+        if cell.constraints_active() {
+            jobs.extend(constraint_round(index, cell, setting, prepared.list.halvings, round)?);
         }
     }
     Ok(jobs)
 }
 
-/// Capacitance, input power, leakage and constraint jobs of one cell, which its grid does not change.
-fn first_round(index: usize, cell: &mut CellRun, setting: &Setting, halvings: usize) -> Result<Vec<Planned>> {
+/// The constraint searches of a round: for each spec, the points of its table's grid and the
+/// points at which the intervals not checked yet are judged, those without a result, one job a
+/// row of index_1.
+fn constraint_round(index: usize, cell: &mut CellRun, setting: &Setting, halvings: usize, round: usize) -> Result<Vec<Planned>> {
+    let mut jobs = Vec::new();
+    let name = cell.description.name.clone();
+    for (number, (spec, _)) in cell.constraints.iter().enumerate() {
+        let table = spec.table_name();
+        let grid = cell.constraint_grids.get(&table).with_context(|| format!("{name}: {table} has no grid"))?;
+        let mut wanted = grid.points();
+        let checks = grid.intervals().into_iter().filter(|i| !cell.constraint_checked.contains(&(table.clone(), i.key()))).flat_map(|i| i.checks());
+        wanted.extend(checks);
+        wanted.retain(|&point| !cell.found.contains_key(&found_key(number, point)));
+        let mut rows: Vec<(f64, Vec<ConstraintPoint>)> = Vec::new();
+        for point in wanted {
+            match rows.iter_mut().find(|(related, _)| *related == point.0) {
+                Some((_, row)) => row.push(point),
+                None => rows.push((point.0, vec![point])),
+            }
+        }
+        for (i, (_, row)) in rows.into_iter().enumerate() {
+            let mut searches = Vec::new();
+            for &point in &row {
+                let mut search = cell.constraint_search(setting, halvings, spec, point.0, point.1)?;
+                if let Some(known) = cell.constraint_known.get(&table) {
+                    search.guess = guessed_bracket(known, point, (search.low, search.high), |p| cell.found_value(number, p))?;
+                }
+                searches.push(search);
+            }
+            let id = format!("{name}/{}/round{round}/{i}", spec.label());
+            let job = Job { id, deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches };
+            cell.transients += job.planned();
+            jobs.push(Planned { cell: index, job, purpose: Purpose::Constraint(number, row) });
+        }
+    }
+    Ok(jobs)
+}
+
+/// Capacitance, input power and leakage jobs of one cell, which its grid does not change.
+fn first_round(index: usize, cell: &mut CellRun, setting: &Setting) -> Result<Vec<Planned>> {
     let mut jobs = Vec::new();
     let name = cell.description.name.clone();
     let job = |id: String, deck: &str, points: Vec<Point>| Job { id, deck: deck.to_string(), seed: None, points, searches: Vec::new() };
@@ -429,17 +489,6 @@ fn first_round(index: usize, cell: &mut CellRun, setting: &Setting, halvings: us
         cell.transients += 1;
         jobs.push(Planned { cell: index, job: cell.leakage_job(setting, state)?.0, purpose: Purpose::Leakage(number) });
     }
-
-    // constraint searches, one job a row of a table
-    for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
-        for (i, &related) in grid.index_1.iter().enumerate() {
-            let columns: Vec<Option<f64>> = if grid.index_2.is_empty() { vec![None] } else { grid.index_2.iter().map(|&c| Some(c)).collect() };
-            let searches = columns.iter().map(|&constrained| cell.constraint_search(setting, halvings, spec, related, constrained)).collect::<Result<Vec<_>>>()?;
-            let job = Job { id: format!("{name}/{}/{i}", spec.label()), deck: cell.constraint_deck.clone(), seed: None, points: Vec::new(), searches };
-            cell.transients += job.planned();
-            jobs.push(Planned { cell: index, job, purpose: Purpose::Constraint(number, i) });
-        }
-    }
     Ok(jobs)
 }
 
@@ -459,6 +508,12 @@ impl CellRun {
         Ok((Job { id, deck: self.leakage_deck.clone(), seed: None, points: vec![point], searches: Vec::new() }, stimulus))
     }
 
+    /// The value that a spec's search found at a point, in ns.
+    fn found_value(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
+        let found = self.found.get(&found_key(number, point)).with_context(|| format!("no result at {point:?}"))?;
+        Ok(found.value.with_context(|| format!("no value at {point:?}"))? * 1e9)
+    }
+
     /// The search of one constraint entry at the cell's smallest load.
     fn constraint_search(&self, setting: &Setting, halvings: usize, spec: &ConstraintSpec, related_ns: f64, constrained_ns: Option<f64>) -> Result<Search> {
         let load = self.grid.loads[0];
@@ -466,6 +521,20 @@ impl CellRun {
         let settle = (self.description.settle_ns + self.description.settle_ns_per_pf * load) * 1e-9;
         constraints::search(&self.description, spec, related_ns, constrained_ns, settle, &search_setting)
     }
+}
+
+/// Half the width of a guessed bracket, in bounds of the point's interpolated value: a centre
+/// that misses the interpolation by up to four times the bound lies inside it.
+const GUESS_BOUNDS: f64 = 4.0;
+
+/// The bracket that a search of a new point tries first: the spec's own values interpolated at
+/// the point on the grid of the last round, give or take `GUESS_BOUNDS` times the bound of that
+/// value. None where it does not lie inside the search's own bracket.
+fn guessed_bracket(known: &ConstraintGrid, point: ConstraintPoint, bracket: (f64, f64), value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<Option<(f64, f64)>> {
+    let centre = known.interpolate(point, value)?;
+    let half = GUESS_BOUNDS * arc_bound_ns(centre);
+    let (low, high) = ((centre - half) * 1e-9, (centre + half) * 1e-9);
+    Ok((bracket.0 < low && high < bracket.1).then_some((low, high)))
 }
 
 /// One constraint trial as a standalone deck for `ngspice -b`: the cell's constraint deck with
@@ -610,5 +679,31 @@ impl Prepared {
             }
         }
         Ok(TrialDeck { deck, stop: search.stop.resolve(offset), checks: search.checks, low: search.low, high: search.high })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_guess_is_the_interpolation_give_or_take_four_bounds() {
+        let known = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.5, 1.5] };
+        // 20 ps everywhere but 60 ps at the last corner; at (1.0, 1.0) a quarter of that corner
+        let value = |(r, c): ConstraintPoint| -> Result<f64> { Ok(if r == 1.5 && c == Some(1.5) { 0.06 } else { 0.02 }) };
+        let (low, high) = guessed_bracket(&known, (1.0, Some(1.0)), (-5e-9, 5e-9), value).unwrap().unwrap();
+        // 30 ps interpolated, bound 2 ps, give or take 8 ps
+        assert!((low - 22e-12).abs() < 1e-18 && (high - 38e-12).abs() < 1e-18, "{low:e} {high:e}");
+
+        // 400 ps: bound 20 ps, give or take 80 ps
+        let large = |_: ConstraintPoint| -> Result<f64> { Ok(0.4) };
+        let (low, high) = guessed_bracket(&known, (0.255, Some(0.255)), (-5e-9, 5e-9), large).unwrap().unwrap();
+        assert!((low - 320e-12).abs() < 1e-18 && (high - 480e-12).abs() < 1e-18, "{low:e} {high:e}");
+
+        // a guess that reaches either end of the search's own bracket is not tried
+        assert_eq!(guessed_bracket(&known, (1.0, Some(1.0)), (25e-12, 5e-9), value).unwrap(), None);
+        assert_eq!(guessed_bracket(&known, (1.0, Some(1.0)), (-5e-9, 35e-12), value).unwrap(), None);
+        // a point without a known value fails
+        assert!(guessed_bracket(&known, (1.0, Some(1.0)), (-5e-9, 5e-9), |_| -> Result<f64> { bail!("no result") }).is_err());
     }
 }

@@ -20,7 +20,9 @@ pub(super) fn write(options: &Options, prepared: &Prepared, built: Built, counts
     for (name, reason) in &built.left_out {
         comments.push(format!("Left out: {name}: {}", reason.lines().next().unwrap_or("")));
     }
-    let library = Library { name: list.library.clone(), header: prepared.setting.header.clone(), cells: built.cells, comments };
+    let mut header = prepared.setting.header.clone();
+    header.templates.extend(built.templates.iter().filter(|template| !header.templates.iter().any(|known| known.name == template.name)).cloned().collect::<Vec<_>>());
+    let library = Library { name: list.library.clone(), header, cells: built.cells, comments };
     crate::liberty::writer::check(&library)?;
     let text = crate::liberty::writer::write(&library);
 
@@ -64,6 +66,22 @@ fn report(judged: &str, cells: &[CellRun], left_out: &[(String, String)], states
         ));
         for miss in &cell.misses_left {
             text.push_str(&format!("  {miss}\n"));
+        }
+    }
+    if cells.iter().any(|cell| !cell.constraint_grids.is_empty()) {
+        text.push_str("\ncell | constraint table | grid | rounds | interpolation misses left\n");
+        for cell in cells {
+            for (table, grid) in &cell.constraint_grids {
+                let shape = match grid.constrained.is_empty() {
+                    true => format!("{}", grid.related.len()),
+                    false => format!("{} x {}", grid.related.len(), grid.constrained.len()),
+                };
+                let misses = cell.constraint_misses_left.iter().filter(|miss| miss.starts_with(&format!("{table}, "))).count();
+                text.push_str(&format!("{} | {table} | {shape} | {} | {misses}\n", cell.description.name, cell.constraint_rounds));
+            }
+            for miss in &cell.constraint_misses_left {
+                text.push_str(&format!("  {miss}\n"));
+            }
         }
     }
     if !states.is_empty() {

@@ -5,7 +5,8 @@ use std::path::PathBuf;
 use anyhow::{Context, Result, bail};
 
 use super::plan::{Planned, Prepared, Purpose};
-use super::{CellRun, Options, Setting, bits};
+use super::{CellRun, Options, Setting, bits, found_key};
+use crate::arcs::refine::short;
 use crate::arcs::CellList;
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::{Job, JobResult};
@@ -147,6 +148,10 @@ pub(super) fn store(cells: &mut [CellRun], jobs: &[Planned], outcomes: Vec<pool:
         let cell = &mut cells[*cell];
         match (outcome, purpose) {
             (Err(failure), _) if failure.crashed => crashes.push(format!("{}: {}", job.id, failure.message)),
+            (Err(failure), Purpose::Constraint(_, points)) => {
+                let at: Vec<String> = points.iter().map(|(related, constrained)| format!("({} ns{})", short(*related), constrained.map(|c| format!(", {} ns", short(c))).unwrap_or_default())).collect();
+                cell.failure.get_or_insert(format!("{} at {}: {}", job.id, at.join(", "), failure.message));
+            }
             (Err(failure), _) => {
                 cell.failure.get_or_insert(format!("{}: {}", job.id, failure.message));
             }
@@ -163,14 +168,14 @@ pub(super) fn store(cells: &mut [CellRun], jobs: &[Planned], outcomes: Vec<pool:
                     cell.failure.get_or_insert(format!("{}: {error:#}", job.id));
                 }
             }
-            (Ok(result), Purpose::Constraint(number, row)) => {
-                for (column, found) in result.searches.into_iter().enumerate() {
+            (Ok(result), Purpose::Constraint(number, points)) => {
+                for (&point, found) in points.iter().zip(result.searches) {
                     if let Some(reason) = &found.failure {
-                        let (spec, grid) = &cell.constraints[*number];
-                        let at = grid.index_2.get(column).map(|c| format!(", {c} ns")).unwrap_or_default();
-                        cell.failure.get_or_insert(format!("{} at ({} ns{at}): {reason}", spec.label(), grid.index_1[*row]));
+                        let (spec, _) = &cell.constraints[*number];
+                        let at = point.1.map(|c| format!(", {c} ns")).unwrap_or_default();
+                        cell.failure.get_or_insert(format!("{} at ({} ns{at}): {reason}", spec.label(), point.0));
                     }
-                    cell.found.insert((*number, *row, column), found);
+                    cell.found.insert(found_key(*number, point), found);
                 }
             }
             (Ok(result), Purpose::Timing(points)) => {

@@ -4,11 +4,12 @@ use anyhow::{Context, Result, bail};
 
 use super::sigma::CellSigma;
 use super::storage::storage;
-use super::{CellRun, KitGrid, Setting, bits, on_grid};
+use super::{CellRun, KitGrid, Setting, bits, found_key, on_grid};
 use crate::arcs::function::Function;
-use crate::arcs::refine::{Grid, Interval, misses, slowest, slowest_under};
+use crate::arcs::refine::{ConstraintInterval, ConstraintPoint, Grid, Interval, misses, misses_value, short, slowest, slowest_under};
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
+use crate::kit::header::{Header, Template};
 use crate::kit::netlist::Subckt;
 use crate::liberty::model::{Cell, Direction, InternalPower, Leakage, PgPin, Pin, SigmaTable, SigmaType, Table, TableKind, TemplateTable, Timing};
 use crate::measure::Edge;
@@ -19,40 +20,114 @@ pub(super) struct Built {
     pub cells: Vec<Cell>,
     pub left_out: Vec<(String, String)>,
     pub states: Vec<String>,
+    /// Templates of refined constraint tables, which the kit's header lacks.
+    pub templates: Vec<Template>,
 }
 
 /// Checks the interval centres of each active cell after a round, and splits the intervals that
 /// miss, until the list's rounds are spent.
 pub(super) fn refine(cells: &mut [CellRun], setting: &Setting, round: usize, rounds: usize) {
-    for cell in cells.iter_mut().filter(|cell| cell.active()) {
-        cell.rounds = round + 1;
-        match check_intervals(cell, setting) {
-            Err(error) => {
-                cell.failure = Some(format!("{error:#}"));
+    for cell in cells.iter_mut() {
+        if cell.active() {
+            cell.rounds = round + 1;
+            match check_intervals(cell, setting) {
+                Err(error) => {
+                    cell.failure = Some(format!("{error:#}"));
+                }
+                Ok(marks) if marks.is_empty() => cell.done = true,
+                Ok(marks) if round >= rounds => {
+                    cell.misses_left = marks.iter().map(|m| describe_interval(&cell.grid, m)).collect();
+                    cell.done = true;
+                }
+                Ok(marks) => {
+                    let intervals: Vec<Interval> = marks.iter().map(|m| m.0).collect();
+                    cell.grid = cell.grid.split(&intervals);
+                }
             }
-            Ok(marks) if marks.is_empty() => cell.done = true,
-            Ok(marks) if round >= rounds => {
-                cell.misses_left = marks.iter().map(|m| describe_interval(&cell.grid, m)).collect();
-                cell.done = true;
-            }
-            Ok(marks) => {
-                let intervals: Vec<Interval> = marks.iter().map(|m| m.0).collect();
-                cell.grid = cell.grid.split(&intervals);
+        }
+        if cell.constraints_active() {
+            cell.constraint_rounds = round + 1;
+            cell.constraint_known = cell.constraint_grids.clone();
+            match check_constraint_intervals(cell) {
+                Err(error) => {
+                    cell.failure = Some(format!("{error:#}"));
+                }
+                Ok(marks) if marks.is_empty() => cell.constraints_done = true,
+                Ok(marks) if round >= rounds => {
+                    cell.constraint_misses_left = marks.iter().map(|(table, interval, what)| format!("{table}, {}: {what}", interval.describe())).collect();
+                    cell.constraints_done = true;
+                }
+                Ok(marks) => {
+                    for (table, interval, _) in marks {
+                        let grid = cell.constraint_grids.get_mut(&table).expect("a marked table has a grid");
+                        *grid = grid.split(&[interval]);
+                    }
+                }
             }
         }
     }
 }
 
+/// Intervals of the constraint tables whose centre misses interpolation, with the table's name.
+/// The table's value at a point is the largest of its side states there.
+fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<(String, ConstraintInterval, String)>> {
+    let mut marks = Vec::new();
+    for (table, grid) in &cell.constraint_grids {
+        let states: Vec<usize> = cell.constraints.iter().enumerate().filter(|(_, (spec, _))| spec.table_name() == *table).map(|(number, _)| number).collect();
+        let value = |point: ConstraintPoint| -> Result<f64> {
+            let candidates = states
+                .iter()
+                .map(|&number| {
+                    let (spec, _) = &cell.constraints[number];
+                    let found = cell.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
+                    let value = found.value.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+                    Ok((spec.state_name(), value * 1e9))
+                })
+                .collect::<Result<Vec<_>>>()?;
+            Ok(largest(&candidates).with_context(|| table.clone())?.1)
+        };
+        let unchecked: Vec<ConstraintInterval> = grid.intervals().into_iter().filter(|interval| cell.constraint_checked.insert((table.clone(), interval.key()))).collect();
+        marks.extend(interval_misses(&unchecked, value)?.into_iter().map(|(interval, what)| (table.clone(), interval, what)));
+    }
+    Ok(marks)
+}
+
+/// The intervals where a point that they are judged at misses the interpolation of their
+/// corners, by the values that `value` gives in ns, and what the first such point missed by.
+fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<Vec<(ConstraintInterval, String)>> {
+    let mut marks = Vec::new();
+    for &interval in intervals {
+        let corners = interval.corners().into_iter().map(&value).collect::<Result<Vec<_>>>()?;
+        for point in interval.checks() {
+            let (interpolated, searched) = (interval.between(&corners, point), value(point)?);
+            if misses_value(interpolated, searched) {
+                let at = match point.1 {
+                    Some(constrained) => format!("({} ns, {} ns)", short(point.0), short(constrained)),
+                    None => format!("{} ns", short(point.0)),
+                };
+                marks.push((interval, format!("{interpolated:.5} ns interpolated, {searched:.5} ns searched at {at}")));
+                break;
+            }
+        }
+    }
+    Ok(marks)
+}
+
 /// The Liberty cell of every cell that has all its results, and the reason for each that has not.
 pub(super) fn build(cells: &[CellRun], setting: &Setting) -> Built {
-    let mut built = Built { cells: Vec::new(), left_out: Vec::new(), states: Vec::new() };
+    let mut built = Built { cells: Vec::new(), left_out: Vec::new(), states: Vec::new(), templates: Vec::new() };
     for cell in cells {
         let result = match &cell.failure {
             Some(reason) => Err(anyhow::anyhow!("{reason}")),
             None => build_cell(cell, setting),
         };
         match result {
-            Ok((liberty_cell, winners)) => {
+            Ok((liberty_cell, winners, templates)) => {
+                for template in templates {
+                    if !built.templates.contains(&template) {
+                        built.templates.push(template);
+                    }
+                }
                 for ((table, state), count) in winners {
                     built.states.push(format!("{} {table}: {state} gives the value at {count} points", liberty_cell.name));
                 }
@@ -91,7 +166,7 @@ fn check_intervals(cell: &mut CellRun, setting: &Setting) -> Result<Vec<Mark>> {
                 };
                 let corners = [value(s0, l0)?, value(s0, l1)?, value(s1, l0)?, value(s1, l1)?];
                 let center = value(sc, lc)?;
-                if misses(corners, center) {
+                if misses(&corners, center) {
                     let spec = &cell.timings[*timing];
                     let mean = corners.iter().sum::<f64>() / 4.0;
                     let what = format!("{} to {} {}: {mean:.5} ns interpolated, {center:.5} ns simulated", spec.related_pin, spec.pin, kind.liberty_name());
@@ -211,40 +286,46 @@ fn output_power(cell: &CellRun, setting: &Setting) -> Result<BTreeMap<usize, Int
 }
 
 /// Constraint timing groups of one pin, in the order of the cell's constraints. Specs that differ
-/// only in their side state feed one table, which takes the larger value at each entry, and a
-/// state whose search failed fails the table.
-fn constraint_timings(cell: &CellRun, pin: &str, winners: &mut Winners) -> Result<Vec<Timing>> {
+/// only in their side state feed one table on the table's grid, which takes the larger value at
+/// each entry, and a state whose search failed fails the table. A table on the kit's grid keeps
+/// the kit's template, and a refined one takes the template of its shape.
+fn constraint_timings(cell: &CellRun, pin: &str, winners: &mut Winners, templates: &mut Vec<Template>, header: &Header) -> Result<Vec<Timing>> {
     let mut tables: Vec<(usize, Vec<(String, Vec<f64>)>)> = Vec::new();
-    for (number, (spec, grid)) in cell.constraints.iter().enumerate() {
+    for (number, (spec, _)) in cell.constraints.iter().enumerate() {
         if spec.pin != pin {
             continue;
         }
-        let columns = grid.index_2.len().max(1);
-        let mut values = Vec::new();
-        for row in 0..grid.index_1.len() {
-            for column in 0..columns {
-                let found = cell.found.get(&(number, row, column)).with_context(|| format!("{} has no result at row {row}", spec.label()))?;
-                let value = found.value.with_context(|| format!("{}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
-                values.push(value * 1e9);
-            }
-        }
         let table = spec.table_name();
+        let grid = cell.constraint_grids.get(&table).with_context(|| format!("{table} has no grid"))?;
+        let mut values = Vec::new();
+        for point in grid.points() {
+            let found = cell.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
+            let value = found.value.with_context(|| format!("{}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+            values.push(value * 1e9);
+        }
         match tables.iter_mut().find(|(first, _)| cell.constraints[*first].0.table_name() == table) {
-            Some((first, states)) => {
-                if cell.constraints[*first].1 != *grid {
-                    bail!("{table}: its side states have different grids");
-                }
-                states.push((spec.state_name(), values));
-            }
+            Some((_, states)) => states.push((spec.state_name(), values)),
             None => tables.push((number, vec![(spec.state_name(), values)])),
         }
     }
 
     let mut timings: Vec<Timing> = Vec::new();
     for (first, states) in tables {
-        let (spec, grid) = &cell.constraints[first];
+        let (spec, kit) = &cell.constraints[first];
+        let grid = &cell.constraint_grids[&spec.table_name()];
         let values = largest_entries(&spec.table_name(), &states, winners)?;
-        let table = TemplateTable { template: grid.template.clone(), index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+        let template = match grid.related == kit.index_1 && grid.constrained == kit.index_2 {
+            true => kit.template.clone(),
+            false => {
+                let refined = refined_template(header, &kit.template, grid.related.len(), grid.constrained.len())?;
+                let name = refined.name.clone();
+                if !templates.contains(&refined) {
+                    templates.push(refined);
+                }
+                name
+            }
+        };
+        let table = TemplateTable { template, index_1: grid.related.clone(), index_2: grid.constrained.clone(), values };
         let existing = timings.iter_mut().find(|t| t.related_pin == spec.related_pin && t.timing_type.as_deref() == Some(spec.timing_type.as_str()));
         match existing {
             Some(timing) => timing.constraints.push((spec.kind, table)),
@@ -262,6 +343,31 @@ fn constraint_timings(cell: &CellRun, pin: &str, winners: &mut Winners) -> Resul
         }
     }
     Ok(timings)
+}
+
+/// The template of a refined constraint table: the kit template's group and variables under the
+/// kit's way of naming a shape, `vio_5_5_1` for 5 by 5 where the kit has `vio_3_3_1`, and
+/// `constraint_5_0_1` for 5 points where it has `constraint_3_0_1`. A kit template of that name
+/// must have the same variables.
+fn refined_template(header: &Header, kit: &str, rows: usize, columns: usize) -> Result<Template> {
+    let template = header.templates.iter().find(|t| t.name == kit).with_context(|| format!("template `{kit}` is not in the kit's header"))?;
+    let parts: Vec<&str> = kit.rsplitn(4, '_').collect();
+    let [serial, kit_columns, kit_rows, stem] = parts.as_slice() else {
+        bail!("template `{kit}` is not named STEM_ROWS_COLUMNS_SERIAL");
+    };
+    if [serial, kit_columns, kit_rows].iter().any(|part| part.parse::<usize>().is_err()) || stem.is_empty() {
+        bail!("template `{kit}` is not named STEM_ROWS_COLUMNS_SERIAL");
+    }
+    if (columns == 0) != (template.variables.len() == 1) {
+        bail!("a table of {} on template `{kit}`, which has {} variable(s)", if columns == 0 { "one axis" } else { "two axes" }, template.variables.len());
+    }
+    let name = format!("{stem}_{rows}_{columns}_{serial}");
+    if let Some(known) = header.templates.iter().find(|t| t.name == name)
+        && (known.variables != template.variables || known.group != template.group)
+    {
+        bail!("the kit's template `{name}` has other variables than `{kit}`");
+    }
+    Ok(Template { group: template.group.clone(), name, variables: template.variables.clone() })
 }
 
 /// The larger value of the side states at each entry of a table. Where there are several, each
@@ -428,11 +534,12 @@ fn sigma_tables_of(run: &CellSigma, grid: &Grid) -> Result<BTreeMap<usize, Vec<S
 
 /// The cell as Liberty holds it, and for each table built from several side states the number of
 /// points that each state won.
-fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
+fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners, Vec<Template>)> {
     let description = &cell.description;
     let grid = &cell.grid;
     let (tables, mut winners) = slowest_tables(cell, setting)?;
     let mut sigma_by_timing = sigma_tables(cell)?;
+    let templates = &mut Vec::new();
 
     // pins
     let output_groups = output_power(cell, setting)?;
@@ -473,7 +580,7 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
                 constraints: Vec::new(),
             });
         }
-        timing.extend(constraint_timings(cell, &pin.name, &mut winners)?);
+        timing.extend(constraint_timings(cell, &pin.name, &mut winners, templates, &setting.header)?);
         let mut internal_power = Vec::new();
         if let Some(result) = cell.input_energy.get(&pin.name) {
             let energies = input_energies(cell, &pin.name, result, setting)?;
@@ -534,7 +641,7 @@ fn build_cell(cell: &CellRun, setting: &Setting) -> Result<(Cell, Winners)> {
         cell_leakage_power,
         comments: description.absent.iter().map(|a| format!("Not characterised yet: {a}")).collect(),
     };
-    Ok((cell, winners))
+    Ok((cell, winners, std::mem::take(templates)))
 }
 
 fn pg_pins(subckt: &Subckt) -> Vec<PgPin> {
@@ -689,6 +796,120 @@ mod tests {
         assert!((read("ocv_sigma_cell_rise", "early")[1][1] - 4e-3).abs() < 1e-11);
         assert!((read("ocv_sigma_rise_transition", "early")[0][1] - 8f64.sqrt() * 2e-3).abs() < 1e-11);
         assert!((read("ocv_sigma_rise_transition", "late")[0][1] - 2e-3).abs() < 1e-11);
+    }
+
+    fn kit_header() -> Header {
+        let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+        let kit = std::path::Path::new(&pdk_root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        crate::kit::header::read_kit_liberty(&kit, &[]).unwrap().0
+    }
+
+    #[test]
+    fn a_constraint_interval_whose_centre_bends_away_is_marked() {
+        use crate::arcs::refine::ConstraintGrid;
+        let grid = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.5, 1.5] };
+
+        // a plane interpolates exactly, with corners that all differ
+        let plane = |(r, c): ConstraintPoint| -> Result<f64> { Ok(0.002 + 0.01 * r - 0.005 * c.context("two axes")? + 0.003 * r * c.unwrap()) };
+        assert!(interval_misses(&grid.intervals(), plane).unwrap().is_empty());
+
+        // a bend in the last interval of both axes, where the plane is 10 ps: just past and just
+        // inside 0.8 of 2 ps
+        for (bend, marked) in [(0.0017, true), (0.0015, false)] {
+            let bent = |(r, c): ConstraintPoint| -> Result<f64> {
+                let c = c.context("two axes")?;
+                Ok(plane((r, Some(c)))? + if r == 1.0 && c == 1.0 { bend } else { 0.0 })
+            };
+            let marks = interval_misses(&grid.intervals(), bent).unwrap();
+            assert_eq!(marks.len(), usize::from(marked), "bend {bend}");
+            if marked {
+                assert_eq!(marks[0].0, ConstraintInterval { related: (0.5, 1.5), constrained: Some((0.5, 1.5)) });
+            }
+        }
+
+        // one axis: a pulse width that sags at the centre of its first interval, and one that
+        // bends only near the low end of it and passes straight through the centre
+        let pulse = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: Vec::new() };
+        let sagging = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.255 { 0.20 } else { 0.2 + 0.1 * r }) };
+        let marks = interval_misses(&pulse.intervals(), sagging).unwrap();
+        assert_eq!(marks.iter().map(|m| m.0.related).collect::<Vec<_>>(), vec![(0.01, 0.5)]);
+        let kinked = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.1325 { 0.2 } else { 0.2 + 0.1 * r }) };
+        let marks = interval_misses(&pulse.intervals(), kinked).unwrap();
+        assert_eq!(marks.iter().map(|m| m.0.related).collect::<Vec<_>>(), vec![(0.01, 0.5)]);
+        assert!(marks[0].1.ends_with("at 0.1325 ns"), "{}", marks[0].1);
+
+        // a point without a result fails the check
+        let missing = |(r, c): ConstraintPoint| -> Result<f64> { if r == 1.0 { anyhow::bail!("no result") } else { plane((r, c)) } };
+        assert!(interval_misses(&grid.intervals(), missing).is_err());
+    }
+
+    #[test]
+    fn a_refined_constraint_table_takes_a_template_of_its_shape() {
+        let header = kit_header();
+        let two = refined_template(&header, "vio_3_3_1", 5, 4).unwrap();
+        assert_eq!(two.name, "vio_5_4_1");
+        assert_eq!(two.group, "lu_table_template");
+        assert_eq!(two.variables, vec!["related_pin_transition".to_string(), "constrained_pin_transition".to_string()]);
+        let one = refined_template(&header, "constraint_3_0_1", 5, 0).unwrap();
+        assert_eq!(one.name, "constraint_5_0_1");
+        assert_eq!(one.variables, vec!["related_pin_transition".to_string()]);
+
+        // a shape that the kit template's variables cannot hold, a template the header lacks,
+        // a name of another form, and a kit template of the new name with other variables
+        assert!(refined_template(&header, "vio_3_3_1", 5, 0).is_err());
+        assert!(refined_template(&header, "constraint_3_0_1", 5, 3).is_err());
+        assert!(refined_template(&header, "nokit_3_3_1", 5, 5).is_err());
+        let mut garbled = header.clone();
+        garbled.templates.push(Template { group: "lu_table_template".into(), name: "vio_x_3_1".into(), variables: two.variables.clone() });
+        assert!(refined_template(&garbled, "vio_x_3_1", 5, 5).is_err());
+        let mut clash = header.clone();
+        clash.templates.push(Template { group: "lu_table_template".into(), name: "vio_5_4_1".into(), variables: vec!["input_net_transition".into(), "total_output_net_capacitance".into()] });
+        assert!(refined_template(&clash, "vio_3_3_1", 5, 4).is_err());
+
+        // written on the refined template, the table and its template read back with their shape
+        let mut header = header;
+        header.templates.push(two.clone());
+        let values: Vec<f64> = (0..20).map(|i| 0.01 * i as f64 - 0.05).collect();
+        let table = TemplateTable { template: two.name.clone(), index_1: vec![0.01, 0.255, 0.5, 1.0, 1.5], index_2: vec![0.01, 0.255, 0.5, 1.5], values: values.clone() };
+        let timing = Timing {
+            related_pin: "CLK".into(),
+            timing_type: Some("setup_rising".into()),
+            timing_sense: None,
+            related_output_pin: None,
+            when: None,
+            sdf_cond: None,
+            tables: Vec::new(),
+            sigma: Vec::new(),
+            constraints: vec![(crate::liberty::model::ConstraintKind::Rise, table)],
+        };
+        let pin = |name: &str, clock: bool, timing: Vec<Timing>| Pin {
+            name: name.into(),
+            direction: Direction::Input,
+            function: None,
+            clock,
+            capacitance: Some(0.002),
+            rise_capacitance: Some(0.002),
+            fall_capacitance: Some(0.002),
+            max_transition: None,
+            max_capacitance: None,
+            related_power_pin: "VPWR".into(),
+            related_ground_pin: "VGND".into(),
+            timing,
+            internal_power: Vec::new(),
+        };
+        let cell = Cell { name: "nokit_flop".into(), area: 1.0, pg_pins: Vec::new(), ff: None, latch: None, clock_gate: None, pins: vec![pin("CLK", true, Vec::new()), pin("D", false, vec![timing])], leakage: Vec::new(), cell_leakage_power: None, comments: Vec::new() };
+        let library = Library { name: "nokit".into(), header, cells: vec![cell], comments: Vec::new() };
+        let text = crate::liberty::writer::write(&library);
+        let parsed = crate::kit::liberty::parse(&text, "nokit.lib").unwrap();
+        let template = parsed.subgroup("lu_table_template", "vio_5_4_1").unwrap();
+        assert_eq!(template.numbers("index_1").unwrap().len(), 5);
+        assert_eq!(template.numbers("index_2").unwrap().len(), 4);
+        assert_eq!(template.text("variable_2").unwrap(), "constrained_pin_transition");
+        let written = parsed.subgroup("cell", "nokit_flop").unwrap().subgroup("pin", "D").unwrap().subgroups("timing").next().unwrap().subgroups("rise_constraint").next().unwrap();
+        assert_eq!(written.name(), Some("vio_5_4_1"));
+        let rows = written.complex("values").unwrap().rows().unwrap();
+        assert_eq!(rows.len(), 5);
+        assert!((rows[4][3] - values[19]).abs() < 1e-12 && (rows[1][2] - values[6]).abs() < 1e-12);
     }
 
     #[test]

@@ -27,16 +27,15 @@ pub struct Job {
 }
 
 impl Job {
-    /// Transients the job may run: its points, and for each search both ends of the bracket and
-    /// every halving it is allowed.
+    /// Transients the job may run: its points, and for each search the trials it may run.
     pub fn planned(&self) -> usize {
-        self.points.len() + self.searches.iter().map(|search| search.halvings + 2).sum::<usize>()
+        self.points.len() + self.searches.iter().map(search::Search::most_trials).sum::<usize>()
     }
 
     /// The same transients each weighted by its largest step, one at the nominal 10 ps.
     pub fn weighted(&self) -> f64 {
         let points: f64 = self.points.iter().map(|point| weight(point.tran.max_step)).sum();
-        let searches: f64 = self.searches.iter().map(|search| (search.halvings + 2) as f64 * weight(search.max_step)).sum();
+        let searches: f64 = self.searches.iter().map(|search| search.most_trials() as f64 * weight(search.max_step)).sum();
         points + searches
     }
 }

@@ -95,8 +95,20 @@ pub struct Search {
     pub checks: Vec<Check>,
     pub low: f64,
     pub high: f64,
+    /// A narrower bracket inside `low` to `high` tried first, from the values of a table's
+    /// neighbouring points; a search on the kit's grid has none, and then serialises as before.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub guess: Option<(f64, f64)>,
     pub halvings: usize,
     pub resolution: f64,
+}
+
+impl Search {
+    /// The trials that the search may run: both ends of its bracket, both ends of a guess, and
+    /// every halving it is allowed.
+    pub fn most_trials(&self) -> usize {
+        self.halvings + 2 + if self.guess.is_some() { 2 } else { 0 }
+    }
 }
 
 /// The outcome of one search. A search that cannot bracket, or that reaches its count limit,
@@ -185,15 +197,38 @@ struct Trial {
     delays: Vec<Option<f64>>,
 }
 
+/// The time of a pwl corner as ngspice reads it from `alter`.
+fn written_time(time: f64) -> f64 {
+    format!("{time:.6e}").parse().expect("a number written with {:e} reads back")
+}
+
+/// The stop of a trial's transient, clear of the half step past the last breakpoint before it.
+/// ngspice 45 can end such a transient with "Timestep too small" at the stop itself: with one
+/// trial's stop swept in eighths of a step, only the stops at that half failed
+/// (`tests/ngspice_final_step.rs`). A stop within a twentieth of a step of the half moves a quarter
+/// step later. The checks end before the stop and do not move.
+fn clear_stop(stop: f64, breakpoints: &[f64], max_step: f64) -> f64 {
+    let Some(last) = breakpoints.iter().copied().filter(|&t| t < stop).max_by(f64::total_cmp) else {
+        return stop;
+    };
+    let steps = (stop - last) / max_step;
+    match (steps - steps.floor() - 0.5).abs() < 0.05 {
+        true => stop + 0.25 * max_step,
+        false => stop,
+    }
+}
+
 fn run_trial(session: &mut Session, search: &Search, offset: f64, references: Option<&[Option<f64>]>) -> Result<Trial> {
+    let mut breakpoints = Vec::new();
     for source in &search.sources {
         let pairs = pwl(source, offset, search.vdd, &search.thresholds)?;
+        breakpoints.extend(pairs.iter().map(|&(time, _)| written_time(time)));
         session.command(&alter(source, &pairs))?;
     }
     for command in &search.commands {
         session.command(command)?;
     }
-    let stop = search.stop.resolve(offset);
+    let stop = clear_stop(search.stop.resolve(offset), &breakpoints, search.max_step);
     session.command(&format!("tran {:e} {stop:e} 0 {:e}", search.max_step, search.max_step))?;
     let time = session.vector("time")?;
     if time.last().is_none_or(|&t| t < stop * (1.0 - 1e-9)) {
@@ -250,8 +285,10 @@ pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
     let mut references: Option<Vec<Option<f64>>> = None;
     let mut trials = 0;
     let mut simulator_error = None;
+    let mut last_offset = search.high;
     let mut pass = |offset: f64| -> Result<bool> {
         trials += 1;
+        last_offset = offset;
 
         // the first trial is the long offset, which sets the references
         let trial = match &references {
@@ -273,9 +310,9 @@ pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
             }
         }
     };
-    let found = bisect::bisect(search.low, search.high, &limits, &mut pass);
+    let found = bisect::bisect_guessed(search.low, search.high, search.guess, &limits, &mut pass);
     if let Some(error) = simulator_error {
-        return Err(error.context(format!("{}: a trial did not run", search.name)));
+        return Err(error.context(format!("{}: the trial at offset {last_offset:e} s did not run", search.name)));
     }
     let references = references.unwrap_or_default();
     Ok(match found {
@@ -287,6 +324,31 @@ pub fn run(session: &mut Session, search: &Search) -> Result<SearchResult> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_stop_half_a_step_past_the_last_breakpoint_moves_a_quarter_step() {
+        let step = 1e-11;
+        // the trial of tests/ngspice_final_step.rs: RESET_B's ramp ends at 12.4125 ns
+        let breakpoints = [0.0, 6.2875e-9, 8.1625e-9, 1.05375e-8, 1.24125e-8];
+        let moved = clear_stop(1.35175e-8, &breakpoints, step);
+        assert!((moved - 1.352e-8).abs() < 1e-21, "{moved:e}");
+        // in either order of the breakpoints
+        let mut reversed = breakpoints;
+        reversed.reverse();
+        assert_eq!(clear_stop(1.35175e-8, &reversed, step), moved);
+
+        // just inside and just past the band of a twentieth of a step either side of the half
+        assert_ne!(clear_stop(1.24125e-8 + 110.46 * step, &breakpoints, step), 1.24125e-8 + 110.46 * step);
+        assert_eq!(clear_stop(1.24125e-8 + 110.44 * step, &breakpoints, step), 1.24125e-8 + 110.44 * step);
+        assert_ne!(clear_stop(1.24125e-8 + 110.54 * step, &breakpoints, step), 1.24125e-8 + 110.54 * step);
+        assert_eq!(clear_stop(1.24125e-8 + 110.56 * step, &breakpoints, step), 1.24125e-8 + 110.56 * step);
+
+        // a whole number of steps, a breakpoint after the stop, and no breakpoint at all
+        assert_eq!(clear_stop(1.35125e-8, &breakpoints, step), 1.35125e-8);
+        assert_eq!(clear_stop(1.35175e-8, &[1.24125e-8, 2.0e-8], step), moved);
+        assert_eq!(clear_stop(1.35175e-8, &[0.0, 2.0e-8], step), 1.35175e-8);
+        assert_eq!(clear_stop(1.35175e-8, &[], step), 1.35175e-8);
+    }
 
     fn thresholds() -> Thresholds {
         crate::measure::tests::thresholds(1.0)

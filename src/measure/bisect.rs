@@ -18,11 +18,23 @@ pub struct Found {
 /// bracket is tried first, `high` and then `low`: a high end that fails or a low end that passes
 /// ends the search, since the threshold then lies outside it.
 pub fn bisect(low: f64, high: f64, limits: &Limits, pass: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
+    bisect_guessed(low, high, None, limits, pass)
+}
+
+/// The same search with a guessed bracket inside the first. After `high`, the guess's high end
+/// and then its low end are tried, and the threshold is sought in the part of the bracket that
+/// they leave, so a guess that misses the threshold narrows the bracket less but never loses it.
+pub fn bisect_guessed(low: f64, high: f64, guess: Option<(f64, f64)>, limits: &Limits, pass: &mut dyn FnMut(f64) -> Result<bool>) -> Result<Found> {
     if !low.is_finite() || !high.is_finite() || low >= high {
         bail!("bisection bracket {low:e} to {high:e} is not an increasing pair of finite offsets");
     }
     if !(limits.resolution > 0.0) || !limits.resolution.is_finite() {
         bail!("bisection resolution {:e} is not a positive finite width", limits.resolution);
+    }
+    if let Some((guess_low, guess_high)) = guess {
+        if !(low < guess_low && guess_low < guess_high && guess_high < high) {
+            bail!("guessed bracket {guess_low:e} to {guess_high:e} does not lie inside {low:e} to {high:e}");
+        }
     }
 
     let mut trials = 0;
@@ -32,11 +44,26 @@ pub fn bisect(low: f64, high: f64, limits: &Limits, pass: &mut dyn FnMut(f64) ->
     };
     let (mut low, mut high) = (low, high);
 
-    // bracket
+    // bracket, the guess first where there is one
     if !trial(high)? {
         bail!("the trial never passes: it fails at the high end of the bracket, {high:e}");
     }
-    if trial(low)? {
+    let mut low_tried = false;
+    if let Some((guess_low, guess_high)) = guess {
+        if trial(guess_high)? {
+            high = guess_high;
+            if trial(guess_low)? {
+                high = guess_low;
+            } else {
+                low = guess_low;
+                low_tried = true;
+            }
+        } else {
+            low = guess_high;
+            low_tried = true;
+        }
+    }
+    if !low_tried && trial(low)? {
         bail!("the trial always passes: it passes at the low end of the bracket, {low:e}");
     }
 
@@ -156,4 +183,55 @@ mod tests {
             assert!(bisect(0.0, 1.0, &garbled, &mut above(0.5)).is_err());
         }
     }
+    #[test]
+    fn a_right_guess_narrows_the_bracket() {
+        // high, the guess's two ends, then halvings of a width of 1/8 down to 1/1024
+        let mut offsets = Vec::new();
+        let mut counted = |offset: f64| {
+            offsets.push(offset);
+            Ok(offset >= 0.3)
+        };
+        let found = bisect_guessed(0.0, 1.0, Some((0.25, 0.375)), &limits(24), &mut counted).unwrap();
+        found_near(&found, 0.3);
+        assert_eq!(offsets[..3], [1.0, 0.375, 0.25]);
+        assert_eq!(found.trials, 3 + 7);
+    }
+
+    #[test]
+    fn a_guess_that_misses_on_either_side_still_finds_the_threshold() {
+        // the threshold above the guess, below it, and just past each of its ends
+        for (threshold, guess) in [(0.8, (0.25, 0.375)), (0.1, (0.25, 0.375)), (0.375 + 1e-6, (0.25, 0.375)), (0.25 - 1e-6, (0.25, 0.375))] {
+            let mut offsets = Vec::new();
+            let mut counted = |offset: f64| {
+                offsets.push(offset);
+                Ok(offset >= threshold)
+            };
+            let found = bisect_guessed(0.0, 1.0, Some(guess), &limits(24), &mut counted).unwrap();
+            found_near(&found, threshold);
+            assert_eq!(offsets[0], 1.0, "the long offset comes first");
+        }
+
+        // below the guess the bracket's own low end must still fail
+        let error = bisect_guessed(0.0, 1.0, Some((0.25, 0.375)), &limits(24), &mut above(-1e-6)).unwrap_err();
+        assert!(format!("{error:#}").contains("always passes"), "{error:#}");
+        let error = bisect_guessed(0.0, 1.0, Some((0.25, 0.375)), &limits(24), &mut above(1.0 + 1e-6)).unwrap_err();
+        assert!(format!("{error:#}").contains("never passes"), "{error:#}");
+    }
+
+    #[test]
+    fn a_guess_above_the_threshold_costs_two_trials_more_at_most() {
+        // the guess passes at both ends, so the bracket's own low end is tried too: high, the
+        // guess's two ends, low, then eight halvings of a width of 1/4 against ten of 1
+        let guessed = bisect_guessed(0.0, 1.0, Some((0.25, 0.375)), &limits(24), &mut above(0.1)).unwrap();
+        let plain = bisect(0.0, 1.0, &limits(24), &mut above(0.1)).unwrap();
+        assert_eq!((guessed.trials, plain.trials), (4 + 8, 2 + 10));
+    }
+
+    #[test]
+    fn a_guess_outside_the_bracket_fails() {
+        for guess in [(0.0, 0.5), (0.5, 1.0), (0.6, 0.4), (-0.1, 0.5), (f64::NAN, 0.5)] {
+            assert!(bisect_guessed(0.0, 1.0, Some(guess), &limits(24), &mut above(0.3)).is_err(), "{guess:?}");
+        }
+    }
 }
+

@@ -4,8 +4,8 @@ Invarro characterises sky130_fd_sc_hd cells at the transistor level with ngspice
 file. Its NLDM tables come from our own ngspice runs on the netlists that `signoff extract` writes
 from the kit's layouts (the kit's plain netlists are an option of the cell list), on the kit's index
 grids refined where interpolation between points would miss. Setup, hold, recovery, removal and
-minimum pulse width are found by bisection, and leakage and internal power are measured in the
-same runs (`doc/characterisation.md`). A cell list with sample counts also runs seeded mismatch
+minimum pulse width are found by bisection, on the kit's constraint grids refined the same way,
+and leakage and internal power are measured in the same runs (`doc/characterisation.md`). A cell list with sample counts also runs seeded mismatch
 samples of each cell at every point of its grid, refines the step of a point where the solver
 floor misses, and writes early and late LVF sigma tables (`ocv_sigma_*`) beside the nominal delay
 and transition tables (`doc/monte_carlo.md`). See `signoff/pending` for what is not built yet.

@@ -138,11 +138,12 @@ level and closed, and a clock gate's latch follows its enable while CLK is low.
 ## Constraints
 
 Setup, hold, recovery and removal are found by bisection on the offset between the constrained
-edge and the related clock edge, each taken at its 50 percent crossing, on the kit's 3 by 3
-`vio_3_3_1` grid (clock transition by constrained pin transition). Minimum pulse width uses the
-same search on the width of a pulse between its two 50 percent crossings, on the kit's
-`constraint_3_0_1` slews. A width shorter than the ramps gives a runt whose edges meet part way,
-as a real driver would.
+edge and the related clock edge, each taken at its 50 percent crossing, on a grid of clock
+transition by constrained pin transition that starts as the kit's 3 by 3 `vio_3_3_1` grid and
+is refined where it needs points (Grid refinement, below). Minimum pulse width uses the same
+search on the width of a pulse between its two 50 percent crossings, on slews that start as the
+kit's `constraint_3_0_1` slews. A width shorter than the ramps gives a runt whose edges meet part
+way, as a real driver would.
 
 | table | trial | passes when |
 |---|---|---|
@@ -187,8 +188,24 @@ takes the larger value at each entry. The report names the state that gave it.
 | `min_pulse_width` on CLK of the clock gates, fall | a low pulse while the enable changes, then a rising edge | the rising edge gives a full GCLK pulse |
 
 The worker runs a whole search on its loaded deck (`src/jobs/search.rs`), one job for each row of
-a table. The planner counts each search as its halving limit plus two transients, which bounds
-the trials it can run. The pass rules are in `src/measure/constraint.rs`.
+a table's points in a round. The planner counts each search as its halving limit plus two
+transients, and two more where it has a guessed bracket (below), which bounds the trials it can
+run. The pass rules are in `src/measure/constraint.rs`.
+
+A search of a point that a refinement round adds first tries a guessed bracket inside its own:
+the spec's values of the previous round interpolated at the point, give or take four times the
+bound of that value. After the long offset, the guess's long end and then its short end are
+tried, and the halving goes on in whatever part of the bracket they leave, so a guess that misses
+narrows the bracket less and never loses the threshold. A search on the kit's grid has no guess.
+
+ngspice 45 can end a transient with "Timestep too small" at its stop when the stop lies half a
+step of 10 ps past the step lattice of the last breakpoint. With the stop of one dfrtp_4 recovery
+trial swept from 1.05 to 1.10 ns after its RESET_B ramp in steps of 1.25 ps, it failed at the
+five stops half a step past the lattice and at none of the other 36 (`tests/ngspice_final_step.rs`
+keeps one of them). A trial whose last ramp sets its window stops a settle window and 0.1 ns after
+that ramp ends, which with dfrtp_4's settle window of 1.005 ns is such a place. The worker moves a
+stop within a twentieth of a step of that half a quarter step later. The checks end before the
+stop, so what they judge does not move.
 
 ## Power and leakage
 
@@ -268,6 +285,18 @@ writing no library, when the run's total would pass the cell list's `budget`. A 
 (`doc/monte_carlo.md`) count against the same budget, while the moves of their step refinement
 count against the list's `refine_reserve`.
 
+Constraint and pulse width tables are refined in the same rounds, each on a grid of its own that
+starts as the kit's and is shared by the side states that feed the table. An interval of a table
+of two axes is judged at its centre, and an interval of a pulse width at its centre and its two
+quarter points, since a pulse width can bend near the fast end of an interval and still pass
+straight through its centre. The table's value at a point is the largest of its side states
+there, searched as on the grid, and the interpolation of the interval's corners must lie within
+0.8 of 5 percent or 2 ps of it. An interval that misses gains its midpoint on each axis of the
+table, and after `refine_rounds` rounds the intervals that still miss are listed in the report
+beside each table's grid. `tests/constraint_between_points.rs` compares each of dfrtp_4's tables,
+looked up as STA does, with a bisection at 0.157 and 1.2 ns on each axis, points that no
+refinement lands on.
+
 ## Results and failures
 
 Jobs are cached in `build/cache/` under the SHA-256 of the schema number, the ngspice version, a
@@ -293,9 +322,11 @@ reads a written library back with OpenSTA (every table value through `report_dca
 Input pins carry `capacitance`, `rise_capacitance` and `fall_capacitance` and the header's
 `default_max_transition`. Output pins carry the largest load of their grid as `max_capacitance`
 and the largest transition of their tables as `max_transition`. Groups of a cell that are not
-characterised yet are named in a comment inside the cell and are not written. Constraint and
-power tables are written on the kit's own templates (`vio_3_3_1`, `constraint_3_0_1`,
-`power_inputs_1`, `power_outputs_1`), which the header defines as the kit does.
+characterised yet are named in a comment inside the cell and are not written. Power tables and
+constraint tables on the kit's grid are written on the kit's own templates (`vio_3_3_1`,
+`constraint_3_0_1`, `power_inputs_1`, `power_outputs_1`), which the header defines as the kit
+does. A refined constraint table takes a template of its shape named as the kit names its own,
+`vio_9_7_1` for 9 by 7 and `constraint_5_0_1` for 5 points, with the kit template's variables.
 
 Each cell's storage group is written from its description. A flip-flop gets an `ff` group and a
 latch a `latch` group, both on the state `IQ` and `IQ_N`. A clock gate gets
@@ -363,23 +394,26 @@ it than one that keeps the kit's 7 by 7.
 
 CI's signoff no longer sees dfrtp_4, which check-sigma leaves out of the sample library. The
 figures below therefore come from `signoff run signoff/sample.toml --only reference,arcs` on the
-library that `invarro characterise cells/sample.toml` wrote at 1253225 (SHA-256
-da233ef7...ef2a), before any check. Signoff put our constraints 8.98 percent from the kit's at the
-median (`kit_median_error_tt_constraints_pct`, which no bar judges), while its arcs check found
-each dfrtp_4 constraint table working at its value and disturbed 30 percent short of it at one grid
-point. The difference is ours less the kit's, over the entries of each table.
+library that `invarro characterise cells/sample.toml` wrote with the constraint grids refined
+(SHA-256 7791d382...5fff, 2026-12-21), before any check. Signoff put our constraints 11.49 percent
+from the kit's at the median (`kit_median_error_tt_constraints_pct`, which no bar judges; 8.98
+percent on the kit's grids alone before the refinement), while its arcs check found each dfrtp_4
+constraint table working at its value and disturbed 30 percent short of it at one grid point. The
+difference is ours less the kit's, over the entries of each table. At the points that refinement
+added, the kit's value is its own 3 by 3 table interpolated, so these differences hold the kit's
+interpolation error as well as ours, and a table that gains many points weighs more in the median.
 
-| pin | table | median of the magnitude, ps | smallest, ps | largest, ps |
-|---|---|---|---|---|
-| D | setup_rising rise_constraint | 14 | +8 | +42 |
-| D | setup_rising fall_constraint | 31 | +2 | +64 |
-| D | hold_rising rise_constraint | 13 | -36 | -2 |
-| D | hold_rising fall_constraint | 6 | -40 | +6 |
-| RESET_B | recovery_rising rise_constraint | 11 | -5 | +46 |
-| RESET_B | removal_rising rise_constraint | 25 | -56 | -4 |
-| CLK | min_pulse_width rise_constraint | 525 | -2067 | -3 |
-| CLK | min_pulse_width fall_constraint | 341 | -1599 | -16 |
-| RESET_B | min_pulse_width fall_constraint | 75 | -1082 | +22 |
+| pin | table | entries | median of the magnitude, ps | smallest, ps | largest, ps |
+|---|---|---|---|---|---|
+| D | setup_rising rise_constraint | 63 | 19 | -13 | +56 |
+| D | setup_rising fall_constraint | 45 | 15 | -8 | +64 |
+| D | hold_rising rise_constraint | 72 | 16 | -50 | +13 |
+| D | hold_rising fall_constraint | 54 | 10 | -45 | +16 |
+| RESET_B | recovery_rising rise_constraint | 72 | 12 | -33 | +46 |
+| RESET_B | removal_rising rise_constraint | 16 | 15 | -56 | +12 |
+| CLK | min_pulse_width rise_constraint | 6 | 399 | -2067 | -3 |
+| CLK | min_pulse_width fall_constraint | 5 | 176 | -1599 | -16 |
+| RESET_B | min_pulse_width fall_constraint | 3 | 75 | -1082 | +22 |
 
 Setup, hold, recovery and removal follow the kit's within tens of picoseconds, with our setup a
 little longer and our hold a little shorter, which is what the 10 percent push-out rule gives
