@@ -5,6 +5,34 @@ commit named, with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on the 8-core development machine.
 
+## The run of afc6535
+
+Run on 2026-12-21 with cores 2 to 7 idle, on the commit after which constraint and pulse width
+grids are refined (`doc/characterisation.md`, Grid refinement). The sample's counts are those of
+b03f3f9 with dfrtp_4's constraint tables refined in two rounds.
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (2 min 33 s), `cargo test --release --locked` | 2000 s | 2000 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 2001 s | 1 s |
+| `sta/pocv.tcl`, `check-early-late`, `sensitivity`, `check-sigma` | 2072 s | 71 s |
+| `signoff run signoff/sample.toml`, the two faults' 79 s included | 2153 s | 81 s |
+
+The run took 2153 s, 1447 s inside the hour. `tests/constraint_between_points.rs` now runs first of
+the tests that characterise the sample and took 1595 s, the sample's whole run included, so
+`tests/sample_floor.rs` found every job in the cache and took 5 s. The other long test binaries
+were `tests/characterise.rs` (65 s), `tests/second_computations.rs` (40 s),
+`tests/new_cell_constraints.rs` (35 s) and `tests/constraint_limits.rs` (34 s). The library had
+SHA-256 7791d382...5fff, the same as the characterise run on 6 workers, and check-sigma left
+dfrtp_4 out of it before signoff.
+
+Before this run, the searches of dfrtp_4's constraint tables alone, with every other job of the
+sample in a copied cache, took 720 s of wall time on cores 0 and 1 (`invarro characterise` with
+`--jobs 2`, a build of the refinement without the quarter points of the pulse widths, while cores
+2 to 7 ran other work). The 63 searches on the kit's grids alone, at the 3.4 s of analysis that
+each took on 6 workers, come to an estimated 110 s on two. The guessed brackets of the refined points
+cut their searches from 18.1 to 12.6 trials each (`doc/characterisation.md`, Constraints).
+
 ## The run of b03f3f9
 
 Run on 2026-12-21 with cores 2 to 7 idle, on the commit after which every constraint trial judges
