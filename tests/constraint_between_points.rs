@@ -193,11 +193,7 @@ fn points(sample: &Sample, wanted: &[(String, f64, Option<f64>)]) -> Result<Vec<
 fn judge(row: &str, found: &[Point]) {
     let misses: Vec<String> = found.iter().filter(|point| !point.within()).map(Point::describe).collect();
     println!("{} of {} points within 5 percent or 2 ps", found.len() - misses.len(), found.len());
-    if common::listed(row) {
-        assert!(!misses.is_empty(), "{row} no longer misses; drop its row from signoff/pending");
-    } else {
-        assert!(misses.is_empty(), "{misses:#?}");
-    }
+    common::judge_listed(row, &misses);
 }
 
 // D arriving the table's setup before a slow clock edge must be captured within the pass rule's
@@ -273,11 +269,7 @@ fn every_check_left_by_the_refinement_within_the_bound() {
     for line in &misses {
         println!("  {line}");
     }
-    if common::listed(CHECKS_LEFT_MISS) {
-        assert!(!misses.is_empty(), "{CHECKS_LEFT_MISS} no longer misses; drop its row from signoff/pending");
-    } else {
-        assert!(misses.is_empty(), "{misses:#?}");
-    }
+    common::judge_listed(CHECKS_LEFT_MISS, &misses);
 }
 
 #[test]

@@ -62,12 +62,7 @@ fn every_point_of_the_sample_passes_both_rules() {
         let refined: Vec<String> = sigma.points.iter().filter(|p| p.moves() > 0).map(|p| format!("({}, {}) at {:.3} ps", p.point.slew, p.point.load, p.point.step * 1e12)).collect();
         println!("{cell}: {} of {} points refined: {}", refined.len(), sigma.points.len(), refined.join(", "));
     }
-    if common::listed(NOMINAL_STEP_MISS) {
-        assert!(!misses.is_empty(), "{NOMINAL_STEP_MISS} no longer misses; drop its row from signoff/pending");
-        println!("{NOMINAL_STEP_MISS}, listed on signoff/pending:\n{}", misses.join("\n"));
-    } else {
-        assert!(misses.is_empty(), "the solver floor or the centre rule misses:\n{}", misses.join("\n"));
-    }
+    common::judge_listed(NOMINAL_STEP_MISS, &misses);
 }
 
 // finding 18: the point with the fastest output edge never samples coarser than the nominal

@@ -665,11 +665,7 @@ fn removal_replayed_through_ngspice() {
     if !late_quiet && found <= LATE_RELEASE {
         misses.push(format!("a release {:.4} ns after the clock lets Q reach {late_high:.3} V, past the written {:.4} ns", LATE_RELEASE * 1e9, found * 1e9));
     }
-    if common::listed(REMOVAL_MISS) {
-        assert!(!misses.is_empty(), "{REMOVAL_MISS} no longer misses; drop its row from signoff/pending");
-    } else {
-        assert!(misses.is_empty(), "{misses:#?}");
-    }
+    common::judge_listed(REMOVAL_MISS, &misses);
 }
 
 // parsing and judging

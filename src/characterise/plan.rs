@@ -509,9 +509,11 @@ impl CellRun {
     }
 
     /// The value that a spec's search found at a point, in ns.
-    fn found_value(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
-        let found = self.found.get(&found_key(number, point)).with_context(|| format!("no result at {point:?}"))?;
-        Ok(found.value.with_context(|| format!("no value at {point:?}"))? * 1e9)
+    pub(super) fn found_value(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
+        let spec = &self.constraints[number].0;
+        let found = self.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
+        let value = found.value.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+        Ok(value * 1e9)
     }
 
     /// The search of one constraint entry at the cell's smallest load.

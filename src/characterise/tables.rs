@@ -4,7 +4,7 @@ use anyhow::{Context, Result, bail};
 
 use super::sigma::CellSigma;
 use super::storage::storage;
-use super::{CellRun, KitGrid, Setting, bits, found_key, on_grid};
+use super::{CellRun, KitGrid, Setting, bits, on_grid};
 use crate::arcs::function::Function;
 use crate::arcs::refine::{ConstraintInterval, ConstraintPoint, Grid, Interval, misses, misses_value, short, slowest, slowest_under};
 use crate::arcs::stimulus::{self, Target};
@@ -68,25 +68,23 @@ pub(super) fn refine(cells: &mut [CellRun], setting: &Setting, round: usize, rou
     }
 }
 
-/// Intervals of the constraint tables whose centre misses interpolation, with the table's name.
-/// The table's value at a point is the largest of its side states there.
+/// Intervals of the constraint tables not checked before whose judged points miss
+/// interpolation, with the table's name. The table's value at a point is the largest of its side
+/// states there.
 fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<(String, ConstraintInterval, String)>> {
     let mut marks = Vec::new();
+    let mut unchecked: Vec<(String, Vec<ConstraintInterval>)> = Vec::new();
     for (table, grid) in &cell.constraint_grids {
-        let states: Vec<usize> = cell.constraints.iter().enumerate().filter(|(_, (spec, _))| spec.table_name() == *table).map(|(number, _)| number).collect();
+        let intervals = grid.intervals().into_iter().filter(|interval| cell.constraint_checked.insert((table.clone(), interval.key()))).collect();
+        unchecked.push((table.clone(), intervals));
+    }
+    let cell = &*cell;
+    for (table, unchecked) in unchecked {
+        let states: Vec<usize> = cell.constraints.iter().enumerate().filter(|(_, (spec, _))| spec.table_name() == table).map(|(number, _)| number).collect();
         let value = |point: ConstraintPoint| -> Result<f64> {
-            let candidates = states
-                .iter()
-                .map(|&number| {
-                    let (spec, _) = &cell.constraints[number];
-                    let found = cell.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
-                    let value = found.value.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
-                    Ok((spec.state_name(), value * 1e9))
-                })
-                .collect::<Result<Vec<_>>>()?;
+            let candidates = states.iter().map(|&number| Ok((cell.constraints[number].0.state_name(), cell.found_value(number, point)?))).collect::<Result<Vec<_>>>()?;
             Ok(largest(&candidates).with_context(|| table.clone())?.1)
         };
-        let unchecked: Vec<ConstraintInterval> = grid.intervals().into_iter().filter(|interval| cell.constraint_checked.insert((table.clone(), interval.key()))).collect();
         marks.extend(interval_misses(&unchecked, value)?.into_iter().map(|(interval, what)| (table.clone(), interval, what)));
     }
     Ok(marks)
@@ -297,12 +295,7 @@ fn constraint_timings(cell: &CellRun, pin: &str, winners: &mut Winners, template
         }
         let table = spec.table_name();
         let grid = cell.constraint_grids.get(&table).with_context(|| format!("{table} has no grid"))?;
-        let mut values = Vec::new();
-        for point in grid.points() {
-            let found = cell.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
-            let value = found.value.with_context(|| format!("{}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
-            values.push(value * 1e9);
-        }
+        let values = grid.points().into_iter().map(|point| cell.found_value(number, point)).collect::<Result<Vec<_>>>()?;
         match tables.iter_mut().find(|(first, _)| cell.constraints[*first].0.table_name() == table) {
             Some((_, states)) => states.push((spec.state_name(), values)),
             None => tables.push((number, vec![(spec.state_name(), values)])),

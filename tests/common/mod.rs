@@ -14,6 +14,17 @@ pub fn listed(row: &str) -> bool {
     pending.lines().any(|line| line.split_whitespace().next() == Some(row))
 }
 
+/// A test's misses judged against its row on signoff/pending: with the row listed they must not be
+/// gone, since a row under which nothing fails is dropped; without it there must be none.
+pub fn judge_listed(row: &str, misses: &[String]) {
+    if listed(row) {
+        assert!(!misses.is_empty(), "{row} no longer misses; drop its row from signoff/pending");
+        println!("{row}, listed on signoff/pending:\n{}", misses.join("\n"));
+    } else {
+        assert!(misses.is_empty(), "{row} is not listed, and the test misses:\n{}", misses.join("\n"));
+    }
+}
+
 pub fn pdk_root() -> PathBuf {
     std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into())
 }
