@@ -670,7 +670,7 @@ impl Prepared {
             match source {
                 Some(source) => {
                     let pairs = crate::jobs::search::pwl(source, offset, setting.vdd, &setting.thresholds)?;
-                    let text: Vec<String> = pairs.iter().map(|(t, v)| format!("{t:.6e} {v}")).collect();
+                    let text: Vec<String> = pairs.iter().map(|(t, v)| format!("{} {v}", crate::jobs::search::pwl_time(*t))).collect();
                     let node = line.split_whitespace().nth(1).context("source line without a node")?;
                     deck.push_str(&format!("{} {node} 0 pwl({})\n", source.name, text.join(" ")));
                 }

@@ -186,8 +186,13 @@ pub fn pwl(source: &SearchSource, offset: f64, vdd: f64, thresholds: &Thresholds
     Ok(pairs)
 }
 
+/// The time of a pwl corner as a trial writes it, to seven significant digits.
+pub fn pwl_time(time: f64) -> String {
+    format!("{time:.6e}")
+}
+
 fn alter(source: &SearchSource, pairs: &[(f64, f64)]) -> String {
-    let text: Vec<String> = pairs.iter().map(|(t, v)| format!("{t:.6e} {v}")).collect();
+    let text: Vec<String> = pairs.iter().map(|(t, v)| format!("{} {v}", pwl_time(*t))).collect();
     format!("alter @{}[pwl] = [ {} ]", source.name, text.join(" "))
 }
 
@@ -199,7 +204,7 @@ struct Trial {
 
 /// The time of a pwl corner as ngspice reads it from `alter`.
 fn written_time(time: f64) -> f64 {
-    format!("{time:.6e}").parse().expect("a number written with {:e} reads back")
+    pwl_time(time).parse().expect("a number written with {:e} reads back")
 }
 
 /// The stop of a trial's transient, clear of the half step past the last breakpoint before it.
