@@ -727,10 +727,9 @@ the sample library, as named beside it.
      - ``stats::ratio`` unit test ``interpolated_freedom_cases``; the clean runs above draw one
        set for all grid points of a table.
    * - 3
-     - dfrtp_4's clear takes its sigma from the clock state whose nominal delay is slower at each
-       grid point. In the last slew interval that state flips from CLK=1 to CLK=0, and the
-       fall_transition late table interpolates 4.28 ps where the fresh run, in CLK=1, gives
-       14.04 ps (ratio 0.30 against an interval of 0.41 to 2.43).
+     - dfrtp_4's clear takes each grid point's sigma from its slower clock state. Where both
+       nearly tie, the other's can be many times larger: fall_transition late at 1.288 ns, 8.0 fF
+       is 4.28 ps in the table, 14.04 ps fresh.
      - serious
      - Not built. Either the clear gets a timing group for each clock state, or the points
        next to a flip take the larger sigma of both states. dfrtp_4 is left out of the sample

@@ -24,6 +24,12 @@ The run prints the library's path and SHA-256. It extracts the netlists once int
 own and moves them to `build/sample/tt/extracted` when they are complete, so two runs can share one
 project root.
 
+The library is ready for use once check-sigma has run on it (Checks of the sigma tables, below)
+and exited 0, or 3 after writing it again in the same place without any cell whose sigma misses
+fresh Monte Carlo:
+
+    cargo run --release -- check-sigma cells/sample.toml
+
 Run the tests:
 
     cargo test --release --locked
@@ -129,5 +135,5 @@ everything that failed stands on `signoff/pending`, which lists the parts not bu
 | status | meaning |
 |---|---|
 | 0 | every cell of the list is in the library |
-| 3 | the library is written, and the cells that missed a figure, sigma included, are left out and named |
+| 3 | the library is written, and the cells whose tables could not be built are left out and named, a sigma run that failed or missed its solver floor or centre rule included. Sigma against fresh Monte Carlo is judged only by `check-sigma`, which writes the library again without a cell that misses |
 | 1 | no library is written (a bad cell list, kit file or netlist, a failed extraction, a budget overrun, a crashed worker) |

@@ -399,13 +399,32 @@ over the interval's).
 | inv_1 | A to Y | fall_transition | late | 65.5, 65.5 | 14.77 | inside | 0.351 | 0.325 | 1.081 | 0.657 to 1.522 | 0.156 |
 
 Every inv_1 class passes. dfrtp_4 misses at one class, RESET_B to Q fall_transition late at the
-last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples 14.04 ps.
-The clear's sigma comes from the clock state whose nominal delay was the slower at each point. At
-1.075 ns that is CLK=1, whose transition sigma is 5.6 and 8.1 ps at the two loads around the
-point, and at 1.5 ns it is CLK=0, with 1.7 ps. Between them the fresh point takes CLK=1, whose
-sigma grows with the slew to 14.0 ps there, while the table interpolates towards the other
-state's. The same flip puts the cell_fall late table 1.55 times above its fresh value at that
-point, and fall_transition early at 0.64, both inside their intervals. dfrtp_4 is therefore left
+check's last slew point (1.288 ns, 8.0 fF), where the table gives 4.28 ps and the fresh samples
+14.04 ps.
+
+The clear has one timing group for both clock states. Its sigma comes from the state whose nominal
+clear delay was the slower at each grid point, and where the two states' nominal delays nearly tie,
+the table takes one state's sigma while the other state's can be many times larger. This holds on
+the grid itself. The figures below are the sample's characterisation at c636f02 (library SHA-256
+7791d382...5fff), read back from its cache: the nominal run's two clears and the sampled state's
+sigma at each grid point.
+
+| slew (ns) | load (fF) | nominal clear delay, CLK=0 / CLK=1 (ps) | sampled | fall_transition sigma, early / late (ps) |
+|---|---|---|---|---|
+| 1.075 | 5.165 | 781.15 / 787.77 | CLK=1 | 11.23 / 5.63 |
+| 1.075 | 10.883 | 801.65 / 804.43 | CLK=1 | 10.13 / 8.08 |
+| 1.075 | 16.601 | 818.09 / 816.72 | CLK=0 | 1.60 / 1.20 |
+| 1.5 | 3.386 | 929.74 / 932.09 | CLK=1 | 11.02 / 15.64 |
+| 1.5 | 5.165 | 938.36 / 937.76 | CLK=0 | 1.22 / 1.65 |
+| 1.5 | 10.883 | 961.09 / 952.37 | CLK=0 | 1.35 / 1.75 |
+
+At (1.5 ns, 5.165 fF) the two nominal delays lie 0.6 ps apart and the table holds CLK=0's 1.22 and
+1.65 ps; one load step lower, 2.4 ps apart the other way, it holds CLK=1's 11.02 and 15.64 ps. No
+run has sampled CLK=1 at 5.165 fF. At the check's point the check's own nominal run (CI of c636f02)
+has CLK=1 the slower by 0.9 ps (874.89 against 873.99 ps), so the fresh samples take CLK=1 and give
+a late sigma of 14.04 ps, while the table interpolates 4.28 ps from CLK=1's 5.63 and 8.08 ps at
+1.075 ns and CLK=0's 1.65 and 1.75 ps at 1.5 ns. At the same point cell_fall late is 1.55 times its
+fresh value and fall_transition early 0.64, both inside their intervals. dfrtp_4 is therefore left
 out of the sample library and stands on `signoff/pending`.
 
 With 50 samples at each grid point and one-sided shapes of 3.3 to 12, dfrtp_4's intervals reach
