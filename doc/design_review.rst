@@ -786,3 +786,9 @@ Cases found in the constraint trials
      - serious
      - Constraint and pulse width grids are refined as the delay grids are.
      - ``tests/constraint_between_points.rs``
+   * - 3
+     - Refinement stopped after two rounds with judged points past 5 percent or 2 ps.
+     - serious
+     - Tables gain points where a judged point misses the bound, four rounds more at most; then
+       the cell fails.
+     - ``every_check_left_by_the_refinement_within_the_bound``; ``tables`` unit tests.

@@ -237,8 +237,8 @@ fn every_constraint_between_grid_points_against_a_bisection() {
     judge(INTERIOR_MISS, &found);
 }
 
-/// The points of the last round whose interpolation still misses 0.8 of the bound, as the
-/// report lists them below its section of constraint grids: (interpolated, searched, line) in ns.
+/// The judged points that the refinement leaves past 0.8 of the bound, as the report lists them
+/// below its section of constraint grids: (interpolated, searched, line) in ns.
 fn checks_left(report: &str) -> Result<Vec<(f64, f64, String)>> {
     let section = report.split_once(GRIDS_HEAD).with_context(|| format!("the report has no section `{GRIDS_HEAD}`"))?.1;
     let mut left = Vec::new();
@@ -258,8 +258,8 @@ fn checks_left(report: &str) -> Result<Vec<(f64, f64, String)>> {
     Ok(left)
 }
 
-// The interval checks of the last refinement round that still miss 0.8 of the bound, which the
-// report lists, must lie within the bound itself.
+// The judged points that the refinement leaves past 0.8 of the bound, which the report lists, must
+// lie within the bound itself.
 #[test]
 fn every_check_left_by_the_refinement_within_the_bound() {
     let sample = sample();

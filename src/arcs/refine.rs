@@ -87,8 +87,19 @@ pub fn misses(corners: &[f64], center: f64) -> bool {
 
 /// Whether an interpolated value misses the value simulated at the same point, in ns.
 pub fn misses_value(interpolated: f64, simulated: f64) -> bool {
-    (interpolated - simulated).abs() > REFINE_SHARE * arc_bound_ns(simulated)
+    bound_share(interpolated, simulated) > REFINE_SHARE
 }
+
+/// The miss of an interpolated value at a simulated one as a share of the bound, in ns; past 1 it
+/// is past the bound itself.
+pub fn bound_share(interpolated: f64, simulated: f64) -> f64 {
+    (interpolated - simulated).abs() / arc_bound_ns(simulated)
+}
+
+/// Rounds after the list's `refine_rounds` in which a constraint or pulse width table still gains
+/// points, where a judged point misses the bound itself; a cell whose tables miss it after these
+/// fails.
+pub const BOUND_ROUNDS: usize = 4;
 
 /// A point of a constraint table: the related pin's transition, and the constrained pin's where
 /// the table has that axis (a pulse width table has not), in ns.
@@ -323,6 +334,12 @@ mod tests {
         // centre 10 ps: trigger at 1.6 ps
         assert!(!misses(&[0.0115; 4], 0.010));
         assert!(misses(&[0.0117; 4], 0.010));
+
+        // past the bound itself: 50 ps at 1 ns, 2 ps at 10 ps, on either side
+        assert!(bound_share(1.049, 1.0) < 1.0 && bound_share(1.051, 1.0) > 1.0);
+        assert!(bound_share(0.951, 1.0) < 1.0 && bound_share(0.949, 1.0) > 1.0);
+        assert!(bound_share(0.0119, 0.010) < 1.0 && bound_share(0.0121, 0.010) > 1.0);
+        assert!(bound_share(0.0121, 0.010) > REFINE_SHARE && bound_share(0.0115, 0.010) < REFINE_SHARE);
     }
 
     #[test]

@@ -127,6 +127,9 @@ struct CellRun {
     found: BTreeMap<(usize, u64, Option<u64>), SearchResult>,
     /// Intervals of constraint tables whose centre was checked, by table name and bounds.
     constraint_checked: BTreeSet<(String, (u64, u64, u64, u64))>,
+    /// Every interval marked in any round, split or not.
+    constraint_marks: Vec<tables::ConstraintMark>,
+    /// The marks of intervals that the final grids hold, each within the bound, described.
     constraint_misses_left: Vec<String>,
     constraint_rounds: usize,
     constraints_done: bool,

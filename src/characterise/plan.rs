@@ -283,6 +283,7 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
         constraint_known: BTreeMap::new(),
         found: BTreeMap::new(),
         constraint_checked: BTreeSet::new(),
+        constraint_marks: Vec::new(),
         constraint_misses_left: Vec::new(),
         constraint_rounds: 0,
         constraints_done: false,

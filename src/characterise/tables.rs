@@ -6,7 +6,7 @@ use super::sigma::CellSigma;
 use super::storage::storage;
 use super::{CellRun, KitGrid, Setting, bits, on_grid};
 use crate::arcs::function::Function;
-use crate::arcs::refine::{ConstraintInterval, ConstraintPoint, Grid, Interval, misses, misses_value, short, slowest, slowest_under};
+use crate::arcs::refine::{BOUND_ROUNDS, ConstraintGrid, ConstraintInterval, ConstraintPoint, Grid, Interval, bound_share, misses, misses_value, short, slowest, slowest_under};
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
 use crate::kit::header::{Header, Template};
@@ -52,26 +52,82 @@ pub(super) fn refine(cells: &mut [CellRun], setting: &Setting, round: usize, rou
                 Err(error) => {
                     cell.failure = Some(format!("{error:#}"));
                 }
-                Ok(marks) if marks.is_empty() => cell.constraints_done = true,
-                Ok(marks) if round >= rounds => {
-                    cell.constraint_misses_left = marks.iter().map(|(table, interval, what)| format!("{table}, {}: {what}", interval.describe())).collect();
-                    cell.constraints_done = true;
-                }
-                Ok(marks) => {
-                    for (table, interval, _) in marks {
-                        let grid = cell.constraint_grids.get_mut(&table).expect("a marked table has a grid");
-                        *grid = grid.split(&[interval]);
-                    }
-                }
+                Ok(marks) => split_constraint_marks(cell, marks, round, rounds),
             }
         }
     }
 }
 
-/// Intervals of the constraint tables not checked before whose judged points miss
-/// interpolation, with the table's name. The table's value at a point is the largest of its side
-/// states there.
-fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<(String, ConstraintInterval, String)>> {
+/// An interval of a constraint table whose worst judged point misses 0.8 of the bound.
+#[derive(Debug, Clone)]
+pub(super) struct ConstraintMark {
+    pub table: String,
+    pub interval: ConstraintInterval,
+    /// The worst judged point: interpolated and searched values and where.
+    pub what: String,
+    /// Its miss as a share of the bound.
+    pub share: f64,
+}
+
+impl ConstraintMark {
+    fn past_bound(&self) -> bool {
+        self.share > 1.0
+    }
+
+    pub fn describe(&self) -> String {
+        format!("{}, {}: {}", self.table, self.interval.describe(), self.what)
+    }
+}
+
+/// What a round's marks leave of a cell's constraint tables.
+#[derive(Debug, PartialEq)]
+enum Settled {
+    /// Some intervals were split, and their new points are searched next round.
+    Split,
+    /// Nothing was split: the misses left, each past 0.8 of the bound and within the bound.
+    Done(Vec<String>),
+    /// Intervals still past the bound after the last round, named.
+    Missed(String),
+}
+
+fn split_constraint_marks(cell: &mut CellRun, marks: Vec<ConstraintMark>, round: usize, rounds: usize) {
+    match settle_marks(&mut cell.constraint_grids, &mut cell.constraint_marks, marks, round, rounds) {
+        Settled::Split => {}
+        Settled::Done(left) => {
+            cell.constraint_misses_left = left;
+            cell.constraints_done = true;
+        }
+        Settled::Missed(named) => cell.failure = Some(named),
+    }
+}
+
+/// Splits the intervals marked in a round: each one while the list's `rounds` last, and after them
+/// those whose worst judged point misses the bound itself, for at most `BOUND_ROUNDS` more rounds.
+/// When no interval is split the tables are done, and the marks of every round whose interval the
+/// final grids still hold are the misses left. Tables that still miss the bound after the last of
+/// those rounds fail their cell.
+fn settle_marks(grids: &mut BTreeMap<String, ConstraintGrid>, kept: &mut Vec<ConstraintMark>, marks: Vec<ConstraintMark>, round: usize, rounds: usize) -> Settled {
+    let split: Vec<&ConstraintMark> = marks.iter().filter(|mark| round < rounds || mark.past_bound()).collect();
+    if !split.is_empty() && round >= rounds + BOUND_ROUNDS {
+        let named: Vec<String> = split.iter().map(|mark| format!("{} ({:.2} of the bound)", mark.describe(), mark.share)).collect();
+        return Settled::Missed(format!("constraint interpolation misses 5 percent or 2 ps after {} rounds: {}", round + 1, named.join("; ")));
+    }
+    for mark in &split {
+        let Some(grid) = grids.get_mut(&mark.table) else { return Settled::Missed(format!("{}: the marked table has no grid", mark.describe())) };
+        *grid = grid.split(&[mark.interval]);
+    }
+    let done = split.is_empty();
+    kept.extend(marks);
+    if !done {
+        return Settled::Split;
+    }
+    let held = |mark: &&ConstraintMark| grids.get(&mark.table).is_some_and(|grid| grid.intervals().iter().any(|interval| interval.key() == mark.interval.key()));
+    Settled::Done(kept.iter().filter(held).map(ConstraintMark::describe).collect())
+}
+
+/// Intervals of the constraint tables not checked before whose worst judged point misses 0.8 of
+/// the bound. The table's value at a point is the largest of its side states there.
+fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<ConstraintMark>> {
     let mut marks = Vec::new();
     let mut unchecked: Vec<(String, Vec<ConstraintInterval>)> = Vec::new();
     for (table, grid) in &cell.constraint_grids {
@@ -85,27 +141,38 @@ fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<(String, Constra
             let candidates = states.iter().map(|&number| Ok((cell.constraints[number].0.state_name(), cell.found_value(number, point)?))).collect::<Result<Vec<_>>>()?;
             Ok(largest(&candidates).with_context(|| table.clone())?.1)
         };
-        marks.extend(interval_misses(&unchecked, value)?.into_iter().map(|(interval, what)| (table.clone(), interval, what)));
+        for (interval, what, share) in interval_misses(&unchecked, value)? {
+            marks.push(ConstraintMark { table: table.clone(), interval, what, share });
+        }
     }
     Ok(marks)
 }
 
-/// The intervals where a point that they are judged at misses the interpolation of their
-/// corners, by the values that `value` gives in ns, and what the first such point missed by.
-fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<Vec<(ConstraintInterval, String)>> {
+/// The intervals whose worst judged point misses the interpolation of their corners by more than
+/// 0.8 of the bound, by the values that `value` gives in ns, with that point's figures and its
+/// miss as a share of the bound.
+fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<Vec<(ConstraintInterval, String, f64)>> {
     let mut marks = Vec::new();
     for &interval in intervals {
         let corners = interval.corners().into_iter().map(&value).collect::<Result<Vec<_>>>()?;
+        let mut worst: Option<(f64, f64, f64, ConstraintPoint)> = None;
         for point in interval.checks() {
             let (interpolated, searched) = (interval.between(&corners, point), value(point)?);
-            if misses_value(interpolated, searched) {
-                let at = match point.1 {
-                    Some(constrained) => format!("({} ns, {} ns)", short(point.0), short(constrained)),
-                    None => format!("{} ns", short(point.0)),
-                };
-                marks.push((interval, format!("{interpolated:.5} ns interpolated, {searched:.5} ns searched at {at}")));
-                break;
+            let share = bound_share(interpolated, searched);
+            if !share.is_finite() {
+                bail!("{}: no finite miss at {point:?} ({interpolated} ns interpolated, {searched} ns searched)", interval.describe());
             }
+            if worst.is_none_or(|(_, _, most, _)| share > most) {
+                worst = Some((interpolated, searched, share, point));
+            }
+        }
+        let Some((interpolated, searched, share, point)) = worst else { bail!("{}: no point to judge", interval.describe()) };
+        if misses_value(interpolated, searched) {
+            let at = match point.1 {
+                Some(constrained) => format!("({} ns, {} ns)", short(point.0), short(constrained)),
+                None => format!("{} ns", short(point.0)),
+            };
+            marks.push((interval, format!("{interpolated:.5} ns interpolated, {searched:.5} ns searched at {at}"), share));
         }
     }
     Ok(marks)
@@ -834,6 +901,90 @@ mod tests {
         // a point without a result fails the check
         let missing = |(r, c): ConstraintPoint| -> Result<f64> { if r == 1.0 { anyhow::bail!("no result") } else { plane((r, c)) } };
         assert!(interval_misses(&grid.intervals(), missing).is_err());
+    }
+
+    #[test]
+    fn the_worst_judged_point_of_an_interval_is_named_in_either_order() {
+        use crate::arcs::refine::ConstraintGrid;
+        // a pulse width of 2 to 17 ps, bent at both quarter points of its first interval by
+        // unequal amounts: the mark names the larger bend and its share of the 2 ps bound
+        let pulse = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: Vec::new() };
+        for (low, high, at, share) in [(0.0017, 0.0025, "0.3775 ns", 1.25), (0.0025, 0.0017, "0.1325 ns", 1.25)] {
+            let bent = |(r, _): ConstraintPoint| -> Result<f64> {
+                let bend = if r == 0.1325 { low } else if r == 0.3775 { high } else { 0.0 };
+                Ok(0.002 + 0.01 * r + bend)
+            };
+            let marks = interval_misses(&pulse.intervals(), bent).unwrap();
+            assert_eq!(marks.len(), 1, "{low} {high}");
+            assert!(marks[0].1.ends_with(at), "{}", marks[0].1);
+            assert!((marks[0].2 - share).abs() < 1e-9, "{}", marks[0].2);
+        }
+        // a value that is not finite fails the check
+        let broken = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.255 { f64::NAN } else { 0.002 + 0.01 * r }) };
+        assert!(interval_misses(&pulse.intervals(), broken).is_err());
+    }
+
+    fn mark(table: &str, related: (f64, f64), constrained: (f64, f64), share: f64) -> ConstraintMark {
+        let interval = ConstraintInterval { related, constrained: Some(constrained) };
+        ConstraintMark { table: table.to_string(), interval, what: format!("share {share}"), share }
+    }
+
+    fn kit_grids() -> BTreeMap<String, ConstraintGrid> {
+        BTreeMap::from([("t".to_string(), ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.5, 1.5] })])
+    }
+
+    #[test]
+    fn every_mark_is_split_while_the_rounds_last() {
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        let settled = settle_marks(&mut grids, &mut kept, vec![mark("t", (0.5, 1.5), (0.5, 1.5), 0.81)], 1, 2);
+        assert_eq!(settled, Settled::Split);
+        assert_eq!(grids["t"].related, vec![0.01, 0.5, 1.0, 1.5]);
+        assert_eq!(settle_marks(&mut grids, &mut kept, Vec::new(), 2, 2), Settled::Done(Vec::new()));
+    }
+
+    #[test]
+    fn after_the_rounds_only_a_mark_past_the_bound_is_split() {
+        // just past and just inside the bound, in both orders: only the first is split, and the
+        // second is left, in another row and column
+        let inside = mark("t", (0.01, 0.5), (0.01, 0.5), 0.9999);
+        let past = mark("t", (0.5, 1.5), (0.5, 1.5), 1.0001);
+        for marks in [vec![inside.clone(), past.clone()], vec![past.clone(), inside.clone()]] {
+            let (mut grids, mut kept) = (kit_grids(), Vec::new());
+            assert_eq!(settle_marks(&mut grids, &mut kept, marks, 2, 2), Settled::Split);
+            assert_eq!((grids["t"].related.clone(), grids["t"].constrained.clone()), (vec![0.01, 0.5, 1.0, 1.5], vec![0.01, 0.5, 1.0, 1.5]));
+            assert_eq!(settle_marks(&mut grids, &mut kept, Vec::new(), 3, 2), Settled::Done(vec![inside.describe()]));
+        }
+
+        // a mark left within the bound whose interval a later split cuts is no longer left
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        let cut = mark("t", (0.5, 1.5), (0.01, 0.5), 0.9);
+        assert_eq!(settle_marks(&mut grids, &mut kept, vec![cut, past.clone()], 2, 2), Settled::Split);
+        assert_eq!(settle_marks(&mut grids, &mut kept, Vec::new(), 3, 2), Settled::Done(Vec::new()));
+
+        // no mark past the bound: done at once, with every mark left
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        assert_eq!(settle_marks(&mut grids, &mut kept, vec![inside.clone()], 2, 2), Settled::Done(vec![inside.describe()]));
+        assert_eq!(grids, kit_grids());
+    }
+
+    #[test]
+    fn a_table_past_the_bound_after_the_last_round_fails_its_cell() {
+        let last = 2 + BOUND_ROUNDS;
+        let past = mark("t", (0.5, 1.5), (0.5, 1.5), 1.0001);
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        assert_eq!(settle_marks(&mut grids, &mut kept, vec![past.clone()], last - 1, 2), Settled::Split);
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        match settle_marks(&mut grids, &mut kept, vec![past.clone()], last, 2) {
+            Settled::Missed(named) => assert!(named.contains("t, related 0.5..1.5 ns, constrained 0.5..1.5 ns: share 1.0001 (1.00 of the bound)"), "{named}"),
+            other => panic!("{other:?}"),
+        }
+        let inside = mark("t", (0.5, 1.5), (0.5, 1.5), 0.9999);
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        assert_eq!(settle_marks(&mut grids, &mut kept, vec![inside.clone()], last, 2), Settled::Done(vec![inside.describe()]));
+
+        // a mark of a table that has no grid
+        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        assert!(matches!(settle_marks(&mut grids, &mut kept, vec![mark("u", (0.5, 1.5), (0.5, 1.5), 1.2)], 2, 2), Settled::Missed(_)));
     }
 
     #[test]

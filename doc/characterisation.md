@@ -291,9 +291,13 @@ of two axes is judged at its centre, and an interval of a pulse width at its cen
 quarter points, since a pulse width can bend near the fast end of an interval and still pass
 straight through its centre. The table's value at a point is the largest of its side states
 there, searched as on the grid, and the interpolation of the interval's corners must lie within
-0.8 of 5 percent or 2 ps of it. An interval that misses gains its midpoint on each axis of the
-table, and after `refine_rounds` rounds the intervals that still miss are listed in the report
-beside each table's grid. `tests/constraint_between_points.rs` compares each of dfrtp_4's tables,
+0.8 of 5 percent or 2 ps of it; a pulse width interval is judged by the worst of its three
+points. An interval that misses gains its midpoint on each axis of the table. After
+`refine_rounds` rounds a table goes on gaining points only where a judged point misses the bound
+itself, for at most four more rounds (`BOUND_ROUNDS` in `src/arcs/refine.rs`). A cell whose tables
+still miss the bound after those fails and is left out of the library, with the points named. The
+judged points past 0.8 of the bound that the final grids keep, each within the bound, are listed in
+the report beside each table's grid. `tests/constraint_between_points.rs` compares each of dfrtp_4's tables,
 looked up as STA does, with a bisection at 0.157 and 1.2 ns on each axis, points that no
 refinement lands on.
 
@@ -395,7 +399,7 @@ it than one that keeps the kit's 7 by 7.
 CI's signoff no longer sees dfrtp_4, which check-sigma leaves out of the sample library. The
 figures below therefore come from `signoff run signoff/sample.toml --only reference,arcs` on the
 library that `invarro characterise cells/sample.toml` wrote with the constraint grids refined
-(SHA-256 7791d382...5fff, 2026-12-21), before any check. Signoff put our constraints 11.49 percent
+until no judged point missed the bound (SHA-256 d964a3ce...4003, 2026-12-22), before any check. Signoff put our constraints 11.35 percent
 from the kit's at the median (`kit_median_error_tt_constraints_pct`, which no bar judges; 8.98
 percent on the kit's grids alone before the refinement), while its arcs check found each dfrtp_4
 constraint table working at its value and disturbed 30 percent short of it at one grid point. The
@@ -408,8 +412,8 @@ interpolation error as well as ours, and a table that gains many points weighs m
 | D | setup_rising rise_constraint | 63 | 19 | -13 | +56 |
 | D | setup_rising fall_constraint | 45 | 15 | -8 | +64 |
 | D | hold_rising rise_constraint | 72 | 16 | -50 | +13 |
-| D | hold_rising fall_constraint | 54 | 10 | -45 | +16 |
-| RESET_B | recovery_rising rise_constraint | 72 | 12 | -33 | +46 |
+| D | hold_rising fall_constraint | 70 | 9 | -45 | +16 |
+| RESET_B | recovery_rising rise_constraint | 90 | 13 | -33 | +46 |
 | RESET_B | removal_rising rise_constraint | 16 | 15 | -56 | +12 |
 | CLK | min_pulse_width rise_constraint | 6 | 399 | -2067 | -3 |
 | CLK | min_pulse_width fall_constraint | 5 | 176 | -1599 | -16 |
