@@ -399,7 +399,8 @@ it than one that keeps the kit's 7 by 7.
 CI's signoff no longer sees dfrtp_4, which check-sigma leaves out of the sample library. The
 figures below therefore come from `signoff run signoff/sample.toml --only reference,arcs` on the
 library that `invarro characterise cells/sample.toml` wrote with the constraint grids refined
-until no judged point missed the bound (SHA-256 d964a3ce...4003, 2026-12-22), before any check. Signoff put our constraints 11.35 percent
+until no judged point missed the bound (SHA-256 d964a3ce...4003, 2026-12-22, the sources of
+5447208), before any check. Signoff put our constraints 11.35 percent
 from the kit's at the median (`kit_median_error_tt_constraints_pct`, which no bar judges; 8.98
 percent on the kit's grids alone before the refinement), while its arcs check found each dfrtp_4
 constraint table working at its value and disturbed 30 percent short of it at one grid point. The
