@@ -5,6 +5,35 @@ commit named, with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on the 8-core development machine.
 
+## The run of 56f98b6
+
+Run on 2026-12-22 with cores 2 to 7 idle, on a development machine of 2.0 GHz AMD EPYC cores
+(`lscpu`), where the release record of 2026-12-21 names 2.6 GHz Intel Xeon cores. From 5447208 on, a constraint or
+pulse width table goes on gaining points after `refine_rounds` where a judged point misses the
+bound itself (`doc/characterisation.md`, Grid refinement). The sample's dfrtp_4 takes one round
+more, which plans 2464 transients of the counted budget and splits recovery_rising and
+hold_rising fall_constraint.
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (3 min 44 s), `cargo test --release --locked` | 3676 s | 3676 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 3679 s | 3 s |
+| `sta/pocv.tcl`, `check-early-late`, `sensitivity`, `check-sigma` | 3813 s | 134 s |
+| `signoff run signoff/sample.toml`, the two faults' 139 s included | 3956 s | 143 s |
+
+The run took 3956 s, 356 s past the hour. The test binaries that the run of afc6535 names each took
+1.7 to 2.4 times as long here: `tests/constraint_between_points.rs` 2928 s (1595 s), with the
+sample's whole run, `tests/characterise.rs` 124 s (65 s), `tests/second_computations.rs` 97 s
+(40 s), `tests/new_cell_constraints.rs` 67 s (35 s) and `tests/constraint_limits.rs` 59 s (34 s).
+The build took 1.46 times as long. The round that the change adds took at most 168 s on two
+workers: the sample run that simulated it, with every other job from the cache, took 168 s in all
+on cores 0 and 1 while cores 2 to 7 ran another characterisation. The machine's speed thus
+accounts for most of the difference from the run of afc6535. Scaled by the 1.84 of
+`tests/constraint_between_points.rs`, the run would take about 2150 s on the machine of afc6535,
+an estimate and not a run. No CI run of 32dea87 was made on this machine, so its time here is not
+known. The library had SHA-256 d964a3ce...4003, the same as the characterise run on 2 workers, and
+check-sigma left dfrtp_4 out of it before signoff.
+
 ## The run of afc6535
 
 Run on 2026-12-21 with cores 2 to 7 idle, on the commit after which constraint and pulse width
