@@ -22,7 +22,22 @@ const INSIDE: [f64; 2] = [0.157, 1.2];
 /// bisection 34.5 ps.
 const SETUP_CASE: (&str, &str, ConstraintKind, f64, f64) = ("D", "setup_rising", ConstraintKind::Rise, 1.2, 0.157);
 
+/// CLK's low pulse at 0.06 ns of CLK slew, between the first quarter point and the centre of the
+/// kit's first interval, where the curve bends between the judged points.
+const PULSE_CASE: (&str, f64) = ("min_pulse_width fall_constraint of CLK to CLK", 0.06);
+
+/// Points between the judged centre and the corners of three intervals of two axes, each the
+/// largest miss of 13 bisected points in its interval: (table, related, constrained) in ns.
+const SQUARE_CASES: [(&str, f64, f64); 4] = [
+    ("hold_rising fall_constraint of D to CLK", 1.25, 0.3775),
+    ("hold_rising fall_constraint of D to CLK", 1.5, 0.3775),
+    ("setup_rising fall_constraint of D to CLK", 0.625, 0.040625),
+    ("recovery_rising rise_constraint of RESET_B to CLK", 0.625, 1.1875),
+];
+
 const SETUP_MISS: &str = "invarro:miss:setup-between-points";
+const SQUARE_MISS: &str = "invarro:miss:constraints-between-judged-points";
+const PULSE_MISS: &str = "invarro:miss:pulse-width-between-judged-points";
 const INTERIOR_MISS: &str = "invarro:miss:constraints-between-points";
 const CHECKS_LEFT_MISS: &str = "invarro:miss:constraint-checks-left";
 
@@ -206,6 +221,29 @@ fn setup_between_grid_points_against_a_bisection() {
     let found = points(sample, &[(table, related, Some(constrained))]).unwrap();
     println!("{}", found[0].describe());
     judge(SETUP_MISS, &found);
+}
+
+// The low pulse width between the judged points of an interval, looked up as STA does and bisected
+// there.
+#[test]
+fn pulse_width_between_judged_points_against_a_bisection() {
+    let sample = sample();
+    let (table, related) = PULSE_CASE;
+    let found = points(sample, &[(table.to_string(), related, None)]).unwrap();
+    println!("{}", found[0].describe());
+    judge(PULSE_MISS, &found);
+}
+
+// Tables of two axes between the judged centre of an interval and its corners.
+#[test]
+fn constraints_between_judged_points_against_a_bisection() {
+    let sample = sample();
+    let wanted: Vec<(String, f64, Option<f64>)> = SQUARE_CASES.iter().map(|&(table, related, constrained)| (table.to_string(), related, Some(constrained))).collect();
+    let found = points(sample, &wanted).unwrap();
+    for point in &found {
+        println!("{}{}", point.describe(), if point.within() { "" } else { "  MISS" });
+    }
+    judge(SQUARE_MISS, &found);
 }
 
 // Every constraint and pulse width table of the flop inside its first and last interval on each
