@@ -276,7 +276,7 @@ fn every_constraint_between_grid_points_against_a_bisection() {
 }
 
 /// The judged points that the refinement leaves past 0.8 of the bound, as the report lists them
-/// below its section of constraint grids: (interpolated, searched, line) in ns.
+/// below its section of constraint grids: (interpolated, searched or modelled, line) in ns.
 fn checks_left(report: &str) -> Result<Vec<(f64, f64, String)>> {
     let section = report.split_once(GRIDS_HEAD).with_context(|| format!("the report has no section `{GRIDS_HEAD}`"))?.1;
     let mut left = Vec::new();
@@ -287,8 +287,8 @@ fn checks_left(report: &str) -> Result<Vec<(f64, f64, String)>> {
         let parsed = || -> Option<(f64, f64)> {
             let (_, figures) = line.rsplit_once(": ")?;
             let (interpolated, rest) = figures.split_once(" ns interpolated, ")?;
-            let (searched, _) = rest.split_once(" ns searched at ")?;
-            Some((interpolated.parse().ok()?, searched.parse().ok()?))
+            let (found, _) = rest.split_once(" ns searched at ").or_else(|| rest.split_once(" ns modelled at "))?;
+            Some((interpolated.parse().ok()?, found.parse().ok()?))
         };
         let (interpolated, searched) = parsed().with_context(|| format!("an unparsed line in the report: `{line}`"))?;
         left.push((interpolated, searched, line.trim().to_string()));
@@ -321,6 +321,8 @@ fn checks_left_are_read_from_the_report_or_fail() {
     assert!(checks_left("head\n").is_err());
     assert!(checks_left(&report.replace("ns searched at", "ns found at")).is_err());
     assert!(checks_left(&report.replace("0.00968", "0.0O968")).is_err());
+    let modelled = checks_left(&report.replace("ns searched at", "ns modelled at")).unwrap();
+    assert_eq!((modelled[0].0, modelled[0].1), (0.00968, 0.01131));
 }
 
 #[test]

@@ -96,6 +96,9 @@ pub fn bound_share(interpolated: f64, simulated: f64) -> f64 {
     (interpolated - simulated).abs() / arc_bound_ns(simulated)
 }
 
+/// Steps across each stretch between judged points at which the modelled curve is judged.
+pub const BETWEEN_STEPS: usize = 16;
+
 /// Rounds after the list's `refine_rounds` in which a constraint or pulse width table still gains
 /// points, where a judged point misses the bound itself; a cell whose tables miss it after these
 /// fails.
@@ -213,6 +216,34 @@ impl ConstraintInterval {
         }
     }
 
+    /// Points between the corners and the judged points of an interval of one axis, each a
+    /// parabola through the two points around it whose curvature is the second divided
+    /// difference at either of them: (related, interpolated, modelled) in ns. `nodes` holds the
+    /// corners and the judged points as (related, interpolated, searched) in increasing order of
+    /// related; a table of two axes has no such points.
+    pub fn between_judged(&self, nodes: &[(f64, f64, f64)]) -> Vec<(f64, f64, f64)> {
+        if self.constrained.is_some() {
+            return Vec::new();
+        }
+        let curvature = |j: usize| -> Option<f64> {
+            let ((x0, _, f0), (x1, _, f1), (x2, _, f2)) = (*nodes.get(j.checked_sub(1)?)?, nodes[j], *nodes.get(j + 1)?);
+            Some(2.0 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0))
+        };
+        let mut points = Vec::new();
+        for (k, pair) in nodes.windows(2).enumerate() {
+            let ((x0, i0, f0), (x1, i1, f1)) = (pair[0], pair[1]);
+            for second in [curvature(k), curvature(k + 1)].into_iter().flatten() {
+                for step in 1..BETWEEN_STEPS {
+                    let t = step as f64 / BETWEEN_STEPS as f64;
+                    let x = x0 + t * (x1 - x0);
+                    let chord = (1.0 - t) * f0 + t * f1;
+                    points.push((x, (1.0 - t) * i0 + t * i1, chord + 0.5 * second * (x - x0) * (x - x1)));
+                }
+            }
+        }
+        points
+    }
+
     /// Interpolation at a point inside the interval of its corner values, given in the order of
     /// `corners`.
     pub fn between(&self, corners: &[f64], (related, constrained): ConstraintPoint) -> f64 {
@@ -286,6 +317,36 @@ pub fn slowest_under<'a>(candidates: &'a [(String, f64)], when: &Function) -> Re
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_curve_between_judged_points_is_exact_on_a_parabola() {
+        // a parabola with unequal values at every node, in ns, judged at the quarter points
+        let parabola = |r: f64| 0.2 + 0.1 * r + 0.4 * r * r;
+        let interval = ConstraintInterval { related: (0.01, 0.1325), constrained: None };
+        let chord = |r: f64| parabola(0.01) + (r - 0.01) / 0.1225 * (parabola(0.1325) - parabola(0.01));
+        let mut nodes = vec![(0.01, parabola(0.01), parabola(0.01))];
+        for (point, _) in interval.checks() {
+            nodes.push((point, chord(point), parabola(point)));
+        }
+        nodes.push((0.1325, parabola(0.1325), parabola(0.1325)));
+        let between = interval.between_judged(&nodes);
+        assert_eq!(between.len(), 6 * (BETWEEN_STEPS - 1));
+        for (related, interpolated, modelled) in &between {
+            assert!(*related > 0.01 && *related < 0.1325);
+            assert!((modelled - parabola(*related)).abs() < 1e-12, "{related}: {modelled}");
+            assert!((interpolated - chord(*related)).abs() < 1e-12, "{related}: {interpolated}");
+        }
+
+        // half way from the centre to the last quarter point, 0.0865625 ns: 0.2 + 0.00865625 +
+        // 0.4 * 0.0865625^2 = 0.211654 ns
+        let half = between.iter().find(|(related, _, _)| (related - 0.0865625).abs() < 1e-12).unwrap();
+        assert!((half.2 - 0.211654).abs() < 1e-6, "{}", half.2);
+
+        // two nodes give no curvature, and a table of two axes has no such points
+        assert!(interval.between_judged(&nodes[..2]).is_empty());
+        let square = ConstraintInterval { related: (0.01, 0.5), constrained: Some((0.01, 0.5)) };
+        assert!(square.between_judged(&nodes).is_empty());
+    }
 
     #[test]
     fn slowest_in_both_orders() {

@@ -6,7 +6,7 @@ use super::sigma::CellSigma;
 use super::storage::storage;
 use super::{CellRun, KitGrid, Setting, bits, on_grid};
 use crate::arcs::function::Function;
-use crate::arcs::refine::{BOUND_ROUNDS, ConstraintGrid, ConstraintInterval, ConstraintPoint, Grid, Interval, bound_share, misses, misses_value, short, slowest, slowest_under};
+use crate::arcs::refine::{BOUND_ROUNDS, ConstraintGrid, ConstraintInterval, ConstraintPoint, Grid, Interval, REFINE_SHARE, bound_share, misses, short, slowest, slowest_under};
 use crate::arcs::stimulus::{self, Target};
 use crate::jobs::JobResult;
 use crate::kit::header::{Header, Template};
@@ -150,29 +150,43 @@ fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<ConstraintMark>>
 
 /// The intervals whose worst judged point misses the interpolation of their corners by more than
 /// 0.8 of the bound, by the values that `value` gives in ns, with that point's figures and its
-/// miss as a share of the bound.
+/// miss as a share of the bound. On a table of one axis the curve modelled between the judged
+/// points is judged as well.
 fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<Vec<(ConstraintInterval, String, f64)>> {
     let mut marks = Vec::new();
     for &interval in intervals {
         let corners = interval.corners().into_iter().map(&value).collect::<Result<Vec<_>>>()?;
-        let mut worst: Option<(f64, f64, f64, ConstraintPoint)> = None;
+        let mut judged = Vec::new();
         for point in interval.checks() {
-            let (interpolated, searched) = (interval.between(&corners, point), value(point)?);
-            let share = bound_share(interpolated, searched);
+            judged.push((point, interval.between(&corners, point), value(point)?, "searched"));
+        }
+
+        // on one axis, the curve between the corners and the judged points
+        if interval.constrained.is_none() {
+            let mut nodes = vec![(interval.related.0, corners[0], corners[0])];
+            nodes.extend(judged.iter().map(|&((related, _), interpolated, searched, _)| (related, interpolated, searched)));
+            nodes.push((interval.related.1, corners[1], corners[1]));
+            let modelled = interval.between_judged(&nodes).into_iter().map(|(related, interpolated, curve)| ((related, None), interpolated, curve, "modelled"));
+            judged.extend(modelled);
+        }
+
+        let mut worst: Option<(f64, f64, f64, ConstraintPoint, &str)> = None;
+        for (point, interpolated, found, how) in judged {
+            let share = bound_share(interpolated, found);
             if !share.is_finite() {
-                bail!("{}: no finite miss at {point:?} ({interpolated} ns interpolated, {searched} ns searched)", interval.describe());
+                bail!("{}: no finite miss at {point:?} ({interpolated} ns interpolated, {found} ns {how})", interval.describe());
             }
-            if worst.is_none_or(|(_, _, most, _)| share > most) {
-                worst = Some((interpolated, searched, share, point));
+            if worst.is_none_or(|(_, _, most, _, _)| share > most) {
+                worst = Some((interpolated, found, share, point, how));
             }
         }
-        let Some((interpolated, searched, share, point)) = worst else { bail!("{}: no point to judge", interval.describe()) };
-        if misses_value(interpolated, searched) {
+        let Some((interpolated, found, share, point, how)) = worst else { bail!("{}: no point to judge", interval.describe()) };
+        if share > REFINE_SHARE {
             let at = match point.1 {
                 Some(constrained) => format!("({} ns, {} ns)", short(point.0), short(constrained)),
                 None => format!("{} ns", short(point.0)),
             };
-            marks.push((interval, format!("{interpolated:.5} ns interpolated, {searched:.5} ns searched at {at}"), share));
+            marks.push((interval, format!("{interpolated:.5} ns interpolated, {found:.5} ns {how} at {at}"), share));
         }
     }
     Ok(marks)
@@ -922,6 +936,35 @@ mod tests {
         // a value that is not finite fails the check
         let broken = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.255 { f64::NAN } else { 0.002 + 0.01 * r }) };
         assert!(interval_misses(&pulse.intervals(), broken).is_err());
+    }
+
+    #[test]
+    fn a_pulse_width_that_bends_between_its_judged_points_is_marked() {
+        use crate::arcs::refine::ConstraintGrid;
+        // the sample's CLK low pulse of dfrtp_4 on its first interval, in ns: the judged points
+        // are within 0.94 to 0.99 of the bound and the curve between the first quarter point and
+        // the centre is past it; scaled down, the modelled curve alone passes 0.8 of the bound
+        let searched = [(0.01, 0.19404), (0.040625, 0.1996), (0.07125, 0.2132), (0.101875, 0.2320), (0.1325, 0.25354)];
+        let line = |r: f64| 0.19404 + (r - 0.01) / 0.1225 * (0.25354 - 0.19404);
+        for (scale, marked, past) in [(1.0, true, true), (0.78, true, false), (0.7, false, false)] {
+            for mirrored in [false, true] {
+                let place = |r: f64| if mirrored { 0.1425 - r } else { r };
+                let pulse = ConstraintGrid { related: vec![0.01, 0.1325], constrained: Vec::new() };
+                let curve = |(r, _): ConstraintPoint| -> Result<f64> {
+                    let (_, found) = searched.iter().find(|(at, _)| (place(*at) - r).abs() < 1e-12).context("not a judged point")?;
+                    Ok(line(place(r)) - scale * (line(place(r)) - found))
+                };
+                let marks = interval_misses(&pulse.intervals(), curve).unwrap();
+                assert_eq!(marks.len(), usize::from(marked), "scale {scale} mirrored {mirrored}");
+                if marked {
+                    assert!(marks[0].1.contains("ns modelled at"), "{}", marks[0].1);
+                    assert_eq!(marks[0].2 > 1.0, past, "{}", marks[0].2);
+                    let at: f64 = marks[0].1.rsplit_once(" at ").unwrap().1.trim_end_matches(" ns").parse().unwrap();
+                    let at = place(at);
+                    assert!(at > 0.040625 && at < 0.07125, "{}", marks[0].1);
+                }
+            }
+        }
     }
 
     fn mark(table: &str, related: (f64, f64), constrained: (f64, f64), share: f64) -> ConstraintMark {
