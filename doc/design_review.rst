@@ -792,3 +792,9 @@ Cases found in the constraint trials
      - Tables gain points where a judged point misses the bound, four rounds more at most; then
        the cell fails.
      - ``every_check_left_by_the_refinement_within_the_bound``; ``tables`` unit tests.
+   * - 4
+     - dfrtp_4's CLK low pulse missed the bound at 0.06 ns, between judged points within it.
+     - minor
+     - Pulse widths are also judged on parabolas between judged points; tables of two axes are
+       not (listed).
+     - ``pulse_width_between_judged_points_against_a_bisection``; ``tables`` unit tests.

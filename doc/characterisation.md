@@ -291,15 +291,28 @@ of two axes is judged at its centre, and an interval of a pulse width at its cen
 quarter points, since a pulse width can bend near the fast end of an interval and still pass
 straight through its centre. The table's value at a point is the largest of its side states
 there, searched as on the grid, and the interpolation of the interval's corners must lie within
-0.8 of 5 percent or 2 ps of it; a pulse width interval is judged by the worst of its three
-points. An interval that misses gains its midpoint on each axis of the table. After
+0.8 of 5 percent or 2 ps of it. A pulse width is also judged between those points. On each stretch
+between two of the interval's five points (corners included) we take the curve as a parabola
+through the stretch's ends, with the second divided difference at either end as its curvature,
+and judge it at sixteenths of the stretch. This catches a curve that is flat at one end of an
+interval and steep towards its centre, as dfrtp_4's CLK low pulse is between 0.01 and 0.1325 ns,
+where the largest miss lies between the first quarter point and the centre. A pulse width
+interval is judged by the worst of its judged and modelled points. An interval that misses gains
+its midpoint on each axis of the table. After
 `refine_rounds` rounds a table goes on gaining points only where a judged point misses the bound
 itself, for at most four more rounds (`BOUND_ROUNDS` in `src/arcs/refine.rs`). A cell whose tables
 still miss the bound after those fails and is left out of the library, with the points named. The
 judged points past 0.8 of the bound that the final grids keep, each within the bound, are listed in
 the report beside each table's grid. `tests/constraint_between_points.rs` compares each of dfrtp_4's tables,
 looked up as STA does, with a bisection at 0.157 and 1.2 ns on each axis, points that no
-refinement lands on.
+refinement lands on, and the CLK low pulse at 0.06 ns.
+
+A table of two axes has no such model, because its centre is the only point searched inside an
+interval, and between the centre and the corners the interpolation can miss by more than at the
+centre. In the sample library that `characterise cells/sample.toml` writes (SHA-256
+db0a48fe...5a4f), four such points of dfrtp_4's hold, setup and recovery tables miss the bound by
+1.01 to 1.12 of it, in intervals whose centres stand at 0.88 to 1.00
+(`invarro:miss:constraints-between-judged-points`).
 
 ## Results and failures
 
@@ -398,9 +411,9 @@ it than one that keeps the kit's 7 by 7.
 
 CI's signoff no longer sees dfrtp_4, which check-sigma leaves out of the sample library. The
 figures below therefore come from `signoff run signoff/sample.toml --only reference,arcs` on the
-library that `invarro characterise cells/sample.toml` wrote with the constraint grids refined
-until no judged point missed the bound (SHA-256 d964a3ce...4003, 2026-12-22, the sources of
-5447208), before any check. Signoff put our constraints 11.35 percent
+library that `invarro characterise cells/sample.toml` wrote with the refinement described above
+(SHA-256 db0a48fe...5a4f, 2026-12-22, the sources of b851b35), before any check.
+Signoff put our constraints 11.39 percent
 from the kit's at the median (`kit_median_error_tt_constraints_pct`, which no bar judges; 8.98
 percent on the kit's grids alone before the refinement), while its arcs check found each dfrtp_4
 constraint table working at its value and disturbed 30 percent short of it at one grid point. The
@@ -417,7 +430,7 @@ interpolation error as well as ours, and a table that gains many points weighs m
 | RESET_B | recovery_rising rise_constraint | 90 | 13 | -33 | +46 |
 | RESET_B | removal_rising rise_constraint | 16 | 15 | -56 | +12 |
 | CLK | min_pulse_width rise_constraint | 6 | 399 | -2067 | -3 |
-| CLK | min_pulse_width fall_constraint | 5 | 176 | -1599 | -16 |
+| CLK | min_pulse_width fall_constraint | 6 | 144 | -1599 | -16 |
 | RESET_B | min_pulse_width fall_constraint | 3 | 75 | -1082 | +22 |
 
 Setup, hold, recovery and removal follow the kit's within tens of picoseconds, with our setup a

@@ -21,35 +21,39 @@ release of the specification (`invarro:release` on `signoff/pending`).
 
 | item | value |
 |---|---|
-| commit | the sources of 5447208, with `budget = 166000` in `cells/release.toml` as committed after it |
-| date | 2026-12-22, characterise 04:26 to 04:51 UTC, signoff at 04:55 |
+| commit | the sources of b851b35 |
+| date | 2026-12-22, characterise at 16:47 UTC, signoff at 16:51 |
 | machine | the 8-core development machine (AMD EPYC, 8 MiB L3, 23 GB), ngspice 45, signoff 1.6c |
-| cores | 6 (cores 2 to 7), one worker each, while cores 0 and 1 ran a CI run of 5447208 |
-| wall time | 25 min 17 s for characterise, which simulated 946 jobs and took 2770 from the cache |
-| transients | 126,874 nominal transients planned with the constraint refinement (101,814 after its first two rounds); with the sigma samples the run counted 157,811 at 10 ps, which the budget of 166,000 covers, and 167,314 of the refinement reserve of 250,000 |
-| library | `build/release/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib`, SHA-256 038ff0fd432bbbfbe449d7aa6b2513cfdde595db0f8ed814ce3a3b08b6636638 |
+| cores | 6 (cores 2 to 7), one worker each, while cores 0 and 1 were idle |
+| wall time | 3.6 s for characterise, which took all 3720 jobs from the cache |
+| transients | 126,986 nominal transients planned with the constraint refinement; with the sigma samples the run counted 157,923 at 10 ps, which the budget of 166,000 covers, and 167,314 of the refinement reserve of 250,000 |
+| library | `build/release/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib`, SHA-256 812a5819093ae37cf05fe0c76550dc860fd956f9f8ad3a305d199529a9a5b6d2 |
 | left out | nand2_1, whose sigma run misses the centre rule (below) |
 | verdict | `SIGNOFF OPEN release (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults` |
 
-The cache held the jobs of the sample list and of a run of the same sources and list from 03:42 to
-04:26 UTC on the same cores, which simulated every nominal job, constraint searches included, in
-44 min and then stopped before the sigma samples, since they needed 157,811 against the budget of
-140,000 that the list had then. A run that reads its results from a cache can write a library that
-differs in the last written digit of a bisection value, for the reason that
+The cache held a run of the sources of abb70c0 on the same list and cores from 15:48 to 16:33 UTC,
+which simulated 2590 jobs in 38 min 35 s (library SHA-256 038ff0fd...6638), and the sample runs
+of the same day. The searches at the points
+that this run adds to dfrtp_4's CLK pulse fall table came from those sample runs, which share
+dfrtp_4's decks. A run that reads its results from a cache can write a library that differs in
+the last written digit of a bisection value, for the reason that
 `invarro:miss:json-float-roundtrip` gives.
 
 Signoff's checks in that run were lock (3 of 3 items), liberty (25 of 26), reference (1 of 1),
 logic (7 of 7) and arcs (211 of 211). The one liberty item that failed is nand2_1's presence, which
 stands on `signoff/pending`. The reference check gave a kit median error of 5.02 percent over the
-delays and slews of the seven cells, against its bar of 10 percent, and 15.72 percent over the
+delays and slews of the seven cells, against its bar of 10 percent, and 15.74 percent over the
 constraints, which it reports without judging.
 
 The constraint grids of the six sequential cells were refined in two rounds and then, where a
-judged point still missed the bound of 5 percent or 2 ps itself, in one more round (dfrtp_4,
-sdfxtp_1, edfxtp_1, dlclkp_4) or two (dlxtn_2, sdlclkp_2), to between 3 by 3 and 9 by 12 for
-setup, hold, recovery and removal and 3 to 6 points for the pulse widths. No judged point misses
-the bound. The run's report lists 27 that miss 0.8 of it: 14 of dfrtp_4, 5 of sdfxtp_1, 2 of
-edfxtp_1, 3 of dlxtn_2 and 3 of sdlclkp_2. The nearest to the bound is edfxtp_1's hold_rising
+judged or modelled point still missed the bound of 5 percent or 2 ps itself, in one more round
+(dfrtp_4, sdfxtp_1, edfxtp_1, dlclkp_4) or two (dlxtn_2, sdlclkp_2), to between 3 by 3 and 9 by 12
+for setup, hold, recovery and removal and 3 to 6 points for the pulse widths. No judged or
+modelled point misses the bound. The run's report lists 26 that miss 0.8 of
+it: 13 of dfrtp_4, 5 of sdfxtp_1, 2 of edfxtp_1, 3 of dlxtn_2 and 3 of sdlclkp_2. One of them is a
+modelled point, dfrtp_4's CLK min_pulse_width rise at 0.076992 ns (0.89 of the bound). A table of
+two axes is judged at interval centres only, and can miss between them
+(`doc/characterisation.md`, Grid refinement). The nearest to the bound is edfxtp_1's hold_rising
 rise_constraint of DE at CLK 0.1325 ns and DE 0.1325 ns, where the table interpolates 6.19 ps
 below the search against a bound of 6.19 ps: within it at the full precision that the refinement
 judges, and 1.00 of it at the five digits that the report writes.
@@ -83,14 +87,14 @@ the worst is the largest error in size, with its sign.
 | recovery_rising rise_constraint | 90 | 6.41 | +1037.93 | dfrtp_4 RESET_B to CLK at 9 8 |
 | removal_rising rise_constraint | 16 | 3.65 | -10.17 | dfrtp_4 RESET_B to CLK at 3 0 |
 | min_pulse_width rise_constraint | 17 | 57.10 | -82.67 | dfrtp_4 CLK at 5 |
-| min_pulse_width fall_constraint | 33 | 33.79 | +80.34 | dlxtn_2 GATE_N at 0 |
+| min_pulse_width fall_constraint | 34 | 33.46 | +80.34 | dlxtn_2 GATE_N at 0 |
 | all delays and slews | 2,772 | 5.02 | -170.53 | inv_1 A to Y at 9 0 |
-| all constraints | 1,935 | 15.72 | -13701.67 | dfrtp_4 D to CLK at 6 2 |
+| all constraints | 1,936 | 15.74 | -13701.67 | dfrtp_4 D to CLK at 6 2 |
 
 Against the run of db4c9c5, nand2_1's 960 delay and slew entries are gone. dfrtp_4's removal at
 CLK 0.01 ns and RESET_B 1.5 ns is 698.8 ps against the kit's 702.9 ps, where it was 10.18 percent
 short of the kit's before the trials judged Q until the RESET_B ramp had settled
-(`doc/characterisation.md`, Constraints). The constraint tables hold 1,935 entries on their
+(`doc/characterisation.md`, Constraints). The constraint tables hold 1,936 entries on their
 refined grids where they held 408 on the kit's. At a point that refinement added, the kit's value
 is its own 3 by 3 table interpolated, so the constraint medians hold the kit's interpolation
 error as well as ours.
