@@ -5,6 +5,31 @@ commit named, with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on the 8-core development machine.
 
+## The run of ffbca74
+
+Run on 2026-12-22 from 16:55 UTC with cores 2 to 7 idle, on the same development machine as the
+run of 56f98b6. From b851b35 on, a pulse width interval is also judged on the curve modelled
+between its judged points (`doc/characterisation.md`, Grid refinement). The sample's dfrtp_4
+splits its CLK pulse fall interval of 0.01 to 0.1325 ns in the first round after
+`refine_rounds`, which adds 4 jobs and 112 counted transients (20,854 nominal, 36,399 with the
+first pass of the sigma samples).
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (2 min 11 s), `cargo test --release --locked` | 2433 s | 2433 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 2435 s | 2 s |
+| `sta/pocv.tcl`, `check-early-late`, `sensitivity`, `check-sigma` | 2529 s | 94 s |
+| `signoff run signoff/sample.toml`, the two faults' 95 s included | 2628 s | 99 s |
+
+The run took 2628 s, 972 s inside the hour. The long test binaries were
+`tests/constraint_between_points.rs` 1968 s, with the sample's whole run, `tests/characterise.rs`
+78 s, `tests/new_cell_constraints.rs` 58 s, `tests/constraint_limits.rs` 47 s,
+`tests/second_computations.rs` 39 s and `tests/new_cell_timing.rs` 37 s. The five that the run of
+56f98b6 names took 0.4 to 0.9 of their time there, on the same kind of cores, so the machine ran
+faster than on that day, for a reason not found. The added searches took 5.3 s in a sample run on cores 0 and 1 from
+a cache that held a full sample run of abb70c0. The library had SHA-256 db0a48fe...5a4f, the same
+as that sample run, and check-sigma left dfrtp_4 out of it before signoff.
+
 ## The run of 56f98b6
 
 Run on 2026-12-22 with cores 2 to 7 idle, on a development machine of 2.0 GHz AMD EPYC cores
