@@ -26,8 +26,9 @@ const SETUP_CASE: (&str, &str, ConstraintKind, f64, f64) = ("D", "setup_rising",
 /// kit's first interval, where the curve bends between the judged points.
 const PULSE_CASE: (&str, f64) = ("min_pulse_width fall_constraint of CLK to CLK", 0.06);
 
-/// Points between the judged centre and the corners of three intervals of two axes, each the
-/// largest miss of 13 bisected points in its interval: (table, related, constrained) in ns.
+/// Points between the judged centre and the corners of the three intervals of two axes nearest
+/// the bound at their centres, the ones past the bound of 13 bisected in each interval: (table,
+/// related, constrained) in ns.
 const SQUARE_CASES: [(&str, f64, f64); 4] = [
     ("hold_rising fall_constraint of D to CLK", 1.25, 0.3775),
     ("hold_rising fall_constraint of D to CLK", 1.5, 0.3775),

@@ -942,8 +942,9 @@ mod tests {
     fn a_pulse_width_that_bends_between_its_judged_points_is_marked() {
         use crate::arcs::refine::ConstraintGrid;
         // the sample's CLK low pulse of dfrtp_4 on its first interval, in ns: the judged points
-        // are within 0.94 to 0.99 of the bound and the curve between the first quarter point and
-        // the centre is past it; scaled down, the modelled curve alone passes 0.8 of the bound
+        // stand at 0.93, 0.99 and 0.58 of the bound and the modelled curve between the first
+        // quarter point and the centre is past it; scaled down, the modelled curve alone passes
+        // 0.8 of the bound
         let searched = [(0.01, 0.19404), (0.040625, 0.1996), (0.07125, 0.2132), (0.101875, 0.2320), (0.1325, 0.25354)];
         let line = |r: f64| 0.19404 + (r - 0.01) / 0.1225 * (0.25354 - 0.19404);
         for (scale, marked, past) in [(1.0, true, true), (0.78, true, false), (0.7, false, false)] {
