@@ -216,28 +216,29 @@ impl ConstraintInterval {
         }
     }
 
-    /// Points between the corners and the judged points of an interval of one axis, each a
+    /// Points between the corners and the judged points of an interval of one axis, each on a
     /// parabola through the two points around it whose curvature is the second divided
-    /// difference at either of them: (related, interpolated, modelled) in ns. `nodes` holds the
-    /// corners and the judged points as (related, interpolated, searched) in increasing order of
-    /// related; a table of two axes has no such points.
-    pub fn between_judged(&self, nodes: &[(f64, f64, f64)]) -> Vec<(f64, f64, f64)> {
-        if self.constrained.is_some() {
-            return Vec::new();
-        }
+    /// difference at either of them: (related, interpolated, modelled) in ns, from the corner
+    /// values and the searched values at `checks`, in its order. A table of two axes has no such
+    /// points.
+    pub fn between_judged(&self, corners: &[f64], searched: &[(ConstraintPoint, f64)]) -> Vec<(f64, f64, f64)> {
+        let (None, &[low, high]) = (self.constrained, corners) else { return Vec::new() };
+        let mut nodes = vec![(self.related.0, low)];
+        nodes.extend(searched.iter().map(|&((related, _), value)| (related, value)));
+        nodes.push((self.related.1, high));
         let curvature = |j: usize| -> Option<f64> {
-            let ((x0, _, f0), (x1, _, f1), (x2, _, f2)) = (*nodes.get(j.checked_sub(1)?)?, nodes[j], *nodes.get(j + 1)?);
+            let ((x0, f0), (x1, f1), (x2, f2)) = (*nodes.get(j.checked_sub(1)?)?, nodes[j], *nodes.get(j + 1)?);
             Some(2.0 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0))
         };
         let mut points = Vec::new();
         for (k, pair) in nodes.windows(2).enumerate() {
-            let ((x0, i0, f0), (x1, i1, f1)) = (pair[0], pair[1]);
+            let ((x0, f0), (x1, f1)) = (pair[0], pair[1]);
             for second in [curvature(k), curvature(k + 1)].into_iter().flatten() {
                 for step in 1..BETWEEN_STEPS {
                     let t = step as f64 / BETWEEN_STEPS as f64;
                     let x = x0 + t * (x1 - x0);
                     let chord = (1.0 - t) * f0 + t * f1;
-                    points.push((x, (1.0 - t) * i0 + t * i1, chord + 0.5 * second * (x - x0) * (x - x1)));
+                    points.push((x, self.between(corners, (x, None)), chord + 0.5 * second * (x - x0) * (x - x1)));
                 }
             }
         }
@@ -324,12 +325,9 @@ mod tests {
         let parabola = |r: f64| 0.2 + 0.1 * r + 0.4 * r * r;
         let interval = ConstraintInterval { related: (0.01, 0.1325), constrained: None };
         let chord = |r: f64| parabola(0.01) + (r - 0.01) / 0.1225 * (parabola(0.1325) - parabola(0.01));
-        let mut nodes = vec![(0.01, parabola(0.01), parabola(0.01))];
-        for (point, _) in interval.checks() {
-            nodes.push((point, chord(point), parabola(point)));
-        }
-        nodes.push((0.1325, parabola(0.1325), parabola(0.1325)));
-        let between = interval.between_judged(&nodes);
+        let corners = [parabola(0.01), parabola(0.1325)];
+        let searched: Vec<(ConstraintPoint, f64)> = interval.checks().into_iter().map(|point| (point, parabola(point.0))).collect();
+        let between = interval.between_judged(&corners, &searched);
         assert_eq!(between.len(), 6 * (BETWEEN_STEPS - 1));
         for (related, interpolated, modelled) in &between {
             assert!(*related > 0.01 && *related < 0.1325);
@@ -342,10 +340,10 @@ mod tests {
         let half = between.iter().find(|(related, _, _)| (related - 0.0865625).abs() < 1e-12).unwrap();
         assert!((half.2 - 0.211654).abs() < 1e-6, "{}", half.2);
 
-        // two nodes give no curvature, and a table of two axes has no such points
-        assert!(interval.between_judged(&nodes[..2]).is_empty());
+        // the corners alone give no curvature, and a table of two axes has no such points
+        assert!(interval.between_judged(&corners, &[]).is_empty());
         let square = ConstraintInterval { related: (0.01, 0.5), constrained: Some((0.01, 0.5)) };
-        assert!(square.between_judged(&nodes).is_empty());
+        assert!(square.between_judged(&[0.2, 0.21, 0.22, 0.23], &searched).is_empty());
     }
 
     #[test]

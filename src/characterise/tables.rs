@@ -161,14 +161,9 @@ fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPo
             judged.push((point, interval.between(&corners, point), value(point)?, "searched"));
         }
 
-        // on one axis, the curve between the corners and the judged points
-        if interval.constrained.is_none() {
-            let mut nodes = vec![(interval.related.0, corners[0], corners[0])];
-            nodes.extend(judged.iter().map(|&((related, _), interpolated, searched, _)| (related, interpolated, searched)));
-            nodes.push((interval.related.1, corners[1], corners[1]));
-            let modelled = interval.between_judged(&nodes).into_iter().map(|(related, interpolated, curve)| ((related, None), interpolated, curve, "modelled"));
-            judged.extend(modelled);
-        }
+        let searched: Vec<(ConstraintPoint, f64)> = judged.iter().map(|&(point, _, value, _)| (point, value)).collect();
+        let modelled = interval.between_judged(&corners, &searched).into_iter().map(|(related, interpolated, curve)| ((related, None), interpolated, curve, "modelled"));
+        judged.extend(modelled);
 
         let mut worst: Option<(f64, f64, f64, ConstraintPoint, &str)> = None;
         for (point, interpolated, found, how) in judged {
