@@ -100,8 +100,8 @@ pub fn bound_share(interpolated: f64, simulated: f64) -> f64 {
 pub const BETWEEN_STEPS: usize = 16;
 
 /// Rounds after the list's `refine_rounds` in which a constraint or pulse width table still gains
-/// points, where a judged point misses the bound itself; a cell whose tables miss it after these
-/// fails.
+/// points, where a judged point misses the bound itself, and an interval of two axes past 0.8 of
+/// it is judged again at its dense points; a cell whose tables miss the bound after these fails.
 pub const BOUND_ROUNDS: usize = 4;
 
 /// A point of a constraint table: the related pin's transition, and the constrained pin's where
@@ -173,6 +173,23 @@ impl ConstraintGrid {
         }
     }
 
+    /// The grid with the midpoints of a marked interval added: where its worst point `at` lies on
+    /// one edge of the interval, on the axis of that edge alone, and on each axis otherwise. On an
+    /// edge the table interpolates along the edge, so a miss there is the other axis's, and the
+    /// midpoint of that edge becomes a grid point.
+    pub fn split_at(&self, interval: ConstraintInterval, (related, constrained): ConstraintPoint) -> ConstraintGrid {
+        let on_related_edge = related == interval.related.0 || related == interval.related.1;
+        let on_constrained_edge = matches!((interval.constrained, constrained), (Some((low, high)), Some(c)) if c == low || c == high);
+        let mut grid = self.split(&[interval]);
+        if on_related_edge && !on_constrained_edge {
+            grid.related = self.related.clone();
+        }
+        if on_constrained_edge && !on_related_edge {
+            grid.constrained = self.constrained.clone();
+        }
+        grid
+    }
+
     /// The grid with the midpoints of the given intervals added on each axis.
     pub fn split(&self, intervals: &[ConstraintInterval]) -> ConstraintGrid {
         let mut related = self.related.clone();
@@ -207,10 +224,27 @@ impl ConstraintInterval {
 
     /// The points at which the interval is judged: its centre, and on a table of one axis also
     /// its quarter points, since a pulse width can bend near one end of an interval and still
-    /// pass straight through its centre.
-    pub fn checks(&self) -> Vec<ConstraintPoint> {
+    /// pass straight through its centre. On a table of two axes, `dense` adds the midpoints of
+    /// the four edges and the quarter points of the two middle lines, where a curve that bends
+    /// more along one edge than along the other misses more than at the centre.
+    pub fn checks(&self, dense: bool) -> Vec<ConstraintPoint> {
         let (r0, r1) = self.related;
         match self.constrained {
+            Some((c0, c1)) if dense => {
+                // quarter points as a later split places them, so that a search serves both
+                let (rc, cc) = (midpoint(r0, r1), midpoint(c0, c1));
+                vec![
+                    (rc, Some(cc)),
+                    (r0, Some(cc)),
+                    (r1, Some(cc)),
+                    (rc, Some(c0)),
+                    (rc, Some(c1)),
+                    (rc, Some(midpoint(c0, cc))),
+                    (rc, Some(midpoint(cc, c1))),
+                    (midpoint(r0, rc), Some(cc)),
+                    (midpoint(rc, r1), Some(cc)),
+                ]
+            }
             Some(_) => vec![self.centre()],
             None => [0.25, 0.5, 0.75].iter().map(|share| (r0 + share * (r1 - r0), None)).collect(),
         }
@@ -326,7 +360,7 @@ mod tests {
         let interval = ConstraintInterval { related: (0.01, 0.1325), constrained: None };
         let chord = |r: f64| parabola(0.01) + (r - 0.01) / 0.1225 * (parabola(0.1325) - parabola(0.01));
         let corners = [parabola(0.01), parabola(0.1325)];
-        let searched: Vec<(ConstraintPoint, f64)> = interval.checks().into_iter().map(|point| (point, parabola(point.0))).collect();
+        let searched: Vec<(ConstraintPoint, f64)> = interval.checks(false).into_iter().map(|point| (point, parabola(point.0))).collect();
         let between = interval.between_judged(&corners, &searched);
         assert_eq!(between.len(), 6 * (BETWEEN_STEPS - 1));
         for (related, interpolated, modelled) in &between {
@@ -432,7 +466,12 @@ mod tests {
         let last = intervals[3];
         assert_eq!(last, ConstraintInterval { related: (0.5, 1.5), constrained: Some((0.5, 1.5)) });
         assert_eq!(last.centre(), (1.0, Some(1.0)));
-        assert_eq!(last.checks(), vec![(1.0, Some(1.0))]);
+        assert_eq!(last.checks(false), vec![(1.0, Some(1.0))]);
+        let dense = last.checks(true);
+        assert_eq!(dense[0], (1.0, Some(1.0)));
+        let expected = [(0.5, Some(1.0)), (1.5, Some(1.0)), (1.0, Some(0.5)), (1.0, Some(1.5)), (1.0, Some(0.75)), (1.0, Some(1.25)), (0.75, Some(1.0)), (1.25, Some(1.0))];
+        assert_eq!(dense.len(), 9);
+        assert!(expected.iter().all(|point| dense.contains(point)), "{dense:?}");
         // corners 5, 8, 9 and 17, a quarter of the way on the first axis and at the centre of the second
         let by_hand = 0.75 * 0.5 * 5.0 + 0.75 * 0.5 * 8.0 + 0.25 * 0.5 * 9.0 + 0.25 * 0.5 * 17.0;
         assert!((last.between(&[5.0, 8.0, 9.0, 17.0], (0.75, Some(1.0))) - by_hand).abs() < 1e-12);
@@ -444,6 +483,29 @@ mod tests {
         assert_eq!(refined.related, vec![0.01, 0.5, 1.0, 1.5]);
         assert_eq!(refined.constrained, vec![0.01, 0.255, 0.5, 1.5]);
         assert_eq!(refined.intervals().len(), 9);
+    }
+
+    #[test]
+    fn a_miss_on_an_edge_splits_along_that_edge_alone() {
+        let grid = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.5, 1.5] };
+        let last = ConstraintInterval { related: (0.5, 1.5), constrained: Some((0.5, 1.5)) };
+        let axes = |at: ConstraintPoint| {
+            let split = grid.split_at(last, at);
+            (split.related, split.constrained)
+        };
+        let (kit, halved) = (vec![0.01, 0.5, 1.5], vec![0.01, 0.5, 1.0, 1.5]);
+        // on either related edge only the constrained axis gains 1.0, and the other way round
+        assert_eq!(axes((0.5, Some(1.0))), (kit.clone(), halved.clone()));
+        assert_eq!(axes((1.5, Some(1.25))), (kit.clone(), halved.clone()));
+        assert_eq!(axes((1.0, Some(0.5))), (halved.clone(), kit.clone()));
+        assert_eq!(axes((0.75, Some(1.5))), (halved.clone(), kit.clone()));
+        // inside, both axes
+        assert_eq!(axes((1.0, Some(1.0))), (halved.clone(), halved.clone()));
+        assert_eq!(axes((1.0, Some(0.75))), (halved.clone(), halved.clone()));
+        // a pulse width interval gains its midpoint
+        let pulse = ConstraintGrid { related: kit.clone(), constrained: Vec::new() };
+        let split = pulse.split_at(ConstraintInterval { related: (0.5, 1.5), constrained: None }, (0.75, None));
+        assert_eq!((split.related, split.constrained), (halved, Vec::new()));
     }
 
     #[test]
@@ -504,7 +566,8 @@ mod tests {
         assert_eq!(intervals.len(), 2);
         assert_eq!(intervals[0].corners(), vec![(0.01, None), (0.5, None)]);
         assert_eq!(intervals[1].centre(), (1.0, None));
-        assert_eq!(intervals[1].checks(), vec![(0.75, None), (1.0, None), (1.25, None)]);
+        assert_eq!(intervals[1].checks(false), vec![(0.75, None), (1.0, None), (1.25, None)]);
+        assert_eq!(intervals[1].checks(true), intervals[1].checks(false));
         assert!((intervals[1].between(&[0.31, 0.43], (0.75, None)) - 0.34).abs() < 1e-12);
         assert!(intervals[1].between(&[0.31, 0.43, 0.5, 0.6], (0.75, None)).is_nan());
         let refined = grid.split(&intervals);

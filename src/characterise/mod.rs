@@ -127,6 +127,9 @@ struct CellRun {
     found: BTreeMap<(usize, u64, Option<u64>), SearchResult>,
     /// Intervals of constraint tables whose centre was checked, by table name and bounds.
     constraint_checked: BTreeSet<(String, (u64, u64, u64, u64))>,
+    /// Intervals of two axes judged at their dense points (`ConstraintInterval::checks`), since
+    /// their centre stood past 0.8 of the bound after `refine_rounds`.
+    constraint_dense: BTreeSet<(String, (u64, u64, u64, u64))>,
     /// Every interval marked in any round, split or not.
     constraint_marks: Vec<tables::ConstraintMark>,
     /// The marks of intervals that the final grids hold, each within the bound, described.

@@ -283,6 +283,7 @@ fn prepare_cell(description: Description, subckt: Subckt, area: f64, kit: &KitCe
         constraint_known: BTreeMap::new(),
         found: BTreeMap::new(),
         constraint_checked: BTreeSet::new(),
+        constraint_dense: BTreeSet::new(),
         constraint_marks: Vec::new(),
         constraint_misses_left: Vec::new(),
         constraint_rounds: 0,
@@ -432,7 +433,8 @@ fn constraint_round(index: usize, cell: &mut CellRun, setting: &Setting, halving
         let table = spec.table_name();
         let grid = cell.constraint_grids.get(&table).with_context(|| format!("{name}: {table} has no grid"))?;
         let mut wanted = grid.points();
-        let checks = grid.intervals().into_iter().filter(|i| !cell.constraint_checked.contains(&(table.clone(), i.key()))).flat_map(|i| i.checks());
+        let unchecked = grid.intervals().into_iter().filter(|i| !cell.constraint_checked.contains(&(table.clone(), i.key())));
+        let checks = unchecked.flat_map(|i| i.checks(cell.constraint_dense.contains(&(table.clone(), i.key()))));
         wanted.extend(checks);
         wanted.retain(|&point| !cell.found.contains_key(&found_key(number, point)));
         let mut rows: Vec<(f64, Vec<ConstraintPoint>)> = Vec::new();
@@ -515,6 +517,15 @@ impl CellRun {
         let found = self.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
         let value = found.value.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
         Ok(value * 1e9)
+    }
+
+    /// The largest offset that failed in a spec's search at a point, the other end of the bracket
+    /// that the search left around its threshold, in ns.
+    pub(super) fn found_failing(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
+        let spec = &self.constraints[number].0;
+        let found = self.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
+        let failing = found.failing.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+        Ok(failing * 1e9)
     }
 
     /// The search of one constraint entry at the cell's smallest load.

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{Context, Result, bail};
 
@@ -67,6 +67,8 @@ pub(super) struct ConstraintMark {
     pub what: String,
     /// Its miss as a share of the bound.
     pub share: f64,
+    /// Where the worst judged point lies.
+    pub at: ConstraintPoint,
 }
 
 impl ConstraintMark {
@@ -82,16 +84,19 @@ impl ConstraintMark {
 /// What a round's marks leave of a cell's constraint tables.
 #[derive(Debug, PartialEq)]
 enum Settled {
-    /// Some intervals were split, and their new points are searched next round.
+    /// Some intervals were split or are judged at their dense points, whose searches run next
+    /// round.
     Split,
-    /// Nothing was split: the misses left, each past 0.8 of the bound and within the bound.
+    /// Nothing was split or judged again: the misses left, each past 0.8 of the bound and within
+    /// the bound.
     Done(Vec<String>),
     /// Intervals still past the bound after the last round, named.
     Missed(String),
 }
 
 fn split_constraint_marks(cell: &mut CellRun, marks: Vec<ConstraintMark>, round: usize, rounds: usize) {
-    match settle_marks(&mut cell.constraint_grids, &mut cell.constraint_marks, marks, round, rounds) {
+    let judged = Judged { checked: &mut cell.constraint_checked, dense: &mut cell.constraint_dense };
+    match settle_marks(&mut cell.constraint_grids, &mut cell.constraint_marks, judged, marks, round, rounds) {
         Settled::Split => {}
         Settled::Done(left) => {
             cell.constraint_misses_left = left;
@@ -101,22 +106,38 @@ fn split_constraint_marks(cell: &mut CellRun, marks: Vec<ConstraintMark>, round:
     }
 }
 
+/// The intervals of a cell's constraint tables that were judged, and those judged at their dense
+/// points, each by table name and key.
+struct Judged<'a> {
+    checked: &'a mut BTreeSet<(String, (u64, u64, u64, u64))>,
+    dense: &'a mut BTreeSet<(String, (u64, u64, u64, u64))>,
+}
+
 /// Splits the intervals marked in a round: each one while the list's `rounds` last, and after them
 /// those whose worst judged point misses the bound itself, for at most `BOUND_ROUNDS` more rounds.
-/// When no interval is split the tables are done, and the marks of every round whose interval the
-/// final grids still hold are the misses left. Tables that still miss the bound after the last of
-/// those rounds fail their cell.
-fn settle_marks(grids: &mut BTreeMap<String, ConstraintGrid>, kept: &mut Vec<ConstraintMark>, marks: Vec<ConstraintMark>, round: usize, rounds: usize) -> Settled {
+/// After the list's rounds, an interval of two axes marked within the bound and judged at its
+/// centre alone is judged again next round at its dense points, and its mark is dropped. When no
+/// interval is split or judged again the tables are done, and the marks of every round whose
+/// interval the final grids still hold are the misses left. Tables that still miss the bound after
+/// the last of those rounds fail their cell.
+fn settle_marks(grids: &mut BTreeMap<String, ConstraintGrid>, kept: &mut Vec<ConstraintMark>, judged: Judged, marks: Vec<ConstraintMark>, round: usize, rounds: usize) -> Settled {
     let split: Vec<&ConstraintMark> = marks.iter().filter(|mark| round < rounds || mark.past_bound()).collect();
+    let judge_again = |mark: &ConstraintMark| round >= rounds && !mark.past_bound() && mark.interval.constrained.is_some() && !judged.dense.contains(&(mark.table.clone(), mark.interval.key()));
+    let (again, marks): (Vec<ConstraintMark>, Vec<ConstraintMark>) = marks.iter().cloned().partition(|mark| judge_again(mark));
     if !split.is_empty() && round >= rounds + BOUND_ROUNDS {
         let named: Vec<String> = split.iter().map(|mark| format!("{} ({:.2} of the bound)", mark.describe(), mark.share)).collect();
         return Settled::Missed(format!("constraint interpolation misses 5 percent or 2 ps after {} rounds: {}", round + 1, named.join("; ")));
     }
     for mark in &split {
         let Some(grid) = grids.get_mut(&mark.table) else { return Settled::Missed(format!("{}: the marked table has no grid", mark.describe())) };
-        *grid = grid.split(&[mark.interval]);
+        *grid = grid.split_at(mark.interval, mark.at);
     }
-    let done = split.is_empty();
+    let done = split.is_empty() && again.is_empty();
+    for mark in again {
+        let key = (mark.table, mark.interval.key());
+        judged.checked.remove(&key);
+        judged.dense.insert(key);
+    }
     kept.extend(marks);
     if !done {
         return Settled::Split;
@@ -137,12 +158,15 @@ fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<ConstraintMark>>
     let cell = &*cell;
     for (table, unchecked) in unchecked {
         let states: Vec<usize> = cell.constraints.iter().enumerate().filter(|(_, (spec, _))| spec.table_name() == table).map(|(number, _)| number).collect();
-        let value = |point: ConstraintPoint| -> Result<f64> {
+        // the table's threshold lies between the largest failing offset and the largest value
+        let value = |point: ConstraintPoint| -> Result<(f64, f64)> {
             let candidates = states.iter().map(|&number| Ok((cell.constraints[number].0.state_name(), cell.found_value(number, point)?))).collect::<Result<Vec<_>>>()?;
-            Ok(largest(&candidates).with_context(|| table.clone())?.1)
+            let failing = states.iter().map(|&number| Ok((cell.constraints[number].0.state_name(), cell.found_failing(number, point)?))).collect::<Result<Vec<_>>>()?;
+            Ok((largest(&candidates).with_context(|| table.clone())?.1, largest(&failing).with_context(|| table.clone())?.1))
         };
-        for (interval, what, share) in interval_misses(&unchecked, value)? {
-            marks.push(ConstraintMark { table: table.clone(), interval, what, share });
+        let dense = |interval: &ConstraintInterval| cell.constraint_dense.contains(&(table.clone(), interval.key()));
+        for (interval, what, share, at) in interval_misses(&unchecked, dense, value)? {
+            marks.push(ConstraintMark { table: table.clone(), interval, what, share, at });
         }
     }
     Ok(marks)
@@ -150,27 +174,32 @@ fn check_constraint_intervals(cell: &mut CellRun) -> Result<Vec<ConstraintMark>>
 
 /// The intervals whose worst judged point misses the interpolation of their corners by more than
 /// 0.8 of the bound, by the values that `value` gives in ns, with that point's figures and its
-/// miss as a share of the bound. On a table of one axis the curve modelled between the judged
-/// points is judged as well.
-fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPoint) -> Result<f64>) -> Result<Vec<(ConstraintInterval, String, f64)>> {
+/// miss as a share of the bound. `value` gives the value found at a point and the other end of the
+/// search's last bracket, and a searched point misses by the larger of the two misses, since its
+/// threshold may lie anywhere between them. An interval for which `dense` holds is judged at its
+/// dense points. On a table of one axis the curve modelled between the judged points is judged as
+/// well.
+fn interval_misses(intervals: &[ConstraintInterval], dense: impl Fn(&ConstraintInterval) -> bool, value: impl Fn(ConstraintPoint) -> Result<(f64, f64)>) -> Result<Vec<(ConstraintInterval, String, f64, ConstraintPoint)>> {
     let mut marks = Vec::new();
     for &interval in intervals {
-        let corners = interval.corners().into_iter().map(&value).collect::<Result<Vec<_>>>()?;
+        let corners = interval.corners().into_iter().map(|point| Ok(value(point)?.0)).collect::<Result<Vec<_>>>()?;
         let mut judged = Vec::new();
-        for point in interval.checks() {
-            judged.push((point, interval.between(&corners, point), value(point)?, "searched"));
+        for point in interval.checks(dense(&interval)) {
+            let (found, failing) = value(point)?;
+            judged.push((point, interval.between(&corners, point), found, failing, "searched"));
         }
 
-        let searched: Vec<(ConstraintPoint, f64)> = judged.iter().map(|&(point, _, value, _)| (point, value)).collect();
-        let modelled = interval.between_judged(&corners, &searched).into_iter().map(|(related, interpolated, curve)| ((related, None), interpolated, curve, "modelled"));
+        let searched: Vec<(ConstraintPoint, f64)> = judged.iter().map(|&(point, _, value, _, _)| (point, value)).collect();
+        let modelled = interval.between_judged(&corners, &searched).into_iter().map(|(related, interpolated, curve)| ((related, None), interpolated, curve, curve, "modelled"));
         judged.extend(modelled);
 
         let mut worst: Option<(f64, f64, f64, ConstraintPoint, &str)> = None;
-        for (point, interpolated, found, how) in judged {
-            let share = bound_share(interpolated, found);
-            if !share.is_finite() {
-                bail!("{}: no finite miss at {point:?} ({interpolated} ns interpolated, {found} ns {how})", interval.describe());
+        for (point, interpolated, found, failing, how) in judged {
+            let shares = [bound_share(interpolated, found), bound_share(interpolated, failing)];
+            if shares.iter().any(|share| !share.is_finite()) {
+                bail!("{}: no finite miss at {point:?} ({interpolated} ns interpolated, {found} ns {how}, {failing} ns failing)", interval.describe());
             }
+            let share = shares[0].max(shares[1]);
             if worst.is_none_or(|(_, _, most, _, _)| share > most) {
                 worst = Some((interpolated, found, share, point, how));
             }
@@ -181,7 +210,7 @@ fn interval_misses(intervals: &[ConstraintInterval], value: impl Fn(ConstraintPo
                 Some(constrained) => format!("({} ns, {} ns)", short(point.0), short(constrained)),
                 None => format!("{} ns", short(point.0)),
             };
-            marks.push((interval, format!("{interpolated:.5} ns interpolated, {found:.5} ns {how} at {at}"), share));
+            marks.push((interval, format!("{interpolated:.5} ns interpolated, {found:.5} ns {how} at {at}"), share, point));
         }
     }
     Ok(marks)
@@ -873,6 +902,11 @@ mod tests {
         crate::kit::header::read_kit_liberty(&kit, &[]).unwrap().0
     }
 
+    /// Values with a search bracket of no width.
+    fn exact(value: impl Fn(ConstraintPoint) -> Result<f64>) -> impl Fn(ConstraintPoint) -> Result<(f64, f64)> {
+        move |point| value(point).map(|found| (found, found))
+    }
+
     #[test]
     fn a_constraint_interval_whose_centre_bends_away_is_marked() {
         use crate::arcs::refine::ConstraintGrid;
@@ -880,7 +914,7 @@ mod tests {
 
         // a plane interpolates exactly, with corners that all differ
         let plane = |(r, c): ConstraintPoint| -> Result<f64> { Ok(0.002 + 0.01 * r - 0.005 * c.context("two axes")? + 0.003 * r * c.unwrap()) };
-        assert!(interval_misses(&grid.intervals(), plane).unwrap().is_empty());
+        assert!(interval_misses(&grid.intervals(), |_| false, exact(&plane)).unwrap().is_empty());
 
         // a bend in the last interval of both axes, where the plane is 10 ps: just past and just
         // inside 0.8 of 2 ps
@@ -889,7 +923,7 @@ mod tests {
                 let c = c.context("two axes")?;
                 Ok(plane((r, Some(c)))? + if r == 1.0 && c == 1.0 { bend } else { 0.0 })
             };
-            let marks = interval_misses(&grid.intervals(), bent).unwrap();
+            let marks = interval_misses(&grid.intervals(), |_| false, exact(&bent)).unwrap();
             assert_eq!(marks.len(), usize::from(marked), "bend {bend}");
             if marked {
                 assert_eq!(marks[0].0, ConstraintInterval { related: (0.5, 1.5), constrained: Some((0.5, 1.5)) });
@@ -900,16 +934,58 @@ mod tests {
         // bends only near the low end of it and passes straight through the centre
         let pulse = ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: Vec::new() };
         let sagging = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.255 { 0.20 } else { 0.2 + 0.1 * r }) };
-        let marks = interval_misses(&pulse.intervals(), sagging).unwrap();
+        let marks = interval_misses(&pulse.intervals(), |_| false, exact(&sagging)).unwrap();
         assert_eq!(marks.iter().map(|m| m.0.related).collect::<Vec<_>>(), vec![(0.01, 0.5)]);
         let kinked = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.1325 { 0.2 } else { 0.2 + 0.1 * r }) };
-        let marks = interval_misses(&pulse.intervals(), kinked).unwrap();
+        let marks = interval_misses(&pulse.intervals(), |_| false, exact(&kinked)).unwrap();
         assert_eq!(marks.iter().map(|m| m.0.related).collect::<Vec<_>>(), vec![(0.01, 0.5)]);
         assert!(marks[0].1.ends_with("at 0.1325 ns"), "{}", marks[0].1);
 
         // a point without a result fails the check
         let missing = |(r, c): ConstraintPoint| -> Result<f64> { if r == 1.0 { anyhow::bail!("no result") } else { plane((r, c)) } };
-        assert!(interval_misses(&grid.intervals(), missing).is_err());
+        assert!(interval_misses(&grid.intervals(), |_| false, exact(&missing)).is_err());
+    }
+
+    #[test]
+    fn an_interval_judged_densely_is_marked_at_its_worst_edge_in_either_order() {
+        use crate::arcs::refine::ConstraintGrid;
+        // a plane of 11.5 to 14.5 ps at the corners with a bend along the constrained axis that is
+        // 3.4 ps at the midpoint of one related edge and none at the other: 0.85 of the 2 ps bound
+        // at the centre, 1.7 at that edge
+        let grid = ConstraintGrid { related: vec![0.5, 1.5], constrained: vec![0.5, 1.5] };
+        for (weight, at) in [(0.0, "(1.5 ns, 1 ns)"), (2.0, "(0.5 ns, 1 ns)")] {
+            let bent = |(r, c): ConstraintPoint| -> Result<f64> {
+                let c = c.context("two axes")?;
+                let plane = 0.01 + 0.002 * r + 0.001 * c;
+                Ok(plane + 0.0034 * (r - 0.5 - weight * (r - 1.0)) * 4.0 * (c - 0.5) * (1.5 - c))
+            };
+            let centre = interval_misses(&grid.intervals(), |_| false, exact(&bent)).unwrap();
+            assert_eq!(centre.len(), 1);
+            assert!(centre[0].1.ends_with("at (1 ns, 1 ns)") && (centre[0].2 - 0.85).abs() < 1e-9, "{:?}", centre[0]);
+            let dense = interval_misses(&grid.intervals(), |_| true, exact(&bent)).unwrap();
+            assert_eq!(dense.len(), 1);
+            assert!(dense[0].1.ends_with(&format!("searched at {at}")) && (dense[0].2 - 1.7).abs() < 1e-9, "{:?}", dense[0]);
+        }
+    }
+
+    #[test]
+    fn a_searched_point_misses_by_the_worse_end_of_its_bracket() {
+        use crate::arcs::refine::ConstraintGrid;
+        // a plane with corners of 11.5 to 14.5 ps, 13 ps at the centre, where the search leaves
+        // a bracket of 0.08 ps: below the interpolation its failing end is the farther, 1.02 of
+        // the 2 ps bound, above it the value found, 0.98
+        let grid = ConstraintGrid { related: vec![0.5, 1.5], constrained: vec![0.5, 1.5] };
+        let plane = |(r, c): ConstraintPoint| 0.01 + 0.002 * r + 0.001 * c.unwrap_or(f64::NAN);
+        for (found, failing, share) in [(0.013 - 0.00196, 0.013 - 0.00204, 1.02), (0.013 + 0.00196, 0.013 + 0.00188, 0.98)] {
+            let value = |point: ConstraintPoint| -> Result<(f64, f64)> { Ok(if point == (1.0, Some(1.0)) { (found, failing) } else { (plane(point), plane(point)) }) };
+            let marks = interval_misses(&grid.intervals(), |_| false, value).unwrap();
+            assert_eq!(marks.len(), 1);
+            assert!((marks[0].2 - share).abs() < 1e-9, "{:?}", marks[0]);
+            assert!(marks[0].1.contains(&format!("{found:.5} ns searched")), "{:?}", marks[0]);
+        }
+        // a failing end that is not finite fails the check
+        let garbled = |point: ConstraintPoint| -> Result<(f64, f64)> { Ok((plane(point), if point == (1.0, Some(1.0)) { f64::NAN } else { plane(point) })) };
+        assert!(interval_misses(&grid.intervals(), |_| false, garbled).is_err());
     }
 
     #[test]
@@ -923,14 +999,14 @@ mod tests {
                 let bend = if r == 0.1325 { low } else if r == 0.3775 { high } else { 0.0 };
                 Ok(0.002 + 0.01 * r + bend)
             };
-            let marks = interval_misses(&pulse.intervals(), bent).unwrap();
+            let marks = interval_misses(&pulse.intervals(), |_| false, exact(&bent)).unwrap();
             assert_eq!(marks.len(), 1, "{low} {high}");
             assert!(marks[0].1.ends_with(at), "{}", marks[0].1);
             assert!((marks[0].2 - share).abs() < 1e-9, "{}", marks[0].2);
         }
         // a value that is not finite fails the check
         let broken = |(r, _): ConstraintPoint| -> Result<f64> { Ok(if r == 0.255 { f64::NAN } else { 0.002 + 0.01 * r }) };
-        assert!(interval_misses(&pulse.intervals(), broken).is_err());
+        assert!(interval_misses(&pulse.intervals(), |_| false, exact(&broken)).is_err());
     }
 
     #[test]
@@ -950,7 +1026,7 @@ mod tests {
                     let (_, found) = searched.iter().find(|(at, _)| (place(*at) - r).abs() < 1e-12).context("not a judged point")?;
                     Ok(line(place(r)) - scale * (line(place(r)) - found))
                 };
-                let marks = interval_misses(&pulse.intervals(), curve).unwrap();
+                let marks = interval_misses(&pulse.intervals(), |_| false, exact(&curve)).unwrap();
                 assert_eq!(marks.len(), usize::from(marked), "scale {scale} mirrored {mirrored}");
                 if marked {
                     assert!(marks[0].1.contains("ns modelled at"), "{}", marks[0].1);
@@ -965,65 +1041,130 @@ mod tests {
 
     fn mark(table: &str, related: (f64, f64), constrained: (f64, f64), share: f64) -> ConstraintMark {
         let interval = ConstraintInterval { related, constrained: Some(constrained) };
-        ConstraintMark { table: table.to_string(), interval, what: format!("share {share}"), share }
+        ConstraintMark { table: table.to_string(), interval, what: format!("share {share}"), share, at: interval.centre() }
     }
 
     fn kit_grids() -> BTreeMap<String, ConstraintGrid> {
         BTreeMap::from([("t".to_string(), ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: vec![0.01, 0.5, 1.5] })])
     }
 
+    /// The constraint tables of one cell through its rounds, on the kit's grid.
+    struct Tables {
+        grids: BTreeMap<String, ConstraintGrid>,
+        kept: Vec<ConstraintMark>,
+        checked: BTreeSet<(String, (u64, u64, u64, u64))>,
+        dense: BTreeSet<(String, (u64, u64, u64, u64))>,
+    }
+
+    impl Tables {
+        fn new() -> Tables {
+            let grids = kit_grids();
+            let checked = grids.iter().flat_map(|(table, grid)| grid.intervals().into_iter().map(|interval| (table.clone(), interval.key()))).collect();
+            Tables { grids, kept: Vec::new(), checked, dense: BTreeSet::new() }
+        }
+
+        fn settle(&mut self, marks: Vec<ConstraintMark>, round: usize, rounds: usize) -> Settled {
+            settle_marks(&mut self.grids, &mut self.kept, Judged { checked: &mut self.checked, dense: &mut self.dense }, marks, round, rounds)
+        }
+
+        /// Whether an interval of table t is judged next round at its dense points.
+        fn judged_densely_next(&self, mark: &ConstraintMark) -> bool {
+            let key = ("t".to_string(), mark.interval.key());
+            self.dense.contains(&key) && !self.checked.contains(&key)
+        }
+    }
+
     #[test]
     fn every_mark_is_split_while_the_rounds_last() {
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
-        let settled = settle_marks(&mut grids, &mut kept, vec![mark("t", (0.5, 1.5), (0.5, 1.5), 0.81)], 1, 2);
+        let mut tables = Tables::new();
+        let settled = tables.settle(vec![mark("t", (0.5, 1.5), (0.5, 1.5), 0.81)], 1, 2);
         assert_eq!(settled, Settled::Split);
-        assert_eq!(grids["t"].related, vec![0.01, 0.5, 1.0, 1.5]);
-        assert_eq!(settle_marks(&mut grids, &mut kept, Vec::new(), 2, 2), Settled::Done(Vec::new()));
+        assert_eq!(tables.grids["t"].related, vec![0.01, 0.5, 1.0, 1.5]);
+        assert!(tables.dense.is_empty());
+        assert_eq!(tables.settle(Vec::new(), 2, 2), Settled::Done(Vec::new()));
     }
 
     #[test]
     fn after_the_rounds_only_a_mark_past_the_bound_is_split() {
         // just past and just inside the bound, in both orders: only the first is split, and the
-        // second is left, in another row and column
+        // second, in another row and column, is judged again at its dense points and then left
         let inside = mark("t", (0.01, 0.5), (0.01, 0.5), 0.9999);
         let past = mark("t", (0.5, 1.5), (0.5, 1.5), 1.0001);
         for marks in [vec![inside.clone(), past.clone()], vec![past.clone(), inside.clone()]] {
-            let (mut grids, mut kept) = (kit_grids(), Vec::new());
-            assert_eq!(settle_marks(&mut grids, &mut kept, marks, 2, 2), Settled::Split);
-            assert_eq!((grids["t"].related.clone(), grids["t"].constrained.clone()), (vec![0.01, 0.5, 1.0, 1.5], vec![0.01, 0.5, 1.0, 1.5]));
-            assert_eq!(settle_marks(&mut grids, &mut kept, Vec::new(), 3, 2), Settled::Done(vec![inside.describe()]));
+            let mut tables = Tables::new();
+            assert_eq!(tables.settle(marks, 2, 2), Settled::Split);
+            assert_eq!((tables.grids["t"].related.clone(), tables.grids["t"].constrained.clone()), (vec![0.01, 0.5, 1.0, 1.5], vec![0.01, 0.5, 1.0, 1.5]));
+            assert!(tables.judged_densely_next(&inside) && !tables.judged_densely_next(&past));
+            let denser = mark("t", (0.01, 0.5), (0.01, 0.5), 0.95);
+            assert_eq!(tables.settle(vec![denser.clone()], 3, 2), Settled::Done(vec![denser.describe()]));
         }
 
         // a mark left within the bound whose interval a later split cuts is no longer left
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
+        let mut tables = Tables::new();
         let cut = mark("t", (0.5, 1.5), (0.01, 0.5), 0.9);
-        assert_eq!(settle_marks(&mut grids, &mut kept, vec![cut, past.clone()], 2, 2), Settled::Split);
-        assert_eq!(settle_marks(&mut grids, &mut kept, Vec::new(), 3, 2), Settled::Done(Vec::new()));
+        assert_eq!(tables.settle(vec![cut.clone()], 2, 2), Settled::Split);
+        assert!(tables.judged_densely_next(&cut));
+        assert_eq!(tables.settle(vec![cut.clone(), past.clone()], 3, 2), Settled::Split);
+        assert_eq!(tables.settle(Vec::new(), 4, 2), Settled::Done(Vec::new()));
 
-        // no mark past the bound: done at once, with every mark left
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
-        assert_eq!(settle_marks(&mut grids, &mut kept, vec![inside.clone()], 2, 2), Settled::Done(vec![inside.describe()]));
-        assert_eq!(grids, kit_grids());
+        // no mark past the bound: the grids stay, the interval is judged again at its dense points,
+        // and its dense mark is left
+        let mut tables = Tables::new();
+        assert_eq!(tables.settle(vec![inside.clone()], 2, 2), Settled::Split);
+        assert_eq!(tables.grids, kit_grids());
+        assert!(tables.kept.is_empty() && tables.judged_densely_next(&inside));
+        assert_eq!(tables.settle(vec![inside.clone()], 3, 2), Settled::Done(vec![inside.describe()]));
+        assert_eq!(tables.grids, kit_grids());
+
+        // a dense mark past the bound is split, on both axes from inside the interval and on the
+        // other axis alone from a point on an edge
+        for (at, related, constrained) in [((0.255, Some(0.255)), vec![0.01, 0.255, 0.5, 1.5], vec![0.01, 0.255, 0.5, 1.5]), ((0.5, Some(0.255)), vec![0.01, 0.5, 1.5], vec![0.01, 0.255, 0.5, 1.5])] {
+            let mut tables = Tables::new();
+            assert_eq!(tables.settle(vec![inside.clone()], 2, 2), Settled::Split);
+            let dense = ConstraintMark { at, ..mark("t", (0.01, 0.5), (0.01, 0.5), 1.0001) };
+            assert_eq!(tables.settle(vec![dense], 3, 2), Settled::Split);
+            assert_eq!((tables.grids["t"].related.clone(), tables.grids["t"].constrained.clone()), (related, constrained));
+        }
+    }
+
+    #[test]
+    fn a_mark_of_one_axis_after_the_rounds_is_left_at_once() {
+        let pulse = ConstraintMark { table: "p".to_string(), interval: ConstraintInterval { related: (0.01, 0.5), constrained: None }, what: "share 0.9".into(), share: 0.9, at: (0.255, None) };
+        let mut tables = Tables::new();
+        tables.grids.insert("p".to_string(), ConstraintGrid { related: vec![0.01, 0.5, 1.5], constrained: Vec::new() });
+        assert_eq!(tables.settle(vec![pulse.clone()], 2, 2), Settled::Done(vec![pulse.describe()]));
+        assert!(tables.dense.is_empty());
     }
 
     #[test]
     fn a_table_past_the_bound_after_the_last_round_fails_its_cell() {
         let last = 2 + BOUND_ROUNDS;
         let past = mark("t", (0.5, 1.5), (0.5, 1.5), 1.0001);
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
-        assert_eq!(settle_marks(&mut grids, &mut kept, vec![past.clone()], last - 1, 2), Settled::Split);
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
-        match settle_marks(&mut grids, &mut kept, vec![past.clone()], last, 2) {
+        let mut tables = Tables::new();
+        assert_eq!(tables.settle(vec![past.clone()], last - 1, 2), Settled::Split);
+        let mut tables = Tables::new();
+        match tables.settle(vec![past.clone()], last, 2) {
             Settled::Missed(named) => assert!(named.contains("t, related 0.5..1.5 ns, constrained 0.5..1.5 ns: share 1.0001 (1.00 of the bound)"), "{named}"),
             other => panic!("{other:?}"),
         }
+
+        // within the bound at the last round: judged once more at the dense points, which then
+        // fail the cell past the bound and leave the mark within it
         let inside = mark("t", (0.5, 1.5), (0.5, 1.5), 0.9999);
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
-        assert_eq!(settle_marks(&mut grids, &mut kept, vec![inside.clone()], last, 2), Settled::Done(vec![inside.describe()]));
+        for (share, missed) in [(1.0001, true), (0.9999, false)] {
+            let mut tables = Tables::new();
+            assert_eq!(tables.settle(vec![inside.clone()], last, 2), Settled::Split);
+            let dense = mark("t", (0.5, 1.5), (0.5, 1.5), share);
+            match tables.settle(vec![dense.clone()], last + 1, 2) {
+                Settled::Missed(_) => assert!(missed),
+                Settled::Done(left) => assert!(!missed && left == vec![dense.describe()]),
+                Settled::Split => panic!("split after the last round"),
+            }
+        }
 
         // a mark of a table that has no grid
-        let (mut grids, mut kept) = (kit_grids(), Vec::new());
-        assert!(matches!(settle_marks(&mut grids, &mut kept, vec![mark("u", (0.5, 1.5), (0.5, 1.5), 1.2)], 2, 2), Settled::Missed(_)));
+        let mut tables = Tables::new();
+        assert!(matches!(tables.settle(vec![mark("u", (0.5, 1.5), (0.5, 1.5), 1.2)], 2, 2), Settled::Missed(_)));
     }
 
     #[test]
