@@ -26,18 +26,23 @@ const SETUP_CASE: (&str, &str, ConstraintKind, f64, f64) = ("D", "setup_rising",
 /// kit's first interval, where the curve bends between the judged points.
 const PULSE_CASE: (&str, f64) = ("min_pulse_width fall_constraint of CLK to CLK", 0.06);
 
-/// Points between the judged centre and the corners of the three intervals of two axes nearest
-/// the bound at their centres, the ones past the bound of 13 bisected in each interval: (table,
-/// related, constrained) in ns.
-const SQUARE_CASES: [(&str, f64, f64); 4] = [
+/// Points of tables of two axes off their grid: four where the interpolation of the centre-judged
+/// grids of 2026-12-22 missed a bisection by 1.01 to 1.12 of the bound, two of which (hold fall
+/// at D 0.3775 ns) are now grid points, and the four edge midpoints of the hold fall interval that
+/// stood nearest the bound at its centre on the grids refined since, CLK 0.1325 to 0.255 ns and D
+/// 0.01 to 0.07125 ns (0.845 of the bound): (table, related, constrained) in ns.
+const SQUARE_CASES: [(&str, f64, f64); 8] = [
     ("hold_rising fall_constraint of D to CLK", 1.25, 0.3775),
     ("hold_rising fall_constraint of D to CLK", 1.5, 0.3775),
     ("setup_rising fall_constraint of D to CLK", 0.625, 0.040625),
     ("recovery_rising rise_constraint of RESET_B to CLK", 0.625, 1.1875),
+    ("hold_rising fall_constraint of D to CLK", 0.1325, 0.040625),
+    ("hold_rising fall_constraint of D to CLK", 0.255, 0.040625),
+    ("hold_rising fall_constraint of D to CLK", 0.19375, 0.01),
+    ("hold_rising fall_constraint of D to CLK", 0.19375, 0.07125),
 ];
 
 const SETUP_MISS: &str = "invarro:miss:setup-between-points";
-const SQUARE_MISS: &str = "invarro:miss:constraints-between-judged-points";
 const PULSE_MISS: &str = "invarro:miss:pulse-width-between-judged-points";
 const INTERIOR_MISS: &str = "invarro:miss:constraints-between-points";
 const CHECKS_LEFT_MISS: &str = "invarro:miss:constraint-checks-left";
@@ -164,9 +169,9 @@ impl Point {
     }
 }
 
-/// Bisects every side state of each table at each point through the workers that characterise
-/// starts, and looks each point up in the written library.
-fn points(sample: &Sample, wanted: &[(String, f64, Option<f64>)]) -> Result<Vec<Point>> {
+/// Bisects every side state of each table at each point on `workers` workers, and looks each point
+/// up in the written library.
+fn points(sample: &Sample, wanted: &[(String, f64, Option<f64>)], workers: usize) -> Result<Vec<Point>> {
     let description = Description::find(&sample.prepared.descriptions, FLOP)?;
     let specs = constraint::constraints(&description)?;
     let mut jobs: Vec<Job> = Vec::new();
@@ -181,7 +186,7 @@ fn points(sample: &Sample, wanted: &[(String, f64, Option<f64>)]) -> Result<Vec<
             owners.push(index);
         }
     }
-    let pool = Pool { exe: sample.options.exe.clone(), run_dir: common::root().join(format!("build/test/{NAME}/run")), workers: 2 };
+    let pool = Pool { exe: sample.options.exe.clone(), run_dir: common::root().join(format!("build/test/{NAME}/run")), workers };
     let outcomes = pool.run(jobs.clone(), &mut |_| {});
 
     let mut largest = vec![f64::NEG_INFINITY; wanted.len()];
@@ -205,11 +210,23 @@ fn points(sample: &Sample, wanted: &[(String, f64, Option<f64>)]) -> Result<Vec<
     Ok(found)
 }
 
-/// Fails on misses unless `row` lists them, and fails a listed row under which nothing misses.
-fn judge(row: &str, found: &[Point]) {
+/// The points past the bound, described, after printing how many are within it.
+fn misses(found: &[Point]) -> Vec<String> {
     let misses: Vec<String> = found.iter().filter(|point| !point.within()).map(Point::describe).collect();
     println!("{} of {} points within 5 percent or 2 ps", found.len() - misses.len(), found.len());
-    common::judge_listed(row, &misses);
+    misses
+}
+
+/// Fails on misses unless `row` lists them, and fails a listed row under which nothing misses.
+fn judge(row: &str, found: &[Point]) {
+    common::judge_listed(row, &misses(found));
+}
+
+/// Fails on any miss: the bound between judged points is an accuracy gate, which no row of
+/// signoff/pending holds.
+fn gate(found: &[Point]) {
+    let misses = misses(found);
+    assert!(misses.is_empty(), "points past 5 percent or 2 ps:\n{}", misses.join("\n"));
 }
 
 // D arriving the table's setup before a slow clock edge must be captured within the pass rule's
@@ -219,7 +236,7 @@ fn setup_between_grid_points_against_a_bisection() {
     let sample = sample();
     let (pin, timing_type, kind, related, constrained) = SETUP_CASE;
     let table = format!("{timing_type} {} of {pin} to CLK", kind.liberty_name());
-    let found = points(sample, &[(table, related, Some(constrained))]).unwrap();
+    let found = points(sample, &[(table, related, Some(constrained))], 2).unwrap();
     println!("{}", found[0].describe());
     judge(SETUP_MISS, &found);
 }
@@ -230,7 +247,7 @@ fn setup_between_grid_points_against_a_bisection() {
 fn pulse_width_between_judged_points_against_a_bisection() {
     let sample = sample();
     let (table, related) = PULSE_CASE;
-    let found = points(sample, &[(table.to_string(), related, None)]).unwrap();
+    let found = points(sample, &[(table.to_string(), related, None)], 2).unwrap();
     println!("{}", found[0].describe());
     judge(PULSE_MISS, &found);
 }
@@ -240,11 +257,11 @@ fn pulse_width_between_judged_points_against_a_bisection() {
 fn constraints_between_judged_points_against_a_bisection() {
     let sample = sample();
     let wanted: Vec<(String, f64, Option<f64>)> = SQUARE_CASES.iter().map(|&(table, related, constrained)| (table.to_string(), related, Some(constrained))).collect();
-    let found = points(sample, &wanted).unwrap();
+    let found = points(sample, &wanted, 2).unwrap();
     for point in &found {
         println!("{}{}", point.describe(), if point.within() { "" } else { "  MISS" });
     }
-    judge(SQUARE_MISS, &found);
+    gate(&found);
 }
 
 // Every constraint and pulse width table of the flop inside its first and last interval on each
@@ -269,11 +286,84 @@ fn every_constraint_between_grid_points_against_a_bisection() {
             }
         }
     }
-    let found = points(sample, &wanted).unwrap();
+    let found = points(sample, &wanted, 2).unwrap();
     for point in &found {
         println!("{}{}", point.describe(), if point.within() { "" } else { "  MISS" });
     }
     judge(INTERIOR_MISS, &found);
+}
+
+/// The points of the quarter lattice of an interval other than its corners and centre, as shares
+/// of each axis: the edge midpoints, the quarter points of the middle lines and of the diagonals.
+const LATTICE: [(f64, f64); 12] = [
+    (0.0, 0.5),
+    (1.0, 0.5),
+    (0.5, 0.0),
+    (0.5, 1.0),
+    (0.5, 0.25),
+    (0.5, 0.75),
+    (0.25, 0.5),
+    (0.75, 0.5),
+    (0.25, 0.25),
+    (0.25, 0.75),
+    (0.75, 0.25),
+    (0.75, 0.75),
+];
+
+/// Intervals of each table of two axes probed at the lattice, those nearest the bound at their
+/// centres.
+const PROBED: usize = 3;
+
+// Every interval centre of the flop's tables of two axes, and the lattice of the PROBED intervals
+// of each table nearest the bound at their centres, bisected on three workers. It prints every
+// figure and the worst share of the bound, and judges nothing.
+#[test]
+#[ignore = "about eleven minutes of bisections on three workers that judge nothing; its figures are in doc/characterisation.md"]
+fn two_axis_points_probed() {
+    let sample = sample();
+    let description = Description::find(&sample.prepared.descriptions, FLOP).unwrap();
+    let specs = constraint::constraints(&description).unwrap();
+    let mut tables: Vec<String> = Vec::new();
+    for spec in specs.iter().filter(|spec| spec.two_dimensional()) {
+        if !tables.contains(&spec.table_name()) {
+            tables.push(spec.table_name());
+        }
+    }
+    let mut centres = Vec::new();
+    let mut intervals = Vec::new();
+    for table in &tables {
+        let (index_1, index_2, _) = written(&sample.library, &table_specs(&specs, table)[0]).unwrap();
+        for related in index_1.windows(2) {
+            for constrained in index_2.windows(2) {
+                centres.push((table.clone(), 0.5 * (related[0] + related[1]), Some(0.5 * (constrained[0] + constrained[1]))));
+                intervals.push(((related[0], related[1]), (constrained[0], constrained[1])));
+            }
+        }
+    }
+    let centres = points(sample, &centres, 3).unwrap();
+    let share = |point: &Point| point.error_ns().abs() / bound(point.bisected_ns);
+
+    let mut lattice = Vec::new();
+    let mut owners = Vec::new();
+    for table in &tables {
+        let mut ranked: Vec<usize> = (0..centres.len()).filter(|&i| centres[i].table == *table).collect();
+        ranked.sort_by(|&a, &b| share(&centres[b]).total_cmp(&share(&centres[a])));
+        for &i in ranked.iter().take(PROBED) {
+            let ((r0, r1), (c0, c1)) = intervals[i];
+            println!("centre {:.3} of the bound: {}", share(&centres[i]), centres[i].describe());
+            for (u, v) in LATTICE {
+                lattice.push((table.clone(), r0 + u * (r1 - r0), Some(c0 + v * (c1 - c0))));
+                owners.push(i);
+            }
+        }
+    }
+    let found = points(sample, &lattice, 3).unwrap();
+    let mut worst: f64 = 0.0;
+    for (point, &owner) in found.iter().zip(&owners) {
+        worst = worst.max(share(point));
+        println!("{:.3} of the bound, centre {:.3}: {}", share(point), share(&centres[owner]), point.describe());
+    }
+    println!("{} centres and {} lattice points bisected, the worst lattice point at {worst:.3} of the bound", centres.len(), found.len());
 }
 
 /// The judged points that the refinement leaves past 0.8 of the bound, as the report lists them
