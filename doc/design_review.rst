@@ -793,8 +793,8 @@ Cases found in the constraint trials
        the cell fails.
      - ``every_check_left_by_the_refinement_within_the_bound``; ``tables`` unit tests.
    * - 4
-     - dfrtp_4's CLK low pulse missed the bound at 0.06 ns, between judged points within it.
-     - minor
-     - Pulse widths are also judged on parabolas between judged points; tables of two axes are
-       not (listed).
-     - ``pulse_width_between_judged_points_against_a_bisection``; ``tables`` unit tests.
+     - dfrtp_4's CLK low pulse and two-axis tables missed the bound between judged points.
+     - serious
+     - Pulse widths judged on parabolas; two-axis intervals past 0.8 also at edge midpoints and
+       quarter points; searches by their bracket's worse end.
+     - ``tests/constraint_between_points.rs``; ``tables`` unit tests.

@@ -291,28 +291,42 @@ of two axes is judged at its centre, and an interval of a pulse width at its cen
 quarter points, since a pulse width can bend near the fast end of an interval and still pass
 straight through its centre. The table's value at a point is the largest of its side states
 there, searched as on the grid, and the interpolation of the interval's corners must lie within
-0.8 of 5 percent or 2 ps of it. A pulse width is also judged between those points. On each stretch
+0.8 of 5 percent or 2 ps of it. A search ends with its threshold inside a bracket at most 0.1 ps
+wide, and a searched point misses by the larger of the misses at the bracket's two ends. A pulse
+width is also judged between those points. On each stretch
 between two of the interval's five points (corners included) we take the curve as a parabola
 through the stretch's ends, with the second divided difference at either end as its curvature,
 and judge it at sixteenths of the stretch. This catches a curve that is flat at one end of an
 interval and steep towards its centre, as dfrtp_4's CLK low pulse is between 0.01 and 0.1325 ns,
 where the largest miss lies between the first quarter point and the centre. A pulse width
 interval is judged by the worst of its judged and modelled points. An interval that misses gains
-its midpoint on each axis of the table. After
-`refine_rounds` rounds a table goes on gaining points only where a judged point misses the bound
-itself, for at most four more rounds (`BOUND_ROUNDS` in `src/arcs/refine.rs`). A cell whose tables
-still miss the bound after those fails and is left out of the library, with the points named. The
-judged points past 0.8 of the bound that the final grids keep, each within the bound, are listed in
-the report beside each table's grid. `tests/constraint_between_points.rs` compares each of dfrtp_4's tables,
+its midpoint on each axis of the table. After `refine_rounds` rounds a table goes on gaining
+points only where a judged point misses the bound itself, for at most four more rounds
+(`BOUND_ROUNDS` in `src/arcs/refine.rs`). In those rounds an interval of two axes whose centre
+misses 0.8 of the bound is judged again in the next round at eight more points: the midpoints of
+its four edges and the quarter points of its two middle lines. A table that bends more along one
+edge of an interval than along the other misses more there than at the centre, as dfrtp_4's hold
+with D falling does along D at CLK 1 to 1.5 ns. Where the worst point of an interval that misses
+the bound lies on one of its edges, only the other axis gains the interval's midpoint, since the
+table interpolates along the edge alone there, and that point becomes a grid point. A cell whose
+tables still miss the bound after those rounds fails and is left out of the library, with the
+points named. The judged points past 0.8 of the bound that the final grids keep, each within the
+bound, are listed in the report beside each table's grid. `tests/constraint_between_points.rs` compares each of dfrtp_4's tables,
 looked up as STA does, with a bisection at 0.157 and 1.2 ns on each axis, points that no
 refinement lands on, and the CLK low pulse at 0.06 ns.
 
-A table of two axes has no such model, because its centre is the only point searched inside an
-interval, and between the centre and the corners the interpolation can miss by more than at the
-centre. In the sample library that `characterise cells/sample.toml` writes (SHA-256
-db0a48fe...5a4f), four such points of dfrtp_4's hold, setup and recovery tables miss the bound by
-1.01 to 1.12 of it, in intervals whose centres stand at 0.88 to 1.00
-(`invarro:miss:constraints-between-judged-points`).
+An interval of two axes whose centre stays within 0.8 of the bound is judged at its centre alone.
+`two_axis_points_probed` in `tests/constraint_between_points.rs`, a study that the suite ignores,
+bisected the centre of every interval of dfrtp_4's six tables of two axes in the sample library that
+`characterise cells/sample.toml` writes (SHA-256 9de9824f...1011, the sources of b7f29ea,
+2026-12-26), and the twelve other points of the quarter lattice in each of the three intervals of
+each table nearest the bound at their centres, 216 in all. None missed the bound. The worst was
+0.989 of it, at an edge midpoint of setup_rising rise_constraint (CLK 0.3775 ns, D 0.07125 ns),
+which the refinement had judged at 0.969. Of the 18 intervals, 13 had centres at 0.33 to 0.79 of the
+bound by the probe's bisection. Their points stood at 0.895 of the bound at most, and at up to 2.08
+times the centre's miss (removal, centre at 0.33). So the bound between the points of an interval
+judged at its centre alone rests on this probe, not on a rule. `tests/constraint_between_points.rs`
+bisects eight points of two-axis tables off their grid in CI and fails on any miss.
 
 ## Results and failures
 
@@ -412,8 +426,8 @@ it than one that keeps the kit's 7 by 7.
 CI's signoff no longer sees dfrtp_4, which check-sigma leaves out of the sample library. The
 figures below therefore come from `signoff run signoff/sample.toml --only reference,arcs` on the
 library that `invarro characterise cells/sample.toml` wrote with the refinement described above
-(SHA-256 db0a48fe...5a4f, 2026-12-22, the sources of b851b35), before any check.
-Signoff put our constraints 11.39 percent
+(SHA-256 9de9824f...1011, 2026-12-26, the sources of b7f29ea), before any check.
+Signoff put our constraints 11.97 percent
 from the kit's at the median (`kit_median_error_tt_constraints_pct`, which no bar judges; 8.98
 percent on the kit's grids alone before the refinement), while its arcs check found each dfrtp_4
 constraint table working at its value and disturbed 30 percent short of it at one grid point. The
@@ -424,10 +438,10 @@ interpolation error as well as ours, and a table that gains many points weighs m
 | pin | table | entries | median of the magnitude, ps | smallest, ps | largest, ps |
 |---|---|---|---|---|---|
 | D | setup_rising rise_constraint | 63 | 19 | -13 | +56 |
-| D | setup_rising fall_constraint | 45 | 15 | -8 | +64 |
-| D | hold_rising rise_constraint | 72 | 16 | -50 | +13 |
-| D | hold_rising fall_constraint | 70 | 9 | -45 | +16 |
-| RESET_B | recovery_rising rise_constraint | 90 | 13 | -33 | +46 |
+| D | setup_rising fall_constraint | 60 | 13 | -9 | +64 |
+| D | hold_rising rise_constraint | 100 | 14 | -50 | +13 |
+| D | hold_rising fall_constraint | 80 | 9 | -45 | +16 |
+| RESET_B | recovery_rising rise_constraint | 110 | 12 | -33 | +46 |
 | RESET_B | removal_rising rise_constraint | 16 | 15 | -56 | +12 |
 | CLK | min_pulse_width rise_constraint | 6 | 399 | -2067 | -3 |
 | CLK | min_pulse_width fall_constraint | 6 | 144 | -1599 | -16 |

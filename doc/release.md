@@ -21,42 +21,44 @@ release of the specification (`invarro:release` on `signoff/pending`).
 
 | item | value |
 |---|---|
-| commit | the sources of b851b35 |
-| date | 2026-12-22, characterise at 16:47 UTC, signoff at 16:51 |
+| commit | the sources of b7f29ea |
+| date | 2026-12-26, characterise at 16:17 UTC and signoff at 16:18; a second characterise from the cache with the build of f798c5c, whose sources under `src/` are those of b7f29ea, wrote the same library |
 | machine | the 8-core development machine (AMD EPYC, 8 MiB L3, 23 GB), ngspice 45, signoff 1.6c |
-| cores | 6 (cores 2 to 7), one worker each, while cores 0 and 1 were idle |
-| wall time | 3.6 s for characterise, which took all 3720 jobs from the cache |
-| transients | 126,986 nominal transients planned with the constraint refinement; with the sigma samples the run counted 157,923 at 10 ps, which the budget of 166,000 covers, and 167,314 of the refinement reserve of 250,000 |
-| library | `build/release/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib`, SHA-256 812a5819093ae37cf05fe0c76550dc860fd956f9f8ad3a305d199529a9a5b6d2 |
+| cores | 6 (cores 2 to 7), one worker each |
+| wall time | under 5 s for characterise, which took all 3947 jobs from the cache |
+| transients | 140,874 nominal transients planned with the constraint refinement; with the sigma samples the run counted 171,811 at 10 ps, which the budget of 180,000 covers, and 167,314 of the refinement reserve of 250,000 |
+| library | `build/release/tt/invarro_sky130_fd_sc_hd__tt_025C_1v80.lib`, SHA-256 f9ff9b55865ddf6233231ee8f06c0217bf77e401ec2b8169b4567c131e16bb09 |
 | left out | nand2_1, whose sigma run misses the centre rule (below) |
 | verdict | `SIGNOFF OPEN release (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults` |
 
-The cache held a run of the sources of abb70c0 on the same list and cores from 15:48 to 16:33 UTC,
-which simulated 2590 jobs in 38 min 35 s (library SHA-256 038ff0fd...6638), and the sample runs
-of the same day. The searches at the points
-that this run adds to dfrtp_4's CLK pulse fall table came from those sample runs, which share
-dfrtp_4's decks. A run that reads its results from a cache can write a library that differs in
+The cache held one run of a copy of the list with its budget raised to 400,000 and its output
+moved, on the sources of b7f29ea less comment and test changes, from 15:08 to 16:17 UTC on cores 3
+to 7 with five workers. It simulated all 3947 jobs in 69 min 4 s, while the sample runs and probes
+of `doc/characterisation.md` shared cores 0 to 2, and wrote the same library but for the list's
+name in its header. A run that reads its results from a cache can write a library that differs in
 the last written digit of a bisection value, for the reason that
 `invarro:miss:json-float-roundtrip` gives.
 
 Signoff's checks in that run were lock (3 of 3 items), liberty (25 of 26), reference (1 of 1),
 logic (7 of 7) and arcs (211 of 211). The one liberty item that failed is nand2_1's presence, which
 stands on `signoff/pending`. The reference check gave a kit median error of 5.02 percent over the
-delays and slews of the seven cells, against its bar of 10 percent, and 15.74 percent over the
+delays and slews of the seven cells, against its bar of 10 percent, and 15.82 percent over the
 constraints, which it reports without judging.
 
 The constraint grids of the six sequential cells were refined in two rounds and then, where a
-judged or modelled point still missed the bound of 5 percent or 2 ps itself, in one more round
-(dfrtp_4, sdfxtp_1, edfxtp_1, dlclkp_4) or two (dlxtn_2, sdlclkp_2), to between 3 by 3 and 9 by 12
-for setup, hold, recovery and removal and 3 to 6 points for the pulse widths. No judged or
-modelled point misses the bound. The run's report lists 26 that miss 0.8 of
-it: 13 of dfrtp_4, 5 of sdfxtp_1, 2 of edfxtp_1, 3 of dlxtn_2 and 3 of sdlclkp_2. One of them is a
-modelled point, dfrtp_4's CLK min_pulse_width rise at 0.076992 ns (0.89 of the bound). A table of
-two axes is judged at interval centres only, and can miss between them
-(`doc/characterisation.md`, Grid refinement). The nearest to the bound is edfxtp_1's hold_rising
-rise_constraint of DE at CLK 0.1325 ns and DE 0.1325 ns, where the table interpolates 6.19 ps
-below the search against a bound of 6.19 ps: within it at the full precision that the refinement
-judges, and 1.00 of it at the five digits that the report writes.
+judged or modelled point still missed the bound of 5 percent or 2 ps itself or an interval of two
+axes was judged again at its dense points (`doc/characterisation.md`, Grid refinement), in one
+more round (dlclkp_4), two (sdfxtp_1, edfxtp_1, sdlclkp_2), three (dfrtp_4) or four (dlxtn_2),
+each time with a last round that judged the new points, to between 3 by 3 and 11 by 10 for setup,
+hold, recovery and removal and 3 to 6 points for the pulse widths. dlxtn_2 thus used every round
+that `BOUND_ROUNDS` allows. No judged or modelled point
+misses the bound. The run's report lists 12 that miss 0.8 of it: 5 of dfrtp_4, 4 of sdfxtp_1 and
+one each of edfxtp_1, dlxtn_2 and sdlclkp_2. One of them is a modelled point, sdfxtp_1's CLK
+min_pulse_width rise at 0.076992 ns (0.89 of the bound). The nearest to the bound, at 0.98 of it by
+the five digits that the report writes, are sdfxtp_1's hold_rising rise_constraint of D at CLK
+0.07125 ns and D 0.01 ns and dlxtn_2's hold_rising fall_constraint of D at GATE_N 0.07125 ns and D
+0.025313 ns. Only dfrtp_4's tables were bisected between judged points
+(`tests/constraint_between_points.rs`); those of the other five cells were not.
 
 nand2_1 is left out because its zero-mismatch centre at B to Y (A=1) cell_fall, 0.01 ns and
 0.166636 pF, sits 8.60 ps below the nominal value, 0.250 of the sigma there against the centre
@@ -80,21 +82,21 @@ the worst is the largest error in size, with its sign.
 | cell_fall | 737 | 3.88 | -170.53 | inv_1 A to Y at 9 0 |
 | rise_transition | 649 | 9.13 | +38.89 | inv_1 A to Y at 0 0 |
 | fall_transition | 737 | 4.10 | +13.48 | dlxtn_2 GATE_N to Q at 6 0 |
-| setup_rising rise_constraint | 468 | 15.47 | +2927.53 | dfrtp_4 D to CLK at 8 2 |
-| setup_rising fall_constraint | 252 | 12.86 | +1285.88 | sdfxtp_1 D to CLK at 7 0 |
-| hold_rising rise_constraint | 708 | 17.62 | -13701.67 | dfrtp_4 D to CLK at 6 2 |
-| hold_rising fall_constraint | 351 | 17.24 | +2996.13 | sdfxtp_1 SCE to CLK at 5 0 |
-| recovery_rising rise_constraint | 90 | 6.41 | +1037.93 | dfrtp_4 RESET_B to CLK at 9 8 |
+| setup_rising rise_constraint | 503 | 15.72 | +2927.53 | dfrtp_4 D to CLK at 8 2 |
+| setup_rising fall_constraint | 267 | 13.39 | +2736.11 | dfrtp_4 D to CLK at 6 1 |
+| hold_rising rise_constraint | 742 | 17.59 | -13701.67 | dfrtp_4 D to CLK at 7 4 |
+| hold_rising fall_constraint | 361 | 16.72 | +2996.13 | sdfxtp_1 SCE to CLK at 5 0 |
+| recovery_rising rise_constraint | 110 | 7.06 | -1112.37 | dfrtp_4 RESET_B to CLK at 6 7 |
 | removal_rising rise_constraint | 16 | 3.65 | -10.17 | dfrtp_4 RESET_B to CLK at 3 0 |
 | min_pulse_width rise_constraint | 17 | 57.10 | -82.67 | dfrtp_4 CLK at 5 |
 | min_pulse_width fall_constraint | 34 | 33.46 | +80.34 | dlxtn_2 GATE_N at 0 |
 | all delays and slews | 2,772 | 5.02 | -170.53 | inv_1 A to Y at 9 0 |
-| all constraints | 1,936 | 15.74 | -13701.67 | dfrtp_4 D to CLK at 6 2 |
+| all constraints | 2,050 | 15.82 | -13701.67 | dfrtp_4 D to CLK at 7 4 |
 
 Against the run of db4c9c5, nand2_1's 960 delay and slew entries are gone. dfrtp_4's removal at
 CLK 0.01 ns and RESET_B 1.5 ns is 698.8 ps against the kit's 702.9 ps, where it was 10.18 percent
 short of the kit's before the trials judged Q until the RESET_B ramp had settled
-(`doc/characterisation.md`, Constraints). The constraint tables hold 1,936 entries on their
+(`doc/characterisation.md`, Constraints). The constraint tables hold 2,050 entries on their
 refined grids where they held 408 on the kit's. At a point that refinement added, the kit's value
 is its own 3 by 3 table interpolated, so the constraint medians hold the kit's interpolation
 error as well as ours.
