@@ -5,6 +5,34 @@ commit named, with a copy of `shared/` beside it, started as
 `env -i HOME=<empty folder> PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk CI=true taskset -c 0,1 bash .ci/run`
 on the 8-core development machine.
 
+## The run of 356f604
+
+Run on 2026-12-26 from 16:19 UTC with cores 2 to 7 idle, on the same development machine. From
+b7f29ea on, an interval of two axes whose centre misses 0.8 of the bound after `refine_rounds` is
+judged again at its edge midpoints and middle-line quarter points, a searched point misses by the
+worse end of its bracket, and an edge point splits one axis (`doc/characterisation.md`, Grid
+refinement). The sample's dfrtp_4 takes two rounds more: 27,854 nominal transients (20,854 before)
+and 43,399 counted with the first pass of the sigma samples, which the budget of 45,000 covers.
+
+| phase | ends at | takes |
+|---|---|---|
+| crates fetched and built (2 min 9 s), `cargo test --release --locked` | 2890 s | 2890 s |
+| `invarro characterise cells/sample.toml` (every job from the cache) | 2892 s | 2 s |
+| `sta/pocv.tcl`, `check-early-late`, `sensitivity`, `check-sigma` | 2987 s | 95 s |
+| `signoff run signoff/sample.toml`, the two faults' 107 s included | 3098 s | 111 s |
+
+The run took 3098 s, 502 s inside the hour. The long test binaries were
+`tests/constraint_between_points.rs` 2420 s, with the sample's whole run, `tests/characterise.rs`
+79 s, `tests/constraint_limits.rs` 55 s, `tests/new_cell_constraints.rs` 46 s,
+`tests/second_computations.rs` 43 s and `tests/new_cell_timing.rs` 36 s. The last five took 0.8 to
+1.2 of their times in the run of ffbca74, while `tests/constraint_between_points.rs` took 452 s
+more. The searches that the change adds took 287 s in a sample run on two workers (cores 1 and 2)
+from a cache that held a full sample run of c52e046, while cores 3 to 7 ran the release list, so
+that run does not account for all of the 452 s. The library had SHA-256 9de9824f...1011, the same
+as that sample run, and check-sigma left dfrtp_4 out of it before signoff. In the run of 56f98b6
+below the same four of those test binaries took 1.1 to 2.3 times as long as here, and on such a
+day this run would pass the hour, an estimate and not a run.
+
 ## The run of ffbca74
 
 Run on 2026-12-22 from 16:55 UTC with cores 2 to 7 idle, on the same development machine as the

@@ -22,7 +22,7 @@ release of the specification (`invarro:release` on `signoff/pending`).
 | item | value |
 |---|---|
 | commit | the sources of b7f29ea |
-| date | 2026-12-26, characterise at 16:17 UTC and signoff at 16:18; a second characterise from the cache with the build of f798c5c, whose sources under `src/` are those of b7f29ea, wrote the same library |
+| date | 2026-12-26, characterise and signoff at 16:17 UTC; a second characterise from the cache with the build of f798c5c, whose sources under `src/` are those of b7f29ea, wrote the same library |
 | machine | the 8-core development machine (AMD EPYC, 8 MiB L3, 23 GB), ngspice 45, signoff 1.6c |
 | cores | 6 (cores 2 to 7), one worker each |
 | wall time | under 5 s for characterise, which took all 3947 jobs from the cache |
