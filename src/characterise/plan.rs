@@ -511,21 +511,23 @@ impl CellRun {
         Ok((Job { id, deck: self.leakage_deck.clone(), seed: None, points: vec![point], searches: Vec::new() }, stimulus))
     }
 
-    /// The value that a spec's search found at a point, in ns.
-    pub(super) fn found_value(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
+    /// One end of the bracket that a spec's search left at a point, in ns.
+    fn found_end(&self, number: usize, point: ConstraintPoint, end: impl Fn(&crate::jobs::search::SearchResult) -> Option<f64>) -> Result<f64> {
         let spec = &self.constraints[number].0;
         let found = self.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
-        let value = found.value.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
-        Ok(value * 1e9)
+        let offset = end(found).with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
+        Ok(offset * 1e9)
+    }
+
+    /// The value that a spec's search found at a point, in ns.
+    pub(super) fn found_value(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
+        self.found_end(number, point, |found| found.value)
     }
 
     /// The largest offset that failed in a spec's search at a point, the other end of the bracket
     /// that the search left around its threshold, in ns.
     pub(super) fn found_failing(&self, number: usize, point: ConstraintPoint) -> Result<f64> {
-        let spec = &self.constraints[number].0;
-        let found = self.found.get(&found_key(number, point)).with_context(|| format!("{} has no result at {point:?}", spec.label()))?;
-        let failing = found.failing.with_context(|| format!("{} at {point:?}: {}", spec.label(), found.failure.clone().unwrap_or_default()))?;
-        Ok(failing * 1e9)
+        self.found_end(number, point, |found| found.failing)
     }
 
     /// The search of one constraint entry at the cell's smallest load.

@@ -121,9 +121,9 @@ struct Judged<'a> {
 /// interval the final grids still hold are the misses left. Tables that still miss the bound after
 /// the last of those rounds fail their cell.
 fn settle_marks(grids: &mut BTreeMap<String, ConstraintGrid>, kept: &mut Vec<ConstraintMark>, judged: Judged, marks: Vec<ConstraintMark>, round: usize, rounds: usize) -> Settled {
-    let split: Vec<&ConstraintMark> = marks.iter().filter(|mark| round < rounds || mark.past_bound()).collect();
     let judge_again = |mark: &ConstraintMark| round >= rounds && !mark.past_bound() && mark.interval.constrained.is_some() && !judged.dense.contains(&(mark.table.clone(), mark.interval.key()));
-    let (again, marks): (Vec<ConstraintMark>, Vec<ConstraintMark>) = marks.iter().cloned().partition(|mark| judge_again(mark));
+    let (again, marks): (Vec<ConstraintMark>, Vec<ConstraintMark>) = marks.into_iter().partition(|mark| judge_again(mark));
+    let split: Vec<&ConstraintMark> = marks.iter().filter(|mark| round < rounds || mark.past_bound()).collect();
     if !split.is_empty() && round >= rounds + BOUND_ROUNDS {
         let named: Vec<String> = split.iter().map(|mark| format!("{} ({:.2} of the bound)", mark.describe(), mark.share)).collect();
         return Settled::Missed(format!("constraint interpolation misses 5 percent or 2 ps after {} rounds: {}", round + 1, named.join("; ")));
